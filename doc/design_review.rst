@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and the cases below
+are the faults that could be shown with a concrete failing case. Each row gives the fix now in
+the design and the run or test that covers it. A row whose test has not been built says so, and
+its case is listed in signoff/pending until the test exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The strobe took ck1g straight to its driver while data passed a clock buffer and the
+       last mux, so DQS left about 100 ps ahead of DQ at tt and up to 200 ps at ss. Codes trained
+       on a model without that skew would sample 0.35 UI early at ss.
+     - Risks PRBS errors at ss
+     - dqs_drv is fed by two replica ser_mux2 cells with the same ck_split buffering as the last
+       serializer stage.
+     - The transmitter bench in the lane bench prints tx_skew_ps at every corner it runs, and the
+       lane prints sample_offset_ui (the sampling instant against the transistor eye's centre).
+   * - DR2
+     - About twenty CML stages in series add 1 to 2 % of duty spread under mismatch, so a fixed
+       set of 30 seeds can land outside 47 to 53 % and fail every landing.
+     - Blocks duty_mismatch
+     - dcc averages clk_e against clk_o and trims cml_d2s.
+     - Not built yet: the strobe bench with 30 seeds at codes 0, 64 and 127.
+   * - DR3
+     - The last tap had no successor and so half the load, which made the step from code 59 to
+       60 negative at every corner.
+     - Blocks dline_monotonic
+     - A 33rd cml_buf loads the last tap.
+     - The 128-code sweep in the lane bench prints every step, the minimum step and the boundary
+       steps at each corner it runs. The extracted line is not built yet.
+   * - DR4
+     - cap_cmim and gate capacitance move apart over corners, so a quarter-step fine unit grows
+       to 0.28 of a step at ss, and unequal routes between mux levels add about 11 ps to group
+       boundary steps.
+     - Risks dline_step
+     - Fine unit near 0.22 of a coarse step at tt, coarse steps at most 70 ps at ss, and routes
+       between mux levels matched within 2 fF a side.
+     - The sweep at ss and ff in the lane bench on the schematic. Not built yet on the extracted
+       line.
+   * - DR5
+     - Sixteen taps could not hold one UI plus a whole eye at ff, so the search would see a
+       window clipped by the end of the range.
+     - Risks prbs_errors and window_width
+     - 32 taps with a coarse-then-fine search.
+     - The sweep prints the span at ff. Not built yet: the logic case with the window at the top
+       of the range.
+   * - DR6
+     - The model's eye had no crosstalk and no transmitter duty error, so it would read about 39 %
+       wider than the lane at ss.
+     - Risks model_width
+     - The model adds both aggressors' far-end responses and separate rising and falling steps,
+       and ser8's even and odd bit widths.
+     - The lane drives both aggressors now. Not built yet: the model and its comparison.
+   * - DR7
+     - An NMOS StrongARM is dead for Vref below about 0.5 V, so the scan would end at the
+       sampler's limit rather than the eye's.
+     - Degrades scan and model agreement
+     - rx_sampler has a PMOS input pair.
+     - The sampler bench in the lane bench prints the decision time at Vref from 0.30 to 0.90 V.
+   * - DR8
+     - A self-seeded PRBS checker fed all zeros counts no errors, so a dead pin could pass
+       training, and one wrong bit raised the other sampler's count too.
+     - Blocks no_window_timeout
+     - One checker per sampler, and a code passes only where each checker locked and every word
+       held a transition.
+     - Not built yet: the logic cases (collapsed eye in both retry orders, stuck pin, stopped
+       strobe, samplers at +40 and -40 mV, one injected error).
+   * - DR9
+     - With 64 codes of 40 words each, a window found only at the second quarter point ended
+       after 100 us.
+     - Fails train_time in that case
+     - 24 words a code and the coarse-then-fine search, with a watchdog at 96 us.
+     - Not built yet: logic cases with the window at the upper quarter point and one pin off
+       centre.
+   * - DR10
+     - A delay code change while the strobe runs can briefly select a tap up to three steps
+       away and cut a sampler clock pulse short.
+     - Degrades mission-mode framing
+     - Codes change only in training or while idle, and the receive path must recover within two
+       strobe periods.
+     - Not built yet: the strobe path at ss stepping codes 31 to 32, 63 to 64 and 127 to 0 while
+       running.
+   * - DR11
+     - One ngspice run per code would add about 40 minutes a corner.
+     - CI time
+     - The sweep is one transient holding each code for three strobe periods.
+     - The lane bench's sweep, and the recorded time of the whole signoff run.
+   * - DR12
+     - The strobe path's power was understated by about a third.
+     - Energy margin
+     - The budget carries about 18 mW for the strobe path.
+     - The lane prints energy per supply beside the total.
+   * - DR13
+     - The delay search can step over a closed gap narrower than one tap (a 50 ps gap and a
+       57 ps tap at ff), join two eyes into one passing run and train onto the data crossing,
+       because the self-seeded checkers accept whatever bits arrive.
+     - Risks prbs_errors at ff
+     - A passing run must also keep the received PRBS phase: the run ends where neighbouring
+       passing codes see the pattern shifted by an odd number of bits.
+     - Not built yet: dly_search, and its bench case with a gap narrower than a tap.
+   * - DR14
+     - Nothing restores bit and word alignment after training, so with the eye one UI later the
+       even sampler takes odd bits and user words arrive rotated by one bit.
+     - User data corrupted while training reports done
+     - After the last delay search a marker word is sent, its bit offset found, and one common
+       bit slip applied to all nine pins ahead of dbi_dec.
+     - Not built yet: the alignment step, and the logic bench comparing user words end to end.

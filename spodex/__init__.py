@@ -1,0 +1,1 @@
+"""Spodex byte PHY: benches, measurements and plots."""

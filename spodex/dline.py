@@ -1,0 +1,193 @@
+"""Strobe delay line: every code in one transient, delay and steps against code."""
+
+import resource
+import sys
+
+import numpy as np
+
+from . import ngspice
+
+CODES = 128
+FINE_CODES = 4
+PERIOD = 1e-9
+HOLD = 3e-9
+START = 5e-9
+CODE_EDGE = 50e-12
+CODE_BITS = 7
+
+# bias, receiver and line on their own supplies, with one CML pair standing in for cml_d2s
+LINE_DUT = """\
+Vdd_bias vdd_bias 0 @VDD@
+Vdd_rx vdd_rx 0 @VDD@
+Vdd_line vdd_line 0 @VDD@
+Vdd_load vdd_load 0 @VDD@
+xbias en ibias vdd_bias 0 cml_bias
+xrx t c rxp rxn ibias vdd_rx 0 dqs_rx
+xdline rxp rxn code6 code5 code4 code3 code2 code1 code0 outp outn ibias vdd_line 0 dqs_dline
+xload outp outn loadp loadn ibias vdd_load 0 cml_buf"""
+
+LINE_SUPPLIES = {
+    "dline_supply_ma": "vdd_line",
+    "dline_bias_supply_ma": "vdd_bias",
+    "dline_rx_supply_ma": "vdd_rx",
+}
+
+
+def code_stop(code):
+    """End of the window that holds code (code 0 runs from time 0)."""
+    return START + code * HOLD
+
+
+def code_waveforms(vdd, codes=CODES, start=START, hold=HOLD, edge=CODE_EDGE):
+    """PWL sources for code6..code0, code k from start + (k-1)*hold (code 0 from time 0)."""
+    lines = []
+    for bit in reversed(range(CODE_BITS)):
+        points = [(0.0, 0.0)]
+        for code in range(1, codes):
+            old, new = (code - 1) >> bit & 1, code >> bit & 1
+            if old != new:
+                at = start + (code - 1) * hold
+                points += [(at, vdd * old), (at + edge, vdd * new)]
+        pwl = " ".join(f"{t * 1e9:.4f}n {v:.4g}" for t, v in points)
+        lines.append(f"Vcode{bit} code{bit} 0 pwl({pwl})")
+    return "\n".join(lines)
+
+
+def rising_crossings(time, signal):
+    """Times where signal rises through zero, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
+        raise ValueError("time and signal must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise ValueError("non-finite sample")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    k = np.nonzero((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    fraction = -signal[k] / (signal[k + 1] - signal[k])
+    return time[k] + fraction * (time[k + 1] - time[k])
+
+
+def window_delays(in_edges, out_edges, windows, period):
+    """Delay modulo one period for each (start, stop) window.
+
+    Takes the last output edge in the window and the last input edge before it."""
+    in_edges = np.asarray(in_edges, dtype=float)
+    out_edges = np.asarray(out_edges, dtype=float)
+    raw = []
+    for start, stop in windows:
+        inside = out_edges[(out_edges >= start) & (out_edges < stop)]
+        if len(inside) == 0:
+            raise ValueError(f"no output edge between {start:.4g} and {stop:.4g} s")
+        out_time = inside[-1]
+        before = in_edges[in_edges <= out_time]
+        if len(before) == 0 or out_time - before[-1] >= period * 1.01:
+            raise ValueError(f"no input edge within one period before {out_time:.4g} s")
+        raw.append(out_time - before[-1])
+    return np.array(raw)
+
+
+def unwrap_delays(raw, period):
+    """Unwrap delays taken modulo one strobe period.
+
+    The strobe is periodic, so a crossing gives the delay only modulo one period.
+    We take code 0 as under one period and unwrap from there; a step too near half
+    a period can't be told from its wrapped twin, so it raises."""
+    raw = np.asarray(raw, dtype=float)
+    if raw.ndim != 1 or len(raw) < 2 or not np.all(np.isfinite(raw)):
+        raise ValueError("raw delays must be a finite 1-D array of two or more")
+    if np.any(raw < 0) or np.any(raw >= period):
+        raise ValueError("raw delays must lie in [0, period)")
+    steps = np.diff(raw)
+    steps = steps - period * np.round(steps / period)
+    if np.any(np.abs(steps) > 0.45 * period):
+        raise ValueError("a step is too close to half a period to unwrap")
+    return np.concatenate(([raw[0]], raw[0] + np.cumsum(steps)))
+
+
+def delay_steps(delays, fine_codes=FINE_CODES):
+    """Steps, their extremes, the tap-boundary steps and the span of a code sweep.
+
+    delays[k] is the delay at code k. A boundary step is the one from code
+    fine_codes*j - 1 to fine_codes*j, where the tap changes and the fine code
+    returns to zero; the group boundaries of the mux levels are among them."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1:
+        raise ValueError("delays must be one-dimensional")
+    if len(delays) < 2 * fine_codes or len(delays) % fine_codes:
+        raise ValueError(f"{len(delays)} delays is not a whole number of taps (two or more)")
+    if not np.all(np.isfinite(delays)):
+        raise ValueError("non-finite delay")
+    steps = np.diff(delays)
+    boundary = steps[fine_codes - 1 :: fine_codes]
+    return {
+        "steps": steps,
+        "min_step": float(steps.min()),
+        "max_step": float(steps.max()),
+        "boundary_steps": boundary,
+        "span": float(delays[-1] - delays[0]),
+    }
+
+
+def mean_current(time, current, start, stop):
+    """Time average of a supply current over [start, stop], positive into the circuit."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 2:
+        raise ValueError("no samples in the averaging window")
+    return -float(np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
+
+
+def output_vector(output):
+    """ngspice line making vout, from a differential pair of nodes or one node."""
+    if isinstance(output, str):
+        return f"let vout = v({output}) - @VDD@ / 2"
+    positive, negative = output
+    return f"let vout = v({positive}) - v({negative})"
+
+
+def run(ctx, output=("outp", "outn"), dut=LINE_DUT, levels=("dqs_dline",), supplies=None, name="dline"):
+    """Sweep every code through dut and report the delay figures of node output."""
+    supplies = LINE_SUPPLIES if supplies is None else supplies
+    stop = code_stop(CODES - 1)
+    table = "sweep.txt"
+    vectors = " ".join(f"i({source})" for source in supplies.values())
+    deck = ngspice.fill(
+        ctx.template("dline_sweep"),
+        includes=ctx.includes(*levels),
+        dut=dut,
+        codes=code_waveforms(ctx.vdd),
+        output=output_vector(output),
+        supplies=vectors,
+        table=table,
+        hold=f"{HOLD * 1e9:g} ns",
+        stop=f"{stop:.6g}",
+        tmax="10p",
+        vdd=f"{ctx.vdd:g}",
+    )
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    ctx.simulate(f"{name}_sweep", deck)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"{name} sweep: {cpu:.1f} CPU s", file=sys.stderr)
+
+    data = ngspice.read_table(ctx.workdir / f"{name}_sweep" / table)
+    time = data["time"]
+    in_edges = rising_crossings(time, data["vin"])
+    out_edges = rising_crossings(time, data["vout"])
+    windows = [(code_stop(k) - PERIOD, code_stop(k)) for k in range(CODES)]
+    delays = unwrap_delays(window_delays(in_edges, out_edges, windows, PERIOD), PERIOD) * 1e12
+    figures = delay_steps(delays)
+
+    for value in delays:
+        ctx.report(f"{name}_delay_ps", value)
+    for value in figures["steps"]:
+        ctx.report(f"{name}_step_ps", value)
+    ctx.report(f"{name}_min_step_ps", figures["min_step"])
+    ctx.report(f"{name}_max_step_ps", figures["max_step"])
+    for value in figures["boundary_steps"]:
+        ctx.report(f"{name}_boundary_step_ps", value)
+    ctx.report(f"{name}_span_ps", figures["span"])
+    for figure, source in supplies.items():
+        ctx.report(figure, 1e3 * mean_current(time, data[f"i({source})"], START, stop))
+    return delays

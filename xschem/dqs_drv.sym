@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -20 60 -20 60 140 -60 140 -60 -20 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=d_t dir=in}
+L 4 -80 0 -60 0 {}
+T {d_t} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=d_c dir=in}
+L 4 -80 20 -60 20 {}
+T {d_c} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=t dir=inout}
+L 4 -80 40 -60 40 {}
+T {t} -55 34 0 0 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=c dir=inout}
+L 4 -80 60 -60 60 {}
+T {c} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vdd dir=inout}
+L 4 -80 80 -60 80 {}
+T {vdd} -55 74 0 0 0.15 0.15 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=vss dir=inout}
+L 4 -80 100 -60 100 {}
+T {vss} -55 94 0 0 0.15 0.15 {}
+T {@symname} -50 -40 0 0 0.2 0.2 {}
+T {@name} -50 145 0 0 0.2 0.2 {}

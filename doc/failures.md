@@ -1,0 +1,73 @@
+# Design failures
+
+Each note is a failure met while designing, with its cause and the fix that went in.
+
+## rx_sampler
+
+**One StrongARM was dead over a third of the Vref range.** Both lv device types have thresholds
+near 0.45 to 0.5 V, so a PMOS pair draws about 0.2 uA at Vref 0.9 V and an NMOS pair nothing at
+0.3 V. Two comparators now sit side by side, one with an NMOS and one with a PMOS input pair, and
+either can set the latch.
+
+**Regeneration was slow at 1.2 V.** A StrongARM latch balances near mid-rail with about 0.1 V of
+overdrive, and the PMOS one needed 185 ps at tt with an ideal clock. Double-tail comparators
+replaced them and came out 40 to 60 ps faster on the PMOS side at ss.
+
+**The previous decision pulled the next one.** A comparator node that drove the NAND SR latch
+directly saw a gate load that depended on the stored state, enough to outweigh 20 mV, so q
+stuck. An inverter now isolates each comparator node from the latch.
+
+**The second output lagged by up to 100 ps at ss** when the latch was set from one side only,
+because the other output had to flip through the weak keeper. Second-phase inverters now let
+each comparator drive both q and qb.
+
+**The first combined sampler bench took 8.5 minutes.** It ran 64 operating points with the
+latches at their balance point and a transient of the whole pin with the 252-device select tree.
+The code sweep now runs on rx_vref alone (about 8 s) and the timing transient on the sampler
+alone.
+
+## chan_4mm
+
+**ngspice drops a capacitor line with no value** and only warns that it "is not a valid
+capacitor instance line, ignored", so a deck runs without the part. The deck runner now fails on
+that message.
+
+**A flat-topped 500 ps pulse has no well-defined peak time**, which gave a spurious 5.6 ps timing
+error between the transient pulse and the FFT prediction. The comparison uses the 50 % rise and
+fall crossings instead.
+
+## Lane bench
+
+**The behavioural comparators in the first lane closure answered 1 ns late**, because XSPICE's
+adc_bridge defaults to 1 ns delays. Every decision then landed on the next instant of its
+sampler, the bit comparison found a lag that hid it with zero errors, and the eye folded on
+those instants came out closed. The bridge delays are now set, and the lane test checks the eye
+as well as the bit count.
+
+**The behavioural transmitter glitched at word boundaries** because d7 was still selected when
+the next word reached the inputs. Its delay was lengthened to cover the 50 ps input edge.
+
+## cml_d2s, dcc and clk_drv
+
+**The duty trim was too weak.** A 0.4 mA converter output against a 50 uA trim moved the duty by
+only about 1.5 %, and the loop was still drifting at 60 ns. The converter now has one unit tail
+(0.2 mA) and a 75 uA trim inverter.
+
+**The duty filter was slow.** Two 1.7 ns RC sections took about 20 ns just to reach the average.
+They are now 0.43 ns sections. The larger 1 GHz ripple does no harm because it is symmetric and
+the OTA's transfer is odd.
+
+**The OTA had 7.6 mV of systematic offset (0.3 % of duty)**, because its mirror diode sat at
+0.44 V while trim sat at 0.59 V. A 6u/1u PMOS mirror leaves -0.75 mV. A 1u/2u mirror collapsed
+the diode to 0.14 V and railed the loop at 55 %.
+
+**The loop settled clk_e at 50.8 %.** It equalises the averages of clk_e and clk_o, so clk_drv's
+-6.5/+2.7 ps skew asymmetry turned into duty error. The pass gate moved to the even branch and
+was matched to the odd branch's first inverter (2.7/1.5 ps).
+
+**The clock drivers were slow.** Single-finger 28 to 32 um devices gave 39 ps edges and about
+380 ps of delay. Fingers of 2 um or less and one stage fewer give 21 to 24 ps edges and 236 ps.
+
+**The operating point failed at ff, code 127.** Gmin stepping failed and source stepping met a
+singular inner node of a dcc rppd. The strobe bench sets rshunt to 1e12 ohm, about 1 pA of leak
+per node.
