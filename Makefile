@@ -32,8 +32,11 @@ test: netlists
 signoff: netlists
 	signoff run $(CONFIG)
 
-plots: netlists
-	$(PYTHON) -m spodex.plots
+# plots from runs already made: the channel's own sweep, and the lane folder of `make lane`
+LANE_RUN ?= build/signoff/spodex.sim.lane/spec/lane/$(CORNER)/lane
+plots:
+	$(PYTHON) -m spodex.channel build/channel
+	$(PYTHON) -m spodex.plots eye $(LANE_RUN) doc/plots/eye_$(CORNER).png "lane at $(CORNER), schematic, PRBS7 at 2 Gb/s"
 
 clean:
 	rm -rf build

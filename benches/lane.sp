@@ -46,7 +46,7 @@ vother_ref other_ref 0 {0.5*vdd}
 
 * 1 Tohm from every node to ground lets source stepping finish at ff, where gmin stepping fails
 * on an inner node of a dcc rppd; it leaks about a picoampere
-.options method=gear maxord=2 reltol=@RELTOL@ rshunt=1e12
+.options klu method=gear maxord=2 reltol=@RELTOL@ rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import ngspice
+from . import measure, ngspice
 
 CODES = 128
 FINE_CODES = 4
@@ -105,30 +105,6 @@ def unwrap_delays(raw, period):
     return np.concatenate(([raw[0]], raw[0] + np.cumsum(steps)))
 
 
-def delay_steps(delays, fine_codes=FINE_CODES):
-    """Steps, their extremes, the tap-boundary steps and the span of a code sweep.
-
-    delays[k] is the delay at code k. A boundary step is the one from code
-    fine_codes*j - 1 to fine_codes*j, where the tap changes and the fine code
-    returns to zero; the group boundaries of the mux levels are among them."""
-    delays = np.asarray(delays, dtype=float)
-    if delays.ndim != 1:
-        raise ValueError("delays must be one-dimensional")
-    if len(delays) < 2 * fine_codes or len(delays) % fine_codes:
-        raise ValueError(f"{len(delays)} delays is not a whole number of taps (two or more)")
-    if not np.all(np.isfinite(delays)):
-        raise ValueError("non-finite delay")
-    steps = np.diff(delays)
-    boundary = steps[fine_codes - 1 :: fine_codes]
-    return {
-        "steps": steps,
-        "min_step": float(steps.min()),
-        "max_step": float(steps.max()),
-        "boundary_steps": boundary,
-        "span": float(delays[-1] - delays[0]),
-    }
-
-
 def mean_current(time, current, start, stop):
     """Time average of a supply current over [start, stop], positive into the circuit."""
     time = np.asarray(time, dtype=float)
@@ -163,7 +139,7 @@ def run(ctx, output=("outp", "outn"), dut=LINE_DUT, levels=("dqs_dline",), suppl
         table=table,
         hold=f"{HOLD * 1e9:g} ns",
         stop=f"{stop:.6g}",
-        tmax="10p",
+        tmax="20p",
         vdd=f"{ctx.vdd:g}",
     )
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -177,7 +153,7 @@ def run(ctx, output=("outp", "outn"), dut=LINE_DUT, levels=("dqs_dline",), suppl
     out_edges = rising_crossings(time, data["vout"])
     windows = [(code_stop(k) - PERIOD, code_stop(k)) for k in range(CODES)]
     delays = unwrap_delays(window_delays(in_edges, out_edges, windows, PERIOD), PERIOD) * 1e12
-    figures = delay_steps(delays)
+    figures = measure.delay_steps(delays, fine_per_coarse=FINE_CODES)
 
     for value in delays:
         ctx.report(f"{name}_delay_ps", value)
@@ -185,8 +161,12 @@ def run(ctx, output=("outp", "outn"), dut=LINE_DUT, levels=("dqs_dline",), suppl
         ctx.report(f"{name}_step_ps", value)
     ctx.report(f"{name}_min_step_ps", figures["min_step"])
     ctx.report(f"{name}_max_step_ps", figures["max_step"])
-    for value in figures["boundary_steps"]:
+    for value in figures["boundary_steps"].values():
         ctx.report(f"{name}_boundary_step_ps", value)
+    for value in figures["group_boundary_steps"].values():
+        ctx.report(f"{name}_group_boundary_step_ps", value)
+    ctx.report(f"{name}_min_step_code", figures["min_code"])
+    ctx.report(f"{name}_max_step_code", figures["max_code"])
     ctx.report(f"{name}_span_ps", figures["span"])
     for figure, source in supplies.items():
         ctx.report(figure, 1e3 * mean_current(time, data[f"i({source})"], START, stop))

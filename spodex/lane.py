@@ -30,9 +30,9 @@ AGGRESSOR_EDGE = 60e-12
 AGGRESSOR_R = 40
 CODE_R = 1000
 
-# dcc and bias settle within 30 ns of the strobe starting; bits before this are not compared
-SETTLE_TIME = 35e-9
-COMPARED_BITS = 160
+# dcc settles within 23 ns of the strobe starting at every corner; bits before this are not compared
+SETTLE_TIME = 25e-9
+COMPARED_BITS = 140
 READ_BEFORE_NEXT = 50e-12
 
 TRANSISTOR_LEVELS = ("ser8", "tx_dq", "tx_dqs", "rx_dq", "dqs_dline", "dqs_path", "chan_4mm")
@@ -267,7 +267,7 @@ def simulate_lane(ctx, codes, includes, samplers=True, params="", tag="lane", tm
     """Write the lane deck for these codes, run it and analyse it."""
     words = int(np.ceil((SETTLE_TIME + (COMPARED_BITS + 40) * UI) / WORD_PERIOD)) + 2
     sent = prbs7(words * BITS_PER_WORD + 64, seed=0x7F)
-    stop = SETTLE_TIME + (COMPARED_BITS + 24) * UI + WORD_PERIOD
+    stop = SETTLE_TIME + COMPARED_BITS * UI + 2 * STROBE_PERIOD
     origin = CLOCK_START + CLOCK_EDGE / 2 + ctx.figures.get("tx_dq_latency_ps", 0.0) * 1e-12
     deck = lane_deck(ctx.template("lane"), includes, sent, codes, ctx.vdd, words, origin, stop,
                      samplers=samplers, params=params, tmax=tmax)

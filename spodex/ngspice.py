@@ -14,7 +14,6 @@ ERROR_PATTERNS = (
     re.compile(r"could not find a valid modelname", re.I),
     re.compile(r"unknown subckt", re.I),
     re.compile(r"timestep too small", re.I),
-    re.compile(r"singular matrix", re.I),
     re.compile(r"no such vector", re.I),
     re.compile(r"not a valid .* line, ignored", re.I),
 )

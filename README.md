@@ -23,7 +23,79 @@ standard.
 
 ## Results
 
-@RESULTS@
+Every figure below is from simulation of the schematics (no layout is drawn yet), made on
+2026-12-20 by the lane bench (`python3 -m spodex.bench lane`) under `signoff sim` at the corner
+named. The lane row is the lane bench's own transistor run at tt on dly_code 8 and vref_code 32,
+the codes that the bench's provisional rule chose at tt. CI's `signoff run` repeats every one of
+these at tt, ss and ff and prints them. Nothing here comes from the model, which is not built yet.
+
+| specification row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, transistor lane (prbs_errors_tt) | 0 | 0 of 142 | in CI | in CI | met at tt |
+| bits compared (prbs_bits_tt) | at least 127 | 142 | in CI | in CI | met at tt |
+| data eye height at the sampler input | at least 500 mV at ss | 1203 mV | in CI | in CI | judged at ss |
+| data eye width at the sampler input | at least 0.6 UI at ss | 0.99 UI | in CI | in CI | judged at ss |
+| energy per DQ bit with a ninth of the strobe path | at most 3.6 pJ at tt | 1.88 pJ | | | met |
+| energy per DQ bit, stretch | at most 2.5 pJ at tt | 1.88 pJ | | | met |
+| delay line span (on the extracted line) | at least 600 ps at ff | 1785 ps | 2108 ps | 1558 ps | schematic only; no model bench yet |
+| delay line smallest step | at least 0 ps | 11.0 ps | 12.3 ps | 9.4 ps | schematic only; no model bench yet |
+| delay line largest step | at most 25 ps at ss | 20.9 ps | 24.8 ps | 21.3 ps | schematic only; no model bench yet |
+| sampler clock duty, mismatch, model rows, logic, flow | | | | | not built yet (signoff/pending) |
+
+Energy at tt splits into 0.81 pJ for the DQ transmitter, 0.16 pJ for the DQ receiver, 0.29 pJ
+for a ninth of the strobe transmitter and 0.62 pJ for a ninth of the strobe receive path. The
+lane's transient of 97 ns took 26 CPU minutes at tt, about 8 CPU seconds a simulated bit.
+
+| block figure (schematic) | tt | ss | ff | budget |
+|---|---|---|---|---|
+| DQ to DQS launch skew | 2.3 ps | 2.7 ps | 0.9 ps | at most 30 ps |
+| far-end 20-80 % edge | 48 ps | 80 ps | 33 ps | under 120 ps |
+| ser8 even and odd bit widths | 500.5 / 499.6 ps | 500.8 / 499.4 ps | 501.0 / 499.1 ps | |
+| ck1g edge to DQ pad | 490 ps | 692 ps | 353 ps | |
+| sampler decision time, worst over Vref 0.30 to 0.90 V at 20 mV | 239 ps | 338 ps | 174 ps | at most 350 ps |
+| Vref at codes 0 and 63 | 0.300 / 0.900 V | 0.291 / 0.849 V | 0.309 / 0.951 V | 0.30 / 0.90 V at 1.2 V |
+| strobe path delay at code 0 (pad crossing to clk_e) | 637 ps | 798 ps | | |
+| delay line current with receiver and bias | 7.8 mA | 6.9 mA | | |
+
+The eye at the sampler input at tt is in doc/plots/eye_tt.png, and the channel's loss and
+crosstalk in doc/plots/channel_loss.png. The channel loses 2.0 dB at 1 GHz (|S21| between 50 ohm
+ports at its bumps with the 200 fF end capacitances included) and loads the driver with 1.08 pF.
+
+## Blocks
+
+Every leaf is an xschem schematic on the kit's 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos), rppd
+and cap_cmim, with junction areas from the kit's pre-layout rule and wire loads estimated with
+cparasitic. The levels above are hand-written SPICE.
+
+| block | kind | function |
+|---|---|---|
+| ck_split | leaf | local clock buffer giving ck and ckb within 3 ps of each other |
+| ser_mux2 | leaf | pass-gate 2:1 mux, d1 held in a latch for half a period |
+| ser8 | SPICE | seven ser_mux2 (8:4:2:1) with a ck_split each; d0 leaves first, 7 UI plus clock-to-q after the ck250 edge |
+| tx_predrv | leaf | tapered inverters with break-before-make pull-up and pull-down drives |
+| tx_drv | leaf | unterminated push-pull driver, 40 ohm each way at tt |
+| dqs_drv | leaf | the DQ predriver and driver drawn twice, fed in tx_dqs by two replica ser_mux2 of ser8's last stage |
+| rx_sampler | leaf | two double-tail latch comparators, one with an NMOS and one with a PMOS input pair, setting one latch, so that any Vref from 0.30 to 0.90 V resolves |
+| rx_vref | leaf | 64-segment rppd ladder with a transmission-gate tree, 0.30 to 0.90 V at 1.2 V, 2.7 pF of cap_cmim |
+| cml_bias | leaf | replica-biased tail line for every CML stage, so the swing tracks the rppd loads |
+| dqs_rx | leaf | CML receiver with rppd dividers from each pad, input common mode near 0.9 V |
+| cml_buf | leaf | rppd-loaded CML buffer, 0.2 mA tail, 0.5 to 0.56 V swing a side |
+| cml_mux4 | leaf | one-hot 4:1 CML mux with neutralizing pairs |
+| cml_fine | leaf | switched cap_cmim on both outputs, 1 and 2 units |
+| dline_dec | leaf | 2:4 one-hot decoder, supply-gated in a chain so only muxes on the selected path switch |
+| dqs_dline | SPICE | 32 taps and a dummy, 11 muxes in three levels, cml_fine; code[6:2] picks the tap, code[1:0] the fine units |
+| cml_d2s | leaf | differential to single-ended converter, gain 7.9, with a trim input |
+| dcc | leaf | rppd and cap_cmim averages of clk_e and clk_o into an OTA that drives the trim |
+| clk_drv | leaf | complementary CMOS drivers for nine even and nine odd samplers and the spine |
+| dqs_path | SPICE | dqs_rx, dqs_dline, cml_d2s, clk_drv, dcc and cml_bias |
+| tx_dq, tx_dqs, rx_dq | SPICE | one DQ pin's transmitter, the strobe transmitter, one DQ pin's Vref DAC and samplers |
+| chan_4mm | model | three coupled traces, 40 RLGC sections with skin and dielectric branches, 200 fF at each end |
+
+The logic is not built yet. Two rules that the plan missed are part of its description. The delay
+search must end a passing run where neighbouring passing codes receive the PRBS shifted by an odd
+number of bits, so that a gap narrower than one tap cannot join two eyes. After the last delay
+search a marker word sets one common bit slip on all nine pins ahead of dbi_dec, so that user
+words arrive unrotated.
 
 ## Set-up
 

@@ -71,3 +71,51 @@ was matched to the odd branch's first inverter (2.7/1.5 ps).
 **The operating point failed at ff, code 127.** Gmin stepping failed and source stepping met a
 singular inner node of a dcc rppd. The strobe bench sets rshunt to 1e12 ohm, about 1 pA of leak
 per node.
+
+## Strobe delay line
+
+**The operating point came out NaN.** The rppd bodies on sub! became a floating node local to
+each subcircuit. Every rppd body is now tied to the cell's vss.
+
+**The bias loop had 17 to 21 mV of offset at ss and ff**, because the OTA that drove ibias
+directly sat 0.1 to 0.16 V away from its own mirror node. The OTA now drives a PMOS into a diode
+on ibias, which leaves about 2 mV.
+
+**The swing fell to 0.45 V at 1 GHz at ss.** A replica target that was a fixed fraction of vdd
+gave 0.47 to 0.52 V DC at ss, and the pair steers incompletely at 125 C. The replica comparison
+now mixes in about 19 % of the tail's Vgs, so the swing rises where the tails are slow.
+
+**Delay depended on the level-1 select.** With shared selects all eight level-1 muxes switched
+and coupled back into their taps through the unselected pairs' gate-drain capacitance, which
+gave tap steps of 26 to 105 ps and steps of -21 ps at tt. The decoders are now supply-gated in a
+chain, so only the muxes on the selected path get a select.
+
+**Tap steps varied within a mux group by 3.5 ps**, enough for a 25.45 ps step at ss.
+Cross-coupled neutralizing pairs in cml_mux4 hold tap steps within about 1.5 ps.
+
+**Code edges merged in the sweep stimulus.** PWL times written to four significant digits put
+both points of some 50 ps code edges at one time. Times are now written in ns with four
+decimals.
+
+## Transmitter
+
+**ck and ckb were 9 to 14 ps apart** with a 0.6/1.2 um pass gate in ck_split. A 0.4/0.8 um gate
+brings them within 3 ps at every corner.
+
+**The first launch-skew bench read 31.5 ps at ss.** DQ sat on the victim trace and the strobe
+pair on the aggressor traces of one channel, so the loads differed, and with a 40 ohm driver
+into a line of about 48 ohm the near-end step stops near half swing, where the crossing is very
+sensitive to load. The pad rise also came 22 to 27 ps after the fall. Each pin now has its own
+channel in the bench, and the predriver's NOR stack is sized so the strobe pair's rise and fall
+match within 6 ps.
+
+**A C2MOS mux gave pattern-dependent delay.** A floating node in the stacked devices shared
+charge with the output node, so an edge after a run of two or more equal bits came 6 to 14 ps
+late, and 19 ps of skew at the pad at ss. A pass-gate mux fed by driven inverters replaced it,
+which leaves 0.4 ps.
+
+**Even and odd bit widths read 500 and 491 ps** because isolated ones and zeros were averaged
+together, which made the mux's 9 ps rise-fall difference look like duty error. Each polarity is
+now averaged on its own.
+
+**The mux output edge was 63 ps at ss** with a 2.4/1.2 um output inverter. 3.2/1.6 um gives 54 ps.
