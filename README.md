@@ -23,28 +23,33 @@ standard.
 
 ## Results
 
-Every figure below is from simulation of the schematics (no layout is drawn yet), made on
-2026-12-20 by the lane bench (`python3 -m spodex.bench lane`) under `signoff sim` at the corner
-named. The lane row is the lane bench's own transistor run at tt on dly_code 8 and vref_code 32,
-the codes that the bench's provisional rule chose at tt. CI's `signoff run` repeats every one of
-these at tt, ss and ff and prints them. Nothing here comes from the model, which is not built yet.
+Every figure below is from simulation of the schematics (no layout is drawn yet). They come from
+the CI run of 2026-12-20 on a clean clone (`.ci/run`, which ran `signoff run` on
+signoff/spodex.toml and ended in SIGNOFF OPEN), where the lane bench (`python3 -m spodex.bench
+lane`) ran at each corner on the codes that its provisional rule chose there. Nothing here comes
+from the model, which is not built yet.
 
 | specification row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane (prbs_errors_tt) | 0 | 0 of 142 | in CI | in CI | met at tt |
-| bits compared (prbs_bits_tt) | at least 127 | 142 | in CI | in CI | met at tt |
-| data eye height at the sampler input | at least 500 mV at ss | 1203 mV | in CI | in CI | judged at ss |
-| data eye width at the sampler input | at least 0.6 UI at ss | 0.99 UI | in CI | in CI | judged at ss |
-| energy per DQ bit with a ninth of the strobe path | at most 3.6 pJ at tt | 1.88 pJ | | | met |
+| PRBS7 bit errors on transistors, bits compared | 0 errors, at least 127 bits | 0 of 142 | 0 of 142 | 0 of 142 | met (prbs_errors_tt, prbs_bits_tt, prbs_errors, prbs_bits) |
+| data eye height at the sampler input | at least 500 mV at ss | 1203 mV | 1141 mV | 1264 mV | met on the schematic strobe path |
+| data eye width at the sampler input | at least 0.6 UI at ss | 0.99 UI | 0.99 UI | 0.99 UI | met on the schematic strobe path |
+| energy per DQ bit with a ninth of the strobe path | at most 3.6 pJ at tt | 1.88 pJ | 1.64 pJ | 2.14 pJ | met |
 | energy per DQ bit, stretch | at most 2.5 pJ at tt | 1.88 pJ | | | met |
-| delay line span (on the extracted line) | at least 600 ps at ff | 1785 ps | 2108 ps | 1558 ps | schematic only; no model bench yet |
-| delay line smallest step | at least 0 ps | 11.0 ps | 12.3 ps | 9.4 ps | schematic only; no model bench yet |
-| delay line largest step | at most 25 ps at ss | 20.9 ps | 24.8 ps | 21.3 ps | schematic only; no model bench yet |
+| delay line span (extracted line) | at least 600 ps at ff | 1785 ps | 2108 ps | 1565 ps | schematic figure; row pending |
+| delay line smallest step | at least 0 ps | 11.0 ps | 12.3 ps | 9.4 ps | schematic figure; row pending |
+| delay line largest step | at most 25 ps at ss | 20.9 ps | 24.8 ps | 21.3 ps | schematic figure; row pending |
+| codes (provisional rule) | | dly 8, vref 32 | dly 117, vref 31 | dly 59, vref 32 | |
 | sampler clock duty, mismatch, model rows, logic, flow | | | | | not built yet (signoff/pending) |
+
+The delay line rows belong to the model bench, which is not built, so they stay pending although
+the lane bench's sweep prints them. The eye rows are judged on the schematic strobe path, because
+the drawn and extracted line is not built yet either.
 
 Energy at tt splits into 0.81 pJ for the DQ transmitter, 0.16 pJ for the DQ receiver, 0.29 pJ
 for a ninth of the strobe transmitter and 0.62 pJ for a ninth of the strobe receive path. The
-lane's transient of 97 ns took 26 CPU minutes at tt, about 8 CPU seconds a simulated bit.
+lane's transient of 97 ns took 27, 25 and 29 CPU minutes at tt, ss and ff, about 8 CPU seconds
+a simulated bit, and the whole CI run 52 minutes on 8 cores.
 
 | block figure (schematic) | tt | ss | ff | budget |
 |---|---|---|---|---|
@@ -54,10 +59,11 @@ lane's transient of 97 ns took 26 CPU minutes at tt, about 8 CPU seconds a simul
 | ck1g edge to DQ pad | 490 ps | 692 ps | 353 ps | |
 | sampler decision time, worst over Vref 0.30 to 0.90 V at 20 mV | 239 ps | 338 ps | 174 ps | at most 350 ps |
 | Vref at codes 0 and 63 | 0.300 / 0.900 V | 0.291 / 0.849 V | 0.309 / 0.951 V | 0.30 / 0.90 V at 1.2 V |
-| strobe path delay at code 0 (pad crossing to clk_e) | 637 ps | 798 ps | | |
-| delay line current with receiver and bias | 7.8 mA | 6.9 mA | | |
+| strobe path delay at code 0 (pad crossing to clk_e) | 637 ps | 798 ps | 529 ps | |
+| delay line current with receiver and bias | 7.8 mA | 6.9 mA | 8.6 mA | |
 
-The eye at the sampler input at tt is in doc/plots/eye_tt.png, and the channel's loss and
+The eye at the sampler input at tt is in doc/plots/eye_tt.png, drawn by `make plots` from a
+`signoff sim` run of the lane at tt on the same codes as CI's, and the channel's loss and
 crosstalk in doc/plots/channel_loss.png. The channel loses 2.0 dB at 1 GHz (|S21| between 50 ohm
 ports at its bumps with the 200 fF end capacitances included) and loads the driver with 1.08 pF.
 

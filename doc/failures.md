@@ -119,3 +119,14 @@ together, which made the mux's 9 ps rise-fall difference look like duty error. E
 now averaged on its own.
 
 **The mux output edge was 63 ps at ss** with a 2.4/1.2 um output inverter. 3.2/1.6 um gives 54 ps.
+
+**The first transistor lane ran past its 45 minute limit.** Its operating point took about two
+minutes (gmin stepping fails, then source stepping finishes) and the transient about 17 CPU
+seconds a nanosecond, half of it in the sixteen samplers of the other pins, over 131 ns. The lane
+now compares bits from 25 ns, after dcc has settled at every corner, stops at 97 ns, and uses KLU,
+which brought the run at tt to 26 minutes.
+
+**The deck runner counted a recovered singular matrix as a failure.** With KLU, gmin stepping
+reports a singular matrix on a noise node inside the MOS model before source stepping finds the
+operating point, and the runner stopped a lane whose transient had finished. Only errors, failed
+analyses and ignored lines now stop a run.
