@@ -1,0 +1,323 @@
+// Training sequencer.
+// After reset (or CTRL.start) every pin's Vref goes to mid code and settles for 2 us, then come a
+// delay search, a Vref search at the trained delay, a second delay search at the trained Vrefs and
+// the word alignment. Where a step finds nothing, the whole sequence starts again with every Vref
+// at the lower and then the upper quarter point (or the reverse order), round and round, until the
+// watchdog ends training at 96 us with STATUS.timeout and STATUS.fail set and the codes at their
+// defaults. Every tried code is one trial: 8 words to settle and 16 words checked.
+module seq #(
+  parameter int PINS = 9,
+  parameter int SETTLE_WORDS = 250,
+  parameter int WATCHDOG_WORDS = 12000,
+  parameter int TRIAL_SETTLE = 8,
+  parameter int TRIAL_CHECK = 16,
+  parameter int MARKER_WORDS = 16,
+  parameter int ALIGN_WORDS = 96
+) (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic               start,
+  input  logic               retry_upper_first,
+  input  logic               prbs_en,
+  input  logic               scan_en,
+  input  logic               scan_start,
+  input  logic [3:0]         scan_words_log2,
+  input  logic [6:0]         scan_dly,
+  input  logic [5:0]         scan_vref,
+
+  // checkers and received words
+  input  logic [PINS-1:0]    pin_pass,
+  input  logic [PINS*16-1:0] raw,
+  output logic               check_restart,
+  output logic               check_count,
+  output logic               prbs_restart,
+
+  // word alignment
+  input  logic               align_found,
+  output logic               align_clear,
+  output logic               align_search,
+
+  // transmit source: 0 user data, 1 PRBS, 2 zeros, 3 ones
+  output logic [1:0]         tx_source,
+
+  output logic [6:0]         dly_code,
+  output logic [PINS*6-1:0]  vref_code,
+  output logic [6:0]         trained_dly,
+  output logic [PINS*6-1:0]  trained_vref,
+  output logic               done,
+  output logic               fail,
+  output logic               timeout,
+  output logic [3:0]         phase,
+  output logic               scan_done
+);
+
+  localparam logic [3:0] IDLE = 4'd0, SETTLE = 4'd1, DELAY = 4'd2, VREF = 4'd3, DELAY2 = 4'd4,
+                         ALIGN = 4'd5, DONE = 4'd6, TIMEOUT = 4'd7, SCAN = 4'd8;
+  localparam logic [5:0] VREF_MID = 6'd32, VREF_LOW = 6'd16, VREF_HIGH = 6'd48;
+  localparam logic [6:0] DLY_DEFAULT = 7'd64;
+
+  logic [1:0]  attempt;
+  logic [15:0] watchdog;
+  logic [15:0] wait_count;
+  logic [5:0]  vref_common;
+  logic [PINS*6-1:0] vref_found;
+
+  // trial timer
+  logic        trial_stop;
+  logic        trial_active;
+  logic        trial_seen;
+  logic [15:0] trial_word;
+  logic [15:0] trial_length;
+  logic        trial_begin;
+  logic        trial_done;
+  logic [PINS*16-1:0] snapshot;
+
+  // mission PRBS check
+  logic prbs_en_seen;
+  logic mission_begin;
+  logic mission_count;
+  logic [3:0] mission_settle;
+
+  assign trial_done = trial_active && trial_seen && trial_word == 0;
+  // a scan point ends after one trial, and its counts must stay readable
+  assign check_restart = (trial_active && trial_word == 0 && !(phase == SCAN && trial_seen))
+                         || mission_begin;
+  assign prbs_restart = check_restart;
+  assign check_count = (trial_active && trial_word >= 16'(TRIAL_SETTLE)) || mission_count;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trial_active <= 1'b0;
+      trial_seen <= 1'b0;
+      trial_word <= '0;
+      snapshot <= '0;
+    end else if (trial_stop) begin
+      trial_active <= 1'b0;
+      trial_seen <= 1'b0;
+      trial_word <= '0;
+    end else if (trial_begin) begin
+      trial_active <= 1'b1;
+      trial_seen <= 1'b0;
+      trial_word <= '0;
+    end else if (trial_active) begin
+      if (trial_word == trial_length - 16'd1) begin
+        trial_word <= '0;
+        trial_seen <= 1'b1;
+        snapshot <= raw;
+      end else begin
+        trial_word <= trial_word + 16'd1;
+      end
+    end
+  end
+
+  assign mission_begin = (phase == DONE) && prbs_en && !prbs_en_seen;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      prbs_en_seen <= 1'b0;
+      mission_settle <= '0;
+      mission_count <= 1'b0;
+    end else begin
+      prbs_en_seen <= (phase == DONE) && prbs_en;
+      if (mission_begin) begin
+        mission_settle <= '0;
+        mission_count <= 1'b0;
+      end else if (phase == DONE && prbs_en) begin
+        if (mission_settle == 4'(TRIAL_SETTLE - 1)) mission_count <= 1'b1;
+        else mission_settle <= mission_settle + 4'd1;
+      end else begin
+        mission_count <= 1'b0;
+      end
+    end
+  end
+
+  // searches
+  logic       dly_start, dly_finished, dly_found;
+  logic [6:0] dly_trial_code, dly_result;
+  logic       vref_start, vref_finished, vref_found_all;
+  logic [5:0] vref_trial_code;
+  logic [PINS*6-1:0] vref_result;
+
+  dly_search #(.PINS(PINS)) delay_search (
+    .clk, .rst_n, .start(dly_start), .trial_done, .pass(pin_pass), .snapshot,
+    .code(dly_trial_code), .finished(dly_finished), .found(dly_found),
+    .result(dly_result)
+  );
+
+  vref_search #(.PINS(PINS)) reference_search (
+    .clk, .rst_n, .start(vref_start), .trial_done, .pass(pin_pass),
+    .code(vref_trial_code), .finished(vref_finished), .found(vref_found_all),
+    .result(vref_result)
+  );
+
+  // next quarter point after a failed attempt
+  function automatic logic [5:0] attempt_vref(input logic [1:0] n, input logic upper_first);
+    case (n)
+      2'd1:    return upper_first ? VREF_HIGH : VREF_LOW;
+      2'd2:    return upper_first ? VREF_LOW : VREF_HIGH;
+      default: return VREF_MID;
+    endcase
+  endfunction
+
+  logic training;
+  assign training = (phase >= SETTLE) && (phase <= ALIGN);
+
+  // a step that found nothing starts the sequence again at the next quarter point
+  logic retry;
+  always_comb
+    case (phase)
+      DELAY, DELAY2: retry = dly_finished && !dly_found;
+      VREF:          retry = vref_finished && !vref_found_all;
+      ALIGN:         retry = !align_found && wait_count == 16'(ALIGN_WORDS - 1);
+      default:       retry = 1'b0;
+    endcase
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase <= SETTLE;
+      attempt <= '0;
+      watchdog <= '0;
+      wait_count <= '0;
+      vref_common <= VREF_MID;
+      vref_found <= {PINS{VREF_MID}};
+      trained_dly <= DLY_DEFAULT;
+      trained_vref <= {PINS{VREF_MID}};
+      done <= 1'b0;
+      fail <= 1'b0;
+      timeout <= 1'b0;
+      scan_done <= 1'b0;
+      trial_begin <= 1'b0;
+      trial_stop <= 1'b0;
+      trial_length <= 16'(TRIAL_SETTLE + TRIAL_CHECK);
+      dly_start <= 1'b0;
+      vref_start <= 1'b0;
+      align_clear <= 1'b1;
+    end else begin
+      trial_begin <= 1'b0;
+      trial_stop <= 1'b0;
+      dly_start <= 1'b0;
+      vref_start <= 1'b0;
+      align_clear <= 1'b0;
+      if (training) watchdog <= watchdog + 16'd1;
+
+      if (start) begin
+        phase <= SETTLE;
+        attempt <= '0;
+        watchdog <= '0;
+        wait_count <= '0;
+        vref_common <= VREF_MID;
+        trained_dly <= DLY_DEFAULT;
+        trained_vref <= {PINS{VREF_MID}};
+        done <= 1'b0;
+        fail <= 1'b0;
+        timeout <= 1'b0;
+        trial_stop <= 1'b1;
+        align_clear <= 1'b1;
+      end else if (training && watchdog == 16'(WATCHDOG_WORDS - 1)) begin
+        phase <= TIMEOUT;
+        timeout <= 1'b1;
+        fail <= 1'b1;
+        trained_dly <= DLY_DEFAULT;
+        trained_vref <= {PINS{VREF_MID}};
+        trial_stop <= 1'b1;
+      end else begin
+        case (phase)
+          SETTLE:
+            if (wait_count == 16'(SETTLE_WORDS - 1)) begin
+              wait_count <= '0;
+              phase <= DELAY;
+              dly_start <= 1'b1;
+              trial_begin <= 1'b1;
+              trial_length <= 16'(TRIAL_SETTLE + TRIAL_CHECK);
+            end else begin
+              wait_count <= wait_count + 16'd1;
+            end
+
+          DELAY:
+            if (dly_finished && dly_found) begin
+              phase <= VREF;
+              vref_start <= 1'b1;
+              trial_begin <= 1'b1;
+            end
+
+          VREF:
+            if (vref_finished && vref_found_all) begin
+              phase <= DELAY2;
+              vref_found <= vref_result;
+              dly_start <= 1'b1;
+              trial_begin <= 1'b1;
+            end
+
+          DELAY2:
+            if (dly_finished && dly_found) begin
+              phase <= ALIGN;
+              wait_count <= '0;
+              trial_stop <= 1'b1;
+              align_clear <= 1'b1;
+            end
+
+          ALIGN:
+            if (align_found) begin
+              phase <= DONE;
+              done <= 1'b1;
+              trained_dly <= dly_result;
+              trained_vref <= vref_found;
+            end else if (wait_count != 16'(ALIGN_WORDS - 1)) begin
+              wait_count <= wait_count + 16'd1;
+            end
+
+          IDLE, DONE, TIMEOUT:
+            if (scan_en && scan_start) begin
+              phase <= SCAN;
+              scan_done <= 1'b0;
+              trial_begin <= 1'b1;
+              trial_length <= 16'(TRIAL_SETTLE) + (16'd1 << scan_words_log2);
+            end
+
+          SCAN:
+            if (trial_done) begin
+              trial_stop <= 1'b1;
+              scan_done <= 1'b1;
+              phase <= done ? DONE : (timeout ? TIMEOUT : IDLE);
+            end
+
+          default: phase <= IDLE;
+        endcase
+
+        // start again at the next quarter point
+        if (retry) begin
+          attempt <= (attempt == 2'd2) ? 2'd0 : attempt + 2'd1;
+          vref_common <= attempt_vref((attempt == 2'd2) ? 2'd0 : attempt + 2'd1, retry_upper_first);
+          phase <= SETTLE;
+          wait_count <= '0;
+          trial_stop <= 1'b1;
+        end
+      end
+    end
+  end
+
+  // codes to the views: searches while training, the scan point, else the trained codes
+  always_comb begin
+    dly_code = trained_dly;
+    vref_code = trained_vref;
+    case (phase)
+      SETTLE: vref_code = {PINS{vref_common}};
+      DELAY:  begin dly_code = dly_trial_code; vref_code = {PINS{vref_common}}; end
+      VREF:   begin dly_code = dly_result; vref_code = {PINS{vref_trial_code}}; end
+      DELAY2: begin dly_code = dly_trial_code; vref_code = vref_found; end
+      ALIGN:  begin dly_code = dly_result; vref_code = vref_found; end
+      SCAN:   begin dly_code = scan_dly; vref_code = {PINS{scan_vref}}; end
+      default: ;
+    endcase
+  end
+
+  // transmit source
+  always_comb begin
+    if (phase == ALIGN) tx_source = ((wait_count & 16'(MARKER_WORDS)) != 0) ? 2'd3 : 2'd2;
+    else if (training || phase == SCAN || (phase == DONE && prbs_en)) tx_source = 2'd1;
+    else tx_source = 2'd0;
+  end
+
+  assign align_search = (phase == ALIGN);
+
+endmodule

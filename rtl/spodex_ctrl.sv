@@ -1,0 +1,156 @@
+// Spodex byte logic on clk_word (125 MHz).
+// It trains the strobe delay and every pin's Vref on PRBS7 after reset, then aligns the received
+// words with a marker, and carries user words through DBI-AC to and from the nine pins. A word
+// is 16 beats of 8 DQ bits; each pin carries 16 bits a word, bit 0 first, handed to the
+// serializer as two bytes on clk_ser (250 MHz, rising edges aligned with clk_word).
+module spodex_ctrl #(
+  parameter int PINS = 9
+) (
+  input  logic               clk_word,
+  input  logic               clk_ser,
+  input  logic               rst_n,
+
+  input  logic [7:0]         reg_address,
+  input  logic               reg_write,
+  input  logic [31:0]        reg_write_data,
+  output logic [31:0]        reg_read_data,
+
+  input  logic [127:0]       tx_user,
+  output logic [127:0]       rx_user,
+
+  output logic [PINS*8-1:0]  tx_ser,
+  input  logic [PINS*16-1:0] rx_word,
+  output logic [6:0]         dly_code,
+  output logic [PINS*6-1:0]  vref_code
+);
+
+  localparam int DBI_PIN = 8;
+
+  // registers
+  logic start, dbi_en, prbs_en, force_codes, scan_en, retry_upper_first;
+  logic [6:0] dly_override;
+  logic [PINS*6-1:0] vref_override;
+  logic scan_start;
+  logic [6:0] scan_dly;
+  logic [5:0] scan_vref;
+  logic [3:0] scan_words_log2;
+  logic done, fail, timeout, scan_done;
+  logic [3:0] phase;
+  logic [3:0] slip;
+  logic [6:0] trained_dly;
+  logic [PINS*6-1:0] trained_vref;
+  logic [PINS*32-1:0] errors;
+
+  regs #(.PINS(PINS)) registers (
+    .clk(clk_word), .rst_n, .address(reg_address), .write(reg_write),
+    .write_data(reg_write_data), .read_data(reg_read_data),
+    .start, .dbi_en, .prbs_en, .force_codes, .scan_en, .retry_upper_first,
+    .dly_override, .vref_override, .scan_start, .scan_dly, .scan_vref, .scan_words_log2,
+    .done, .fail, .timeout, .phase, .slip, .scan_done, .trained_dly, .trained_vref, .errors
+  );
+
+  // checkers, one per sampler
+  logic check_restart, check_count, prbs_restart;
+  logic [PINS-1:0] pin_pass;
+
+  for (genvar p = 0; p < PINS; p++) begin : pin
+    logic [7:0] even_bits, odd_bits;
+    logic even_locked, odd_locked, even_toggled, odd_toggled;
+    logic [15:0] even_errors, odd_errors;
+
+    always_comb
+      for (int i = 0; i < 8; i++) begin
+        even_bits[i] = rx_word[p*16 + 2*i];
+        odd_bits[i] = rx_word[p*16 + 2*i + 1];
+      end
+
+    prbs_chk even_checker (
+      .clk(clk_word), .rst_n, .restart(check_restart), .count_en(check_count), .word_valid(1'b1),
+      .bits(even_bits), .locked(even_locked), .all_words_toggled(even_toggled), .errors(even_errors)
+    );
+
+    prbs_chk odd_checker (
+      .clk(clk_word), .rst_n, .restart(check_restart), .count_en(check_count), .word_valid(1'b1),
+      .bits(odd_bits), .locked(odd_locked), .all_words_toggled(odd_toggled), .errors(odd_errors)
+    );
+
+    assign pin_pass[p] = even_locked && odd_locked && even_toggled && odd_toggled
+                         && even_errors == 16'd0 && odd_errors == 16'd0;
+    assign errors[p*32 +: 32] = {odd_errors, even_errors};
+  end
+
+  // sequencer and searches
+  logic align_found, align_clear, align_search;
+  logic [1:0] tx_source;
+  logic [6:0] trial_dly;
+  logic [PINS*6-1:0] trial_vref;
+
+  seq #(.PINS(PINS)) sequencer (
+    .clk(clk_word), .rst_n, .start, .retry_upper_first, .prbs_en, .scan_en, .scan_start,
+    .scan_words_log2, .scan_dly, .scan_vref, .pin_pass, .raw(rx_word),
+    .check_restart, .check_count, .prbs_restart,
+    .align_found, .align_clear, .align_search, .tx_source,
+    .dly_code(trial_dly), .vref_code(trial_vref), .trained_dly, .trained_vref,
+    .done, .fail, .timeout, .phase, .scan_done
+  );
+
+  assign dly_code = force_codes ? dly_override : trial_dly;
+  assign vref_code = force_codes ? vref_override : trial_vref;
+
+  // transmit words
+  logic [PINS*16-1:0] prbs_word;
+  logic [127:0] tx_dq;
+  logic [15:0] tx_dbi;
+  logic [PINS*16-1:0] tx_word;
+
+  prbs_gen #(.PINS(PINS)) generator (
+    .clk(clk_word), .rst_n, .restart(prbs_restart), .advance(1'b1), .word(prbs_word)
+  );
+
+  dbi_enc encoder (
+    .clk(clk_word), .rst_n, .enable(dbi_en), .advance(tx_source == 2'd0),
+    .data(tx_user), .dq(tx_dq), .dbi(tx_dbi)
+  );
+
+  always_comb begin
+    case (tx_source)
+      2'd1: tx_word = prbs_word;
+      2'd2: tx_word = '0;
+      2'd3: tx_word = '1;
+      default: begin
+        for (int j = 0; j < 8; j++)
+          for (int k = 0; k < 16; k++)
+            tx_word[j*16 + k] = tx_dq[8*k + j];
+        tx_word[DBI_PIN*16 +: 16] = tx_dbi;
+      end
+    endcase
+  end
+
+  gearbox #(.PINS(PINS)) serializer_feed (
+    .clk_word, .clk_ser, .rst_n, .word(tx_word), .ser(tx_ser)
+  );
+
+  // receive words
+  logic [PINS*16-1:0] aligned;
+  logic [127:0] rx_dq;
+  logic [127:0] rx_data;
+
+  word_align #(.PINS(PINS)) alignment (
+    .clk(clk_word), .rst_n, .clear(align_clear), .search(align_search), .raw(rx_word),
+    .found(align_found), .slip, .aligned
+  );
+
+  always_comb
+    for (int j = 0; j < 8; j++)
+      for (int k = 0; k < 16; k++)
+        rx_dq[8*k + j] = aligned[j*16 + k];
+
+  dbi_dec decoder (
+    .enable(dbi_en), .dq(rx_dq), .dbi(aligned[DBI_PIN*16 +: 16]), .data(rx_data)
+  );
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) rx_user <= '0;
+    else rx_user <= rx_data;
+
+endmodule
