@@ -53,7 +53,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
-wrdata lane.dat v(dq_pad) v(dq_rx) v(dqs_t_rx) v(dqs_c_rx) v(clk_e) v(clk_o) v(q_e) v(q_o) v(xrx.vref) i(vtxdq) i(vrxdq) i(vtxdqs) i(vrxdqs) i(vload)
+wrdata lane.dat v(dq_pad) v(dq_rx) v(dqs_t_rx) v(dqs_c_rx) v(clk_e) v(clk_o) v(q_e) v(q_o) v(xrx.vref) @TRIM_PROBE@ i(vtxdq) i(vrxdq) i(vtxdqs) i(vrxdqs) i(vload)
 .endc
 
 .end

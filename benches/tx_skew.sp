@@ -35,7 +35,7 @@ rquiet_c2 quiet_c2 0 40
 .options method=gear maxord=2 reltol=1e-3
 .control
 set num_threads=1
-tran @STEP@ @STOP@
+tran @STEP@ @STOP@ 0 @TMAX@
 set wr_singlescale
 set wr_vecnames
 wrdata @OUTPUT@ v(ck250) v(ck1g) v(xdq.serial) v(dq) v(dq_far) v(t) v(c) i(vdd_dq) i(vdd_dqs)

@@ -1,7 +1,6 @@
-"""Strobe delay line: every code in one transient, delay and steps against code."""
+"""Strobe delay line: delay against code, each code held in turn in one transient."""
 
 import resource
-import sys
 
 import numpy as np
 
@@ -9,11 +8,19 @@ from . import measure, ngspice
 
 CODES = 128
 FINE_CODES = 4
+TAPS = CODES // FINE_CODES
 PERIOD = 1e-9
-HOLD = 3e-9
 START = 5e-9
 CODE_EDGE = 50e-12
 CODE_BITS = 7
+
+# A code change disturbs the line for up to about 1 ns, so each code is held
+# for two strobe periods and read in the second.
+HOLD = 2e-9
+TMAX = 20e-12
+
+# the tap whose fine steps stand for every tap's in the short table
+FINE_TAP = TAPS // 2
 
 # bias, receiver and line on their own supplies, with one CML pair standing in for cml_d2s
 LINE_DUT = """\
@@ -33,24 +40,48 @@ LINE_SUPPLIES = {
 }
 
 
-def code_stop(code):
-    """End of the window that holds code (code 0 runs from time 0)."""
-    return START + code * HOLD
+def window_stop(index, start=START, hold=HOLD):
+    """End of the window that holds the index-th code of a sequence (the first runs from time 0)."""
+    return start + index * hold
 
 
-def code_waveforms(vdd, codes=CODES, start=START, hold=HOLD, edge=CODE_EDGE):
-    """PWL sources for code6..code0, code k from start + (k-1)*hold (code 0 from time 0)."""
+def code_waveforms(vdd, sequence, start=START, hold=HOLD, edge=CODE_EDGE):
+    """PWL sources for code6..code0 stepping through sequence, one code a hold after start."""
+    sequence = [int(code) for code in sequence]
+    if not sequence or min(sequence) < 0 or max(sequence) >= CODES:
+        raise ValueError(f"codes must lie in 0..{CODES - 1}")
     lines = []
     for bit in reversed(range(CODE_BITS)):
-        points = [(0.0, 0.0)]
-        for code in range(1, codes):
-            old, new = (code - 1) >> bit & 1, code >> bit & 1
+        points = [(0.0, vdd * (sequence[0] >> bit & 1))]
+        for index in range(1, len(sequence)):
+            old, new = sequence[index - 1] >> bit & 1, sequence[index] >> bit & 1
             if old != new:
-                at = start + (code - 1) * hold
+                at = window_stop(index - 1, start, hold)
                 points += [(at, vdd * old), (at + edge, vdd * new)]
         pwl = " ".join(f"{t * 1e9:.4f}n {v:.4g}" for t, v in points)
         lines.append(f"Vcode{bit} code{bit} 0 pwl({pwl})")
     return "\n".join(lines)
+
+
+def short_sequence(fine_tap=FINE_TAP):
+    """Every tap at fine code 0, then the other fine codes of one tap."""
+    return [FINE_CODES * tap for tap in range(TAPS)] + [FINE_CODES * fine_tap + f for f in range(1, FINE_CODES)]
+
+
+def short_table(raw, period, fine_tap=FINE_TAP):
+    """128 delays from a short sweep's raw delays (modulo one period, in short_sequence's order).
+
+    Each code's delay is its tap's at fine code 0 plus the fine increment measured
+    at fine_tap. The increments are taken modulo a period about zero, so they
+    can't be unwrapped wrongly after the jump back from the last tap."""
+    raw = np.asarray(raw, dtype=float)
+    if raw.shape != (TAPS + FINE_CODES - 1,):
+        raise ValueError(f"need {TAPS + FINE_CODES - 1} raw delays, got {raw.shape}")
+    taps = unwrap_delays(raw[:TAPS], period)
+    increments = raw[TAPS:] - raw[fine_tap]
+    increments = increments - period * np.round(increments / period)
+    fine = np.concatenate(([0.0], increments))
+    return (taps[:, None] + fine[None, :]).reshape(CODES)
 
 
 def rising_crossings(time, signal):
@@ -123,36 +154,44 @@ def output_vector(output):
     return f"let vout = v({positive}) - v({negative})"
 
 
-def run(ctx, output=("outp", "outn"), dut=LINE_DUT, levels=("dqs_dline",), supplies=None, name="dline"):
-    """Sweep every code through dut and report the delay figures of node output."""
+def sweep(ctx, sequence, name, output=("outp", "outn"), dut=LINE_DUT, levels=("dqs_dline",), supplies=None,
+          hold=HOLD, tmax=TMAX):
+    """One transient through the code sequence; raw delays modulo a period, and the table."""
     supplies = LINE_SUPPLIES if supplies is None else supplies
-    stop = code_stop(CODES - 1)
+    stop = window_stop(len(sequence) - 1, hold=hold)
     table = "sweep.txt"
     vectors = " ".join(f"i({source})" for source in supplies.values())
     deck = ngspice.fill(
         ctx.template("dline_sweep"),
         includes=ctx.includes(*levels),
         dut=dut,
-        codes=code_waveforms(ctx.vdd),
+        codes=code_waveforms(ctx.vdd, sequence, hold=hold),
         output=output_vector(output),
         supplies=vectors,
         table=table,
-        hold=f"{HOLD * 1e9:g} ns",
+        hold=f"{hold * 1e9:g} ns",
         stop=f"{stop:.6g}",
-        tmax="20p",
+        tmax=f"{tmax:.3g}",
         vdd=f"{ctx.vdd:g}",
     )
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    ctx.simulate(f"{name}_sweep", deck)
+    ctx.simulate(name, deck)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    print(f"{name} sweep: {cpu:.1f} CPU s", file=sys.stderr)
+    ctx.report(f"{name}_cpu_s", cpu)
 
-    data = ngspice.read_table(ctx.workdir / f"{name}_sweep" / table)
+    data = ngspice.read_table(ctx.workdir / name / table)
     time = data["time"]
     in_edges = rising_crossings(time, data["vin"])
     out_edges = rising_crossings(time, data["vout"])
-    windows = [(code_stop(k) - PERIOD, code_stop(k)) for k in range(CODES)]
-    delays = unwrap_delays(window_delays(in_edges, out_edges, windows, PERIOD), PERIOD) * 1e12
+    windows = [(window_stop(k, hold=hold) - PERIOD, window_stop(k, hold=hold)) for k in range(len(sequence))]
+    return window_delays(in_edges, out_edges, windows, PERIOD), data, stop
+
+
+def run(ctx, output=("outp", "outn"), dut=LINE_DUT, levels=("dqs_dline",), supplies=None, name="dline"):
+    """Sweep every code through dut and report the delay figures of node output."""
+    supplies = LINE_SUPPLIES if supplies is None else supplies
+    raw, data, stop = sweep(ctx, range(CODES), f"{name}_sweep", output, dut, levels, supplies)
+    delays = unwrap_delays(raw, PERIOD) * 1e12
     figures = measure.delay_steps(delays, fine_per_coarse=FINE_CODES)
 
     for value in delays:
@@ -169,5 +208,16 @@ def run(ctx, output=("outp", "outn"), dut=LINE_DUT, levels=("dqs_dline",), suppl
     ctx.report(f"{name}_max_step_code", figures["max_code"])
     ctx.report(f"{name}_span_ps", figures["span"])
     for figure, source in supplies.items():
-        ctx.report(figure, 1e3 * mean_current(time, data[f"i({source})"], START, stop))
+        ctx.report(figure, 1e3 * mean_current(data["time"], data[f"i({source})"], START, stop))
+    return delays
+
+
+def run_short(ctx, name="dline_short"):
+    """The 32 taps at fine code 0 and the fine steps of one tap; 128 delays in ps for training."""
+    raw, _, _ = sweep(ctx, short_sequence(), name)
+    delays = short_table(raw, PERIOD) * 1e12
+    fine = delays[FINE_CODES * FINE_TAP:FINE_CODES * (FINE_TAP + 1)] - delays[FINE_CODES * FINE_TAP]
+    for value in fine[1:]:
+        ctx.report(f"{name}_fine_ps", value)
+    ctx.report(f"{name}_span_ps", delays[-1] - delays[0])
     return delays

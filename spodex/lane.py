@@ -1,5 +1,6 @@
 """The lane: PRBS7 through the DQ transmitter, the interposer and the receiver, on codes from a file."""
 
+import importlib
 import os
 import resource
 import time
@@ -30,10 +31,19 @@ AGGRESSOR_EDGE = 60e-12
 AGGRESSOR_R = 40
 CODE_R = 1000
 
-# dcc settles within 23 ns of the strobe starting at every corner; bits before this are not compared
+# The run allows SETTLE_TIME for dcc, which settles in 13 to 27 ns from a cold
+# start. Bits are compared from the later of the first bits through the
+# transmitter and the end of the settling that analyse finds in the trim.
 SETTLE_TIME = 25e-9
-COMPARED_BITS = 140
+TMAX = 10e-12
+FIRST_COMPARED = 6e-9
+COMPARED_BITS = 132
 READ_BEFORE_NEXT = 50e-12
+
+# The trim has settled once every later period's mean stays this close to the
+# last periods' mean. At tt 10 mV of trim moves clk_e's duty by 0.16 %.
+TRIM_TOLERANCE = 5e-3
+TRIM_TAIL_PERIODS = 8
 
 TRANSISTOR_LEVELS = ("ser8", "tx_dq", "tx_dqs", "rx_dq", "dqs_dline", "dqs_path", "chan_4mm")
 
@@ -43,17 +53,35 @@ class Codes:
     dly_code: int
     vref_code: int
     source: str
+    pin_vref_codes: tuple = ()
+    train_time_us: float = None
+    status: str = None
 
     def check(self):
         if not 0 <= self.dly_code < DLY_CODES:
             raise ValueError(f"dly_code {self.dly_code} outside 0..{DLY_CODES - 1}")
-        if not 0 <= self.vref_code < VREF_CODES:
-            raise ValueError(f"vref_code {self.vref_code} outside 0..{VREF_CODES - 1}")
+        for code in (self.vref_code, *self.pin_vref_codes):
+            if not 0 <= code < VREF_CODES:
+                raise ValueError(f"Vref code {code} outside 0..{VREF_CODES - 1}")
+        if self.pin_vref_codes and len(self.pin_vref_codes) != PINS:
+            raise ValueError(f"{len(self.pin_vref_codes)} pin Vref codes, {PINS} expected")
+        if self.pin_vref_codes and self.pin_vref_codes[0] != self.vref_code:
+            raise ValueError(f"vref_code {self.vref_code} differs from pin 0's {self.pin_vref_codes[0]}")
+        if self.status not in (None, "done", "timeout"):
+            raise ValueError(f"status {self.status!r} is neither done nor timeout")
+        if self.train_time_us is not None and not (np.isfinite(self.train_time_us) and self.train_time_us >= 0):
+            raise ValueError(f"train_time_us {self.train_time_us} is not a time")
         return self
 
 
+CODE_KEYS = {"dly_code", "vref_code", "source", "train_time_us", "status"} | {f"vref_code_{pin}" for pin in range(PINS)}
+
+
 def read_codes(path):
-    """Codes file: 'dly_code = N', 'vref_code = N' and 'source = words' lines."""
+    """A codes file: 'key = value' lines, '#' comments.
+
+    dly_code is needed, and the lane's Vref code as vref_code, vref_code_0 or
+    both. The pin codes, if any, come all nine together."""
     path = Path(path)
     if not path.exists():
         raise ValueError(f"codes file {path} is missing")
@@ -65,9 +93,22 @@ def read_codes(path):
         if "=" not in line:
             raise ValueError(f"{path}:{number}: unparsed line")
         key, value = (part.strip() for part in line.split("=", 1))
+        if key not in CODE_KEYS:
+            raise ValueError(f"{path}:{number}: unknown key {key!r}")
+        if key in fields:
+            raise ValueError(f"{path}:{number}: {key} given twice")
         fields[key] = value
     try:
-        codes = Codes(int(fields["dly_code"]), int(fields["vref_code"]), fields.get("source", str(path)))
+        pins = [fields[f"vref_code_{pin}"] for pin in range(PINS) if f"vref_code_{pin}" in fields]
+        if pins and len(pins) != PINS:
+            raise ValueError(f"{len(pins)} of the {PINS} pin Vref codes")
+        pin_codes = tuple(int(code) for code in pins)
+        lane_code = int(fields["vref_code"]) if "vref_code" in fields else pin_codes[0] if pin_codes else None
+        if lane_code is None:
+            raise KeyError("vref_code")
+        train = float(fields["train_time_us"]) if "train_time_us" in fields else None
+        codes = Codes(int(fields["dly_code"]), lane_code, fields.get("source", str(path)), pin_codes, train,
+                      fields.get("status"))
     except KeyError as exc:
         raise ValueError(f"{path}: no {exc.args[0]}") from exc
     except ValueError as exc:
@@ -76,9 +117,25 @@ def read_codes(path):
 
 
 def write_codes(path, codes):
-    Path(path).write_text(
-        f"dly_code = {codes.dly_code}\nvref_code = {codes.vref_code}\nsource = {codes.source}\n"
-    )
+    lines = [f"dly_code = {codes.dly_code}", f"vref_code = {codes.vref_code}"]
+    lines += [f"vref_code_{pin} = {code}" for pin, code in enumerate(codes.pin_vref_codes)]
+    if codes.train_time_us is not None:
+        lines.append(f"train_time_us = {codes.train_time_us:g}")
+    if codes.status is not None:
+        lines.append(f"status = {codes.status}")
+    lines.append(f"source = {codes.source}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def model_error(model_value, transistor_value):
+    """The model's error against the transistors, in percent of the transistor figure."""
+    model_value = float(model_value)
+    transistor_value = float(transistor_value)
+    if not (np.isfinite(model_value) and np.isfinite(transistor_value)):
+        raise ValueError("model and transistor figures must be finite")
+    if transistor_value == 0:
+        raise ValueError("the transistor figure is zero, so no error in percent can be given")
+    return 100.0 * abs(model_value - transistor_value) / abs(transistor_value)
 
 
 def wrap_ui(x):
@@ -159,10 +216,20 @@ def sources(sent, codes, vdd, aggressor_origin, words):
     return "\n".join(lines)
 
 
-def other_samplers():
-    """Eight more pins' even and odd samplers on the uncounted supply."""
+def other_samplers(count=PINS - 1):
+    """The other pins' even and odd samplers on the uncounted supply, one instance a phase.
+
+    m multiplies every device in the cell, so one instance loads its clock as count do."""
+    return "\n".join(
+        f"xs_other_{phase} other_in other_ref clk_{phase} oq_{phase} oqb_{phase} vdd_load 0 rx_sampler m={count}"
+        for phase in ("e", "o")
+    )
+
+
+def separate_samplers(count=PINS - 1):
+    """The same loads as sixteen separate instances, to check other_samplers against."""
     lines = []
-    for pin in range(PINS - 1):
+    for pin in range(count):
         for phase in ("e", "o"):
             lines.append(
                 f"xs{pin}{phase} other_in other_ref clk_{phase} oq{pin}{phase} oqb{pin}{phase} vdd_load 0 rx_sampler"
@@ -170,8 +237,15 @@ def other_samplers():
     return "\n".join(lines)
 
 
+def loads(samplers):
+    """Sampler loads on clk_e and clk_o: True for the m instances, False for none, or given lines."""
+    if isinstance(samplers, str):
+        return samplers
+    return other_samplers() if samplers else "* none in this run"
+
+
 def lane_deck(template, includes, sent, codes, vdd, words, aggressor_origin, stop, samplers=True,
-              tstep=5e-12, tmax=5e-12, reltol=1e-3, params=""):
+              tstep=5e-12, tmax=5e-12, reltol=1e-3, params="", trim=True):
     return ngspice.fill(
         template,
         includes=includes + ("\n" + params if params else ""),
@@ -179,16 +253,20 @@ def lane_deck(template, includes, sent, codes, vdd, words, aggressor_origin, sto
         clock_edge=f"{CLOCK_EDGE:.4e}",
         clock_r=CLOCK_R,
         sources=sources(sent, codes, vdd, aggressor_origin, words),
-        other_samplers=other_samplers() if samplers else "* none in this run",
+        other_samplers=loads(samplers),
         reltol=reltol,
         tstep=f"{tstep:.3e}",
         tstop=f"{stop:.4e}",
         tmax=f"{tmax:.3e}",
+        trim_probe="v(xpath.trim)" if trim else "",
     )
 
 
 @dataclass
 class LaneResult:
+    trim_settled_ns: float
+    trim_drift_mv: float
+    first_compared_ns: float
     bit_errors: int
     bits_compared: int
     lag: int
@@ -202,12 +280,62 @@ class LaneResult:
     vref_v: float
 
 
-def analyse(table, sent, vdd, settle=SETTLE_TIME):
-    """Compare the sampler outputs with the bits sent, and measure eye and energy."""
+def period_means(t, wave, rises):
+    """(end of period, mean of wave) for each clock period, rise to rise."""
+    t = np.asarray(t, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    rises = np.asarray(rises, dtype=float)
+    if t.ndim != 1 or t.shape != wave.shape or not np.all(np.isfinite(wave)):
+        raise ValueError("t and wave must be equal finite 1-D arrays")
+    if rises.size < 2:
+        raise ValueError("fewer than two clock rises")
+    means = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        grid = np.concatenate(([begin], t[(t > begin) & (t < end)], [end]))
+        means.append(np.trapezoid(np.interp(grid, t, wave), grid) / (end - begin))
+    return rises[1:], np.array(means)
+
+
+def trim_settling(ends, means, tolerance=TRIM_TOLERANCE, tail=TRIM_TAIL_PERIODS):
+    """Time after which every period mean of the trim stays within tolerance of the last ones' mean."""
+    ends = np.asarray(ends, dtype=float)
+    means = np.asarray(means, dtype=float)
+    if ends.shape != means.shape or ends.ndim != 1 or ends.size <= tail:
+        raise ValueError(f"need more than {tail} trim periods")
+    final = means[-tail:].mean()
+    if np.ptp(means[-tail:]) > tolerance:
+        raise ValueError("the trim is still moving at the end of the record")
+    outside = np.flatnonzero(np.abs(means - final) > tolerance)
+    return float(ends[outside[-1]]) if outside.size else float(ends[0])
+
+
+def trim_drift(ends, means, start, stop):
+    """Largest minus smallest period mean of the trim over the periods ending in [start, stop]."""
+    ends = np.asarray(ends, dtype=float)
+    means = np.asarray(means, dtype=float)
+    inside = means[(ends >= start) & (ends <= stop)]
+    if inside.size == 0:
+        raise ValueError("no trim period in the compared window")
+    return float(inside.max() - inside.min())
+
+
+def analyse(table, sent, vdd, settle=None):
+    """Compare the sampler outputs with the bits sent, and measure eye and energy.
+
+    Bits are compared from settle, or where that is None, from the end of dcc's
+    settling found in the trim (and never before FIRST_COMPARED)."""
     t = table["time"]
     half = vdd / 2
     rises = measure.crossings(t, table["v(clk_e)"], half, "rise")
     falls = measure.crossings(t, table["v(clk_e)"], half, "fall")
+    trim = "v(xpath.trim)" in table
+    if trim:
+        ends, means = period_means(t, table["v(xpath.trim)"], rises)
+        trim_settled = trim_settling(ends, means)
+    if settle is None:
+        if not trim:
+            raise ngspice.SimulationError("no trim in the lane's output to find dcc's settling")
+        settle = max(FIRST_COMPARED, trim_settled)
 
     # an instant's decision is read just before that sampler's next clock edge
     instants, outputs = [], []
@@ -249,6 +377,9 @@ def analyse(table, sent, vdd, settle=SETTLE_TIME):
     total, shares = measure.energy_per_bit(parts, count)
 
     return LaneResult(
+        trim_settled_ns=trim_settled * 1e9 if trim else None,
+        trim_drift_mv=trim_drift(ends, means, instants[0], instants[-1]) * 1e3 if trim else None,
+        first_compared_ns=instants[0] * 1e9,
         bit_errors=errors,
         bits_compared=compared,
         lag=lag,
@@ -263,23 +394,31 @@ def analyse(table, sent, vdd, settle=SETTLE_TIME):
     )
 
 
-def simulate_lane(ctx, codes, includes, samplers=True, params="", tag="lane", tmax=5e-12):
-    """Write the lane deck for these codes, run it and analyse it."""
-    words = int(np.ceil((SETTLE_TIME + (COMPARED_BITS + 40) * UI) / WORD_PERIOD)) + 2
+def simulate_lane(ctx, codes, includes, samplers=True, params="", tag="lane", tmax=5e-12, trim=False,
+                  settle=SETTLE_TIME):
+    """Write the lane deck for these codes, run it and analyse it.
+
+    settle is the time the run allows for dcc before its compared bits; with
+    trim, bits are compared from where the trim is found settled."""
+    words = int(np.ceil((settle + (COMPARED_BITS + 40) * UI) / WORD_PERIOD)) + 2
     sent = prbs7(words * BITS_PER_WORD + 64, seed=0x7F)
-    stop = SETTLE_TIME + COMPARED_BITS * UI + 2 * STROBE_PERIOD
+    stop = settle + COMPARED_BITS * UI + 2 * STROBE_PERIOD
     origin = CLOCK_START + CLOCK_EDGE / 2 + ctx.figures.get("tx_dq_latency_ps", 0.0) * 1e-12
     deck = lane_deck(ctx.template("lane"), includes, sent, codes, ctx.vdd, words, origin, stop,
-                     samplers=samplers, params=params, tmax=tmax)
+                     samplers=samplers, params=params, tmax=tmax, trim=trim)
     workdir = ctx.workdir / tag
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     ngspice.run(deck, workdir, name=tag)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - start
     table = ngspice.read_table(workdir / "lane.dat")
-    return analyse(table, sent, ctx.vdd), cpu, stop
+    return analyse(table, sent, ctx.vdd, settle=None if trim else settle), cpu, stop
 
 
 def report(ctx, result, codes, cpu, stop):
+    if result.trim_settled_ns is not None:
+        ctx.report("trim_settled_ns", result.trim_settled_ns)
+        ctx.report("trim_drift_mv", result.trim_drift_mv)
+    ctx.report("first_compared_ns", result.first_compared_ns)
     ctx.report("bit_errors", result.bit_errors)
     ctx.report("bits_compared", result.bits_compared)
     ctx.report("second_lag_errors", result.second_best_errors)
@@ -297,34 +436,63 @@ def report(ctx, result, codes, cpu, stop):
     ctx.report("lane_cpu_s_per_bit", cpu / (stop / UI))
 
 
-def run(ctx):
-    """Block benches that set the codes, then the transistor lane."""
+def model_prepare(ctx):
+    """The model's training for this corner (codes_path and params), or None where no model is built."""
+    try:
+        model = importlib.import_module(f"{__package__}.model")
+    except ModuleNotFoundError as exc:
+        if exc.name != f"{__package__}.model":
+            raise
+        return None
+    return model.prepare(ctx, full_sweep=False)
+
+
+def provisional(ctx):
+    """Block benches and the provisional code rule; the codes file's path and the path delays (ps)."""
     from . import dline, sampler, strobe, tx
 
     tx.run(ctx)
-    sampler.run(ctx)
+    dac = sampler.run(ctx)["vref_v"]
 
-    # strobe-path delay against code: the line's sweep, placed by the whole path at code 0
-    line = np.asarray(dline.run(ctx))
+    # strobe-path delay against code: the short table, placed by the whole path at code 0
+    line = np.asarray(dline.run_short(ctx))
     start = strobe.simulate_code(ctx, 0, strobe.lumped_loads())
     ctx.report("strobe_delay_code0_ps", start["strobe_delay_ps"])
     path = line - line[0] + start["strobe_delay_ps"]
 
-    given = os.environ.get("SPODEX_CODES")
-    if given:
-        path_file = Path(given)
-    else:
-        path_file = ctx.workdir / "codes.txt"
-        write_codes(path_file, provisional_codes(
-            path * 1e-12,
-            (ctx.figures["tx_dq_latency_ps"] - ctx.figures["tx_dqs_latency_ps"]) * 1e-12,
-            ctx.figures["vref_min_v"],
-            ctx.figures["vref_max_v"],
-            ctx.vdd,
-        ))
-    codes = read_codes(path_file)
-    print(f"codes: {codes.source}", flush=True)
-    ctx.report("strobe_path_delay_ps", path[codes.dly_code])
+    codes_path = ctx.workdir / "codes.txt"
+    write_codes(codes_path, provisional_codes(
+        path * 1e-12,
+        (ctx.figures["tx_dq_latency_ps"] - ctx.figures["tx_dqs_latency_ps"]) * 1e-12,
+        dac[0],
+        dac[-1],
+        ctx.vdd,
+    ))
+    return codes_path, path
 
-    result, cpu, stop = simulate_lane(ctx, codes, ctx.includes(*TRANSISTOR_LEVELS), tmax=10e-12)
+
+def run(ctx):
+    """Codes from the model's training where the model is built, else from the
+    provisional rule (or SPODEX_CODES), then the transistor lane."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    given = os.environ.get("SPODEX_CODES")
+
+    # training on the model
+    prepared = model_prepare(ctx)
+    path = None
+    if prepared is not None:
+        codes_path = Path(prepared.codes_path)
+    else:
+        codes_path, path = provisional(ctx)
+    if given:
+        codes_path = Path(given)
+
+    codes = read_codes(codes_path)
+    print(f"codes: {codes.source}", flush=True)
+    if path is not None:
+        ctx.report("strobe_path_delay_ps", path[codes.dly_code])
+
+    result, cpu, stop = simulate_lane(ctx, codes, ctx.includes(*TRANSISTOR_LEVELS), tmax=TMAX, trim=True)
     report(ctx, result, codes, cpu, stop)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    ctx.report("cpu_s", after - before)

@@ -1,12 +1,13 @@
-"""Sampler bench: decision time against Vref, and the Vref DAC at every code.
+"""Sampler bench: decision time, the Vref DAC, and the pin receiver's offset, aperture and noise.
 
-A transient runs rx_sampler alone with ref stepped through REFS behind a bench
-resistor and its input 20 mV above and below ref on alternate strobe periods,
-so every measured decision flips both outputs. Operating points then step
-rx_vref through its 64 codes. The receiver's energy per bit is one sampler
-decision at mid-range plus the ladder's share of a UI."""
+The lone sampler's ref steps through REFS behind a bench resistor with its
+input 20 mV above and below ref on alternate periods, so every measured
+decision flips both outputs. The energy per bit is one decision at mid-range
+plus the ladder's share of a UI."""
 
 import re
+import resource
+from pathlib import Path
 
 import numpy as np
 
@@ -21,6 +22,7 @@ CLK_DELAY = 0.5e-9
 PERIODS_PER_REF = 3
 LOAD = "5f"
 STEP = "2p"
+TMAX = "10p"
 ENERGY_REF = 0.60
 
 # the first period after a ref step lets ref settle behind its 100 ohm and 2 pF
@@ -28,9 +30,31 @@ MEASURED = (1, 2)
 
 CODES = 64
 ENERGY_CODE = 32
+PIN_CODE = 32
+
+# Pin receiver schedule, in clk_e periods. Each period holds one offset for both
+# samplers, alternating in sign so that every decision differs from the last.
+# The offset is found to half the gap between neighbouring steps, so 0.25 mV
+# near zero.
+WARMUP_PERIODS = 2
+OFFSETS = (-16e-3, 16e-3, -8e-3, 8e-3, -4e-3, 4e-3, -2e-3, 2e-3, -1e-3, 1e-3, -0.5e-3, 0.5e-3, -0.25e-3, 0.25e-3)
+
+# Then each sampler sees the pin low until a step, at TIMINGS after its own
+# clock edge, that lasts until a quarter period after the edge, as data would.
+APERTURE_STEP = 0.05
+TIMINGS = tuple(k * 10e-12 for k in range(-3, 13))
+
+# decisions are read just before the sampler's next clock edge
+READ_BEFORE_NEXT = 50e-12
+
+# .noise: input pairs held at mid-rail, and the low end of the band
+NOISE_START = 1e6
+NOISE_STOP = 100e9
+NOISE_POINTS_PER_DECADE = 20
 
 TABLE = "sampler.txt"
-CODE_LINE = re.compile(r"^vref_code\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+PIN_TABLE = "pin.txt"
+VREF_TABLE = "vref.txt"
 FAILED_OP = re.compile(r"aborted|no convergence|iteration limit", re.I)
 
 VREF_DECK = """\
@@ -41,20 +65,60 @@ Vdd_vref vdd_vref 0 @VDD@
 xvref code5 code4 code3 code2 code1 code0 vref vdd_vref 0 rx_vref
 .control
 set num_threads=1
+echo "code vref current" > @TABLE@
 let code = 0
 while code < @CODES@
 @ALTERS@
   op
-  echo "vref_code $&code $&v(vref) $&i(vdd_vref)"
+  echo "$&code $&v(vref) $&i(vdd_vref)" >> @TABLE@
   let code = code + 1
 end
 .endc
 .end
 """
 
+# The clock is held high, so the input pairs conduct as in evaluation, and
+# each pair's outputs are held at mid-rail by a source whose current is the
+# output: the bias the pair passes through while it integrates.
+NOISE_DECK = """\
+rx_sampler input pairs at their sampling bias
+@INCLUDES@
+Vdd_sampler vdd_sampler 0 @VDD@
+Vin in 0 dc @REF@ ac 1
+Vref ref 0 @REF@
+Vclk clk 0 @VDD@
+xsampler in ref clk q qb vdd_sampler 0 rx_sampler
+Vfa xsampler.fa 0 @HOLD@
+Vfb xsampler.fb 0 @HOLD@
+Vga xsampler.ga 0 @HOLD@
+Vgb xsampler.gb 0 @HOLD@
+Hna nmos_a 0 Vfa 1
+Hnb nmos_b 0 Vfb 1
+Hpa pmos_a 0 Vga 1
+Hpb pmos_b 0 Vgb 1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+op
+noise v(nmos_a, nmos_b) Vin dec @POINTS@ @START@ @STOP@
+setplot previous
+wrdata @NMOS_TABLE@ inoise_spectrum onoise_spectrum
+noise v(pmos_a, pmos_b) Vin dec @POINTS@ @START@ @STOP@
+setplot previous
+wrdata @PMOS_TABLE@ inoise_spectrum onoise_spectrum
+.endc
+.end
+"""
+
+
+def pin_periods():
+    return WARMUP_PERIODS + len(OFFSETS) + len(TIMINGS)
+
 
 def stop_time():
-    return len(REFS) * PERIODS_PER_REF * PERIOD + PERIOD
+    return max(len(REFS) * PERIODS_PER_REF, pin_periods() + 1) * PERIOD + PERIOD
 
 
 def pwl(points):
@@ -121,23 +185,28 @@ def worst_by_ref(times, refs):
     return order, [float(times[refs == r].max()) for r in order]
 
 
-def vref_codes(log, codes=CODES):
-    """Vref and supply current at each code from the deck's 'vref_code' lines.
+def read_vref_table(path, codes=CODES):
+    """Vref and supply current at each code from the table the deck writes.
 
-    Every code must appear exactly once, and every value must parse."""
+    The first line names the columns; every code must appear exactly once,
+    and every value must parse."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"missing Vref table {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["code", "vref", "current"]:
+        raise ValueError(f"{path}: no 'code vref current' header")
     found = {}
-    for line in log.splitlines():
-        if FAILED_OP.search(line):
-            raise ValueError(f"an operating point failed: {line.strip()!r}")
-        if not line.startswith("vref_code"):
+    for line in lines[1:]:
+        if not line.strip():
             continue
-        match = CODE_LINE.match(line.strip())
-        if not match:
-            raise ValueError(f"unparsed line: {line!r}")
+        fields = line.split()
         try:
-            code, volts, amps = (float(x) for x in match.groups())
+            if len(fields) != 3:
+                raise ValueError
+            code, volts, amps = (float(x) for x in fields)
         except ValueError as exc:
-            raise ValueError(f"unparsed line: {line!r}") from exc
+            raise ValueError(f"{path}: unparsed line {line!r}") from exc
         if code != int(code) or not 0 <= code < codes:
             raise ValueError(f"code {code} outside 0..{codes - 1}")
         if int(code) in found:
@@ -151,6 +220,13 @@ def vref_codes(log, codes=CODES):
     volts = np.array([found[k][0] for k in range(codes)])
     amps = np.array([found[k][1] for k in range(codes)])
     return volts, amps
+
+
+def check_vref_log(log):
+    """An operating point that failed inside the deck's loop leaves no error line."""
+    for line in log.splitlines():
+        if FAILED_OP.search(line):
+            raise ValueError(f"an operating point failed: {line.strip()!r}")
 
 
 def vref_figures(volts, amps):
@@ -172,6 +248,152 @@ def vref_figures(volts, amps):
     }
 
 
+def pin_edges():
+    """Nominal 50 % clock edges of the even and odd samplers in every pin period."""
+    first = CLK_DELAY + EDGE / 2
+    return [(first + p * PERIOD, first + p * PERIOD + UI) for p in range(pin_periods())]
+
+
+def pin_changes(vref):
+    """(time, level) of every change of the pin source, the time at mid-ramp."""
+    edges = pin_edges()
+    changes = [(0.0, vref + OFFSETS[0])]
+    for j, offset in enumerate(OFFSETS):
+        changes.append((edges[WARMUP_PERIODS + j][0] - UI / 2, vref + offset))
+    for k, timing in enumerate(TIMINGS):
+        for edge in edges[WARMUP_PERIODS + len(OFFSETS) + k]:
+            changes.append((edge - UI / 2, vref - APERTURE_STEP))
+            changes.append((edge + timing, vref + APERTURE_STEP))
+    changes.append((edges[-1][1] + UI / 2, vref - APERTURE_STEP))
+    return changes
+
+
+def changes_pwl(changes, edge=EDGE):
+    points = [(0.0, changes[0][1])]
+    for (_, before), (at, after) in zip(changes[:-1], changes[1:]):
+        if at - edge / 2 <= points[-1][0]:
+            raise ValueError(f"pin changes overlap at {at:.4g} s")
+        points += [(at - edge / 2, before), (at + edge / 2, after)]
+    return pwl(points)
+
+
+def threshold(values, decisions, rising=True):
+    """The value at which a decision flips, midway between the two nearest values.
+
+    decisions must go from 0 to 1 as values grow (from 1 to 0 if not rising),
+    with one flip and a value on each side of it."""
+    values = np.asarray(values, dtype=float)
+    decisions = np.asarray(decisions)
+    if values.ndim != 1 or values.shape != decisions.shape or values.size < 2:
+        raise ValueError("values and decisions must be equal 1-D arrays of two or more")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a value is not finite")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise ValueError("decisions must be 0 or 1")
+    order = np.argsort(values, kind="stable")
+    values, decisions = values[order], decisions[order].astype(int)
+    if not rising:
+        decisions = 1 - decisions
+    flips = np.flatnonzero(np.diff(decisions) != 0)
+    if len(flips) == 0:
+        raise ValueError(f"the decision never flips over {values[0]:.4g}..{values[-1]:.4g}")
+    if len(flips) > 1 or decisions[0] != 0:
+        raise ValueError("the decision flips the wrong way or more than once")
+    k = flips[0]
+    return float((values[k] + values[k + 1]) / 2)
+
+
+def nearest(times, near):
+    """The element of times nearest each of near; one more than half a UI away raises."""
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        raise ValueError("no edges found")
+    result = []
+    for t in np.atleast_1d(near):
+        k = int(np.argmin(np.abs(times - t)))
+        if abs(times[k] - t) > UI / 2:
+            raise ValueError(f"no edge within half a UI of {t:.4g} s")
+        result.append(times[k])
+    return np.array(result)
+
+
+def crossing_delays(t, wave, level, edge, starts, limit):
+    """From each start, the time until wave first crosses level in the given direction."""
+    found = measure.crossings(t, wave, level, edge)
+    delays = []
+    for start in starts:
+        after = found[(found > start) & (found < start + limit)]
+        if after.size == 0:
+            raise ValueError(f"no {edge} crossing of {level:.3g} V within {limit:.3g} s of {start:.4g} s")
+        delays.append(after[0] - start)
+    return np.array(delays)
+
+
+def pin_figures(table, vref, vdd):
+    """Offsets and apertures of the even and odd samplers, and each input pair's integration time.
+
+    vref is the DAC's DC output at the bench's code; offsets count from it."""
+    t = table["time"]
+    half = vdd / 2
+    nominal = np.array(pin_edges())
+    offset_periods = slice(WARMUP_PERIODS, WARMUP_PERIODS + len(OFFSETS))
+    timing_periods = slice(WARMUP_PERIODS + len(OFFSETS), None)
+    pin_rises = measure.crossings(t, table["v(pin)"], vref, "rise")
+    figures = {}
+    for index, (name, clock, q) in enumerate((("even", "v(clk_e)", "v(q_e)"), ("odd", "v(clk_o)", "v(q_o)"))):
+        edges = nearest(measure.crossings(t, table[clock], half, "rise"), nominal[:, index])
+        decisions = (measure.sample(t, table[q], edges + PERIOD - READ_BEFORE_NEXT) > half).astype(int)
+
+        seen = measure.sample(t, table["v(pin)"], edges[offset_periods] - EDGE) - vref
+        figures[f"offset_{name}_v"] = threshold(seen, decisions[offset_periods], rising=True)
+
+        steps = nearest(pin_rises, edges[timing_periods] + np.array(TIMINGS)) - edges[timing_periods]
+        figures[f"aperture_{name}_s"] = threshold(steps, decisions[timing_periods], rising=False)
+
+        if name == "even":
+            starts = edges[offset_periods]
+            first_n = (table["v(xrx.xeven.fa)"] + table["v(xrx.xeven.fb)"]) / 2
+            first_p = (table["v(xrx.xeven.ga)"] + table["v(xrx.xeven.gb)"]) / 2
+            figures["window_nmos_s"] = float(np.mean(crossing_delays(t, first_n, half, "fall", starts, UI)))
+            figures["window_pmos_s"] = float(np.mean(crossing_delays(t, first_p, half, "rise", starts, UI)))
+    return figures
+
+
+def noise_rms(freq, density, window, low=NOISE_START, points=200000):
+    """Rms input noise of a pair that integrates for window seconds, from low upward.
+
+    Integrating over a window weights the density by sinc^2(f * window), an
+    equivalent bandwidth of 1 / (2 * window). Drift below low is slower than a
+    training run and acts as offset, so it is left out. Above the last
+    frequency the density is taken as flat, and its tail is added in closed form."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.ndim != 1 or freq.shape != density.shape or freq.size < 2:
+        raise ValueError("freq and density must be equal 1-D arrays of two or more")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(density))):
+        raise ValueError("a frequency or density is not finite")
+    if np.any(np.diff(freq) <= 0) or np.any(density <= 0) or freq[0] <= 0:
+        raise ValueError("frequencies must rise from above zero and densities be positive")
+    if not window > 0:
+        raise ValueError("the integration window must be positive")
+    if freq[0] > low:
+        raise ValueError(f"the noise run starts at {freq[0]:.3g} Hz, above {low:.3g} Hz")
+    if freq[-1] * window < 4:
+        raise ValueError("the noise run stops below four times the inverse window")
+    grid = np.geomspace(low, freq[-1], points)
+    level = np.exp(np.interp(np.log(grid), np.log(freq), np.log(density)))
+    power = np.trapezoid(level ** 2 * np.sinc(grid * window) ** 2, grid)
+    tail = density[-1] ** 2 / (2 * np.pi ** 2 * window ** 2 * freq[-1])
+    return float(np.sqrt(power + tail))
+
+
+def worst_pair(nmos, pmos):
+    """The larger of the two input pairs' noise figures, and which it was."""
+    if not (np.isfinite(nmos) and np.isfinite(pmos)) or nmos <= 0 or pmos <= 0:
+        raise ValueError("pair noise figures must be finite and positive")
+    return (float(nmos), "nmos") if nmos >= pmos else (float(pmos), "pmos")
+
+
 def input_charge(t, current, start, stop):
     """Charge (C) into a clock pin between start and stop; current as ngspice reports it through the source."""
     t = np.asarray(t, dtype=float)
@@ -184,22 +406,32 @@ def input_charge(t, current, start, stop):
     return -float(np.trapezoid(current[keep], t[keep]))
 
 
-def sampler_deck(ctx):
+def code_sources(code, vdd):
+    if not 0 <= code < CODES:
+        raise ValueError(f"Vref code {code} outside 0..{CODES - 1}")
+    return "\n".join(f"Vcode{bit} code{bit} 0 {vdd if code >> bit & 1 else 0.0:g}" for bit in range(5, -1, -1))
+
+
+def sampler_deck(ctx, vref):
     ref, data, _ = sampler_levels()
     return ngspice.fill(
         ctx.template("sampler_time"),
-        includes=ctx.includes(),
+        includes=ctx.includes("rx_dq"),
         vdd=f"{ctx.vdd:g}",
         ref_pwl=pwl(steps(ref, PERIOD, EDGE)),
         in_pwl=pwl(steps(data, PERIOD, EDGE)),
+        code_sources=code_sources(PIN_CODE, ctx.vdd),
+        pin_pwl=changes_pwl(pin_changes(vref)),
         clk_delay=f"{CLK_DELAY:g}",
         edge=f"{EDGE:g}",
         clk_high=f"{PERIOD / 2 - EDGE:g}",
         period=f"{PERIOD:g}",
         load=LOAD,
         step=STEP,
+        tmax=TMAX,
         stop=f"{stop_time():g}",
         table=TABLE,
+        pin_table=PIN_TABLE,
     )
 
 
@@ -212,17 +444,27 @@ def vref_deck(ctx):
         code_sources="\n".join(f"Vcode{bit} code{bit} 0 0" for bit in bits),
         codes=CODES,
         alters="\n".join(f"  alter Vcode{bit} dc = {ctx.vdd:g} * (floor(code / {2 ** bit}) % 2)" for bit in bits),
+        table=VREF_TABLE,
     )
 
 
-def run(ctx):
-    log = ctx.simulate("vref", vref_deck(ctx))
-    volts, amps = vref_codes(log)
-    for name, value in vref_figures(volts, amps).items():
-        ctx.report(name, value)
+def noise_deck(ctx, ref):
+    return ngspice.fill(
+        NOISE_DECK,
+        includes=ctx.includes(),
+        vdd=f"{ctx.vdd:g}",
+        ref=f"{ref:.6g}",
+        hold=f"{ctx.vdd / 2:g}",
+        points=NOISE_POINTS_PER_DECADE,
+        start=f"{NOISE_START:g}",
+        stop=f"{NOISE_STOP:g}",
+        nmos_table="nmos.txt",
+        pmos_table="pmos.txt",
+    )
 
-    ctx.simulate("sampler", sampler_deck(ctx))
-    data = ngspice.read_table(ctx.workdir / "sampler" / TABLE)
+
+def decision_times(ctx, data):
+    """Worst decision time at each ref, clock pin capacitance and decision energy."""
     t = data["time"]
     ref, _, expected = sampler_levels()
     times, refs, charges, joules = [], [], [], []
@@ -239,15 +481,64 @@ def run(ctx):
         charges.append(input_charge(t, data["i(vclk)"], edge - EDGE, edge + PERIOD / 2))
         if ref[j] == ENERGY_REF:
             joules.append(measure.energy(t, -data["i(vdd_sampler)"], ctx.vdd, start, stop))
+    if not joules:
+        raise ngspice.SimulationError(f"no measured period at ref {ENERGY_REF} V for the energy")
     _, worst = worst_by_ref(times, refs)
+    return worst, float(np.mean(charges)), float(np.mean(joules))
+
+
+def run(ctx):
+    """Report the sampler's figures; return the DAC line and the model's sampler parameters."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    log = ctx.simulate("vref", vref_deck(ctx))
+    try:
+        check_vref_log(log)
+        volts, amps = read_vref_table(ctx.workdir / "vref" / VREF_TABLE)
+    except ValueError as exc:
+        raise ngspice.SimulationError(f"Vref sweep: {exc}") from exc
+    for name, value in vref_figures(volts, amps).items():
+        ctx.report(name, value)
+
+    ctx.simulate("sampler", sampler_deck(ctx, volts[PIN_CODE]))
+    worst, charge, decision = decision_times(ctx, ngspice.read_table(ctx.workdir / "sampler" / TABLE))
     for value in worst:
         ctx.report("sampler_tdec_ps", value * 1e12)
     ctx.report("sampler_tdec_max_ps", max(worst) * 1e12)
-    ctx.report("sampler_clk_cap_ff", 1e15 * float(np.mean(charges)) / ctx.vdd)
-
-    if not joules:
-        raise ngspice.SimulationError(f"no measured period at ref {ENERGY_REF} V for the energy")
-    decision = float(np.mean(joules))
+    ctx.report("sampler_clk_cap_ff", 1e15 * charge / ctx.vdd)
     ladder = -amps[ENERGY_CODE] * ctx.vdd * UI
     ctx.report("sampler_energy_fj", decision * 1e15)
     ctx.report("rx_energy_pj_per_bit", (decision + ladder) * 1e12)
+
+    try:
+        pin = pin_figures(ngspice.read_table(ctx.workdir / "sampler" / PIN_TABLE), volts[PIN_CODE], ctx.vdd)
+    except ValueError as exc:
+        raise ngspice.SimulationError(f"pin receiver: {exc}") from exc
+    ctx.report("sampler_offset_even_mv", pin["offset_even_v"] * 1e3)
+    ctx.report("sampler_offset_odd_mv", pin["offset_odd_v"] * 1e3)
+    ctx.report("sampler_aperture_even_ps", pin["aperture_even_s"] * 1e12)
+    ctx.report("sampler_aperture_odd_ps", pin["aperture_odd_s"] * 1e12)
+    aperture = (pin["aperture_even_s"] + pin["aperture_odd_s"]) / 2
+    ctx.report("sampler_aperture_ps", aperture * 1e12)
+
+    ctx.simulate("noise", noise_deck(ctx, volts[PIN_CODE]))
+    pairs = {}
+    for pair in ("nmos", "pmos"):
+        spectrum = ngspice.read_table(ctx.workdir / "noise" / f"{pair}.txt")
+        window = pin[f"window_{pair}_s"]
+        ctx.report(f"sampler_window_{pair}_ps", window * 1e12)
+        try:
+            pairs[pair] = noise_rms(spectrum["frequency"], spectrum["inoise_spectrum"], window)
+        except (KeyError, ValueError) as exc:
+            raise ngspice.SimulationError(f"sampler noise of the {pair} pair: {exc}") from exc
+        ctx.report(f"sampler_noise_{pair}_mv_rms", pairs[pair] * 1e3)
+    noise, _ = worst_pair(pairs["nmos"], pairs["pmos"])
+    ctx.report("sampler_noise_mv_rms", noise * 1e3)
+    ctx.report("sampler_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before)
+
+    return {
+        "vref_v": volts,
+        "offset_even_v": pin["offset_even_v"],
+        "offset_odd_v": pin["offset_odd_v"],
+        "aperture_s": aperture,
+        "noise_v_rms": noise,
+    }

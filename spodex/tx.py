@@ -1,5 +1,7 @@
 """Transmitter block bench: DQ and DQS launch skew, latency, edges and ser8 bit widths."""
 
+import resource
+
 import numpy as np
 
 from . import ngspice
@@ -11,10 +13,19 @@ FIRST_EDGE = 0.5e-9
 CLOCK_EDGE = 40e-12
 DATA_DELAY = 300e-12
 DATA_EDGE = 50e-12
-WORDS = 16
-BITS = 127
+# Eight words of PRBS7 from an offset where the 64 bits, sent over and over,
+# change on exactly half of the bit boundaries as the whole sequence does, so
+# the energy per bit is PRBS7's. The segment holds at least three isolated
+# ones and zeros of each parity for the bit widths.
+WORDS = 8
+PATTERN_OFFSET = 92
 SER8_LATENCY_SLOTS = 7
 STEP = 5e-12
+TMAX = 5e-12
+
+
+def pattern(words=WORDS, offset=PATTERN_OFFSET):
+    return [int(bit) for bit in prbs7(offset + 8 * words)[offset:]]
 
 
 def data_sources(bits, vdd):
@@ -189,8 +200,8 @@ def analyse(table, vdd, bits):
 
 def run(ctx):
     vdd = ctx.vdd
-    bits = [int(bit) for bit in prbs7(BITS)]
-    sent = bits + bits[:8 * WORDS - BITS]
+    bits = pattern()
+    sent = bits
     stop = FIRST_EDGE + WORDS * WORD + 3.5e-9 + 1.5e-9
     deck = ngspice.fill(
         ctx.template("tx_skew"),
@@ -203,10 +214,13 @@ def run(ctx):
         ck1g_high=f"{0.5e-9 - CLOCK_EDGE:.4e}",
         data_sources=data_sources(sent, vdd),
         step=f"{STEP:.3e}",
+        tmax=f"{TMAX:.3e}",
         stop=f"{stop:.4e}",
         output="tx_skew.txt",
     )
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     ctx.simulate("tx_skew", deck)
+    ctx.report("tx_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before)
     table = ngspice.read_table(ctx.workdir / "tx_skew" / "tx_skew.txt")
     for name, value in analyse(table, vdd, bits).items():
         ctx.report(name, value)

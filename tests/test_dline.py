@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from spodex.dline import rising_crossings, unwrap_delays, window_delays
+from spodex.dline import code_waveforms, rising_crossings, short_sequence, short_table, unwrap_delays, window_delays
 
 
 def test_crossings_interpolate_and_ignore_falling():
@@ -34,3 +34,46 @@ def test_unwrap_past_one_period():
         unwrap_delays(np.array([100.0, 600.0]), period)
     with pytest.raises(ValueError):
         unwrap_delays(np.array([100.0, 1200.0]), period)
+
+
+def test_code_waveforms_step_through_the_sequence():
+    lines = code_waveforms(1.2, [0, 5, 4], start=5e-9, hold=2e-9).splitlines()
+    assert len(lines) == 7
+    bit0 = next(line for line in lines if line.startswith("Vcode0 "))
+    bit2 = next(line for line in lines if line.startswith("Vcode2 "))
+    assert "pwl(0.0000n 0 5.0000n 0 5.0500n 1.2 7.0000n 1.2 7.0500n 0)" in bit0
+    assert "pwl(0.0000n 0 5.0000n 0 5.0500n 1.2)" in bit2
+    with pytest.raises(ValueError):
+        code_waveforms(1.2, [0, 128])
+
+
+def test_short_sequence_covers_taps_then_fine_codes():
+    sequence = short_sequence(fine_tap=16)
+    assert sequence[:3] == [0, 4, 8] and sequence[31] == 124
+    assert sequence[32:] == [65, 66, 67]
+
+
+def test_short_table_known_answer():
+    period = 1000.0
+    tap = 600.0 + 56.0 * np.arange(32)
+    fine = np.array([14.0, 28.0, 43.0])
+    raw = np.concatenate((tap, tap[16] + fine)) % period
+    delays = short_table(raw, period, fine_tap=16)
+    assert delays.shape == (128,)
+    assert delays[0] == pytest.approx(600.0)
+    assert delays[4 * 20 + 3] == pytest.approx(tap[20] + 43.0)
+    assert delays[4 * 31 + 1] == pytest.approx(tap[31] + 14.0)
+    assert np.all(np.diff(delays) > 0)
+
+
+def test_short_table_fine_step_across_a_wrap():
+    period = 1000.0
+    tap = 700.0 + 56.0 * np.arange(32)
+    raw = np.concatenate((tap, tap[5] + np.array([100.0, 200.0, 300.0]))) % period
+    delays = short_table(raw, period, fine_tap=5)
+    assert delays[4 * 5 + 3] - delays[4 * 5] == pytest.approx(300.0)
+
+
+def test_short_table_rejects_wrong_count():
+    with pytest.raises(ValueError):
+        short_table(np.zeros(34), 1000.0)

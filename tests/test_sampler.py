@@ -71,36 +71,61 @@ def test_worst_by_ref_rejects_garbage():
         sampler.worst_by_ref([200e-12], [0.3, 0.4])
 
 
-def code_log(codes=64, step=0.0095, skip=(), extra=""):
-    lines = ["Circuit: rx_vref at every code"]
+def code_table(path, codes=64, step=0.0095, skip=(), extra="", header="code vref current"):
+    lines = [header]
     for code in range(codes):
         if code in skip:
             continue
-        lines.append(f"vref_code {code} {0.3 + step * code:.6g} -2.9125E-05")
-    return "\n".join(lines) + extra
+        lines.append(f"{code} {0.3 + step * code:.6g} -2.9125E-05")
+    path.write_text("\n".join(lines) + extra + "\n")
+    return path
 
 
-def test_vref_figures_known_answer():
-    figures = sampler.vref_figures(*sampler.vref_codes(code_log()))
+def test_vref_figures_known_answer(tmp_path):
+    figures = sampler.vref_figures(*sampler.read_vref_table(code_table(tmp_path / "v.txt")))
     assert figures["vref_lsb_mv"] == pytest.approx(9.5)
     assert figures["vref_min_v"] == pytest.approx(0.3)
     assert figures["vref_max_v"] == pytest.approx(0.3 + 63 * 0.0095)
     assert figures["vref_current_ua"] == pytest.approx(29.125)
 
 
-def test_vref_missing_code_raises():
-    with pytest.raises(ValueError):
-        sampler.vref_codes(code_log(skip=(17,)))
+def test_vref_table_keeps_code_order(tmp_path):
+    path = tmp_path / "v.txt"
+    code_table(path)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
+    volts, _ = sampler.read_vref_table(path)
+    assert volts[0] == pytest.approx(0.3) and volts[63] == pytest.approx(0.3 + 63 * 0.0095)
 
 
-def test_vref_garbled_line_raises():
+def test_vref_missing_code_raises(tmp_path):
     with pytest.raises(ValueError):
-        sampler.vref_codes(code_log(extra="\nvref_code 5 0.35 nonsense"))
+        sampler.read_vref_table(code_table(tmp_path / "v.txt", skip=(17,)))
+
+
+def test_vref_repeated_code_raises(tmp_path):
+    with pytest.raises(ValueError):
+        sampler.read_vref_table(code_table(tmp_path / "v.txt", extra="\n5 0.35 -2.9e-05"))
+
+
+def test_vref_garbled_line_raises(tmp_path):
+    with pytest.raises(ValueError):
+        sampler.read_vref_table(code_table(tmp_path / "v.txt", extra="\n5 0.35 nonsense"))
+    with pytest.raises(ValueError):
+        sampler.read_vref_table(code_table(tmp_path / "w.txt", extra="\n5 0.35Note: Starting dynamic gmin stepping"))
+
+
+def test_vref_missing_file_or_header_raises(tmp_path):
+    with pytest.raises(ValueError):
+        sampler.read_vref_table(tmp_path / "none.txt")
+    with pytest.raises(ValueError):
+        sampler.read_vref_table(code_table(tmp_path / "v.txt", header="0 0.3 -2.9e-05"))
 
 
 def test_vref_failed_operating_point_raises():
     with pytest.raises(ValueError):
-        sampler.vref_codes(code_log(extra="\nop simulation(s) aborted"))
+        sampler.check_vref_log("Circuit: rx_vref at every code\nop simulation(s) aborted")
+    sampler.check_vref_log("Circuit: rx_vref at every code\nNo. of Data Rows : 1")
 
 
 def test_vref_current_sign_raises():
@@ -112,3 +137,134 @@ def test_input_charge_known_answer():
     t = np.linspace(0.0, 1e-9, 1001)
     current = np.where((t > 0.2e-9) & (t < 0.4e-9), -1e-4, 0.0)
     assert sampler.input_charge(t, current, 0.0, 1e-9) == pytest.approx(20e-15, rel=0.02)
+
+
+# offset and aperture thresholds
+
+def test_threshold_known_answer():
+    offsets = [-4e-3, 4e-3, -2e-3, 2e-3, -1e-3, 1e-3]
+    decisions = [0, 1, 0, 1, 1, 1]
+    assert sampler.threshold(offsets, decisions) == pytest.approx(-1.5e-3)
+
+
+def test_threshold_sign_follows_the_decisions():
+    offsets = [-4e-3, 4e-3, -2e-3, 2e-3, -1e-3, 1e-3]
+    assert sampler.threshold(offsets, [0, 1, 0, 1, 0, 0]) == pytest.approx(1.5e-3)
+
+
+def test_threshold_falling_for_aperture():
+    timings = np.arange(-50e-12, 60e-12, 10e-12)
+    decisions = (timings < 12e-12).astype(int)
+    assert sampler.threshold(timings, decisions, rising=False) == pytest.approx(15e-12)
+    with pytest.raises(ValueError):
+        sampler.threshold(timings, 1 - decisions, rising=False)
+
+
+def test_threshold_rejects_no_flip_two_flips_and_garbage():
+    with pytest.raises(ValueError):
+        sampler.threshold([-1e-3, 1e-3], [1, 1])
+    with pytest.raises(ValueError):
+        sampler.threshold([-2e-3, -1e-3, 1e-3, 2e-3], [0, 1, 0, 1])
+    with pytest.raises(ValueError):
+        sampler.threshold([-1e-3, 1e-3], [0, 2])
+    with pytest.raises(ValueError):
+        sampler.threshold([-1e-3, np.nan], [0, 1])
+    with pytest.raises(ValueError):
+        sampler.threshold([-1e-3, 1e-3], [0])
+
+
+def test_pin_schedule_has_no_overlapping_ramps():
+    text = sampler.changes_pwl(sampler.pin_changes(0.6))
+    times = [float(x) for x in text.split()[0::2]]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert sampler.stop_time() > sampler.pin_edges()[-1][1] + sampler.PERIOD
+
+
+def pin_table(offset_even, offset_odd, aperture_even, aperture_odd, vref=0.6, dt=1e-12):
+    """A made-up pin receiver whose samplers decide with the given offset and aperture."""
+    t = np.arange(0.0, sampler.stop_time(), dt)
+    edges = np.array(sampler.pin_edges())
+    changes = sampler.pin_changes(vref)
+    points = sampler.changes_pwl(changes).split()
+    pin = np.interp(t, [float(x) for x in points[0::2]], [float(x) for x in points[1::2]])
+    phase_e = ((t - edges[0, 0]) % sampler.PERIOD) < sampler.UI
+    clock_e = np.where(phase_e, VDD, 0.0)
+    clock_e[t < edges[0, 0]] = 0.0
+    clock_o = VDD - clock_e
+    q = {}
+    for index, (offset, aperture) in enumerate(((offset_even, aperture_even), (offset_odd, aperture_odd))):
+        out = np.zeros_like(t)
+        for edge in edges[:, index]:
+            value = np.interp(edge + aperture, t, pin) - vref - offset
+            out[t >= edge + 100e-12] = VDD if value > 0 else 0.0
+        q[index] = out
+    cm_n = np.full_like(t, VDD)
+    cm_p = np.zeros_like(t)
+    for edge in edges[:, 0]:
+        after = (t >= edge) & (t < edge + sampler.UI)
+        cm_n[after] = np.clip(VDD - (t[after] - edge) * VDD / 100e-12, 0.0, VDD)
+        cm_p[after] = np.clip((t[after] - edge) * VDD / 160e-12, 0.0, VDD)
+    return {
+        "time": t, "v(clk_e)": clock_e, "v(clk_o)": clock_o, "v(pin)": pin, "v(q_e)": q[0], "v(q_o)": q[1],
+        "v(xrx.xeven.fa)": cm_n, "v(xrx.xeven.fb)": cm_n, "v(xrx.xeven.ga)": cm_p, "v(xrx.xeven.gb)": cm_p,
+    }
+
+
+def test_pin_figures_known_answer():
+    figures = sampler.pin_figures(pin_table(1.2e-3, -3e-3, 22e-12, 47e-12), 0.6, VDD)
+    assert figures["offset_even_v"] == pytest.approx(1.5e-3, abs=0.3e-3)
+    assert figures["offset_odd_v"] == pytest.approx(-3e-3, abs=1.1e-3)
+    assert figures["aperture_even_s"] == pytest.approx(22e-12, abs=6e-12)
+    assert figures["aperture_odd_s"] == pytest.approx(47e-12, abs=6e-12)
+    assert figures["window_nmos_s"] == pytest.approx(50e-12, abs=1e-12)
+    assert figures["window_pmos_s"] == pytest.approx(80e-12, abs=1e-12)
+
+
+def test_pin_figures_missing_column_raises():
+    table = pin_table(0.0, 0.0, 20e-12, 20e-12)
+    del table["v(xrx.xeven.ga)"]
+    with pytest.raises(KeyError):
+        sampler.pin_figures(table, 0.6, VDD)
+
+
+def test_pin_figures_offset_out_of_range_raises():
+    with pytest.raises(ValueError):
+        sampler.pin_figures(pin_table(30e-3, 0.0, 20e-12, 20e-12), 0.6, VDD)
+
+
+# input noise
+
+def test_noise_known_answer_white():
+    freq = np.geomspace(1e6, 100e9, 101)
+    density = np.full_like(freq, 10e-9)
+    assert sampler.noise_rms(freq, density, 50e-12) == pytest.approx(1e-3, rel=0.01)
+    assert sampler.noise_rms(freq, density, 200e-12) == pytest.approx(0.5e-3, rel=0.01)
+
+
+def test_noise_leaves_out_drift_below_the_band():
+    freq = np.geomspace(1e3, 100e9, 161)
+    density = 10e-9 * np.sqrt(1 + 1e6 / freq)
+    white = sampler.noise_rms(freq, np.full_like(freq, 10e-9), 50e-12)
+    assert sampler.noise_rms(freq, density, 50e-12) == pytest.approx(white, rel=0.05)
+
+
+def test_noise_rejects_garbage():
+    freq = np.geomspace(1e6, 100e9, 101)
+    density = np.full_like(freq, 10e-9)
+    with pytest.raises(ValueError):
+        sampler.noise_rms(freq[::-1], density, 50e-12)
+    with pytest.raises(ValueError):
+        sampler.noise_rms(freq, np.where(freq > 1e9, np.nan, density), 50e-12)
+    with pytest.raises(ValueError):
+        sampler.noise_rms(freq, density, 0.0)
+    with pytest.raises(ValueError):
+        sampler.noise_rms(freq * 100, density, 50e-12)
+    with pytest.raises(ValueError):
+        sampler.noise_rms(freq[:50], density[:50], 50e-12)
+
+
+def test_worst_pair_in_both_orders():
+    assert sampler.worst_pair(1e-3, 2e-3) == (2e-3, "pmos")
+    assert sampler.worst_pair(2e-3, 1e-3) == (2e-3, "nmos")
+    with pytest.raises(ValueError):
+        sampler.worst_pair(np.nan, 1e-3)

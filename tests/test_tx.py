@@ -124,3 +124,10 @@ def test_lock_latency_finds_whole_uis_and_rejects_wrong_bits():
 def test_analyse_rejects_a_table_without_the_pads():
     with pytest.raises(ngspice.SimulationError):
         tx.analyse({"time": np.arange(10.0)}, 1.2, prbs_bits(127))
+
+
+def test_pattern_changes_on_half_the_boundaries():
+    bits = tx.pattern()
+    assert len(bits) == 8 * tx.WORDS
+    changes = sum(bits[k] != bits[(k + 1) % len(bits)] for k in range(len(bits)))
+    assert changes == len(bits) // 2

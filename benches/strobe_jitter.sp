@@ -1,0 +1,47 @@
+* Spodex strobe receive path: noise at the clock driver's input, and the edge slope there
+@INCLUDES@
+
+* strobe pads behind 50 ohm; held at the crossing for .noise, rail to rail at 1 GHz for the slope
+Vstrobe_t tsrc 0 dc @MID@ ac 1 pulse(0 @VDD@ @START@ 80p 80p 420p 1n)
+Vstrobe_c csrc 0 dc @MID@ pulse(@VDD@ 0 @START@ 80p 80p 420p 1n)
+Rstrobe_t tsrc t 50
+Rstrobe_c csrc c 50
+
+Ven en 0 @VDD@
+Vdd_path vdd_path 0 @VDD@
+
+* delay code
+@CODES@
+
+xpath t c code6 code5 code4 code3 code2 code1 code0 en clk_e clk_o vdd_path 0 dqs_path
+
+* sampler clock loads
+@LOADS@
+
+* The trim is left free for .noise and then held at its operating point through
+* 1 ohm, so that the edges are timed at the state the noise was found in and
+* not while dcc settles.
+Vtrim_hold trim_hold 0 0
+Rtrim_hold trim_hold xpath.trim 1e15
+
+.option rshunt=1e12
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+op
+set trim_op = $&v(xpath.trim)
+echo "crossing trim" > @OP_TABLE@
+echo "$&v(@NODE@) $trim_op" >> @OP_TABLE@
+noise v(@NODE@) Vstrobe_t dec @POINTS@ @FSTART@ @FSTOP@
+setplot previous
+wrdata @NOISE_TABLE@ onoise_spectrum
+alter Vtrim_hold dc = $trim_op
+alter Rtrim_hold 1
+tran 1p @STOP@ 0 @TMAX@
+wrdata @TRAN_TABLE@ v(@NODE@) v(clk_e) v(xpath.trim)
+.endc
+
+.end
