@@ -130,3 +130,53 @@ which brought the run at tt to 26 minutes.
 reports a singular matrix on a noise node inside the MOS model before source stepping finds the
 operating point, and the runner stopped a lane whose transient had finished. Only errors, failed
 analyses and ignored lines now stop a run.
+
+**Starting dcc from a stored state did not shorten the lane's settling.** Setting the trim and
+the averaging and filter nodes with .ic from a settled run gave the same 22.5 ns as a cold start,
+because the strobe needs about 1.4 ns to reach clk_e and the averaging nodes collapse meanwhile,
+so the OTA slews from the rails again. The lane now finds where every period mean of the trim
+stays within 5 mV of its final value and compares bits from there (10 mV of trim is 0.16 % of
+duty at tt). A run whose trim still moves at the end fails.
+
+**The lane transient stays near 18 CPU minutes at tt.** A 20 ps maximum step or a looser trtol
+saved under 5 %, because the 33 running taps set about 150 time points a nanosecond and the cost
+is in device evaluation. The sixteen other-pin samplers as two m=8 instances cut it by a third,
+with clk_e and clk_o edges within 0.46 ps of the sixteen instances. What is left is about 23 ns
+of dcc settling and 64 ns of compared bits.
+
+**A 20 ps maximum step moved the TX bench's DQ latency by 5.6 ps**, and 10 ps by 1.9 ps, so the
+TX bench keeps 5 ps. It now runs eight words taken from PRBS7 at an offset where half the bit
+boundaries change, as in the whole sequence, and its figures stay within 0.05 ps of sixteen words.
+
+**Two-nanosecond code holds in the delay sweep scatter by 2 to 3 ps at some codes.** A code
+change disturbs the line for up to 1 ns. Against 3 ns holds, 2 ns holds agree within 1 ps at the
+tap and group boundaries but differ by up to 2.9 ps at codes 108 to 113, where 3 ns and 4 ns holds
+also differ by 2.2 ps, so the scatter is the sweep's own at a 20 ps step.
+
+## Logic and its views
+
+**The scan read zero errors** because the checkers restarted on the edge that ended a scan point.
+They no longer restart after a scan point's trial.
+
+**Error counts kept rising after the check window.** They now count only while the check enable
+is set.
+
+**The Verilator build of the views took 74 CPU seconds** with nine per-pin instances inlined and
+unrolled. One channel view now serves all nine pins with its loop bounds in variables, and a build
+takes 26 to 45 seconds.
+
+**Icarus crashed on a conditional operator choosing real array elements in automatic functions.**
+The views use if and else there. Icarus also refuses string case items and function output
+arguments, and takes `before` as a keyword.
+
+**One training took 137 CPU seconds in Icarus**, so training runs in Verilator. The reset test
+stays in Icarus.
+
+**The offset read-back from one scan ranged from 63.5 to 100 mV a pin** for samplers at +40 and
+-40 mV, because 3 ps of jitter left only two or three usable delay rows at each crossing. The
+read-back now averages four scans with their own seeds.
+
+**Without the phase rule the delay search trained onto the crossing** (0.91 to 0.95 UI) on an eye
+with a gap narrower than a tap. With it the trained instant lands at 0.5 UI within 0.1 UI in every
+case that finishes.
+
