@@ -14,9 +14,10 @@ START = 5e-9
 CODE_EDGE = 50e-12
 CODE_BITS = 7
 
-# A code change disturbs the line for up to about 1 ns, so each code is held
-# for two strobe periods and read in the second.
-HOLD = 2e-9
+# A group change (31 to 32, 63 to 64) leaves the output dead for about 0.5 ns and
+# early by up to 19 ps in the second period after it at slow-cold, so each code is
+# held for three strobe periods and read in the third.
+HOLD = 3e-9
 TMAX = 20e-12
 
 # the tap whose fine steps stand for every tap's in the short table

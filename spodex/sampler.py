@@ -317,14 +317,25 @@ def nearest(times, near):
     return np.array(result)
 
 
-def crossing_delays(t, wave, level, edge, starts, limit):
-    """From each start, the time until wave first crosses level in the given direction."""
-    found = measure.crossings(t, wave, level, edge)
+def half_swing_delays(t, wave, edge, starts, limit, least=0.05):
+    """From each start, the time until wave has moved half way to its furthest level within limit.
+
+    The first-stage nodes of a pair that is nearly off at the bench's Vref (the PMOS pair
+    at slow-cold) never reach mid-rail, so the level is each period's own half swing."""
     delays = []
     for start in starts:
+        begin = measure.sample(t, wave, np.array([start]))[0]
+        inside = wave[(t > start) & (t < start + limit)]
+        if inside.size == 0:
+            raise ValueError(f"no samples within {limit:.3g} s of {start:.4g} s")
+        end = inside.max() if edge == "rise" else inside.min()
+        swing = end - begin if edge == "rise" else begin - end
+        if not swing > least:
+            raise ValueError(f"the node moves {swing:.3g} V the wrong way or too little after {start:.4g} s")
+        found = measure.crossings(t, wave, (begin + end) / 2, edge)
         after = found[(found > start) & (found < start + limit)]
         if after.size == 0:
-            raise ValueError(f"no {edge} crossing of {level:.3g} V within {limit:.3g} s of {start:.4g} s")
+            raise ValueError(f"no {edge} crossing within {limit:.3g} s of {start:.4g} s")
         delays.append(after[0] - start)
     return np.array(delays)
 
@@ -354,8 +365,8 @@ def pin_figures(table, vref, vdd):
             starts = edges[offset_periods]
             first_n = (table["v(xrx.xeven.fa)"] + table["v(xrx.xeven.fb)"]) / 2
             first_p = (table["v(xrx.xeven.ga)"] + table["v(xrx.xeven.gb)"]) / 2
-            figures["window_nmos_s"] = float(np.mean(crossing_delays(t, first_n, half, "fall", starts, UI)))
-            figures["window_pmos_s"] = float(np.mean(crossing_delays(t, first_p, half, "rise", starts, UI)))
+            figures["window_nmos_s"] = float(np.mean(half_swing_delays(t, first_n, "fall", starts, UI)))
+            figures["window_pmos_s"] = float(np.mean(half_swing_delays(t, first_p, "rise", starts, UI)))
     return figures
 
 

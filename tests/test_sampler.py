@@ -268,3 +268,17 @@ def test_worst_pair_in_both_orders():
     assert sampler.worst_pair(2e-3, 1e-3) == (2e-3, "nmos")
     with pytest.raises(ValueError):
         sampler.worst_pair(np.nan, 1e-3)
+
+
+def test_half_swing_delay_of_a_node_that_stops_short_of_mid_rail():
+    from spodex.sampler import half_swing_delays
+
+    t = np.linspace(0.0, 1e-9, 2001)
+    rising = 0.1 + 0.5 * (1 - np.exp(-t / 100e-12))
+    falling = 1.1 - 0.8 * (1 - np.exp(-t / 200e-12))
+    assert half_swing_delays(t, rising, "rise", [0.0], 0.9e-9)[0] == pytest.approx(100e-12 * np.log(2), rel=0.02)
+    assert half_swing_delays(t, falling, "fall", [0.0], 0.9e-9)[0] == pytest.approx(200e-12 * np.log(2), rel=0.03)
+    with pytest.raises(ValueError):
+        half_swing_delays(t, rising, "fall", [0.0], 0.9e-9)
+    with pytest.raises(ValueError):
+        half_swing_delays(t, np.full_like(t, 0.6), "rise", [0.0], 0.9e-9)
