@@ -9,9 +9,13 @@ codes file, and the statistical scan and the transistor lane read the codes.
 ## Time origin
 
 Every time in the model counts from the ideal launch instant of a bit: the 50 % crossing of the
-ck1g edge that launches it (rising for even bits, falling for odd bits), so slot n of the serial
-stream starts at n * UI. The strobe's rising differential crossing at the transmitter belongs to
-slot 0 of each pair of bits.
+ck1g edge at the bench source that launches it, so slot n of the serial stream starts at n * UI.
+The strobe's rising differential crossing at the transmitter belongs to slot 0 of each pair of
+bits, and those are the even slots. In the lane, slot 0 carries d0 of the first word, launched by
+the ck1g edge 7 UI after the first ck250 rising edge. That is a falling ck1g edge, and the
+strobe rises on the same edge. In the model bench's run at tt of 2026-12-21 (schematic blocks)
+the steps bench found the strobe's far-end crossing 0.1 ps from the data step's half-swing
+crossing, both 523 ps after the slot time.
 
 ## Block parameters
 
@@ -77,7 +81,9 @@ after the slot time of the strobe edge's pair of bits, less pin_skew_ps[p]. The 
                     + sum over transitions of each aggressor of  xt step(t_s - t_k - xt_origin_ps)
 
 where step is dq_rise for a rising and dq_fall for a falling transition, t_k is its slot time
-(plus odd_shift_ps for odd slots), and a step is taken as its last sample past its end. It calls a 1
+(plus odd_shift_ps for odd slots, aggressor slots included), and a step is zero before its first
+sample and is taken as its last sample past its end. A pin's skew moves its sampling instants and
+not its transitions. It calls a 1
 when v(t_s) - vref[vref_code] - offset - pin_offset[p] + noise > 0, with noise Gaussian of
 noise_rms and a Gaussian jitter of rj_ps_rms on t_s.
 
@@ -94,3 +100,99 @@ a line, `#` starts a comment.
 | train_time_us | reset to STATUS.done or STATUS.timeout |
 | status | done, or timeout |
 | source | how the codes were found; a provisional rule starts with "provisional" |
+
+## Where the parameters come from
+
+Every parameter is measured at the corner being judged, by the block benches that the model bench
+(`python3 -m spodex.bench model`) runs before it writes the file.
+
+| bench | parameters |
+|---|---|
+| tx (spodex/tx.py) | even_width_s and odd_width_s from ser8's isolated bits, and the DQ latency that places the lane's aggressors (xt_origin_s) |
+| steps (spodex/steps.py) | step_dt_s, dq_rise_v, dq_fall_v, dq_low_v, dq_high_v, xt_rise_v, xt_fall_v, xt_origin_s, dqs_far_s |
+| sampler (spodex/sampler.py) | vref_v, offset_even_v, offset_odd_v, aperture_s, noise_v_rms |
+| dline (spodex/dline.py) and strobe (spodex/strobe.py) | dline_s, the line's sweep moved so that code 0 matches the whole path's delay at code 0, and duty_pct at code 0 |
+| jitter (spodex/jitter.py) | rj_s_rms |
+
+The steps bench drives tx_dq exactly as the lane does (bench clocks behind 50 ohm with 40 ps
+edges, parallel words behind 100 ohm) into the victim trace of chan_4mm, and the aggressors from
+PWL sources behind 40 ohm with 60 ps edges. The far end carries the even and odd rx_sampler with
+their clocks held low and Vref from a bench source, because the DAC's ladder doubles the run for a
+node that stays still. The victim sends runs of 10 UI, so it makes two rising and two falling
+transitions on the four even inputs of ser8 (slots 8, 18, 28 and 38), and each step is the mean of
+its two, recorded for 8 UI from its slot time every 5 ps. Then each aggressor rises and falls once
+with the victim held low, and its step is recorded from the start of its ramp. A step whose last
+sample misses its settled level by more than 1 % of the swing fails the bench. Below that, the
+second half of the step is bent linearly onto the settled level, because the model holds a step at
+its last sample for ever and a rise and a fall that disagree by a millivolt would walk a long
+pattern away. The strobe runs on a deck of its own (tx_dqs, its chan_4mm, and dqs_rx with
+cml_bias and one cml_buf as the load), and dqs_far_s is its far-end rising crossing put in the
+strobe period of the DQ rising step's half-swing crossing, since both leave on the same ck1g edge.
+
+The bench also compares the victim's pulse (a rising step less the falling step one UI later)
+with chan_4mm's S21 through an inverse FFT (spodex.channel.predict_pulse, 40 ohm source, open far
+end), scaled to the measured swing and moved onto the measured half-swing crossing. The S21 pulse
+has neither the driver's own edge nor the samplers' load, so its peak, width and worst-sample
+errors are printed as figures and gate nothing.
+
+## PRBS eye
+
+`spodex.linkmodel.lane_eye` synthesises the far-end waveform from the steps for the lane's own
+patterns: the victim's PRBS7 from seed 0x7F, starting from a low line, and the aggressors' PRBS7
+from seeds 0x35 and 0x4B at xt_origin_s. It takes the clock edges that fall inside the lane's
+compared window (after its 25 ns of settling), decides each bit at its sampling instant against
+its own sampler's threshold, finds the lag to the sent bits as the lane does, and measures the
+eye with `spodex.measure.eye`, folded on the clock edges against the Vref line, with the same
+second fold when the open run is clipped. The lane prints the model's height and width against
+its own as height_error_pct and width_error_pct.
+
+## Statistical eye
+
+The window is read from a statistical eye of the same compared bits. For bit k with noise-free
+value v_k(t), threshold V_k (Vref and its sampler's offset) and sent value b_k, the error ratio at
+an instant moved by dt and a threshold moved by dv is
+
+    BER(dt, dv) = mean over k of  sum over j of  w_j Q( s_k (v_k(t_k + dt + j) - V_k - dv) / sigma_n )
+
+where s_k is +1 for a 1 and -1 for a 0, Q is the unit Gaussian tail, sigma_n is noise_v_rms, and
+the jitter shifts j lie in bins of half of rj_s_rms out to nine sigma, each weighted by its own
+Gaussian mass so that the tails keep their exact weight. A single Gaussian margin with the
+jitter turned into volts through the slope would miss the errors of a sharp edge seven sigma
+away, which is where the 1e-12 contour lies. At the trained codes, window_ui is the run of dt
+around zero with BER at or below 1e-12 (at dv = 0), and window_mv the run of dv around zero (at
+dt = 0), each end placed where log BER crosses the target between grid points. For example, an
+eye with square edges and 10 mV of noise loses about 7 sigma at each rail, 140 mV of its height.
+The model bench prints rj_ps_rms and noise_mv_rms, the sizes the window assumes, beside it.
+
+`spodex.stateye.scan` gives the estimated BER at every pair of delay and Vref codes. At each
+delay code the bits are aligned as a self-seeded checker locks, by the lag that matches
+noise-free decisions at the Vref code nearest the middle of the swing.
+
+## Figures at tt
+
+These come from one `signoff sim` run of the model bench at tt without mismatch samples on
+2026-12-21, on the schematic blocks. The window and eye are model figures.
+
+| figure | value |
+|---|---|
+| trained codes (logic on the model) | dly_code 41, vref_code 31, done after 32.96 us |
+| window at an estimated 1e-12 | 0.948 UI by 1170 mV |
+| noise and jitter it assumes | 0.70 mV rms (sampler), 1.82 ps rms (strobe path) |
+| PRBS eye at the trained codes | 1200 mV by 0.961 UI, no bit errors |
+| even-odd offset from the logic's scan | -9.5 mV, one Vref step, read at the eye's crossings |
+| far-end step half-swing crossing, rising and falling | 523.3 and 522.9 ps after the slot time |
+| crosstalk peak from either aggressor | 19.8 mV for a rising and -19.7 mV for a falling aggressor |
+| pulse against S21 | peak 4.7 % low, worst sample 11 % of the peak |
+
+The bench cost 1057 CPU seconds: the delay line's full sweep 445, tx 189, the strobe path at code
+0 133, the sampler 92, the steps 85, the jitter 60, training 36, the logic's scan 13 and the
+window 4. That is over its budget of 12 CPU minutes, mostly in the sweep and the transmitter
+bench.
+
+Note that the even-odd offset is not the samplers' offset here. Without mismatch the sampler
+bench measured 0.002 mV for each, but the eye is taller than the Vref range (0.30 to 0.90 V), so
+the scan finds pass regions that end inside that range only in the rows next to the eye's
+crossings, and the figure comes from those rows alone. Its cause there was not found. It is not
+the odd slot's shift or the duty error, because the same scan on the same parameters with those
+two set to zero read -17.5 mV.
+
