@@ -489,10 +489,26 @@ def run(ctx):
 
     codes = read_codes(codes_path)
     print(f"codes: {codes.source}", flush=True)
+    if codes.status not in (None, "done"):
+        raise ngspice.SimulationError(f"training ended in {codes.status}, so the lane has no trained codes")
     if path is not None:
         ctx.report("strobe_path_delay_ps", path[codes.dly_code])
 
     result, cpu, stop = simulate_lane(ctx, codes, ctx.includes(*TRANSISTOR_LEVELS), tmax=TMAX, trim=True)
     report(ctx, result, codes, cpu, stop)
+    if result.eye_centre_ui is not None:
+        ctx.report("eye_centre_offset_ui", result.eye_centre_ui)
+
+    # the model's eye on the same codes, patterns and compared window
+    if prepared is not None:
+        from . import linkmodel
+
+        settle = max(FIRST_COMPARED, result.trim_settled_ns * 1e-9)
+        model = linkmodel.lane_eye(prepared.params, codes.dly_code, codes.vref_code, settle_s=settle, stop_s=stop)
+        ctx.report("model_eye_height_mv", model.height_v * 1e3)
+        ctx.report("model_eye_width_ui", model.width_ui)
+        ctx.report("model_bit_errors", model.errors)
+        ctx.report("height_error_pct", model_error(model.height_v * 1e3, result.eye_height_mv))
+        ctx.report("width_error_pct", model_error(model.width_ui, result.eye_width_ui))
     after = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
     ctx.report("cpu_s", after - before)

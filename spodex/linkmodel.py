@@ -413,12 +413,3 @@ def lane_eye(params, dly_code, vref_code, sent_bits=None, aggressor_bits=None, s
     if eye.clipped and eye.open_centre is not None:
         eye = measure.eye(wave.t, wave.v, instants + eye.open_centre * UI, bits, UI, vref)
     return LaneEye(eye.height, eye.width, errors, compared, lag, instants, samplers, bits, eye)
-
-
-def percent_error(model, transistors):
-    """Model against transistors, in percent of the transistors' figure."""
-    model = _scalar("model figure", model)
-    transistors = _scalar("transistor figure", transistors)
-    if transistors == 0:
-        raise ValueError("the transistor figure is zero, so no relative error exists")
-    return 100.0 * abs(model - transistors) / abs(transistors)

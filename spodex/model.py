@@ -161,7 +161,7 @@ def run(ctx):
     ctx.report("trained_dly_code", training["dly_code"])
     ctx.report("trained_vref_code", training["vref_codes"][0])
     if training["status"] != "done":
-        print(f"training ended in {training['status']}", file=sys.stderr)
+        raise ngspice.SimulationError(f"training ended in {training['status']} at {training['train_time_us']:.4g} us")
     found = stateye.window(params, training["dly_code"], training["vref_codes"][0])
     cpu.mark("window")
     ctx.report("window_ui", found.width_ui)

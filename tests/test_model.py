@@ -193,17 +193,6 @@ def test_lane_eye_sees_crosstalk():
     assert clean.height_v - noisy.height_v == pytest.approx(0.1, abs=0.005)
 
 
-def test_percent_error():
-    assert linkmodel.percent_error(1.1, 1.0) == pytest.approx(10.0)
-    assert linkmodel.percent_error(0.9, 1.0) == pytest.approx(10.0)
-    with pytest.raises(ValueError):
-        linkmodel.percent_error(1.0, 0.0)
-    with pytest.raises(ValueError):
-        linkmodel.percent_error(float("nan"), 1.0)
-
-
-# the bench's own arithmetic
-
 def test_strobe_path_delays_place_the_sweep():
     line = 100.0 + 14.0 * np.arange(128)
     path = model.strobe_path_delays(line, 637.0)
