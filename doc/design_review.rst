@@ -29,14 +29,15 @@ its case is listed in signoff/pending until the test exists.
        set of 30 seeds can land outside 47 to 53 % and fail every landing.
      - Blocks duty_mismatch
      - dcc averages clk_e against clk_o and trims cml_d2s.
-     - Not built yet: the strobe bench with 30 seeds at codes 0, 64 and 127.
+     - The strobe bench prints duty at codes 0, 64 and 127 at tt, ss and ff and in 30 fixed-seed
+       mismatch samples at tt (rows duty and duty_mismatch).
    * - DR3
      - The last tap had no successor and so half the load, which made the step from code 59 to
        60 negative at every corner.
      - Blocks dline_monotonic
      - A 33rd cml_buf loads the last tap.
-     - The 128-code sweep in the lane bench prints every step, the minimum step and the boundary
-       steps at each corner it runs. The extracted line is not built yet.
+     - The 128-code sweep in the model bench prints every step, the minimum step and the boundary
+       steps at tt, ss and ff (row dline_monotonic). The extracted line is not built yet.
    * - DR4
      - cap_cmim and gate capacitance move apart over corners, so a quarter-step fine unit grows
        to 0.28 of a step at ss, and unequal routes between mux levels add about 11 ps to group
@@ -44,22 +45,24 @@ its case is listed in signoff/pending until the test exists.
      - Risks dline_step
      - Fine unit near 0.22 of a coarse step at tt, coarse steps at most 70 ps at ss, and routes
        between mux levels matched within 2 fF a side.
-     - The sweep at ss and ff in the lane bench on the schematic. Not built yet on the extracted
-       line.
+     - The sweep at ss and ff in the model bench on the schematic (rows dline_step and
+       dline_monotonic). Not built yet on the extracted line.
    * - DR5
      - Sixteen taps could not hold one UI plus a whole eye at ff, so the search would see a
        window clipped by the end of the range.
      - Risks prbs_errors and window_width
      - 32 taps with a coarse-then-fine search.
-     - The sweep prints the span at ff. Not built yet: the logic case with the window at the top
-       of the range.
+     - The model bench's sweep prints the span at ff (row dline_span), and the logic bench has a
+       case with the window at the top of the delay range.
    * - DR6
      - The model's eye had no crosstalk and no transmitter duty error, so it would read about 39 %
        wider than the lane at ss.
      - Risks model_width
      - The model adds both aggressors' far-end responses and separate rising and falling steps,
        and ser8's even and odd bit widths.
-     - The lane drives both aggressors now. Not built yet: the model and its comparison.
+     - The lane drives both aggressors, the model sums their responses, and the lane bench prints
+       the model's eye against the transistors' at every corner (rows model_height and
+       model_width). Not built yet: a recorded lane run with quiet aggressors.
    * - DR7
      - An NMOS StrongARM is dead for Vref below about 0.5 V, so the scan would end at the
        sampler's limit rather than the eye's.
@@ -72,28 +75,29 @@ its case is listed in signoff/pending until the test exists.
      - Blocks no_window_timeout
      - One checker per sampler, and a code passes only where each checker locked and every word
        held a transition.
-     - Not built yet: the logic cases (collapsed eye in both retry orders, stuck pin, stopped
-       strobe, samplers at +40 and -40 mV, one injected error).
+     - Logic bench cases: the eye collapsed to its mean in both retry orders, one pin stuck at 0,
+       the strobe stopped, samplers at +40 and -40 mV read back from the scan, and one injected
+       error raising exactly one count.
    * - DR9
      - With 64 codes of 40 words each, a window found only at the second quarter point ended
        after 100 us.
      - Fails train_time in that case
      - 24 words a code and the coarse-then-fine search, with a watchdog at 96 us.
-     - Not built yet: logic cases with the window at the upper quarter point and one pin off
-       centre.
+     - Logic bench cases with the window only at the upper quarter point and with one pin off
+       centre, both done before 100 us.
    * - DR10
      - A delay code change while the strobe runs can briefly select a tap up to three steps
        away and cut a sampler clock pulse short.
      - Degrades mission-mode framing
      - Codes change only in training or while idle, and the receive path must recover within two
        strobe periods.
-     - Not built yet: the strobe path at ss stepping codes 31 to 32, 63 to 64 and 127 to 0 while
-       running.
+     - `make dr10`: the strobe path at ss stepping codes 31 to 32, 63 to 64 and 127 to 0 while
+       running, recorded in doc/strobe.md.
    * - DR11
      - One ngspice run per code would add about 40 minutes a corner.
      - CI time
      - The sweep is one transient holding each code for three strobe periods.
-     - The lane bench's sweep, and the recorded time of the whole signoff run.
+     - The model bench's sweep, and the recorded time of the whole signoff run.
    * - DR12
      - The strobe path's power was understated by about a third.
      - Energy margin
@@ -106,11 +110,55 @@ its case is listed in signoff/pending until the test exists.
      - Risks prbs_errors at ff
      - A passing run must also keep the received PRBS phase: the run ends where neighbouring
        passing codes see the pattern shifted by an odd number of bits.
-     - Not built yet: dly_search, and its bench case with a gap narrower than a tap.
+     - The logic bench's case with a closed gap narrower than one tap between two eyes, and a
+       unit test that applies a copy of dly_search without the phase rule and sees that case
+       fail.
    * - DR14
      - Nothing restores bit and word alignment after training, so with the eye one UI later the
        even sampler takes odd bits and user words arrive rotated by one bit.
      - User data corrupted while training reports done
      - After the last delay search a marker word is sent, its bit offset found, and one common
        bit slip applied to all nine pins ahead of dbi_dec.
-     - Not built yet: the alignment step, and the logic bench comparing user words end to end.
+     - The logic bench's case that trains on an eye one UI late and compares user words end to
+       end.
+   * - DR15
+     - The bench plan cost about 400 CPU minutes at the first lane's measured rates (8.4 CPU s a
+       simulated bit, block benches repeated in the model and lane benches, 30 strobe samples),
+       over the 200 CPU minutes that let CI land on a two-core machine.
+     - CI time
+     - The other pins' sixteen samplers became two m=8 instances (clk_e and clk_o edges within
+       0.46 ps, a third off the transient), the TX bench runs eight words, the lane trains on 32
+       taps plus one tap's fine steps, and the strobe bench settles once and steps its codes.
+     - Every command bench prints cpu_s, and the README carries the whole run's CPU and wall time.
+   * - DR16
+     - Starting dcc from a stored trim skips none of its settling, because the averaging nodes
+       start at the rails while the strobe rests.
+     - Risks duty_mismatch if duty is read early
+     - The lane compares bits only after every period mean of the trim stays within 5 mV of its
+       final value. Setting the loop's state nodes with .ic did not shorten settling in the lane
+       (see Design failures).
+     - The lane prints trim_settled_ns and trim_drift_mv, and the strobe bench the trim's drift
+       over its read window.
+   * - DR17
+     - The sampler bench read its Vref codes out of ngspice's log and crashed at slow-cold, where a
+       gmin-stepping note split a printed line.
+     - Bench crash
+     - Every figure is written by ngspice into its own file (wrdata, echo to a file).
+     - `make crossed` at slow-cold.
+   * - DR18
+     - The double-tail sampler takes 359 ps at slow-cold at the top of the Vref range, over its
+       350 ps budget, and is not the StrongARM that the specification names.
+     - Budget miss at a crossed corner
+     - Not fixed yet: the StrongARM redesign comes with the drawn delay line.
+     - `make crossed` records it (doc/crossed.md).
+   * - DR19
+     - The leaf schematics are grids of devices joined by net labels, not drawn circuits.
+     - Review and maintenance
+     - Not fixed yet: each leaf is to be drawn in its topology and joined by wires.
+     - A device-by-device netlist comparison when each leaf is redrawn.
+   * - DR20
+     - dcc settled in 26.6 ns with ff devices and wcs passives at -40 C, past the lane's 25 ns
+       settling window.
+     - Degrades the first compared bits
+     - The lane finds dcc's settling in the trim and compares from there.
+     - The lane's trim_settled_ns at every corner, and `make crossed`.

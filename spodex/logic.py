@@ -308,6 +308,24 @@ def read_map(path):
     return {"delay_codes": delays, "vref_codes": vrefs, "maps": maps}
 
 
+PIN_NAMES = tuple(f"DQ{k}" for k in range(PINS - 1)) + ("DBI",)
+
+
+def map_text(grid, delay_codes, vref_codes):
+    """An error map as text, Vref codes down from the top and delay codes across.
+
+    A point reads '.' with no error, a digit for up to nine errors and '#' for more."""
+    grid = np.asarray(grid)
+    if grid.shape != (len(delay_codes), len(vref_codes)) or np.any(grid < 0):
+        raise LogicError("the error map is incomplete")
+    lines = []
+    for column in reversed(range(len(vref_codes))):
+        marks = "".join("." if n == 0 else str(n) if n < 10 else "#" for n in grid[:, column])
+        lines.append(f"{int(vref_codes[column]):3d} {marks}")
+    lines.append(f"    delay codes {int(delay_codes[0])} to {int(delay_codes[-1])}")
+    return lines
+
+
 def eyescan(params_path, workdir, codes, dly_step=4, vref_step=4, dly_range=(0, 127),
             executable=None, words_log2=4):
     """The logic's built-in scan after training: an error map for every sampler.
@@ -654,7 +672,9 @@ def main(argv):
     steps = [int(x) for x in argv[3:5]] if command == "eyescan" and len(argv) == 5 else [4, 4]
     scan = eyescan(params_path, workdir, read_codes(trained["codes_path"]), *steps, executable=executable)
     for (pin, sampler), grid in sorted(scan["maps"].items()):
-        print(f"pin {pin} {sampler}: {int((grid == 0).sum())} of {grid.size} points error-free")
+        print(f"{PIN_NAMES[pin]} {sampler}: {int((grid == 0).sum())} of {grid.size} points error-free")
+        if command == "eyescan":
+            print("\n".join(map_text(grid, scan["delay_codes"], scan["vref_codes"])))
     if command == "plots":
         corner = argv[3]
         folder = ROOT / "doc" / "plots"

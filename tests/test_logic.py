@@ -271,3 +271,16 @@ def test_executable_reused_only_when_newer(tmp_path):
     newest = max(path.stat().st_mtime for path in logic.build_inputs())
     os.utime(executable, (newest + 10, newest + 10))
     assert logic.executable_for(tmp_path) == executable
+
+
+def test_map_text_marks_errors_with_vref_up():
+    from spodex.logic import map_text, LogicError
+
+    grid = np.array([[0, 3], [12, 0]])
+    lines = map_text(grid, np.array([0, 4]), np.array([10, 20]))
+    assert lines[0] == " 20 3."
+    assert lines[1] == " 10 .#"
+    with pytest.raises(LogicError):
+        map_text(np.array([[0, -1], [0, 0]]), np.array([0, 4]), np.array([10, 20]))
+    with pytest.raises(LogicError):
+        map_text(grid, np.array([0]), np.array([10, 20]))
