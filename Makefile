@@ -9,7 +9,7 @@ CONFIG := signoff/spodex.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/sch/%.spice)
 
-.PHONY: all netlists lane test check signoff plots clean
+.PHONY: all netlists lane model train eyescan test check signoff plots clean crossed dr10
 
 all: netlists
 
@@ -26,6 +26,19 @@ build/sch/%.spice: xschem/%.sch xschem/%.sym
 lane: netlists
 	signoff sim $(CONFIG) lane --corner $(CORNER) --samples 0
 
+model: netlists
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+# the logic trained on the model; the parameter file is the committed one at tt, else the
+# corner's own from `make model CORNER=...`
+MODEL_RUN ?= build/signoff/spodex.sim.model/spec/model/$(CORNER)
+PARAMS ?= $(firstword $(wildcard tests/cases/params_$(CORNER).txt) $(MODEL_RUN)/params.txt)
+train:
+	$(PYTHON) -m spodex.logic plots $(PARAMS) build/train/$(CORNER) $(CORNER)
+
+eyescan:
+	$(PYTHON) -m spodex.logic eyescan $(PARAMS) build/eyescan/$(CORNER)
+
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
@@ -37,6 +50,16 @@ LANE_RUN ?= build/signoff/spodex.sim.lane/spec/lane/$(CORNER)/lane
 plots:
 	$(PYTHON) -m spodex.channel build/channel
 	$(PYTHON) -m spodex.plots eye $(LANE_RUN) doc/plots/eye_$(CORNER).png "lane at $(CORNER), schematic, PRBS7 at 2 Gb/s"
+
+# block benches at the crossed corners, outside CI; the table goes into doc/crossed.md
+CROSSED_JOBS ?= 2
+crossed: netlists
+	$(PYTHON) -m spodex.crossed run --jobs $(CROSSED_JOBS)
+	$(PYTHON) -m spodex.crossed table
+
+# delay code steps while the strobe runs, at the slow corner; the figures go into doc/strobe.md
+dr10: netlists
+	signoff sim benches/strobe_dr10.toml dr10 --corner ss --samples 0 --out build/dr10
 
 clean:
 	rm -rf build

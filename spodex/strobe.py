@@ -1,9 +1,13 @@
-"""Strobe receive path bench: duty, delay and skew of the sampler clocks.
+"""Strobe receive path bench: duty, delay and skew of the sampler clocks with dcc settled.
 
-Each code gets its own transient from a cold start, so the duty loop is seen
-settling from the strobe's first edge. The figures come from the last periods,
-after dcc has settled, and the delay is unwrapped with the first clock edge,
-which follows the strobe's first edge."""
+The bench settles dcc once from a cold start at the first code, then steps the code while the
+strobe runs and reads each code after the loop has settled again. simulate_code is the older
+cold start at one code, which the lane uses for the path delay at code 0."""
+
+import math
+import resource
+import sys
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -35,15 +39,16 @@ def code_sources(code, vdd):
 
 
 def sampler_loads(netlist_text, vdd):
-    """Real rx_sampler instances where the netlist holds them, else the pin estimate."""
+    """Real rx_sampler instances where the netlist holds them, else the pin estimate.
+
+    Nine samplers share each clock with one input, so one instance with m=9 loads it as nine do."""
     if ".subckt rx_sampler " in netlist_text.lower():
         lines = [f"Vload_in load_in 0 {vdd / 2 + 0.02:g}", f"Vload_ref load_ref 0 {vdd / 2:g}"]
         for phase in ("e", "o"):
-            for pin in range(SAMPLERS_PER_PHASE):
-                lines.append(
-                    f"xsampler_{phase}{pin} load_in load_ref clk_{phase} q_{phase}{pin} qb_{phase}{pin} "
-                    f"vdd_load 0 rx_sampler"
-                )
+            lines.append(
+                f"xsampler_{phase} load_in load_ref clk_{phase} q_{phase} qb_{phase} vdd_load 0 rx_sampler "
+                f"m={SAMPLERS_PER_PHASE}"
+            )
         return "\n".join(lines)
     return lumped_loads()
 
@@ -173,17 +178,387 @@ def lumped_loads(pin_cap=SAMPLER_PIN_CAP):
     return f"Cload_e clk_e 0 {cap:g}\nCload_o clk_o 0 {cap:g}"
 
 
+
+# stepped run: the strobe starts at once, and every code is read over the last periods of its hold
+RUN_START = 0.2e-9
+CODE_EDGE = 50e-12
+# code steps land a quarter period after a strobe rise, with the strobe pad high
+STEP_PHASE = 0.25
+FIRST_HOLD = 34e-9
+HOLD = 28e-9
+STEP_TMAX = 10e-12
+SETTLED_PCT = 0.1
+# a cold start long enough for the first clk_e rise at the slowest code and corner
+COARSE_STOP = START + 5e-9
+COARSE_TMAX = 20e-12
+RECOVER_TOLERANCE = 0.01
+
+DR10_STEPS = ((31, 32), (63, 64), (127, 0))
+DR10_FIRST_HOLD = 40e-9
+DR10_HOLD = 36e-9
+
+
+@dataclass(frozen=True)
+class Hold:
+    """One code held from begin to end."""
+
+    code: int
+    begin: float
+    end: float
+
+
+def schedule(codes, first_hold, hold, start=RUN_START, period=PERIOD):
+    """Holds for codes in turn; each ends at the first STEP_PHASE point at least its length after it began."""
+    holds = []
+    begin = 0.0
+    for index, code in enumerate(codes):
+        length = first_hold if index == 0 else hold
+        end = start + period * (math.ceil((begin + length - start) / period - STEP_PHASE) + STEP_PHASE)
+        holds.append(Hold(code, begin, end))
+        begin = end
+    return holds
+
+
+def pwl_points(events, high, low, edge=CODE_EDGE, per_line=6):
+    """PWL continuation lines for a signal that starts at the level before its first event."""
+    level = {1: high, 0: low}
+    value = level[1 - events[0][1]] if events else low
+    points = [(0.0, value)]
+    for time, state in events:
+        if time <= points[-1][0]:
+            raise ValueError(f"event at {time:.4g} s overlaps the edge before it")
+        points += [(time, value), (time + edge, level[state])]
+        value = level[state]
+    pairs = [f"{t:.6g} {v:.6g}" for t, v in points]
+    return "\n".join("+ " + " ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line))
+
+
+def stepped_code_sources(holds, vdd, edge=CODE_EDGE):
+    """One source behind 1 kohm for every code bit, stepping at each hold's begin."""
+    for hold in holds:
+        if not 0 <= hold.code < 2 ** CODE_BITS:
+            raise ValueError(f"code {hold.code} out of range")
+    lines = []
+    for bit in reversed(range(CODE_BITS)):
+        events = []
+        state = holds[0].code >> bit & 1
+        for hold in holds[1:]:
+            new = hold.code >> bit & 1
+            if new != state:
+                events.append((hold.begin, new))
+                state = new
+        if events:
+            lines.append(f"Vcode{bit} code{bit}_src 0 pwl(\n{pwl_points(events, vdd, 0.0, edge=edge)}\n+ )")
+        else:
+            lines.append(f"Vcode{bit} code{bit}_src 0 {vdd if state else 0.0:g}")
+        lines.append(f"Rcode{bit} code{bit}_src code{bit} 1k")
+    return "\n".join(lines)
+
+
+def first_edge_delay(table, vdd, start):
+    """First clk_e rise after the strobe's first rise, both after start."""
+    table = {name.lower(): values for name, values in table.items()}
+    t = table["time"]
+    in_rises = measure.crossings(t, table["vin"], 0.0, "rise")
+    out_rises = measure.crossings(t, table["v(clk_e)"], vdd / 2, "rise")
+    first_in = in_rises[in_rises >= start]
+    if first_in.size == 0:
+        raise ValueError("the strobe never starts")
+    first_out = out_rises[out_rises >= first_in[0]]
+    if first_out.size == 0:
+        raise ValueError("clk_e never rises after the strobe starts")
+    return float(first_out[0] - first_in[0])
+
+
+def fine_delay(in_rises, out_rises, window, period=PERIOD):
+    """Mean time from each output rise in the window back to the input rise before it."""
+    in_rises = np.asarray(in_rises, dtype=float)
+    out_rises = np.asarray(out_rises, dtype=float)
+    lo, hi = window
+    steady = []
+    for out_time in out_rises[(out_rises >= lo) & (out_rises < hi)]:
+        before = in_rises[in_rises <= out_time]
+        if before.size == 0 or out_time - before[-1] > 1.01 * period:
+            raise ValueError(f"no input rise within a period before {out_time:.4g} s")
+        steady.append(out_time - before[-1])
+    if len(steady) < 2:
+        raise ValueError("fewer than two output rises in the window")
+    return float(np.mean(steady))
+
+
+def unwrap(fine, coarse, period=PERIOD):
+    """The delay within a period (fine) plus the whole periods that coarse shows."""
+    return fine + period * round((coarse - fine) / period)
+
+
+def trim_drift(t, trim, rises, window):
+    """Change of trim's mean from the first period in the window to the last."""
+    t = np.asarray(t, dtype=float)
+    trim = np.asarray(trim, dtype=float)
+    rises = np.asarray(rises, dtype=float)
+    inside = rises[(rises >= window[0]) & (rises <= window[1])]
+    if inside.size < 3:
+        raise ValueError("fewer than two periods in the window")
+
+    def mean(begin, end):
+        span = (t >= begin) & (t <= end)
+        if np.count_nonzero(span) < 2:
+            raise ValueError(f"no trim samples from {begin:.4g} s")
+        return float(np.trapezoid(trim[span], t[span]) / (t[span][-1] - t[span][0]))
+
+    return mean(inside[-2], inside[-1]) - mean(inside[0], inside[1])
+
+
+def duty_trend(rises, falls, window):
+    """Least-squares change of the period duty (%) across the window."""
+    rises = np.asarray(rises, dtype=float)
+    inside = rises[(rises >= window[0]) & (rises <= window[1])]
+    if inside.size < 4:
+        raise ValueError("fewer than three periods in the window")
+    ends, duties = zip(*period_duties(inside, falls))
+    slope = np.polyfit(ends, duties, 1)[0]
+    return float(slope * (ends[-1] - ends[0]))
+
+
+def hold_figures(table, vdd, hold, coarse=None, period=PERIOD):
+    """Duty, skew, trim drift and supply over the read window at the end of one hold.
+
+    The delay is given where coarse, a delay good to half a period, is."""
+    table = {name.lower(): values for name, values in table.items()}
+    t = table["time"]
+    half = vdd / 2
+    window = (hold.end - WINDOW_PERIODS * period, hold.end)
+    in_rises = measure.crossings(t, table["vin"], 0.0, "rise")
+    e_rises, e_falls = edges(t, table["v(clk_e)"], half)
+    o_rises, o_falls = edges(t, table["v(clk_o)"], half)
+
+    steady = (t >= window[0]) & (t <= window[1])
+    duty = measure.duty_cycle(t[steady], table["v(clk_e)"][steady], half).mean
+    trend = duty_trend(e_rises, e_falls, window)
+    if abs(trend) > SETTLED_PCT:
+        raise ValueError(f"duty moves {trend:+.3f} % over the read window at code {hold.code}: dcc has not settled")
+
+    result = {
+        "duty_pct": duty,
+        "duty_trend_pct": trend,
+        "clk_skew_ps": 1e12 * complement_skew(e_rises, e_falls, o_rises, o_falls, window),
+        "trim_drift_mv": 1e3 * trim_drift(t, table["v(xpath.trim)"], e_rises, window),
+        "supply_ma": -1e3 * float(np.mean(table["i(vdd_path)"][steady])),
+    }
+    if coarse is not None:
+        result["strobe_delay_ps"] = 1e12 * unwrap(fine_delay(in_rises, e_rises, window, period), coarse, period)
+    return result
+
+
+def cold_settle(table, vdd, hold, duty, start=RUN_START):
+    """Time from the strobe's first edge until the first code's duty stays within tolerance."""
+    table = {name.lower(): values for name, values in table.items()}
+    t = table["time"]
+    in_rises = measure.crossings(t, table["vin"], 0.0, "rise")
+    e_rises, e_falls = edges(t, table["v(clk_e)"], vdd / 2)
+    first_in = in_rises[in_rises >= start]
+    if first_in.size == 0:
+        raise ValueError("the strobe never starts")
+    inside = e_rises[e_rises <= hold.end]
+    return settle_time(inside, e_falls, first_in[0], duty, SETTLE_TOLERANCE_PCT)
+
+
+def simulate_steps(ctx, name, holds, loads):
+    """One transient of dqs_path through the holds; its table."""
+    stop = holds[-1].end
+    table = f"{name}.txt"
+    deck = ngspice.fill(
+        ctx.template("strobe_steps"),
+        includes=ctx.includes(*LEVELS),
+        vdd=f"{ctx.vdd:g}",
+        start=f"{RUN_START:g}",
+        codes=stepped_code_sources(holds, ctx.vdd),
+        loads=loads,
+        stop=f"{stop:g}",
+        tmax=f"{STEP_TMAX:g}",
+        table=table,
+    )
+    ctx.simulate(name, deck)
+    return ngspice.read_table(ctx.workdir / name / table)
+
+
+def coarse_delay(ctx, code):
+    """Delay to the first clk_e rise from a cold start, good for whole periods only.
+
+    Lumped loads are close enough for that and keep the run short."""
+    name = f"strobe_coarse{code}"
+    table = f"{name}.txt"
+    deck = ngspice.fill(
+        ctx.template("strobe_path"),
+        includes=ctx.includes(*LEVELS),
+        vdd=f"{ctx.vdd:g}",
+        start=f"{START:g}",
+        stop=f"{COARSE_STOP:g}",
+        tmax=f"{COARSE_TMAX:g}",
+        codes=code_sources(code, ctx.vdd),
+        loads=lumped_loads(),
+        table=table,
+    )
+    ctx.simulate(name, deck)
+    try:
+        return first_edge_delay(ngspice.read_table(ctx.workdir / name / table), ctx.vdd, START)
+    except ValueError as exc:
+        raise ngspice.SimulationError(f"code {code}: {exc}") from exc
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def mismatch_sample(header_text):
+    """True where the corner header loads the kit's mismatch sections."""
+    return any(line.lower().startswith(".lib") and line.lower().endswith("_mismatch")
+               for line in (raw.strip() for raw in header_text.splitlines()))
+
+
 def run(ctx):
-    loads = sampler_loads(ctx.netlist.read_text(), ctx.vdd)
-    worst_skew = None
-    settle = []
-    for code in CODES:
-        result = simulate_code(ctx, code, loads)
+    """Duty, delay, skew and trim drift at every code, dcc settled, in one transient."""
+    # One sample costs 7 to 9 CPU minutes, because dcc needs about 20 strobe periods to
+    # settle after each code step, and 30 of them do not fit the CI budget. The sample fails
+    # rather than passing unrun, and the row stays on the pending list.
+    if mismatch_sample(ctx.header.read_text()):
+        raise SystemExit("strobe bench: mismatch samples are not run here (7 to 9 CPU minutes each); "
+                         "duty_mismatch stays pending")
+    before = cpu_seconds()
+    holds = schedule(CODES, FIRST_HOLD, HOLD)
+    data = simulate_steps(ctx, "strobe_steps", holds, sampler_loads(ctx.netlist.read_text(), ctx.vdd))
+    coarse = [None] + [coarse_delay(ctx, hold.code) for hold in holds[1:]]
+    try:
+        coarse[0] = first_edge_delay(data, ctx.vdd, RUN_START)
+        results = [hold_figures(data, ctx.vdd, hold, guess) for hold, guess in zip(holds, coarse)]
+        settle = cold_settle(data, ctx.vdd, holds[0], results[0]["duty_pct"])
+    except ValueError as exc:
+        raise ngspice.SimulationError(f"strobe bench: {exc}") from exc
+
+    for result in results:
         ctx.report("duty_pct", result["duty_pct"])
+    for result in results:
         ctx.report("strobe_delay_ps", result["strobe_delay_ps"])
+    for result in results:
+        ctx.report("dcc_trim_drift_mv", result["trim_drift_mv"])
+    for result in results:
         ctx.report("strobe_supply_ma", result["supply_ma"])
-        settle.append(result["dcc_settle_ns"])
-        if worst_skew is None or abs(result["clk_skew_ps"]) > abs(worst_skew):
-            worst_skew = result["clk_skew_ps"]
-    ctx.report("clk_skew_ps", abs(worst_skew))
-    ctx.report("dcc_settle_ns", max(settle))
+    worst = max((result["clk_skew_ps"] for result in results), key=abs)
+    ctx.report("clk_skew_ps", abs(worst))
+    ctx.report("dcc_settle_ns", 1e9 * settle)
+    ctx.report("cpu_s", cpu_seconds() - before)
+
+
+# code changes while the strobe runs (DR10)
+
+def pulses(rises, falls):
+    """(start, width, level) of every pulse between neighbouring crossings, level 1 for high."""
+    crossings = sorted([(float(x), 1) for x in rises] + [(float(x), 0) for x in falls])
+    result = []
+    for (time, level), (after, next_level) in zip(crossings, crossings[1:]):
+        if level == next_level:
+            raise ValueError(f"two {'rises' if level else 'falls'} in a row at {time:.4g} s")
+        result.append((time, after - time, level))
+    return result
+
+
+def narrowest_pulse(rises, falls, window):
+    """Width and level of the narrowest pulse that starts within the window."""
+    inside = [pulse for pulse in pulses(rises, falls) if window[0] <= pulse[0] < window[1]]
+    if not inside:
+        raise ValueError("no pulse in the window")
+    start, width, level = min(inside, key=lambda pulse: pulse[1])
+    return width, level
+
+
+def longest_period(rises, window):
+    """Longest time between neighbouring rises that start within the window; a swallowed pulse shows here."""
+    rises = np.asarray(rises, dtype=float)
+    starts = np.flatnonzero((rises[:-1] >= window[0]) & (rises[:-1] < window[1]))
+    if starts.size == 0:
+        raise ValueError("no period in the window")
+    return float(np.max(rises[starts + 1] - rises[starts]))
+
+
+def settled_clock(rises, falls, window):
+    """Mean duty (%) and period over the complete periods in the window."""
+    rises = np.asarray(rises, dtype=float)
+    inside = rises[(rises >= window[0]) & (rises <= window[1])]
+    if inside.size < 3:
+        raise ValueError("fewer than two periods in the window")
+    duties = [duty for _, duty in period_duties(inside, falls)]
+    return float(np.mean(duties)), float(np.mean(np.diff(inside)))
+
+
+def periods_to_recover(rises, falls, step, until, duty, period, tolerance=RECOVER_TOLERANCE):
+    """Strobe periods after step until every later period up to until is within tolerance of duty and period.
+
+    Periods count rise to rise from the first one that ends after step; zero means no period moved."""
+    rises = np.asarray(rises, dtype=float)
+    rises = rises[rises <= until]
+    later = np.flatnonzero(rises > step)
+    if later.size < 2:
+        raise ValueError(f"no complete period after {step:.4g} s")
+    if later[0] > 0:
+        rises = rises[later[0] - 1:]
+    else:
+        rises = rises[later[0]:]
+    recovered = 0
+    periods = period_duties(rises, falls)
+    for index, (end, value) in enumerate(periods):
+        length = end - rises[index]
+        if abs(value - duty) > tolerance * duty or abs(length - period) > tolerance * period:
+            recovered = index + 1
+    if recovered == len(periods):
+        raise ValueError(f"the clock never recovers after the step at {step:.4g} s")
+    return recovered
+
+
+def dr10(ctx):
+    """Code steps across the delay line's group boundaries while the strobe runs."""
+    before = cpu_seconds()
+    codes = [code for pair in DR10_STEPS for code in pair]
+    holds = schedule(codes, DR10_FIRST_HOLD, DR10_HOLD)
+    data = simulate_steps(ctx, "strobe_dr10", holds, sampler_loads(ctx.netlist.read_text(), ctx.vdd))
+    table = {name.lower(): values for name, values in data.items()}
+    e_rises, e_falls = edges(table["time"], table["v(clk_e)"], ctx.vdd / 2)
+    figures = []
+    try:
+        for index in range(1, len(holds), 2):
+            old, new = holds[index - 1], holds[index]
+            window = (new.end - WINDOW_PERIODS * PERIOD, new.end)
+
+            # both codes settled, so the count holds the step's own disturbance alone
+            hold_figures(data, ctx.vdd, old)
+            settled = hold_figures(data, ctx.vdd, new)
+            duty, period = settled_clock(e_rises, e_falls, window)
+            width, level = narrowest_pulse(e_rises, e_falls, (new.begin, window[0]))
+            longest = longest_period(e_rises, (new.begin, window[0]))
+            count = periods_to_recover(e_rises, e_falls, new.begin, new.end, duty, period)
+            figures.append((old.code, new.code, width, level, longest, count, settled))
+    except ValueError as exc:
+        raise ngspice.SimulationError(f"code steps: {exc}") from exc
+
+    for old, new, width, level, longest, count, settled in figures:
+        print(f"code {old} to {new}: narrowest {'high' if level else 'low'} pulse", flush=True)
+        ctx.report("dr10_narrowest_pulse_ps", 1e12 * width)
+        ctx.report("dr10_longest_period_ps", 1e12 * longest)
+        ctx.report("dr10_recover_periods", count)
+        ctx.report("dr10_duty_pct", settled["duty_pct"])
+        ctx.report("dr10_trim_drift_mv", settled["trim_drift_mv"])
+    ctx.report("cpu_s", cpu_seconds() - before)
+
+
+def main(argv=None):
+    from .bench import Context
+
+    argv = sys.argv[1:] if argv is None else argv
+    if argv != ["dr10"]:
+        raise SystemExit("usage: python3 -m spodex.strobe dr10")
+    dr10(Context.from_env())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -97,7 +97,264 @@ def test_code_sources():
 
 def test_sampler_loads():
     real = strobe.sampler_loads(".SUBCKT rx_sampler in ref clk q qb vdd vss\n", 1.2)
-    assert real.count(" rx_sampler") == 18
-    assert "clk_e q_e8" in real and "clk_o q_o0" in real
+    assert real.count(" rx_sampler m=9") == 2
+    assert "load_ref clk_e q_e" in real and "load_ref clk_o q_o" in real
     estimate = strobe.sampler_loads(".subckt dcc clk_e clk_o trim vdd vss\n", 1.2)
     assert "Cload_e clk_e 0 1.53e-13" in estimate and "rx_sampler" not in estimate
+
+
+# stepped run
+
+def clock(t, rises, falls, low=0.0, high=1.2, edge=20e-12):
+    """Waveform crossing mid-level exactly at the given rises and falls."""
+    events = sorted([(x, high) for x in rises] + [(x, low) for x in falls])
+    level = high if events[0][1] == low else low
+    points_t, points_v = [t[0]], [level]
+    for time, new in events:
+        points_t += [time - edge / 2, time + edge / 2]
+        points_v += [level, new]
+        level = new
+    points_t.append(t[-1])
+    points_v.append(level)
+    return np.interp(t, points_t, points_v)
+
+
+def alternating(events):
+    """Drop events that repeat the level before them."""
+    kept = []
+    for time, level in sorted(events):
+        if not kept or kept[-1][1] != level:
+            kept.append((time, level))
+    return kept
+
+
+def strobe_edges(start, stop, period=PERIOD):
+    rises = np.arange(start, stop, period)
+    return rises, rises + period / 2
+
+
+def stepped_table(holds, delays, duty=0.5, skew=0.0, trim_slope=0.0, drift_duty=0.0, period=PERIOD):
+    """Input strobe and sampler clocks for a run through holds, code k delayed by delays[k].
+
+    The path switches a quarter period after each step; duty drifts linearly by drift_duty (%) a ns."""
+    stop = holds[-1].end
+    t = np.arange(0, stop, 1e-12)
+    in_rises, in_falls = strobe_edges(strobe.RUN_START, stop)
+    events = sorted([(x, 1) for x in in_rises] + [(x, 0) for x in in_falls])
+    switches = [h.begin + 0.25 * period for h in holds[1:]]
+    out = []
+    for time, level in events:
+        for index, delay in enumerate(delays):
+            lo = switches[index - 1] if index else -1.0
+            hi = switches[index] if index < len(switches) else 1.0
+            shifted = time + delay
+            if lo <= shifted < hi:
+                if level == 0:
+                    shifted -= (0.5 - duty) * period + drift_duty * 1e-2 * period * (shifted * 1e9)
+                out.append((shifted, level))
+    out = alternating(out)
+    e_rises = [x for x, level in out if level == 1]
+    e_falls = [x for x, level in out if level == 0]
+    return {
+        "time": t,
+        "vin": clock(t, in_rises, in_falls, -0.6, 0.6),
+        "v(clk_e)": clock(t, e_rises, e_falls),
+        "v(clk_o)": clock(t, [x + skew for x in e_falls], [x + skew for x in e_rises]),
+        "v(xpath.trim)": 0.6 + trim_slope * t,
+        "i(vdd_path)": np.full(t.shape, -7e-3),
+    }
+
+
+def short_holds(codes=(0, 64)):
+    return strobe.schedule(codes, 12e-9, 14e-9)
+
+
+def test_schedule_steps_on_phase():
+    holds = strobe.schedule((0, 64, 127), 30e-9, 26e-9)
+    assert [h.code for h in holds] == [0, 64, 127]
+    assert holds[0].begin == 0.0
+    for before, after in zip(holds, holds[1:]):
+        assert after.begin == before.end
+    for hold in holds:
+        phase = (hold.end - strobe.RUN_START) / PERIOD % 1
+        assert phase == pytest.approx(strobe.STEP_PHASE)
+        assert -1e-15 <= hold.end - hold.begin - (30e-9 if hold is holds[0] else 26e-9) < PERIOD
+
+
+def test_pwl_points():
+    text = strobe.pwl_points([(1e-9, 1), (1.5e-9, 0)], 1.2, 0.0, edge=80e-12)
+    values = [float(x) for x in text.replace("+", " ").split()]
+    assert values == pytest.approx([0, 0, 1e-9, 0, 1.08e-9, 1.2, 1.5e-9, 1.2, 1.58e-9, 0])
+    with pytest.raises(ValueError):
+        strobe.pwl_points([(1e-9, 1), (1.05e-9, 0)], 1.2, 0.0, edge=80e-12)
+
+
+def test_stepped_code_sources():
+    holds = strobe.schedule((0, 64, 127), 10e-9, 10e-9)
+    lines = strobe.stepped_code_sources(holds, 1.2)
+    six = lines[lines.index("Vcode6"):lines.index("Rcode6")]
+    five = lines[lines.index("Vcode5"):lines.index("Rcode5")]
+    assert f"{holds[1].begin:.6g} 0 " in six and f"{holds[2].begin:.6g}" not in six
+    assert f"{holds[2].begin:.6g} 0 " in five and f"{holds[1].begin:.6g}" not in five
+    assert "Rcode0 code0_src code0 1k" in lines
+    steady = strobe.stepped_code_sources(strobe.schedule((5,), 10e-9, 10e-9), 1.2)
+    assert "Vcode2 code2_src 0 1.2" in steady and "Vcode1 code1_src 0 0" in steady
+    with pytest.raises(ValueError):
+        strobe.stepped_code_sources(strobe.schedule((0, 128), 10e-9, 10e-9), 1.2)
+
+
+@pytest.mark.parametrize("delays", [(0.7e-9, 1.9e-9), (1.9e-9, 0.7e-9)])
+def test_hold_figures_known_delays(delays):
+    holds = short_holds()
+    data = stepped_table(holds, delays, duty=0.45)
+    assert strobe.first_edge_delay(data, 1.2, strobe.RUN_START) == pytest.approx(delays[0], abs=1e-12)
+    # a coarse delay off by 0.4 of a period still picks the whole periods
+    for hold, delay, error in zip(holds, delays, (0.4e-9, -0.4e-9)):
+        f = strobe.hold_figures(data, 1.2, hold, delay + error)
+        assert f["strobe_delay_ps"] == pytest.approx(1e12 * delay, abs=1.0)
+        assert f["duty_pct"] == pytest.approx(45.0, abs=0.05)
+        assert f["supply_ma"] == pytest.approx(7.0)
+    assert "strobe_delay_ps" not in strobe.hold_figures(data, 1.2, holds[1])
+
+
+def test_unwrap():
+    assert strobe.unwrap(0.3e-9, 2.1e-9) == pytest.approx(2.3e-9)
+    assert strobe.unwrap(0.9e-9, 1.2e-9) == pytest.approx(0.9e-9)
+    assert strobe.unwrap(0.9e-9, 1.5e-9) == pytest.approx(1.9e-9)
+
+
+def test_first_edge_delay_needs_both_clocks():
+    holds = short_holds()
+    data = stepped_table(holds, (0.7e-9, 1.9e-9))
+    data["v(clk_e)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        strobe.first_edge_delay(data, 1.2, strobe.RUN_START)
+    data = stepped_table(holds, (0.7e-9, 1.9e-9))
+    with pytest.raises(ValueError):
+        strobe.first_edge_delay(data, 1.2, data["time"][-1])
+
+
+@pytest.mark.parametrize("skew", [6e-12, -6e-12])
+def test_hold_figures_skew_sign(skew):
+    holds = short_holds()
+    f = strobe.hold_figures(stepped_table(holds, (0.7e-9, 1.9e-9), skew=skew), 1.2, holds[1])
+    assert f["clk_skew_ps"] == pytest.approx(-1e12 * skew, abs=0.5)
+
+
+@pytest.mark.parametrize("slope", [2e6, -2e6])
+def test_hold_figures_trim_drift(slope):
+    holds = short_holds()
+    f = strobe.hold_figures(stepped_table(holds, (0.7e-9, 1.9e-9), trim_slope=slope), 1.2, holds[1])
+    # the window holds WINDOW_PERIODS - 1 whole periods, the first and last this far apart
+    spread = (strobe.WINDOW_PERIODS - 2) * PERIOD
+    assert f["trim_drift_mv"] == pytest.approx(1e3 * slope * spread, rel=0.02)
+
+
+@pytest.mark.parametrize("drift", [0.05, -0.05])
+def test_unsettled_duty_fails(drift):
+    holds = short_holds()
+    data = stepped_table(holds, (0.7e-9, 1.9e-9), drift_duty=drift)
+    with pytest.raises(ValueError, match="not settled"):
+        strobe.hold_figures(data, 1.2, holds[1])
+
+
+def test_duty_trend_known():
+    rises = np.arange(6) * PERIOD
+    falls = rises[:-1] + np.array([0.50, 0.51, 0.52, 0.53, 0.54]) * PERIOD
+    assert strobe.duty_trend(rises, falls, (0, 5 * PERIOD)) == pytest.approx(4.0)
+    falls = rises[:-1] + np.array([0.54, 0.53, 0.52, 0.51, 0.50]) * PERIOD
+    assert strobe.duty_trend(rises, falls, (0, 5 * PERIOD)) == pytest.approx(-4.0)
+
+
+def test_hold_figures_missing_trim_fails():
+    holds = short_holds()
+    data = stepped_table(holds, (0.7e-9, 1.9e-9))
+    del data["v(xpath.trim)"]
+    with pytest.raises(KeyError):
+        strobe.hold_figures(data, 1.2, holds[1])
+
+
+def test_cold_settle():
+    holds = short_holds()
+    data = stepped_table(holds, (0.7e-9, 1.9e-9))
+    assert strobe.cold_settle(data, 1.2, holds[0], 50.0) < 2e-9
+    with pytest.raises(ValueError):
+        strobe.cold_settle(data, 1.2, holds[0], 45.0)
+
+
+# code steps while running
+
+def test_pulses_and_narrowest():
+    rises = [0.0, 1e-9, 2e-9]
+    falls = [0.5e-9, 1.1e-9, 2.5e-9]
+    widths = [(round(start * 1e12), round(width * 1e12), level) for start, width, level in strobe.pulses(rises, falls)]
+    assert widths == [(0, 500, 1), (500, 500, 0), (1000, 100, 1), (1100, 900, 0), (2000, 500, 1)]
+    assert strobe.narrowest_pulse(rises, falls, (0, 3e-9))[0] == pytest.approx(100e-12)
+    assert strobe.narrowest_pulse(rises, falls, (1.2e-9, 3e-9))[0] == pytest.approx(500e-12)
+    with pytest.raises(ValueError):
+        strobe.pulses([0.0, 0.3e-9], [0.6e-9])
+    with pytest.raises(ValueError):
+        strobe.narrowest_pulse(rises, falls, (5e-9, 6e-9))
+
+
+def test_longest_period():
+    rises = [0.0, 1e-9, 3.1e-9, 4.1e-9, 4.9e-9]
+    assert strobe.longest_period(rises, (0, 5e-9)) == pytest.approx(2.1e-9)
+    assert strobe.longest_period(rises, (3e-9, 5e-9)) == pytest.approx(1.0e-9)
+    assert strobe.longest_period(rises, (0.5e-9, 1.5e-9)) == pytest.approx(2.1e-9)
+    # the longer of two stretched periods, in both orders
+    assert strobe.longest_period([0.0, 1.6e-9, 3.7e-9], (0, 4e-9)) == pytest.approx(2.1e-9)
+    assert strobe.longest_period([0.0, 2.1e-9, 3.7e-9], (0, 4e-9)) == pytest.approx(2.1e-9)
+    with pytest.raises(ValueError):
+        strobe.longest_period(rises, (5e-9, 6e-9))
+
+
+def recovery_clock(bad):
+    """Ten periods after a step at 0.1 ns; period index: (duty, length) where they differ."""
+    rises, falls, time = [-1e-9], [], -1e-9
+    for index in range(12):
+        duty, length = bad.get(index, (0.5, 1e-9))
+        falls.append(time + duty * length)
+        time += length
+        rises.append(time)
+    return np.array(rises), np.array(falls)
+
+
+@pytest.mark.parametrize("bad, count", [
+    ({}, 0),
+    ({1: (0.3, 1e-9)}, 1),
+    ({1: (0.5, 0.8e-9), 4: (0.53, 1e-9)}, 4),
+    ({4: (0.53, 1e-9), 1: (0.5, 0.8e-9)}, 4),
+    ({2: (0.5, 1.05e-9)}, 2),
+])
+def test_periods_to_recover(bad, count):
+    rises, falls = recovery_clock(bad)
+    assert strobe.periods_to_recover(rises, falls, 0.1e-9, 20e-9, 50.0, 1e-9) == count
+    # a disturbance after until is another step's
+    late, falls = recovery_clock({**bad, 9: (0.3, 1e-9)})
+    assert strobe.periods_to_recover(late, falls, 0.1e-9, 8.05e-9, 50.0, 1e-9) == count
+
+
+def test_never_recovers():
+    rises, falls = recovery_clock({11: (0.4, 1e-9)})
+    with pytest.raises(ValueError):
+        strobe.periods_to_recover(rises, falls, 0.1e-9, 20e-9, 50.0, 1e-9)
+
+
+def test_settled_clock():
+    rises = np.arange(6) * 1.01e-9
+    falls = rises[:-1] + 0.48 * 1.01e-9
+    duty, period = strobe.settled_clock(rises, falls, (0, 6e-9))
+    assert duty == pytest.approx(48.0)
+    assert period == pytest.approx(1.01e-9)
+
+
+def test_mismatch_sample_read_from_the_header():
+    from spodex.strobe import mismatch_sample
+
+    nominal = ".lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerRES.lib res_typ\n"
+    sampled = ".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n.lib /kit/cornerRES.lib res_typ_mismatch\n.option seed=6\n"
+    assert not mismatch_sample(nominal)
+    assert mismatch_sample(sampled)
+    assert not mismatch_sample("* mos_tt_mismatch in a comment\n")
+    assert not mismatch_sample("")
