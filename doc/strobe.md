@@ -58,7 +58,9 @@ of the settling after each step, so the 30 mismatch samples and three corners wo
 That run was stopped after 15 of its 30 mismatch samples (seeds 1 to 15), two at a time. Their 45
 duty figures lie between 49.28 and 50.44 % (mean 49.81 %, standard deviation 0.26 %), the trim
 drift over the read windows between -0.71 and 1.00 mV, and each run took 420 to 516 CPU s.
-Samples 16 to 30 were not run.
+Samples 16 to 30 were not run. In CI the bench stops with an error in every mismatch sample,
+which it recognises by the kit's mismatch sections in its corner header, so duty_mismatch stays
+on the pending list until dcc settles fast enough for 30 samples to fit the CPU budget.
 
 ## Code steps while the strobe runs (DR10)
 
