@@ -180,3 +180,47 @@ read-back now averages four scans with their own seeds.
 with a gap narrower than a tap. With it the trained instant lands at 0.5 UI within 0.1 UI in every
 case that finishes.
 
+## Model
+
+**The first steps deck took over 6 CPU minutes.** It ran 87 ns with the strobe and the Vref DAC
+in it. The strobe now runs on a deck of its own, the samplers stand only as load with Vref from a
+bench source, and the runs of equal bits are 10 UI long, which brings it to about 80 CPU s.
+
+**The first statistical eye turned jitter into volts through the local slope.** A test with linear
+edges showed that it missed the jitter tails past a sharp edge. Jitter is now summed in half-sigma
+bins, each weighted by its own Gaussian mass.
+
+**A refold of the eye can still leave it clipped.** The lane folds the eye once more about the open
+run's centre where the first fold clips it. With clock edges far from the eye's centre the model
+read 0.886 UI at code 0 against 0.997 UI at code 8. On trained codes the edges sit within 0.08 UI of
+the centre, so one refold serves there.
+
+## Strobe bench
+
+**Every code step knocks dcc off.** A cut, stretched or swallowed period makes the OTA drive trim at
+full current, by up to 0.31 V, and the duty moves by up to 9.7 % (ff, 64 to 127) and stays more than
+0.5 % off for up to 18 ns. The loop's own time constant is 5 to 7 ns, and a two or four times
+smaller integrating capacitor rang, because the ripple filter (about 130 MHz) and the OTA's mirror
+limit how fast it can go. Not fixed: it needs a dcc with less 1 GHz ripple for the same averaging
+bandwidth. Until then a run costs 7.5 to 9.4 CPU minutes, codes change only where at least 20
+strobe periods are discarded, and the 30 mismatch samples are not run in CI.
+
+**The first holds were too short.** With 30 and 26 ns, code 0 at ss still moved 0.11 % over its
+read window. The holds are now 34 and 28 ns, and 40 and 36 ns in the DR10 run.
+
+**A mid-rail start made dcc slower.** With the strobe pads held at their crossing until the strobe
+starts, the path sits balanced at the operating point and the OTA drives trim to 1.04 V, so duty
+took 20 ns to come back from 36 %. Holding trim with .ic as well left an operating point that
+ngspice could not find.
+
+## Crossed corners
+
+**Two-nanosecond code holds broke the sweep at slow-cold.** After the group changes from 31 to 32
+and 63 to 64 the line's output was dead for about 0.5 ns and the next edge came early, so at
+slow-cold no edge fell in the read period and at ss devices with bcs passives code 64 read 19 ps
+short. The sweep holds each code for three periods again.
+
+**The sampler bench stopped at slow-cold.** At mid-range Vref the PMOS pair's first-stage nodes
+only reach 0.55 to 0.72 V, so the integration window, timed at vdd/2, never ended. It is now timed
+at each node's own half swing.
+
