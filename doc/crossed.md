@@ -22,7 +22,7 @@ at ff). A miss at a crossing that the row does not name is recorded here and is 
 that row. spodex/crossed.py reads each run's spec/values.csv, takes the value nearest or furthest
 past the limit, and marks a miss in bold. The CPU time is that of the whole `signoff sim` process
 with its ngspice runs. The runs in the table were made on 2026-12-21 with the benches of that
-day's working tree and took 81 CPU minutes in all, two at a time. `make crossed` ran every bench
+day's working tree, two at a time. `make crossed` ran every bench
 from 00:18 UTC, and the four benches were run again with `python3 -m spodex.crossed run --bench
 NAME` after they had changed, so each row of the second table shows the finish time of its run.
 
@@ -32,15 +32,15 @@ NAME` after they had changed, so each row of the second table shows the finish t
 |---|---|---|---|---|---|---|
 | transmitter | budget: DQ to DQS launch skew at the pads, every corner | at most 30 ps | 5.424 | 0.9421 | 2.841 | 0.9714 |
 | transmitter | budget: far-end 20-80% edge of tx_drv into channel and pads | at most 120 ps | 66.25 | 48.13 | 79.46 | 33.72 |
-| sampler and Vref | budget: worst decision time at 20 mV over Vref 0.30 to 0.90 V | at most 350 ps | failed | 213.3 | 338.2 | 172.5 |
-| sampler and Vref | budget: rx_vref ladder current | at most 100 uA | failed | 30.2 | 30.17 | 28.14 |
-| sampler and Vref | Vref at code 0 (0.30 V at 1.2 V, ratiometric) |  | failed | 0.2855 | 0.2855 | 0.3159 |
-| sampler and Vref | Vref at code 63 (0.90 V at 1.2 V, ratiometric) |  | failed | 0.8546 | 0.8546 | 0.9441 |
-| delay line | row dline_monotonic: every step of the 128-code sweep | at least 0 ps | failed | 9.276 | 4.781 | 12.24 |
-| delay line | budget: every step at least 5 ps, boundaries included | at least 5 ps | failed | 9.276 | **4.781 missed** | 12.24 |
-| delay line | row dline_step (named at ss) | at most 25 ps | failed | **28.22 missed** | **27.38 missed** | 24.69 |
-| delay line | row dline_span (named at ff) | at least 600 ps | failed | 1654 | 1658 | 2020 |
-| delay line | budget: span from code 0 to 127 (named at ff) | at least 950 ps | failed | 1654 | 1658 | 2020 |
+| sampler and Vref | budget: worst decision time at 20 mV over Vref 0.30 to 0.90 V | at most 350 ps | **359 missed** | 213.3 | 338.2 | 172.5 |
+| sampler and Vref | budget: rx_vref ladder current | at most 100 uA | 25.46 | 30.2 | 30.17 | 28.14 |
+| sampler and Vref | Vref at code 0 (0.30 V at 1.2 V, ratiometric) |  | 0.2858 | 0.2855 | 0.2855 | 0.3159 |
+| sampler and Vref | Vref at code 63 (0.90 V at 1.2 V, ratiometric) |  | 0.8542 | 0.8546 | 0.8546 | 0.9441 |
+| delay line | row dline_monotonic: every step of the 128-code sweep | at least 0 ps | 12.2 | 9.462 | 9.882 | 12.24 |
+| delay line | budget: every step at least 5 ps, boundaries included | at least 5 ps | 12.2 | 9.462 | 9.882 | 12.24 |
+| delay line | row dline_step (named at ss) | at most 25 ps | 22.26 | **28.63 missed** | 20.62 | 24.69 |
+| delay line | row dline_span (named at ff) | at least 600 ps | 2005 | 1654 | 1658 | 2020 |
+| delay line | budget: span from code 0 to 127 (named at ff) | at least 950 ps | 2005 | 1654 | 1658 | 2020 |
 | strobe path | row duty: sampler clock duty after dcc | 47 to 53 % | 50.13 | 50.08 | failed | failed |
 | strobe path | budget: systematic duty within 1% of 50% | 49 to 51 % | 50.13 | 50.08 | failed | failed |
 | strobe path | budget: clk_o against the complement of clk_e | at most 10 ps | 4.173 | 3.71 | failed | failed |
@@ -53,13 +53,13 @@ NAME` after they had changed, so each row of the second table shows the finish t
 | tx | fast_hot_low | 2026-12-21 01:26 | 0 | 145 | 144 | schematic |  |
 | tx | ss_bcs_passives | 2026-12-21 01:28 | 0 | 156 | 155 | schematic |  |
 | tx | ff_wcs_passives | 2026-12-21 01:28 | 0 | 165 | 164 | schematic |  |
-| sampler | slow_cold | 2026-12-21 01:47 | 1 | 88 | 88 | none | the command of bench sampler exited with 1: spodex.ngspice.SimulationError: pin receiver: no rise crossing of 0.57 V within 5e-10 s of 3.521e-09 s |
+| sampler | slow_cold | 2026-12-21 02:29 | 1 | 99 | 98 | schematic |  |
 | sampler | fast_hot_low | 2026-12-21 01:48 | 0 | 80 | 79 | schematic |  |
 | sampler | ss_bcs_passives | 2026-12-21 01:48 | 0 | 77 | 76 | schematic |  |
 | sampler | ff_wcs_passives | 2026-12-21 01:50 | 0 | 84 | 83 | schematic |  |
-| dline | slow_cold | 2026-12-21 01:38 | 1 | 526 | 526 | none | the command of bench dline exited with 1: ValueError: no output edge between 6.8e-08 and 6.9e-08 s |
-| dline | fast_hot_low | 2026-12-21 01:36 | 1 | 442 | 441 | schematic |  |
-| dline | ss_bcs_passives | 2026-12-21 01:46 | 1 | 553 | 553 | schematic |  |
+| dline | slow_cold | 2026-12-21 02:39 | 0 | 704 | 703 | schematic |  |
+| dline | fast_hot_low | 2026-12-21 02:55 | 1 | 806 | 804 | schematic |  |
+| dline | ss_bcs_passives | 2026-12-21 02:54 | 0 | 795 | 794 | schematic |  |
 | dline | ff_wcs_passives | 2026-12-21 01:47 | 0 | 548 | 547 | schematic |  |
 | strobe | slow_cold | 2026-12-21 01:16 | 0 | 536 | 538 | schematic |  |
 | strobe | fast_hot_low | 2026-12-21 01:16 | 0 | 502 | 503 | schematic |  |
@@ -75,26 +75,25 @@ at one crossing or more. The figures below that the table lacks were read afterw
 simulation files that the stopped runs left in build/crossed, with the benches' own functions, or
 come from short extra transients named here. They are schematic figures too.
 
-**Sampler at slow_cold.** The bench stops in its pin-receiver part. At mid-range Vref (code 32,
-0.57 V) the PMOS-input core's first-stage nodes reach only 0.55 to 0.72 V within a UI, so the
-integration-window measurement, which waits for them to cross vdd/2, finds no crossing. The
-decision-time transient had finished by then. Reading its file with `sampler.decision_times` gives
-322 to 359 ps over Vref 0.30 to 0.90 V, the worst at 0.90 V, against the 350 ps budget. This is
-DR18, which stays open until the sampler's redesign.
+**Sampler at slow_cold.** The worst decision time is 359 ps, at Vref 0.90 V, against the 350 ps
+budget. This is DR18, which stays open until the sampler's redesign. In the first run the bench
+also stopped in its pin-receiver part, because at mid-range Vref (code 32, 0.57 V) the PMOS-input
+core's first-stage nodes reach only 0.55 to 0.72 V within a UI, and the integration window was
+timed at vdd/2. It is now timed at each node's own half swing, and the run in the table finished
+with the decision time as its only miss.
 
-**Delay line at slow_cold and ss_bcs_passives.** The sweep holds each code for 2 ns and reads the
-delay in the second strobe period. Where a code change moves the upper mux levels (31 to 32, 63 to
-64), the line's output collapses for about half a nanosecond and its next edge comes early. At
-slow_cold the read period then holds no rising edge at code 32, and the bench stops. At
-ss_bcs_passives code 64 is read about 19 ps short, which shows as a 4.8 ps step followed by a
-27.4 ps one. A transient of code 63 and then code 64 held for 10 ns reads 74, 93 and 93 ps
-(modulo the period) in the second, fourth and sixth periods, so the true step is about 21 ps. The
-line recovers within the two strobe periods that the architecture allows, and the fault is the
-bench's hold. An earlier version of the same bench with a 3 ns hold, run at slow_cold before
-`make crossed` (697 CPU s), read a span of 2005 ps and steps of 12.2 to 22.3 ps.
+**Delay line at slow_cold and ss_bcs_passives, first runs.** The sweep then held each code for
+2 ns and read the delay in the second strobe period. Where a code change moves the upper mux levels
+(31 to 32, 63 to 64), the line's output collapses for about half a nanosecond and its next edge
+comes early, so at slow_cold the read period held no rising edge at code 32 and the bench stopped,
+and at ss_bcs_passives code 64 was read about 19 ps short (a 4.8 ps step followed by a 27.4 ps
+one). A transient of code 63 and then code 64 held for 10 ns reads 74, 93 and 93 ps (modulo the
+period) in the second, fourth and sixth periods, so the true step is about 21 ps. The sweep holds
+each code for 3 ns again, and the runs in the table at slow_cold, ss_bcs_passives and fast_hot_low
+were made with it.
 
 **Delay line at fast_hot_low.** Every step across a 16-code boundary (one first-level cml_mux4 to
-the next) is 25.2 to 28.2 ps, against 19.8 to 22.2 ps at the other tap boundaries and a fine unit
+the next) is 25.2 to 28.6 ps, against 19.8 to 22.2 ps at the other tap boundaries and a fine unit
 of 10.1 ps. A transient of code 31 and then code 32 held for 10 ns reads the same 28 ps in every
 period, so this is the line itself. The same boundaries step 16.8 to 20.4 ps at ss_bcs_passives
 and 20.7 to 23.9 ps at ff_wcs_passives. dline_step is named at ss, so this is no miss of the row
