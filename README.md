@@ -23,49 +23,74 @@ standard.
 
 ## Results
 
-Every figure below is from simulation of the schematics (no layout is drawn yet). They come from
-the CI run of 2026-12-20 on a clean clone (`.ci/run`, which ran `signoff run` on
-signoff/spodex.toml and ended in SIGNOFF OPEN), where the lane bench (`python3 -m spodex.bench
-lane`) ran at each corner on the codes that its provisional rule chose there. Nothing here comes
-from the model, which is not built yet.
+The figures below come from `signoff sim` runs of 2026-12-21, one bench at one corner, on the
+schematics of the leaf cells (pre-layout junction areas and cparasitic wire loads). No layout is
+drawn yet, so nothing here is extracted. The lane ran on the codes that the logic trained on the
+model at the same corner, and every figure names its view.
 
-| specification row | limit | tt | ss | ff | status |
+| specification row | limit | tt | ss | ff | view |
 |---|---|---|---|---|---|
-| PRBS7 bit errors on transistors, bits compared | 0 errors, at least 127 bits | 0 of 142 | 0 of 142 | 0 of 142 | met (prbs_errors_tt, prbs_bits_tt, prbs_errors, prbs_bits) |
-| data eye height at the sampler input | at least 500 mV at ss | 1203 mV | 1141 mV | 1264 mV | met on the schematic strobe path |
-| data eye width at the sampler input | at least 0.6 UI at ss | 0.99 UI | 0.99 UI | 0.99 UI | met on the schematic strobe path |
-| energy per DQ bit with a ninth of the strobe path | at most 3.6 pJ at tt | 1.88 pJ | 1.64 pJ | 2.14 pJ | met |
-| energy per DQ bit, stretch | at most 2.5 pJ at tt | 1.88 pJ | | | met |
-| delay line span (extracted line) | at least 600 ps at ff | 1785 ps | 2108 ps | 1565 ps | schematic figure; row pending |
-| delay line smallest step | at least 0 ps | 11.0 ps | 12.3 ps | 9.4 ps | schematic figure; row pending |
-| delay line largest step | at most 25 ps at ss | 20.9 ps | 24.8 ps | 21.3 ps | schematic figure; row pending |
-| codes (provisional rule) | | dly 8, vref 32 | dly 117, vref 31 | dly 59, vref 32 | |
-| sampler clock duty, mismatch, model rows, logic, flow | | | | | not built yet (signoff/pending) |
+| PRBS7 bit errors on transistors, bits compared | 0 errors, at least 127 bits | 0 of 139 | 0 of 137 | 0 of 137 | schematic |
+| data eye at the sampler input, height | at least 500 mV at ss | 1203 mV | 1142 mV | 1263 mV | schematic |
+| data eye at the sampler input, width | at least 0.6 UI at ss | 0.961 UI | 0.952 UI | 0.954 UI | schematic |
+| energy per DQ bit with a ninth of the strobe path | at most 3.6 pJ at tt (stretch 2.5 pJ) | 1.87 pJ | 1.64 pJ | 2.13 pJ | schematic |
+| model eye height against the transistors | within 20 % | 0.22 % | 0.17 % | 0.25 % | model and schematic |
+| model eye width against the transistors | within 20 % | 0.06 % | 1.1 % | 0.24 % | model and schematic |
+| delay line span | at least 600 ps at ff | 1785 ps | 2108 ps | 1565 ps | schematic line |
+| delay line smallest step | at least 0 ps | 11.0 ps | 12.3 ps | 9.4 ps | schematic line |
+| delay line largest step | at most 25 ps at ss | 20.9 ps | 24.8 ps | 21.3 ps | schematic line |
+| sampler clock duty at codes 0, 64 and 127 | 47 to 53 % | 49.92 to 49.96 % | 49.99 to 50.07 % | 49.98 to 50.00 % | schematic |
+| sampler clock duty, 30 mismatch samples | 47 to 53 % | not run in CI (pending) | | | |
+| trained window at an estimated 1e-12 | at least 0.35 UI by 150 mV | 0.948 UI, 1170 mV | 0.941 UI, 1117 mV | 0.966 UI, 1202 mV | model |
+| jitter and noise that the window assumes | above zero | 1.82 ps, 0.70 mV | 1.92 ps, 0.84 mV | 1.16 ps, 0.61 mV | from .noise, schematic |
+| training time from reset | at most 100 us | 33.0 us | 33.0 us | 33.0 us | model |
+| even and odd sampler offset difference from the scan | stretch, no limit | -6.3 mV | -2.2 mV | 0 mV | model |
+| logic bench: failures, cases, time-outs in no-window cases | 0, at least 2, at least 1 | 0, 13, 5 | | | logic on the model |
+| outputs unknown after reset, in Icarus | 0 | 0 | | | logic |
+| driver switching energy saved by DBI-AC on PRBS data | stretch, at least 12 % | 14.9 % | | | logic |
+| routing and slack through the OpenROAD flow | | not built (pending) | | | |
 
-The delay line rows belong to the model bench, which is not built, so they stay pending although
-the lane bench's sweep prints them. The eye rows are judged on the schematic strobe path, because
-the drawn and extracted line is not built yet either.
+The trained codes were dly 41 and vref 31 at tt, dly 54 and vref 31 at ss, and dly 55 and vref 31 at ff. The
+open eye's centre lay within 0.08 UI of the trained sampling instant at every corner, and the
+model's own PRBS eye at the same codes, patterns and compared window gave the model rows. The
+window comes from the model's statistical eye with Gaussian jitter of the strobe path's .noise and
+Gaussian noise of the sampler's .noise at the sizes in the table. Training took the same 32.96 us
+at every corner, because each tried code gets a fixed number of words.
 
-Energy at tt splits into 0.81 pJ for the DQ transmitter, 0.16 pJ for the DQ receiver, 0.29 pJ
-for a ninth of the strobe transmitter and 0.62 pJ for a ninth of the strobe receive path. The
-lane's transient of 97 ns took 27, 25 and 29 CPU minutes at tt, ss and ff, about 8 CPU seconds
-a simulated bit, and the whole CI run 52 minutes on 8 cores.
+At tt the energy splits into 0.79 pJ for the DQ transmitter, 0.16 pJ for the DQ receiver, 0.29 pJ
+for a ninth of the strobe transmitter and 0.62 pJ for a ninth of the strobe receive path.
+
+The rows that the specification holds on the extracted strobe path (delay line, duty and the slow
+corner's eye) are met on the schematic, and they will be judged again once the line is drawn and
+extracted. What is still open is in signoff/pending, which CI prints: the 30 mismatch samples of
+the duty row, the flow rows, the drawn line, the budget and datasheet targets and the four faults.
+Recorded runs outside CI are in doc/crossed.md (`make crossed`, the crossed corners) and
+doc/strobe.md (`make dr10`, code steps while the strobe runs). DR10's recovery within two strobe
+periods is not met: dcc takes 17 to 20 periods to bring the duty back after a code step, which the
+training's eight discarded words cover.
 
 | block figure (schematic) | tt | ss | ff | budget |
 |---|---|---|---|---|
-| DQ to DQS launch skew | 2.3 ps | 2.7 ps | 0.9 ps | at most 30 ps |
+| DQ to DQS launch skew | 2.3 ps | 2.8 ps | 0.9 ps | at most 30 ps |
 | far-end 20-80 % edge | 48 ps | 80 ps | 33 ps | under 120 ps |
-| ser8 even and odd bit widths | 500.5 / 499.6 ps | 500.8 / 499.4 ps | 501.0 / 499.1 ps | |
-| ck1g edge to DQ pad | 490 ps | 692 ps | 353 ps | |
-| sampler decision time, worst over Vref 0.30 to 0.90 V at 20 mV | 239 ps | 338 ps | 174 ps | at most 350 ps |
-| Vref at codes 0 and 63 | 0.300 / 0.900 V | 0.291 / 0.849 V | 0.309 / 0.951 V | 0.30 / 0.90 V at 1.2 V |
-| strobe path delay at code 0 (pad crossing to clk_e) | 637 ps | 798 ps | 529 ps | |
-| delay line current with receiver and bias | 7.8 mA | 6.9 mA | 8.6 mA | |
+| sampler decision time, worst over Vref 0.30 to 0.90 V at 20 mV | 239 ps | 338 ps | 173 ps | at most 350 ps |
+| sampler aperture after the clock edge | 44 ps | 54 ps | 34 ps | |
+| strobe path delay at code 0, pad crossing to clk_e | 632 ps | 791 ps | 527 ps | |
+| dcc settling from a cold start | 11.6 ns | 20.8 ns | 12.5 ns | at most 30 ns |
 
-The eye at the sampler input at tt is in doc/plots/eye_tt.png, drawn by `make plots` from a
-`signoff sim` run of the lane at tt on the same codes as CI's, and the channel's loss and
-crosstalk in doc/plots/channel_loss.png. The channel loses 2.0 dB at 1 GHz (|S21| between 50 ohm
-ports at its bumps with the 200 fF end capacitances included) and loads the driver with 1.08 pF.
+## Cost of the sign-off
+
+| bench | what it runs | CPU a corner |
+|---|---|---|
+| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 | 7.9 to 9.4 min |
+| model | TX, steps, sampler, jitter, the full 128-code sweep, strobe path at code 0, training in Verilator, window, scan | 22 to 23 min |
+| lane | the same block benches with a 32-tap table, training, the transistor lane (93 ns) and the model's eye | 29 to 35 min |
+| logic | 13 cases on the model and the reset test, no corners | 0.8 min |
+
+The lane's transient cost 1121, 936 and 1229 CPU s at tt, ss and ff (5.0 to 6.6 CPU s a simulated
+bit). These are over the
+architecture's budgets (strobe 1.5, model 12, lane 20 CPU minutes), and the whole run's time is
+in the closing figures of CI's log.
 
 ## Blocks
 
@@ -97,24 +122,57 @@ cparasitic. The levels above are hand-written SPICE.
 | tx_dq, tx_dqs, rx_dq | SPICE | one DQ pin's transmitter, the strobe transmitter, one DQ pin's Vref DAC and samplers |
 | chan_4mm | model | three coupled traces, 40 RLGC sections with skin and dielectric branches, 200 fF at each end |
 
-The logic is not built yet. Two rules that the plan missed are part of its description. The delay
-search must end a passing run where neighbouring passing codes receive the PRBS shifted by an odd
-number of bits, so that a gap narrower than one tap cannot join two eyes. After the last delay
-search a marker word sets one common bit slip on all nine pins ahead of dbi_dec, so that user
-words arrive unrotated.
+| spodex_ctrl | logic | top: registers, sequencer, searches, DBI, PRBS, gearbox and word alignment |
+| seq | logic | reset, delay search, Vref search, second delay search, done, with a watchdog at 96 us |
+| dly_search | logic | coarse pass over 32 taps, fine pass around the edges of the longest run, centre of the run |
+| vref_search | logic | every pin's Vref code stepped at the trained delay, centre of each pin's pass region |
+| prbs_gen, prbs_chk | logic | PRBS7 on every pin, one self-seeded checker for each sampler |
+| dbi_enc, dbi_dec | logic | DBI-AC over the eight DQ bits of each beat, a one-bit mux chain |
+| gearbox, word_align | logic | 16 to 8 bits a pin at 250 MHz, and one common bit slip on all nine pins |
+| regs | logic | CTRL, STATUS, DLY, VREF0-8, ERR0-8 and SCAN |
+
+The logic runs on clk_word at 125 MHz. A code passes only where both checkers of every pin locked
+and every checked word held a transition, so a dead or stuck pin never passes. The delay search
+also ends a passing run where the received PRBS phase changes, so a gap narrower than one tap
+cannot join two eyes. After the last delay search a marker word sets one bit slip on all nine pins
+ahead of dbi_dec, so user words arrive unrotated. With no window at all, the sequencer retries
+with every Vref at the lower and then the upper quarter point until the watchdog ends training at
+96 us with STATUS.timeout and STATUS.fail set.
+
+| address | register | fields |
+|---|---|---|
+| 0x00 | CTRL | 0 start, 1 dbi_en, 2 prbs_en, 3 force_codes, 4 scan_en, 5 retry_upper_first |
+| 0x04 | STATUS | 0 done, 1 fail, 2 timeout, 7:4 phase, 11:8 bit slip, 12 scan done |
+| 0x08 | DLY | 6:0 trained code, 22:16 override |
+| 0x0C to 0x2C | VREF0 to VREF8 | 5:0 trained code, 21:16 override |
+| 0x30 to 0x50 | ERR0 to ERR8 | 15:0 even sampler errors, 31:16 odd sampler errors, saturating |
+| 0x54 | SCAN | 6:0 delay code, 13:8 Vref code, 19:16 log2 of checked words, 31 done |
+
+The model (spodex/linkmodel.py, spodex/stateye.py) takes its parameters from the block benches at
+the corner being judged and writes them to a parameter file that the real-number views in model/
+read, so the logic trains on the eye that the Python model predicts. doc/model.md gives its
+equations and files. The logic trains in Verilator, because one training took 137 CPU s in
+Icarus, and the reset test runs in Icarus.
 
 ## Set-up
 
-The project needs the machine's ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with numpy, and `signoff`, the sign-off command installed on this machine. Only a `signoff run`
-that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
-pending list, signoff/pending, which CI prints.
+The project needs the machine's ngspice 45, xschem, Icarus Verilog 13, Verilator, the IHP SG13G2
+kit under `$PDK_ROOT`, Python 3 with numpy and matplotlib, and `signoff`, the sign-off command
+installed on this machine. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 | command | what it does |
 |---|---|
-| `make lane CORNER=tt` | netlists every leaf and runs the lane bench at one corner (`signoff sim`) |
+| `make lane CORNER=ss` | netlists every leaf and runs the lane bench at one corner (`signoff sim`) |
+| `make model CORNER=ss` | the model bench at one corner |
+| `make train CORNER=tt` | the logic trained on the model, with doc/plots/training_tt.png and eyescan_tt.png |
+| `make eyescan CORNER=tt` | the built-in eye scan after training, an error map a bit |
+| `make crossed` | the block benches at the crossed corners, recorded in doc/crossed.md |
+| `make dr10` | delay code steps while the strobe runs at ss, recorded in doc/strobe.md |
 | `make check` | the test command: netlists, unit tests, then `signoff run` on every configuration in signoff/ |
 
+`make train` and `make eyescan` use tests/cases/params_tt.txt at tt, which a model bench run at tt
+wrote, and the parameter file of a `make model` run at other corners.
 `.ci/run` installs what the project uses and then calls `make check`.
 
 ## Layout of the repository
@@ -124,9 +182,10 @@ pending list, signoff/pending, which CI prints.
 | xschem/ | leaf cells, one xschem schematic and symbol each, with the reasons for sizes beside the devices |
 | spice/ | hand-written SPICE levels above the leaves: ser8, tx_dq, tx_dqs, rx_dq, dqs_dline, dqs_path |
 | channel/ | chan_4mm, the interposer model (three coupled traces, 40-section RLGC ladder with skin and dielectric branches) |
-| benches/ | ngspice deck templates, and behavioural stand-ins used only to prove the lane bench |
-| spodex/ | Python: the bench script that signoff runs, measurements, channel checks and plots |
+| benches/ | ngspice deck templates, the crossed-corner and DR10 configurations, and behavioural stand-ins used only to prove the lane bench |
+| spodex/ | Python: the bench script that signoff runs, block benches, measurements, the model, the logic's runner and plots |
+| rtl/ | the logic in SystemVerilog |
+| model/ | real-number SystemVerilog views of the byte that read the model's parameter file |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | unit tests, cases/ (inputs written here), fixtures/ (inputs taken from elsewhere), faults/ |
-| doc/ | design review, design failures, datasheet and plots |
-| model/, rtl/ | the model and the logic, not built yet |
+| tests/ | unit tests, the logic's testbenches (logic/), cases/ (inputs written here), fixtures/, faults/ |
+| doc/ | model, design review, design failures, crossed corners, strobe bench and plots |
