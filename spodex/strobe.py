@@ -150,23 +150,27 @@ def figures(table, vdd, start=START, stop=STOP, period=PERIOD):
     }
 
 
-def simulate_code(ctx, code, loads):
-    """One cold-start transient of dqs_path at one code; its figures."""
-    name = f"strobe_code{code}"
+def cold_start(ctx, name, code, loads, stop, tmax):
+    """One transient of dqs_path at one code from a resting strobe; its table."""
     table = f"{name}.txt"
     deck = ngspice.fill(
         ctx.template("strobe_path"),
         includes=ctx.includes(*LEVELS),
         vdd=f"{ctx.vdd:g}",
         start=f"{START:g}",
-        stop=f"{STOP:g}",
-        tmax=f"{TMAX:g}",
+        stop=f"{stop:g}",
+        tmax=f"{tmax:g}",
         codes=code_sources(code, ctx.vdd),
         loads=loads,
         table=table,
     )
     ctx.simulate(name, deck)
-    data = ngspice.read_table(ctx.workdir / name / table)
+    return ngspice.read_table(ctx.workdir / name / table)
+
+
+def simulate_code(ctx, code, loads):
+    """One cold-start transient of dqs_path at one code; its figures."""
+    data = cold_start(ctx, f"strobe_code{code}", code, loads, STOP, TMAX)
     try:
         return figures(data, ctx.vdd)
     except ValueError as exc:
@@ -386,22 +390,9 @@ def coarse_delay(ctx, code):
     """Delay to the first clk_e rise from a cold start, good for whole periods only.
 
     Lumped loads are close enough for that and keep the run short."""
-    name = f"strobe_coarse{code}"
-    table = f"{name}.txt"
-    deck = ngspice.fill(
-        ctx.template("strobe_path"),
-        includes=ctx.includes(*LEVELS),
-        vdd=f"{ctx.vdd:g}",
-        start=f"{START:g}",
-        stop=f"{COARSE_STOP:g}",
-        tmax=f"{COARSE_TMAX:g}",
-        codes=code_sources(code, ctx.vdd),
-        loads=lumped_loads(),
-        table=table,
-    )
-    ctx.simulate(name, deck)
+    data = cold_start(ctx, f"strobe_coarse{code}", code, lumped_loads(), COARSE_STOP, COARSE_TMAX)
     try:
-        return first_edge_delay(ngspice.read_table(ctx.workdir / name / table), ctx.vdd, START)
+        return first_edge_delay(data, ctx.vdd, START)
     except ValueError as exc:
         raise ngspice.SimulationError(f"code {code}: {exc}") from exc
 
