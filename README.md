@@ -57,6 +57,10 @@ window comes from the model's statistical eye with Gaussian jitter of the strobe
 Gaussian noise of the sampler's .noise at the sizes in the table. Training took the same 32.96 us
 at every corner, because each tried code gets a fixed number of words.
 
+The eye at the sampler input at tt is in doc/plots/eye_tt.png, drawn by `python3 -m spodex.plots eye` from the tt
+lane run above, and the training and the eye scan on the model at tt in doc/plots/training_tt.png
+and eyescan_tt.png (`make train`).
+
 At tt the energy splits into 0.79 pJ for the DQ transmitter, 0.16 pJ for the DQ receiver, 0.29 pJ
 for a ninth of the strobe transmitter and 0.62 pJ for a ninth of the strobe receive path.
 
