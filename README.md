@@ -23,8 +23,10 @@ standard.
 
 ## Results
 
-The figures below come from `signoff sim` runs of 2026-12-21, one bench at one corner, on the
-schematics of the leaf cells (pre-layout junction areas and cparasitic wire loads). No layout is
+The figures below come from the CI run of 2026-12-21 on a clean clone (`.ci/run`, which ran
+`signoff run` on signoff/spodex.toml and ended in SIGNOFF OPEN with 22 of 29 rows met), whose
+figures equal those of the `signoff sim` runs made the same day one bench at a corner. They are
+simulations of the schematics of the leaf cells (pre-layout junction areas and cparasitic wire loads). No layout is
 drawn yet, so nothing here is extracted. The lane ran on the codes that the logic trained on the
 model at the same corner, and every figure names its view.
 
@@ -86,15 +88,16 @@ training's eight discarded words cover.
 
 | bench | what it runs | CPU a corner |
 |---|---|---|
-| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 | 7.9 to 9.4 min |
-| model | TX, steps, sampler, jitter, the full 128-code sweep, strobe path at code 0, training in Verilator, window, scan | 22 to 23 min |
-| lane | the same block benches with a 32-tap table, training, the transistor lane (93 ns) and the model's eye | 29 to 35 min |
-| logic | 13 cases on the model and the reset test, no corners | 0.8 min |
+| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 | 8.6 to 9.6 min |
+| model | TX, steps, sampler, jitter, the full 128-code sweep, strobe path at code 0, training in Verilator, window, scan | 23 to 25 min |
+| lane | the same block benches with a 32-tap table, training, the transistor lane (97 ns) and the model's eye | 31 to 38 min |
+| logic | 13 cases on the model and the reset test, no corners | 1.2 min |
 
-The lane's transient cost 1121, 936 and 1229 CPU s at tt, ss and ff (5.0 to 6.6 CPU s a simulated
-bit). These are over the
-architecture's budgets (strobe 1.5, model 12, lane 20 CPU minutes), and the whole run's time is
-in the closing figures of CI's log.
+These are the CI run's figures. The lane's transient cost 1131, 984 and 1328 CPU s at tt, ss and ff
+(5.1 to 6.8 CPU s a simulated bit). Every bench is over the architecture's budget (strobe 1.5,
+model 12, lane 20 CPU minutes), and the whole `.ci/run` took 41.6 minutes on 8 cores and 209 CPU
+minutes, of which `signoff run` took 38.5 minutes and about 205 CPU minutes. That is over the 30
+minutes and 200 CPU minutes that the project allows, and it stays on the pending list.
 
 ## Blocks
 
