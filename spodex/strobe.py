@@ -69,18 +69,7 @@ def strobe_delay(in_rises, out_rises, start, window, period):
     if first_in.size == 0 or first_out.size == 0:
         raise ValueError("no input or output rise after the strobe starts")
     coarse = first_out[0] - first_in[0]
-
-    lo, hi = window
-    steady = []
-    for out_time in out_rises[(out_rises >= lo) & (out_rises < hi)]:
-        before = in_rises[in_rises <= out_time]
-        if before.size == 0 or out_time - before[-1] > 1.01 * period:
-            raise ValueError(f"no input rise within a period before {out_time:.4g} s")
-        steady.append(out_time - before[-1])
-    if len(steady) < 2:
-        raise ValueError("fewer than two output rises in the window")
-    fine = float(np.mean(steady))
-    return fine + period * round((coarse - fine) / period)
+    return unwrap(fine_delay(in_rises, out_rises, window, period), coarse, period)
 
 
 def complement_skew(e_rises, e_falls, o_rises, o_falls, window):
