@@ -4,7 +4,8 @@
 // is 16 beats of 8 DQ bits; each pin carries 16 bits a word, bit 0 first, handed to the
 // serializer as two bytes on clk_ser (250 MHz, rising edges aligned with clk_word).
 module spodex_ctrl #(
-  parameter int PINS = 9
+  parameter int PINS = 9,
+  parameter int HOLD_WORDS = 4
 ) (
   input  logic               clk_word,
   input  logic               clk_ser,
@@ -21,6 +22,7 @@ module spodex_ctrl #(
   output logic [PINS*8-1:0]  tx_ser,
   input  logic [PINS*16-1:0] rx_word,
   output logic [6:0]         dly_code,
+  output logic               dcc_hold,
   output logic [PINS*6-1:0]  vref_code
 );
 
@@ -94,7 +96,30 @@ module spodex_ctrl #(
     .done, .fail, .timeout, .phase, .scan_done
   );
 
-  assign dly_code = force_codes ? dly_override : trial_dly;
+  // dcc hold around delay-code changes
+  // A code change can cut or stretch one sampler clock pulse, which dcc would take for a duty
+  // error. dcc_hold rises one word before the new code reaches the delay line and falls
+  // HOLD_WORDS words after the last change, so the loop never integrates that pulse.
+  logic [6:0] next_dly;
+  logic [3:0] hold_left;
+
+  assign next_dly = force_codes ? dly_override : trial_dly;
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      dly_code <= '0;
+      dcc_hold <= 1'b1;
+      hold_left <= 4'(HOLD_WORDS);
+    end else if (next_dly != dly_code) begin
+      dcc_hold <= 1'b1;
+      hold_left <= 4'(HOLD_WORDS);
+      if (dcc_hold) dly_code <= next_dly;
+    end else if (hold_left != 4'd0) begin
+      hold_left <= hold_left - 4'd1;
+    end else begin
+      dcc_hold <= 1'b0;
+    end
+
   assign vref_code = force_codes ? vref_override : trial_vref;
 
   // transmit words

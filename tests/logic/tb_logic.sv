@@ -24,6 +24,7 @@ module tb_logic;
   logic [PINS*8-1:0] tx_ser;
   logic [PINS*16-1:0] rx_word;
   logic [6:0] dly_code;
+  logic dcc_hold;
   logic [PINS*6-1:0] vref_code;
 
   logic count_transitions = 1'b0;
@@ -36,7 +37,7 @@ module tb_logic;
 
   spodex_ctrl dut (
     .clk_word, .clk_ser, .rst_n, .reg_address, .reg_write, .reg_write_data, .reg_read_data,
-    .tx_user, .rx_user, .tx_ser, .rx_word, .dly_code, .vref_code
+    .tx_user, .rx_user, .tx_ser, .rx_word, .dly_code, .dcc_hold, .vref_code
   );
 
   byte_view views (
@@ -84,6 +85,20 @@ module tb_logic;
       for (int p = 0; p < PINS; p++) $fwrite(trace, " %0d", vref_code[p*6 +: 6]);
       $fwrite(trace, " %0d\n", dut.pin_pass);
     end
+
+  // every delay-code change must come with dcc_hold high since the word before
+  int code_changes = 0;
+  int unheld_changes = 0;
+  logic [6:0] last_code = '0;
+  logic last_hold = 1'b0;
+  always @(posedge clk_word) begin
+    if (rst_n && dly_code != last_code) begin
+      code_changes++;
+      if (!last_hold || !dcc_hold) unheld_changes++;
+    end
+    last_code <= dly_code;
+    last_hold <= dcc_hold;
+  end
 
   // neighbouring passing taps whose words differ, met in the coarse pass
   int phase_breaks = 0;
@@ -229,6 +244,11 @@ module tb_logic;
     figure("dly_code", trained_dly);
     for (int p = 0; p < PINS; p++) figure($sformatf("vref_code_%0d", p), trained_vref[p]);
     figure("phase_breaks", phase_breaks);
+
+    figure("code_changes", code_changes);
+    figure("unheld_code_changes", unheld_changes);
+    check(code_changes > 0 && unheld_changes == 0, "dcc_hold high across every delay-code change");
+    check(!dcc_hold, "dcc_hold released after training");
 
     if (expect_status == "timeout") begin
       check(status[2] && status[1] && !status[0], "ends in STATUS.timeout and STATUS.fail");

@@ -14,16 +14,17 @@ module tb_reset;
   logic [127:0] rx_user;
   logic [PINS*8-1:0] tx_ser;
   logic [6:0] dly_code;
+  logic dcc_hold;
   logic [PINS*6-1:0] vref_code;
 
   spodex_ctrl dut (
     .clk_word, .clk_ser, .rst_n, .reg_address(8'h00), .reg_write(1'b0), .reg_write_data(32'h0),
     .reg_read_data, .tx_user(128'h0), .rx_user, .tx_ser, .rx_word({PINS*16{1'b0}}), .dly_code,
-    .vref_code
+    .dcc_hold, .vref_code
   );
 
   // outputs seen unknown at any check, counted once each
-  logic [4:0] unknown = '0;
+  logic [5:0] unknown = '0;
 
   task automatic sample();
     unknown[0] |= $isunknown(reg_read_data);
@@ -31,6 +32,7 @@ module tb_reset;
     unknown[2] |= $isunknown(tx_ser);
     unknown[3] |= $isunknown(dly_code);
     unknown[4] |= $isunknown(vref_code);
+    unknown[5] |= $isunknown(dcc_hold);
   endtask
 
   initial begin
@@ -50,7 +52,7 @@ module tb_reset;
       sample();
     end
     count = 0;
-    for (int i = 0; i < 5; i++) count += unknown[i];
+    for (int i = 0; i < 6; i++) count += unknown[i];
     out = $fopen(path, "w");
     $fdisplay(out, "reset_unknown_outputs %0d", count);
     $fdisplay(out, "end");
