@@ -9,7 +9,7 @@ CONFIG := signoff/spodex.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/sch/%.spice)
 
-.PHONY: all netlists lane model train eyescan test check signoff plots clean crossed dr10
+.PHONY: all netlists lane lane-quiet model train eyescan test check signoff plots clean crossed dr10
 
 all: netlists
 
@@ -28,6 +28,10 @@ lane: netlists
 
 model: netlists
 	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+# the lane with quiet aggressors against the model without crosstalk, outside CI (DR6)
+lane-quiet: netlists
+	signoff sim benches/lane_quiet.toml lane_quiet --corner $(CORNER) --samples 0 --out build/lane_quiet/$(CORNER)
 
 # the logic trained on the model; the parameter file is the committed one at tt, else the
 # corner's own from `make model CORNER=...`

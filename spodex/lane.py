@@ -3,6 +3,7 @@
 import importlib
 import os
 import resource
+import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -29,6 +30,7 @@ DATA_EDGE = 50e-12
 DATA_R = 100
 AGGRESSOR_EDGE = 60e-12
 AGGRESSOR_R = 40
+AGGRESSORS = (("agg1", 0x35), ("agg2", 0x4B))
 CODE_R = 1000
 
 # The run allows SETTLE_TIME for dcc, which settles in 13 to 27 ns from a cold
@@ -180,8 +182,10 @@ def bit_levels(bits, vdd):
     return [vdd if b else 0.0 for b in bits]
 
 
-def sources(sent, codes, vdd, aggressor_origin, words):
-    """PWL sources for d7..d0, both aggressors and the static code inputs."""
+def sources(sent, codes, vdd, aggressor_origin, words, quiet=False):
+    """PWL sources for d7..d0, both aggressors and the static code inputs.
+
+    quiet holds both aggressors low at their transmitters instead."""
     lines = []
 
     # parallel words, as the 250 MHz flops would launch them
@@ -195,8 +199,8 @@ def sources(sent, codes, vdd, aggressor_origin, words):
     # aggressors at the data's edges, from other starts of the same PRBS7
     count = words * BITS_PER_WORD + 64
     edges = aggressor_origin + UI * np.arange(count)
-    for name, seed in (("agg1", 0x35), ("agg2", 0x4B)):
-        bits = prbs7(count, seed=seed)
+    for name, seed in AGGRESSORS:
+        bits = np.zeros(count, dtype=np.uint8) if quiet else prbs7(count, seed=seed)
         times = np.concatenate(([0.0], edges))
         levels = bit_levels(np.concatenate(([0], bits)), vdd)
         lines.append(f"v{name} {name}_s 0 pwl({pwl(times, levels, AGGRESSOR_EDGE)})")
@@ -245,14 +249,14 @@ def loads(samplers):
 
 
 def lane_deck(template, includes, sent, codes, vdd, words, aggressor_origin, stop, samplers=True,
-              tstep=5e-12, tmax=5e-12, reltol=1e-3, params="", trim=True):
+              tstep=5e-12, tmax=5e-12, reltol=1e-3, params="", trim=True, quiet=False):
     return ngspice.fill(
         template,
         includes=includes + ("\n" + params if params else ""),
         clock_start=f"{CLOCK_START:.4e}",
         clock_edge=f"{CLOCK_EDGE:.4e}",
         clock_r=CLOCK_R,
-        sources=sources(sent, codes, vdd, aggressor_origin, words),
+        sources=sources(sent, codes, vdd, aggressor_origin, words, quiet),
         other_samplers=loads(samplers),
         reltol=reltol,
         tstep=f"{tstep:.3e}",
@@ -395,7 +399,7 @@ def analyse(table, sent, vdd, settle=None):
 
 
 def simulate_lane(ctx, codes, includes, samplers=True, params="", tag="lane", tmax=5e-12, trim=False,
-                  settle=SETTLE_TIME):
+                  settle=SETTLE_TIME, quiet=False):
     """Write the lane deck for these codes, run it and analyse it.
 
     settle is the time the run allows for dcc before its compared bits; with
@@ -405,7 +409,7 @@ def simulate_lane(ctx, codes, includes, samplers=True, params="", tag="lane", tm
     stop = settle + COMPARED_BITS * UI + 2 * STROBE_PERIOD
     origin = CLOCK_START + CLOCK_EDGE / 2 + ctx.figures.get("tx_dq_latency_ps", 0.0) * 1e-12
     deck = lane_deck(ctx.template("lane"), includes, sent, codes, ctx.vdd, words, origin, stop,
-                     samplers=samplers, params=params, tmax=tmax, trim=trim)
+                     samplers=samplers, params=params, tmax=tmax, trim=trim, quiet=quiet)
     workdir = ctx.workdir / tag
     start = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     ngspice.run(deck, workdir, name=tag)
@@ -471,9 +475,11 @@ def provisional(ctx):
     return codes_path, path
 
 
-def run(ctx):
+def run(ctx, quiet=False):
     """Codes from the model's training where the model is built, else from the
-    provisional rule (or SPODEX_CODES), then the transistor lane."""
+    provisional rule (or SPODEX_CODES), then the transistor lane.
+
+    quiet holds both aggressors low in the lane and in the model's eye beside it."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
     given = os.environ.get("SPODEX_CODES")
 
@@ -494,7 +500,8 @@ def run(ctx):
     if path is not None:
         ctx.report("strobe_path_delay_ps", path[codes.dly_code])
 
-    result, cpu, stop = simulate_lane(ctx, codes, ctx.includes(*TRANSISTOR_LEVELS), tmax=TMAX, trim=True)
+    result, cpu, stop = simulate_lane(ctx, codes, ctx.includes(*TRANSISTOR_LEVELS), tmax=TMAX, trim=True,
+                                      quiet=quiet)
     report(ctx, result, codes, cpu, stop)
     if result.eye_centre_ui is not None:
         ctx.report("eye_centre_offset_ui", result.eye_centre_ui)
@@ -504,7 +511,11 @@ def run(ctx):
         from . import linkmodel
 
         settle = max(FIRST_COMPARED, result.trim_settled_ns * 1e-9)
-        model = linkmodel.lane_eye(prepared.params, codes.dly_code, codes.vref_code, settle_s=settle, stop_s=stop)
+        silent = None
+        if quiet:
+            silent = [np.zeros_like(bits) for bits in linkmodel.LanePatterns.of_lane().aggressors]
+        model = linkmodel.lane_eye(prepared.params, codes.dly_code, codes.vref_code, aggressor_bits=silent,
+                                   settle_s=settle, stop_s=stop)
         ctx.report("model_eye_height_mv", model.height_v * 1e3)
         ctx.report("model_eye_width_ui", model.width_ui)
         ctx.report("model_bit_errors", model.errors)
@@ -512,3 +523,22 @@ def run(ctx):
         ctx.report("width_error_pct", model_error(model.width_ui, result.eye_width_ui))
     after = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
     ctx.report("cpu_s", after - before)
+
+
+def quiet(ctx):
+    """The lane with both aggressors held low, against the model without crosstalk (DR6)."""
+    run(ctx, quiet=True)
+
+
+def main(argv=None):
+    from .bench import Context
+
+    argv = sys.argv[1:] if argv is None else argv
+    if argv != ["quiet"]:
+        raise SystemExit("usage: python3 -m spodex.lane quiet")
+    quiet(Context.from_env())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

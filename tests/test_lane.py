@@ -179,3 +179,23 @@ def test_other_samplers_are_two_instances_of_eight():
     assert all(line.endswith("rx_sampler m=8") for line in lines)
     assert {line.split()[3] for line in lines} == {"clk_e", "clk_o"}
     assert len(lane.separate_samplers().splitlines()) == 16
+
+
+def _aggressor_lines(quiet):
+    codes = lane.Codes(dly_code=5, vref_code=33, source="test")
+    text = lane.sources(np.ones(64, dtype=np.uint8), codes, 1.2, 1e-9, 4, quiet=quiet)
+    return [line for line in text.splitlines() if line.startswith(("vagg1", "vagg2"))]
+
+
+def test_quiet_aggressors_stay_low():
+    lines = _aggressor_lines(quiet=True)
+    assert len(lines) == 2
+    for line in lines:
+        points = line.split("pwl(")[1].rstrip(")").split()
+        assert points == ["0.0000e+00", "0"]
+
+
+def test_driven_aggressors_switch():
+    for line in _aggressor_lines(quiet=False):
+        levels = {float(v) for v in line.split("pwl(")[1].rstrip(")").split()[1::2]}
+        assert levels == {0.0, 1.2}
