@@ -73,7 +73,7 @@ bsupply vdd vss i = max(i(vsenset), 0) + max(i(vsensec), 0)
 .ends tx_dqs
 
 * strobe receive path: a fixed delay from the pad crossing to clk_e
-.subckt dqs_path t c code6 code5 code4 code3 code2 code1 code0 en clk_e clk_o vdd vss
+.subckt dqs_path t c code6 code5 code4 code3 code2 code1 code0 en hold clk_e clk_o vdd vss
 bx x vss v = {vdd} * (v(t) > v(c))
 rx x xi 50
 tdl xi vss xd vss z0=50 td=beh_path_delay

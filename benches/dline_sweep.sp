@@ -13,7 +13,7 @@ Ven en 0 @VDD@
 @DUT@
 * end of device under test
 
-* delay codes, each held for @HOLD@
+* delay codes, each held two or three strobe periods
 @CODES@
 
 .tran 1p @STOP@ 0 @TMAX@

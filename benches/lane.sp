@@ -34,7 +34,8 @@ xchans dqs_t dqs_c quiet_pad dqs_t_rx dqs_c_rx quiet_rx 0 chan_4mm
 rquiet quiet_pad 0 40
 
 * strobe receive path
-xpath dqs_t_rx dqs_c_rx dly6 dly5 dly4 dly3 dly2 dly1 dly0 en clk_e clk_o vdd_rxdqs 0 dqs_path
+xpath dqs_t_rx dqs_c_rx dly6 dly5 dly4 dly3 dly2 dly1 dly0 en hold clk_e clk_o vdd_rxdqs 0 dqs_path
+vhold hold 0 0
 
 * DQ receiver
 xrx dq_rx vref5 vref4 vref3 vref2 vref1 vref0 clk_e clk_o q_e q_o vdd_rxdq 0 rx_dq
@@ -45,8 +46,10 @@ vother_ref other_ref 0 {0.5*vdd}
 @OTHER_SAMPLERS@
 
 * 1 Tohm from every node to ground lets source stepping finish at ff, where gmin stepping fails
-* on an inner node of a dcc rppd; it leaks about a picoampere
-.options klu method=gear maxord=2 reltol=@RELTOL@ rshunt=1e12
+* on an inner node of a dcc rppd; it leaks about a picoampere. Gmin stepping fails at every
+* corner, so the operating point goes straight to source stepping (13 s instead of 26 s at tt).
+* trtol=14 cut the time points by 17% and moved no clock or data edge by more than 1 ps.
+.options klu method=gear maxord=2 reltol=@RELTOL@ rshunt=1e12 gminsteps=0 trtol=14
 .control
 set num_threads=1
 set wr_singlescale

@@ -8,12 +8,13 @@ Rstrobe_t tsrc t 50
 Rstrobe_c csrc c 50
 
 Ven en 0 @VDD@
+Vhold hold 0 0
 Vdd_path vdd_path 0 @VDD@
 
 * delay code
 @CODES@
 
-xpath t c code6 code5 code4 code3 code2 code1 code0 en clk_e clk_o vdd_path 0 dqs_path
+xpath t c code6 code5 code4 code3 code2 code1 code0 en hold clk_e clk_o vdd_path 0 dqs_path
 
 * sampler clock loads
 @LOADS@
@@ -24,13 +25,18 @@ xpath t c code6 code5 code4 code3 code2 code1 code0 en clk_e clk_o vdd_path 0 dq
 Vtrim_hold trim_hold 0 0
 Rtrim_hold trim_hold xpath.trim 1e15
 
-.option rshunt=1e12
+* Dynamic and true gmin stepping both fail on this path before source stepping
+* succeeds, so we go straight to source stepping.
+.option rshunt=1e12 gminsteps=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+* The noise of a path held at its crossing depends on the operating point's last
+* microvolts, so that point is solved to a tighter tolerance than the transient.
+option reltol=1e-4 vntol=1e-8
 op
 set trim_op = $&v(xpath.trim)
 echo "crossing trim" > @OP_TABLE@
@@ -40,6 +46,7 @@ setplot previous
 wrdata @NOISE_TABLE@ onoise_spectrum
 alter Vtrim_hold dc = $trim_op
 alter Rtrim_hold 1
+option reltol=1e-3 vntol=1e-6
 tran 1p @STOP@ 0 @TMAX@
 wrdata @TRAN_TABLE@ v(@NODE@) v(clk_e) v(xpath.trim)
 .endc

@@ -8,20 +8,23 @@ Rstrobe_t tsrc t 50
 Rstrobe_c csrc c 50
 
 Ven en 0 @VDD@
+Vhold hold 0 0
 Vdd_path vdd_path 0 @VDD@
 Vdd_load vdd_load 0 @VDD@
 
 * delay code
 @CODES@
 
-xpath t c code6 code5 code4 code3 code2 code1 code0 en clk_e clk_o vdd_path 0 dqs_path
+xpath t c code6 code5 code4 code3 code2 code1 code0 en hold clk_e clk_o vdd_path 0 dqs_path
 
 * nine even and nine odd samplers
 @LOADS@
 
 * 1 Tohm from every node to ground lets source stepping finish at ff, where gmin
 * stepping fails and an rppd's inner node goes singular; it leaks about a picoampere.
-.option rshunt=1e12
+* Both gmin steppings fail here before source stepping succeeds, so the operating
+* point goes straight to source stepping.
+.option rshunt=1e12 gminsteps=0
 
 .tran 1p @STOP@ 0 @TMAX@
 

@@ -32,7 +32,9 @@ xchan_c quiet_c1 c quiet_c2 far_c1 c_far far_c2 0 chan_4mm
 rquiet_c1 quiet_c1 0 40
 rquiet_c2 quiet_c2 0 40
 
-.options method=gear maxord=2 reltol=1e-3
+* Trapezoidal steps of at most 10 ps place the pad edges within 0.25 ps of gear at 5 ps
+* at half to two thirds of the cost. Gear at 10 ps puts them 2 ps late at tt.
+.options klu reltol=1e-3
 .control
 set num_threads=1
 tran @STEP@ @STOP@ 0 @TMAX@

@@ -1,6 +1,6 @@
 * Spodex strobe receive path: pads to sampler clocks
 
-.subckt dqs_path t c code6 code5 code4 code3 code2 code1 code0 en clk_e clk_o vdd vss
+.subckt dqs_path t c code6 code5 code4 code3 code2 code1 code0 en hold clk_e clk_o vdd vss
 
 * bias for every CML tail
 xbias en ibias vdd vss cml_bias
@@ -14,6 +14,6 @@ xd2s linep linen trim d2s ibias vdd vss cml_d2s
 xdrv d2s clk_e clk_o vdd vss clk_drv
 
 * duty loop
-xdcc clk_e clk_o trim vdd vss dcc
+xdcc clk_e clk_o hold trim vdd vss dcc
 
 .ends dqs_path

@@ -14,10 +14,18 @@ START = 5e-9
 CODE_EDGE = 50e-12
 CODE_BITS = 7
 
-# A group change (31 to 32, 63 to 64) leaves the output dead for about 0.5 ns and
-# early by up to 19 ps in the second period after it at slow-cold, so each code is
-# held for three strobe periods and read in the third.
-HOLD = 3e-9
+# Each code is read in the last strobe period of its hold. A change of tap-mux group, every
+# 16 codes, leaves the output dead for about 0.5 ns (31 to 32) and early by up to 19 ps
+# in the second period at slow-cold, so it and the code after it are held three periods.
+# With two, that next code's read still carries up to 0.6 ps of the group change at ss.
+# A change of the fine caps alone reads within 0.4 ps of a three-period hold after two
+# periods at ss, and a tap change within its group within 0.9 ps, so only the short
+# table, good to about 3 ps anyway, holds tap changes for two periods.
+FINE_HOLD = 2e-9
+TAP_HOLD = 3e-9
+GROUP_HOLD = 3e-9
+SHORT_TAP_HOLD = 2e-9
+GROUP_CODES = 16
 TMAX = 20e-12
 
 # the tap whose fine steps stand for every tap's in the short table
@@ -41,23 +49,45 @@ LINE_SUPPLIES = {
 }
 
 
-def window_stop(index, start=START, hold=HOLD):
-    """End of the window that holds the index-th code of a sequence (the first runs from time 0)."""
-    return start + index * hold
+def hold_for(old, new, fine_hold=FINE_HOLD, tap_hold=TAP_HOLD, group_hold=GROUP_HOLD):
+    """Hold of a code reached from old, by the highest part of the code that changes."""
+    if old // GROUP_CODES != new // GROUP_CODES:
+        return group_hold
+    if old // FINE_CODES != new // FINE_CODES:
+        return tap_hold
+    return fine_hold
 
 
-def code_waveforms(vdd, sequence, start=START, hold=HOLD, edge=CODE_EDGE):
-    """PWL sources for code6..code0 stepping through sequence, one code a hold after start."""
+def window_ends(sequence, start=START, fine_hold=FINE_HOLD, tap_hold=TAP_HOLD, group_hold=GROUP_HOLD):
+    """End of each code's hold; the first code runs from time 0 to start."""
     sequence = [int(code) for code in sequence]
     if not sequence or min(sequence) < 0 or max(sequence) >= CODES:
         raise ValueError(f"codes must lie in 0..{CODES - 1}")
+    ends = [start]
+    after_group = False
+    for old, new in zip(sequence[:-1], sequence[1:]):
+        hold = hold_for(old, new, fine_hold, tap_hold, group_hold)
+        if after_group:
+            hold = max(hold, group_hold)
+        ends.append(ends[-1] + hold)
+        after_group = old // GROUP_CODES != new // GROUP_CODES
+    return ends
+
+
+def code_waveforms(vdd, sequence, ends, edge=CODE_EDGE):
+    """PWL sources for code6..code0 stepping through sequence, each code starting where the last one's hold ends."""
+    sequence = [int(code) for code in sequence]
+    if not sequence or min(sequence) < 0 or max(sequence) >= CODES:
+        raise ValueError(f"codes must lie in 0..{CODES - 1}")
+    if len(ends) != len(sequence) or np.any(np.diff(ends) <= edge):
+        raise ValueError("need one end time a code, each later than the last by more than a code edge")
     lines = []
     for bit in reversed(range(CODE_BITS)):
         points = [(0.0, vdd * (sequence[0] >> bit & 1))]
         for index in range(1, len(sequence)):
             old, new = sequence[index - 1] >> bit & 1, sequence[index] >> bit & 1
             if old != new:
-                at = window_stop(index - 1, start, hold)
+                at = ends[index - 1]
                 points += [(at, vdd * old), (at + edge, vdd * new)]
         pwl = " ".join(f"{t * 1e9:.4f}n {v:.4g}" for t, v in points)
         lines.append(f"Vcode{bit} code{bit} 0 pwl({pwl})")
@@ -156,21 +186,21 @@ def output_vector(output):
 
 
 def sweep(ctx, sequence, name, output=("outp", "outn"), dut=LINE_DUT, levels=("dqs_dline",), supplies=None,
-          hold=HOLD, tmax=TMAX):
+          tmax=TMAX, **holds):
     """One transient through the code sequence; raw delays modulo a period, and the table."""
     supplies = LINE_SUPPLIES if supplies is None else supplies
-    stop = window_stop(len(sequence) - 1, hold=hold)
+    ends = window_ends(sequence, **holds)
+    stop = ends[-1]
     table = "sweep.txt"
     vectors = " ".join(f"i({source})" for source in supplies.values())
     deck = ngspice.fill(
         ctx.template("dline_sweep"),
         includes=ctx.includes(*levels),
         dut=dut,
-        codes=code_waveforms(ctx.vdd, sequence, hold=hold),
+        codes=code_waveforms(ctx.vdd, sequence, ends),
         output=output_vector(output),
         supplies=vectors,
         table=table,
-        hold=f"{hold * 1e9:g} ns",
         stop=f"{stop:.6g}",
         tmax=f"{tmax:.3g}",
         vdd=f"{ctx.vdd:g}",
@@ -184,7 +214,7 @@ def sweep(ctx, sequence, name, output=("outp", "outn"), dut=LINE_DUT, levels=("d
     time = data["time"]
     in_edges = rising_crossings(time, data["vin"])
     out_edges = rising_crossings(time, data["vout"])
-    windows = [(window_stop(k, hold=hold) - PERIOD, window_stop(k, hold=hold)) for k in range(len(sequence))]
+    windows = [(end - PERIOD, end) for end in ends]
     return window_delays(in_edges, out_edges, windows, PERIOD), data, stop
 
 
@@ -215,7 +245,7 @@ def run(ctx, output=("outp", "outn"), dut=LINE_DUT, levels=("dqs_dline",), suppl
 
 def run_short(ctx, name="dline_short"):
     """The 32 taps at fine code 0 and the fine steps of one tap; 128 delays in ps for training."""
-    raw, _, _ = sweep(ctx, short_sequence(), name)
+    raw, _, _ = sweep(ctx, short_sequence(), name, tap_hold=SHORT_TAP_HOLD)
     delays = short_table(raw, PERIOD) * 1e12
     fine = delays[FINE_CODES * FINE_TAP:FINE_CODES * (FINE_TAP + 1)] - delays[FINE_CODES * FINE_TAP]
     for value in fine[1:]:

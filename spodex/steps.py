@@ -15,7 +15,7 @@ SER8_LATENCY_SLOTS = 7
 SLOT_ZERO = lane.CLOCK_START + lane.CLOCK_EDGE / 2 + SER8_LATENCY_SLOTS * UI
 
 STEP_DT = 5e-12
-TMAX = 10e-12
+TMAX = 20e-12
 RECORD_UI = 8
 
 # Isolated transitions on every even input of ser8 (slots 8, 18, 28 and 38 leave d0, d2, d4 and
@@ -30,7 +30,7 @@ LAST_SLOT = 72 + RECORD_UI + 1
 
 # the strobe runs on its own deck, long enough for the pads' first edges to pass
 STROBE_STOP = SLOT_ZERO + 6e-9
-STROBE_TMAX = 10e-12
+STROBE_TMAX = 20e-12
 STROBE_TABLE = "strobe.txt"
 STROBE_DECK = """\
 * Spodex strobe arrival: DQS transmitter through its own interposer into the strobe receiver
@@ -47,7 +47,7 @@ ren en_s en @CODE_R@
 xbias en ibias vdd_rxdqs 0 cml_bias
 xdqsrx dqs_t_rx dqs_c_rx rxp rxn ibias vdd_rxdqs 0 dqs_rx
 xdqsbuf rxp rxn bufp bufn ibias vdd_rxdqs 0 cml_buf
-.options klu method=gear maxord=2 reltol=1e-3 rshunt=1e12
+.options klu reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

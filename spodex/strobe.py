@@ -1,8 +1,9 @@
 """Strobe receive path bench: duty, delay and skew of the sampler clocks with dcc settled.
 
 The bench settles dcc once from a cold start at the first code, then steps the code while the
-strobe runs and reads each code after the loop has settled again. simulate_code is the older
-cold start at one code, which the lane uses for the path delay at code 0."""
+strobe runs, with dcc held across each step, and reads each code once the loop runs again.
+simulate_code is a cold start at one code, which the model and lane benches use for the path
+delay at code 0."""
 
 import math
 import resource
@@ -17,10 +18,10 @@ CODES = (0, 64, 127)
 CODE_BITS = 7
 PERIOD = 1e-9
 START = 1e-9
-# the window opens 30 ns after the strobe starts, the most dcc may take to settle
-STOP = 37e-9
+# the window opens 13 ns after the strobe starts; dcc's cold start takes up to 10 ns (ss)
+STOP = 18e-9
 TMAX = 10e-12
-WINDOW_PERIODS = 6
+WINDOW_PERIODS = 4
 SETTLE_TOLERANCE_PCT = 0.5
 
 # sampler clock input where no sampler cell is listed, as the sampler bench measured it at tt
@@ -127,6 +128,9 @@ def figures(table, vdd, start=START, stop=STOP, period=PERIOD):
 
     steady = t >= window[0]
     duty = measure.duty_cycle(t[steady], table["v(clk_e)"][steady], half).mean
+    trend = duty_trend(e_rises, e_falls, window)
+    if abs(trend) > SETTLED_PCT:
+        raise ValueError(f"duty moves {trend:+.3f} % over the read window: dcc has not settled")
     first_in = in_rises[in_rises >= start]
     if first_in.size == 0:
         raise ValueError("the strobe never starts")
@@ -174,41 +178,86 @@ def lumped_loads(pin_cap=SAMPLER_PIN_CAP):
 
 # stepped run: the strobe starts at once, and every code is read over the last periods of its hold
 RUN_START = 0.2e-9
+STROBE_EDGE = 80e-12
+STROBE_HIGH = 420e-12
 CODE_EDGE = 50e-12
+HOLD_EDGE = 50e-12
 # code steps land a quarter period after a strobe rise, with the strobe pad high
 STEP_PHASE = 0.25
-FIRST_HOLD = 34e-9
-HOLD = 28e-9
-STEP_TMAX = 10e-12
+FIRST_HOLD = 16e-9
+# hold rises as the read window closes, a quarter period before the step, and falls once the
+# step's cut pulse has left the filters
+HOLD_LEAD = 0.25e-9
+STEP_PASS = 1.5e-9
+# After release the loop overshoots by about twice the error that hold froze in (trim 20 to 45 mV
+# under its running mean) and takes 6 to 7 ns to come back within the settling test.
+RESETTLE = 8e-9
+# one strobe pulse is left out this long after a step, so the whole periods of the delay show;
+# hold stays up until it has crossed the slowest path and the filters
+MARKER_AFTER = 0.5e-9
+MARKER_PASS = 4e-9
+STEP_TMAX = 20e-12
 SETTLED_PCT = 0.1
-# a cold start long enough for the first clk_e rise at the slowest code and corner
-COARSE_STOP = START + 5e-9
-COARSE_TMAX = 20e-12
 RECOVER_TOLERANCE = 0.01
 
 DR10_STEPS = ((31, 32), (63, 64), (127, 0))
-DR10_FIRST_HOLD = 40e-9
-DR10_HOLD = 36e-9
+# code 31 at ss undershoots to 49.3 % and still moves 0.35 % over a window that ends at 16 ns
+DR10_FIRST_HOLD = 24e-9
+DR10_CODES = (31, 32, 63, 64, 127, 0)
+# the logic raises hold one word clock before a code change and drops it four word clocks after
+LOGIC_HOLD_LEAD = 8e-9
+LOGIC_HOLD_LAG = 32e-9
 
 
 @dataclass(frozen=True)
 class Hold:
-    """One code held from begin to end."""
+    """One code from begin (its step) to end (the end of its read window).
+
+    hold is high from begin - lead until release; marker is the strobe rise left out."""
 
     code: int
     begin: float
     end: float
+    release: float | None = None
+    marker: float | None = None
+    lead: float = HOLD_LEAD
 
 
-def schedule(codes, first_hold, hold, start=RUN_START, period=PERIOD):
-    """Holds for codes in turn; each ends at the first STEP_PHASE point at least its length after it began."""
-    holds = []
-    begin = 0.0
-    for index, code in enumerate(codes):
-        length = first_hold if index == 0 else hold
-        end = start + period * (math.ceil((begin + length - start) / period - STEP_PHASE) + STEP_PHASE)
-        holds.append(Hold(code, begin, end))
-        begin = end
+def step_point(time, start=RUN_START, period=PERIOD):
+    """The first STEP_PHASE point of a strobe period at or after time."""
+    return start + period * (math.ceil((time - start) / period - STEP_PHASE - 1e-9) + STEP_PHASE)
+
+
+def strobe_rise_after(time, start=RUN_START, period=PERIOD):
+    return start + period * math.ceil((time - start) / period - 1e-9)
+
+
+def schedule(codes, first_hold=FIRST_HOLD, markers=False, timing=None, start=RUN_START, period=PERIOD):
+    """Holds for codes in turn, the first one a cold start; every read window ends at a strobe rise.
+
+    timing gives each step's (lead, lag): hold rises lead before the step and falls lag after it, or
+    where lag is None once the step (and a marker, where markers is set) has passed, in either case
+    after a whole number of periods. The loop then resettles and the code is read."""
+    steps = len(codes) - 1
+    timing = [(HOLD_LEAD, None)] * steps if timing is None else list(timing)
+    if len(timing) != steps:
+        raise ValueError(f"{len(timing)} step timings for {steps} steps")
+    holds = [Hold(codes[0], 0.0, strobe_rise_after(start + first_hold, start, period))]
+    for code, (lead, lag) in zip(codes[1:], timing):
+        begin = step_point(holds[-1].end + lead, start, period)
+        marker = strobe_rise_after(begin + MARKER_AFTER, start, period) if markers else None
+        if lag is not None:
+            earliest = begin + lag
+        elif marker is not None:
+            earliest = marker + period + MARKER_PASS
+        else:
+            earliest = begin + STEP_PASS
+        # whole periods of hold, as the logic's word clock gives, so trim resumes at the
+        # ripple phase where it stopped
+        rise = begin - lead
+        release = rise + period * math.ceil((earliest - rise) / period - 1e-9)
+        end = strobe_rise_after(release + RESETTLE + WINDOW_PERIODS * period, start, period)
+        holds.append(Hold(code, begin, end, release, marker, lead))
     return holds
 
 
@@ -246,6 +295,64 @@ def stepped_code_sources(holds, vdd, edge=CODE_EDGE):
             lines.append(f"Vcode{bit} code{bit}_src 0 {vdd if state else 0.0:g}")
         lines.append(f"Rcode{bit} code{bit}_src code{bit} 1k")
     return "\n".join(lines)
+
+
+def hold_source(holds, vdd, edge=HOLD_EDGE):
+    """dcc's hold behind 1 kohm: high from each step's lead until its release."""
+    events = []
+    for hold in holds[1:]:
+        if hold.release is None or hold.release <= hold.begin:
+            raise ValueError(f"hold for code {hold.code} is released before its step")
+        events += [(hold.begin - hold.lead, 1), (hold.release, 0)]
+    if events:
+        line = f"Vhold hold_src 0 pwl(\n{pwl_points(events, vdd, 0.0, edge=edge)}\n+ )"
+    else:
+        line = "Vhold hold_src 0 0"
+    return line + "\nRhold hold_src hold 1k"
+
+
+def strobe_sources(stop, vdd, missing=(), start=RUN_START, period=PERIOD):
+    """PWL pads t and c, rail to rail from start, with the pulses that rise at the missing times left out."""
+    missing = sorted(missing)
+    count = math.ceil((stop - start) / period)
+    left_out = set()
+    for time in missing:
+        index = round((time - start) / period)
+        if index < 0 or index >= count or abs(start + index * period - time) > 1e-13:
+            raise ValueError(f"no strobe rise at {time:.4g} s to leave out")
+        left_out.add(index)
+    points = {"t": [(0.0, 0.0)], "c": [(0.0, vdd)]}
+    for index in range(count):
+        if index in left_out:
+            continue
+        rise = start + index * period
+        for pad, low, high in (("t", 0.0, vdd), ("c", vdd, 0.0)):
+            points[pad] += [(rise, low), (rise + STROBE_EDGE, high),
+                            (rise + STROBE_EDGE + STROBE_HIGH, high), (rise + 2 * STROBE_EDGE + STROBE_HIGH, low)]
+    lines = []
+    for pad in ("t", "c"):
+        pairs = [f"{t:.6g} {v:.6g}" for t, v in points[pad]]
+        body = "\n".join("+ " + " ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
+        lines.append(f"Vstrobe_{pad} {pad}src 0 pwl(\n{body}\n+ )")
+    return "\n".join(lines)
+
+
+def marker_delay(in_rises, out_rises, marker, release, period=PERIOD):
+    """Delay, whole periods included, from the strobe rise before the marker to the clk_e rise that follows it.
+
+    The marker shows at clk_e as the last period longer than 1.5 periods that starts before release."""
+    in_rises = np.asarray(in_rises, dtype=float)
+    out_rises = np.asarray(out_rises, dtype=float)
+    before = in_rises[(in_rises < marker - period / 2)]
+    after = in_rises[in_rises > marker - period / 2]
+    if before.size == 0 or after.size == 0 or after[0] - before[-1] < 1.5 * period:
+        raise ValueError(f"the strobe has no gap at {marker:.4g} s")
+    source = before[-1]
+    starts = np.flatnonzero((out_rises[:-1] > source) & (out_rises[:-1] < release)
+                            & (np.diff(out_rises) > 1.5 * period))
+    if starts.size == 0:
+        raise ValueError(f"the gap at {marker:.4g} s never reaches clk_e before hold falls")
+    return float(out_rises[starts[-1]] - source)
 
 
 def first_edge_delay(table, vdd, start):
@@ -356,7 +463,7 @@ def cold_settle(table, vdd, hold, duty, start=RUN_START):
     return settle_time(inside, e_falls, first_in[0], duty, SETTLE_TOLERANCE_PCT)
 
 
-def simulate_steps(ctx, name, holds, loads):
+def simulate_steps(ctx, name, holds, loads, tmax=STEP_TMAX):
     """One transient of dqs_path through the holds; its table."""
     stop = holds[-1].end
     table = f"{name}.txt"
@@ -364,26 +471,16 @@ def simulate_steps(ctx, name, holds, loads):
         ctx.template("strobe_steps"),
         includes=ctx.includes(*LEVELS),
         vdd=f"{ctx.vdd:g}",
-        start=f"{RUN_START:g}",
+        strobe=strobe_sources(stop, ctx.vdd, [hold.marker for hold in holds if hold.marker is not None]),
         codes=stepped_code_sources(holds, ctx.vdd),
+        hold=hold_source(holds, ctx.vdd),
         loads=loads,
         stop=f"{stop:g}",
-        tmax=f"{STEP_TMAX:g}",
+        tmax=f"{tmax:g}",
         table=table,
     )
     ctx.simulate(name, deck)
     return ngspice.read_table(ctx.workdir / name / table)
-
-
-def coarse_delay(ctx, code):
-    """Delay to the first clk_e rise from a cold start, good for whole periods only.
-
-    Lumped loads are close enough for that and keep the run short."""
-    data = cold_start(ctx, f"strobe_coarse{code}", code, lumped_loads(), COARSE_STOP, COARSE_TMAX)
-    try:
-        return first_edge_delay(data, ctx.vdd, START)
-    except ValueError as exc:
-        raise ngspice.SimulationError(f"code {code}: {exc}") from exc
 
 
 def cpu_seconds():
@@ -397,29 +494,37 @@ def mismatch_sample(header_text):
                for line in (raw.strip() for raw in header_text.splitlines()))
 
 
+def stepped_figures(data, vdd, holds):
+    """Figures of every hold, the delay where the cold start or a marker gives its whole periods."""
+    table = {name.lower(): values for name, values in data.items()}
+    in_rises = measure.crossings(table["time"], table["vin"], 0.0, "rise")
+    e_rises = measure.crossings(table["time"], table["v(clk_e)"], vdd / 2, "rise")
+    coarse = [first_edge_delay(data, vdd, RUN_START)]
+    for hold in holds[1:]:
+        coarse.append(None if hold.marker is None else marker_delay(in_rises, e_rises, hold.marker, hold.release))
+    results = [hold_figures(data, vdd, hold, guess) for hold, guess in zip(holds, coarse)]
+    settle = cold_settle(data, vdd, holds[0], results[0]["duty_pct"])
+    return results, settle
+
+
 def run(ctx):
-    """Duty, delay, skew and trim drift at every code, dcc settled, in one transient."""
-    # One sample costs 7 to 9 CPU minutes, because dcc needs about 20 strobe periods to
-    # settle after each code step, and 30 of them do not fit the CI budget. The sample fails
-    # rather than passing unrun, and the row stays on the pending list.
-    if mismatch_sample(ctx.header.read_text()):
-        raise SystemExit("strobe bench: mismatch samples are not run here (7 to 9 CPU minutes each); "
-                         "duty_mismatch stays pending")
+    """Duty, delay, skew and trim drift at every code, dcc settled, in one transient.
+
+    A mismatch sample leaves out the markers, so it prints no delay beyond code 0."""
     before = cpu_seconds()
-    holds = schedule(CODES, FIRST_HOLD, HOLD)
+    nominal = not mismatch_sample(ctx.header.read_text())
+    holds = schedule(CODES, markers=nominal)
     data = simulate_steps(ctx, "strobe_steps", holds, sampler_loads(ctx.netlist.read_text(), ctx.vdd))
-    coarse = [None] + [coarse_delay(ctx, hold.code) for hold in holds[1:]]
     try:
-        coarse[0] = first_edge_delay(data, ctx.vdd, RUN_START)
-        results = [hold_figures(data, ctx.vdd, hold, guess) for hold, guess in zip(holds, coarse)]
-        settle = cold_settle(data, ctx.vdd, holds[0], results[0]["duty_pct"])
+        results, settle = stepped_figures(data, ctx.vdd, holds)
     except ValueError as exc:
         raise ngspice.SimulationError(f"strobe bench: {exc}") from exc
 
     for result in results:
         ctx.report("duty_pct", result["duty_pct"])
     for result in results:
-        ctx.report("strobe_delay_ps", result["strobe_delay_ps"])
+        if "strobe_delay_ps" in result:
+            ctx.report("strobe_delay_ps", result["strobe_delay_ps"])
     for result in results:
         ctx.report("dcc_trim_drift_mv", result["trim_drift_mv"])
     for result in results:
@@ -495,18 +600,27 @@ def periods_to_recover(rises, falls, step, until, duty, period, tolerance=RECOVE
     return recovered
 
 
+def dr10_schedule():
+    """The DR10 steps with hold as the logic drives it; the steps between them as the bench's own."""
+    timing = []
+    for old, new in zip(DR10_CODES, DR10_CODES[1:]):
+        logic = (old, new) in DR10_STEPS
+        timing.append((LOGIC_HOLD_LEAD, LOGIC_HOLD_LAG) if logic else (HOLD_LEAD, None))
+    return schedule(DR10_CODES, DR10_FIRST_HOLD, timing=timing)
+
+
 def dr10(ctx):
-    """Code steps across the delay line's group boundaries while the strobe runs."""
+    """Code steps across the delay line's group boundaries while the strobe runs, dcc held across each."""
     before = cpu_seconds()
-    codes = [code for pair in DR10_STEPS for code in pair]
-    holds = schedule(codes, DR10_FIRST_HOLD, DR10_HOLD)
+    holds = dr10_schedule()
     data = simulate_steps(ctx, "strobe_dr10", holds, sampler_loads(ctx.netlist.read_text(), ctx.vdd))
     table = {name.lower(): values for name, values in data.items()}
     e_rises, e_falls = edges(table["time"], table["v(clk_e)"], ctx.vdd / 2)
     figures = []
     try:
-        for index in range(1, len(holds), 2):
-            old, new = holds[index - 1], holds[index]
+        for old, new in zip(holds, holds[1:]):
+            if (old.code, new.code) not in DR10_STEPS:
+                continue
             window = (new.end - WINDOW_PERIODS * PERIOD, new.end)
 
             # both codes settled, so the count holds the step's own disturbance alone
@@ -516,15 +630,17 @@ def dr10(ctx):
             width, level = narrowest_pulse(e_rises, e_falls, (new.begin, window[0]))
             longest = longest_period(e_rises, (new.begin, window[0]))
             count = periods_to_recover(e_rises, e_falls, new.begin, new.end, duty, period)
-            figures.append((old.code, new.code, width, level, longest, count, settled))
+            release = periods_to_recover(e_rises, e_falls, new.release, new.end, duty, period)
+            figures.append((old.code, new.code, width, level, longest, count, release, settled))
     except ValueError as exc:
         raise ngspice.SimulationError(f"code steps: {exc}") from exc
 
-    for old, new, width, level, longest, count, settled in figures:
+    for old, new, width, level, longest, count, release, settled in figures:
         print(f"code {old} to {new}: narrowest {'high' if level else 'low'} pulse", flush=True)
         ctx.report("dr10_narrowest_pulse_ps", 1e12 * width)
         ctx.report("dr10_longest_period_ps", 1e12 * longest)
         ctx.report("dr10_recover_periods", count)
+        ctx.report("dr10_release_periods", release)
         ctx.report("dr10_duty_pct", settled["duty_pct"])
         ctx.report("dr10_trim_drift_mv", settled["trim_drift_mv"])
     ctx.report("cpu_s", cpu_seconds() - before)

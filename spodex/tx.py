@@ -21,7 +21,7 @@ WORDS = 8
 PATTERN_OFFSET = 92
 SER8_LATENCY_SLOTS = 7
 STEP = 5e-12
-TMAX = 5e-12
+TMAX = 10e-12
 
 
 def pattern(words=WORDS, offset=PATTERN_OFFSET):

@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from spodex.dline import code_waveforms, rising_crossings, short_sequence, short_table, unwrap_delays, window_delays
+from spodex.dline import (code_waveforms, hold_for, rising_crossings, short_sequence, short_table, unwrap_delays,
+                          window_delays, window_ends)
 
 
 def test_crossings_interpolate_and_ignore_falling():
@@ -37,14 +38,44 @@ def test_unwrap_past_one_period():
 
 
 def test_code_waveforms_step_through_the_sequence():
-    lines = code_waveforms(1.2, [0, 5, 4], start=5e-9, hold=2e-9).splitlines()
+    lines = code_waveforms(1.2, [0, 5, 4], [5e-9, 7e-9, 10e-9]).splitlines()
     assert len(lines) == 7
     bit0 = next(line for line in lines if line.startswith("Vcode0 "))
     bit2 = next(line for line in lines if line.startswith("Vcode2 "))
     assert "pwl(0.0000n 0 5.0000n 0 5.0500n 1.2 7.0000n 1.2 7.0500n 0)" in bit0
     assert "pwl(0.0000n 0 5.0000n 0 5.0500n 1.2)" in bit2
     with pytest.raises(ValueError):
-        code_waveforms(1.2, [0, 128])
+        code_waveforms(1.2, [0, 128], [5e-9, 7e-9])
+    with pytest.raises(ValueError):
+        code_waveforms(1.2, [0, 5, 4], [5e-9, 7e-9])
+    with pytest.raises(ValueError):
+        code_waveforms(1.2, [0, 5, 4], [5e-9, 4e-9, 6e-9])
+
+
+def test_hold_follows_the_highest_part_that_changes():
+    holds = {"fine_hold": 1.0, "tap_hold": 2.0, "group_hold": 3.0}
+    assert hold_for(4, 5, **holds) == 1.0
+    assert hold_for(7, 4, **holds) == 1.0
+    assert hold_for(3, 4, **holds) == 2.0
+    assert hold_for(4, 3, **holds) == 2.0
+    assert hold_for(15, 16, **holds) == 3.0
+    assert hold_for(16, 15, **holds) == 3.0
+    assert hold_for(124, 65, **holds) == 3.0
+
+
+def test_window_ends_add_each_hold():
+    holds = {"fine_hold": 1.0, "tap_hold": 2.0, "group_hold": 3.0}
+    assert window_ends([0, 1, 4, 5], start=5.0, **holds) == [5.0, 6.0, 8.0, 9.0]
+    with pytest.raises(ValueError):
+        window_ends([0, 128])
+    with pytest.raises(ValueError):
+        window_ends([])
+
+
+def test_code_after_a_group_change_keeps_the_group_hold():
+    holds = {"fine_hold": 1.0, "tap_hold": 2.0, "group_hold": 3.0}
+    assert window_ends([15, 16, 17, 18], start=5.0, **holds) == [5.0, 8.0, 11.0, 12.0]
+    assert window_ends([12, 16, 20, 24], start=5.0, **holds) == [5.0, 8.0, 11.0, 13.0]
 
 
 def test_short_sequence_covers_taps_then_fine_codes():

@@ -41,6 +41,19 @@ def test_delay_past_one_period():
     assert f["strobe_delay_ps"] == pytest.approx(2300.0, abs=1.0)
 
 
+@pytest.mark.parametrize("drift", [0.08, -0.08])
+def test_cold_start_unsettled_fails(drift):
+    data = table(duty=0.5)
+    t = data["time"]
+    # duty drifts by drift % a ns over the whole record
+    falls = 1e-9 + 300e-12 + np.arange(0, 19) * PERIOD + 0.5 * PERIOD
+    rises = 1e-9 + 300e-12 + np.arange(0, 20) * PERIOD
+    falls = falls + drift * 1e-2 * PERIOD * (falls * 1e9)
+    data["v(clk_e)"] = clock(t, rises, falls)
+    with pytest.raises(ValueError, match="not settled"):
+        strobe.figures(data, 1.2, start=1e-9, stop=20e-9)
+
+
 @pytest.mark.parametrize("skew", [6e-12, -6e-12])
 def test_skew_sign(skew):
     f = strobe.figures(table(skew=skew), 1.2, start=1e-9, stop=20e-9)
@@ -136,10 +149,15 @@ def strobe_edges(start, stop, period=PERIOD):
 def stepped_table(holds, delays, duty=0.5, skew=0.0, trim_slope=0.0, drift_duty=0.0, period=PERIOD):
     """Input strobe and sampler clocks for a run through holds, code k delayed by delays[k].
 
-    The path switches a quarter period after each step; duty drifts linearly by drift_duty (%) a ns."""
+    The path switches a quarter period after each step; duty drifts linearly by drift_duty (%) a ns.
+    The strobe leaves out the pulses at the holds' markers."""
     stop = holds[-1].end
     t = np.arange(0, stop, 1e-12)
     in_rises, in_falls = strobe_edges(strobe.RUN_START, stop)
+    for hold in holds:
+        if hold.marker is not None:
+            keep = np.abs(in_rises - hold.marker) > period / 4
+            in_rises, in_falls = in_rises[keep], in_falls[keep]
     events = sorted([(x, 1) for x in in_rises] + [(x, 0) for x in in_falls])
     switches = [h.begin + 0.25 * period for h in holds[1:]]
     out = []
@@ -166,41 +184,117 @@ def stepped_table(holds, delays, duty=0.5, skew=0.0, trim_slope=0.0, drift_duty=
 
 
 def short_holds(codes=(0, 64)):
-    return strobe.schedule(codes, 12e-9, 14e-9)
+    return strobe.schedule(codes, 12e-9)
 
 
 def test_schedule_steps_on_phase():
-    holds = strobe.schedule((0, 64, 127), 30e-9, 26e-9)
+    holds = strobe.schedule((0, 64, 127), 13e-9)
     assert [h.code for h in holds] == [0, 64, 127]
-    assert holds[0].begin == 0.0
+    assert holds[0].begin == 0.0 and holds[0].release is None
+    assert holds[0].end == pytest.approx(strobe.RUN_START + 13e-9)
     for before, after in zip(holds, holds[1:]):
-        assert after.begin == before.end
+        # hold rises as the window closes, the step a quarter period later
+        assert after.begin - after.lead == pytest.approx(before.end)
+        assert (after.begin - strobe.RUN_START) / PERIOD % 1 == pytest.approx(strobe.STEP_PHASE)
+        # hold lasts whole periods and ends at the first chance after the step has passed
+        held = (after.release - after.begin + after.lead) / PERIOD
+        assert held == pytest.approx(round(held), abs=1e-6)
+        assert -1e-15 <= after.release - after.begin - strobe.STEP_PASS < PERIOD
+        assert after.marker is None
+        room = after.end - after.release - strobe.RESETTLE - strobe.WINDOW_PERIODS * PERIOD
+        assert -1e-15 <= room < PERIOD
     for hold in holds:
-        phase = (hold.end - strobe.RUN_START) / PERIOD % 1
-        assert phase == pytest.approx(strobe.STEP_PHASE)
-        assert -1e-15 <= hold.end - hold.begin - (30e-9 if hold is holds[0] else 26e-9) < PERIOD
+        assert (hold.end - strobe.RUN_START) / PERIOD % 1 == pytest.approx(0.0, abs=1e-6)
 
 
-def test_pwl_points():
-    text = strobe.pwl_points([(1e-9, 1), (1.5e-9, 0)], 1.2, 0.0, edge=80e-12)
-    values = [float(x) for x in text.replace("+", " ").split()]
-    assert values == pytest.approx([0, 0, 1e-9, 0, 1.08e-9, 1.2, 1.5e-9, 1.2, 1.58e-9, 0])
+def test_schedule_markers_and_logic_timing():
+    holds = strobe.schedule((0, 64), 13e-9, markers=True)
+    step = holds[1]
+    assert step.marker == pytest.approx(step.begin + 0.75 * PERIOD)
+    assert -1e-15 <= step.release - step.marker - PERIOD - strobe.MARKER_PASS < PERIOD
+    held = (step.release - step.begin + step.lead) / PERIOD
+    assert held == pytest.approx(round(held), abs=1e-6)
+    logic = strobe.schedule((0, 64), 13e-9, timing=[(8e-9, 32e-9)])[1]
+    assert logic.begin - logic.lead >= holds[0].end - 1e-15
+    assert logic.begin - holds[0].end == pytest.approx(8.25e-9)
+    assert logic.release == pytest.approx(logic.begin + 32e-9)
     with pytest.raises(ValueError):
-        strobe.pwl_points([(1e-9, 1), (1.05e-9, 0)], 1.2, 0.0, edge=80e-12)
+        strobe.schedule((0, 64), 13e-9, timing=[])
 
 
-def test_stepped_code_sources():
-    holds = strobe.schedule((0, 64, 127), 10e-9, 10e-9)
-    lines = strobe.stepped_code_sources(holds, 1.2)
-    six = lines[lines.index("Vcode6"):lines.index("Rcode6")]
-    five = lines[lines.index("Vcode5"):lines.index("Rcode5")]
-    assert f"{holds[1].begin:.6g} 0 " in six and f"{holds[2].begin:.6g}" not in six
-    assert f"{holds[2].begin:.6g} 0 " in five and f"{holds[1].begin:.6g}" not in five
-    assert "Rcode0 code0_src code0 1k" in lines
-    steady = strobe.stepped_code_sources(strobe.schedule((5,), 10e-9, 10e-9), 1.2)
-    assert "Vcode2 code2_src 0 1.2" in steady and "Vcode1 code1_src 0 0" in steady
+def test_dr10_schedule():
+    holds = strobe.dr10_schedule()
+    assert [h.code for h in holds] == list(strobe.DR10_CODES)
+    for hold in holds[1:]:
+        logic = (hold.code in (32, 64, 0))
+        assert hold.lead == (strobe.LOGIC_HOLD_LEAD if logic else strobe.HOLD_LEAD)
+        if logic:
+            assert hold.release - hold.begin == pytest.approx(strobe.LOGIC_HOLD_LAG)
+
+
+def test_hold_source():
+    holds = strobe.schedule((0, 64, 127), 13e-9)
+    text = strobe.hold_source(holds, 1.2)
+    values = [float(x) for x in text[text.index("(") + 1:text.index(")")].replace("+", " ").split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels[0] == 0.0
+    rise = holds[1].begin - holds[1].lead
+    assert times[times.index(pytest.approx(rise)) + 1] == pytest.approx(rise + strobe.HOLD_EDGE)
+    assert levels[times.index(pytest.approx(rise + strobe.HOLD_EDGE))] == 1.2
+    assert levels[times.index(pytest.approx(holds[2].release + strobe.HOLD_EDGE))] == 0.0
+    assert "Rhold hold_src hold 1k" in text
+    assert "Vhold hold_src 0 0" in strobe.hold_source(holds[:1], 1.2)
+    broken = [holds[0], strobe.Hold(64, 20e-9, 30e-9, 19e-9)]
     with pytest.raises(ValueError):
-        strobe.stepped_code_sources(strobe.schedule((0, 128), 10e-9, 10e-9), 1.2)
+        strobe.hold_source(broken, 1.2)
+
+
+def pad_waveform(text, pad):
+    body = text[text.index(f"Vstrobe_{pad}"):]
+    body = body[body.index("(") + 1:body.index(")")]
+    values = [float(x) for x in body.replace("+", " ").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_strobe_sources_leave_out_a_pulse():
+    text = strobe.strobe_sources(6.2e-9, 1.2, [strobe.RUN_START + 3 * PERIOD])
+    t = np.arange(0, 6.2e-9, 1e-12)
+    true = np.interp(t, *pad_waveform(text, "t"))
+    comp = np.interp(t, *pad_waveform(text, "c"))
+    rises = strobe.measure.crossings(t, true - comp, 0.0, "rise")
+    expected = strobe.RUN_START + strobe.STROBE_EDGE / 2 + np.array([0, 1, 2, 4, 5]) * PERIOD
+    assert rises == pytest.approx(expected, abs=1e-12)
+    falls = strobe.measure.crossings(t, true - comp, 0.0, "fall")
+    assert falls[0] - rises[0] == pytest.approx(strobe.STROBE_EDGE + strobe.STROBE_HIGH, abs=1e-12)
+    with pytest.raises(ValueError):
+        strobe.strobe_sources(6.2e-9, 1.2, [strobe.RUN_START + 2.5 * PERIOD])
+    with pytest.raises(ValueError):
+        strobe.strobe_sources(6.2e-9, 1.2, [strobe.RUN_START + 9 * PERIOD])
+
+
+def marked_rises(delay, marker, swallowed=None, stop=30e-9):
+    in_rises = np.arange(strobe.RUN_START, stop, PERIOD)
+    in_rises = in_rises[np.abs(in_rises - marker) > PERIOD / 4]
+    out = in_rises + delay
+    if swallowed is not None:
+        out = out[np.abs(out - swallowed) > PERIOD / 4]
+    return in_rises, out
+
+
+@pytest.mark.parametrize("delay", [0.6e-9, 2.3e-9])
+def test_marker_delay_known(delay):
+    marker = strobe.RUN_START + 15 * PERIOD
+    in_rises, out_rises = marked_rises(delay, marker, swallowed=strobe.RUN_START + 13 * PERIOD + delay)
+    assert strobe.marker_delay(in_rises, out_rises, marker, marker + 6e-9) == pytest.approx(delay)
+
+
+def test_marker_delay_failures():
+    marker = strobe.RUN_START + 15 * PERIOD
+    in_rises, out_rises = marked_rises(2.3e-9, marker)
+    with pytest.raises(ValueError, match="never reaches"):
+        strobe.marker_delay(in_rises, out_rises, marker, marker + 1e-9)
+    with pytest.raises(ValueError, match="no gap"):
+        strobe.marker_delay(in_rises, out_rises, marker + 3 * PERIOD, marker + 9e-9)
 
 
 @pytest.mark.parametrize("delays", [(0.7e-9, 1.9e-9), (1.9e-9, 0.7e-9)])
@@ -215,6 +309,32 @@ def test_hold_figures_known_delays(delays):
         assert f["duty_pct"] == pytest.approx(45.0, abs=0.05)
         assert f["supply_ma"] == pytest.approx(7.0)
     assert "strobe_delay_ps" not in strobe.hold_figures(data, 1.2, holds[1])
+
+
+@pytest.mark.parametrize("delays", [(0.7e-9, 2.3e-9, 1.4e-9), (2.3e-9, 0.7e-9, 3.1e-9)])
+def test_stepped_figures_markers(delays):
+    holds = strobe.schedule((0, 64, 127), 12e-9, markers=True)
+    results, settle = strobe.stepped_figures(stepped_table(holds, delays, duty=0.48), 1.2, holds)
+    assert [r["strobe_delay_ps"] for r in results] == pytest.approx([1e12 * d for d in delays], abs=1.0)
+    assert [r["duty_pct"] for r in results] == pytest.approx([48.0] * 3, abs=0.05)
+    assert settle < 2e-9
+
+
+def test_stepped_figures_without_markers():
+    holds = strobe.schedule((0, 64), 12e-9)
+    results, _ = strobe.stepped_figures(stepped_table(holds, (0.7e-9, 2.3e-9)), 1.2, holds)
+    assert results[0]["strobe_delay_ps"] == pytest.approx(700.0, abs=1.0)
+    assert "strobe_delay_ps" not in results[1]
+
+
+def test_stepped_figures_lost_marker_fails():
+    holds = strobe.schedule((0, 64), 12e-9, markers=True)
+    data = stepped_table(holds, (0.7e-9, 2.3e-9))
+    # the strobe has no gap, so the marker cannot be found
+    rises, falls = strobe_edges(strobe.RUN_START, holds[-1].end)
+    data["vin"] = clock(data["time"], rises, falls, -0.6, 0.6)
+    with pytest.raises(ValueError, match="no gap"):
+        strobe.stepped_figures(data, 1.2, holds)
 
 
 def test_unwrap():
@@ -250,7 +370,7 @@ def test_hold_figures_trim_drift(slope):
     assert f["trim_drift_mv"] == pytest.approx(1e3 * slope * spread, rel=0.02)
 
 
-@pytest.mark.parametrize("drift", [0.05, -0.05])
+@pytest.mark.parametrize("drift", [0.08, -0.08])
 def test_unsettled_duty_fails(drift):
     holds = short_holds()
     data = stepped_table(holds, (0.7e-9, 1.9e-9), drift_duty=drift)

@@ -14,6 +14,9 @@ T {clk_e} -55 -6 0 0 0.15 0.15 {}
 B 5 -82.5 17.5 -77.5 22.5 {name=clk_o dir=in}
 L 4 -80 20 -60 20 {}
 T {clk_o} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=hold dir=in}
+L 4 -80 40 -60 40 {}
+T {hold} -55 34 0 0 0.15 0.15 {}
 B 5 77.5 37.5 82.5 42.5 {name=trim dir=out}
 L 4 80 40 60 40 {}
 T {trim} 55 34 0 1 0.15 0.15 {}

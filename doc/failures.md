@@ -224,3 +224,26 @@ short. The sweep holds each code for three periods again.
 only reach 0.55 to 0.72 V, so the integration window, timed at vdd/2, never ended. It is now timed
 at each node's own half swing.
 
+
+## Bench cost
+
+**Every deck spent half a minute finding its operating point.** Dynamic and true gmin stepping
+both fail on the rppd inner nodes before source stepping succeeds, which cost about 26 s a deck at
+tt. The decks now go straight to source stepping (gminsteps=0). In the jitter deck that moved the
+jitter by 8.8 % at tt, because the noise at the crossing depends on the last microvolts of the
+operating point, so that deck solves its operating point at reltol 1e-4 and vntol 1e-8.
+
+**Looser integration moved the edges.** In the TX bench, gear at a 10 ps maximum step put the pad
+edges 2 ps late at tt against gear at 2.5 ps, so it runs trapezoidal at 10 ps, which lands within
+0.25 ps. In the lane, a 20 ps maximum step or trapezoidal integration moved clk_e edges by up to
+6.7 ps over 30 ns, while trtol=14 moved none by more than 1 ps and is kept. The delay sweep at a
+30 or 40 ps maximum step shifted the long codes by 7 or 17 ps, and the sampler bench at 15 or 20 ps
+moved the decision time by 1.3 to 1.7 ps, so both keep their steps.
+
+**Shorter sweep holds read the wrong delay.** A 1.75 ns hold after a fine-cap change read code 50
+0.66 ps off and pushed the largest step at ss to 25.21 ps. The code right after a group change
+read 0.6 ps off with 2 ns. Fine-cap changes are held 2 ns and every tap or group change, and the
+code after a group change, 3 ns.
+
+**Fewer TX words moved the latency.** Six words instead of eight moved the DQ latency by 4.9 ps,
+because the latency read depends on the pattern. The bench keeps eight words.

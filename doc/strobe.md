@@ -1,85 +1,173 @@
 # Strobe receive path bench
 
+## dcc
+
+dcc averages clk_e and clk_o through two RC stages each (2.1 kohm and 55 fF, a 0.11 ns pole per
+stage) and compares the two averages in an NMOS pair with 1.6 kohm source degeneration and a PMOS
+mirror load. The output current charges a 96 fF cap_cmim, which is trim itself, and trim moves
+cml_d2s's output centre. Raising hold parks the transconductor's output on the mirror's diode node
+x, so the loop stops integrating and trim keeps its charge. The logic raises hold one word clock
+(8 ns) before it changes the delay code and drops it four word clocks (32 ns) after the last
+change, so dcc does not answer the pulse that a code step cuts or stretches. During training hold
+stays high.
+
+| pin | direction | function |
+|---|---|---|
+| clk_e, clk_o | in | sampler clocks from clk_drv |
+| hold | in | high freezes trim |
+| trim | out | cml_d2s's centre control |
+| vdd, vss | supply | 1.2 V core supply |
+
+The first loop had two 0.4 ns filter stages, 294 fF on trim and a 35 uA tail, and took 12 to 21 ns
+to settle from a cold start. The new one settles in 5.6 to 9.8 ns in the bench. The price is
+ripple. With 0.11 ns filter poles the pair sees about 1 to 1.5 V peak to peak of 1 GHz ripple and is
+driven far beyond its linear range every period. The ripple is symmetric at 50 % duty, so this
+compresses the loop gain near lock without moving the lock point, and the settled duty stays within
+0.25 % of 50 % at every corner below. The compressed gain shows as a tail of 2 to 3 ns after the
+fast part of a cold start.
+
+Trim carries 40 to 130 mV peak to peak of ripple. It repeats every period, so it adds no jitter,
+but hold freezes trim wherever the ripple stands. In the bench's runs trim froze 20 mV under its
+running mean at tt and 45 mV under it at ff, which moves the duty by 0.4 to 1.1 % while hold is
+high. After release the loop overshoots by about as much again and needs 6 to 7 ns to come back
+within the settling test. Two other hold circuits were tried and dropped:
+
+- Cutting the tail current does not hold at all. The gate charge of x then drains into trim through
+  the mirror and moves trim by about 0.3 V within a few ns.
+- A resistor in series with the integrator capacitor damped the loop better at ff_wcs_passives
+  (4.7 ns against 9.7 ns), but it put 0.2 to 0.4 V of ripple on trim, and hold then froze trim
+  up to 70 mV off.
+
+Cold starts of dqs_path at code 0 with lumped sampler loads (9 times 17 fF a phase), 20 ps maximum
+step and 20 ns of transient were run outside the bench on the schematic, one corner at a time. The
+settle time runs from the strobe's first edge until the duty stays within 0.5 % of its final value.
+
+| corner | settle (ns) | final duty (%) | trim ripple (mV pp) | pair input ripple (V pp) |
+|---|---|---|---|---|
+| tt | 5.7 | 49.92 | 73 | 1.23 |
+| ss | 8.8 | 50.06 | 38 | 0.95 |
+| ff | 6.6 | 49.80 | 130 | 1.54 |
+| slow_cold | 10.8 | 50.07 | 38 | 1.00 |
+| fast_hot_low | 6.6 | 49.97 | 82 | 1.32 |
+| ss_bcs_passives | 9.8 | 50.24 | 57 | 1.32 |
+| ff_wcs_passives | 9.7 | 49.93 | 86 | 1.11 |
+
+The loop is stable everywhere, but it is least damped at ff_wcs_passives and slow_cold, where the
+duty undershoots to 44.6 and 49.0 % before it settles. Both are -40 C corners. The aim of well
+under 10 ns is met at tt, ff and fast_hot_low only.
+
+## Bench
+
 The strobe bench (`python3 -m spodex.bench strobe`, spodex/strobe.py) drives dqs_path from a
 differential source behind 50 ohm with 80 ps edges and loads clk_drv with its 18 samplers, as one
-rx_sampler instance with m=9 on clk_e and one on clk_o. The delay code comes from 1 kohm sources
-with 50 ps edges. One transient (benches/strobe_steps.sp) starts dcc cold at code 0 and then steps
-the code to 64 and to 127 while the strobe runs. Each code is held until dcc has settled again,
-and it is read over the last six strobe periods of its hold.
+rx_sampler instance with m=9 on clk_e and one on clk_o. The delay code and hold come from 1 kohm
+sources with 50 ps edges. One transient (benches/strobe_steps.sp) starts dcc cold at code 0 with
+the loop running, then steps the code to 64 and to 127 while the strobe runs.
+
+For each step, hold rises as the previous read window closes and the code changes a quarter period
+later, with the strobe pad high. Hold falls a whole number of periods after it rose, as the word
+clock makes it do, and at least 1.5 ns after the step, once the cut or stretched pulse has left the
+filters. The loop then gets 8 ns to recentre, and the code is read over the next four strobe
+periods. Code 0 is read over the four periods that end 16 ns after the strobe starts.
+
+A read window passes only if the period duties in it move by less than 0.1 % from its first period
+to its last (least-squares slope times the window). A run that fails this stops with an error and
+prints no duty, so a duty is never taken from a loop that is still moving.
 
 | figure | meaning |
 |---|---|
-| duty_pct | clk_e high time over its period at vdd/2, printed once per code and judged by the rows duty and duty_mismatch |
-| strobe_delay_ps | pad crossing to clk_e rise, once per code |
+| duty_pct | clk_e high time over its period at vdd/2, once per code, judged by the rows duty and duty_mismatch |
+| strobe_delay_ps | pad crossing to clk_e rise, once per code (code 0 only in a mismatch sample) |
 | dcc_trim_drift_mv | change of trim's period mean across the read window, once per code |
 | clk_skew_ps | worst clk_e edge to the opposite clk_o edge over the three windows |
 | dcc_settle_ns | strobe start until the duty at code 0 stays within 0.5 % of its read value |
 | strobe_supply_ma | dqs_path supply current, once per code |
-| cpu_s | CPU time of the run's ngspice processes |
+| cpu_s | CPU time of the run's ngspice process |
 
-A code is read only if its period duties change by less than 0.1 % across the read window, so a
-duty is never taken from a loop that is still moving. A run that fails this stops with an error
-and prints no duty. The window shows the delay only within a period, so the whole periods at
-codes 64 and 127 come from short cold starts at those codes with lumped loads, where the first
-clk_e rise follows the strobe's first rise.
+The read window shows the delay only within a period. At code 0 the whole periods come from the
+cold start, where the first clk_e rise follows the strobe's first rise. At codes 64 and 127 the
+nominal run leaves one strobe pulse out 0.75 ns after the step and keeps hold up until at least
+4 ns after the strobe resumes. The last clk_e period longer than 1.5 periods before hold falls is
+that gap, and its start gives the whole periods. A mismatch sample leaves the gaps out and prints
+the delay at code 0 only, which saves about 8 ns of transient.
 
-The holds are 34 ns at code 0 and 28 ns after each step. The slow corner sets them, because its
-cold start still moved 0.11 % over the window at 30 ns. Each code step cuts or stretches one clk_e
-pulse (see below). In the corner runs below dcc answers with a trim swing of up to 0.31 V, and
-the duty moves by up to 9.7 % (ff, step from 64 to 127) and stays more than 0.5 % off for up to
-18 ns (ss) before it settles.
+The operating point goes straight to source stepping (`gminsteps=0`), because both gmin steppings
+fail on this deck before source stepping succeeds. That takes about 7 s instead of 26 s at tt, and
+it converged at tt, ss and ff and in every mismatch sample run here.
 
-## Starting dcc from a stored state
-
-We tried to skip the cold start by setting trim, the averaging nodes and their filter nodes with
-.ic, in a trial deck at tt outside the bench. It does not pay. At the operating point the strobe
-rests, so clk_e and clk_o sit at opposite rails until the strobe's first edge has crossed the path
-(0.6 ns at code 0, up to 3 ns at code 127), and the OTA integrates that as a full-scale error. With
-every loop node started at vdd/2, trim fell from 0.60 V to 0.41 V within 4 ns, and at 20 ns the duty
-was still 0.11 % from its final value, against 0.21 % from a cold start. A settle run would cost as
-much as the cold start it replaces, and a settled state can only be carried on within the same
-transient, which is what the stepped run does.
+simulate_code runs one cold start at one code with lumped loads for 18 ns (37 ns before) and reads
+the last four periods with the same settling test. The model and lane benches use it for the path
+delay and duty at code 0. Run outside signoff with the corner headers at code 0, it passed at tt,
+ss and ff with duties of 49.98, 50.06 and 49.80 % and cost 67 to 72 CPU s.
 
 ## Results, schematic view
 
-Runs of `signoff sim` on the bench alone, one corner at a time, with the schematics of the leaf
-cells.
+Runs of `signoff sim` on the bench alone with the schematics of the leaf cells, three runs at once
+on a machine shared with other simulations.
 
 | corner | duty at 0, 64, 127 (%) | delay at 0, 64, 127 (ps) | trim drift (mV) | skew (ps) | dcc settle (ns) | CPU (s) |
 |---|---|---|---|---|---|---|
-| tt | 49.96, 49.96, 49.92 | 632, 1532, 2422 | 0.2, 0.7, 0.4 | 2.1 | 11.6 | 475 |
-| ss | 50.07, 50.00, 49.99 | 791, 1855, 2910 | 1.3, -3.2, 0.4 | 2.7 | 20.8 | 499 |
-| ff | 49.98, 50.00, 49.98 | 527, 1315, 2092 | 0.1, -0.03, 2.0 | 2.9 | 12.5 | 563 |
+| tt | 49.99, 50.00, 49.97 | 634, 1536, 2429 | -0.05, 0.7, 0.3 | 2.5 | 5.6 | 202 |
+| ss | 50.02, 50.11, 50.07 | 792, 1858, 2915 | -3.1, 0.4, -0.5 | 2.7 | 9.8 | 160 |
+| ff | 49.80, 49.84, 49.76 | 535, 1326, 2104 | -0.4, 0.4, 0.6 | 2.6 | 6.5 | 225 |
 
-A run costs 8 to 9.5 CPU minutes against the 1.5 minutes that the architecture allows it, because
-of the settling after each step, so the 30 mismatch samples and three corners would take about
-4.5 CPU hours. The tt row is the nominal run of a `--samples 30` run at tt.
+The 30 mismatch samples at tt (`--samples 30`, seeds 1 to 30, three at a time) all passed the
+settling test. Their 90 duty figures lie between 48.83 and 50.91 % (mean 49.85 %, standard
+deviation 0.37 %), which is 0.33, 0.34 and 0.43 % at codes 0, 64 and 127 taken alone. The trim
+drift over the read windows lies between -1.0 and 2.2 mV, dcc settles in 5.6 to 8.7 ns, the code 0
+delay is 623 to 649 ps and the skew 1.1 to 5.0 ps. The nominal run of that command is the tt row
+above.
 
-That run was stopped after 15 of its 30 mismatch samples (seeds 1 to 15), two at a time. Their 45
-duty figures lie between 49.28 and 50.44 % (mean 49.81 %, standard deviation 0.26 %), the trim
-drift over the read windows between -0.71 and 1.00 mV, and each run took 420 to 516 CPU s.
-Samples 16 to 30 were not run. In CI the bench stops with an error in every mismatch sample,
-which it recognises by the kit's mismatch sections in its corner header, so duty_mismatch stays
-on the pending list until dcc settles fast enough for 30 samples to fit the CPU budget.
+## Cost
+
+A run costs more than the 1.5 CPU minutes that the architecture gives the bench. The nominal run
+simulates 52 ns and costs 200 s at tt, and a mismatch sample simulates 44 ns and costs 147 to 178 s
+(mean 163 s), so the 30 samples take 82 CPU minutes. All CPU figures here were taken on a machine
+shared with other simulations, at a load average of 4 to 6 on its eight cores. The earlier bench
+cost 475 to 563 s a run. These were the attempts, each a `signoff sim` run on this bench:
+
+| attempt | change | result |
+|---|---|---|
+| 1 | earlier dcc, holds of 34, 28 and 28 ns, cold starts for the whole periods | 475 to 563 s, passes |
+| 2 | dcc with a series resistor on the integrator, hold cutting the tail, code 0 read at 14 ns, 1.5 ns after each release | trim rose 0.35 V while held, tt fails |
+| 3 | as 2 with the output parked on x | hold freezes trim up to 70 mV off, tt, ss and ff fail the settling test |
+| 4 | dcc of this page, as 3 otherwise | tt fails at code 0 (0.11 %), ss and ff at code 64 (0.12 and 0.50 %) |
+| 5 | code 0 read at 16 ns, 6.5 ns after each release | nominal passes in 161 s (tt), 130 s (ss) and 178 s (ff), 3 of the first 5 samples fail at code 127 (0.11 to 0.17 %), the others cost 108 and 118 s |
+| 6 | as 5, hold for whole periods, 4 ns after release | nominal and two samples fail at code 64 (0.13 to 0.24 %) |
+| 7 | as 6, 8 ns after release | passes at every corner and in every sample, 202, 160 and 225 s nominal (tt, ss, ff), 147 to 178 s a sample |
+
+The transient takes at most a 20 ps step. The nominal tt deck of the table above was run once more
+outside the bench with a 10 ps step: the duties moved by at most 0.04 % (50.03, 50.02 and 49.99 %),
+the delays by at most 7 ps, the skew from 2.5 to 2.1 ps and the settling not at all, while the run
+took 256 CPU s instead of 202 s and 5864 time points instead of 3674.
+
+The 8 ns after each release are the loop's answer to the error that hold froze into trim. We expect
+that a hold which kept trim at its running mean would let the read start about 1.5 ns after
+release. That would take 13 ns off a sample, about 48 s at the rates above, which is still short of
+the 1.5 CPU minutes. This was not tried.
 
 ## Code steps while the strobe runs (DR10)
 
-`make dr10` runs the same transient at ss with the codes 31, 32, 63, 64, 127 and 0 in turn
-(benches/strobe_dr10.toml, outside CI). The first hold is 40 ns and the others 36 ns, and every
-code must pass the settling test above. For each step it prints the narrowest clk_e pulse and the
-longest clk_e period after the step, and the strobe periods until every later period is back
-within 1 % of the settled duty and period at the new code.
+`make dr10` runs the same transient at ss through the codes 31, 32, 63, 64, 127 and 0
+(benches/strobe_dr10.toml, outside CI). Hold is driven as the logic drives it for the three steps
+under test: it rises 8 ns before the step and falls 32 ns after it. The steps between them (32 to 63
+and 64 to 127) use the bench's own short hold. Code 31 is read 24 ns after the strobe starts,
+because its cold start at ss still moved 0.35 % over a window that ended at 16 ns. Every code must
+pass the settling test above. For each step the run prints the narrowest clk_e pulse and the
+longest clk_e period after the step, the strobe periods from the step until every later period is
+back within 1 % of the settled duty (about 0.5 % of the period) and of the settled period at the
+new code, and the same count from hold's release.
 
-| step | narrowest pulse (ps) | longest period (ps) | periods to recover | settled duty (%) |
-|---|---|---|---|---|
-| 31 to 32 | 458, low | 2007 | 20 | 50.07 |
-| 63 to 64 | 471, low | 1156 | 17 | 50.07 |
-| 127 to 0 | 472, low | 1103 | 17 | 50.06 |
+| step | narrowest pulse (ps) | longest period (ps) | periods to recover | periods after release | settled duty (%) |
+|---|---|---|---|---|---|
+| 31 to 32 | 473, high | 2010 | 2 | 0 | 50.13 |
+| 63 to 64 | 496, low | 1186 | 2 | 0 | 50.11 |
+| 127 to 0 | 496, low | 1119 | 2 | 0 | 50.15 |
 
-These are schematic figures from one `make dr10` run (928 CPU s). No runt pulse reaches clk_e.
-The narrowest pulses come 6 to 7 ns after each step, from dcc's answer to it rather than from the
-mux. The step from 31 to 32 swallows one clk_e pulse, so every sampler misses one edge, and the
-other two stretch one period. Recovery takes 17 to 20 periods, not the two that the design review
-asks for in DR10, because dcc takes the cut or stretched period as a duty error and moves trim by
-0.14 to 0.2 V, which keeps the duty more than 1 % off for 15 to 17 ns. Codes must therefore change
-only where at least 20 strobe periods are discarded afterwards.
+These are schematic figures from one `make dr10` run (662 CPU s). No runt pulse reaches clk_e, and
+the path recovers within the two strobe periods that DR10 asks for. The step from 31 to 32 still
+swallows one clk_e pulse, so every sampler misses one edge, and the other two stretch one period.
+With trim held, the duty at the new code sits at 49.9 to 50.4 % until release. After release it
+moves by up to 0.4 % and comes back over 6 to 8 ns, which stays inside that bound. The earlier
+loop, with no hold, took 17 to 20 periods, because it took the cut or stretched period as a duty
+error.
