@@ -89,10 +89,13 @@ its case is listed in signoff/pending until the test exists.
      - A delay code change while the strobe runs can briefly select a tap up to three steps
        away and cut a sampler clock pulse short.
      - Degrades mission-mode framing
-     - Codes change only in training or while idle, and the receive path must recover within two
-       strobe periods.
-     - `make dr10`: the strobe path at ss stepping codes 31 to 32, 63 to 64 and 127 to 0 while
-       running, recorded in doc/strobe.md.
+     - Codes change only in training or while idle. The logic raises dcc_hold one word before it
+       changes the delay code and drops it four words after the last change, and dcc keeps its
+       trim while hold is high, so the loop never answers the cut or stretched pulse.
+     - `make dr10`: the strobe path at ss stepping codes 31 to 32, 63 to 64 and 127 to 0 under
+       hold while running, recorded in doc/strobe.md (two periods to recover at each step). The
+       logic bench checks in every case that dcc_hold is high across every delay-code change,
+       and tests/test_logic_fault.py shows that a copy which changes the code as hold rises fails.
    * - DR11
      - One ngspice run per code would add about 40 minutes a corner.
      - CI time
@@ -129,16 +132,20 @@ its case is listed in signoff/pending until the test exists.
      - The other pins' sixteen samplers became two m=8 instances (clk_e and clk_o edges within
        0.46 ps, a third off the transient), the TX bench runs eight words, the lane trains on 32
        taps plus one tap's fine steps, and the strobe bench settles once and steps its codes.
+       Decks go straight to source stepping, the delay sweep holds a fine-cap change two periods,
+       and a faster dcc lets the lane start comparing after 12 ns. The run is still over budget
+       (signoff/pending, bench_cpu).
      - Every command bench prints cpu_s, and the README carries the whole run's CPU and wall time.
    * - DR16
      - Starting dcc from a stored trim skips none of its settling, because the averaging nodes
        start at the rails while the strobe rests.
      - Risks duty_mismatch if duty is read early
-     - The lane compares bits only after every period mean of the trim stays within 5 mV of its
-       final value. Setting the loop's state nodes with .ic did not shorten settling in the lane
-       (see Design failures).
+     - A faster loop: dcc settles in 5.6 to 10.8 ns from a cold start (12 to 21 ns before), so
+       every bench starts it cold and reads it only after it has settled. The lane compares bits
+       only after every period mean of the trim stays within 5 mV of its final value. Setting the
+       loop's state nodes with .ic did not shorten settling (see Design failures).
      - The lane prints trim_settled_ns and trim_drift_mv, and the strobe bench the trim's drift
-       over its read window.
+       over its read window, in the nominal runs and in each of the 30 mismatch samples.
    * - DR17
      - The sampler bench read its Vref codes out of ngspice's log and crashed at slow-cold, where a
        gmin-stepping note split a printed line.
@@ -160,5 +167,6 @@ its case is listed in signoff/pending until the test exists.
      - dcc settled in 26.6 ns with ff devices and wcs passives at -40 C, past the lane's 25 ns
        settling window.
      - Degrades the first compared bits
-     - The lane finds dcc's settling in the trim and compares from there.
+     - The faster loop settles in 9.7 ns with ff devices and wcs passives at -40 C, and the lane
+       finds dcc's settling in the trim and compares from there.
      - The lane's trim_settled_ns at every corner, and `make crossed`.
