@@ -197,16 +197,33 @@ the centre, so one refold serves there.
 
 ## Strobe bench
 
-**Every code step knocks dcc off.** A cut, stretched or swallowed period makes the OTA drive trim at
-full current, by up to 0.31 V, and the duty moves by up to 9.7 % (ff, 64 to 127) and stays more than
-0.5 % off for up to 18 ns. The loop's own time constant is 5 to 7 ns, and a two or four times
+**Every code step knocked dcc off.** A cut, stretched or swallowed period made the OTA drive trim at
+full current, by up to 0.31 V, and the duty moved by up to 9.7 % (ff, 64 to 127) and stayed more
+than 0.5 % off for up to 18 ns. The loop's own time constant was 5 to 7 ns, and a two or four times
 smaller integrating capacitor rang, because the ripple filter (about 130 MHz) and the OTA's mirror
-limit how fast it can go. Not fixed: it needs a dcc with less 1 GHz ripple for the same averaging
-bandwidth. Until then a run costs 7.5 to 9.4 CPU minutes, codes change only where at least 20
-strobe periods are discarded, and the 30 mismatch samples are not run in CI.
+limited how fast it could go. Fixed with a hold input that the logic raises around every code
+change and a faster loop (0.11 ns filter stages, a degenerated pair, 96 fF on trim), which settles
+in 5.6 to 10.8 ns.
 
-**The first holds were too short.** With 30 and 26 ns, code 0 at ss still moved 0.11 % over its
-read window. The holds are now 34 and 28 ns, and 40 and 36 ns in the DR10 run.
+**Cutting the tail current did not hold trim.** The gate charge of the mirror's diode node drained
+into trim and moved it by about 0.3 V within a few ns. Hold now parks the pair's output on the
+diode node through transmission gates and leaves trim floating on its capacitor.
+
+**A series resistor on the integrator put ripple on trim.** It damped the loop better with ff
+devices and wcs passives (4.7 ns instead of 9.6 ns), but it left 0.2 to 0.4 V of 1 GHz ripple on
+trim, and hold then froze trim up to 70 mV off its mean. Dropped.
+
+**Hold freezes trim wherever its ripple stands.** With 40 to 130 mV of ripple, trim froze 20 mV
+under its running mean at tt and 45 mV at ff, which moves the duty by 0.4 to 1.7 % while hold is
+high, and after release the loop overshoots and needs 6 to 7 ns to settle again. Not fixed: the
+strobe bench waits 8 ns after each release, which is now most of its cost.
+
+**The first holds were too short.** With the old loop and 30 and 26 ns holds, code 0 at ss still
+moved 0.11 % over its read window. With the new loop, reads 14 ns after the start and 1.5 ns after
+release failed the settling test at every corner, and reads 6.5 ns after release failed 3 of the
+first 5 mismatch samples at code 127. Code 0 is read over the four periods ending at 16 ns, and
+each later code 8 ns after release. In the DR10 run code 31 was not settled at 16 ns, so it is
+read at 24 ns there.
 
 **A mid-rail start made dcc slower.** With the strobe pads held at their crossing until the strobe
 starts, the path sits balanced at the operating point and the OTA drives trim to 1.04 V, so duty
@@ -218,7 +235,8 @@ ngspice could not find.
 **Two-nanosecond code holds broke the sweep at slow-cold.** After the group changes from 31 to 32
 and 63 to 64 the line's output was dead for about 0.5 ns and the next edge came early, so at
 slow-cold no edge fell in the read period and at ss devices with bcs passives code 64 read 19 ps
-short. The sweep holds each code for three periods again.
+short. The sweep holds every tap and group change, and the code after a group change, for three
+periods, and only a fine-cap change for two.
 
 **The sampler bench stopped at slow-cold.** At mid-range Vref the PMOS pair's first-stage nodes
 only reach 0.55 to 0.72 V, so the integration window, timed at vdd/2, never ended. It is now timed
