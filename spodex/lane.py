@@ -33,10 +33,12 @@ AGGRESSOR_R = 40
 AGGRESSORS = (("agg1", 0x35), ("agg2", 0x4B))
 CODE_R = 1000
 
-# The run allows SETTLE_TIME for dcc, which settles in 6 to 10 ns from a cold
-# start. Bits are compared from the later of the first bits through the
-# transmitter and the end of the settling that analyse finds in the trim.
-SETTLE_TIME = 12e-9
+# The run allows SETTLE_TIME for dcc. Its duty settles in 6 to 10 ns from a cold
+# start, but at ss the trim creeps back 17 mV after its overshoot and comes within
+# 5 mV of its final value only at 16 ns. Bits are compared from the later of the
+# first bits through the transmitter and the end of the settling that analyse
+# finds in the trim.
+SETTLE_TIME = 17e-9
 TMAX = 10e-12
 FIRST_COMPARED = 6e-9
 COMPARED_BITS = 132

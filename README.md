@@ -3,7 +3,7 @@
 Spodex is one data byte of a stacked-memory port in the style of HBM, in IHP SG13G2 1.2 V CMOS:
 eight DQ pins and a DBI pin at 2 Gb/s each over 4 mm of silicon interposer, with a differential
 strobe at 1 GHz forwarded beside them. The transmitter is plain CMOS. The receiver samples each
-pin with an even and an odd StrongARM against its own Vref, and the strobe that clocks them
+pin with an even and an odd latch comparator against its own Vref, and the strobe that clocks them
 travels in MOS current-mode logic from the pad to the last inverters, so the byte's clock path
 draws a constant current and adds little switching noise. The design claims no compliance with a
 standard.
@@ -123,13 +123,13 @@ cparasitic. The levels above are hand-written SPICE.
 | dline_dec | leaf | 2:4 one-hot decoder, supply-gated in a chain so only muxes on the selected path switch |
 | dqs_dline | SPICE | 32 taps and a dummy, 11 muxes in three levels, cml_fine; code[6:2] picks the tap, code[1:0] the fine units |
 | cml_d2s | leaf | differential to single-ended converter, gain 7.9, with a trim input |
-| dcc | leaf | rppd and cap_cmim averages of clk_e and clk_o into an OTA that drives the trim |
+| dcc | leaf | rppd and cap_cmim averages of clk_e and clk_o into a degenerated pair that charges the trim, settling in 6 to 11 ns; hold high keeps the trim |
 | clk_drv | leaf | complementary CMOS drivers for nine even and nine odd samplers and the spine |
-| dqs_path | SPICE | dqs_rx, dqs_dline, cml_d2s, clk_drv, dcc and cml_bias |
+| dqs_path | SPICE | dqs_rx, dqs_dline, cml_d2s, clk_drv, dcc and cml_bias, with dcc's hold brought out |
 | tx_dq, tx_dqs, rx_dq | SPICE | one DQ pin's transmitter, the strobe transmitter, one DQ pin's Vref DAC and samplers |
 | chan_4mm | model | three coupled traces, 40 RLGC sections with skin and dielectric branches, 200 fF at each end |
 
-| spodex_ctrl | logic | top: registers, sequencer, searches, DBI, PRBS, gearbox and word alignment |
+| spodex_ctrl | logic | top: registers, sequencer, searches, DBI, PRBS, gearbox, word alignment, and dcc_hold around every delay-code change |
 | seq | logic | reset, delay search, Vref search, second delay search, done, with a watchdog at 96 us |
 | dly_search | logic | coarse pass over 32 taps, fine pass around the edges of the longest run, centre of the run |
 | vref_search | logic | every pin's Vref code stepped at the trained delay, centre of each pin's pass region |
@@ -142,7 +142,9 @@ The logic runs on clk_word at 125 MHz. A code passes only where both checkers of
 and every checked word held a transition, so a dead or stuck pin never passes. The delay search
 also ends a passing run where the received PRBS phase changes, so a gap narrower than one tap
 cannot join two eyes. After the last delay search a marker word sets one bit slip on all nine pins
-ahead of dbi_dec, so user words arrive unrotated. With no window at all, the sequencer retries
+ahead of dbi_dec, so user words arrive unrotated. A delay-code change can cut or stretch one
+sampler clock pulse, so the logic raises dcc_hold one word before the new code reaches the line
+and drops it four words after the last change, and dcc keeps its trim meanwhile. With no window at all, the sequencer retries
 with every Vref at the lower and then the upper quarter point until the watchdog ends training at
 96 us with STATUS.timeout and STATUS.fail set.
 
@@ -176,6 +178,7 @@ OPEN means that everything that failed is on the pending list, signoff/pending, 
 | `make eyescan CORNER=tt` | the built-in eye scan after training, an error map a bit |
 | `make crossed` | the block benches at the crossed corners, recorded in doc/crossed.md |
 | `make dr10` | delay code steps while the strobe runs at ss, recorded in doc/strobe.md |
+| `make lane-quiet CORNER=tt` | the lane with both aggressors held low against the model without crosstalk, outside CI |
 | `make check` | the test command: netlists, unit tests, then `signoff run` on every configuration in signoff/ |
 
 `make train` and `make eyescan` use tests/cases/params_tt.txt at tt, which a model bench run at tt
