@@ -62,7 +62,8 @@ its case is listed in signoff/pending until the test exists.
        and ser8's even and odd bit widths.
      - The lane drives both aggressors, the model sums their responses, and the lane bench prints
        the model's eye against the transistors' at every corner (rows model_height and
-       model_width). Not built yet: a recorded lane run with quiet aggressors.
+       model_width). `make lane-quiet` holds both aggressors low, recorded at tt in doc/model.md
+       (0.26 % and 0.12 % between lane and model).
    * - DR7
      - An NMOS StrongARM is dead for Vref below about 0.5 V, so the scan would end at the
        sampler's limit rather than the eye's.

@@ -149,11 +149,20 @@ for all 32, are good only to about 3 ps anyway.
 `spodex.linkmodel.lane_eye` synthesises the far-end waveform from the steps for the lane's own
 patterns: the victim's PRBS7 from seed 0x7F, starting from a low line, and the aggressors' PRBS7
 from seeds 0x35 and 0x4B at xt_origin_s. It takes the clock edges that fall inside the lane's
-compared window (after its 25 ns of settling), decides each bit at its sampling instant against
+compared window (after its 17 ns of settling), decides each bit at its sampling instant against
 its own sampler's threshold, finds the lag to the sent bits as the lane does, and measures the
 eye with `spodex.measure.eye`, folded on the clock edges against the Vref line, with the same
 second fold when the open run is clipped. The lane prints the model's height and width against
 its own as height_error_pct and width_error_pct.
+
+`make lane-quiet CORNER=tt` runs the same lane with both aggressors held low at their
+transmitters and compares it with the model's eye for silent aggressors, so the crosstalk terms
+can be told apart from the rest (DR6). It runs outside CI. At tt on 2026-12-21 (schematic, trained
+codes dly 41 and vref 31, 135 bits compared from 12.0 ns, no errors) the lane gave 1203 mV by
+0.962 UI and the model 1200 mV by 0.961 UI, 0.26 % and 0.12 % apart. With the aggressors driven,
+the lane run of the same morning gave 1203 mV by 0.962 UI and the model 0.21 % and 0.08 % apart,
+so at tt the aggressors move neither the lane's eye nor the model's by more than 1 mV or 0.001 UI.
+The quiet run cost 1210 CPU s, 716 of them in the lane's transient.
 
 ## Statistical eye
 
