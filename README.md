@@ -68,12 +68,11 @@ for a ninth of the strobe transmitter and 0.62 pJ for a ninth of the strobe rece
 
 The rows that the specification holds on the extracted strobe path (delay line, duty and the slow
 corner's eye) are met on the schematic, and they will be judged again once the line is drawn and
-extracted. What is still open is in signoff/pending, which CI prints: the 30 mismatch samples of
-the duty row, the flow rows, the drawn line, the budget and datasheet targets and the four faults.
-Recorded runs outside CI are in doc/crossed.md (`make crossed`, the crossed corners) and
-doc/strobe.md (`make dr10`, code steps while the strobe runs). DR10's recovery within two strobe
-periods is not met: dcc takes 17 to 20 periods to bring the duty back after a code step, which the
-training's eight discarded words cover.
+extracted. What is still open is in signoff/pending, which CI prints: the flow rows, the drawn
+line, the StrongARM sampler, the budget and datasheet targets, the four faults and the bench cost.
+Recorded runs outside CI are in doc/crossed.md (`make crossed`, the crossed corners), doc/strobe.md
+(`make dr10`, code steps while the strobe runs, two periods to recover at ss with dcc held) and
+doc/model.md (`make lane-quiet`, the lane with quiet aggressors against the model).
 
 | block figure (schematic) | tt | ss | ff | budget |
 |---|---|---|---|---|
@@ -82,7 +81,7 @@ training's eight discarded words cover.
 | sampler decision time, worst over Vref 0.30 to 0.90 V at 20 mV | 239 ps | 338 ps | 173 ps | at most 350 ps |
 | sampler aperture after the clock edge | 44 ps | 54 ps | 34 ps | |
 | strobe path delay at code 0, pad crossing to clk_e | 632 ps | 791 ps | 527 ps | |
-| dcc settling from a cold start | 11.6 ns | 20.8 ns | 12.5 ns | at most 30 ns |
+| dcc settling from a cold start | 5.6 ns | 9.8 ns | 6.5 ns | at most 30 ns |
 
 ## Cost of the sign-off
 
