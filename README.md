@@ -23,48 +23,52 @@ standard.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-21 on a clean clone (`.ci/run`, which ran
-`signoff run` on signoff/spodex.toml and ended in SIGNOFF OPEN with 22 of 29 rows met), whose
-figures equal those of the `signoff sim` runs made the same day one bench at a corner. They are
+The figures below come from the CI run of 2026-12-21 at 07:11 UTC on a clean clone (`.ci/run`,
+which ran `signoff run` on signoff/spodex.toml and ended in SIGNOFF OPEN with 23 of 29 rows met,
+every row but the six flow rows). They are
 simulations of the schematics of the leaf cells (pre-layout junction areas and cparasitic wire loads). No layout is
 drawn yet, so nothing here is extracted. The lane ran on the codes that the logic trained on the
 model at the same corner, and every figure names its view.
 
 | specification row | limit | tt | ss | ff | view |
 |---|---|---|---|---|---|
-| PRBS7 bit errors on transistors, bits compared | 0 errors, at least 127 bits | 0 of 139 | 0 of 137 | 0 of 137 | schematic |
+| PRBS7 bit errors on transistors, bits compared | 0 errors, at least 127 bits | 0 of 145 | 0 of 135 | 0 of 149 | schematic |
 | data eye at the sampler input, height | at least 500 mV at ss | 1203 mV | 1142 mV | 1263 mV | schematic |
-| data eye at the sampler input, width | at least 0.6 UI at ss | 0.961 UI | 0.952 UI | 0.954 UI | schematic |
-| energy per DQ bit with a ninth of the strobe path | at most 3.6 pJ at tt (stretch 2.5 pJ) | 1.87 pJ | 1.64 pJ | 2.13 pJ | schematic |
-| model eye height against the transistors | within 20 % | 0.22 % | 0.17 % | 0.25 % | model and schematic |
-| model eye width against the transistors | within 20 % | 0.06 % | 1.1 % | 0.24 % | model and schematic |
-| delay line span | at least 600 ps at ff | 1785 ps | 2108 ps | 1565 ps | schematic line |
+| data eye at the sampler input, width | at least 0.6 UI at ss | 0.962 UI | 0.950 UI | 0.960 UI | schematic |
+| energy per DQ bit with a ninth of the strobe path | at most 3.6 pJ at tt (stretch 2.5 pJ) | 1.86 pJ | 1.65 pJ | 2.12 pJ | schematic |
+| model eye height against the transistors | within 20 % | 0.21 % | 0.16 % | 0.22 % | model and schematic |
+| model eye width against the transistors | within 20 % | 0.08 % | 1.2 % | 0.50 % | model and schematic |
+| delay line span | at least 600 ps at ff | 1785 ps | 2108 ps | 1564 ps | schematic line |
 | delay line smallest step | at least 0 ps | 11.0 ps | 12.3 ps | 9.4 ps | schematic line |
-| delay line largest step | at most 25 ps at ss | 20.9 ps | 24.8 ps | 21.3 ps | schematic line |
-| sampler clock duty at codes 0, 64 and 127 | 47 to 53 % | 49.92 to 49.96 % | 49.99 to 50.07 % | 49.98 to 50.00 % | schematic |
-| sampler clock duty, 30 mismatch samples | 47 to 53 % | not run in CI (pending) | | | |
-| trained window at an estimated 1e-12 | at least 0.35 UI by 150 mV | 0.948 UI, 1170 mV | 0.941 UI, 1117 mV | 0.966 UI, 1202 mV | model |
-| jitter and noise that the window assumes | above zero | 1.82 ps, 0.70 mV | 1.92 ps, 0.84 mV | 1.16 ps, 0.61 mV | from .noise, schematic |
+| delay line largest step | at most 25 ps at ss | 20.9 ps | 24.9 ps | 21.3 ps | schematic line |
+| sampler clock duty at codes 0, 64 and 127 | 47 to 53 % | 49.97 to 50.00 % | 50.02 to 50.11 % | 49.76 to 49.84 % | schematic |
+| sampler clock duty, 30 mismatch samples at codes 0, 64 and 127 | 47 to 53 % | 48.84 to 50.91 % | | | schematic |
+| trained window at an estimated 1e-12 | at least 0.35 UI by 150 mV | 0.972 UI, 1174 mV | 0.959 UI, 1118 mV | 0.980 UI, 1216 mV | model |
+| jitter and noise that the window assumes | above zero | 0.99 ps, 0.70 mV | 1.24 ps, 0.84 mV | 0.49 ps, 0.61 mV | from .noise, schematic |
 | training time from reset | at most 100 us | 33.0 us | 33.0 us | 33.0 us | model |
-| even and odd sampler offset difference from the scan | stretch, no limit | -6.3 mV | -2.2 mV | 0 mV | model |
+| even and odd sampler offset difference from the scan | stretch, no limit | -6.3 mV | 0.6 mV | 1.7 mV | model |
 | logic bench: failures, cases, time-outs in no-window cases | 0, at least 2, at least 1 | 0, 13, 5 | | | logic on the model |
 | outputs unknown after reset, in Icarus | 0 | 0 | | | logic |
 | driver switching energy saved by DBI-AC on PRBS data | stretch, at least 12 % | 14.9 % | | | logic |
 | routing and slack through the OpenROAD flow | | not built (pending) | | | |
 
-The trained codes were dly 41 and vref 31 at tt, dly 54 and vref 31 at ss, and dly 55 and vref 31 at ff. The
-open eye's centre lay within 0.08 UI of the trained sampling instant at every corner, and the
+The trained codes were dly 41 and vref 31 at tt, dly 54 and vref 31 at ss, and dly 55 and vref 31
+at ff, and every lane run reported codes_provisional = 0. The lane compared bits from 12.0, 16.6 and
+9.8 ns on, where dcc's trim had settled. The open eye's centre lay within 0.08 UI of the trained
+sampling instant at every corner, and the
 model's own PRBS eye at the same codes, patterns and compared window gave the model rows. The
 window comes from the model's statistical eye with Gaussian jitter of the strobe path's .noise and
 Gaussian noise of the sampler's .noise at the sizes in the table. Training took the same 32.96 us
-at every corner, because each tried code gets a fixed number of words.
+at every corner, because each tried code gets a fixed number of words. The strobe path's jitter
+fell from 1.8 to 1.0 ps rms at tt with the faster dcc of this run (a change of the jitter deck's
+solver settings alone moved it by 1.3 %).
 
 The eye at the sampler input at tt is in doc/plots/eye_tt.png, drawn by `python3 -m spodex.plots eye` from the tt
 lane run above, and the training and the eye scan on the model at tt in doc/plots/training_tt.png
 and eyescan_tt.png (`make train`).
 
-At tt the energy splits into 0.79 pJ for the DQ transmitter, 0.16 pJ for the DQ receiver, 0.29 pJ
-for a ninth of the strobe transmitter and 0.62 pJ for a ninth of the strobe receive path.
+At tt the energy splits into 0.78 pJ for the DQ transmitter, 0.16 pJ for the DQ receiver, 0.29 pJ
+for a ninth of the strobe transmitter and 0.63 pJ for a ninth of the strobe receive path.
 
 The rows that the specification holds on the extracted strobe path (delay line, duty and the slow
 corner's eye) are met on the schematic, and they will be judged again once the line is drawn and
@@ -76,27 +80,42 @@ doc/model.md (`make lane-quiet`, the lane with quiet aggressors against the mode
 
 | block figure (schematic) | tt | ss | ff | budget |
 |---|---|---|---|---|
-| DQ to DQS launch skew | 2.3 ps | 2.8 ps | 0.9 ps | at most 30 ps |
-| far-end 20-80 % edge | 48 ps | 80 ps | 33 ps | under 120 ps |
+| DQ to DQS launch skew | 2.4 ps | 2.8 ps | 0.9 ps | at most 30 ps |
+| far-end 20-80 % edge | 48 ps | 80 ps | 34 ps | under 120 ps |
 | sampler decision time, worst over Vref 0.30 to 0.90 V at 20 mV | 239 ps | 338 ps | 173 ps | at most 350 ps |
 | sampler aperture after the clock edge | 44 ps | 54 ps | 34 ps | |
-| strobe path delay at code 0, pad crossing to clk_e | 632 ps | 791 ps | 527 ps | |
+| strobe path delay at code 0, pad crossing to clk_e | 634 ps | 792 ps | 535 ps | |
 | dcc settling from a cold start | 5.6 ns | 9.8 ns | 6.5 ns | at most 30 ns |
 
 ## Cost of the sign-off
 
-| bench | what it runs | CPU a corner |
+| bench | what it runs | CPU a run |
 |---|---|---|
-| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 | 8.6 to 9.6 min |
-| model | TX, steps, sampler, jitter, the full 128-code sweep, strobe path at code 0, training in Verilator, window, scan | 23 to 25 min |
-| lane | the same block benches with a 32-tap table, training, the transistor lane (97 ns) and the model's eye | 31 to 38 min |
-| logic | 13 cases on the model and the reset test, no corners | 1.2 min |
+| lane | the block benches with a 32-tap table, training, the transistor lane (85 ns) and the model's eye | 23.0 to 26.7 min |
+| model | TX, steps, sampler, jitter, the full 128-code sweep, strobe path at code 0, training in Verilator, window, scan | 16.1 to 17.4 min |
+| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 2.4 to 3.6 min a corner, 2.3 to 2.9 min a mismatch sample |
+| logic | 13 cases on the model and the reset test, no corners | 1.1 min |
 
-These are the CI run's figures. The lane's transient cost 1131, 984 and 1328 CPU s at tt, ss and ff
-(5.1 to 6.8 CPU s a simulated bit). Every bench is over the architecture's budget (strobe 1.5,
-model 12, lane 20 CPU minutes), and the whole `.ci/run` took 41.6 minutes on 8 cores and 209 CPU
-minutes, of which `signoff run` took 38.5 minutes and about 205 CPU minutes. That is over the 30
-minutes and 200 CPU minutes that the project allows, and it stays on the pending list.
+These are the figures of the CI run above, with eight runs at a time on 8 cores (one more lane run
+of ours shared the machine for the first 25 minutes). The lane's transient took 892, 812 and 998
+CPU s at tt, ss and ff (4.8 to 5.9 CPU s a simulated bit), and the 30 mismatch samples 80 CPU
+minutes in all. `signoff run` took 31 minutes and 215 CPU minutes, and the whole `.ci/run` 34.3
+minutes and 220 CPU minutes. That is still over the 30 minutes and 200 CPU minutes that the
+project allows, and over every bench's budget (strobe 1.5, model 12, lane 20 CPU minutes), so it
+stays on the pending list as bench_cpu.
+
+What was done about it, each step measured on its own:
+
+| step | effect |
+|---|---|
+| the other pins' sixteen samplers as two instances with m=8 | lane transient a third shorter, clock edges within 0.46 ps |
+| a faster dcc with a hold input, so the strobe bench and the lane start it cold and read it within 16 to 17 ns | strobe run from 7.9 to 9.6 down to 2.3 to 3.6 CPU min, lane transient from 97 to 85 ns |
+| operating points straight to source stepping (gmin stepping fails at every corner) | 26 s down to 7 to 13 s a deck |
+| trtol=14 in the lane, trapezoidal integration in the TX and steps decks, two-period holds for fine-cap codes in the sweep | lane time points 17 % fewer, TX 36 % and steps 27 % cheaper, sweep 386 to 297 ns |
+| tried and dropped: tmax 20 ps or trapezoidal integration in the lane, KLU, gear, looser reltol, shorter reads | edges moved by up to 6.7 ps, or no gain (doc/failures.md) |
+
+Most of what is left is device evaluation in the 33 running taps, the 18 sampler loads and the
+static Vref ladder, and the strobe bench's 8 ns wait after each release of hold (doc/strobe.md).
 
 ## Blocks
 
