@@ -8,8 +8,9 @@ mirror load. The output current charges a 96 fF cap_cmim, which is trim itself, 
 cml_d2s's output centre. Raising hold parks the transconductor's output on the mirror's diode node
 x, so the loop stops integrating and trim keeps its charge. The logic raises hold one word clock
 (8 ns) before it changes the delay code and drops it four word clocks (32 ns) after the last
-change, so dcc does not answer the pulse that a code step cuts or stretches. During training hold
-stays high.
+change, so dcc does not answer the pulse that a code step cuts or stretches. In training each
+tried code is held for 24 words (8 to settle and 16 checked), so hold falls three words before the
+checked words begin and dcc has settled at the tried code by then.
 
 | pin | direction | function |
 |---|---|---|
