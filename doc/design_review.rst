@@ -162,7 +162,8 @@ its case is listed in signoff/pending until the test exists.
    * - DR19
      - The leaf schematics are grids of devices joined by net labels, not drawn circuits.
      - Review and maintenance
-     - Not fixed yet: each leaf is to be drawn in its topology and joined by wires.
+     - Each leaf is to be drawn in its topology and joined by wires. dcc is done, and its netlist
+       came out byte-identical to the one it replaces. The other fifteen are not done yet.
      - A device-by-device netlist comparison when each leaf is redrawn.
    * - DR20
      - dcc settled in 26.6 ns with ff devices and wcs passives at -40 C, past the lane's 25 ns
