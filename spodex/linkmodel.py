@@ -16,7 +16,7 @@ PINS = 9
 AGGRESSORS = 2
 
 VICTIM_SEED = 0x7F
-AGGRESSOR_SEEDS = (0x35, 0x4B)
+AGGRESSOR_SEEDS = tuple(seed for _, seed in lane.AGGRESSORS)
 
 
 @dataclass
