@@ -4,49 +4,67 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -300 0 0 0 {name=p0 lab=outp}
-C {iopin.sym} -300 40 0 0 {name=p1 lab=outn}
-C {ipin.sym} -300 80 0 0 {name=p2 lab=code1}
-C {ipin.sym} -300 120 0 0 {name=p3 lab=code0}
-C {iopin.sym} -300 160 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -300 200 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 -30 0 1 {name=l6 lab=outp}
-C {lab_pin.sym} 200 30 0 1 {name=l7 lab=x0p}
-T {unit: 0.22 of a coarse step at tt through the load R} 260 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=M1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 1 {name=l8 lab=x0p}
-C {lab_pin.sym} 700 0 0 0 {name=l9 lab=code0}
-C {lab_pin.sym} 740 30 0 1 {name=l10 lab=vss}
-C {lab_pin.sym} 740 0 0 1 {name=l11 lab=vss}
-T {switch: on resistance well under the load R, small off capacitance} 780 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1240 0 0 0 {name=C2 model=cap_cmim w=2.4e-6 l=2.4e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 1240 -30 0 1 {name=l12 lab=outp}
-C {lab_pin.sym} 1240 30 0 1 {name=l13 lab=x1p}
-T {two units: same plates as C1, so the ratio holds over corners} 1300 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 0 0 0 {name=M2 w=1u l=0.13u ng=1 m=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 -30 0 1 {name=l14 lab=x1p}
-C {lab_pin.sym} 1740 0 0 0 {name=l15 lab=code1}
-C {lab_pin.sym} 1780 30 0 1 {name=l16 lab=vss}
-C {lab_pin.sym} 1780 0 0 1 {name=l17 lab=vss}
-T {switch: two of the unit switch} 1820 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 240 0 0 {name=C3 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 210 0 1 {name=l18 lab=outn}
-C {lab_pin.sym} 200 270 0 1 {name=l19 lab=x0n}
-T {unit: 0.22 of a coarse step at tt through the load R} 260 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 240 0 0 {name=M3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 210 0 1 {name=l20 lab=x0n}
-C {lab_pin.sym} 700 240 0 0 {name=l21 lab=code0}
-C {lab_pin.sym} 740 270 0 1 {name=l22 lab=vss}
-C {lab_pin.sym} 740 240 0 1 {name=l23 lab=vss}
-T {switch: on resistance well under the load R, small off capacitance} 780 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1240 240 0 0 {name=C4 model=cap_cmim w=2.4e-6 l=2.4e-6 m=2 spiceprefix=X}
-C {lab_pin.sym} 1240 210 0 1 {name=l24 lab=outn}
-C {lab_pin.sym} 1240 270 0 1 {name=l25 lab=x1n}
-T {two units: same plates as C1, so the ratio holds over corners} 1300 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1760 240 0 0 {name=M4 w=1u l=0.13u ng=1 m=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 210 0 1 {name=l26 lab=x1n}
-C {lab_pin.sym} 1740 240 0 0 {name=l27 lab=code1}
-C {lab_pin.sym} 1780 270 0 1 {name=l28 lab=vss}
-C {lab_pin.sym} 1780 240 0 1 {name=l29 lab=vss}
-T {switch: two of the unit switch} 1820 280 0 0 0.2 0.2 {}
+C {iopin.sym} -200 -270 0 1 {name=p0 lab=outp}
+C {iopin.sym} -200 -310 0 1 {name=p1 lab=outn}
+C {ipin.sym} -200 -20 0 0 {name=p2 lab=code1}
+C {ipin.sym} -200 20 0 0 {name=p3 lab=code0}
+C {iopin.sym} -200 -380 0 1 {name=p4 lab=vdd}
+C {iopin.sym} -200 -60 0 1 {name=p5 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 200 -240 0 0 {name=C1 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+T {unit: 0.22 of a coarse step} 320 -255 0 0 0.15 0.15 {}
+T {at tt through the load R} 320 -240 0 0 0.15 0.15 {}
+C {lab_wire.sym} 200 -185 0 0 {name=l7 lab=x0p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 -140 0 0 {name=M1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 160 -140 0 0 {name=l9 lab=code0}
+C {lab_pin.sym} 200 -140 0 1 {name=l11 lab=vss}
+T {switch: on resistance well} 320 -165 0 0 0.15 0.15 {}
+T {under the load R, small off} 320 -150 0 0 0.15 0.15 {}
+T {capacitance} 320 -135 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 560 -240 0 0 {name=C2 model=cap_cmim w=2.4e-6 l=2.4e-6 m=2 spiceprefix=X}
+T {two units: same plates as C1,} 680 -255 0 0 0.15 0.15 {}
+T {so the ratio holds over corners} 680 -240 0 0 0.15 0.15 {}
+C {lab_wire.sym} 560 -185 0 0 {name=l13 lab=x1p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 -140 0 0 {name=M2 w=1u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 -140 0 0 {name=l15 lab=code1}
+C {lab_pin.sym} 560 -140 0 1 {name=l17 lab=vss}
+T {switch: two of the unit switch} 680 -165 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 920 -240 0 0 {name=C3 model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+T {unit: 0.22 of a coarse step} 1040 -255 0 0 0.15 0.15 {}
+T {at tt through the load R} 1040 -240 0 0 0.15 0.15 {}
+C {lab_wire.sym} 920 -185 0 0 {name=l19 lab=x0n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -140 0 0 {name=M3 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 -140 0 0 {name=l21 lab=code0}
+C {lab_pin.sym} 920 -140 0 1 {name=l23 lab=vss}
+T {switch: on resistance well} 1040 -165 0 0 0.15 0.15 {}
+T {under the load R, small off} 1040 -150 0 0 0.15 0.15 {}
+T {capacitance} 1040 -135 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 -240 0 0 {name=C4 model=cap_cmim w=2.4e-6 l=2.4e-6 m=2 spiceprefix=X}
+T {two units: same plates as C1,} 1400 -255 0 0 0.15 0.15 {}
+T {so the ratio holds over corners} 1400 -240 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1280 -185 0 0 {name=l25 lab=x1n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -140 0 0 {name=M4 w=1u l=0.13u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1240 -140 0 0 {name=l27 lab=code1}
+C {lab_pin.sym} 1280 -140 0 1 {name=l29 lab=vss}
+T {switch: two of the unit switch} 1400 -165 0 0 0.15 0.15 {}
+N 200 -210 200 -185 {}
+N 200 -185 200 -170 {}
+N 200 -110 200 -60 {}
+N 560 -210 560 -185 {}
+N 560 -185 560 -170 {}
+N 560 -110 560 -60 {}
+N 920 -210 920 -185 {}
+N 920 -185 920 -170 {}
+N 920 -110 920 -60 {}
+N 1280 -210 1280 -185 {}
+N 1280 -185 1280 -170 {}
+N 1280 -110 1280 -60 {}
+N -200 -270 200 -270 {}
+N 200 -270 560 -270 {}
+N -200 -310 920 -310 {}
+N 920 -310 1280 -310 {}
+N 920 -310 920 -270 {}
+N 1280 -310 1280 -270 {}
+N -200 -60 200 -60 {}
+N 200 -60 560 -60 {}
+N 560 -60 920 -60 {}
+N 920 -60 1280 -60 {}
