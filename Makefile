@@ -7,7 +7,8 @@ PYTHON ?= python3
 CONFIG := signoff/spodex.toml
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS := $(LEAVES:%=build/sch/%.spice)
+DLINE_LEAVES := cml_buf cml_mux4 cml_fine dline_dec cml_d2s
+NETLISTS := $(LEAVES:%=build/sch/%.spice) build/sch/dline_d2s.spice
 
 .PHONY: all netlists lane lane-quiet model train eyescan test check signoff plots clean crossed dr10
 
@@ -22,6 +23,12 @@ build/sch/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $< >build/sch/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; exit 1; }
+
+# The drawn block's schematic: its leaves and the level above them in one file, so that
+# LVS and the schematic simulations see the same subcircuits.
+build/sch/dline_d2s.spice: $(DLINE_LEAVES:%=build/sch/%.spice) spice/dline_d2s.sp
+	{ echo '* dline_d2s schematic, written by make from the leaf netlists and spice/dline_d2s.sp'; \
+	  cat $(DLINE_LEAVES:%=build/sch/%.spice) spice/dline_d2s.sp; } >$@
 
 lane: netlists
 	signoff sim $(CONFIG) lane --corner $(CORNER) --samples 0

@@ -5,12 +5,11 @@
 * bias for every CML tail
 xbias en ibias vdd vss cml_bias
 
-* receiver and delay line
+* receiver, delay line and conversion to CMOS
 xrx t c rxp rxn ibias vdd vss dqs_rx
-xdline rxp rxn code6 code5 code4 code3 code2 code1 code0 linep linen ibias vdd vss dqs_dline
+xdline rxp rxn code6 code5 code4 code3 code2 code1 code0 trim linep linen d2s ibias vdd vss dline_d2s
 
-* conversion to CMOS and sampler clock drivers
-xd2s linep linen trim d2s ibias vdd vss cml_d2s
+* sampler clock drivers
 xdrv d2s clk_e clk_o vdd vss clk_drv
 
 * duty loop

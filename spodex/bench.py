@@ -17,7 +17,7 @@ from . import ngspice
 
 ROOT = ngspice.ROOT
 
-LEVELS = ("ser8", "tx_dq", "tx_dqs", "rx_dq", "dqs_dline", "dqs_path")
+LEVELS = ("ser8", "tx_dq", "tx_dqs", "rx_dq", "dqs_path")
 
 
 @dataclass

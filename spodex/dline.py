@@ -31,16 +31,19 @@ TMAX = 20e-12
 # the tap whose fine steps stand for every tap's in the short table
 FINE_TAP = TAPS // 2
 
-# bias, receiver and line on their own supplies, with one CML pair standing in for cml_d2s
+# Bias, receiver and line on their own supplies. The converter's trim sits at mid-rail
+# behind the dcc's output resistance, and clk_drv loads the converter.
 LINE_DUT = """\
 Vdd_bias vdd_bias 0 @VDD@
 Vdd_rx vdd_rx 0 @VDD@
 Vdd_line vdd_line 0 @VDD@
 Vdd_load vdd_load 0 @VDD@
+Vtrim trim_src 0 {@VDD@ / 2}
+Rtrim trim_src trim 20k
 xbias en ibias vdd_bias 0 cml_bias
 xrx t c rxp rxn ibias vdd_rx 0 dqs_rx
-xdline rxp rxn code6 code5 code4 code3 code2 code1 code0 outp outn ibias vdd_line 0 dqs_dline
-xload outp outn loadp loadn ibias vdd_load 0 cml_buf"""
+xdline rxp rxn code6 code5 code4 code3 code2 code1 code0 trim outp outn d2s ibias vdd_line 0 dline_d2s
+xload d2s clk_e clk_o vdd_load 0 clk_drv"""
 
 LINE_SUPPLIES = {
     "dline_supply_ma": "vdd_line",
@@ -185,7 +188,7 @@ def output_vector(output):
     return f"let vout = v({positive}) - v({negative})"
 
 
-def sweep(ctx, sequence, name, output=("outp", "outn"), dut=LINE_DUT, levels=("dqs_dline",), supplies=None,
+def sweep(ctx, sequence, name, output=("outp", "outn"), dut=LINE_DUT, levels=(), supplies=None,
           tmax=TMAX, **holds):
     """One transient through the code sequence; raw delays modulo a period, and the table."""
     supplies = LINE_SUPPLIES if supplies is None else supplies
@@ -218,7 +221,7 @@ def sweep(ctx, sequence, name, output=("outp", "outn"), dut=LINE_DUT, levels=("d
     return window_delays(in_edges, out_edges, windows, PERIOD), data, stop
 
 
-def run(ctx, output=("outp", "outn"), dut=LINE_DUT, levels=("dqs_dline",), supplies=None, name="dline"):
+def run(ctx, output=("outp", "outn"), dut=LINE_DUT, levels=(), supplies=None, name="dline"):
     """Sweep every code through dut and report the delay figures of node output."""
     supplies = LINE_SUPPLIES if supplies is None else supplies
     raw, data, stop = sweep(ctx, range(CODES), f"{name}_sweep", output, dut, levels, supplies)

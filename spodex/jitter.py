@@ -91,7 +91,7 @@ def jitter(noise_rms, slopes):
 def deck(ctx, code=CODE):
     return ngspice.fill(
         ctx.template("strobe_jitter"),
-        includes=ctx.includes("dqs_dline", "dqs_path"),
+        includes=ctx.includes("dqs_path"),
         vdd=f"{ctx.vdd:g}",
         mid=f"{ctx.vdd / 2:g}",
         start=f"{START:g}",

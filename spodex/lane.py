@@ -49,7 +49,7 @@ READ_BEFORE_NEXT = 50e-12
 TRIM_TOLERANCE = 5e-3
 TRIM_TAIL_PERIODS = 8
 
-TRANSISTOR_LEVELS = ("ser8", "tx_dq", "tx_dqs", "rx_dq", "dqs_dline", "dqs_path", "chan_4mm")
+TRANSISTOR_LEVELS = ("ser8", "tx_dq", "tx_dqs", "rx_dq", "dqs_path", "chan_4mm")
 
 
 @dataclass

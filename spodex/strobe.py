@@ -28,7 +28,7 @@ SETTLE_TOLERANCE_PCT = 0.5
 SAMPLER_PIN_CAP = 17e-15
 SAMPLERS_PER_PHASE = 9
 
-LEVELS = ("dqs_dline", "dqs_path")
+LEVELS = ("dqs_path",)
 
 
 def code_sources(code, vdd):

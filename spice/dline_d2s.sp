@@ -1,6 +1,6 @@
-* Spodex strobe delay line: 32 CML taps, three levels of 4:1 muxes, fine caps
+* Spodex strobe delay line and converter: 32 CML taps, three levels of 4:1 muxes, fine caps, CML to CMOS
 
-.subckt dqs_dline inp inn code6 code5 code4 code3 code2 code1 code0 outp outn ibias vdd vss
+.subckt dline_d2s inp inn code6 code5 code4 code3 code2 code1 code0 trim linep linen out ibias vdd vss
 
 * tap chain
 xbuf0 inp inn tap0p tap0n ibias vdd vss cml_buf
@@ -70,9 +70,12 @@ xmux2_0 l1_0p l1_0n l1_1p l1_1n l1_2p l1_2n l1_3p l1_3n sel2_0_0 sel2_0_1 sel2_0
 xmux2_1 l1_4p l1_4n l1_5p l1_5n l1_6p l1_6n l1_7p l1_7n sel2_1_0 sel2_1_1 sel2_1_2 sel2_1_3 l2_1p l2_1n ibias vdd vss cml_mux4
 
 * Level 3 uses two inputs. The spare pairs are held off with their gates and selects at vss.
-xmux3 l2_0p l2_0n l2_1p l2_1n vss vss vss vss grp0 grp1 vss vss outp outn ibias vdd vss cml_mux4
+xmux3 l2_0p l2_0n l2_1p l2_1n vss vss vss vss grp0 grp1 vss vss linep linen ibias vdd vss cml_mux4
 
 * fine steps
-xfine outp outn code1 code0 vdd vss cml_fine
+xfine linep linen code1 code0 vdd vss cml_fine
 
-.ends dqs_dline
+* conversion to CMOS
+xd2s linep linen trim out ibias vdd vss cml_d2s
+
+.ends dline_d2s
