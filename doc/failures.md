@@ -26,6 +26,28 @@ latches at their balance point and a transient of the whole pin with the 252-dev
 The code sweep now runs on rx_vref alone (about 8 s) and the timing transient on the sampler
 alone.
 
+**A StrongARM pair could not meet 350 ps at slow-cold.** The specification names StrongARM
+samplers, so NMOS-input and PMOS-input StrongARM cores setting one SR latch were tried again,
+three times, against the double-tail's 359 ps at slow-cold (ss, -40 C, 1.14 V):
+
+| attempt | cores | slow-cold worst | what failed |
+|---|---|---|---|
+| 1 | rail-precharged P/Q nodes, inputs 4 and 4 um, tails 4 and 6 um | no decision within the period at Vref 0.5 to 0.6 V, 419 ps at 0.3 V | starved regeneration |
+| 2 | no P/Q precharge, P/Q equalisers, inputs 8 and 12 um | 371 ps at Vref 0.55 V | at ss the latch kept its last decision at Vref 0.3, 0.4 and 0.9 V |
+| 3 | tuned at slow-cold and ss together, inputs 10.4 and 16.8 um, tails 12 and 9.2 um | 357 ps at Vref 0.55 V (323 ps on the bench's 0.1 V grid) | clock load 40.7 fF against 16.4, input gate 3.4 times, and the offset search failed on 0.5 mV of decision memory |
+
+At slow-cold Vtn (0.55 V) plus |Vtp| (0.52 V) is 1.07 V of the 1.14 V supply, so near Vref
+0.55 V both input pairs have only 30 to 70 mV of overdrive, and a StrongARM's latch current must
+flow through its input pair. The double-tail latch has a tail of its own. The double-tail stays,
+with a narrower NMOS clock tail (0.5 um) and wider hold devices (0.8 um): 322 ps at slow-cold and
+329 ps at ss, 235 ps at tt (sampler bench, schematic). These attempts ran on decks outside the
+project with the bench's stimulus, which read the double-tail within 1.5 ps of the bench.
+
+**Narrowing the latch NMOS gave a history-dependent offset.** A first resize with 0.6 um latch
+NMOS and 0.8 um holds left 0.4 to 0.75 mV of offset that depended on the previous decision at
+fast_hot_low, and the pin receiver's offset search failed. The latch NMOS stayed at 0.8 um and
+the clock tail was narrowed instead.
+
 ## chan_4mm
 
 **ngspice drops a capacitor line with no value** and only warns that it "is not a valid
@@ -194,6 +216,60 @@ bins, each weighted by its own Gaussian mass.
 run's centre where the first fold clips it. With clock edges far from the eye's centre the model
 read 0.886 UI at code 0 against 0.997 UI at code 8. On trained codes the edges sit within 0.08 UI of
 the centre, so one refold serves there.
+
+## Drawn delay line
+
+These were met while drawing dline_d2s in Magic, each caught by the kit's DRC deck, by Magic's
+own rules or by LVS through signoff.
+
+**Metal2 ended flush with Via1 (M2.c1).** In the decoder and the converter's tail the Metal2 stubs
+stopped at the via edge. Every stub now runs 0.05 um past its via.
+
+**The NWell tie sat too close to the PMOS (pSD.i, pSD.d1).** In the decoder the tie was 0.30 um from
+the pFET active, against 0.33 um. It moved to 0.35 um.
+
+**Stubs and vias of one net too close (M2.b, V1.b).** In the converter two Metal2 stubs of one net
+ended 0.055 um apart, and two of its vias stood 0.255 um apart. The stubs now end on one Metal2
+bridge with one via.
+
+**A via on a net with no Metal1 (V1.c).** The converter's output had vias where it has no Metal1
+track. The output is now Metal2 only.
+
+**Via4 too near a MIM (MIM.i, Magic's rules only).** Each fine cap's bottom plate now reaches its
+via through a Metal5 tab outside the MIM. Magic also marks MIM.e inside the kit's own two-cap
+array; the kit's KLayout deck passes it.
+
+**Tap jogs with two Via3s (V3.b).** At 16 places a tap route jogged by only 0.36 um with a via at
+each end, 0.22 um apart against the rule. Jogs under 0.62 um now share one via.
+
+**TopMetal1 notch (TM1.a), short Metal2 pad (M2.d), Metal2 notch (M2.b).** The cap's TopMetal1
+strip was narrower than its contact, the rppd generator's pad on the unused end was under the
+minimum area, and a resistor jog in the mux left a 0.05 um notch. The strip covers the contact,
+the pad is 0.4 um and the jog 0.4 um wide.
+
+**rppd was no device in LVS.** Magic writes no EXTBlock (111/0) over rppd. Drawn over the contact
+ends only it still failed; drawn over the poly and the resistor body, grown 0.18 um, it passes
+(layout/gds_fixup.py).
+
+**The schematic's wire loads failed LVS.** The estimated wire loads (cparasitic) in cml_buf and
+cml_mux4 are ideal elements with no layout. They are gone, because the extracted netlist carries
+the wiring.
+
+**Routes between mux levels differed by up to 3.9 fF.** Unshielded channels gave 2.47 fF between
+level-1 routes and 3.87 fF between level-2 routes, the edge tracks coupled 5 fF to the code lines,
+and side-by-side mux output straps coupled p to n by 11 fF. Each route now has a vss shield on both
+sides and one padded length, and the outn strap sits 2.15 um from outp, which gives 0.23 and 0.10 fF
+route to route and at most 1.08 fF between p and n.
+
+**The extracted line was 15 % slower than the estimates.** The wiring is about 9.7 fF a tap side
+against the 4 fF estimated, and 23 to 29 fF on each mux output against 5 fF, so the code sweep at
+ss would have exceeded the 25 ps step. The tap load was re-sized on the extracted netlist.
+
+**Fingers simulated apart were slow and costly.** Magic lists each finger as its own transistor,
+which the kit's model then gives its edge capacitance twice over: the span at tt read 2214 ps
+against 2063 ps with fingers merged into ng devices, and the deck took 108 CPU s against 74.
+spodex/extract.py merges them, and moves couplings under 1 fF to ground, which brought the deck to
+43 CPU s and moved the span by 0.1 %.
 
 ## Strobe bench
 
