@@ -133,6 +133,11 @@ def rising_crossings(time, signal):
     return time[k] + fraction * (time[k + 1] - time[k])
 
 
+# An output edge that sits on a window's start can drift just out of it while the next
+# one lands just past its stop, so an edge this close before the start still counts.
+EDGE_SLACK = 0.005
+
+
 def window_delays(in_edges, out_edges, windows, period):
     """Delay modulo one period for each (start, stop) window.
 
@@ -142,6 +147,8 @@ def window_delays(in_edges, out_edges, windows, period):
     raw = []
     for start, stop in windows:
         inside = out_edges[(out_edges >= start) & (out_edges < stop)]
+        if len(inside) == 0:
+            inside = out_edges[(out_edges >= start - EDGE_SLACK * period) & (out_edges < stop)]
         if len(inside) == 0:
             raise ValueError(f"no output edge between {start:.4g} and {stop:.4g} s")
         out_time = inside[-1]

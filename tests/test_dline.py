@@ -19,6 +19,14 @@ def test_crossings_reject_garbled(time, signal):
         rising_crossings(time, signal)
 
 
+def test_window_delays_take_an_edge_just_before_an_empty_window():
+    in_edges = [0.0, 1.0, 2.0, 3.0]
+    # the edge drifts from 0.9997 to 2.0001 across the window [1, 2)
+    assert np.allclose(window_delays(in_edges, [0.9997, 2.0001], [(1.0, 2.0)], 1.0), [0.9997])
+    with pytest.raises(ValueError):
+        window_delays(in_edges, [0.97, 2.0001], [(1.0, 2.0)], 1.0)
+
+
 def test_window_delays_take_last_output_edge():
     in_edges = np.arange(0.0, 10.0, 1.0)
     out_edges = in_edges + 0.3

@@ -26,17 +26,12 @@ T {pair: full steering of 0.2 mA from a 0.55 V input swing} -120 -40 0 0 0.15 0.
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 -80 0 1 {name=M2 w=3u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 600 -80 0 0 {name=l22 lab=vss}
 T {pair: matched to M1} 660 -40 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 740 -190 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 740 -140 0 1 {name=l24 lab=vss}
-T {wire: tap to the next buffer and to its mux input} 700 -242 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 60 -190 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 60 -140 0 1 {name=l26 lab=vss}
-T {wire: matched to C1} 20 -255 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 940 -190 0 0 {name=C3 model=cap_cmim w=2.33e-6 l=2.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 940 -190 0 0 {name=C3 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 940 -140 0 1 {name=l28 lab=vss}
-T {delay load: sets the coarse step near 56 ps at tt,} 860 -125 0 0 0.15 0.15 {}
-T {MIM like the fine units} 860 -110 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -140 -190 0 0 {name=C4 model=cap_cmim w=2.33e-6 l=2.33e-6 m=1 spiceprefix=X}
+T {delay load: sets the coarse step near 55 ps at tt} 860 -125 0 0 0.15 0.15 {}
+T {on top of about 10 fF of drawn wiring a side,} 860 -110 0 0 0.15 0.15 {}
+T {MIM like the fine units} 860 -95 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} -140 -190 0 0 {name=C4 model=cap_cmim w=1.6e-6 l=1.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -140 -140 0 1 {name=l30 lab=vss}
 T {delay load: matched to C3} -220 -125 0 0 0.15 0.15 {}
 N -300 -360 200 -360 {}
@@ -53,9 +48,7 @@ N 600 -220 600 -110 {}
 N 600 -220 740 -220 {}
 N 740 -220 940 -220 {}
 N 940 -220 1100 -220 {}
-N 60 -160 60 -140 {}
 N -140 -160 -140 -140 {}
-N 740 -160 740 -140 {}
 N 940 -160 940 -140 {}
 N -300 -80 160 -80 {}
 N 640 -80 1100 -80 {}

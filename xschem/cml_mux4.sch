@@ -124,13 +124,6 @@ T {select that is never on, so the neutralizers} 3210 30 0 0 0.15 0.15 {}
 T {float like an unselected pair} 3210 45 0 0 0.15 0.15 {}
 C {lab_wire.sym} 3110 -15 0 0 {name=l52 lab=nsrc}
 C {lab_wire.sym} 1430 110 0 0 {name=l53 lab=tail}
-C {sg13g2_pr/cap_cpara.sym} 3940 -230 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3940 -180 0 1 {name=l54 lab=vss}
-T {route to the next mux level,} 4030 -220 0 0 0.15 0.15 {}
-T {equal on every mux and both sides} 4030 -205 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 4200 -270 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 4200 -220 0 1 {name=l55 lab=vss}
-T {route: matched to C1} 4290 -250 0 0 0.15 0.15 {}
 N 200 -440 200 -400 {}
 N 0 -440 0 -400 {}
 N 200 -340 200 -300 {}
@@ -219,8 +212,6 @@ N 1270 110 1430 110 {}
 N 1430 110 1530 110 {}
 N 1530 110 2050 110 {}
 N 2050 110 3110 110 {}
-N 3940 -200 3940 -180 {}
-N 4200 -240 4200 -220 {}
 N 0 -260 580 -260 {}
 N 580 -260 1100 -260 {}
 N 1100 -260 1620 -260 {}
