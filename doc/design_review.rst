@@ -44,9 +44,12 @@ its case is listed in signoff/pending until the test exists.
        boundary steps.
      - Risks dline_step
      - Fine unit near 0.22 of a coarse step at tt, coarse steps at most 70 ps at ss, and routes
-       between mux levels matched within 2 fF a side.
-     - The sweep at ss and ff in the model bench on the schematic (rows dline_step and
-       dline_monotonic). Not built yet on the extracted line.
+       between mux levels matched within 2 fF a side. On the drawn line the routes between
+       levels are padded to one length between vss shields: 0.23 fF apart from level 1 and
+       0.10 fF from level 2, p against n within 1.08 fF (spodex/layout.py on the extraction).
+       The tap MIM and the fine unit were re-sized on the extracted netlist.
+     - The full sweep on the extracted line in the model bench at tt, ss and ff (rows dline_step,
+       dline_monotonic and dline_span).
    * - DR5
      - Sixteen taps could not hold one UI plus a whole eye at ff, so the search would see a
        window clipped by the end of the range.
@@ -157,14 +160,23 @@ its case is listed in signoff/pending until the test exists.
      - The double-tail sampler takes 359 ps at slow-cold at the top of the Vref range, over its
        350 ps budget, and is not the StrongARM that the specification names.
      - Budget miss at a crossed corner
-     - Not fixed yet: the StrongARM redesign comes with the drawn delay line.
-     - `make crossed` records it (doc/crossed.md).
+     - Three NMOS and PMOS StrongARM attempts missed 350 ps at slow-cold (357 ps at best, with
+       2.5 times the clock load), because Vtn plus abs(Vtp) is 1.07 V of the 1.14 V supply and a
+       StrongARM's latch current must pass its input pair (doc/failures.md). The double-tail
+       stays as a stated deviation, with a narrower NMOS clock tail and wider holds: 322 ps at
+       slow-cold.
+     - The sampler bench at tt, ss and ff, and `make crossed` at the four crossings
+       (doc/crossed.md).
    * - DR19
      - The leaf schematics are grids of devices joined by net labels, not drawn circuits.
      - Review and maintenance
-     - Each leaf is to be drawn in its topology and joined by wires. dcc is done, and its netlist
-       came out byte-identical to the one it replaces. The other fifteen are not done yet.
-     - A device-by-device netlist comparison when each leaf is redrawn.
+     - Every leaf is drawn in its topology and joined by wires, with labels for ports and long
+       nets. rx_vref is written by xschem/gen_rx_vref.py.
+     - A device-by-device comparison of each redrawn leaf's netlist, at the sizes it had, with
+       the one it replaced: no device differed in any of the sixteen. Later size changes in
+       rx_sampler, cml_buf and cml_fine, and the removed wire loads, came as changes of their
+       own. tests/test_schematics.py checks that rx_vref's
+       sheet is its generator's output.
    * - DR20
      - dcc settled in 26.6 ns with ff devices and wcs passives at -40 C, past the lane's 25 ns
        settling window.

@@ -46,7 +46,10 @@ ven en_s 0 {vdd}
 ren en_s en @CODE_R@
 xbias en ibias vdd_rxdqs 0 cml_bias
 xdqsrx dqs_t_rx dqs_c_rx rxp rxn ibias vdd_rxdqs 0 dqs_rx
-xdqsbuf rxp rxn bufp bufn ibias vdd_rxdqs 0 cml_buf
+* the line's first buffer and first mux pair as one pair on two tails, drains on the supply
+xlinep vdd_rxdqs rxp linetail 0 sg13_lv_nmos w=6u l=0.13u ng=4 m=1
+xlinen vdd_rxdqs rxn linetail 0 sg13_lv_nmos w=6u l=0.13u ng=4 m=1
+xlinetail linetail ibias 0 0 sg13_lv_nmos w=12u l=0.5u ng=4 m=1
 .options klu reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1

@@ -131,19 +131,19 @@ cparasitic. The levels above are hand-written SPICE.
 | tx_predrv | leaf | tapered inverters with break-before-make pull-up and pull-down drives |
 | tx_drv | leaf | unterminated push-pull driver, 40 ohm each way at tt |
 | dqs_drv | leaf | the DQ predriver and driver drawn twice, fed in tx_dqs by two replica ser_mux2 of ser8's last stage |
-| rx_sampler | leaf | two double-tail latch comparators, one with an NMOS and one with a PMOS input pair, setting one latch, so that any Vref from 0.30 to 0.90 V resolves |
+| rx_sampler | leaf | two double-tail latch comparators, one with an NMOS and one with a PMOS input pair, setting one latch, so that any Vref from 0.30 to 0.90 V resolves (a deviation from the specification's StrongARM, see below) |
 | rx_vref | leaf | 64-segment rppd ladder with a transmission-gate tree, 0.30 to 0.90 V at 1.2 V, 2.7 pF of cap_cmim |
 | cml_bias | leaf | replica-biased tail line for every CML stage, so the swing tracks the rppd loads |
 | dqs_rx | leaf | CML receiver with rppd dividers from each pad, input common mode near 0.9 V |
 | cml_buf | leaf | rppd-loaded CML buffer, 0.2 mA tail, 0.5 to 0.56 V swing a side |
 | cml_mux4 | leaf | one-hot 4:1 CML mux with neutralizing pairs |
-| cml_fine | leaf | switched cap_cmim on both outputs, 1 and 2 units |
+| cml_fine | leaf | switched cap_cmim on both outputs, 1 and 2 units of 3.6 x 2.6 um |
 | dline_dec | leaf | 2:4 one-hot decoder, supply-gated in a chain so only muxes on the selected path switch |
-| dqs_dline | SPICE | 32 taps and a dummy, 11 muxes in three levels, cml_fine; code[6:2] picks the tap, code[1:0] the fine units |
 | cml_d2s | leaf | differential to single-ended converter, gain 7.9, with a trim input |
+| dline_d2s | SPICE, drawn | 32 taps and a dummy, 11 muxes in three levels, cml_fine and cml_d2s; code[6:2] picks the tap, code[1:0] the fine units. Drawn in Magic and simulated from its extraction |
 | dcc | leaf | rppd and cap_cmim averages of clk_e and clk_o into a degenerated pair that charges the trim, settling in 6 to 11 ns; hold high keeps the trim |
 | clk_drv | leaf | complementary CMOS drivers for nine even and nine odd samplers and the spine |
-| dqs_path | SPICE | dqs_rx, dqs_dline, cml_d2s, clk_drv, dcc and cml_bias, with dcc's hold brought out |
+| dqs_path | SPICE | dqs_rx, dline_d2s, clk_drv, dcc and cml_bias, with dcc's hold brought out |
 | tx_dq, tx_dqs, rx_dq | SPICE | one DQ pin's transmitter, the strobe transmitter, one DQ pin's Vref DAC and samplers |
 | chan_4mm | model | three coupled traces, 40 RLGC sections with skin and dielectric branches, 200 fF at each end |
 
@@ -183,8 +183,9 @@ Icarus, and the reset test runs in Icarus.
 
 ## Set-up
 
-The project needs the machine's ngspice 45, xschem, Icarus Verilog 13, Verilator, the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3 with numpy and matplotlib, and `signoff`, the sign-off command
+The project needs the machine's ngspice 45, xschem, Magic, KLayout with its Python module
+(`$PYTHON_EXE`), Icarus Verilog 13, Verilator, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
+with numpy and matplotlib, and `signoff`, the sign-off command
 installed on this machine. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
@@ -196,8 +197,10 @@ OPEN means that everything that failed is on the pending list, signoff/pending, 
 | `make eyescan CORNER=tt` | the built-in eye scan after training, an error map a bit |
 | `make crossed` | the block benches at the crossed corners, recorded in doc/crossed.md |
 | `make dr10` | delay code steps while the strobe runs at ss, recorded in doc/strobe.md |
+| `make layout` | draws dline_d2s in Magic into build/layout/, extracts it through `signoff extract` and writes the netlist that the benches simulate |
+| `make plots` | redraws doc/plots/layout_dline.png from the layout, and the channel and eye plots |
 | `make lane-quiet CORNER=tt` | the lane with both aggressors held low against the model without crosstalk, outside CI |
-| `make check` | the test command: netlists, unit tests, then `signoff run` on every configuration in signoff/ |
+| `make check` | the test command: netlists and layout, unit tests, then `signoff run` on every configuration in signoff/ |
 
 `make train` and `make eyescan` use tests/cases/params_tt.txt at tt, which a model bench run at tt
 wrote, and the parameter file of a `make model` run at other corners.
@@ -208,12 +211,13 @@ wrote, and the parameter file of a `make model` run at other corners.
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells, one xschem schematic and symbol each, with the reasons for sizes beside the devices |
-| spice/ | hand-written SPICE levels above the leaves: ser8, tx_dq, tx_dqs, rx_dq, dqs_dline, dqs_path |
+| spice/ | hand-written SPICE levels above the leaves: ser8, tx_dq, tx_dqs, rx_dq, dline_d2s, dqs_path |
+| layout/ | the Magic script of the drawn delay line, one file a leaf and dline_d2s.tcl for the block, and its GDS fix-up |
 | channel/ | chan_4mm, the interposer model (three coupled traces, 40-section RLGC ladder with skin and dielectric branches) |
 | benches/ | ngspice deck templates, the crossed-corner and DR10 configurations, and behavioural stand-ins used only to prove the lane bench |
 | spodex/ | Python: the bench script that signoff runs, block benches, measurements, the model, the logic's runner and plots |
 | rtl/ | the logic in SystemVerilog |
 | model/ | real-number SystemVerilog views of the byte that read the model's parameter file |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (spodex.toml for the byte, dline.toml for the drawn block), the locked limits and the pending list |
 | tests/ | unit tests, the logic's testbenches (logic/), cases/ (inputs written here), fixtures/, faults/ |
 | doc/ | model, design review, design failures, crossed corners, strobe bench and plots |

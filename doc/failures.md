@@ -262,8 +262,18 @@ sides and one padded length, and the outn strap sits 2.15 um from outp, which gi
 route to route and at most 1.08 fF between p and n.
 
 **The extracted line was 15 % slower than the estimates.** The wiring is about 9.7 fF a tap side
-against the 4 fF estimated, and 23 to 29 fF on each mux output against 5 fF, so the code sweep at
-ss would have exceeded the 25 ps step. The tap load was re-sized on the extracted netlist.
+against the 4 fF estimated, and 23 to 29 fF on each mux output against 5 fF. With the tap MIM at
+2.33 um the boundary steps at ss reached 31 to 35 ps. Shrinking the tap MIM alone could not bring
+them under 25 ps (1.4 um still gave 32.3 ps), because on the extracted line the fine step is only
+about 60 % of R times C and the third unit adds about 0.65 of the first: the 20 fF of wiring on
+linep leaves that node unsettled within half a period. The tap MIM is now 1.6 um and the fine unit
+3.6 x 2.6 um (1.63 times the area), which gives a coarse step of 55 ps at tt and 64 ps at ss.
+
+**code0 coupled 20 fF onto trim.** The feeds of code6, code1, code0, trim and ibias ran side by
+side at 0.7 um pitch for about 190 um, so trim also took 20 fF from ibias. A fine-code edge kicked
+trim by about 0.5 V, which then decayed through the duty loop, and the sweep read fine steps from
+0.1 to 22.7 ps that changed with the tap's phase (0.12 ps at ff). trim now runs between two vss
+shields.
 
 **Fingers simulated apart were slow and costly.** Magic lists each finger as its own transistor,
 which the kit's model then gives its edge capacitance twice over: the span at tt read 2214 ps
