@@ -338,21 +338,22 @@ def strobe_sources(stop, vdd, missing=(), start=RUN_START, period=PERIOD):
 
 
 def marker_delay(in_rises, out_rises, marker, release, period=PERIOD):
-    """Delay, whole periods included, from the strobe rise before the marker to the clk_e rise that follows it.
+    """Delay, whole periods included, from the strobe rise after the marker to the clk_e rise that ends its gap.
 
-    The marker shows at clk_e as the last period longer than 1.5 periods that starts before release."""
+    The marker shows at clk_e as the last period longer than 1.5 periods that starts before release.
+    The code step just before it can swallow the pulse ahead of that gap and lengthen it at its
+    start, so the delay is read at the gap's end."""
     in_rises = np.asarray(in_rises, dtype=float)
     out_rises = np.asarray(out_rises, dtype=float)
     before = in_rises[(in_rises < marker - period / 2)]
     after = in_rises[in_rises > marker - period / 2]
     if before.size == 0 or after.size == 0 or after[0] - before[-1] < 1.5 * period:
         raise ValueError(f"the strobe has no gap at {marker:.4g} s")
-    source = before[-1]
-    starts = np.flatnonzero((out_rises[:-1] > source) & (out_rises[:-1] < release)
+    starts = np.flatnonzero((out_rises[1:] > after[0]) & (out_rises[:-1] < release)
                             & (np.diff(out_rises) > 1.5 * period))
     if starts.size == 0:
         raise ValueError(f"the gap at {marker:.4g} s never reaches clk_e before hold falls")
-    return float(out_rises[starts[-1]] - source)
+    return float(out_rises[starts[-1] + 1] - after[0])
 
 
 def first_edge_delay(table, vdd, start):

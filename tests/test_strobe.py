@@ -288,6 +288,14 @@ def test_marker_delay_known(delay):
     assert strobe.marker_delay(in_rises, out_rises, marker, marker + 6e-9) == pytest.approx(delay)
 
 
+@pytest.mark.parametrize("delay", [0.6e-9, 1.6e-9])
+def test_marker_delay_with_the_pulse_before_the_gap_swallowed(delay):
+    # the step's cut pulse runs into the marker's gap and lengthens it at its start
+    marker = strobe.RUN_START + 15 * PERIOD
+    in_rises, out_rises = marked_rises(delay, marker, swallowed=marker - PERIOD + delay)
+    assert strobe.marker_delay(in_rises, out_rises, marker, marker + 6e-9) == pytest.approx(delay)
+
+
 def test_marker_delay_failures():
     marker = strobe.RUN_START + 15 * PERIOD
     in_rises, out_rises = marked_rises(2.3e-9, marker)

@@ -316,6 +316,13 @@ starts, the path sits balanced at the operating point and the OTA drives trim to
 took 20 ns to come back from 36 %. Holding trim with .ic as well left an operating point that
 ngspice could not find.
 
+**The delay at code 64 read one period short.** The strobe bench leaves out one strobe pulse after
+each step and finds its gap at clk_e. On the drawn line, and on its schematic without wire loads,
+the code step also swallowed the clk_e pulse just ahead of that gap, so the gap began a period
+early and the delay from its start read 625.6 ps instead of 1625.6 ps at tt. The delay is now read
+at the gap's end, from the strobe rise after the left-out pulse; on the earlier CI run's waveforms
+it gives the same figures as before.
+
 ## Crossed corners
 
 **Two-nanosecond code holds broke the sweep at slow-cold.** After the group changes from 31 to 32
