@@ -1,37 +1,7 @@
 # Magic layout of cml_d2s, the CML to CMOS converter at the end of the strobe delay line
 
-namespace eval cml_d2s {}
-
-proc cml_d2s::rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Generated device centred on x with its active area starting at ybottom
-proc cml_d2s::mos {type name x ybottom w l {fingers 1}} {
-    set params [sg13g2::${type}_defaults]
-    dict set params w $w
-    dict set params l $l
-    dict set params nf $fingers
-    foreach key {topc botc viasrc viadrn viagate doports} {
-        dict set params $key 0
-    }
-    box values 0 0 0 0
-    magic::gencell sg13g2::$type $name {*}$params
-    select cell $name
-    lassign [box values] llx lly urx ury
-    set yc [expr {$ybottom + $w / 2.0}]
-    move to [expr {$x - ($urx - $llx) / 2.0}]um [expr {$yc - ($ury - $lly) / 2.0}]um
-    select clear
-}
-
-proc cml_d2s::via1 {x y} {
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc cml_d2s::polycontact {x y} {
-    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+namespace eval cml_d2s {
+    namespace path ::leaf
 }
 
 proc cml_d2s::vertical {layer x y1 y2 {half 0.1}} {
@@ -50,11 +20,7 @@ proc cml_d2s::pad {name x y} {
 }
 
 proc cml_d2s::pin {name x y layer {offset 0}} {
-    set ylabel [expr {$y + $offset}]
-    box values ${x}um ${ylabel}um ${x}um ${ylabel}um
-    label $name c $layer
-    port make
-    dict set ::pins(cml_d2s) $name [list [format %.3f $x] [format %.3f $y] $layer]
+    leaf::pin cml_d2s $name $x $y $layer $offset
 }
 
 proc draw_cml_d2s {} {
@@ -95,10 +61,10 @@ proc draw_cml_d2s {} {
         m7 4.45 4 0.13 1
     }
     foreach {name x w l fingers} $nmos {
-        cml_d2s::mos sg13_lv_nmos $name [expr {$x0 + $x}] $nbottom $w $l $fingers
+        leaf::mos sg13_lv_nmos $name [expr {$x0 + $x}] $nbottom $w $l $fingers
     }
     foreach {name x w l fingers} $pmos {
-        cml_d2s::mos sg13_lv_pmos $name [expr {$x0 + $x}] $pbottom $w $l $fingers
+        leaf::mos sg13_lv_pmos $name [expr {$x0 + $x}] $pbottom $w $l $fingers
     }
 
     # Gate columns to their tracks: x l w row level
@@ -112,7 +78,7 @@ proc draw_cml_d2s {} {
         set x [expr {$x0 + $x}]
         set edge [expr {$row eq "n" ? $nbottom + $w : $pbottom}]
         cml_d2s::vertical poly $x $edge $level [expr {$l / 2.0}]
-        cml_d2s::polycontact $x $level
+        leaf::polycontact $x $level
     }
 
     # Metal1 tracks: level from to (relative x of the end terminals)
@@ -138,11 +104,11 @@ proc draw_cml_d2s {} {
         3.94 [expr {$nbottom + 3.7}] $level3 both \
         3.685 [expr {$pbottom + 0.3}] $level3 bridge] {
         set x [expr {$x0 + $x}]
-        cml_d2s::via1 $x $ycontact
+        leaf::via1 $x $ycontact
         set direction [expr {$level > $ycontact ? 1 : -1}]
         set overhang 0.1
         if {$end ne "bridge"} {
-            cml_d2s::via1 $x $level
+            leaf::via1 $x $level
         }
         if {$end eq "via"} {
             set overhang 0.15
@@ -161,25 +127,25 @@ proc draw_cml_d2s {} {
     # Tail on Metal2 along the bottom of the n row
     set ytail [expr {$nbottom + 0.3}]
     foreach x {3.43 4.45 6.21} {
-        cml_d2s::via1 [expr {$x0 + $x}] $ytail
+        leaf::via1 [expr {$x0 + $x}] $ytail
     }
     cml_d2s::horizontal metal2 $ytail [expr {$x0 + 3.28}] [expr {$x0 + 6.36}] 0.1
 
     # Rails with substrate and NWell ties
-    cml_d2s::rect metal1 0 0 $width 0.8
-    cml_d2s::rect psd 0.3 0.25 [expr {$width - 0.3}] 0.55
-    cml_d2s::rect psc 0.37 0.32 [expr {$width - 0.37}] 0.48
+    leaf::rect metal1 0 0 $width 0.8
+    leaf::rect psd 0.3 0.25 [expr {$width - 0.3}] 0.55
+    leaf::rect psc 0.37 0.32 [expr {$width - 0.37}] 0.48
     foreach x {0 1.90 5.33} {
         set x [expr {$x0 + $x}]
-        cml_d2s::rect metal1 [expr {$x - 0.13}] 0.8 [expr {$x + 0.13}] [expr {$nbottom + 0.43}]
+        leaf::rect metal1 [expr {$x - 0.13}] 0.8 [expr {$x + 0.13}] [expr {$nbottom + 0.43}]
     }
-    cml_d2s::rect metal1 0 [expr {$height - 0.8}] $width $height
-    cml_d2s::rect nwell 0 [expr {$pbottom - 0.31}] $width $height
-    cml_d2s::rect nsd 0.3 [expr {$height - 0.55}] [expr {$width - 0.3}] [expr {$height - 0.25}]
-    cml_d2s::rect nsc 0.37 [expr {$height - 0.48}] [expr {$width - 0.37}] [expr {$height - 0.32}]
+    leaf::rect metal1 0 [expr {$height - 0.8}] $width $height
+    leaf::rect nwell 0 [expr {$pbottom - 0.31}] $width $height
+    leaf::rect nsd 0.3 [expr {$height - 0.55}] [expr {$width - 0.3}] [expr {$height - 0.25}]
+    leaf::rect nsc 0.37 [expr {$height - 0.48}] [expr {$width - 0.37}] [expr {$height - 0.32}]
     foreach x {0.765 2.665 4.195} {
         set x [expr {$x0 + $x}]
-        cml_d2s::rect metal1 [expr {$x - 0.13}] [expr {$pbottom + 0.5}] [expr {$x + 0.13}] \
+        leaf::rect metal1 [expr {$x - 0.13}] [expr {$pbottom + 0.5}] [expr {$x + 0.13}] \
             [expr {$height - 0.8}]
     }
 

@@ -1,10 +1,7 @@
 # Magic layout of cml_fine, the switched MIM caps on the delay line output
 
-namespace eval cml_fine {}
-
-proc cml_fine::rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
+namespace eval cml_fine {
+    namespace path ::leaf
 }
 
 proc cml_fine::square {layer x y half} {
@@ -51,11 +48,7 @@ proc cml_fine::stack {x y} {
 }
 
 proc cml_fine::pin {name x y layer {offset 0}} {
-    set ylabel [expr {$y + $offset}]
-    box values ${x}um ${ylabel}um ${x}um ${ylabel}um
-    label $name c $layer
-    port make
-    dict set ::pins(cml_fine) $name [list [format %.3f $x] [format %.3f $y] $layer]
+    leaf::pin cml_fine $name $x $y $layer $offset
 }
 
 proc draw_cml_fine {} {
@@ -94,11 +87,11 @@ proc draw_cml_fine {} {
         # Caps: one unit at the bottom, two joined units above it
         cml_fine::mim c0$suffix $x $ysingle $unitw $unitl 1
         cml_fine::mim c1$suffix $x $ydouble $unitw $unitl 2
-        cml_fine::rect metal6 [expr {$x - 0.82}] [expr {$ysingle + $unitl / 2.0 - 0.4}] \
+        leaf::rect metal6 [expr {$x - 0.82}] [expr {$ysingle + $unitl / 2.0 - 0.4}] \
             [expr {$x + 0.82}] [expr {$ydouble - $reach}]
 
         # Top plate up to TopVia1 beyond the array, and down to Metal2
-        cml_fine::rect metal6 [expr {$x - 0.82}] [expr {$ydouble + $reach}] [expr {$x + 0.82}] \
+        leaf::rect metal6 [expr {$x - 0.82}] [expr {$ydouble + $reach}] [expr {$x + 0.82}] \
             [expr {$ytopvia + 0.63}]
         cml_fine::square metal5 $x $ytopvia 0.31
         cml_fine::square via5 $x $ytopvia 0.31
@@ -113,14 +106,14 @@ proc draw_cml_fine {} {
         }
         foreach offset $offsets level [list $level0 $level1 $level1] {
             set xgate [expr {$x + $mirror * $offset}]
-            cml_fine::rect poly [expr {$xgate - 0.065}] [expr {$nbottom + 1}] \
+            leaf::rect poly [expr {$xgate - 0.065}] [expr {$nbottom + 1}] \
                 [expr {$xgate + 0.065}] $level
             cml_fine::square poly $xgate $level 0.15
             cml_fine::square pc $xgate $level 0.08
         }
         foreach offset {-0.255 0.765} {
             set xcontact [expr {$x + $mirror * $offset}]
-            cml_fine::rect metal1 [expr {$xcontact - 0.13}] 0.8 [expr {$xcontact + 0.13}] \
+            leaf::rect metal1 [expr {$xcontact - 0.13}] 0.8 [expr {$xcontact + 0.13}] \
                 [expr {$nbottom + 0.93}]
         }
 
@@ -133,18 +126,18 @@ proc draw_cml_fine {} {
         foreach offset {-0.765 0.255} ystack [list 1.45 $ytab] tab $tabs {
             set xcontact [expr {$x + $mirror * $offset}]
             cml_fine::square via1 $xcontact [expr {$nbottom + 0.5}] 0.1
-            cml_fine::rect metal2 [expr {$xcontact - 0.1}] [expr {$nbottom + 0.35}] \
+            leaf::rect metal2 [expr {$xcontact - 0.1}] [expr {$nbottom + 0.35}] \
                 [expr {$xcontact + 0.1}] $ystack
             cml_fine::stack $xcontact $ystack
             lassign $tab left right bottom top
-            cml_fine::rect metal5 [expr {$xcontact + $left}] $bottom [expr {$xcontact + $right}] $top
+            leaf::rect metal5 [expr {$xcontact + $left}] $bottom [expr {$xcontact + $right}] $top
         }
     }
 
     # Code tracks across both columns
-    cml_fine::rect metal1 [expr {$xp - 0.51 - 0.15}] [expr {$level0 - 0.105}] \
+    leaf::rect metal1 [expr {$xp - 0.51 - 0.15}] [expr {$level0 - 0.105}] \
         [expr {$xn + 0.51 + 0.15}] [expr {$level0 + 0.105}]
-    cml_fine::rect metal1 [expr {$xp - 0.15}] [expr {$level1 - 0.105}] \
+    leaf::rect metal1 [expr {$xp - 0.15}] [expr {$level1 - 0.105}] \
         [expr {$xn + 0.15}] [expr {$level1 + 0.105}]
     set middle [expr {$width / 2.0}]
     foreach {name x level} [list code0 [expr {$middle - 0.4}] $level0 code1 [expr {$middle + 0.4}] $level1] {
@@ -154,10 +147,10 @@ proc draw_cml_fine {} {
     }
 
     # Rails. Nothing here uses vdd, whose rail only passes through.
-    cml_fine::rect metal1 0 0 $width 0.8
-    cml_fine::rect psd 0.3 0.25 [expr {$width - 0.3}] 0.55
-    cml_fine::rect psc 0.37 0.32 [expr {$width - 0.37}] 0.48
-    cml_fine::rect metal1 0 [expr {$height - 0.8}] $width $height
+    leaf::rect metal1 0 0 $width 0.8
+    leaf::rect psd 0.3 0.25 [expr {$width - 0.3}] 0.55
+    leaf::rect psc 0.37 0.32 [expr {$width - 0.37}] 0.48
+    leaf::rect metal1 0 [expr {$height - 0.8}] $width $height
     cml_fine::pin vss [expr {$width / 2.0}] 0.1 metal1
     cml_fine::pin vdd [expr {$width / 2.0}] [expr {$height - 0.1}] metal1
 

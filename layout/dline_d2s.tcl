@@ -15,8 +15,8 @@ drc off
 snap internal
 box 0 0 0 0
 
-foreach cell {cml_buf cml_mux4 dline_dec cml_fine cml_d2s} {
-    source [file join $here $cell.tcl]
+foreach file {leaf cml_buf cml_mux4 dline_dec cml_fine cml_d2s} {
+    source [file join $here $file.tcl]
 }
 foreach cell {cml_buf cml_mux4 dline_dec cml_fine cml_d2s} {
     draw_$cell

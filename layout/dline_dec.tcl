@@ -1,41 +1,10 @@
 # Magic layout of dline_dec, the 2-to-4 select decoder of the strobe delay line
 
 namespace eval dline_dec {
+    namespace path ::leaf
     # contact pitch of two l=0.13 devices sharing a diffusion contact
     variable pitch 0.51
     variable x0 1.36
-}
-
-proc dline_dec::rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Generated device centred on x with its active area starting at ybottom
-proc dline_dec::mos {type name x ybottom w} {
-    set params [sg13g2::${type}_defaults]
-    dict set params w $w
-    dict set params l 0.13
-    foreach key {topc botc viasrc viadrn viagate doports} {
-        dict set params $key 0
-    }
-    box values 0 0 0 0
-    magic::gencell sg13g2::$type $name {*}$params
-    select cell $name
-    lassign [box values] llx lly urx ury
-    set yc [expr {$ybottom + $w / 2.0}]
-    move to [expr {$x - ($urx - $llx) / 2.0}]um [expr {$yc - ($ury - $lly) / 2.0}]um
-    select clear
-}
-
-proc dline_dec::via1 {x y} {
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Poly contact on a gate column under a Metal1 track
-proc dline_dec::polycontact {x y} {
-    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
 }
 
 proc dline_dec::contact {k} {
@@ -44,13 +13,8 @@ proc dline_dec::contact {k} {
     return [expr {$x0 + $k * $pitch}]
 }
 
-# Port label, kept off any via under the landing point
 proc dline_dec::pin {name x y layer {offset 0}} {
-    set ylabel [expr {$y + $offset}]
-    box values ${x}um ${ylabel}um ${x}um ${ylabel}um
-    label $name c $layer
-    port make
-    dict set ::pins(dline_dec) $name [list [format %.3f $x] [format %.3f $y] $layer]
+    leaf::pin dline_dec $name $x $y $layer $offset
 }
 
 proc draw_dline_dec {} {
@@ -89,11 +53,11 @@ proc draw_dline_dec {} {
         lassign $gate k net pwidth
         set x [expr {[dline_dec::contact $k] + $pitch / 2.0}]
         incr index
-        dline_dec::mos sg13_lv_nmos n$index $x $nbottom 0.5
-        dline_dec::mos sg13_lv_pmos p$index $x $pbottom $pwidth
-        dline_dec::rect poly [expr {$x - 0.065}] [expr {$nbottom + 0.5}] \
+        leaf::mos sg13_lv_nmos n$index $x $nbottom 0.5 0.13
+        leaf::mos sg13_lv_pmos p$index $x $pbottom $pwidth 0.13
+        leaf::rect poly [expr {$x - 0.065}] [expr {$nbottom + 0.5}] \
             [expr {$x + 0.065}] $pbottom
-        dline_dec::polycontact $x [dict get $track $net]
+        leaf::polycontact $x [dict get $track $net]
         dict lappend span $net $x
     }
 
@@ -103,47 +67,47 @@ proc draw_dline_dec {} {
     foreach net {a1 a0 a1b a0b} {
         set xs [lsort -real [dict get $span $net]]
         set y [dict get $track $net]
-        dline_dec::rect metal1 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.105}] \
+        leaf::rect metal1 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.105}] \
             [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.105}]
     }
 
     # Supplies: vss rail with substrate ties, select line with NWell ties
-    dline_dec::rect metal1 0 0 $width 0.8
-    dline_dec::rect psd 0.3 0.25 [expr {$width - 0.3}] 0.55
-    dline_dec::rect psc 0.37 0.32 [expr {$width - 0.37}] 0.48
+    leaf::rect metal1 0 0 $width 0.8
+    leaf::rect psd 0.3 0.25 [expr {$width - 0.3}] 0.55
+    leaf::rect psc 0.37 0.32 [expr {$width - 0.37}] 0.48
     foreach k {1 3 5 7 8 10 12} {
         set x [dline_dec::contact $k]
-        dline_dec::rect metal1 [expr {$x - 0.13}] 0.8 [expr {$x + 0.13}] [expr {$nbottom + 0.43}]
+        leaf::rect metal1 [expr {$x - 0.13}] 0.8 [expr {$x + 0.13}] [expr {$nbottom + 0.43}]
     }
-    dline_dec::rect nwell [expr {$c0 - 0.46}] [expr {$pbottom - 0.31}] \
+    leaf::rect nwell [expr {$c0 - 0.46}] [expr {$pbottom - 0.31}] \
         [expr {$c12 + 0.46}] 5.99
-    dline_dec::rect nsd [expr {$c0 - 0.15}] 5.45 [expr {$c12 + 0.15}] 5.75
-    dline_dec::rect nsc [expr {$c0 - 0.08}] 5.52 [expr {$c12 + 0.08}] 5.68
-    dline_dec::rect metal1 [expr {$c0 - 0.2}] 5.3 [expr {$c12 + 0.2}] 5.9
+    leaf::rect nsd [expr {$c0 - 0.15}] 5.45 [expr {$c12 + 0.15}] 5.75
+    leaf::rect nsc [expr {$c0 - 0.08}] 5.52 [expr {$c12 + 0.08}] 5.68
+    leaf::rect metal1 [expr {$c0 - 0.2}] 5.3 [expr {$c12 + 0.2}] 5.9
     foreach k {1 5 10} {
         set x [dline_dec::contact $k]
-        dline_dec::rect metal1 [expr {$x - 0.13}] [expr {$pbottom + 0.07}] [expr {$x + 0.13}] 5.3
+        leaf::rect metal1 [expr {$x - 0.13}] [expr {$pbottom + 0.07}] [expr {$x + 0.13}] 5.3
     }
 
     # Inverter outputs on Metal2, dropped onto their tracks
     foreach {k net} {0 a1b 2 a0b} {
         set x [dline_dec::contact $k]
-        dline_dec::via1 $x 1.2
-        dline_dec::via1 $x [expr {$pbottom + 0.4}]
-        dline_dec::via1 $x [dict get $track $net]
-        dline_dec::rect metal2 [expr {$x - 0.1}] 1.05 [expr {$x + 0.1}] [expr {$pbottom + 0.55}]
+        leaf::via1 $x 1.2
+        leaf::via1 $x [expr {$pbottom + 0.4}]
+        leaf::via1 $x [dict get $track $net]
+        leaf::rect metal2 [expr {$x - 0.1}] 1.05 [expr {$x + 0.1}] [expr {$pbottom + 0.55}]
     }
 
     # Outputs: n drain up, jog, p drain down
     foreach {kn kp net} {4 3 s0 6 7 s1 9 8 s2 11 12 s3} {
         set xn [dline_dec::contact $kn]
         set xp [dline_dec::contact $kp]
-        dline_dec::via1 $xn 1.2
-        dline_dec::via1 $xp [expr {$pbottom + 0.3}]
-        dline_dec::rect metal2 [expr {$xn - 0.1}] 1.05 [expr {$xn + 0.1}] [expr {$jog + 0.1}]
-        dline_dec::rect metal2 [expr {min($xn, $xp) - 0.1}] [expr {$jog - 0.1}] \
+        leaf::via1 $xn 1.2
+        leaf::via1 $xp [expr {$pbottom + 0.3}]
+        leaf::rect metal2 [expr {$xn - 0.1}] 1.05 [expr {$xn + 0.1}] [expr {$jog + 0.1}]
+        leaf::rect metal2 [expr {min($xn, $xp) - 0.1}] [expr {$jog - 0.1}] \
             [expr {max($xn, $xp) + 0.1}] [expr {$jog + 0.1}]
-        dline_dec::rect metal2 [expr {$xp - 0.1}] [expr {$jog - 0.1}] [expr {$xp + 0.1}] \
+        leaf::rect metal2 [expr {$xp - 0.1}] [expr {$jog - 0.1}] [expr {$xp + 0.1}] \
             [expr {$pbottom + 0.45}]
         dline_dec::pin $net [expr {($xn + $xp) / 2.0}] $jog metal2
     }
@@ -151,8 +115,8 @@ proc draw_dline_dec {} {
     # Input and select pads on Metal2
     foreach {k y net} [list 1 [dict get $track a1] a1 5 [dict get $track a0] a0 1 5.6 vdd] {
         set x [dline_dec::contact $k]
-        dline_dec::via1 $x $y
-        dline_dec::rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+        leaf::via1 $x $y
+        leaf::rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
         dline_dec::pin $net $x $y metal2 0.14
     }
     dline_dec::pin vss [expr {$width / 2.0}] 0.1 metal1
