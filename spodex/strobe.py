@@ -508,14 +508,34 @@ def stepped_figures(data, vdd, holds):
     return results, settle
 
 
-def run(ctx):
-    """Duty, delay, skew and trim drift at every code, dcc settled, in one transient.
+# A mismatch sample starts cold at the shortest and the longest path. Stepped under hold, the
+# path's own duty error, which mismatch makes differ from code to code by up to 4 %, only
+# reaches the loop at release, and 23 of 30 samples still moved over 0.1 % 8 ns later.
+SAMPLE_CODES = (CODES[0], CODES[-1])
 
-    A mismatch sample leaves out the markers, so it prints no delay beyond code 0."""
+
+def run_sample(ctx, loads):
+    """Duty, delay, skew and supply of a mismatch sample, one cold start a code."""
     before = cpu_seconds()
-    nominal = not mismatch_sample(ctx.header.read_text())
+    results = [simulate_code(ctx, code, loads) for code in SAMPLE_CODES]
+    for name in ("duty_pct", "strobe_delay_ps", "strobe_supply_ma"):
+        for result in results:
+            ctx.report(name, result["supply_ma" if name == "strobe_supply_ma" else name])
+    ctx.report("clk_skew_ps", abs(max((result["clk_skew_ps"] for result in results), key=abs)))
+    ctx.report("dcc_settle_ns", max(result["dcc_settle_ns"] for result in results))
+    ctx.report("cpu_s", cpu_seconds() - before)
+
+
+def run(ctx):
+    """Duty, delay, skew and trim drift at every code, dcc settled, in one transient."""
+    loads = sampler_loads(ctx.netlist.read_text(), ctx.vdd)
+    if mismatch_sample(ctx.header.read_text()):
+        run_sample(ctx, loads)
+        return
+    before = cpu_seconds()
+    nominal = True
     holds = schedule(CODES, markers=nominal)
-    data = simulate_steps(ctx, "strobe_steps", holds, sampler_loads(ctx.netlist.read_text(), ctx.vdd))
+    data = simulate_steps(ctx, "strobe_steps", holds, loads)
     try:
         results, settle = stepped_figures(data, ctx.vdd, holds)
     except ValueError as exc:

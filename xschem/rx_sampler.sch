@@ -8,7 +8,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -400 0 0 0 {name=Mckp l=0.13u w=4u ng=2 m=1 model
 T {drives 6.7 um of tails and resets in about 30 ps} -360 -95 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 110 0 0 {name=Mckn l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {half the pmos, balanced edges} -360 160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=Mnt1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 220 0 0 {name=Mnt1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {small tail: slows fa and fb at high ref, so the hold release keeps the input difference} 170 200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 110 0 0 {name=Mna l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {input pair: gain against a 0.6 um tail, low offset} -250 200 0 0 0.15 0.15 {}
@@ -28,9 +28,9 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 500 110 0 0 {name=Mnlna l=0.13u w=0.8u ng=1 m=1 m
 T {restores the losing side to 0} 440 200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 110 0 1 {name=Mnlnb l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches Mnlna} 660 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 110 0 0 {name=Mnha l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {hold: releases oa as fa falls; 0.8 um for speed at high ref at slow-cold} 300 265 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 110 0 1 {name=Mnhb l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 110 0 0 {name=Mnha l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {hold: releases oa as fa falls; small to limit crowbar current} 300 265 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 110 0 1 {name=Mnhb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches Mnha} 830 150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -110 0 0 {name=Mpt1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {tail sized for the ga and gb integration time} 1240 -130 0 0 0.15 0.15 {}
