@@ -162,9 +162,10 @@ its case is listed in signoff/pending until the test exists.
      - Budget miss at a crossed corner
      - Three NMOS and PMOS StrongARM attempts missed 350 ps at slow-cold (357 ps at best, with
        2.5 times the clock load), because Vtn plus abs(Vtp) is 1.07 V of the 1.14 V supply and a
-       StrongARM's latch current must pass its input pair (doc/failures.md). The double-tail
-       stays as a stated deviation, with a narrower NMOS clock tail and wider holds: 322 ps at
-       slow-cold.
+       StrongARM's latch current must pass its input pair (doc/failures.md). A resize of the
+       double-tail reached 322 ps but made the lane's operating point fail at ff, so it was
+       taken back. The double-tail stays as a stated deviation and still misses the budget at
+       slow-cold, which stays on the pending list.
      - The sampler bench at tt, ss and ff, and `make crossed` at the four crossings
        (doc/crossed.md).
    * - DR19

@@ -23,69 +23,134 @@ standard.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-21 at 07:11 UTC on a clean clone (`.ci/run`,
-which ran `signoff run` on signoff/spodex.toml and ended in SIGNOFF OPEN with 23 of 29 rows met,
-every row but the six flow rows). They are
-simulations of the schematics of the leaf cells (pre-layout junction areas and cparasitic wire loads). No layout is
-drawn yet, so nothing here is extracted. The lane ran on the codes that the logic trained on the
-model at the same corner, and every figure names its view.
+The figures below come from the CI run of 2026-12-21 at 12:41 UTC on a clean clone (`.ci/run`,
+which ran `signoff run` on signoff/dline.toml, ending in SIGNOFF PASS, and on signoff/spodex.toml,
+ending in SIGNOFF FAIL: 22 of 29 rows met, the six flow rows open, and duty_mismatch failed because
+3 of the 30 strobe mismatch samples stopped, their duty still moving 0.16 % over the read window
+at code 127). This is a working state, not a landed one. The delay line
+and its converter are simulated from the extraction of their layout (extracted), the other leaf
+cells from their schematics with pre-layout junction areas and cparasitic wire loads. The lane ran
+on the codes that the logic trained on the model at the same corner, and every figure names its
+view.
 
 | specification row | limit | tt | ss | ff | view |
 |---|---|---|---|---|---|
-| PRBS7 bit errors on transistors, bits compared | 0 errors, at least 127 bits | 0 of 145 | 0 of 135 | 0 of 149 | schematic |
-| data eye at the sampler input, height | at least 500 mV at ss | 1203 mV | 1142 mV | 1263 mV | schematic |
-| data eye at the sampler input, width | at least 0.6 UI at ss | 0.962 UI | 0.950 UI | 0.960 UI | schematic |
-| energy per DQ bit with a ninth of the strobe path | at most 3.6 pJ at tt (stretch 2.5 pJ) | 1.86 pJ | 1.65 pJ | 2.12 pJ | schematic |
-| model eye height against the transistors | within 20 % | 0.21 % | 0.16 % | 0.22 % | model and schematic |
-| model eye width against the transistors | within 20 % | 0.08 % | 1.2 % | 0.50 % | model and schematic |
-| delay line span | at least 600 ps at ff | 1785 ps | 2108 ps | 1564 ps | schematic line |
-| delay line smallest step | at least 0 ps | 11.0 ps | 12.3 ps | 9.4 ps | schematic line |
-| delay line largest step | at most 25 ps at ss | 20.9 ps | 24.9 ps | 21.3 ps | schematic line |
-| sampler clock duty at codes 0, 64 and 127 | 47 to 53 % | 49.97 to 50.00 % | 50.02 to 50.11 % | 49.76 to 49.84 % | schematic |
-| sampler clock duty, 30 mismatch samples at codes 0, 64 and 127 | 47 to 53 % | 48.84 to 50.91 % | | | schematic |
-| trained window at an estimated 1e-12 | at least 0.35 UI by 150 mV | 0.972 UI, 1174 mV | 0.959 UI, 1118 mV | 0.980 UI, 1216 mV | model |
-| jitter and noise that the window assumes | above zero | 0.99 ps, 0.70 mV | 1.24 ps, 0.84 mV | 0.49 ps, 0.61 mV | from .noise, schematic |
+| PRBS7 bit errors on transistors, bits compared | 0 errors, at least 127 bits | 0 of 143 | 0 of 136 | 0 of 147 | schematic, extracted line |
+| data eye at the sampler input, height | at least 500 mV at ss | 1202 mV | 1142 mV | 1263 mV | schematic, extracted line |
+| data eye at the sampler input, width | at least 0.6 UI at ss | 0.954 UI | 0.950 UI | 0.966 UI | schematic, extracted line |
+| energy per DQ bit with a ninth of the strobe path | at most 3.6 pJ at tt (stretch 2.5 pJ) | 1.87 pJ | 1.65 pJ | 2.11 pJ | schematic, extracted line |
+| model eye height against the transistors | within 20 % | 0.20 % | 0.16 % | 0.22 % | model and transistors |
+| model eye width against the transistors | within 20 % | 0.48 % | 1.03 % | 0.83 % | model and transistors |
+| delay line span | at least 600 ps at ff | 1752 ps | 2022 ps | 1571 ps | extracted |
+| delay line smallest step | at least 0 ps | 10.4 ps | 10.5 ps | 10.1 ps | extracted |
+| delay line largest step | at most 25 ps at ss | 17.9 ps | 24.1 ps | 15.5 ps | extracted |
+| sampler clock duty at codes 0, 64 and 127 | 47 to 53 % | 49.89 to 49.94 % | 50.06 to 50.12 % | 49.67 to 49.72 % | schematic, extracted line |
+| sampler clock duty, 30 mismatch samples, cold starts at codes 0 and 127 | 47 to 53 % | 48.44 to 50.47 % |  |  | schematic, extracted line |
+| trained window at an estimated 1e-12 | at least 0.35 UI by 150 mV | 0.972 UI, 1169 mV | 0.965 UI, 1118 mV | 0.981 UI, 1220 mV | model |
+| jitter and noise that the window assumes | above zero | 0.92 ps, 0.70 mV | 1.02 ps, 0.84 mV | 0.40 ps, 0.61 mV | from .noise, schematic, extracted line |
 | training time from reset | at most 100 us | 33.0 us | 33.0 us | 33.0 us | model |
-| even and odd sampler offset difference from the scan | stretch, no limit | -6.3 mV | 0.6 mV | 1.7 mV | model |
+| even and odd sampler offset difference from the scan | stretch, no limit | 3.8 mV | 2.2 mV | -5.1 mV | model |
 | logic bench: failures, cases, time-outs in no-window cases | 0, at least 2, at least 1 | 0, 13, 5 | | | logic on the model |
 | outputs unknown after reset, in Icarus | 0 | 0 | | | logic |
 | driver switching energy saved by DBI-AC on PRBS data | stretch, at least 12 % | 14.9 % | | | logic |
 | routing and slack through the OpenROAD flow | | not built (pending) | | | |
 
-The trained codes were dly 41 and vref 31 at tt, dly 54 and vref 31 at ss, and dly 55 and vref 31
-at ff, and every lane run reported codes_provisional = 0. The lane compared bits from 12.0, 16.6 and
-9.8 ns on, where dcc's trim had settled. The open eye's centre lay within 0.08 UI of the trained
-sampling instant at every corner, and the
-model's own PRBS eye at the same codes, patterns and compared window gave the model rows. The
-window comes from the model's statistical eye with Gaussian jitter of the strobe path's .noise and
-Gaussian noise of the sampler's .noise at the sizes in the table. Training took the same 32.96 us
-at every corner, because each tried code gets a fixed number of words. The strobe path's jitter
-fell from 1.8 to 1.0 ps rms at tt with the faster dcc of this run (a change of the jitter deck's
-solver settings alone moved it by 1.3 %).
+The trained codes were dly 33 and vref 31 at tt, dly 17 and vref 31 at ss, and dly 47 and vref 31
+at ff, and every lane run reported codes_provisional = 0. The lane compared bits from 12.4, 15.6
+and 10.3 ns on, where dcc's trim had settled. The open eye's centre lay within 0.08 UI of the
+trained sampling instant at every corner, and the model's own PRBS eye at the same codes,
+patterns and compared window gave the model rows. The window comes from the model's statistical
+eye with Gaussian jitter of the strobe path's .noise and Gaussian noise of the sampler's .noise at
+the sizes in the table. Training took the same 32.96 us at every corner, because each tried code
+gets a fixed number of words. The mismatch samples start dcc cold at codes 0 and 127, one
+transient each, while the runs at each corner step codes 0, 64 and 127 under hold.
 
 The eye at the sampler input at tt is in doc/plots/eye_tt.png, drawn by `python3 -m spodex.plots eye` from the tt
-lane run above, and the training and the eye scan on the model at tt in doc/plots/training_tt.png
+lane run of the CI run above, and the training and the eye scan on the model at tt in doc/plots/training_tt.png
 and eyescan_tt.png (`make train`).
 
-At tt the energy splits into 0.78 pJ for the DQ transmitter, 0.16 pJ for the DQ receiver, 0.29 pJ
+At tt the energy splits into 0.79 pJ for the DQ transmitter, 0.16 pJ for the DQ receiver, 0.29 pJ
 for a ninth of the strobe transmitter and 0.63 pJ for a ninth of the strobe receive path.
 
 The rows that the specification holds on the extracted strobe path (delay line, duty and the slow
-corner's eye) are met on the schematic, and they will be judged again once the line is drawn and
-extracted. What is still open is in signoff/pending, which CI prints: the flow rows, the drawn
-line, the StrongARM sampler, the budget and datasheet targets, the four faults and the bench cost.
+corner's eye) are met on the extracted line at every corner. What is still open is in
+signoff/pending, which CI prints: the flow rows, the sampler's budget at slow-cold and its
+StrongARM, the budget and datasheet targets, the four faults and the bench cost.
 Recorded runs outside CI are in doc/crossed.md (`make crossed`, the crossed corners), doc/strobe.md
 (`make dr10`, code steps while the strobe runs, two periods to recover at ss with dcc held) and
 doc/model.md (`make lane-quiet`, the lane with quiet aggressors against the model).
 
-| block figure (schematic) | tt | ss | ff | budget |
+| block figure (schematic, extracted line in the strobe path) | tt | ss | ff | budget |
 |---|---|---|---|---|
 | DQ to DQS launch skew | 2.4 ps | 2.8 ps | 0.9 ps | at most 30 ps |
 | far-end 20-80 % edge | 48 ps | 80 ps | 34 ps | under 120 ps |
 | sampler decision time, worst over Vref 0.30 to 0.90 V at 20 mV | 239 ps | 338 ps | 173 ps | at most 350 ps |
 | sampler aperture after the clock edge | 44 ps | 54 ps | 34 ps | |
-| strobe path delay at code 0, pad crossing to clk_e | 634 ps | 792 ps | 535 ps | |
-| dcc settling from a cold start | 5.6 ns | 9.8 ns | 6.5 ns | at most 30 ns |
+| strobe path delay at code 0, pad crossing to clk_e | 744 ps | 918 ps | 632 ps | |
+| dcc settling from a cold start | 7.7 ns | 10.9 ns | 4.6 ns | at most 30 ns |
+
+## The drawn delay line
+
+The delay line and its converter are one drawn block, dline_d2s, 323 x 138 um (44,575 um2 by
+signoff's LVS). `make layout` draws it in Magic from layout/: one Tcl file a leaf, each leaf drawn
+once with the kit's own device generators, and layout/dline_d2s.tcl, which tiles them. The 33
+buffers run along the top, one level-1 mux sits under each group of four taps, the level-2 muxes
+under their groups' middles and level 3 with the fine caps and the converter at the bottom, each
+decoder beside the mux it drives. Every route from one mux level to the next is padded to one
+length between vss shields, and trim runs between two shields of its own.
+
+![dline_d2s](doc/plots/layout_dline.png)
+
+signoff/dline.toml signs the block off alone: zero DRC errors in the kit's KLayout deck, an LVS
+match, capacitance extraction, and a row of its own (block_span, the delay from code 0 to code 127
+through line and converter, at least 600 ps at every corner, from the short deck
+benches/dline_block.sp). In signoff/spodex.toml dline_d2s names its layout, so the model, lane and
+strobe benches all run the extracted line. The netlist they simulate is Magic's extraction with
+two changes made by spodex/extract.py. Magic lists each finger of a transistor as a device of its
+own, which the kit's model then gives its edge capacitance twice, so the fingers are merged back
+into one ng device with their areas and perimeters summed. Couplings under 1 fF are moved to
+ground on both their nets. At tt the first change moved the line's span from 2214 to 2063 ps and
+the second by 0.1 %. signoff's LVS matches the merged netlist to the schematic.
+
+The schematic of the drawn block carries no wiring, because the estimated wire loads are gone, and
+the tap MIM (1.6 um) and the fine unit (3.6 x 2.6 um) were sized on the extracted line. Simulated
+without its wiring the line is therefore not monotonic: its tap boundary steps are -10 to -18 ps.
+The routes between mux levels come out within 0.23 fF of each other from level 1 and 0.10 fF from
+level 2, and p against n within 1.08 fF (`python3 -m spodex.layout` on the extraction).
+
+| figure | view | tt | ss | ff |
+|---|---|---|---|---|
+| delay span, code 0 to 127 | schematic | 1267 ps | 1460 ps | 1145 ps |
+| | extracted | 1752 ps | 2022 ps | 1571 ps |
+| smallest step | schematic | -17.8 ps | -17.9 ps | -13.4 ps |
+| | extracted | 10.4 ps | 10.5 ps | 10.1 ps |
+| largest step | schematic | 21.4 ps | 25.7 ps | 16.8 ps |
+| | extracted | 17.9 ps | 24.1 ps | 15.5 ps |
+| sampler clock duty at codes 0, 64 and 127 | schematic | 49.90 to 49.99 % | 50.06 to 50.10 % | 49.79 to 49.88 % |
+| | extracted | 49.89 to 49.94 % | 50.06 to 50.12 % | 49.67 to 49.72 % |
+| strobe path current | schematic | 9.28 to 9.59 mA | 8.29 to 8.57 mA | 10.40 to 11.00 mA |
+| | extracted | 9.33 to 9.71 mA | 8.30 to 8.58 mA | 10.36 to 10.47 mA |
+| energy per DQ bit | schematic | 1.87 pJ | | |
+| | extracted | 1.87 pJ | 1.65 pJ | 2.11 pJ |
+| block area | drawn | 44,575 um2 | | |
+
+The extracted figures come from the CI run above. The schematic ones come from `signoff sim
+--schematic` runs of the delay-line and strobe benches at each corner and of the lane at tt, made
+on the same circuits except the sampler, whose clock tail was then 0.5 um (0.2 fF less clock load).
+In those runs the extracted line cost about as much as its schematic: 203 against 192 CPU s for
+the strobe deck at tt, run side by side, and 790 against 753 CPU s for the lane's transient at tt.
+
+## The samplers are not StrongARMs
+
+The specification names StrongARM samplers. Ours are double-tail comparators, one with an NMOS
+and one with a PMOS input pair, setting one latch. Three StrongARM pairs were tried and each missed
+the 350 ps decision budget at slow-cold (ss, -40 C, 1.14 V): at best 357 ps, with 2.5 times the
+clock load and a decision memory that broke the offset search. There Vtn plus abs(Vtp) is 1.07 V of
+the 1.14 V supply, and a StrongARM's latch current must flow through its input pair, which has
+only 30 to 70 mV of overdrive near Vref 0.55 V. The double-tail latch has its own tail and decides
+in 359 ps there, still 9 ps over the budget. A resize that brought it to 322 ps made the lane's
+operating point fail at ff and was taken back, so DR18 stays on the pending list (doc/failures.md,
+doc/crossed.md).
 
 ## Cost of the sign-off
 
@@ -120,8 +185,10 @@ static Vref ladder, and the strobe bench's 8 ns wait after each release of hold 
 ## Blocks
 
 Every leaf is an xschem schematic on the kit's 1.2 V devices (sg13_lv_nmos, sg13_lv_pmos), rppd
-and cap_cmim, with junction areas from the kit's pre-layout rule and wire loads estimated with
-cparasitic. The levels above are hand-written SPICE.
+and cap_cmim, drawn as a circuit with the reasons for its sizes beside the devices. Outside the
+drawn block the leaves are simulated with junction areas from the kit's pre-layout rule and wire
+loads estimated with cparasitic. The leaves of dline_d2s carry no wire loads, because the benches
+simulate its extraction. The levels above are hand-written SPICE.
 
 | block | kind | function |
 |---|---|---|

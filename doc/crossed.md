@@ -4,7 +4,8 @@ The locked corners pair slow devices with the hot end and fast devices with the 
 specification's range (1.2 V ±5 %, -40 to 125 °C) also allows the crossings below, where a block
 can fail although it passes tt, ss and ff. `make crossed` runs each block bench once at each of
 them, outside CI, and writes the table below from the runs. Every figure is from the schematics
-(leaf cells with pre-layout junction areas and cparasitic wire loads).
+(leaf cells with pre-layout junction areas and cparasitic wire loads), and the delay line and
+strobe runs predate the drawn line; they have not been rerun on its extraction yet.
 
 | corner | devices | supply | temperature | rppd, cap_cmim |
 |---|---|---|---|---|
@@ -34,7 +35,7 @@ strobe runs and two delay-line runs at a time.
 |---|---|---|---|---|---|---|
 | transmitter | budget: DQ to DQS launch skew at the pads, every corner | at most 30 ps | 5.424 | 0.9421 | 2.841 | 0.9714 |
 | transmitter | budget: far-end 20-80% edge of tx_drv into channel and pads | at most 120 ps | 66.25 | 48.13 | 79.46 | 33.72 |
-| sampler and Vref | budget: worst decision time at 20 mV over Vref 0.30 to 0.90 V | at most 350 ps | 321.6 | 213.3 | 329.1 | 172.5 |
+| sampler and Vref | budget: worst decision time at 20 mV over Vref 0.30 to 0.90 V | at most 350 ps | **359 missed** | 213.3 | 338.2 | 172.5 |
 | sampler and Vref | budget: rx_vref ladder current | at most 100 uA | 25.46 | 30.2 | 30.17 | 28.14 |
 | sampler and Vref | Vref at code 0 (0.30 V at 1.2 V, ratiometric) |  | 0.2858 | 0.2855 | 0.2855 | 0.3159 |
 | sampler and Vref | Vref at code 63 (0.90 V at 1.2 V, ratiometric) |  | 0.8542 | 0.8546 | 0.8546 | 0.9441 |
@@ -55,10 +56,10 @@ strobe runs and two delay-line runs at a time.
 | tx | fast_hot_low | 2026-12-21 01:26 | 0 | 145 | 144 | schematic |  |
 | tx | ss_bcs_passives | 2026-12-21 01:28 | 0 | 156 | 155 | schematic |  |
 | tx | ff_wcs_passives | 2026-12-21 01:28 | 0 | 165 | 164 | schematic |  |
-| sampler | slow_cold | 2026-12-21 09:54 | 0 | 134 | 135 | schematic |  |
-| sampler | fast_hot_low | 2026-12-21 09:56 | 0 | 117 | 118 | schematic |  |
-| sampler | ss_bcs_passives | 2026-12-21 09:58 | 0 | 113 | 113 | schematic |  |
-| sampler | ff_wcs_passives | 2026-12-21 09:59 | 0 | 81 | 80 | schematic |  |
+| sampler | slow_cold | 2026-12-21 02:29 | 1 | 99 | 98 | schematic |  |
+| sampler | fast_hot_low | 2026-12-21 01:48 | 0 | 80 | 79 | schematic |  |
+| sampler | ss_bcs_passives | 2026-12-21 01:48 | 0 | 77 | 76 | schematic |  |
+| sampler | ff_wcs_passives | 2026-12-21 01:50 | 0 | 84 | 83 | schematic |  |
 | dline | slow_cold | 2026-12-21 06:55 | 0 | 620 | 629 | schematic |  |
 | dline | fast_hot_low | 2026-12-21 06:54 | 1 | 565 | 574 | schematic |  |
 | dline | ss_bcs_passives | 2026-12-21 07:03 | 0 | 535 | 536 | schematic |  |
@@ -72,17 +73,18 @@ strobe runs and two delay-line runs at a time.
 
 ## What failed
 
-The transmitter and the sampler meet their budgets at every crossing. The delay line and the
-strobe path each stop or miss at one crossing. The figures below that the table lacks were read
-afterwards from the simulation files that the stopped runs left in build/crossed, with the benches' own functions, or
+The transmitter meets its budgets at every crossing. The other three benches each stop or miss
+at one crossing or more. The figures below that the table lacks were read afterwards from the
+simulation files that the stopped runs left in build/crossed, with the benches' own functions, or
 come from short extra transients named here. They are schematic figures too.
 
-**Sampler at slow_cold.** The first double-tail sampler took 359 ps, at Vref 0.90 V, against the
-350 ps budget (DR18). With its NMOS clock tail narrowed to 0.5 um and its holds widened to 0.8 um
-it takes 322 ps there, and the runs in the table are of that sampler. In an earlier run the bench
+**Sampler at slow_cold.** The worst decision time is 359 ps, at Vref 0.90 V, against the 350 ps
+budget. This is DR18. Three StrongARM pairs and one resize of the double-tail were tried
+(doc/failures.md); none of them could stay. In the first run the bench
 also stopped in its pin-receiver part, because at mid-range Vref (code 32, 0.57 V) the PMOS-input
 core's first-stage nodes reach only 0.55 to 0.72 V within a UI, and the integration window was
-timed at vdd/2. It is now timed at each node's own half swing.
+timed at vdd/2. It is now timed at each node's own half swing, and the run in the table finished
+with the decision time as its only miss.
 
 **Delay line at slow_cold and ss_bcs_passives, first runs.** The sweep then held each code for
 2 ns and read the delay in the second strobe period. Where a code change moves the upper mux levels

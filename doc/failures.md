@@ -38,15 +38,20 @@ three times, against the double-tail's 359 ps at slow-cold (ss, -40 C, 1.14 V):
 
 At slow-cold Vtn (0.55 V) plus |Vtp| (0.52 V) is 1.07 V of the 1.14 V supply, so near Vref
 0.55 V both input pairs have only 30 to 70 mV of overdrive, and a StrongARM's latch current must
-flow through its input pair. The double-tail latch has a tail of its own. The double-tail stays,
-with a narrower NMOS clock tail (0.5 um) and wider hold devices (0.8 um): 322 ps at slow-cold and
-329 ps at ss, 235 ps at tt (sampler bench, schematic). These attempts ran on decks outside the
-project with the bench's stimulus, which read the double-tail within 1.5 ps of the bench.
+flow through its input pair. The double-tail latch has a tail of its own, so the double-tail
+stays. These attempts ran on decks outside the project with the bench's stimulus, which read the
+double-tail within 1.5 ps of the bench.
+
+**A resize that met 350 ps broke the lane at ff.** A narrower NMOS clock tail (0.5 um) and wider
+hold devices (0.8 um) brought the double-tail to 322 ps at slow-cold and 329 ps at ss (sampler
+bench), but with it the lane's operating point failed at ff (timestep too small at ck250), while
+the same deck with the earlier sizes solves. The sampler is back at its earlier sizes and misses
+the budget at slow-cold by 9 ps (DR18).
 
 **Narrowing the latch NMOS gave a history-dependent offset.** A first resize with 0.6 um latch
 NMOS and 0.8 um holds left 0.4 to 0.75 mV of offset that depended on the previous decision at
-fast_hot_low, and the pin receiver's offset search failed. The latch NMOS stayed at 0.8 um and
-the clock tail was narrowed instead.
+fast_hot_low, and the pin receiver's offset search failed. That resize kept the latch NMOS at
+0.8 um and narrowed the clock tail instead, before it was taken back as a whole.
 
 ## chan_4mm
 
@@ -322,6 +327,12 @@ the code step also swallowed the clk_e pulse just ahead of that gap, so the gap 
 early and the delay from its start read 625.6 ps instead of 1625.6 ps at tt. The delay is now read
 at the gap's end, from the strobe rise after the left-out pulse; on the earlier CI run's waveforms
 it gives the same figures as before.
+
+**Cold starts at code 127 still miss the settling test in 3 of 30 samples.** With the samples
+started cold at codes 0 and 127, 27 samples passed in the CI run of 12:41 UTC, while samples 11 and
+two others stopped because the duty still moved about 0.16 % over the read window at code 127
+(duty 48.44 to 50.47 % in the samples that finished). The longest path's duty error under
+mismatch takes dcc longer than the 14 ns before the read window; not fixed yet.
 
 ## Crossed corners
 

@@ -135,8 +135,8 @@ end), scaled to the measured swing and moved onto the measured half-swing crossi
 has neither the driver's own edge nor the samplers' load, so its peak, width and worst-sample
 errors are printed as figures and gate nothing.
 
-The delay line is swept in one transient on dqs_rx, the line and one cml_buf as its load, with
-each code read on the last strobe period of its hold. A code that changes only the fine caps is
+The delay line is swept in one transient on dqs_rx and the extracted dline_d2s, whose converter
+is loaded by clk_drv and has its trim at mid-rail behind 20 kohm, with each code read on the last strobe period of its hold. A code that changes only the fine caps is
 held for two periods, a code that changes the tap for three, and so is the code after a change
 of tap-mux group (a multiple of 16), because the group change still moves that read by up to
 0.6 ps at ss after two periods. In a run at ss these holds read every code within 0.3 ps of
