@@ -20,11 +20,13 @@ xpath t c code6 code5 code4 code3 code2 code1 code0 en hold clk_e clk_o vdd_path
 * nine even and nine odd samplers
 @LOADS@
 
-* 1 Tohm from every node to ground lets source stepping finish at ff, where gmin
-* stepping fails and an rppd's inner node goes singular; it leaks about a picoampere.
+* 10 Gohm from every node to ground lets source stepping finish, where gmin stepping
+* fails and an rppd's inner node goes singular; it leaks about 0.1 nA a node. At 1 Tohm
+* one tt mismatch sample failed its operating point at code 0, and at 1 Gohm the ff
+* corner did; 10 Gohm finished at codes 0 and 127 at tt, ss, ff and in all 30 samples.
 * Both gmin steppings fail here before source stepping succeeds, so the operating
 * point goes straight to source stepping.
-.option rshunt=1e12 gminsteps=0
+.option rshunt=1e10 gminsteps=0
 
 .tran 1p @STOP@ 0 @TMAX@
 

@@ -161,11 +161,11 @@ def cold_start(ctx, name, code, loads, stop, tmax):
     return ngspice.read_table(ctx.workdir / name / table)
 
 
-def simulate_code(ctx, code, loads):
-    """One cold-start transient of dqs_path at one code; its figures."""
-    data = cold_start(ctx, f"strobe_code{code}", code, loads, STOP, TMAX)
+def simulate_code(ctx, code, loads, stop=STOP, tmax=TMAX):
+    """One cold-start transient of dqs_path at one code, read over the periods before stop."""
+    data = cold_start(ctx, f"strobe_code{code}", code, loads, stop, tmax)
     try:
-        return figures(data, ctx.vdd)
+        return figures(data, ctx.vdd, stop=stop)
     except ValueError as exc:
         raise ngspice.SimulationError(f"code {code}: {exc}") from exc
 
@@ -512,12 +512,19 @@ def stepped_figures(data, vdd, holds):
 # path's own duty error, which mismatch makes differ from code to code by up to 4 %, only
 # reaches the loop at release, and 23 of 30 samples still moved over 0.1 % 8 ns later.
 SAMPLE_CODES = (CODES[0], CODES[-1])
+# Mismatch slows the loop's last overshoot: at code 127 two of 30 samples still moved 0.16 to
+# 0.18 % over a window ending at 18 ns and under 0.02 % over one ending at 22 ns. The samples
+# read 4 ns later than the corners, well inside the 30 ns that dcc is planned to settle in.
+SAMPLE_STOP = 22e-9
+# A 20 ps step limit moved the duty of tt sample 11 at code 127 by 0.022 % against 10 ps (50.462
+# against 50.484 %) and its delay by 6 ps, and cut its run by a fifth. The samples judge duty.
+SAMPLE_TMAX = 20e-12
 
 
 def run_sample(ctx, loads):
     """Duty, delay, skew and supply of a mismatch sample, one cold start a code."""
     before = cpu_seconds()
-    results = [simulate_code(ctx, code, loads) for code in SAMPLE_CODES]
+    results = [simulate_code(ctx, code, loads, SAMPLE_STOP, SAMPLE_TMAX) for code in SAMPLE_CODES]
     for name in ("duty_pct", "strobe_delay_ps", "strobe_supply_ma"):
         for result in results:
             ctx.report(name, result["supply_ma" if name == "strobe_supply_ma" else name])

@@ -3,9 +3,13 @@
 The locked corners pair slow devices with the hot end and fast devices with the cold end. The
 specification's range (1.2 V ±5 %, -40 to 125 °C) also allows the crossings below, where a block
 can fail although it passes tt, ss and ff. `make crossed` runs each block bench once at each of
-them, outside CI, and writes the table below from the runs. Every figure is from the schematics
-(leaf cells with pre-layout junction areas and cparasitic wire loads), and the delay line and
-strobe runs predate the drawn line; they have not been rerun on its extraction yet.
+them, outside CI, and writes the table below from the runs. The leaf cells are simulated from
+their schematics (pre-layout junction areas and cparasitic wire loads). Two runs use the drawn
+line's extraction: the delay line at fast_hot_low (finished 14:31 UTC) and the strobe path at
+ff_wcs_passives (14:22 UTC). Their values.csv still says schematic, while the log of each lists
+only the other cells as taken from their schematics. The other delay line and strobe runs predate
+the drawn line. The sampler was run again at 14:35 UTC at its present sizes, after the resize
+tried earlier that day had been taken back.
 
 | corner | devices | supply | temperature | rppd, cap_cmim |
 |---|---|---|---|---|
@@ -39,11 +43,11 @@ strobe runs and two delay-line runs at a time.
 | sampler and Vref | budget: rx_vref ladder current | at most 100 uA | 25.46 | 30.2 | 30.17 | 28.14 |
 | sampler and Vref | Vref at code 0 (0.30 V at 1.2 V, ratiometric) |  | 0.2858 | 0.2855 | 0.2855 | 0.3159 |
 | sampler and Vref | Vref at code 63 (0.90 V at 1.2 V, ratiometric) |  | 0.8542 | 0.8546 | 0.8546 | 0.9441 |
-| delay line | row dline_monotonic: every step of the 128-code sweep | at least 0 ps | 12.21 | 9.462 | 9.879 | 12.24 |
-| delay line | budget: every step at least 5 ps, boundaries included | at least 5 ps | 12.21 | 9.462 | 9.879 | 12.24 |
-| delay line | row dline_step (named at ss) | at most 25 ps | 22.38 | **28.63 missed** | 20.72 | 23.43 |
-| delay line | row dline_span (named at ff) | at least 600 ps | 2005 | 1654 | 1658 | 2020 |
-| delay line | budget: span from code 0 to 127 (named at ff) | at least 950 ps | 2005 | 1654 | 1658 | 2020 |
+| delay line | row dline_monotonic: every step of the 128-code sweep | at least 0 ps | 12.21 | 10.14 | 9.879 | 12.24 |
+| delay line | budget: every step at least 5 ps, boundaries included | at least 5 ps | 12.21 | 10.14 | 9.879 | 12.24 |
+| delay line | row dline_step (named at ss) | at most 25 ps | 22.38 | 23.27 | 20.72 | 23.43 |
+| delay line | row dline_span (named at ff) | at least 600 ps | 2005 | 1667 | 1658 | 2020 |
+| delay line | budget: span from code 0 to 127 (named at ff) | at least 950 ps | 2005 | 1667 | 1658 | 2020 |
 | strobe path | row duty: sampler clock duty after dcc | 47 to 53 % | 50.11 | 50.04 | 50.29 | failed |
 | strobe path | budget: systematic duty within 1% of 50% | 49 to 51 % | 50.11 | 50.04 | 50.29 | failed |
 | strobe path | budget: clk_o against the complement of clk_e | at most 10 ps | 5.176 | 3.48 | 2.748 | failed |
@@ -56,18 +60,18 @@ strobe runs and two delay-line runs at a time.
 | tx | fast_hot_low | 2026-12-21 01:26 | 0 | 145 | 144 | schematic |  |
 | tx | ss_bcs_passives | 2026-12-21 01:28 | 0 | 156 | 155 | schematic |  |
 | tx | ff_wcs_passives | 2026-12-21 01:28 | 0 | 165 | 164 | schematic |  |
-| sampler | slow_cold | 2026-12-21 02:29 | 1 | 99 | 98 | schematic |  |
-| sampler | fast_hot_low | 2026-12-21 01:48 | 0 | 80 | 79 | schematic |  |
-| sampler | ss_bcs_passives | 2026-12-21 01:48 | 0 | 77 | 76 | schematic |  |
-| sampler | ff_wcs_passives | 2026-12-21 01:50 | 0 | 84 | 83 | schematic |  |
+| sampler | slow_cold | 2026-12-21 14:35 | 1 | 111 | 112 | schematic |  |
+| sampler | fast_hot_low | 2026-12-21 14:35 | 0 | 102 | 102 | schematic |  |
+| sampler | ss_bcs_passives | 2026-12-21 14:35 | 0 | 100 | 101 | schematic |  |
+| sampler | ff_wcs_passives | 2026-12-21 14:35 | 0 | 104 | 105 | schematic |  |
 | dline | slow_cold | 2026-12-21 06:55 | 0 | 620 | 629 | schematic |  |
-| dline | fast_hot_low | 2026-12-21 06:54 | 1 | 565 | 574 | schematic |  |
+| dline | fast_hot_low | 2026-12-21 14:31 | 0 | 747 | 754 | schematic |  |
 | dline | ss_bcs_passives | 2026-12-21 07:03 | 0 | 535 | 536 | schematic |  |
 | dline | ff_wcs_passives | 2026-12-21 07:04 | 0 | 547 | 546 | schematic |  |
 | strobe | slow_cold | 2026-12-21 06:48 | 0 | 180 | 191 | schematic |  |
 | strobe | fast_hot_low | 2026-12-21 06:48 | 0 | 192 | 201 | schematic |  |
 | strobe | ss_bcs_passives | 2026-12-21 06:48 | 0 | 161 | 172 | schematic |  |
-| strobe | ff_wcs_passives | 2026-12-21 06:49 | 1 | 222 | 234 | none | the command of bench strobe exited with 1: spodex.ngspice.SimulationError: strobe bench: duty moves +0.115 % over the read window at code 64: dcc has not settled |
+| strobe | ff_wcs_passives | 2026-12-21 14:22 | 1 | 242 | 248 | none | the command of bench strobe exited with 1: spodex.ngspice.SimulationError: strobe bench: duty moves +0.123 % over the read window at code 0: dcc has not settled |
 
 <!-- end of generated part -->
 

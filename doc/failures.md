@@ -328,11 +328,19 @@ early and the delay from its start read 625.6 ps instead of 1625.6 ps at tt. The
 at the gap's end, from the strobe rise after the left-out pulse; on the earlier CI run's waveforms
 it gives the same figures as before.
 
-**Cold starts at code 127 still miss the settling test in 3 of 30 samples.** With the samples
-started cold at codes 0 and 127, 27 samples passed in the CI run of 12:41 UTC, while samples 11 and
-two others stopped because the duty still moved about 0.16 % over the read window at code 127
-(duty 48.44 to 50.47 % in the samples that finished). The longest path's duty error under
-mismatch takes dcc longer than the 14 ns before the read window; not fixed yet.
+**Cold starts at code 127 missed the settling test in 2 of 30 samples.** With the samples
+started cold at codes 0 and 127, samples 11 and 16 stopped in the CI run of 12:41 UTC because the
+duty still moved 0.16 and 0.18 % over the window ending at 18 ns at code 127. Under mismatch the
+loop's last overshoot at the longest path peaks at 15 ns and decays over about 4 ns more. Run on
+to 30 ns, both moved under 0.06 % over a window ending at 20 ns and under 0.02 % over one ending
+at 22 ns, so the samples are now read over the four periods ending at 22 ns. To pay for it they
+run at a 20 ps step limit, which moved sample 11's duty at code 127 by 0.022 %.
+
+**A mismatch sample lost its operating point.** In the same run sample 24 stopped at code 0 with
+NaN on every node after source stepping and ngspice's transient operating point both failed. The
+1 Tohm shunt from every node to ground was too weak for that sample, and 1 Gohm failed at ff.
+With 10 Gohm (about 0.1 nA a node) the operating point was found at codes 0 and 127 at tt, ss, ff
+and in all 30 samples, so the cold-start deck uses it.
 
 ## Crossed corners
 

@@ -89,12 +89,17 @@ The read window shows the delay only within a period. At code 0 the whole period
 cold start, where the first clk_e rise follows the strobe's first rise. At codes 64 and 127 the
 nominal run leaves one strobe pulse out 0.75 ns after the step and keeps hold up until at least
 4 ns after the strobe resumes. The last clk_e period longer than 1.5 periods before hold falls is
-that gap, and its start gives the whole periods. A mismatch sample leaves the gaps out and prints
-the delay at code 0 only, which saves about 8 ns of transient.
+that gap, and its start gives the whole periods.
+
+A mismatch sample is two cold starts instead, at codes 0 and 127, each read over the four periods
+ending at 22 ns at a 20 ps step limit. Stepped under hold, the path's own duty error, which
+mismatch makes differ by up to 4 % from code to code, only reached the loop at release, and most
+samples were still moving 8 ns later.
 
 The operating point goes straight to source stepping (`gminsteps=0`), because both gmin steppings
-fail on this deck before source stepping succeeds. That takes about 7 s instead of 26 s at tt, and
-it converged at tt, ss and ff and in every mismatch sample run here.
+fail on this deck before source stepping succeeds. That takes about 7 s instead of 26 s at tt. The
+cold-start deck puts 10 Gohm from every node to ground, since one sample failed its operating point
+at 1 Tohm (doc/failures.md, Strobe bench).
 
 simulate_code runs one cold start at one code with lumped loads for 18 ns (37 ns before) and reads
 the last four periods with the same settling test. The model and lane benches use it for the path
@@ -111,6 +116,11 @@ on a machine shared with other simulations.
 | tt | 49.99, 50.00, 49.97 | 634, 1536, 2429 | -0.05, 0.7, 0.3 | 2.5 | 5.6 | 202 |
 | ss | 50.02, 50.11, 50.07 | 792, 1858, 2915 | -3.1, 0.4, -0.5 | 2.7 | 9.8 | 160 |
 | ff | 49.80, 49.84, 49.76 | 535, 1326, 2104 | -0.4, 0.4, 0.6 | 2.6 | 6.5 | 225 |
+
+On the extracted line, the 30 mismatch samples at tt (`signoff sim ... strobe --samples 30`, six
+at a time, started 21 December at 14:36 UTC) all passed the settling test. Their 60 duty figures lie between
+48.07 and 50.46 % and a sample cost 152 to 180 CPU s. The older figures below are from the stepped
+samples on the schematic line.
 
 The 30 mismatch samples at tt (`--samples 30`, seeds 1 to 30, three at a time) all passed the
 settling test. Their 90 duty figures lie between 48.83 and 50.91 % (mean 49.85 %, standard
