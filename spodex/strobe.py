@@ -512,19 +512,25 @@ def stepped_figures(data, vdd, holds):
 # path's own duty error, which mismatch makes differ from code to code by up to 4 %, only
 # reaches the loop at release, and 23 of 30 samples still moved over 0.1 % 8 ns later.
 SAMPLE_CODES = (CODES[0], CODES[-1])
-# Mismatch slows the loop's last overshoot: at code 127 two of 30 samples still moved 0.16 to
-# 0.18 % over a window ending at 18 ns and under 0.02 % over one ending at 22 ns. The samples
-# read 4 ns later than the corners, well inside the 30 ns that dcc is planned to settle in.
-SAMPLE_STOP = 22e-9
+# Mismatch slows the loop's last overshoot on the longest path: at code 127 two of 30 samples still
+# moved 0.16 to 0.18 % over a window ending at 18 ns and under 0.02 % over one ending at 22 ns,
+# well inside the 30 ns that dcc is planned to settle in. Code 0 passed at 18 ns in every sample.
+SAMPLE_STOPS = {CODES[0]: STOP, CODES[-1]: 22e-9}
 # A 20 ps step limit moved the duty of tt sample 11 at code 127 by 0.022 % against 10 ps (50.462
 # against 50.484 %) and its delay by 6 ps, and cut its run by a fifth. The samples judge duty.
 SAMPLE_TMAX = 20e-12
 
 
-def run_sample(ctx, loads):
-    """Duty, delay, skew and supply of a mismatch sample, one cold start a code."""
+def run_sample(ctx):
+    """Duty, delay, skew and supply of a mismatch sample, one cold start a code.
+
+    The samplers load the clocks as their pin capacitance here. Their own mismatch does not reach
+    the clock, and dcc senses the loaded clocks, so on tt sample 11 at code 127 the duty read
+    50.420 % against 50.462 % with the 18 instances, both at the 20 ps step limit, for a fifth
+    less time."""
     before = cpu_seconds()
-    results = [simulate_code(ctx, code, loads, SAMPLE_STOP, SAMPLE_TMAX) for code in SAMPLE_CODES]
+    loads = lumped_loads()
+    results = [simulate_code(ctx, code, loads, SAMPLE_STOPS[code], SAMPLE_TMAX) for code in SAMPLE_CODES]
     for name in ("duty_pct", "strobe_delay_ps", "strobe_supply_ma"):
         for result in results:
             ctx.report(name, result["supply_ma" if name == "strobe_supply_ma" else name])
@@ -535,10 +541,10 @@ def run_sample(ctx, loads):
 
 def run(ctx):
     """Duty, delay, skew and trim drift at every code, dcc settled, in one transient."""
-    loads = sampler_loads(ctx.netlist.read_text(), ctx.vdd)
     if mismatch_sample(ctx.header.read_text()):
-        run_sample(ctx, loads)
+        run_sample(ctx)
         return
+    loads = sampler_loads(ctx.netlist.read_text(), ctx.vdd)
     before = cpu_seconds()
     nominal = True
     holds = schedule(CODES, markers=nominal)

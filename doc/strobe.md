@@ -91,8 +91,8 @@ nominal run leaves one strobe pulse out 0.75 ns after the step and keeps hold up
 4 ns after the strobe resumes. The last clk_e period longer than 1.5 periods before hold falls is
 that gap, and its start gives the whole periods.
 
-A mismatch sample is two cold starts instead, at codes 0 and 127, each read over the four periods
-ending at 22 ns at a 20 ps step limit. Stepped under hold, the path's own duty error, which
+A mismatch sample is two cold starts instead, at codes 0 and 127 with lumped sampler loads, read
+over the four periods ending at 18 and 22 ns at a 20 ps step limit. Stepped under hold, the path's own duty error, which
 mismatch makes differ by up to 4 % from code to code, only reached the loop at release, and most
 samples were still moving 8 ns later.
 
@@ -117,9 +117,12 @@ on a machine shared with other simulations.
 | ss | 50.02, 50.11, 50.07 | 792, 1858, 2915 | -3.1, 0.4, -0.5 | 2.7 | 9.8 | 160 |
 | ff | 49.80, 49.84, 49.76 | 535, 1326, 2104 | -0.4, 0.4, 0.6 | 2.6 | 6.5 | 225 |
 
-On the extracted line, the 30 mismatch samples at tt (`signoff sim ... strobe --samples 30`, six
-at a time, started 21 December at 14:36 UTC) all passed the settling test. Their 60 duty figures lie between
-48.07 and 50.46 % and a sample cost 152 to 180 CPU s. The older figures below are from the stepped
+On the extracted line, the 30 mismatch samples at tt (`signoff sim ... strobe --samples 30`, eight
+at a time, started 21 December at 14:57 UTC) all passed the settling test. Code 0 is read over the
+four periods ending at 18 ns and code 127 over those ending at 22 ns, at a 20 ps step limit, with
+the samplers as their 17 fF pin capacitance. Their 60 duty figures lie between 48.06 and 50.43 %
+and a sample cost 77 to 110 CPU s. With the 18 sampler instances and both codes read at 22 ns, a
+run at 14:36 UTC gave 48.07 to 50.46 % for 152 to 180 CPU s a sample. The older figures below are from the stepped
 samples on the schematic line.
 
 The 30 mismatch samples at tt (`--samples 30`, seeds 1 to 30, three at a time) all passed the
