@@ -333,7 +333,7 @@ started cold at codes 0 and 127, samples 11 and 16 stopped in the CI run of 12:4
 duty still moved 0.16 and 0.18 % over the window ending at 18 ns at code 127. Under mismatch the
 loop's last overshoot at the longest path peaks at 15 ns and decays over about 4 ns more. Run on
 to 30 ns, both moved under 0.06 % over a window ending at 20 ns and under 0.02 % over one ending
-at 22 ns, so the samples are now read over the four periods ending at 22 ns. To pay for it they
+at 22 ns, so code 127 is now read over the four periods ending at 22 ns. To pay for it the samples
 run at a 20 ps step limit, which moved sample 11's duty at code 127 by 0.022 %.
 
 **A mismatch sample lost its operating point.** In the same run sample 24 stopped at code 0 with
