@@ -137,8 +137,11 @@ its case is listed in signoff/pending until the test exists.
        0.46 ps, a third off the transient), the TX bench runs eight words, the lane trains on 32
        taps plus one tap's fine steps, and the strobe bench settles once and steps its codes.
        Decks go straight to source stepping, the delay sweep holds a fine-cap change two periods,
-       and a faster dcc lets the lane start comparing after 12 ns. The run is still over budget
-       (signoff/pending, bench_cpu).
+       and a faster dcc lets the lane start comparing after 12 ns. The model and lane benches
+       share their block runs at a corner (spodex/simcache.py), and the strobe mismatch samples
+       run two cold starts on lumped sampler loads at a 20 ps step limit. The whole CI run of
+       21 December at 14:48 UTC took 175 CPU minutes and 30.1 minutes, before the flow and the
+       faults were added.
      - Every command bench prints cpu_s, and the README carries the whole run's CPU and wall time.
    * - DR16
      - Starting dcc from a stored trim skips none of its settling, because the averaging nodes
