@@ -10,7 +10,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 DLINE_LEAVES := cml_buf cml_mux4 cml_fine dline_dec cml_d2s
 NETLISTS := $(LEAVES:%=build/sch/%.spice) build/sch/dline_d2s.spice
 
-.PHONY: all netlists lane lane-quiet model train eyescan test check signoff plots clean crossed dr10 layout
+.PHONY: all netlists lane lane-quiet model train eyescan test check signoff plots clean crossed dr10 layout budget datasheet
 
 all: netlists
 
@@ -93,6 +93,14 @@ crossed: netlists layout
 # delay code steps while the strobe runs, at the slow corner; the figures go into doc/strobe.md
 dr10: netlists layout
 	signoff sim benches/strobe_dr10.toml dr10 --corner ss --samples 0 --out build/dr10
+
+# energy and timing budget, and the datasheet, from the folders of a finished `signoff run`
+SIGNOFF_RUNS ?= build/signoff/spodex build/signoff/dline
+budget:
+	$(PYTHON) -m spodex.budget $(firstword $(SIGNOFF_RUNS))
+
+datasheet:
+	$(PYTHON) -m spodex.datasheet $(SIGNOFF_RUNS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,5 @@
+* The cells of bench model
+* dline_d2s, extracted by the project
+* dline_d2s
+.subckt dline_d2s a b
+.ends
