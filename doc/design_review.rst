@@ -37,7 +37,7 @@ its case is listed in signoff/pending until the test exists.
      - Blocks dline_monotonic
      - A 33rd cml_buf loads the last tap.
      - The 128-code sweep in the model bench prints every step, the minimum step and the boundary
-       steps at tt, ss and ff (row dline_monotonic). The extracted line is not built yet.
+       steps at tt, ss and ff on the extracted line (row dline_monotonic).
    * - DR4
      - cap_cmim and gate capacitance move apart over corners, so a quarter-step fine unit grows
        to 0.28 of a step at ss, and unequal routes between mux levels add about 11 ps to group

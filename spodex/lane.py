@@ -401,14 +401,15 @@ def analyse(table, sent, vdd, settle=None):
 
 
 def simulate_lane(ctx, codes, includes, samplers=True, params="", tag="lane", tmax=5e-12, trim=False,
-                  settle=SETTLE_TIME, quiet=False):
+                  settle=SETTLE_TIME, quiet=False, seed=0x7F, compared_bits=COMPARED_BITS):
     """Write the lane deck for these codes, run it and analyse it.
 
     settle is the time the run allows for dcc before its compared bits; with
-    trim, bits are compared from where the trim is found settled."""
-    words = int(np.ceil((settle + (COMPARED_BITS + 40) * UI) / WORD_PERIOD)) + 2
-    sent = prbs7(words * BITS_PER_WORD + 64, seed=0x7F)
-    stop = settle + COMPARED_BITS * UI + 2 * STROBE_PERIOD
+    trim, bits are compared from where the trim is found settled. seed starts
+    the victim's PRBS7."""
+    words = int(np.ceil((settle + (compared_bits + 40) * UI) / WORD_PERIOD)) + 2
+    sent = prbs7(words * BITS_PER_WORD + 64, seed=seed)
+    stop = settle + compared_bits * UI + 2 * STROBE_PERIOD
     origin = CLOCK_START + CLOCK_EDGE / 2 + ctx.figures.get("tx_dq_latency_ps", 0.0) * 1e-12
     deck = lane_deck(ctx.template("lane"), includes, sent, codes, ctx.vdd, words, origin, stop,
                      samplers=samplers, params=params, tmax=tmax, trim=trim, quiet=quiet)
