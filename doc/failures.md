@@ -377,3 +377,18 @@ code after a group change, 3 ns.
 
 **Fewer TX words moved the latency.** Six words instead of eight moved the DQ latency by 4.9 ps,
 because the latency read depends on the pattern. The bench keeps eight words.
+
+## Planted faults
+
+**`make layout` could not rebuild a layout fault's copy.** `signoff extract` compares the layout
+with the schematic before it extracts, so a dropped via stopped the build itself, and signoff
+counts a failed build as no catch. The layout fault rebuilds only the GDS, and its own LVS check
+catches it (363 nets in the layout against 319 in the schematic).
+
+**Most slips inside dcc crashed the strobe bench instead of failing duty.** A 20 um M2 read 59 %
+at tt but lost its operating point at ss and ff, a 60 um M4 lost it at tt, longer filter resistors
+left dcc unsettled at 18 ns, and narrower M2 or swapped filters stopped the bench at ss on the
+settling test. A crash is not a catch, so the fault aimed at the strobe bench's duty row sits
+outside the loop, in clk_drv's odd pull-down (55.5 to 61.0 % at the three corners). The swapped
+filters are kept as the fault that moves the model's window (0.947 to 0.576 UI at tt), through
+their own short run.
