@@ -10,7 +10,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 DLINE_LEAVES := cml_buf cml_mux4 cml_fine dline_dec cml_d2s
 NETLISTS := $(LEAVES:%=build/sch/%.spice) build/sch/dline_d2s.spice
 
-.PHONY: all netlists lane lane-quiet model train eyescan test check signoff plots clean crossed dr10 layout budget datasheet
+.PHONY: all netlists lane lane-quiet model train eyescan test check signoff plots clean crossed dr10 layout budget datasheet lane-long bathtub
 
 all: netlists
 
@@ -93,6 +93,17 @@ crossed: netlists layout
 # delay code steps while the strobe runs, at the slow corner; the figures go into doc/strobe.md
 dr10: netlists layout
 	signoff sim benches/strobe_dr10.toml dr10 --corner ss --samples 0 --out build/dr10
+
+# the lane on trained codes over 1016 bits from three PRBS7 starts side by side, outside CI;
+# the table goes into doc/lane_long.md, failed runs too
+lane-long: netlists layout
+	signoff sim benches/lane_long.toml lane_long --corner $(CORNER) --samples 0 -j 3 --out build/lane_long/$(CORNER); \
+	  status=$$?; $(PYTHON) -m spodex.longrun doc build/lane_long/$(CORNER)/spec/lane_long/$(CORNER) && exit $$status
+
+# the model's bathtubs at the trained codes of a model run (make model)
+MODEL_RUN ?= build/signoff/spodex/spec/model/$(CORNER)
+bathtub:
+	$(PYTHON) -m spodex.bathtub $(MODEL_RUN)/params.txt $(MODEL_RUN)/logic/codes.txt doc/plots/bathtub_$(CORNER).png "model bench at $(CORNER), $(MODEL_RUN)"
 
 # energy and timing budget, and the datasheet, from the folders of a finished `signoff run`
 SIGNOFF_RUNS ?= build/signoff/spodex build/signoff/dline
