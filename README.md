@@ -152,6 +152,29 @@ in 359 ps there, still 9 ps over the budget. A resize that brought it to 322 ps 
 operating point fail at ff and was taken back, so DR18 stays on the pending list (doc/failures.md,
 doc/crossed.md).
 
+## Long runs and planted faults
+
+`make lane-long CORNER=ss` compared 1038 bits at ss on codes trained on the model (dly 17, vref
+31), in three runs from different PRBS7 starts, with no error and an eye of 1142 mV by 0.950 UI
+(transistors with the extracted line, run of 21 December at 15:35 UTC, 99.5 CPU minutes). The
+model's bathtubs at tt are in doc/plots/bathtub_tt.png, 0.972 UI by 1169 mV at an estimated
+1e-12 with 0.92 ps rms of jitter and 0.70 mV rms of sampler noise (doc/lane_long.md).
+
+Four slips are planted in copies of the project as [[fault]] entries, each a patch under
+tests/faults/ whose first lines say it is a deliberate test bug.
+
+| fault | slip | caught by |
+|---|---|---|
+| watchdog_cleared_on_retry | the training watchdog is cleared at every retry, so a byte with no window never times out | the logic bench's no_window_timeout row |
+| odd_pulldown_narrow | clk_drv's odd pull-down drawn 1.6 um wide instead of 16 um | the strobe bench's duty row at tt, ss and ff (55.5 to 61.0 %) |
+| dcc_filters_swapped | dcc's averaging filters take clk_e and clk_o the wrong way round | its own run at tt: the strobe path's duty goes into the model's window, which falls from 0.947 to 0.576 UI |
+| select_pullup_via_dropped | the Via1 on each select pull-up of dline_dec left out | LVS of dline_d2s in signoff/dline.toml |
+
+The model fault's run fails once the window loses more than 0.06 UI, the loss that a duty at
+either limit of the duty row causes. These figures come from runs of each fault on its own
+(`signoff run --only faults` on copies of the configurations, and `signoff sim` at each corner for
+the strobe fault).
+
 ## Cost of the sign-off
 
 | bench | what it runs | CPU a run |
@@ -271,6 +294,10 @@ OPEN means that everything that failed is on the pending list, signoff/pending, 
 | `make layout` | draws dline_d2s in Magic into build/layout/, extracts it through `signoff extract` and writes the netlist that the benches simulate |
 | `make plots` | redraws doc/plots/layout_dline.png from the layout, and the channel and eye plots |
 | `make lane-quiet CORNER=tt` | the lane with both aggressors held low against the model without crosstalk, outside CI |
+| `make lane-long CORNER=ss` | the lane on trained codes over three PRBS7 starts side by side, at least 1016 bits, recorded in doc/lane_long.md |
+| `make bathtub CORNER=tt` | the model's bathtubs at the trained codes of a model run, doc/plots/bathtub_tt.png |
+| `make budget` | the energy and timing budget from a finished `signoff run` (doc/budget.md) |
+| `make datasheet` | doc/datasheet.md from the tables of a finished `signoff run` on each configuration |
 | `make check` | the test command: netlists and layout, unit tests, then `signoff run` on every configuration in signoff/ |
 
 `make train` and `make eyescan` use tests/cases/params_tt.txt at tt, which a model bench run at tt
