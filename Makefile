@@ -10,7 +10,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 DLINE_LEAVES := cml_buf cml_mux4 cml_fine dline_dec cml_d2s
 NETLISTS := $(LEAVES:%=build/sch/%.spice) build/sch/dline_d2s.spice
 
-.PHONY: all netlists lane lane-quiet model train eyescan test check signoff plots clean crossed dr10 layout budget datasheet lane-long bathtub
+.PHONY: all netlists lane lane-quiet model train eyescan test check signoff plots clean crossed dr10 layout budget datasheet lane-long bathtub flow
 
 all: netlists
 
@@ -104,6 +104,10 @@ lane-long: netlists layout
 MODEL_RUN ?= build/signoff/spodex/spec/model/$(CORNER)
 bathtub:
 	$(PYTHON) -m spodex.bathtub $(MODEL_RUN)/params.txt $(MODEL_RUN)/logic/codes.txt doc/plots/bathtub_$(CORNER).png "model bench at $(CORNER), $(MODEL_RUN)"
+
+# the logic through the kit's stock OpenROAD flow at its slow and fast corners (build/flow)
+flow:
+	$(PYTHON) -m spodex.flow
 
 # energy and timing budget, and the datasheet, from the folders of a finished `signoff run`
 SIGNOFF_RUNS ?= build/signoff/spodex build/signoff/dline

@@ -392,3 +392,19 @@ settling test. A crash is not a catch, so the fault aimed at the strobe bench's 
 outside the loop, in clk_drv's odd pull-down (55.5 to 61.0 % at the three corners). The swapped
 filters are kept as the fault that moves the model's window (0.947 to 0.576 UI at tt), through
 their own short run.
+
+## Flow
+
+**The DBI encoder sits on a half-cycle path.** tx_user runs through dbi_enc's inversion chain and
+popcount, all combinational, into the tx_word mux and on to the gearbox, which captures on the
+clk_ser edge half a clk_word period later. That gives 4 ns for about 5.5 ns of logic at the slow
+corner, and the flow's repair read -4.4 ns after the clock tree and -5.0 ns after global routing.
+clk_word's own paths meet at +0.10 ns. Not fixed yet: the encoder's output needs a register on
+clk_word ahead of the gearbox, which costs a word of latency. The two clock trees also come out
+about 1 ns apart (clk_word 1.28 to 1.59 ns of latency, clk_ser 0.48 to 0.55 ns).
+
+**The flow does not fit its budget.** The logic synthesises to 19,271 cells (2,289 flip-flops). On
+one thread, repair_timing spent 19.6 CPU minutes in global routing on the path above, and detailed
+routing passed 40 CPU minutes at 70 % of its first iteration with 2,685 violations open, against
+the flow's 15 CPU minutes. Area-oriented synthesis and placement without timing saved about a
+minute. The bench stays out of signoff/spodex.toml until the path is registered and the run fits.
