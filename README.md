@@ -52,7 +52,7 @@ view.
 | logic bench: failures, cases, time-outs in no-window cases | 0, at least 2, at least 1 | 0, 13, 5 | | | logic on the model |
 | outputs unknown after reset, in Icarus | 0 | 0 | | | logic |
 | driver switching energy saved by DBI-AC on PRBS data | stretch, at least 12 % | 14.9 % | | | logic |
-| routing and slack through the OpenROAD flow | | not built (pending) | | | |
+| routing and slack through the OpenROAD flow | no violation, no negative slack with a 5 % derate | not finished (pending) | | | |
 
 The trained codes were dly 33 and vref 31 at tt, dly 17 and vref 31 at ss, and dly 47 and vref 31
 at ff, and every lane run reported codes_provisional = 0. The lane compared bits from 12.4, 15.6
@@ -74,8 +74,9 @@ for a ninth of the strobe transmitter and 0.63 pJ for a ninth of the strobe rece
 
 The rows that the specification holds on the extracted strobe path (delay line, duty and the slow
 corner's eye) are met on the extracted line at every corner. What is still open is in
-signoff/pending, which CI prints: the flow rows, the sampler's budget at slow-cold and its
-StrongARM, the budget and datasheet targets and the four faults.
+signoff/pending, which CI prints: the flow rows, whose flow is scripted but does not yet fit its
+budget and meets a half-cycle path through the DBI encoder (doc/failures.md, Flow), the sampler's
+budget at slow-cold and its StrongARM, and the strobe bench at one crossed corner.
 Recorded runs outside CI are in doc/crossed.md (`make crossed`, the crossed corners), doc/strobe.md
 (`make dr10`, code steps while the strobe runs, two periods to recover at ss with dcc held) and
 doc/model.md (`make lane-quiet`, the lane with quiet aggressors against the model).
