@@ -343,7 +343,7 @@ def conditions(config):
                      f"{number(corner['temp'])} C | {passives} |")
     vdds = [corner["vdd"] for corner in config.corners]
     temps = [corner["temp"] for corner in config.corners]
-    summary = (f"The byte is signed off from {number(min(vdds))} to {number(max(vdds))} V and from "
+    summary = (f"The byte is simulated from {number(min(vdds))} to {number(max(vdds))} V and from "
                f"{number(min(temps))} to {number(max(temps))} C, at these corners:")
     return [summary, "", *lines]
 

@@ -23,10 +23,10 @@ standard.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-21 at 14:48 UTC on a clean clone (`.ci/run`,
-which ran `signoff run` on signoff/dline.toml, ending in SIGNOFF PASS, and on signoff/spodex.toml,
-ending in SIGNOFF OPEN: 23 of 29 rows met and the six flow rows open, as signoff/pending lists
-them). SIGNOFF OPEN is not a sign-off; only SIGNOFF PASS is. The delay line
+The figures below come from the CI run of 2026-12-21 at 16:43 UTC on a clean clone (`.ci/run`,
+which ran `signoff run` on signoff/dline.toml, ending in SIGNOFF PASS with its planted fault
+caught, and on signoff/spodex.toml, ending in SIGNOFF OPEN: 23 of 29 rows met, the six flow rows
+open as signoff/pending lists them, and its three planted faults caught). SIGNOFF OPEN is not a sign-off; only SIGNOFF PASS is. doc/datasheet.md and doc/budget.md were generated from that run's folders by `make datasheet` and `make budget`. The delay line
 and its converter are simulated from the extraction of their layout (extracted), the other leaf
 cells from their schematics with pre-layout junction areas and cparasitic wire loads. The lane ran
 on the codes that the logic trained on the model at the same corner, and every figure names its
@@ -172,28 +172,35 @@ tests/faults/ whose first lines say it is a deliberate test bug.
 | select_pullup_via_dropped | the Via1 on each select pull-up of dline_dec left out | LVS of dline_d2s in signoff/dline.toml |
 
 The model fault's run fails once the window loses more than 0.06 UI, the loss that a duty at
-either limit of the duty row causes. These figures come from runs of each fault on its own
-(`signoff run --only faults` on copies of the configurations, and `signoff sim` at each corner for
-the strobe fault).
+either limit of the duty row causes. The figures in the table come from runs of each fault on its
+own (`signoff run --only faults` on copies of the configurations, and `signoff sim` at each corner
+for the strobe fault). In the CI run above every fault was caught, in 395 s of wall time for the
+three of signoff/spodex.toml and 12 s for the layout one.
+
+`signoff run signoff/dline.toml --release`, finished here at 16:21 UTC, ended in SIGNOFF PASS with
+nothing open. The release view of signoff/spodex.toml has not been run. It would stand on the six
+flow rows, which have no figure yet, and on nothing else in the specification's rows.
 
 ## Cost of the sign-off
 
 | bench | what it runs | CPU a run |
 |---|---|---|
-| lane | the block benches with a 32-tap table, training, the transistor lane (85 ns) and the model's eye | 18.4 to 24.7 min |
-| model | TX, steps, sampler, jitter, the full 128-code sweep, strobe path at code 0, training in Verilator, window, scan | 13.1 to 15.0 min |
-| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 2.2 to 3.3 min a corner, 1.4 to 2.0 min a mismatch sample |
+| lane | the block benches with a 32-tap table, training, the transistor lane (85 ns) and the model's eye | 21.9 to 26.0 min |
+| model | TX, steps, sampler, jitter, the full 128-code sweep, strobe path at code 0, training in Verilator, window, scan | 13.5 to 17.9 min |
+| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 2.6 to 3.4 min a corner, 1.4 to 2.0 min a mismatch sample |
 | logic | 13 cases on the model and the reset test, no corners | 0.9 min |
 
 These are the figures of the CI run above, with eight runs at a time on 8 cores and nothing else
 on the machine. The model and lane benches at one corner run the same block decks, so whichever
 reaches a deck first simulates it and the other copies its folder (spodex/simcache.py, keyed by
 the deck with its included netlists and header written in). The lane's own CPU therefore includes
-a varying share of the blocks. The 30 mismatch samples took 52 CPU minutes in all. `signoff run`
-on the two configurations took about 27 minutes, and the whole `.ci/run` 30.1 minutes and 175 CPU
-minutes (174 user, 1.4 system), under the project's 200 CPU minutes. The bench budgets of the
-architecture (strobe 1.5, model 12, lane 20 CPU minutes) are still exceeded by the strobe and
-model benches and by the lane at ss and ff, and the flow and the four faults are not in it yet.
+a varying share of the blocks. The 30 mismatch samples took 56 CPU minutes in all, the rows 28.2
+minutes of wall time and the planted faults 6.6 more. The whole `.ci/run` took 40.5 minutes and
+209 CPU minutes (207 user, 1.9 system), over the 30 minutes and 200 CPU minutes that the project
+allows, so bench_cpu is on the pending list again. The CI run of 14:48 UTC, before the faults and
+the long-run tests were added, took 30.1 minutes and 175 CPU minutes. The bench budgets of the
+architecture (strobe 1.5, model 12, lane 20 CPU minutes) are still exceeded, and the flow is not
+in the run yet.
 
 What was done about it, each step measured on its own:
 
