@@ -1,5 +1,7 @@
-// 16-to-8 gearbox per pin: the low byte of each word leaves on the clk_ser edge in the middle of
-// the clk_word period, the high byte on the next edge, which is aligned with clk_word.
+// 16-to-8 gearbox per pin.
+// The transmit word is registered on clk_word. Its low byte leaves on the clk_ser edge in the
+// middle of the next clk_word period and its high byte on the edge after, which is aligned with
+// clk_word. The half-cycle path into the clk_ser flops is only the byte mux.
 module gearbox #(
   parameter int PINS = 9
 ) (
@@ -10,31 +12,31 @@ module gearbox #(
   output logic [PINS*8-1:0]  ser
 );
 
-  // word toggle, seen one clk_ser edge later to find the middle edge
+  logic [PINS*16-1:0] held;
   logic toggle;
-  logic toggle_seen;
-  logic [PINS*8-1:0] high;
 
   always_ff @(posedge clk_word or negedge rst_n)
-    if (!rst_n) toggle <= 1'b0;
-    else toggle <= ~toggle;
+    if (!rst_n) begin
+      held <= '0;
+      toggle <= 1'b0;
+    end else begin
+      held <= word;
+      toggle <= ~toggle;
+    end
 
-  always_ff @(posedge clk_ser or negedge rst_n) begin
+  // word toggle, seen one clk_ser edge later to find the middle edge
+  logic toggle_seen;
+  logic middle;
+  assign middle = toggle != toggle_seen;
+
+  always_ff @(posedge clk_ser or negedge rst_n)
     if (!rst_n) begin
       toggle_seen <= 1'b0;
-      high <= '0;
       ser <= '0;
     end else begin
       toggle_seen <= toggle;
-      if (toggle != toggle_seen) begin
-        for (int p = 0; p < PINS; p++) begin
-          ser[p*8 +: 8] <= word[p*16 +: 8];
-          high[p*8 +: 8] <= word[p*16+8 +: 8];
-        end
-      end else begin
-        ser <= high;
-      end
+      for (int p = 0; p < PINS; p++)
+        ser[p*8 +: 8] <= middle ? held[p*16 +: 8] : held[p*16+8 +: 8];
     end
-  end
 
 endmodule

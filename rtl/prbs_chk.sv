@@ -1,92 +1,70 @@
 // Checks one sampler's eight bits a word against PRBS7.
-// While seeding, the checker predicts each bit from the last seven it received and counts the run
-// of correct predictions. When counting starts it locks only if that run reached 16 bits; from
-// then on it runs free on its own predictions, so one wrong bit costs exactly one count. A
-// pass also needs a transition in every counted word, because a checker fed a constant predicts
-// it and counts no errors.
+// While seeding, the history holds the last seven bits received, and at the first counted word
+// the checker locks only if each of the last two words followed from the bits before it. From
+// then on it runs free on its own predictions and counts the words with a wrong bit, so one wrong
+// bit costs exactly one count, and an unlocked checker reads 255. A pass also needs a nonzero
+// history, because a checker fed zeros locks to the all-zero state and counts nothing.
 module prbs_chk (
-  input  logic        clk,
-  input  logic        rst_n,
-  input  logic        restart,
-  input  logic        count_en,
-  input  logic        word_valid,
-  input  logic [7:0]  bits,
-  output logic        locked,
-  output logic        all_words_toggled,
-  output logic [15:0] errors
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       restart,
+  input  logic       count_en,
+  input  logic       counting,
+  input  logic [7:0] bits,
+  output logic [6:0] history,
+  output logic [7:0] errors
 );
 
-  localparam int LOCK_RUN = 16;
+  // good words in a row while seeding, up to two
+  logic [1:0] held;
 
-  logic [6:0] history;
-  logic [4:0] run;
-  logic       counting;
+  // While seeding, a word whose eight bits all match the prediction from the history is exactly
+  // a word whose every bit follows from the seven received before it.
+  logic [6:0] predicted, received;
+  logic       wrong;
 
-  // one word through the checker: history, run and errors after its eight bits
-  function automatic logic [15:0] check_word(input logic [6:0] history_in, input logic [4:0] run_in,
-                                             input logic free, input logic [7:0] word);
-    logic [6:0] h;
-    logic [4:0] r;
-    logic [3:0] e;
-    logic       predicted;
-    h = history_in;
-    r = run_in;
-    e = '0;
+  always_comb begin
+    predicted = history;
+    wrong = 1'b0;
     for (int i = 0; i < 8; i++) begin
-      predicted = h[5] ^ h[6];
-      if (free) begin
-        if (word[i] != predicted) e = e + 4'd1;
-        h = {h[5:0], predicted};
-      end else begin
-        if (word[i] == predicted) r = (r == 5'd31) ? r : r + 5'd1;
-        else r = '0;
-        h = {h[5:0], word[i]};
-      end
+      wrong |= bits[i] ^ predicted[5] ^ predicted[6];
+      predicted = {predicted[5:0], predicted[5] ^ predicted[6]};
     end
-    return {h, r, e};
-  endfunction
+    for (int j = 0; j < 7; j++) received[j] = bits[7 - j];
+  end
 
-  logic [15:0] seeding, running;
-  assign seeding = check_word(history, run, 1'b0, bits);
-  assign running = check_word(history, run, 1'b1, bits);
+  // the error count one higher, held at 255
+  logic [7:0] counted;
+  always_comb begin
+    logic carry;
+    carry = wrong && errors != 8'hFF;
+    for (int i = 0; i < 8; i++) begin
+      counted[i] = errors[i] ^ carry;
+      carry &= errors[i];
+    end
+  end
+
+  // A checker that starts counting unlocked holds 255 from then on, so it runs free as well.
+  logic judged;
+  assign judged = counting || (count_en && held[1]);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) history <= '0;
+    else history <= judged ? predicted : received;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      history <= '0;
-      run <= '0;
-      counting <= 1'b0;
-      locked <= 1'b0;
-      all_words_toggled <= 1'b0;
+      held <= '0;
       errors <= '0;
     end else if (restart) begin
-      run <= '0;
-      counting <= 1'b0;
-      locked <= 1'b0;
-      all_words_toggled <= 1'b1;
+      held <= '0;
       errors <= '0;
-    end else if (word_valid) begin
-      // lock decision at the first counted word, before its bits are judged
-      if (count_en && !counting) begin
-        counting <= 1'b1;
-        locked <= (run >= 5'(LOCK_RUN));
-        if (run >= 5'(LOCK_RUN)) begin
-          history <= running[15:9];
-          errors <= 16'(running[3:0]);
-        end else begin
-          errors <= 16'hFFFF;
-        end
-        if (bits == 8'h00 || bits == 8'hFF) all_words_toggled <= 1'b0;
-      end else begin
-        if (counting && locked) begin
-          history <= running[15:9];
-          if (count_en)
-            errors <= (errors > 16'hFFFF - 16'(running[3:0])) ? 16'hFFFF : errors + 16'(running[3:0]);
-        end else begin
-          history <= seeding[15:9];
-          run <= seeding[8:4];
-        end
-        if (counting && count_en && (bits == 8'h00 || bits == 8'hFF)) all_words_toggled <= 1'b0;
-      end
+    end else begin
+      if (wrong) held <= '0;
+      else if (!held[1]) held <= held + 2'd1;
+
+      // the count starts from the zero that the restart left
+      if (count_en) errors <= judged ? counted : 8'hFF;
     end
   end
 

@@ -7,7 +7,8 @@
 // | 0x04        | STATUS    | 0 done, 1 fail, 2 timeout, 7:4 phase, 11:8 bit slip, 12 scan done |
 // | 0x08        | DLY       | 6:0 trained code, 22:16 override                                |
 // | 0x0C-0x2C   | VREF0-8   | 5:0 trained code, 21:16 override                                |
-// | 0x30-0x50   | ERR0-8    | 15:0 even sampler errors, 31:16 odd sampler errors (saturating) |
+// | 0x30-0x50   | ERR0-8    | 15:0 even sampler errors, 31:16 odd sampler errors, each the    |
+// |             |           | words with a wrong bit, saturating at 255                       |
 // | 0x54        | SCAN      | 6:0 delay code, 13:8 Vref code, 19:16 log2 of checked words,    |
 // |             |           | 31 done; a write starts one scan point                          |
 module regs #(
@@ -41,7 +42,7 @@ module regs #(
   input  logic               scan_done,
   input  logic [6:0]         trained_dly,
   input  logic [PINS*6-1:0]  trained_vref,
-  input  logic [PINS*32-1:0] errors
+  input  logic [PINS*16-1:0] errors
 );
 
   localparam logic [5:0] CTRL = 6'h00, STATUS = 6'h01, DLY = 6'h02, VREF0 = 6'h03,
@@ -104,7 +105,7 @@ module regs #(
         if (index == VREF0 + 6'(p))
           read_data <= {10'd0, vref_override[p*6 +: 6], 10'd0, trained_vref[p*6 +: 6]};
         if (index == ERR0 + 6'(p))
-          read_data <= errors[p*32 +: 32];
+          read_data <= {8'd0, errors[p*16+8 +: 8], 8'd0, errors[p*16 +: 8]};
       end
       if (index == SCAN)
         read_data <= {scan_done, 11'd0, scan_words_log2, 2'd0, scan_vref, 1'b0, scan_dly};

@@ -4,7 +4,8 @@
 // the word alignment. Where a step finds nothing, the whole sequence starts again with every Vref
 // at the lower and then the upper quarter point (or the reverse order), round and round, until the
 // watchdog ends training at 96 us with STATUS.timeout and STATUS.fail set and the codes at their
-// defaults. Every tried code is one trial: 8 words to settle and 16 words checked.
+// defaults. Every tried code is one trial of 8 words to settle and 16 checked, and a 16-bit
+// signature of the even checkers' states at its end tells the delay search which bits were taken.
 module seq #(
   parameter int PINS = 9,
   parameter int SETTLE_WORDS = 250,
@@ -25,11 +26,12 @@ module seq #(
   input  logic [6:0]         scan_dly,
   input  logic [5:0]         scan_vref,
 
-  // checkers and received words
+  // checkers
   input  logic [PINS-1:0]    pin_pass,
-  input  logic [PINS*16-1:0] raw,
+  input  logic [PINS*7-1:0]  states,
   output logic               check_restart,
   output logic               check_count,
+  output logic               check_counting,
   output logic               prbs_restart,
 
   // word alignment
@@ -37,7 +39,7 @@ module seq #(
   output logic               align_clear,
   output logic               align_search,
 
-  // transmit source: 0 user data, 1 PRBS, 2 zeros, 3 ones
+  // transmit source: 0 user data, 1 PRBS, 2 zeros on DQ0, 3 ones on DQ0
   output logic [1:0]         tx_source,
 
   output logic [6:0]         dly_code,
@@ -56,21 +58,34 @@ module seq #(
   localparam logic [5:0] VREF_MID = 6'd32, VREF_LOW = 6'd16, VREF_HIGH = 6'd48;
   localparam logic [6:0] DLY_DEFAULT = 7'd64;
 
+  localparam int WAIT_BITS = $clog2(SETTLE_WORDS > ALIGN_WORDS ? SETTLE_WORDS : ALIGN_WORDS);
+  localparam int WATCHDOG_BITS = $clog2(WATCHDOG_WORDS);
+
   logic [1:0]  attempt;
-  logic [15:0] watchdog;
-  logic [15:0] wait_count;
+  logic [WATCHDOG_BITS-1:0] watchdog;
+  logic [WAIT_BITS-1:0] wait_count;
   logic [5:0]  vref_common;
-  logic [PINS*6-1:0] vref_found;
 
   // trial timer
   logic        trial_stop;
   logic        trial_active;
   logic        trial_seen;
   logic [15:0] trial_word;
-  logic [15:0] trial_length;
+  logic [15:0] trial_last;
   logic        trial_begin;
   logic        trial_done;
-  logic [PINS*16-1:0] snapshot;
+  logic [15:0] snapshot;
+
+  // Signature of the received PRBS phase: each pin's even checker state, rotated by seven bits a
+  // pin and folded by XOR into 16 bits. The checkers run free on what they locked to, so the
+  // state at the end of a passing trial says which bits the samplers took.
+  logic [15:0] signature;
+  always_comb begin
+    signature = '0;
+    for (int p = 0; p < PINS; p++)
+      for (int j = 0; j < 7; j++)
+        signature[(7 * p + j) % 16] ^= states[p*7 + j];
+  end
 
   // mission PRBS check
   logic prbs_en_seen;
@@ -84,6 +99,12 @@ module seq #(
                          || mission_begin;
   assign prbs_restart = check_restart;
   assign check_count = (trial_active && trial_word >= 16'(TRIAL_SETTLE)) || mission_count;
+
+  // counted words since the checkers' restart
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) check_counting <= 1'b0;
+    else if (check_restart) check_counting <= 1'b0;
+    else if (check_count) check_counting <= 1'b1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -100,10 +121,10 @@ module seq #(
       trial_seen <= 1'b0;
       trial_word <= '0;
     end else if (trial_active) begin
-      if (trial_word == trial_length - 16'd1) begin
+      if (trial_word == trial_last) begin
         trial_word <= '0;
         trial_seen <= 1'b1;
-        snapshot <= raw;
+        snapshot <= signature;
       end else begin
         trial_word <= trial_word + 16'd1;
       end
@@ -168,7 +189,7 @@ module seq #(
     case (phase)
       DELAY, DELAY2: retry = dly_finished && !dly_found;
       VREF:          retry = vref_finished && !vref_found_all;
-      ALIGN:         retry = !align_found && wait_count == 16'(ALIGN_WORDS - 1);
+      ALIGN:         retry = !align_found && wait_count == WAIT_BITS'(ALIGN_WORDS - 1);
       default:       retry = 1'b0;
     endcase
 
@@ -179,16 +200,13 @@ module seq #(
       watchdog <= '0;
       wait_count <= '0;
       vref_common <= VREF_MID;
-      vref_found <= {PINS{VREF_MID}};
-      trained_dly <= DLY_DEFAULT;
-      trained_vref <= {PINS{VREF_MID}};
       done <= 1'b0;
       fail <= 1'b0;
       timeout <= 1'b0;
       scan_done <= 1'b0;
       trial_begin <= 1'b0;
       trial_stop <= 1'b0;
-      trial_length <= 16'(TRIAL_SETTLE + TRIAL_CHECK);
+      trial_last <= 16'(TRIAL_SETTLE + TRIAL_CHECK - 1);
       dly_start <= 1'b0;
       vref_start <= 1'b0;
       align_clear <= 1'b1;
@@ -198,7 +216,7 @@ module seq #(
       dly_start <= 1'b0;
       vref_start <= 1'b0;
       align_clear <= 1'b0;
-      if (training) watchdog <= watchdog + 16'd1;
+      if (training) watchdog <= watchdog + 1'b1;
 
       if (start) begin
         phase <= SETTLE;
@@ -206,31 +224,27 @@ module seq #(
         watchdog <= '0;
         wait_count <= '0;
         vref_common <= VREF_MID;
-        trained_dly <= DLY_DEFAULT;
-        trained_vref <= {PINS{VREF_MID}};
         done <= 1'b0;
         fail <= 1'b0;
         timeout <= 1'b0;
         trial_stop <= 1'b1;
         align_clear <= 1'b1;
-      end else if (training && watchdog == 16'(WATCHDOG_WORDS - 1)) begin
+      end else if (training && watchdog == WATCHDOG_BITS'(WATCHDOG_WORDS - 1)) begin
         phase <= TIMEOUT;
         timeout <= 1'b1;
         fail <= 1'b1;
-        trained_dly <= DLY_DEFAULT;
-        trained_vref <= {PINS{VREF_MID}};
         trial_stop <= 1'b1;
       end else begin
         case (phase)
           SETTLE:
-            if (wait_count == 16'(SETTLE_WORDS - 1)) begin
+            if (wait_count == WAIT_BITS'(SETTLE_WORDS - 1)) begin
               wait_count <= '0;
               phase <= DELAY;
               dly_start <= 1'b1;
               trial_begin <= 1'b1;
-              trial_length <= 16'(TRIAL_SETTLE + TRIAL_CHECK);
+              trial_last <= 16'(TRIAL_SETTLE + TRIAL_CHECK - 1);
             end else begin
-              wait_count <= wait_count + 16'd1;
+              wait_count <= wait_count + 1'b1;
             end
 
           DELAY:
@@ -243,7 +257,6 @@ module seq #(
           VREF:
             if (vref_finished && vref_found_all) begin
               phase <= DELAY2;
-              vref_found <= vref_result;
               dly_start <= 1'b1;
               trial_begin <= 1'b1;
             end
@@ -260,10 +273,8 @@ module seq #(
             if (align_found) begin
               phase <= DONE;
               done <= 1'b1;
-              trained_dly <= dly_result;
-              trained_vref <= vref_found;
-            end else if (wait_count != 16'(ALIGN_WORDS - 1)) begin
-              wait_count <= wait_count + 16'd1;
+            end else if (wait_count != WAIT_BITS'(ALIGN_WORDS - 1)) begin
+              wait_count <= wait_count + 1'b1;
             end
 
           IDLE, DONE, TIMEOUT:
@@ -271,7 +282,7 @@ module seq #(
               phase <= SCAN;
               scan_done <= 1'b0;
               trial_begin <= 1'b1;
-              trial_length <= 16'(TRIAL_SETTLE) + (16'd1 << scan_words_log2);
+              trial_last <= 16'(TRIAL_SETTLE - 1) + (16'd1 << scan_words_log2);
             end
 
           SCAN:
@@ -296,24 +307,34 @@ module seq #(
     end
   end
 
-  // codes to the views: searches while training, the scan point, else the trained codes
+  // The trained codes are the searches' results once training is done, else the defaults.
+  assign trained_dly = done ? dly_result : DLY_DEFAULT;
+  assign trained_vref = done ? vref_result : {PINS{VREF_MID}};
+
+  // Codes to the views: searches while training, the scan point, else the trained codes. The
+  // delay search is idle outside its own steps, and its code is then its last result.
+  logic       use_results;
+  logic [5:0] vref_all;
+
+  assign use_results = phase == DELAY2 || phase == ALIGN || phase == DONE;
+
   always_comb begin
-    dly_code = trained_dly;
-    vref_code = trained_vref;
     case (phase)
-      SETTLE: vref_code = {PINS{vref_common}};
-      DELAY:  begin dly_code = dly_trial_code; vref_code = {PINS{vref_common}}; end
-      VREF:   begin dly_code = dly_result; vref_code = {PINS{vref_trial_code}}; end
-      DELAY2: begin dly_code = dly_trial_code; vref_code = vref_found; end
-      ALIGN:  begin dly_code = dly_result; vref_code = vref_found; end
-      SCAN:   begin dly_code = scan_dly; vref_code = {PINS{scan_vref}}; end
-      default: ;
+      SETTLE, DELAY: vref_all = vref_common;
+      VREF:          vref_all = vref_trial_code;
+      SCAN:          vref_all = scan_vref;
+      default:       vref_all = VREF_MID;
     endcase
+    vref_code = use_results ? vref_result : {PINS{vref_all}};
+
+    if (phase == SCAN) dly_code = scan_dly;
+    else if (phase >= DELAY && phase <= DONE) dly_code = dly_trial_code;
+    else dly_code = DLY_DEFAULT;
   end
 
   // transmit source
   always_comb begin
-    if (phase == ALIGN) tx_source = ((wait_count & 16'(MARKER_WORDS)) != 0) ? 2'd3 : 2'd2;
+    if (phase == ALIGN) tx_source = ((wait_count & WAIT_BITS'(MARKER_WORDS)) != 0) ? 2'd3 : 2'd2;
     else if (training || phase == SCAN || (phase == DONE && prbs_en)) tx_source = 2'd1;
     else tx_source = 2'd0;
   end

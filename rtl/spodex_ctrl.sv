@@ -41,7 +41,7 @@ module spodex_ctrl #(
   logic [3:0] slip;
   logic [6:0] trained_dly;
   logic [PINS*6-1:0] trained_vref;
-  logic [PINS*32-1:0] errors;
+  logic [PINS*16-1:0] errors;
 
   regs #(.PINS(PINS)) registers (
     .clk(clk_word), .rst_n, .address(reg_address), .write(reg_write),
@@ -52,13 +52,14 @@ module spodex_ctrl #(
   );
 
   // checkers, one per sampler
-  logic check_restart, check_count, prbs_restart;
+  logic check_restart, check_count, check_counting, prbs_restart;
   logic [PINS-1:0] pin_pass;
+  logic [PINS*7-1:0] even_states;
 
   for (genvar p = 0; p < PINS; p++) begin : pin
     logic [7:0] even_bits, odd_bits;
-    logic even_locked, odd_locked, even_toggled, odd_toggled;
-    logic [15:0] even_errors, odd_errors;
+    logic [6:0] odd_state;
+    logic [7:0] even_errors, odd_errors;
 
     always_comb
       for (int i = 0; i < 8; i++) begin
@@ -67,18 +68,20 @@ module spodex_ctrl #(
       end
 
     prbs_chk even_checker (
-      .clk(clk_word), .rst_n, .restart(check_restart), .count_en(check_count), .word_valid(1'b1),
-      .bits(even_bits), .locked(even_locked), .all_words_toggled(even_toggled), .errors(even_errors)
+      .clk(clk_word), .rst_n, .restart(check_restart), .count_en(check_count),
+      .counting(check_counting), .bits(even_bits), .history(even_states[p*7 +: 7]),
+      .errors(even_errors)
     );
 
     prbs_chk odd_checker (
-      .clk(clk_word), .rst_n, .restart(check_restart), .count_en(check_count), .word_valid(1'b1),
-      .bits(odd_bits), .locked(odd_locked), .all_words_toggled(odd_toggled), .errors(odd_errors)
+      .clk(clk_word), .rst_n, .restart(check_restart), .count_en(check_count),
+      .counting(check_counting), .bits(odd_bits), .history(odd_state), .errors(odd_errors)
     );
 
-    assign pin_pass[p] = even_locked && odd_locked && even_toggled && odd_toggled
-                         && even_errors == 16'd0 && odd_errors == 16'd0;
-    assign errors[p*32 +: 32] = {odd_errors, even_errors};
+    // an unlocked checker reads 255, and one locked to zeros keeps a zero history
+    assign pin_pass[p] = even_errors == 8'd0 && odd_errors == 8'd0 && even_states[p*7 +: 7] != 7'd0
+                         && odd_state != 7'd0;
+    assign errors[p*16 +: 16] = {odd_errors, even_errors};
   end
 
   // sequencer and searches
@@ -89,8 +92,8 @@ module spodex_ctrl #(
 
   seq #(.PINS(PINS)) sequencer (
     .clk(clk_word), .rst_n, .start, .retry_upper_first, .prbs_en, .scan_en, .scan_start,
-    .scan_words_log2, .scan_dly, .scan_vref, .pin_pass, .raw(rx_word),
-    .check_restart, .check_count, .prbs_restart,
+    .scan_words_log2, .scan_dly, .scan_vref, .pin_pass, .states(even_states),
+    .check_restart, .check_count, .check_counting, .prbs_restart,
     .align_found, .align_clear, .align_search, .tx_source,
     .dly_code(trial_dly), .vref_code(trial_vref), .trained_dly, .trained_vref,
     .done, .fail, .timeout, .phase, .scan_done
@@ -129,7 +132,7 @@ module spodex_ctrl #(
   logic [PINS*16-1:0] tx_word;
 
   prbs_gen #(.PINS(PINS)) generator (
-    .clk(clk_word), .rst_n, .restart(prbs_restart), .advance(1'b1), .word(prbs_word)
+    .clk(clk_word), .rst_n, .restart(prbs_restart), .word(prbs_word)
   );
 
   dbi_enc encoder (
@@ -137,45 +140,53 @@ module spodex_ctrl #(
     .data(tx_user), .dq(tx_dq), .dbi(tx_dbi)
   );
 
+  // The alignment marker goes on DQ0 alone; the other pins carry PRBS meanwhile.
   always_comb begin
-    case (tx_source)
-      2'd1: tx_word = prbs_word;
-      2'd2: tx_word = '0;
-      2'd3: tx_word = '1;
-      default: begin
-        for (int j = 0; j < 8; j++)
-          for (int k = 0; k < 16; k++)
-            tx_word[j*16 + k] = tx_dq[8*k + j];
-        tx_word[DBI_PIN*16 +: 16] = tx_dbi;
-      end
-    endcase
+    if (tx_source == 2'd0) begin
+      for (int j = 0; j < 8; j++)
+        for (int k = 0; k < 16; k++)
+          tx_word[j*16 + k] = tx_dq[8*k + j];
+      tx_word[DBI_PIN*16 +: 16] = tx_dbi;
+    end else begin
+      tx_word = prbs_word;
+      if (tx_source[1]) tx_word[15:0] = {16{tx_source[0]}};
+    end
   end
 
   gearbox #(.PINS(PINS)) serializer_feed (
     .clk_word, .clk_ser, .rst_n, .word(tx_word), .ser(tx_ser)
   );
 
-  // receive words
-  logic [PINS*16-1:0] aligned;
+  // receive words, DBI-decoded and then aligned
   logic [127:0] rx_dq;
   logic [127:0] rx_data;
+  logic [127:0] rx_plain;
+  logic [127:0] rx_aligned;
 
-  word_align #(.PINS(PINS)) alignment (
-    .clk(clk_word), .rst_n, .clear(align_clear), .search(align_search), .raw(rx_word),
-    .found(align_found), .slip, .aligned
+  always_comb
+    for (int j = 0; j < 8; j++)
+      for (int k = 0; k < 16; k++)
+        rx_dq[8*k + j] = rx_word[j*16 + k];
+
+  dbi_dec decoder (
+    .enable(dbi_en), .dq(rx_dq), .dbi(rx_word[DBI_PIN*16 +: 16]), .data(rx_data)
   );
 
   always_comb
     for (int j = 0; j < 8; j++)
       for (int k = 0; k < 16; k++)
-        rx_dq[8*k + j] = aligned[j*16 + k];
+        rx_plain[j*16 + k] = rx_data[8*k + j];
 
-  dbi_dec decoder (
-    .enable(dbi_en), .dq(rx_dq), .dbi(aligned[DBI_PIN*16 +: 16]), .data(rx_data)
+  word_align #(.PINS(8)) alignment (
+    .clk(clk_word), .rst_n, .clear(align_clear), .search(align_search), .marker(rx_word[15:0]),
+    .words(rx_plain), .found(align_found), .slip, .aligned(rx_aligned)
   );
 
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) rx_user <= '0;
-    else rx_user <= rx_data;
+    else
+      for (int j = 0; j < 8; j++)
+        for (int k = 0; k < 16; k++)
+          rx_user[8*k + j] <= rx_aligned[j*16 + k];
 
 endmodule
