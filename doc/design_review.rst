@@ -189,3 +189,15 @@ its case is listed in signoff/pending until the test exists.
      - The faster loop settles in 9.7 ns with ff devices and wcs passives at -40 C, and the lane
        finds dcc's settling in the trim and compares from there.
      - The lane's trim_settled_ns at every corner, and `make crossed`.
+   * - DR25
+     - The logic synthesised to 19,271 cells in the kit's mapping, and the flow spent its
+       global-routing repair on a half-cycle path from tx_user through dbi_enc into the
+       gearbox (about -5 ns at slow). Detailed routing did not finish in 60 CPU minutes.
+     - Blocks the six flow rows
+     - The transmit word is registered on clk_word after DBI, so only the gearbox's byte mux
+       sits on the half cycle. The checkers, searches, PRBS generator and alignment were
+       rewritten to 8,682 cells, and global routing cuts Metal2's capacity hardest. The flow
+       routes on up to four threads.
+     - The flow bench in signoff/spodex.toml (route violations, setup and hold slack at slow and
+       fast, derate, cells and cpu_s). The cell count stays over the 7,000 of the flow's budget
+       and is listed in signoff/pending (flow_cells).

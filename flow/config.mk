@@ -22,8 +22,15 @@ export TNS_END_PERCENT = 100
 # abc maps against the clk_word period
 export ABC_CLOCK_PERIOD_IN_PS = 8000
 
+# Cells are spread evenly over the core and kept a site apart, which eases pin access on Metal2.
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+export PLACE_DENSITY = 0.45
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# The core rows reach the power ring on the left and right through via stacks on Metal2 to Metal5.
+# The kit's margin leaves 1 um between the ring and the die's edge, too little for a wire from a
+# side pin to step off its track before the stacks, so the margin is widened.
+export CORE_MARGIN = 20
 
 # The kit's tracks miss the cell grid, which slows the router threefold.
 export MAKE_TRACKS = $(SPODEX_FLOW)/tracks.tcl
@@ -40,8 +47,9 @@ export POST_CTS_TCL = $(SPODEX_FLOW)/post_cts.tcl
 # decap cells left out of the fill
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 
-# one thread, so that the CPU budget holds on a shared machine
-export NUM_CORES = 1
+# Threads idle at a barrier spin by default, which the CPU budget counts, so they are told to sleep.
+export NUM_CORES = 4
+export OMP_WAIT_POLICY = PASSIVE
 
 # The flow's own metrics and IR-drop reports are left out to keep within the CPU budget,
 # and the figures come from report.tcl instead.

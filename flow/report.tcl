@@ -24,3 +24,9 @@ puts $figures "setup_slack_ns [format %.4f [worst_slack -max]]"
 puts $figures "hold_slack_ns [format %.4f [worst_slack -min]]"
 puts $figures "end"
 close $figures
+
+# antenna check of the final layout, which needs no Liberty
+set antennas [open $reports/spodex_antennas.txt w]
+puts $antennas "antenna_nets [check_antennas -report_file $reports/spodex_antennas.rpt]"
+puts $antennas "end"
+close $antennas

@@ -54,11 +54,11 @@ def read_drc_report(path):
     return count
 
 
-def read_timing_report(path):
-    """The corner and its worst setup and hold slacks (ns) from the report script's file."""
+def read_figures_file(path, names, what):
+    """The 'name value' lines of a file that the report script wrote, up to its 'end' line."""
     path = Path(path)
     if not path.is_file():
-        raise FlowError(f"{path}: no timing report")
+        raise FlowError(f"{path}: no {what}")
     entries = {}
     ended = False
     for number, line in enumerate(path.read_text().splitlines(), 1):
@@ -75,8 +75,14 @@ def read_timing_report(path):
         entries[words[0]] = words[1]
     if not ended:
         raise FlowError(f"{path}: ends without 'end'")
-    if set(entries) != {"corner", "setup_slack_ns", "hold_slack_ns"}:
+    if set(entries) != set(names):
         raise FlowError(f"{path}: holds {sorted(entries)}")
+    return entries
+
+
+def read_timing_report(path):
+    """The corner and its worst setup and hold slacks (ns) from the report script's file."""
+    entries = read_figures_file(path, ("corner", "setup_slack_ns", "hold_slack_ns"), "timing report")
     if entries["corner"] not in CORNERS:
         raise FlowError(f"{path}: unknown corner {entries['corner']!r}")
     report = {"corner": entries["corner"]}
@@ -89,6 +95,14 @@ def read_timing_report(path):
             raise FlowError(f"{path}: {name} is {entries[name]}, so no path was timed")
         report[name] = value
     return report
+
+
+def read_antenna_report(path):
+    """Nets of the final layout that break an antenna rule, as the report script counted them."""
+    entries = read_figures_file(path, ("antenna_nets",), "antenna report")
+    if not re.fullmatch(r"\d+", entries["antenna_nets"]):
+        raise FlowError(f"{path}: antenna_nets is {entries['antenna_nets']!r}")
+    return int(entries["antenna_nets"])
 
 
 def read_derate(path):
@@ -199,6 +213,8 @@ def run_reports(work):
     results_dir = work / "results" / PLATFORM / DESIGN / "base"
     if not (results_dir / "6_final.odb").is_file():
         raise FlowError(f"{results_dir}: no 6_final.odb")
+    antennas = reports_dir / "spodex_antennas.txt"
+    antennas.unlink(missing_ok=True)
     reports = []
     derates = []
     for corner in CORNERS:
@@ -212,7 +228,11 @@ def run_reports(work):
             raise FlowError(f"the {corner} run wrote corner {report['corner']}")
         reports.append(report)
         derates.append(read_derate(reports_dir / f"spodex_timing_{corner}.sdc"))
-    figures = {"route_violations": read_drc_report(reports_dir / "5_route_drc.rpt")}
+    # an antenna violation left in the layout counts as a routing violation too
+    drc = read_drc_report(reports_dir / "5_route_drc.rpt")
+    antenna = read_antenna_report(antennas)
+    figures = {"route_violations": drc + antenna, "route_drc_violations": drc,
+               "antenna_violations": antenna}
     figures.update(corner_figures(reports))
     figures["derate_pct"] = min(derates)
     figures["synth_cells"] = read_synth_cells(reports_dir / "synth_stat.txt")

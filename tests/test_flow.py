@@ -63,6 +63,28 @@ def test_timing_bad_report_fails(name, message):
         flow.read_timing_report(CASES / name)
 
 
+# antenna check of the final layout
+
+def test_antennas_known():
+    assert flow.read_antenna_report(CASES / "flow_antennas_three.txt") == 3
+
+
+def test_antennas_clean():
+    assert flow.read_antenna_report(CASES / "flow_antennas_clean.txt") == 0
+
+
+@pytest.mark.parametrize("name, message", [
+    ("flow_antennas_garbled.txt", "antenna_nets is 'three'"),
+    ("flow_antennas_negative.txt", "antenna_nets is '-3'"),
+    ("flow_antennas_short.txt", "without 'end'"),
+    ("flow_antennas_none.txt", "no antenna report"),
+    ("flow_timing_slow.txt", "holds"),
+])
+def test_antennas_bad_report_fails(name, message):
+    with pytest.raises(FlowError, match=message):
+        flow.read_antenna_report(CASES / name)
+
+
 # derates as the timer wrote them
 
 def test_derate_known():

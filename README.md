@@ -253,16 +253,18 @@ simulate its extraction. The levels above are hand-written SPICE.
 | seq | logic | reset, delay search, Vref search, second delay search, done, with a watchdog at 96 us |
 | dly_search | logic | coarse pass over 32 taps, fine pass around the edges of the longest run, centre of the run |
 | vref_search | logic | every pin's Vref code stepped at the trained delay, centre of each pin's pass region |
-| prbs_gen, prbs_chk | logic | PRBS7 on every pin, one self-seeded checker for each sampler |
-| dbi_enc, dbi_dec | logic | DBI-AC over the eight DQ bits of each beat, a one-bit mux chain |
-| gearbox, word_align | logic | 16 to 8 bits a pin at 250 MHz, and one common bit slip on all nine pins |
+| prbs_gen, prbs_chk | logic | PRBS7 on every pin from one shared state, each pin a fixed shift of it, and one self-seeded checker for each sampler that counts words with a wrong bit |
+| dbi_enc, dbi_dec | logic | DBI-AC over the eight DQ bits of each beat, the one-bit choice chain composed as a parallel prefix |
+| gearbox, word_align | logic | the transmit word registered on clk_word and handed out as two bytes a pin at 250 MHz, and one common bit slip found on DQ0 and applied to the eight DQ pins after DBI decoding |
 | regs | logic | CTRL, STATUS, DLY, VREF0-8, ERR0-8 and SCAN |
 
 The logic runs on clk_word at 125 MHz. A code passes only where both checkers of every pin locked
-and every checked word held a transition, so a dead or stuck pin never passes. The delay search
+to a nonzero PRBS7 state and counted no errored word, so a dead or stuck pin never passes (a
+checker fed zeros locks to the all-zero state). The delay search
 also ends a passing run where the received PRBS phase changes, so a gap narrower than one tap
-cannot join two eyes. After the last delay search a marker word sets one bit slip on all nine pins
-ahead of dbi_dec, so user words arrive unrotated. A delay-code change can cut or stretch one
+cannot join two eyes. After the last delay search a marker on DQ0 sets one bit slip for every pin,
+which is applied after DBI decoding (all pins share the slip, so a DQ beat and its DBI bit stay
+paired), and user words arrive unrotated. A delay-code change can cut or stretch one
 sampler clock pulse, so the logic raises dcc_hold one word before the new code reaches the line
 and drops it four words after the last change, and dcc keeps its trim meanwhile. With no window at all, the sequencer retries
 with every Vref at the lower and then the upper quarter point until the watchdog ends training at
@@ -274,7 +276,7 @@ with every Vref at the lower and then the upper quarter point until the watchdog
 | 0x04 | STATUS | 0 done, 1 fail, 2 timeout, 7:4 phase, 11:8 bit slip, 12 scan done |
 | 0x08 | DLY | 6:0 trained code, 22:16 override |
 | 0x0C to 0x2C | VREF0 to VREF8 | 5:0 trained code, 21:16 override |
-| 0x30 to 0x50 | ERR0 to ERR8 | 15:0 even sampler errors, 31:16 odd sampler errors, saturating |
+| 0x30 to 0x50 | ERR0 to ERR8 | 15:0 even sampler errors, 31:16 odd sampler errors, each the words with a wrong bit, saturating at 255 |
 | 0x54 | SCAN | 6:0 delay code, 13:8 Vref code, 19:16 log2 of checked words, 31 done |
 
 The model (spodex/linkmodel.py, spodex/stateye.py) takes its parameters from the block benches at
@@ -286,9 +288,9 @@ Icarus, and the reset test runs in Icarus.
 ## Set-up
 
 The project needs the machine's ngspice 45, xschem, Magic, KLayout with its Python module
-(`$PYTHON_EXE`), Icarus Verilog 13, Verilator, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with numpy and matplotlib, and `signoff`, the sign-off command
-installed on this machine. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF
+(`$PYTHON_EXE`), Icarus Verilog 13, Verilator, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`,
+the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and matplotlib, and `signoff`, the
+sign-off command installed on this machine. Only a `signoff run` that ends in SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
 | command | what it does |
@@ -304,6 +306,7 @@ OPEN means that everything that failed is on the pending list, signoff/pending, 
 | `make lane-quiet CORNER=tt` | the lane with both aggressors held low against the model without crosstalk, outside CI |
 | `make lane-long CORNER=ss` | the lane on trained codes over three PRBS7 starts side by side, at least 1016 bits, recorded in doc/lane_long.md |
 | `make bathtub CORNER=tt` | the model's bathtubs at the trained codes of a model run, doc/plots/bathtub_tt.png |
+| `make flow` | the logic through the kit's stock OpenROAD flow into build/flow, then its route violations and its slack at the slow and fast corners |
 | `make budget` | the energy and timing budget from a finished `signoff run` (doc/budget.md) |
 | `make datasheet` | doc/datasheet.md from the tables of a finished `signoff run` on each configuration |
 | `make check` | the test command: netlists and layout, unit tests, then `signoff run` on every configuration in signoff/ |

@@ -395,16 +395,57 @@ their own short run.
 
 ## Flow
 
-**The DBI encoder sits on a half-cycle path.** tx_user runs through dbi_enc's inversion chain and
-popcount, all combinational, into the tx_word mux and on to the gearbox, which captures on the
-clk_ser edge half a clk_word period later. That gives 4 ns for about 5.5 ns of logic at the slow
-corner, and the flow's repair read -4.4 ns after the clock tree and -5.0 ns after global routing.
-clk_word's own paths meet at +0.10 ns. Not fixed yet: the encoder's output needs a register on
-clk_word ahead of the gearbox, which costs a word of latency. The two clock trees also come out
-about 1 ns apart (clk_word 1.28 to 1.59 ns of latency, clk_ser 0.48 to 0.55 ns).
+**The DBI encoder sat on a half-cycle path.** tx_user ran through dbi_enc's inversion chain and
+popcounts, all combinational, into the gearbox, which captured on the clk_ser edge half a clk_word
+period later. That gave 4 ns for about 5.5 ns of logic at the slow corner, and the flow's repair
+read -4.4 ns after the clock tree and -5.0 ns after global routing. The transmit word is now
+registered on clk_word after DBI and the source mux, so only the byte mux of the gearbox sits on
+the half cycle. The gearbox's own 72-bit high-byte register went with it, and the word leaves a
+clk_word period later than before.
 
-**The flow does not fit its budget.** The logic synthesises to 19,271 cells (2,289 flip-flops). On
-one thread, repair_timing spent 19.6 CPU minutes in global routing on the path above, and detailed
-routing passed 40 CPU minutes at 70 % of its first iteration with 2,685 violations open, against
-the flow's 15 CPU minutes. Area-oriented synthesis and placement without timing saved about a
-minute. The bench stays out of signoff/spodex.toml until the path is registered and the run fits.
+**The logic did not fit its flow.** It synthesised to 19,271 cells (2,289 flip-flops), and on one
+thread detailed routing passed 40 CPU minutes at 70 % of its first iteration with 2,685
+violations open. The logic was rewritten to 8,682 cells in the kit's mapping (17,152 to 7,477 in
+Yosys's generic mapping):
+
+| block | before | after | change |
+|---|---|---|---|
+| prbs_chk, each of 18 | 445 | 110 | a 2-bit count of self-consistent words replaces the run counter, and the count is of errored words, 8 bits |
+| dly_search | 2,614 | 803 | 16-bit signatures of the received words instead of three 144-bit snapshots |
+| vref_search | 3,073 | 760 | every pin's run state in two rings with one update datapath each |
+| prbs_gen | 900 | 245 | one PRBS7 state for all pins, each pin a fixed shift of it |
+| word_align | 1,445 | 790 | DBI decoding before the slip, so eight pins shift, and a marker on DQ0 alone |
+| regs | 711 | 628 | 8-bit error fields |
+
+The per-block figures come from the flow's synthesis steps run on one module at a time, which
+land within 3 % of the whole flow.
+
+**Detailed routing fought over Metal2 and the side pins.** Each run below routed the 8,682-cell
+logic to no violation with positive slack at both corners, on four threads, and is counted in CPU
+over every thread.
+
+| flow settings | CPU | wall |
+|---|---|---|
+| Metal2 kept out of global routing (adjustment 1.0, Metal3 0.3, Metal4 and Metal5 0.1), placement density 0.60 | 19.2 min | 6.4 min |
+| as above, placement density 0.45 and one free site beside every cell | 15.4 min | 5.7 min |
+| as above, pins kept off the left and right edges | 15.0 min | 5.5 min |
+| pins on every edge again, with 20 um between the core and the die's edge | 9.5 min | 3.8 min |
+
+With the kit's 1 um margin a wire from a side pin had no room to step off its track before the
+via stacks that join the core rows to the power ring, which cost the router up to fourteen
+iterations. Threads that wait at a barrier spin by default and count as CPU, so the flow sets
+OMP_WAIT_POLICY to PASSIVE.
+
+**The logic stays over 7,000 cells.** The parts that every checker, the encoder, the shifter and
+the transmit register need add up to about 7,000 cells on their own, because ABC adds a buffer to
+every net that drives five or more loads (1,289 of them) and the kit has no enable flip-flop. Three
+further cuts were tried and measured. Counting wrong bits instead of errored words at 8 bits costs
+197 cells a checker against 110, about 1,000 in all. ABC's area script gave 9,571 cells, and a
+smaller ABC load or a longer clock period gave no change. Counters of 4 bits would give 7,892
+cells and lose the scan's error counts above 15. The flow met its CPU budget at 8,682 cells, so
+the cell count is left on the pending list (flow_cells) and not pressed further.
+
+**The last Vref results were written while the next search started.** With two rings of five
+and four pins, the last code's results reached the result register five words after its trial,
+and the second delay search drove them to the DACs from its first word. vref_search now raises
+finished only after the rings have passed every pin, which adds five words to training.
