@@ -23,10 +23,12 @@ standard.
 
 ## Results
 
-The figures below come from the CI run of 2026-12-21 at 16:43 UTC on a clean clone (`.ci/run`,
-which ran `signoff run` on signoff/dline.toml, ending in SIGNOFF PASS with its planted fault
-caught, and on signoff/spodex.toml, ending in SIGNOFF OPEN: 23 of 29 rows met, the six flow rows
-open as signoff/pending lists them, and its three planted faults caught). SIGNOFF OPEN is not a sign-off; only SIGNOFF PASS is. doc/datasheet.md and doc/budget.md were generated from that run's folders by `make datasheet` and `make budget`. The delay line
+The figures below come from `signoff run signoff/spodex.toml --release`, started on
+2026-12-22 at 00:24 UTC in the working tree, which ended in SIGNOFF PASS: all 29 rows met at
+every corner they name and its three planted faults caught. The drawn block's own configuration,
+signoff/dline.toml, ended in SIGNOFF PASS under `--release` at 22:42 UTC the evening before, with
+its planted fault caught. Only SIGNOFF PASS is a sign-off. doc/datasheet.md and doc/budget.md were
+generated from those two runs' folders by `make datasheet` and `make budget`. The delay line
 and its converter are simulated from the extraction of their layout (extracted), the other leaf
 cells from their schematics with pre-layout junction areas and cparasitic wire loads. The lane ran
 on the codes that the logic trained on the model at the same corner, and every figure names its
@@ -51,8 +53,9 @@ view.
 | even and odd sampler offset difference from the scan | stretch, no limit | 3.8 mV | 2.2 mV | -5.1 mV | model |
 | logic bench: failures, cases, time-outs in no-window cases | 0, at least 2, at least 1 | 0, 13, 5 | | | logic on the model |
 | outputs unknown after reset, in Icarus | 0 | 0 | | | logic |
-| driver switching energy saved by DBI-AC on PRBS data | stretch, at least 12 % | 14.9 % | | | logic |
-| routing and slack through the OpenROAD flow | no violation, no negative slack with a 5 % derate | not finished (pending) | | | |
+| driver switching energy saved by DBI-AC on PRBS data | stretch, at least 12 % | 16.5 % | | | logic |
+| route violations through the OpenROAD flow, antenna nets included | 0 | 0 | | | logic, 8,682 cells |
+| setup and hold slack at the flow's slow and fast corners, 5 % derate | at least 0 ns | slow +0.536 and +0.299 ns, fast +1.539 and +0.092 ns | | | logic, routed |
 
 The trained codes were dly 33 and vref 31 at tt, dly 17 and vref 31 at ss, and dly 47 and vref 31
 at ff, and every lane run reported codes_provisional = 0. The lane compared bits from 12.4, 15.6
@@ -60,7 +63,7 @@ and 10.3 ns on, where dcc's trim had settled. The open eye's centre lay within 0
 trained sampling instant at every corner, and the model's own PRBS eye at the same codes,
 patterns and compared window gave the model rows. The window comes from the model's statistical
 eye with Gaussian jitter of the strobe path's .noise and Gaussian noise of the sampler's .noise at
-the sizes in the table. Training took the same 32.96 us at every corner, because each tried code
+the sizes in the table. Training took the same 33.01 us at every corner, because each tried code
 gets a fixed number of words. The mismatch samples start dcc cold at codes 0 and 127, one
 transient each with the samplers as their pin capacitance, read at 18 and 22 ns, while the runs at
 each corner step codes 0, 64 and 127 under hold with the 18 sampler instances.
@@ -73,10 +76,11 @@ At tt the energy splits into 0.79 pJ for the DQ transmitter, 0.16 pJ for the DQ 
 for a ninth of the strobe transmitter and 0.63 pJ for a ninth of the strobe receive path.
 
 The rows that the specification holds on the extracted strobe path (delay line, duty and the slow
-corner's eye) are met on the extracted line at every corner. What is still open is in
-signoff/pending, which CI prints: the flow rows, whose flow is scripted but does not yet fit its
-budget and meets a half-cycle path through the DBI encoder (doc/failures.md, Flow), the sampler's
-budget at slow-cold and its StrongARM, and the strobe bench at one crossed corner.
+corner's eye) are met on the extracted line at every corner. No row of the specification is open.
+What is still open is in signoff/pending, which CI prints, and lies outside the configurations'
+rows: the sampler's budget at slow-cold and its StrongARM, the logic's cell count against the
+flow's budget (8,682 against 7,000, while the flow itself takes about 10 of its 45 CPU minutes),
+the strobe bench at one crossed corner and the whole run's CPU budget.
 Recorded runs outside CI are in doc/crossed.md (`make crossed`, the crossed corners), doc/strobe.md
 (`make dr10`, code steps while the strobe runs, two periods to recover at ss with dcc held) and
 doc/model.md (`make lane-quiet`, the lane with quiet aggressors against the model).
@@ -174,12 +178,14 @@ tests/faults/ whose first lines say it is a deliberate test bug.
 The model fault's run fails once the window loses more than 0.06 UI, the loss that a duty at
 either limit of the duty row causes. The figures in the table come from runs of each fault on its
 own (`signoff run --only faults` on copies of the configurations, and `signoff sim` at each corner
-for the strobe fault). In the CI run above every fault was caught, in 395 s of wall time for the
-three of signoff/spodex.toml and 12 s for the layout one.
+for the strobe fault). In the release runs above every fault was caught, in 206 s of wall time for
+the three of signoff/spodex.toml and 5 s for the layout one.
 
-`signoff run signoff/dline.toml --release`, finished here at 16:21 UTC, ended in SIGNOFF PASS with
-nothing open. The release view of signoff/spodex.toml has not been run. It would stand on the six
-flow rows, which have no figure yet, and on nothing else in the specification's rows.
+The release view was run on both configurations. `signoff run signoff/dline.toml --release`
+(22:42 UTC) and `signoff run signoff/spodex.toml --release` (from 00:24 UTC, 24.2 minutes of wall
+time) each ended in SIGNOFF PASS with nothing open, so no row stands at a release. The items on
+signoff/pending are the project's own budgets and crossed corners, which the configurations do not
+hold.
 
 ## Cost of the sign-off
 
