@@ -141,8 +141,10 @@ its case is listed in signoff/pending until the test exists.
        share their block runs at a corner (spodex/simcache.py), and the strobe mismatch samples
        run two cold starts on lumped sampler loads at a 20 ps step limit. The whole CI run of
        21 December at 14:48 UTC took 175 CPU minutes and 30.1 minutes. With the planted faults it
-       took 209 CPU minutes and 40.5 minutes at 16:43 UTC, still over budget (signoff/pending,
-       bench_cpu), and the flow is not in it yet.
+       took 209 CPU minutes and 40.5 minutes at 16:43 UTC. With the flow added, the CI run of
+       22 December at 00:51 UTC took 98.2 CPU minutes and 18.1 minutes, but the model and lane
+       still share block runs and the mismatch samples exceed their 20 CPU minutes
+       (signoff/pending, bench_cpu).
      - Every command bench prints cpu_s, and the README carries the whole run's CPU and wall time.
    * - DR16
      - Starting dcc from a stored trim skips none of its settling, because the averaging nodes

@@ -28,7 +28,9 @@ The figures below come from `signoff run signoff/spodex.toml --release`, started
 every corner they name and its three planted faults caught. The drawn block's own configuration,
 signoff/dline.toml, ended in SIGNOFF PASS under `--release` at 22:42 UTC the evening before, with
 its planted fault caught. Only SIGNOFF PASS is a sign-off. doc/datasheet.md and doc/budget.md were
-generated from those two runs' folders by `make datasheet` and `make budget`. The delay line
+generated from those two runs' folders by `make datasheet` and `make budget`. The CI run on a
+clean clone of bacd1b5 (from 00:51 UTC, `.ci/run`) ended in SIGNOFF PASS on both configurations
+with every value the same. The delay line
 and its converter are simulated from the extraction of their layout (extracted), the other leaf
 cells from their schematics with pre-layout junction areas and cparasitic wire loads. The lane ran
 on the codes that the logic trained on the model at the same corner, and every figure names its
@@ -191,22 +193,27 @@ hold.
 
 | bench | what it runs | CPU a run |
 |---|---|---|
-| lane | the block benches with a 32-tap table, training, the transistor lane (85 ns) and the model's eye | 21.9 to 26.0 min |
-| model | TX, steps, sampler, jitter, the full 128-code sweep, strobe path at code 0, training in Verilator, window, scan | 13.5 to 17.9 min |
-| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 2.6 to 3.4 min a corner, 1.4 to 2.0 min a mismatch sample |
-| logic | 13 cases on the model and the reset test, no corners | 0.9 min |
+| lane | the block benches with a 32-tap table, training, the transistor lane (85 ns) and the model's eye | 10.1 to 12.3 min |
+| model | TX, steps, sampler, jitter, the full 128-code sweep, strobe path at code 0, training in Verilator, window, scan | 5.3 to 5.5 min |
+| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 1.2 to 1.6 min a corner, 0.8 min a mismatch sample |
+| logic | 13 cases on the model and the reset test, no corners | 0.5 min |
+| flow | the stock OpenROAD flow on the logic, four routing threads, and the reports at slow and fast | 8.8 min |
 
-These are the figures of the CI run above, with eight runs at a time on 8 cores and nothing else
-on the machine. The model and lane benches at one corner run the same block decks, so whichever
-reaches a deck first simulates it and the other copies its folder (spodex/simcache.py, keyed by
-the deck with its included netlists and header written in). The lane's own CPU therefore includes
-a varying share of the blocks. The 30 mismatch samples took 56 CPU minutes in all, the rows 28.2
-minutes of wall time and the planted faults 6.6 more. The whole `.ci/run` took 40.5 minutes and
-209 CPU minutes (207 user, 1.9 system), over the 30 minutes and 200 CPU minutes that the project
-allows, so bench_cpu is on the pending list again. The CI run of 14:48 UTC, before the faults and
-the long-run tests were added, took 30.1 minutes and 175 CPU minutes. The bench budgets of the
-architecture (strobe 1.5, model 12, lane 20 CPU minutes) are still exceeded, and the flow is not
-in the run yet.
+These are the figures of the CI run on a clean clone of bacd1b5, started on 2026-12-22 at
+00:51 UTC (`CI=true bash .ci/run` with no HOME and ../shared beside the clone), with eight runs at
+a time on 8 cores and nothing else on the machine. Both configurations ended in SIGNOFF PASS
+there. The model and lane benches at one corner run the same block decks, so whichever reaches a
+deck first simulates it and the other copies its folder (spodex/simcache.py, keyed by the deck
+with its included netlists and header written in). The lane's own CPU therefore includes a
+varying share of the blocks. The 30 mismatch samples took 23.9 CPU minutes in all, the rows of
+signoff/spodex.toml 13.2 minutes of wall time and its planted faults 2.5 more, and the unit tests
+1.7 minutes. The whole `.ci/run` took 18.1 minutes and 98.2 CPU minutes (96.7 user, 1.5
+system), inside the 30 minutes and 200 CPU minutes that the project allows. The same analog decks
+cost about twice as much in the CI run of 2026-12-21 at 16:43 UTC (40.5 minutes and 209 CPU
+minutes without the flow), so the figures follow the machine as much as the decks. The model,
+lane and strobe benches are inside the architecture's budgets here (10, 20 and 2 CPU minutes a
+corner), but only with the shared block runs, which the project's rules forbid, and the 30
+mismatch samples take 23.9 CPU minutes against their 20, so bench_cpu stays on the pending list.
 
 What was done about it, each step measured on its own:
 
