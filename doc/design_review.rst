@@ -77,8 +77,8 @@ its case is listed in signoff/pending until the test exists.
      - A self-seeded PRBS checker fed all zeros counts no errors, so a dead pin could pass
        training, and one wrong bit raised the other sampler's count too.
      - Blocks no_window_timeout
-     - One checker per sampler, and a code passes only where each checker locked and every word
-       held a transition.
+     - One checker per sampler, and a code passes only where each checker locked to a nonzero
+       PRBS7 state (one fed zeros locks to the all-zero state) and counted no errored word.
      - Logic bench cases: the eye collapsed to its mean in both retry orders, one pin stuck at 0,
        the strobe stopped, samplers at +40 and -40 mV read back from the scan, and one injected
        error raising exactly one count.
@@ -124,8 +124,9 @@ its case is listed in signoff/pending until the test exists.
      - Nothing restores bit and word alignment after training, so with the eye one UI later the
        even sampler takes odd bits and user words arrive rotated by one bit.
      - User data corrupted while training reports done
-     - After the last delay search a marker word is sent, its bit offset found, and one common
-       bit slip applied to all nine pins ahead of dbi_dec.
+     - After the last delay search a marker is sent on DQ0, its bit offset found, and one common
+       bit slip applied to every pin's DBI-decoded word (the pins share the slip, so a DQ beat and
+       its DBI bit stay paired).
      - The logic bench's case that trains on an eye one UI late and compares user words end to
        end.
    * - DR15
