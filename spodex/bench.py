@@ -13,14 +13,11 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import ngspice, simcache
+from . import ngspice
 
 ROOT = ngspice.ROOT
 
 LEVELS = ("ser8", "tx_dq", "tx_dqs", "rx_dq", "dqs_path")
-
-# benches that run the same block decks at a corner, and share their runs through simcache
-SHARING = ("model", "lane")
 
 
 @dataclass
@@ -32,7 +29,6 @@ class Context:
     vdd: float
     temp: float
     figures: dict = field(default_factory=dict)
-    shared: bool = False
 
     @classmethod
     def from_env(cls):
@@ -59,8 +55,6 @@ class Context:
         return (ROOT / "benches" / f"{name}.sp").read_text()
 
     def simulate(self, name, deck):
-        if self.shared:
-            return simcache.run(deck, self.workdir / name, name)
         return ngspice.run(deck, self.workdir / name, name=name)
 
     def report(self, name, value):
@@ -84,7 +78,6 @@ def main(argv=None):
     ctx = Context.from_env()
     for name in argv:
         module = importlib.import_module(f"spodex.{name}")
-        ctx.shared = name in SHARING
         module.run(ctx)
     return 0
 

@@ -10,8 +10,6 @@ status=0
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
   echo "== signoff run $config"
-  # block runs that the model and lane benches share live for one signoff run (spodex/simcache.py)
-  rm -rf build/simcache
   signoff run "$config" 2>&1 | tee build/signoff-run.log
   verdict=$(tail -n 1 build/signoff-run.log)
   case "$verdict" in

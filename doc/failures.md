@@ -418,11 +418,11 @@ Yosys's generic mapping):
 | regs | 711 | 628 | 8-bit error fields |
 
 The per-block figures come from the flow's synthesis steps run on one module at a time, which
-land within 3 % of the whole flow.
+land within 3 % of the whole flow (runs of 21 December between 22:40 and 23:20 UTC).
 
-**Detailed routing fought over Metal2 and the side pins.** Each run below routed the 8,682-cell
-logic to no violation with positive slack at both corners, on four threads, and is counted in CPU
-over every thread.
+**Detailed routing fought over Metal2 and the side pins.** Each run below (21 December, started
+between 23:22 and 23:49 UTC) routed the 8,682-cell logic to no violation with positive slack at
+both corners, on four threads, and is counted in CPU over every thread.
 
 | flow settings | CPU | wall |
 |---|---|---|
@@ -436,7 +436,7 @@ via stacks that join the core rows to the power ring, which cost the router up t
 iterations. Threads that wait at a barrier spin by default and count as CPU, so the flow sets
 OMP_WAIT_POLICY to PASSIVE.
 
-**The logic stays over 7,000 cells.** The parts that every checker, the encoder, the shifter and
+**The logic stays over 7,000 cells** (synthesis runs of the same evening). The parts that every checker, the encoder, the shifter and
 the transmit register need add up to about 7,000 cells on their own, because ABC adds a buffer to
 every net that drives five or more loads (1,289 of them) and the kit has no enable flip-flop. Three
 further cuts were tried and measured. Counting wrong bits instead of errored words at 8 bits costs
