@@ -138,14 +138,13 @@ its case is listed in signoff/pending until the test exists.
        0.46 ps, a third off the transient), the TX bench runs eight words, the lane trains on 32
        taps plus one tap's fine steps, and the strobe bench settles once and steps its codes.
        Decks go straight to source stepping, the delay sweep holds a fine-cap change two periods,
-       and a faster dcc lets the lane start comparing after 12 ns. The model and lane benches
-       share their block runs at a corner (spodex/simcache.py), and the strobe mismatch samples
+       and a faster dcc lets the lane start comparing after 12 ns. The strobe mismatch samples
        run two cold starts on lumped sampler loads at a 20 ps step limit. The whole CI run of
        21 December at 14:48 UTC took 175 CPU minutes and 30.1 minutes. With the planted faults it
-       took 209 CPU minutes and 40.5 minutes at 16:43 UTC. With the flow added, the CI run of
-       22 December at 00:51 UTC took 98.2 CPU minutes and 18.1 minutes, but the model and lane
-       still share block runs and the mismatch samples exceed their 20 CPU minutes
-       (signoff/pending, bench_cpu).
+       took 209 CPU minutes and 40.5 minutes at 16:43 UTC. With the flow added and no block
+       runs shared between benches, the CI run of 22 December at 01:32 UTC took 98.5 CPU
+       minutes and 17.2 minutes, but the mismatch samples exceed their 20 CPU minutes
+       (signoff/pending, samples_cpu).
      - Every command bench prints cpu_s, and the README carries the whole run's CPU and wall time.
    * - DR16
      - Starting dcc from a stored trim skips none of its settling, because the averaging nodes
@@ -192,6 +191,14 @@ its case is listed in signoff/pending until the test exists.
      - The faster loop settles in 9.7 ns with ff devices and wcs passives at -40 C, and the lane
        finds dcc's settling in the trim and compares from there.
      - The lane's trim_settled_ns at every corner, and `make crossed`.
+   * - DR24
+     - The model and lane benches shared block runs through a store, so a row could stand on
+       another bench's simulation.
+     - Breaks the rule that benches share no results
+     - The store is gone. The lane and model benches each simulate the block decks that their
+       rows stand on, and the lane keeps its shorter delay table.
+     - No file of the project reads another bench's folder or build/; the CI run of 22 December
+       at 01:32 UTC gave every value of the earlier runs with the store.
    * - DR25
      - The logic synthesised to 19,271 cells in the kit's mapping, and the flow spent its
        global-routing repair on a half-cycle path from tx_user through dbi_enc into the

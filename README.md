@@ -29,7 +29,7 @@ every corner they name and its three planted faults caught. The drawn block's ow
 signoff/dline.toml, ended in SIGNOFF PASS under `--release` at 22:42 UTC the evening before, with
 its planted fault caught. Only SIGNOFF PASS is a sign-off. doc/datasheet.md and doc/budget.md were
 generated from those two runs' folders by `make datasheet` and `make budget`. The CI run on a
-clean clone of bacd1b5 (from 00:51 UTC, `.ci/run`) ended in SIGNOFF PASS on both configurations
+clean clone of fc83a03 (from 01:32 UTC, `.ci/run`) ended in SIGNOFF PASS on both configurations
 with every value the same. The delay line
 and its converter are simulated from the extraction of their layout (extracted), the other leaf
 cells from their schematics with pre-layout junction areas and cparasitic wire loads. The lane ran
@@ -82,7 +82,7 @@ corner's eye) are met on the extracted line at every corner. No row of the speci
 What is still open is in signoff/pending, which CI prints, and lies outside the configurations'
 rows: the sampler's budget at slow-cold and its StrongARM, the logic's cell count against the
 flow's budget (8,682 against 7,000, while the flow itself takes about 10 of its 45 CPU minutes),
-the strobe bench at one crossed corner and the whole run's CPU budget.
+the strobe bench at one crossed corner and the mismatch samples' CPU budget.
 Recorded runs outside CI are in doc/crossed.md (`make crossed`, the crossed corners), doc/strobe.md
 (`make dr10`, code steps while the strobe runs, two periods to recover at ss with dcc held) and
 doc/model.md (`make lane-quiet`, the lane with quiet aggressors against the model).
@@ -193,27 +193,25 @@ hold.
 
 | bench | what it runs | CPU a run |
 |---|---|---|
-| lane | the block benches with a 32-tap table, training, the transistor lane (85 ns) and the model's eye | 10.1 to 12.3 min |
-| model | TX, steps, sampler, jitter, the full 128-code sweep, strobe path at code 0, training in Verilator, window, scan | 5.3 to 5.5 min |
-| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 1.2 to 1.6 min a corner, 0.8 min a mismatch sample |
+| lane | its own block benches with a 32-tap table, training, the transistor lane (85 ns) and the model's eye | 9.8 to 11.5 min |
+| model | its own TX, steps, sampler, jitter, the full 128-code sweep, strobe path at code 0, training in Verilator, window, scan | 7.2 to 7.6 min |
+| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 1.0 to 1.4 min a corner, 0.7 min a mismatch sample |
 | logic | 13 cases on the model and the reset test, no corners | 0.5 min |
-| flow | the stock OpenROAD flow on the logic, four routing threads, and the reports at slow and fast | 8.8 min |
+| flow | the stock OpenROAD flow on the logic, four routing threads, and the reports at slow and fast | 8.3 min |
 
-These are the figures of the CI run on a clean clone of bacd1b5, started on 2026-12-22 at
-00:51 UTC (`CI=true bash .ci/run` with no HOME and ../shared beside the clone), with eight runs at
+These are the figures of the CI run on a clean clone of fc83a03, started on 2026-12-22 at
+01:32 UTC (`CI=true bash .ci/run` with no HOME and ../shared beside the clone), with eight runs at
 a time on 8 cores and nothing else on the machine. Both configurations ended in SIGNOFF PASS
-there. The model and lane benches at one corner run the same block decks, so whichever reaches a
-deck first simulates it and the other copies its folder (spodex/simcache.py, keyed by the deck
-with its included netlists and header written in). The lane's own CPU therefore includes a
-varying share of the blocks. The 30 mismatch samples took 23.9 CPU minutes in all, the rows of
-signoff/spodex.toml 13.2 minutes of wall time and its planted faults 2.5 more, and the unit tests
-1.7 minutes. The whole `.ci/run` took 18.1 minutes and 98.2 CPU minutes (96.7 user, 1.5
-system), inside the 30 minutes and 200 CPU minutes that the project allows. The same analog decks
-cost about twice as much in the CI run of 2026-12-21 at 16:43 UTC (40.5 minutes and 209 CPU
-minutes without the flow), so the figures follow the machine as much as the decks. The model,
-lane and strobe benches are inside the architecture's budgets here (10, 20 and 2 CPU minutes a
-corner), but only with the shared block runs, which the project's rules forbid, and the 30
-mismatch samples take 23.9 CPU minutes against their 20, so bench_cpu stays on the pending list.
+there, with every value the same as in the release runs. No bench reads another's runs: the lane
+and model benches each simulate the block decks that their rows stand on. The 30 mismatch
+samples took 21.6 CPU minutes in all, the rows of signoff/spodex.toml 12.7 minutes of wall time
+and its planted faults 2.6 more, and the unit tests 1.4 minutes. The whole `.ci/run` took 17.2
+minutes and 98.5 CPU minutes (97.0 user, 1.5 system), inside the 30 minutes and 200 CPU minutes
+that the project allows. The same analog decks cost about twice as much in the CI run of
+2026-12-21 at 16:43 UTC (40.5 minutes and 209 CPU minutes without the flow), so the figures follow
+the machine as much as the decks. The lane, model and strobe benches are inside the
+architecture's budgets here (20, 10 and 2 CPU minutes a corner), but the 30 mismatch samples
+take 21.6 CPU minutes against their 20, so samples_cpu is on the pending list.
 
 What was done about it, each step measured on its own:
 
@@ -223,7 +221,6 @@ What was done about it, each step measured on its own:
 | a faster dcc with a hold input, so the strobe bench and the lane start it cold and read it within 16 to 17 ns | strobe run from 7.9 to 9.6 down to 2.3 to 3.6 CPU min, lane transient from 97 to 85 ns |
 | operating points straight to source stepping (gmin stepping fails at every corner) | 26 s down to 7 to 13 s a deck |
 | trtol=14 in the lane, trapezoidal integration in the TX and steps decks, two-period holds for fine-cap codes in the sweep | lane time points 17 % fewer, TX 36 % and steps 27 % cheaper, sweep 386 to 297 ns |
-| model and lane share their block runs | about 6.5 CPU min less a corner |
 | mismatch samples on lumped sampler loads at a 20 ps step limit | 77 to 110 instead of 152 to 180 CPU s a sample, duty within 0.07 % on the sample compared |
 | tried and dropped: tmax 20 ps or trapezoidal integration in the lane, KLU, gear, looser reltol, shorter reads | edges moved by up to 6.7 ps, or no gain (doc/failures.md) |
 

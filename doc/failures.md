@@ -378,6 +378,13 @@ code after a group change, 3 ns.
 **Fewer TX words moved the latency.** Six words instead of eight moved the DQ latency by 4.9 ps,
 because the latency read depends on the pattern. The bench keeps eight words.
 
+**The model and lane benches shared their block runs.** A store keyed by the deck's text let
+whichever bench reached a TX, steps, sampler or jitter deck first simulate it and the other copy
+its folder, so a row of one bench could stand on the other's run. That breaks the rule that
+benches share no results, and the store was removed. Each bench now simulates its own decks,
+which costs about 1.5 CPU minutes a corner (the lane and model at 9.8 to 11.5 and 7.2 to 7.6 CPU
+minutes in the CI run of 22 December at 01:32 UTC), and every printed value stayed the same.
+
 ## Planted faults
 
 **`make layout` could not rebuild a layout fault's copy.** `signoff extract` compares the layout
