@@ -382,7 +382,7 @@ because the latency read depends on the pattern. The bench keeps eight words.
 whichever bench reached a TX, steps, sampler or jitter deck first simulate it and the other copy
 its folder, so a row of one bench could stand on the other's run. That breaks the rule that
 benches share no results, and the store was removed. Each bench now simulates its own decks,
-which costs about 1.5 CPU minutes a corner (the lane and model at 9.8 to 11.5 and 7.2 to 7.6 CPU
+which costs 0.9 to 1.6 CPU minutes a corner (the lane and model at 9.8 to 11.5 and 7.2 to 7.6 CPU
 minutes in the CI run of 22 December at 01:32 UTC), and every printed value stayed the same.
 
 ## Planted faults
