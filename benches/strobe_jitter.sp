@@ -1,4 +1,4 @@
-* Spodex strobe receive path: noise at the clock driver's input, and the edge slope there
+* Spodex strobe receive path: noise at the clock driver's input and at one buffer, and the edge slopes there
 @INCLUDES@
 
 * strobe pads behind 50 ohm; held at the crossing for .noise, rail to rail at 1 GHz for the slope
@@ -41,14 +41,32 @@ op
 set trim_op = $&v(xpath.trim)
 echo "crossing trim" > @OP_TABLE@
 echo "$&v(@NODE@) $trim_op" >> @OP_TABLE@
-noise v(@NODE@) Vstrobe_t dec @POINTS@ @FSTART@ @FSTOP@
-setplot previous
-wrdata @NOISE_TABLE@ onoise_spectrum
+
+if @PATH@
+  noise v(@NODE@) Vstrobe_t dec @POINTS@ @FSTART@ @FSTOP@
+  setplot previous
+  wrdata @NOISE_TABLE@ onoise_spectrum
+end
+
+* A buffer's own noise is what its output carries beyond its input's noise times its gain.
+* Held at the crossing, the chain amplifies each buffer's noise by the gain of every later
+* one, which a limiting chain does not, so each buffer is timed by its own edge instead.
+if @BUFFER@
+  noise v(@TAP_OUT@p, @TAP_OUT@n) Vstrobe_t dec @POINTS@ @FSTART@ @FSTOP@
+  setplot previous
+  wrdata @TAP_OUT_TABLE@ onoise_spectrum
+  noise v(@TAP_IN@p, @TAP_IN@n) Vstrobe_t dec @POINTS@ @FSTART@ @FSTOP@
+  setplot previous
+  wrdata @TAP_IN_TABLE@ onoise_spectrum
+  ac dec @POINTS@ @FSTART@ @FSTOP@
+  let tap_gain = mag((v(@TAP_OUT@p) - v(@TAP_OUT@n)) / (v(@TAP_IN@p) - v(@TAP_IN@n)))
+  wrdata @GAIN_TABLE@ tap_gain
+end
 alter Vtrim_hold dc = $trim_op
 alter Rtrim_hold 1
 option reltol=1e-3 vntol=1e-6
 tran 1p @STOP@ 0 @TMAX@
-wrdata @TRAN_TABLE@ v(@NODE@) v(clk_e) v(xpath.trim)
+wrdata @TRAN_TABLE@ v(@NODE@) v(clk_e) v(xpath.trim) v(@TAP_OUT@p) v(@TAP_OUT@n)
 .endc
 
 .end

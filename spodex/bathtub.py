@@ -24,17 +24,16 @@ class Bathtubs:
     volts: np.ndarray       # V, threshold moved from the trained Vref
     volt_ber: np.ndarray
     width_ui: float         # at stateye.TARGET_BER
-    height_v: float
+    height_v: float         # as far as the Vref DAC reaches
+    height_clipped: bool
 
 
-def bathtubs(eye, times=None, volts=None):
+def bathtubs(found, volts=None):
     """BER against sampling instant (at the trained Vref) and against threshold (at the trained
-    instant), with the openings at the target, on the grids that stateye.window uses."""
-    times = np.arange(-UI, UI + stateye.TIME_STEP / 2, stateye.TIME_STEP) if times is None else np.asarray(times)
-    times, time_ber = stateye.bathtub_time(eye, times)
-    volts, volt_ber = stateye.bathtub_volts(eye, volts)
-    return Bathtubs(times, time_ber, volts, volt_ber,
-                    stateye.opening(times, time_ber) / UI, stateye.opening(volts, volt_ber))
+    instant) for a stateye.Window, with its openings. volts only widens what is drawn."""
+    times, time_ber = stateye.bathtub_time(found.eye)
+    volts, volt_ber = stateye.bathtub_volts(found.eye, volts)
+    return Bathtubs(times, time_ber, volts, volt_ber, found.width_ui, found.height_v, found.height_clipped)
 
 
 def load(params_path, codes_path):
@@ -66,8 +65,9 @@ def plot(tubs, params, codes, output, run):
     right.axvspan(params.vref_v[0], params.vref_v[-1], color="tab:green", alpha=0.12, label="Vref DAC range")
     right.axvline(vref, color="tab:green", lw=1, ls="--", label=f"trained Vref {vref:.3f} V")
     right.set_xlabel("sampler threshold (V)")
+    clipped = ", clipped by the DAC's range" if tubs.height_clipped else ""
     right.set_title(f"against threshold at dly_code {codes.dly_code}\n"
-                    f"{tubs.height_v * 1e3:.0f} mV at 1e-12", fontsize=9)
+                    f"{tubs.height_v * 1e3:.0f} mV at 1e-12{clipped}", fontsize=9)
     right.legend(fontsize=7, loc="lower center")
 
     for axes in (left, right):
@@ -87,8 +87,9 @@ def main(argv):
         raise SystemExit(__doc__)
     params_path, codes_path, output, run = argv
     params, codes = load(params_path, codes_path)
-    eye = stateye.stat_eye(params, codes.dly_code, codes.vref_code)
-    tubs = bathtubs(eye)
+    found = stateye.window(params, codes.dly_code, codes.vref_code)
+    stateye.check_window(found)
+    tubs = bathtubs(found, np.arange(-PLOT_VOLTS, PLOT_VOLTS + stateye.VOLT_STEP / 2, stateye.VOLT_STEP))
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     plot(tubs, params, codes, output, run)
     print(f"params = {params_path}")
@@ -96,9 +97,13 @@ def main(argv):
     print(f"vref_code = {codes.vref_code}")
     print(f"rj_ps_rms = {params.rj_s_rms * 1e12:.4g}")
     print(f"noise_mv_rms = {params.noise_v_rms * 1e3:.4g}")
-    print(f"ber_at_codes = {float(eye.ber(0.0, 0.0)):.3g}")
+    print(f"ber_at_codes = {found.ber_at_codes:.3g}")
+    print(f"bits = {found.eye.bits.size}")
     print(f"width_ui = {tubs.width_ui:.4f}")
     print(f"height_mv = {tubs.height_v * 1e3:.1f}")
+    print(f"height_clipped_by_dac = {int(tubs.height_clipped)}")
+    print(f"eye_width_ui = {found.model_eye.width_ui:.4f}")
+    print(f"eye_height_mv = {found.model_eye.height_v * 1e3:.1f}")
     return 0
 
 

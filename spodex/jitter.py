@@ -1,4 +1,4 @@
-"""Strobe-path random jitter from .noise at the clock driver's input."""
+"""Strobe-path random jitter from .noise: the path at code 0, and one buffer for each tap beyond it."""
 
 import resource
 
@@ -21,6 +21,14 @@ NOISE_POINTS_PER_DECADE = 20
 OP_TABLE = "crossing.txt"
 NOISE_TABLE = "noise.txt"
 TRAN_TABLE = "edges.txt"
+TAP_OUT_TABLE = "buffer_out_noise.txt"
+TAP_IN_TABLE = "buffer_in_noise.txt"
+GAIN_TABLE = "buffer_gain.txt"
+
+# buffer 1 is timed, the first one fed by another buffer; code[1:0] are fine steps
+LINE = "xpath.xdline"
+TIMED_BUFFER = 1
+FINE_BITS = 2
 
 
 def read_crossing(path):
@@ -59,6 +67,43 @@ def rms_noise(freq, density, low=NOISE_START):
     return float(np.sqrt(np.trapezoid(density[keep] ** 2, freq[keep])))
 
 
+def own_noise(freq, out_density, in_density, gain, low=NOISE_START):
+    """Rms of the noise a stage adds: its output's noise less its input's carried by its gain.
+
+    Densities are V per root Hz and gain a magnitude, all on the same frequencies. Where the
+    difference comes out negative, the gain from the strobe's source has picked up another
+    path into the output (at ff the held path's common mode rings between 30 MHz and 1 GHz),
+    so the whole output noise is counted there as the stage's own, an upper estimate."""
+    freq = np.asarray(freq, dtype=float)
+    arrays = [np.asarray(x, dtype=float) for x in (out_density, in_density, gain)]
+    if any(x.shape != freq.shape for x in arrays):
+        raise ValueError("frequencies, densities and gain must be equal 1-D arrays")
+    out_density, in_density, gain = arrays
+    rms_noise(freq, out_density, low)
+    rms_noise(freq, in_density, low)
+    if not np.all(np.isfinite(gain)) or np.any(gain < 0):
+        raise ValueError("the gain must be finite and not negative")
+    out_power = out_density ** 2
+    own = out_power - (gain * in_density) ** 2
+    own = np.where(own < 0, out_power, own)
+    keep = freq >= low
+    power = np.trapezoid(own[keep], freq[keep])
+    if not power > 0:
+        raise ValueError("the stage adds no noise of its own")
+    return float(np.sqrt(power))
+
+
+def trained_jitter(path_s, buffer_s, code):
+    """Rms jitter of the path at code: code 0's path and one buffer's own jitter for every tap
+    that code adds, in quadrature."""
+    for name, value in (("path", path_s), ("buffer", buffer_s)):
+        if not np.isfinite(value) or value <= 0:
+            raise ValueError(f"the {name} jitter must be finite and positive")
+    if not 0 <= code < 2 ** strobe.CODE_BITS:
+        raise ValueError(f"code {code} out of range")
+    return float(np.sqrt(path_s ** 2 + (code >> FINE_BITS) * buffer_s ** 2))
+
+
 def edge_slopes(t, v, level, start):
     """Mean slope (V/s) of the rising and of the falling crossings of level after start."""
     t = np.asarray(t, dtype=float)
@@ -88,7 +133,15 @@ def jitter(noise_rms, slopes):
     return noise_rms / slowest
 
 
-def deck(ctx, code=CODE):
+def buffer_nodes(tap=TIMED_BUFFER):
+    """The differential output of a delay buffer and of the buffer that drives it, less p and n."""
+    if not 1 <= tap < 2 ** (strobe.CODE_BITS - FINE_BITS):
+        raise ValueError(f"buffer {tap} has no buffer before it")
+    return f"{LINE}.tap{tap}", f"{LINE}.tap{tap - 1}"
+
+
+def deck(ctx, code=CODE, path=True, buffer=False):
+    tap_out, tap_in = buffer_nodes()
     return ngspice.fill(
         ctx.template("strobe_jitter"),
         includes=ctx.includes("dqs_path"),
@@ -106,6 +159,13 @@ def deck(ctx, code=CODE):
         op_table=OP_TABLE,
         noise_table=NOISE_TABLE,
         tran_table=TRAN_TABLE,
+        path=int(path),
+        buffer=int(buffer),
+        tap_out=tap_out,
+        tap_in=tap_in,
+        tap_out_table=TAP_OUT_TABLE,
+        tap_in_table=TAP_IN_TABLE,
+        gain_table=GAIN_TABLE,
     )
 
 
@@ -136,4 +196,46 @@ def run(ctx):
     ctx.report("strobe_rise_slope_v_per_ns", slopes["rise"] * 1e-9)
     ctx.report("strobe_fall_slope_v_per_ns", slopes["fall"] * 1e-9)
     ctx.report("strobe_rj_ps_rms", rj * 1e12)
+    return rj
+
+
+def buffer_jitter(folder):
+    """One delay buffer's own rms jitter (s) from a deck run with buffer set, and its noise (V)."""
+    try:
+        out = ngspice.read_table(folder / TAP_OUT_TABLE)
+        into = ngspice.read_table(folder / TAP_IN_TABLE)
+        gain = ngspice.read_table(folder / GAIN_TABLE)
+        freq = out["frequency"]
+        for table in (into, gain):
+            if table["frequency"].shape != freq.shape or not np.allclose(table["frequency"], freq, rtol=1e-6):
+                raise ValueError("the noise and gain runs differ in frequency")
+        noise = own_noise(freq, out["onoise_spectrum"], into["onoise_spectrum"], gain["tap_gain"])
+        edges = ngspice.read_table(folder / TRAN_TABLE)
+        tap_out, _ = buffer_nodes()
+        swing = edges[f"v({tap_out}p)"] - edges[f"v({tap_out}n)"]
+        slopes = edge_slopes(edges["time"], swing, 0.0, STOP - SLOPE_PERIODS * PERIOD)
+        return jitter(noise, slopes), noise
+    except (KeyError, ValueError) as exc:
+        raise ngspice.SimulationError(f"buffer jitter in {folder}: {exc}") from exc
+
+
+def run_trained(ctx, code, path_s):
+    """Report the path's jitter at the trained code and return it in seconds.
+
+    The deck is run again at that code, and the buffer after the first is timed there by its
+    own noise and its own edge. Code 0's path holds one buffer, and each tap that code adds
+    puts one more in series, so their jitters add in quadrature to code 0's figure."""
+    name = f"jitter_code{code}"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    ctx.simulate(name, deck(ctx, code, path=False, buffer=True))
+    ctx.report("jitter_trained_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before)
+    buffer_s, noise = buffer_jitter(ctx.workdir / name)
+    try:
+        rj = trained_jitter(path_s, buffer_s, code)
+    except ValueError as exc:
+        raise ngspice.SimulationError(f"strobe jitter at code {code}: {exc}") from exc
+    ctx.report("strobe_buffer_noise_mv_rms", noise * 1e3)
+    ctx.report("strobe_buffer_rj_ps_rms", buffer_s * 1e12)
+    ctx.report("rj_code", code)
+    ctx.report("rj_trained_ps_rms", rj * 1e12)
     return rj

@@ -390,12 +390,14 @@ def aligned_bits(wave, params, instants, samplers, vref_code, sent, pin=0):
 
 
 def lane_eye(params, dly_code, vref_code, sent_bits=None, aggressor_bits=None, stop_s=None, settle_s=None,
-             pin=0):
+             pin=0, refolds=1):
     """The model's eye at the sampler input for the lane's patterns, measured as the lane does.
 
     Patterns left out are the lane's own, and settle_s and stop_s are lane time as
     lane.analyse takes them. Decisions use each sampler's threshold at t_s, and the eye is
-    folded on the clock edges against the Vref line with spodex.measure.eye."""
+    folded on the clock edges against the Vref line with spodex.measure.eye. Where the open
+    run reaches an end of the fold, the eye is folded again about the run's centre, up to
+    refolds times; lane.analyse folds once, and an eye nearly a UI wide needs more."""
     patterns = LanePatterns.of_lane()
     if sent_bits is not None:
         patterns.sent = np.asarray(sent_bits, dtype=np.uint8)
@@ -410,6 +412,10 @@ def lane_eye(params, dly_code, vref_code, sent_bits=None, aggressor_bits=None, s
 
     vref = params.vref_v[vref_code]
     eye = measure.eye(wave.t, wave.v, instants, bits, UI, vref)
-    if eye.clipped and eye.open_centre is not None:
-        eye = measure.eye(wave.t, wave.v, instants + eye.open_centre * UI, bits, UI, vref)
+    shift = 0.0
+    for _ in range(refolds):
+        if not eye.clipped or eye.open_centre is None:
+            break
+        shift += eye.open_centre
+        eye = measure.eye(wave.t, wave.v, instants + shift * UI, bits, UI, vref)
     return LaneEye(eye.height, eye.width, errors, compared, lag, instants, samplers, bits, eye)

@@ -1,5 +1,6 @@
 """The model bench: block benches at the corner, the parameter file, training and the 1e-12 window."""
 
+import dataclasses
 import resource
 import sys
 from dataclasses import dataclass
@@ -11,6 +12,7 @@ from . import linkmodel, measure, ngspice, stateye
 from .linkmodel import BlockParams
 
 PARAMS_FILE = "params.txt"
+WINDOW_PARAMS_FILE = "window_params.txt"
 
 
 class CpuLog:
@@ -156,26 +158,42 @@ def run(ctx):
         if name not in ctx.figures:
             ctx.report(name, steps[key])
 
-    # training, then the window at the trained codes
+    # training, then the strobe path's jitter at the trained code
     ctx.report("train_time_us", training["train_time_us"])
     ctx.report("trained_dly_code", training["dly_code"])
     ctx.report("trained_vref_code", training["vref_codes"][0])
     if training["status"] != "done":
         raise ngspice.SimulationError(f"training ended in {training['status']} at {training['train_time_us']:.4g} us")
-    found = stateye.window(params, training["dly_code"], training["vref_codes"][0])
+    from . import jitter
+    trained_rj = jitter.run_trained(ctx, training["dly_code"], params.rj_s_rms)
+    cpu.mark("trained jitter")
+
+    # The logic trained on code 0's jitter, which the parameter file keeps; the window takes the
+    # larger figure.
+    windowed = dataclasses.replace(params, rj_s_rms=max(params.rj_s_rms, trained_rj))
+    linkmodel.write_params(Path(ctx.workdir) / WINDOW_PARAMS_FILE, windowed,
+                           f"{title(ctx, True)}, jitter at trained code {training['dly_code']}")
+    try:
+        found = stateye.window(windowed, training["dly_code"], training["vref_codes"][0])
+    except ValueError as exc:
+        raise ngspice.SimulationError(f"window: {exc}") from exc
     cpu.mark("window")
     ctx.report("window_ui", found.width_ui)
     ctx.report("window_mv", found.height_v * 1e3)
+    ctx.report("window_mv_clipped_by_dac", int(found.height_clipped))
     ctx.report("window_ber_at_codes", found.ber_at_codes)
-    ctx.report("rj_ps_rms", params.rj_s_rms * 1e12)
+    ctx.report("window_bits", found.eye.bits.size)
+    ctx.report("rj_ps_rms", windowed.rj_s_rms * 1e12)
     ctx.report("noise_mv_rms", params.noise_v_rms * 1e3)
 
-    # the PRBS eye the lane compares against
-    eye = linkmodel.lane_eye(params, training["dly_code"], training["vref_codes"][0])
-    ctx.report("model_eye_height_mv", eye.height_v * 1e3)
-    ctx.report("model_eye_width_ui", eye.width_ui)
-    ctx.report("model_bit_errors", eye.errors)
-    cpu.mark("lane eye")
+    # the noise-free PRBS eye of the same bits, beside the window
+    ctx.report("model_eye_height_mv", found.model_eye.height_v * 1e3)
+    ctx.report("model_eye_width_ui", found.model_eye.width_ui)
+    ctx.report("model_bit_errors", found.model_eye.errors)
+    try:
+        stateye.check_window(found)
+    except stateye.WindowError as exc:
+        raise ngspice.SimulationError(str(exc)) from exc
 
     # the even-odd offset difference, read from the logic's own scan after training
     ctx.report("even_odd_offset_mv", scan_offset_mv(prepared))

@@ -4,15 +4,23 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import lane
-from .linkmodel import (DLY_CODES, UI, VREF_CODES, LanePatterns, Waveform, aligned_bits, compared_instants,
-                        slot_zero, thresholds)
+from . import lane, linkmodel
+from .linkmodel import (AGGRESSOR_SEEDS, DLY_CODES, UI, VICTIM_SEED, VREF_CODES, LanePatterns, Waveform,
+                        aligned_bits, compared_instants, slot_zero, thresholds)
+from .prbs import PERIOD, prbs7
 
 TARGET_BER = 1e-12
 
 # offset grids for the bathtubs
 TIME_STEP = 0.5e-12
 VOLT_STEP = 0.5e-3
+
+# Two whole PRBS7 periods: the period is odd, so the second puts every pattern on the other sampler.
+PERIODS = 2
+
+# The model's eye is folded again about its open run until the run ends inside the fold; each fold
+# halves the run's offset, so this many leave it far under the fold's grid.
+EYE_REFOLDS = 20
 
 
 def erfc(x):
@@ -100,44 +108,85 @@ class StatEye:
         return result.reshape(shape)
 
 
-def waveform_for_scan(params, patterns):
-    """One waveform over the lane's compared window, with room for a UI of offset either side."""
-    zero = slot_zero()
-    start = lane.SETTLE_TIME - zero - 3 * UI
-    stop = patterns.stop_s - zero + 3 * UI
-    return Waveform(params, patterns.sent, patterns.aggressors, start, stop)
+@dataclass
+class ComparedBits:
+    """The instants that the window and the model's eye both judge, and the patterns behind them."""
+
+    patterns: LanePatterns
+    instants: np.ndarray   # clock edges, slot time
+    samplers: np.ndarray   # 0 even, 1 odd
+    settle_s: float
 
 
-def stat_eye(params, dly_code, vref_code, patterns=None, wave=None, pin=0):
-    patterns = LanePatterns.of_lane() if patterns is None else patterns
-    wave = waveform_for_scan(params, patterns) if wave is None else wave
-    instants, samplers = compared_instants(params, dly_code, patterns, pin=pin)
-    _, _, _, bits = aligned_bits(wave, params, instants, samplers, vref_code, patterns.sent, pin)
-    return StatEye(params, wave, instants, samplers, bits, vref_code, pin)
+def long_patterns(bits, settle_s):
+    """The lane's victim and aggressor PRBS7, run long enough for bits instants after settle_s."""
+    words = int(np.ceil((settle_s + (bits + 40) * UI) / lane.WORD_PERIOD)) + 2
+    count = words * lane.BITS_PER_WORD + 64
+    sent = prbs7(count, seed=VICTIM_SEED)[:words * lane.BITS_PER_WORD]
+    aggressors = tuple(prbs7(count, seed=seed) for seed in AGGRESSOR_SEEDS)
+    stop = settle_s + (bits + 8) * UI + 2 * lane.STROBE_PERIOD
+    return LanePatterns(sent, aggressors, stop)
+
+
+def compared_bits(params, dly_code, pin=0, periods=PERIODS, settle_s=lane.SETTLE_TIME):
+    """The first periods x 127 instants after settle_s, with the run's end put between the last
+    of them and the next, so that linkmodel.lane_eye folds exactly these."""
+    bits = periods * PERIOD
+    if periods < 1 or bits % 2:
+        raise ValueError(f"{periods} PRBS7 periods do not give every pattern to both samplers")
+    patterns = long_patterns(bits, settle_s)
+    instants, _ = compared_instants(params, dly_code, patterns, settle_s, pin)
+    if instants.size <= bits:
+        raise ValueError(f"only {instants.size} instants for {bits} bits")
+    patterns.stop_s = 0.5 * (instants[bits - 1] + instants[bits]) + lane.STROBE_PERIOD + slot_zero()
+    instants, samplers = compared_instants(params, dly_code, patterns, settle_s, pin)
+    if instants.size != bits or 2 * np.count_nonzero(samplers) != bits:
+        raise ValueError(f"{instants.size} instants, {np.count_nonzero(samplers)} of them odd, for {bits} bits")
+    return ComparedBits(patterns, instants, samplers, float(settle_s))
+
+
+def waveform_around(params, patterns, first, last):
+    """One waveform from first to last (slot time), with room for a UI of offset and more either side."""
+    return Waveform(params, patterns.sent, patterns.aggressors, first - 3 * UI, last + 3 * UI)
+
+
+def stat_eye(params, dly_code, vref_code, compared=None, wave=None, pin=0):
+    compared = compared_bits(params, dly_code, pin) if compared is None else compared
+    if wave is None:
+        wave = waveform_around(params, compared.patterns, compared.instants[0], compared.instants[-1])
+    _, _, _, bits = aligned_bits(wave, params, compared.instants, compared.samplers, vref_code,
+                                 compared.patterns.sent, pin)
+    return StatEye(params, wave, compared.instants, compared.samplers, bits, vref_code, pin)
 
 
 # bathtubs and the window
 
 def bathtub_time(eye, offsets=None, dv=0.0):
     """BER against the sampling instant moved by offsets (s), at one threshold shift."""
-    offsets = np.arange(-UI / 2, UI / 2 + TIME_STEP / 2, TIME_STEP) if offsets is None else np.asarray(offsets)
+    offsets = np.arange(-UI, UI + TIME_STEP / 2, TIME_STEP) if offsets is None else np.asarray(offsets)
     return offsets, eye.ber(offsets, dv)
 
 
+def dac_offsets(params, vref_code):
+    """Threshold shifts from the trained Vref out to the DAC's first and last codes, on VOLT_STEP."""
+    low = params.vref_v.min() - params.vref_v[vref_code]
+    high = params.vref_v.max() - params.vref_v[vref_code]
+    inner = np.arange(np.ceil(low / VOLT_STEP), np.floor(high / VOLT_STEP) + 1) * VOLT_STEP
+    inner = inner[(inner > low + VOLT_STEP / 10) & (inner < high - VOLT_STEP / 10)]
+    return np.concatenate(([low], inner, [high]))
+
+
 def bathtub_volts(eye, offsets=None, dt=0.0):
-    """BER against the threshold moved by offsets (V), at one sampling instant."""
-    if offsets is None:
-        offsets = np.arange(-0.8, 0.8 + VOLT_STEP / 2, VOLT_STEP)
-    offsets = np.asarray(offsets)
+    """BER against the threshold moved by offsets (V), at one sampling instant; by default as
+    far as the Vref DAC reaches."""
+    offsets = dac_offsets(eye.params, eye.vref_code) if offsets is None else np.asarray(offsets)
     return offsets, eye.ber(dt, offsets)
 
 
-def opening(offsets, ber, target=TARGET_BER):
-    """Width of the run of offsets around zero where ber stays at or below target.
-
-    Each end is put where log(ber) crosses log(target) between grid points; zero if the
-    point at zero itself misses the target. A run that reaches the end of the grid raises,
-    because the opening would be larger than the grid can show."""
+def _edges(offsets, ber, target):
+    """Ends of the run of offsets around zero where ber stays at or below target, each put where
+    log(ber) crosses log(target) between grid points, and whether each is the grid's own end.
+    None where the point at zero misses the target."""
     offsets = np.asarray(offsets, dtype=float)
     ber = np.asarray(ber, dtype=float)
     if offsets.ndim != 1 or offsets.shape != ber.shape or offsets.size < 3:
@@ -149,15 +198,13 @@ def opening(offsets, ber, target=TARGET_BER):
     centre = int(np.argmin(np.abs(offsets)))
     good = ber <= target
     if not good[centre]:
-        return 0.0
+        return None
     left = centre
     while left > 0 and good[left - 1]:
         left -= 1
     right = centre
     while right < offsets.size - 1 and good[right + 1]:
         right += 1
-    if left == 0 or right == offsets.size - 1:
-        raise ValueError("the opening reaches the end of the offset grid")
     log_target = np.log(target)
     logs = np.log(np.maximum(ber, 1e-300))
 
@@ -165,46 +212,106 @@ def opening(offsets, ber, target=TARGET_BER):
         fraction = (log_target - logs[inside]) / (logs[outside] - logs[inside])
         return offsets[inside] + fraction * (offsets[outside] - offsets[inside])
 
-    return float(edge(right, right + 1) - edge(left, left - 1))
+    left_end, right_end = left == 0, right == offsets.size - 1
+    return (offsets[0] if left_end else float(edge(left, left - 1)),
+            offsets[-1] if right_end else float(edge(right, right + 1)),
+            left_end, right_end)
+
+
+def opening(offsets, ber, target=TARGET_BER):
+    """Width of the run of offsets around zero where ber stays at or below target.
+
+    Zero if the point at zero itself misses the target. A run that reaches the end of the grid
+    raises, because the opening would be larger than the grid can show."""
+    found = _edges(offsets, ber, target)
+    if found is None:
+        return 0.0
+    left, right, left_end, right_end = found
+    if left_end or right_end:
+        raise ValueError("the opening reaches the end of the offset grid")
+    return float(right - left)
+
+
+def clipped_opening(offsets, ber, target=TARGET_BER):
+    """opening() where the grid's ends are as far as a scan can reach: a run stops at an end it
+    reaches. Returns (width, clipped), clipped when it reached either end."""
+    found = _edges(offsets, ber, target)
+    if found is None:
+        return 0.0, False
+    left, right, left_end, right_end = found
+    return float(right - left), bool(left_end or right_end)
 
 
 @dataclass
 class Window:
     width_ui: float
     height_v: float
+    height_clipped: bool    # the scan reached the DAC's first or last code still open
     ber_at_codes: float
     eye: StatEye
+    model_eye: object       # linkmodel.LaneEye on the same instants
+
+    @property
+    def dac_range_v(self):
+        return float(self.eye.params.vref_v.max() - self.eye.params.vref_v.min())
 
 
-def window(params, dly_code, vref_code, patterns=None, pin=0):
-    """The window at an estimated 1e-12 at the trained codes.
+class WindowError(ValueError):
+    pass
 
-    Width is taken at the trained Vref and height at the trained delay, both through the
-    point that the codes pick."""
-    eye = stat_eye(params, dly_code, vref_code, patterns, pin=pin)
-    times, ber_t = bathtub_time(eye, np.arange(-UI, UI + TIME_STEP / 2, TIME_STEP))
+
+def window(params, dly_code, vref_code, pin=0, compared=None):
+    """The window at an estimated 1e-12 at the trained codes, beside the model's PRBS eye.
+
+    Both judge the same instants: two whole PRBS7 periods from lane.SETTLE_TIME, so every
+    pattern meets both samplers. Width is taken at the trained Vref and height at the trained
+    delay, through the point that the codes pick, and the height only as far as the DAC reaches."""
+    compared = compared_bits(params, dly_code, pin) if compared is None else compared
+    eye = stat_eye(params, dly_code, vref_code, compared, pin=pin)
+    times, ber_t = bathtub_time(eye)
     volts, ber_v = bathtub_volts(eye)
+    height, clipped = clipped_opening(volts, ber_v)
+    model_eye = linkmodel.lane_eye(params, dly_code, vref_code, sent_bits=compared.patterns.sent,
+                                   aggressor_bits=compared.patterns.aggressors, stop_s=compared.patterns.stop_s,
+                                   settle_s=compared.settle_s, pin=pin, refolds=EYE_REFOLDS)
+    if model_eye.compared != compared.instants.size:
+        raise WindowError(f"the model's eye compared {model_eye.compared} bits, the window {compared.instants.size}")
     return Window(
         width_ui=opening(times, ber_t) / UI,
-        height_v=opening(volts, ber_v),
+        height_v=height,
+        height_clipped=clipped,
         ber_at_codes=float(eye.ber(0.0, 0.0)),
         eye=eye,
+        model_eye=model_eye,
     )
 
 
-def scan(params, patterns=None, dly_codes=None, vref_codes=None, pin=0):
+def check_window(found):
+    """Raise WindowError where the window is wider or taller than the noise-free eye of the same
+    bits, or taller than the DAC's range."""
+    faults = []
+    if found.width_ui > found.model_eye.width_ui:
+        faults.append(f"{found.width_ui:.4f} UI wide against the model's eye of {found.model_eye.width_ui:.4f} UI")
+    if found.height_v > found.model_eye.height_v:
+        faults.append(f"{found.height_v * 1e3:.1f} mV tall against the model's eye of "
+                      f"{found.model_eye.height_v * 1e3:.1f} mV")
+    if found.height_v > found.dac_range_v * (1 + 1e-9):
+        faults.append(f"{found.height_v * 1e3:.1f} mV tall against the DAC's range of {found.dac_range_v * 1e3:.1f} mV")
+    if faults:
+        raise WindowError("the window at 1e-12 is " + " and ".join(faults))
+
+
+def scan(params, dly_codes=None, vref_codes=None, pin=0):
     """Estimated BER at every pair of delay and Vref codes, as a (delay, Vref) array.
 
-    At each delay code the bits are aligned as a self-seeded checker would lock, with
-    decisions at the Vref code nearest the middle of the far-end swing."""
-    patterns = LanePatterns.of_lane() if patterns is None else patterns
+    At each delay code the window's instants are aligned as a self-seeded checker would lock,
+    with decisions at the Vref code nearest the middle of the far-end swing."""
     dly_codes = np.arange(DLY_CODES) if dly_codes is None else np.asarray(dly_codes)
     vref_codes = np.arange(VREF_CODES) if vref_codes is None else np.asarray(vref_codes)
-    wave = waveform_for_scan(params, patterns)
     middle = int(np.argmin(np.abs(params.vref_v - (params.dq_low_v + params.dq_high_v) / 2)))
     result = np.empty((dly_codes.size, vref_codes.size))
     for row, code in enumerate(dly_codes):
-        eye = stat_eye(params, int(code), middle, patterns, wave, pin)
+        eye = stat_eye(params, int(code), middle, pin=pin)
         shifts = params.vref_v[vref_codes] - params.vref_v[middle]
         result[row] = eye.ber(0.0, shifts)
     return result

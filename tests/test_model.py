@@ -269,3 +269,85 @@ def test_committed_parameter_set_reads():
     assert path.read_text().startswith("# spodex.model from the schematic block benches at tt")
     assert params.dq_high_v - params.dq_low_v > 1.0
     assert np.all(np.diff(params.dline_s) > 0)
+
+
+# the model bench's window and jitter, with the block benches and training stood in for
+
+class FakeContext:
+    corner, vdd, temp = "tt", 1.2, 27.0
+
+    def __init__(self, workdir):
+        self.workdir = workdir
+        self.figures = {}
+        self.printed = []
+
+    def report(self, name, value):
+        self.figures[name] = value
+        self.printed.append(name)
+
+
+def bench_run(tmp_path, monkeypatch, trained_rj, window=None):
+    from spodex import jitter, ngspice, stateye
+
+    params = make_params(single_pole(UI / 6), rj_s_rms=1e-12)
+    training = {"train_time_us": 33.0, "dly_code": 5, "vref_codes": [32] * 9, "status": "done",
+                "codes_path": tmp_path / "codes.txt"}
+    prepared = model.Prepared(params, tmp_path / "params.txt", training, model.CpuLog())
+    monkeypatch.setattr(model, "prepare", lambda ctx, full_sweep: prepared)
+    monkeypatch.setattr(model, "scan_offset_mv", lambda prepared: 0.5)
+    seen = {}
+
+    def run_trained(ctx, code, path_s):
+        seen["code"], seen["path"] = code, path_s
+        return trained_rj
+
+    monkeypatch.setattr(jitter, "run_trained", run_trained)
+    if window is not None:
+        monkeypatch.setattr(stateye, "window", window)
+    ctx = FakeContext(tmp_path)
+    try:
+        model.run(ctx)
+    except ngspice.SimulationError as exc:
+        return ctx, seen, exc
+    return ctx, seen, None
+
+
+@pytest.mark.parametrize("trained_rj", [3e-12, 0.5e-12])
+def test_window_takes_the_larger_jitter_in_either_order(tmp_path, monkeypatch, trained_rj):
+    ctx, seen, failed = bench_run(tmp_path, monkeypatch, trained_rj)
+    assert failed is None
+    assert seen == {"code": 5, "path": 1e-12}
+    assert ctx.figures["rj_ps_rms"] == pytest.approx(max(1.0, trained_rj * 1e12))
+    assert linkmodel.read_params(tmp_path / model.WINDOW_PARAMS_FILE).rj_s_rms == pytest.approx(max(1e-12, trained_rj))
+    assert ctx.figures["window_ui"] < ctx.figures["model_eye_width_ui"]
+    assert ctx.figures["window_bits"] == 254
+    # the eye is open over 1.2 V and the DAC reaches 0.3 to 0.9 V
+    assert ctx.figures["window_mv_clipped_by_dac"] == 1
+    assert ctx.figures["window_mv"] == pytest.approx(600.0, abs=1e-6)
+
+
+def test_wider_jitter_narrows_the_window_by_its_tails(tmp_path, monkeypatch):
+    """Each edge loses about 7 sigma of jitter more, so going from 1 to 3 ps costs some 28 ps."""
+    widths = []
+    for trained_rj in (1e-12, 3e-12):
+        ctx, _, failed = bench_run(tmp_path, monkeypatch, trained_rj)
+        assert failed is None
+        widths.append(ctx.figures["window_ui"])
+    assert (widths[0] - widths[1]) * UI == pytest.approx(2 * 7.0 * 2e-12, rel=0.15)
+
+
+def test_bench_fails_where_the_window_is_wider_than_the_eye(tmp_path, monkeypatch):
+    import dataclasses
+
+    from spodex import stateye
+
+    real = stateye.window
+
+    def too_wide(params, dly_code, vref_code, **options):
+        found = real(params, dly_code, vref_code, **options)
+        return dataclasses.replace(found, width_ui=found.model_eye.width_ui + 0.01)
+
+    ctx, _, failed = bench_run(tmp_path, monkeypatch, 1e-12, too_wide)
+    assert failed is not None and "wide" in str(failed)
+    assert {"window_ui", "window_mv", "model_eye_width_ui", "model_eye_height_mv"} <= set(ctx.printed)
+    assert "cpu_s" not in ctx.figures

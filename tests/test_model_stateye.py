@@ -1,11 +1,12 @@
 """Statistical eye: Gaussian tails, bathtubs, the 1e-12 window and the code scan."""
 
+import dataclasses
 import math
 
 import numpy as np
 import pytest
 
-from spodex import stateye
+from spodex import lane, linkmodel, stateye
 from spodex.linkmodel import UI, BlockParams
 
 DT = 5e-12
@@ -124,8 +125,100 @@ def test_bathtubs_are_low_inside_and_high_outside():
     eye = stateye.stat_eye(params(noise=10e-3, rj=2e-12), 0, 32)
     times, ber = stateye.bathtub_time(eye)
     assert ber[np.argmin(np.abs(times))] < 1e-12
-    volts, ber = stateye.bathtub_volts(eye)
+    volts, ber = stateye.bathtub_volts(eye, np.arange(-0.8, 0.8, 1e-3))
     assert ber[0] > 0.1 and ber[-1] > 0.1
+
+
+def test_clipped_opening_stops_at_the_grid():
+    x = np.linspace(-0.3, 0.5, 81)
+    assert stateye.clipped_opening(x, np.zeros(81)) == (pytest.approx(0.8), True)
+    walls = stateye.q_function((0.2 - x) / 0.01) + stateye.q_function((0.2 + x) / 0.01)
+    width, clipped = stateye.clipped_opening(x, walls)
+    assert width == pytest.approx(stateye.opening(x, walls)) and not clipped
+    # open only to the right: the left wall is inside, the right end is the grid's
+    right_open = stateye.q_function((0.2 + x) / 0.01)
+    width, clipped = stateye.clipped_opening(x, right_open)
+    assert width == pytest.approx(0.5 + 0.2 - 0.07034, abs=2e-3) and clipped
+    assert stateye.clipped_opening(x, np.full(81, 0.5)) == (0.0, False)
+    with pytest.raises(ValueError):
+        stateye.clipped_opening(x, np.full(81, np.nan))
+    with pytest.raises(ValueError):
+        stateye.clipped_opening(x[::-1], np.zeros(81))
+
+
+def test_dac_offsets_reach_both_ends_from_the_trained_code():
+    p = params()
+    offsets = stateye.dac_offsets(p, 40)
+    assert offsets[0] == pytest.approx(p.vref_v[0] - p.vref_v[40])
+    assert offsets[-1] == pytest.approx(p.vref_v[63] - p.vref_v[40])
+    assert np.all(np.diff(offsets) > 0) and np.all(np.diff(offsets) <= stateye.VOLT_STEP + 1e-12)
+
+
+def test_compared_bits_are_two_periods_on_both_samplers():
+    p = params(odd_width_s=UI - 3e-12, even_width_s=UI + 3e-12)
+    compared = stateye.compared_bits(p, 7)
+    instants, samplers = compared.instants, compared.samplers
+    assert instants.size == 254 and np.count_nonzero(samplers) == 127
+    assert np.all(samplers[:127] != samplers[127:])
+    assert instants[0] > lane.SETTLE_TIME - linkmodel.slot_zero()
+    eye = stateye.stat_eye(p, 7, 32, compared)
+    assert np.array_equal(eye.bits[:127], eye.bits[127:])
+    with pytest.raises(ValueError):
+        stateye.compared_bits(p, 7, periods=1)
+
+
+def test_window_and_eye_judge_the_same_bits():
+    found = stateye.window(params(noise=5e-3, rj=2e-12, xt_rise_v=(0.02 * ramp_step() / SWING,) * 2,
+                                  xt_fall_v=(-0.02 * ramp_step() / SWING,) * 2), 3, 32)
+    assert found.model_eye.compared == found.eye.bits.size == 254
+    assert np.array_equal(found.model_eye.instants, found.eye.instants)
+    assert np.array_equal(found.model_eye.bits, found.eye.bits)
+    assert found.width_ui < found.model_eye.width_ui
+    stateye.check_window(found)
+
+
+def test_model_eye_folds_until_its_run_ends_inside():
+    """Linear edges of RAMP and no ISI against Vref code 48 (0.904 V): rises cross 37.7 ps and
+    falls 12.3 ps into their edge, so the eye is a UI less 25.3 ps wide. Code 20 samples 0.4 UI
+    late, where one fold sees only part of it."""
+    p = params(noise=1e-3, rj=1e-12)
+    compared = stateye.compared_bits(p, 20)
+    eyes = [linkmodel.lane_eye(p, 20, 48, sent_bits=compared.patterns.sent,
+                               aggressor_bits=compared.patterns.aggressors, stop_s=compared.patterns.stop_s,
+                               refolds=refolds) for refolds in (1, stateye.EYE_REFOLDS)]
+    expected = 1 - (0.904 / SWING - (SWING - 0.904) / SWING) * RAMP / UI
+    assert eyes[1].width_ui == pytest.approx(expected, abs=2e-3)
+    assert not eyes[1].eye.clipped
+    assert eyes[0].eye.clipped and eyes[0].width_ui < expected - 0.05
+    assert stateye.window(p, 20, 48).model_eye.width_ui == pytest.approx(eyes[1].width_ui)
+
+
+def test_window_wider_or_taller_than_the_eye_or_the_dac_raises():
+    found = stateye.window(params(noise=5e-3, rj=2e-12), 0, 32)
+    stateye.check_window(found)
+    narrow = dataclasses.replace(found.model_eye, width_ui=found.width_ui - 0.01)
+    with pytest.raises(stateye.WindowError, match="wide"):
+        stateye.check_window(dataclasses.replace(found, model_eye=narrow))
+    low = dataclasses.replace(found.model_eye, height_v=found.height_v - 0.01)
+    with pytest.raises(stateye.WindowError, match="tall"):
+        stateye.check_window(dataclasses.replace(found, model_eye=low))
+    with pytest.raises(stateye.WindowError, match="DAC"):
+        stateye.check_window(dataclasses.replace(found, height_v=found.dac_range_v + 0.01))
+    # the same figures in the other order pass
+    wide = dataclasses.replace(found.model_eye, width_ui=found.width_ui + 0.01, height_v=found.height_v + 0.01)
+    stateye.check_window(dataclasses.replace(found, model_eye=wide))
+
+
+def test_window_height_is_clipped_by_the_dac_range():
+    """An eye open over 1.1 V seen through a DAC of 0.5 to 0.7 V: exactly 200 mV, and said so."""
+    found = stateye.window(params(noise=5e-3, vref_v=np.linspace(0.5, 0.7, 64)), 0, 32)
+    assert found.height_v == pytest.approx(0.2, abs=1e-9)
+    assert found.height_clipped
+    assert found.dac_range_v == pytest.approx(0.2)
+    stateye.check_window(found)
+    # the trained code off the DAC's middle: the scan still reaches both ends
+    off = stateye.window(params(noise=5e-3, vref_v=np.linspace(0.5, 0.7, 64)), 0, 50)
+    assert off.height_v == pytest.approx(0.2, abs=1e-9) and off.height_clipped
 
 
 def test_scan_finds_the_eye_away_from_its_edges():

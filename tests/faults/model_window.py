@@ -117,7 +117,9 @@ def trained_window(params, path, title, workdir):
     training = logic.train(path, workdir)
     if training["status"] != "done":
         return training, None
-    return training, stateye.window(params, training["dly_code"], training["vref_codes"][0])
+    found = stateye.window(params, training["dly_code"], training["vref_codes"][0])
+    stateye.check_window(found)
+    return training, found
 
 
 # the bench under signoff sim
