@@ -456,3 +456,52 @@ the cell count is left on the pending list (flow_cells) and not pressed further.
 and four pins, the last code's results reached the result register five words after its trial,
 and the second delay search drove them to the DACs from its first word. vref_search now raises
 finished only after the rings have passed every pin, which adds five words to training.
+
+## Model window
+
+**The window came out wider than the noise-free eye.** The eye was cut short, not the window too
+wide. lane_eye folds the eye once more about its open run where the first fold clips it, and an
+eye 0.997 UI wide still reaches the end of the second fold when the clock edges sit 0.05 UI off
+its centre, because one refold only halves that offset. On the parameter file of the CI run of
+22 December at 01:32 UTC at tt (model, schematic blocks, extracted delay line), the eye at the
+trained codes read 0.951 UI after one refold and 0.997 UI once folded until its run ended inside
+the fold. The note above, that one refold serves on trained codes, does not hold for eyes this
+wide. The model bench now folds up to 20 times, judges the window and the eye on the same 254
+instants (two PRBS7 periods from 17 ns, every pattern on both samplers), and fails where the
+window is the wider. lane.analyse still folds once, so the transistor eye widths of the lane
+bench are lower bounds in the same way, as are the model eyes it compares them with.
+
+**The window's height ran past the Vref DAC.** The threshold bathtub was read over ±0.8 V, so
+the height at tt was 1169 mV while the DAC reaches 0.300 to 0.900 V. The scan now stops at the
+DAC's first and last codes, and window_mv_clipped_by_dac says where it did (at all three corners).
+
+**The jitter deck at the trained code gave 37 ps.** The same deck at dly_code 33 at tt (a scratch
+run on the netlists of the CI run above) put 264 mV rms at the driver's input against 7.0 mV at
+code 0, which is 37.2 ps rms. Held at the crossing, each of the eight extra buffers amplifies the
+noise of every earlier one by its small-signal gain of about 2, while a limiting chain passes
+each buffer's noise on as time at that buffer's own edge. The deck now also runs .noise at the
+outputs of buffers 0 and 1 and an AC run between them, and buffer 1's own noise (its output's
+noise less its input's times the gain) over its own slope is added in quadrature to code 0's
+figure once for every tap the trained code adds. In scratch runs buffer 8, the last on the
+trained path at tt, gave 0.84 mV against buffer 1's 0.86 mV with the negative part of the
+difference left out, but there the input's share is 99.9 % of the output's, so buffer 1 is timed.
+
+**At ff the gain between two taps is not the buffer's alone.** Between 30 MHz and 1 GHz the AC
+run from the strobe's source puts hundreds of volts of common mode on tap 0 (a scratch run at
+ff, code 47), the held path ringing, and the differential gain between the taps swings from 0.8
+to 2.6 there. Holding the trim did not remove it. Where the difference goes negative the whole
+output noise is now counted as the buffer's own, an upper estimate, which takes buffer 1 at ff
+from 0.67 to 1.96 mV rms and its jitter to 0.27 ps.
+
+The figures below are model figures from `signoff sim signoff/spodex.toml model --corner C
+--samples 0` on 22 December (tt from 02:21 UTC, ss and ff from 02:32 UTC side by side), schematic
+blocks and the extracted delay line.
+
+| corner | trained dly_code | jitter at code 0 | buffer's own | jitter at the trained code | window | model eye | bench CPU |
+|---|---|---|---|---|---|---|---|
+| tt | 33 | 0.924 ps | 0.150 ps | 1.017 ps | 0.970 UI by 600 mV (DAC) | 0.997 UI by 1200 mV | 561 s |
+| ss | 17 | 1.022 ps | 0.167 ps | 1.075 ps | 0.964 UI by 558 mV (DAC) | 0.992 UI by 1140 mV | 524 s |
+| ff | 47 | 0.398 ps | 0.268 ps | 0.975 ps | 0.966 UI by 642 mV (DAC) | 0.991 UI by 1260 mV | 561 s |
+
+The trained-code deck cost 15 to 19 CPU s and the window 3 s. Other helpers' runs shared the
+machine, and the delay sweep took 349 to 375 CPU s against 292 to 312 in the CI run above.
