@@ -484,7 +484,8 @@ outputs of buffers 0 and 1 and an AC run between them, and buffer 1's own noise 
 noise less its input's times the gain) over its own slope is added in quadrature to code 0's
 figure once for every tap the trained code adds. In scratch runs buffer 8, the last on the
 trained path at tt, gave 0.84 mV against buffer 1's 0.86 mV with the negative part of the
-difference left out, but there the input carries more than 99.9 % of the output's noise, so buffer 1 is timed.
+difference left out, but there the input carries more than 99.9 % of the output's noise, so
+buffer 1 is timed.
 
 **At ff the gain between two taps is not the buffer's alone.** Between 30 MHz and 1 GHz the AC
 run from the strobe's source puts hundreds of volts of common mode on tap 0 (a scratch run at
