@@ -100,10 +100,10 @@ lane-long: netlists layout
 	signoff sim benches/lane_long.toml lane_long --corner $(CORNER) --samples 0 -j 3 --out build/lane_long/$(CORNER); \
 	  status=$$?; $(PYTHON) -m spodex.longrun doc build/lane_long/$(CORNER)/spec/lane_long/$(CORNER) && exit $$status
 
-# the model's bathtubs at the trained codes of a model run (make model)
+# the model's bathtubs at the trained codes of a model run (make model), with the jitter of its window
 MODEL_RUN ?= build/signoff/spodex/spec/model/$(CORNER)
 bathtub:
-	$(PYTHON) -m spodex.bathtub $(MODEL_RUN)/params.txt $(MODEL_RUN)/logic/codes.txt doc/plots/bathtub_$(CORNER).png "model bench at $(CORNER), $(MODEL_RUN)"
+	$(PYTHON) -m spodex.bathtub $(MODEL_RUN)/window_params.txt $(MODEL_RUN)/logic/codes.txt doc/plots/bathtub_$(CORNER).png "model bench at $(CORNER), $(MODEL_RUN)"
 
 # the logic through the kit's stock OpenROAD flow at its slow and fast corners (build/flow)
 flow:
