@@ -185,9 +185,9 @@ def timing_items(figures):
                       {c: 2 * abs(centre[c] * ui - aperture[c]) for c in figures.corners},
                       figures.view("lane", "eye_centre_offset_ui")))
 
-    rj = lane("model", "strobe_rj_ps_rms")
-    items.append(Item(f"strobe-path random jitter at 1e-12, {2 * Q_1E12:.2f} times its rms", "model strobe_rj_ps_rms",
-                      {c: 2 * Q_1E12 * v for c, v in rj.items()}, figures.view("model", "strobe_rj_ps_rms")))
+    rj = lane("model", "rj_ps_rms")
+    items.append(Item(f"strobe-path random jitter at the trained code and 1e-12, {2 * Q_1E12:.2f} times its rms",
+                      "model rj_ps_rms", {c: 2 * Q_1E12 * v for c, v in rj.items()}, figures.view("model", "rj_ps_rms")))
 
     skews = figures.values("strobe", "clk_skew_ps")
     items.append(Item("clk_e to clk_o skew", "strobe clk_skew_ps",
