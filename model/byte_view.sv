@@ -33,7 +33,7 @@ module byte_view #(
   logic [PINS*64-1:0] vref_bits;
   for (genvar p = 0; p < PINS; p++) begin : pin
     real vref;
-    vref_view dac (.code(vref_code[p*6 +: 6]), .vref);
+    vref_view dac (.clk(clk_word), .code(vref_code[p*6 +: 6]), .vref);
     assign vref_bits[p*64 +: 64] = $realtobits(vref);
   end
 

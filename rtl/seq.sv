@@ -6,12 +6,15 @@
 // watchdog ends training at 96 us with STATUS.timeout and STATUS.fail set and the codes at their
 // defaults. Every tried code is one trial of 8 words to settle and 16 checked, and a 16-bit
 // signature of the even checkers' states at its end tells the delay search which bits were taken.
+// Where Vref jumps by more than a code (into the Vref search, into the second delay search and
+// into a scan point) the trial starts VREF_LEAD words late, so that the DAC has settled.
 module seq #(
   parameter int PINS = 9,
   parameter int SETTLE_WORDS = 250,
   parameter int WATCHDOG_WORDS = 12000,
   parameter int TRIAL_SETTLE = 8,
   parameter int TRIAL_CHECK = 16,
+  parameter int VREF_LEAD = 24,
   parameter int MARKER_WORDS = 16,
   parameter int ALIGN_WORDS = 96
 ) (
@@ -59,12 +62,14 @@ module seq #(
   localparam logic [6:0] DLY_DEFAULT = 7'd64;
 
   localparam int WAIT_BITS = $clog2(SETTLE_WORDS > ALIGN_WORDS ? SETTLE_WORDS : ALIGN_WORDS);
+  localparam logic [WAIT_BITS-1:0] LEAD_LAST = WAIT_BITS'(VREF_LEAD - 1);
   localparam int WATCHDOG_BITS = $clog2(WATCHDOG_WORDS);
 
   logic [1:0]  attempt;
   logic [WATCHDOG_BITS-1:0] watchdog;
   logic [WAIT_BITS-1:0] wait_count;
   logic [5:0]  vref_common;
+  logic        lead;
 
   // trial timer
   logic        trial_stop;
@@ -210,6 +215,7 @@ module seq #(
       dly_start <= 1'b0;
       vref_start <= 1'b0;
       align_clear <= 1'b1;
+      lead <= 1'b0;
     end else begin
       trial_begin <= 1'b0;
       trial_stop <= 1'b0;
@@ -229,12 +235,23 @@ module seq #(
         timeout <= 1'b0;
         trial_stop <= 1'b1;
         align_clear <= 1'b1;
+        lead <= 1'b0;
       end else if (training && watchdog == WATCHDOG_BITS'(WATCHDOG_WORDS - 1)) begin
         phase <= TIMEOUT;
         timeout <= 1'b1;
         fail <= 1'b1;
         trial_stop <= 1'b1;
+        lead <= 1'b0;
       end else begin
+        // the trial after a Vref jump begins at the end of its lead
+        if (lead) begin
+          wait_count <= wait_count + 1'b1;
+          if (wait_count == LEAD_LAST) begin
+            lead <= 1'b0;
+            trial_begin <= 1'b1;
+          end
+        end
+
         case (phase)
           SETTLE:
             if (wait_count == WAIT_BITS'(SETTLE_WORDS - 1)) begin
@@ -251,14 +268,18 @@ module seq #(
             if (dly_finished && dly_found) begin
               phase <= VREF;
               vref_start <= 1'b1;
-              trial_begin <= 1'b1;
+              trial_stop <= 1'b1;
+              lead <= 1'b1;
+              wait_count <= '0;
             end
 
           VREF:
             if (vref_finished && vref_found_all) begin
               phase <= DELAY2;
               dly_start <= 1'b1;
-              trial_begin <= 1'b1;
+              trial_stop <= 1'b1;
+              lead <= 1'b1;
+              wait_count <= '0;
             end
 
           DELAY2:
@@ -281,7 +302,8 @@ module seq #(
             if (scan_en && scan_start) begin
               phase <= SCAN;
               scan_done <= 1'b0;
-              trial_begin <= 1'b1;
+              lead <= 1'b1;
+              wait_count <= '0;
               trial_last <= 16'(TRIAL_SETTLE - 1) + (16'd1 << scan_words_log2);
             end
 
@@ -302,6 +324,7 @@ module seq #(
           phase <= SETTLE;
           wait_count <= '0;
           trial_stop <= 1'b1;
+          lead <= 1'b0;
         end
       end
     end

@@ -43,6 +43,7 @@ class BlockParams:
     aperture_s: float
     noise_v_rms: float
     rj_s_rms: float
+    vref_tau_s: float = 0.0
     pin_skew_s: np.ndarray = field(default_factory=lambda: np.zeros(PINS))
     pin_offset_v: np.ndarray = field(default_factory=lambda: np.zeros(PINS))
     seed: int = 1
@@ -60,12 +61,13 @@ class BlockParams:
         self.pin_skew_s = _vector("pin_skew_s", self.pin_skew_s, PINS)
         self.pin_offset_v = _vector("pin_offset_v", self.pin_offset_v, PINS)
         for name in ("ui_s", "step_dt_s", "dq_low_v", "dq_high_v", "even_width_s", "odd_width_s", "xt_origin_s",
-                     "dqs_far_s", "duty_pct", "offset_even_v", "offset_odd_v", "aperture_s", "noise_v_rms", "rj_s_rms"):
+                     "dqs_far_s", "duty_pct", "offset_even_v", "offset_odd_v", "aperture_s", "noise_v_rms", "rj_s_rms",
+                     "vref_tau_s"):
             setattr(self, name, _scalar(name, getattr(self, name)))
         for name in ("ui_s", "step_dt_s", "even_width_s", "odd_width_s"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} must be positive")
-        for name in ("noise_v_rms", "rj_s_rms"):
+        for name in ("noise_v_rms", "rj_s_rms", "vref_tau_s"):
             if getattr(self, name) < 0:
                 raise ValueError(f"{name} must not be negative")
         if not 0 < self.duty_pct < 100:
@@ -105,6 +107,7 @@ def _vector(name, values, size=None):
 # parameter file: name, scale from SI, and the BlockParams field it carries
 
 PS = 1e12
+NS = 1e9
 ENTRIES = (
     ("ui_ps", PS, "ui_s"),
     ("step_dt_ps", PS, "step_dt_s"),
@@ -122,6 +125,7 @@ ENTRIES = (
     ("dline_ps", PS, "dline_s"),
     ("duty_pct", 1.0, "duty_pct"),
     ("vref", 1.0, "vref_v"),
+    ("vref_tau_ns", NS, "vref_tau_s"),
     ("offset_even", 1.0, "offset_even_v"),
     ("offset_odd", 1.0, "offset_odd_v"),
     ("aperture_ps", PS, "aperture_s"),

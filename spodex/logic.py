@@ -16,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 BASE_PARAMS = ROOT / "tests" / "cases" / "params_tt.txt"
 PINS = 9
+PHASE_VREF = 3
 
 RTL = ["prbs_gen", "prbs_chk", "dbi_enc", "dbi_dec", "gearbox", "word_align", "dly_search",
        "vref_search", "seq", "regs", "spodex_ctrl"]
@@ -417,7 +418,24 @@ def case_params(base, name):
         params["pin_skew_ps"] = np.full(PINS, _skew_for(params, 66, True))
     elif name == "dr14_late_eye":
         params["pin_skew_ps"] = params["pin_skew_ps"] + params["ui_ps"][0]
+    elif name in ("dr22_vref_lag", "dr22_vref_settled"):
+        # The eye's low level sits under the DAC's range and its high level at code 46, so that the
+        # Vref pass region starts at code 0 and ends inside the range, and a lag moves its centre.
+        low, high = vref[0] - LAG_BELOW_V, vref[LAG_TOP_CODE]
+        scale = (high - low) / (params["dq_high"][0] - params["dq_low"][0])
+        for key in ("dq_rise", "dq_fall", "xt1_rise", "xt1_fall", "xt2_rise", "xt2_fall"):
+            params[key] = params[key] * scale
+        params["dq_low"], params["dq_high"] = np.array([low]), np.array([high])
+        params["vref_tau_ns"] = np.array([LAG_TAU_NS if name == "dr22_vref_lag" else 0.0])
     return params
+
+
+# The lag case's DAC is slower than any corner's: the model bench put vref_tau_ns at 74 ns at ss
+# (schematic), from the one-LSB step that creeps up to its code after the switches' kick.
+LAG_TAU_NS = 100.0
+LAG_BELOW_V = 0.1
+LAG_TOP_CODE = 46
+LAG_CODES = 1
 
 
 # name, plusargs, whether it must end in a time-out
@@ -435,6 +453,7 @@ CASES = [
     ("dr9_pin_off_centre", ["+prbs", "+vref_below=4"], False),
     ("dr13_gap", ["+prbs", "+dscan", "+phase_break"], False),
     ("dr14_late_eye", ["+prbs", "+user"], False),
+    ("dr22_vref_lag", ["+prbs"], False),
 ]
 
 OFFSET_MV = 80.0
@@ -513,6 +532,48 @@ def offset_readback(executable, base, folder, plusargs, misses, figures):
                           f"not {OFFSET_MV:.0f} within {0.5 * step_mv:.1f}")
 
 
+def vref_range_ends(rows):
+    """Pins whose Vref search passed at code 0 ("bottom") and at code 63 ("top"), from a training
+    trace."""
+    search = rows[rows[:, 1] == PHASE_VREF]
+    if search.size == 0:
+        raise LogicError("the trace holds no Vref search")
+    ends = {"bottom": [], "top": []}
+    for pin in range(PINS):
+        codes = search[:, 3 + pin].astype(int)
+        passed = (search[:, -1].astype(int) >> pin) & 1
+        if not {0, 63} <= set(codes):
+            raise LogicError(f"the Vref search of pin {pin} did not try both ends of the range")
+        for end, code in (("bottom", 0), ("top", 63)):
+            if passed[codes == code].any():
+                ends[end].append(pin)
+    return ends
+
+
+def lag_against_settled(executable, base, workdir, plusargs, figures, misses):
+    """The lag case's Vref codes against those that the same case trains with a settled DAC."""
+    folder = Path(workdir) / "dr22_vref_settled"
+    folder.mkdir(parents=True, exist_ok=True)
+    params_path = folder / "params.txt"
+    write_params(params_path, case_params(base, "dr22_vref_settled"), "logic case dr22_vref_settled, made by spodex.logic")
+    settled = simulate(executable, params_path, folder, "dr22_vref_settled", list(plusargs), trace=True)
+    misses += [f"settled DAC: {what}" for ok, what in settled["checks"] if not ok]
+    ends = vref_range_ends(read_trace(folder / "trace.txt"))
+    if ends != {"bottom": list(range(PINS)), "top": []}:
+        misses.append(f"the settled DAC's pass region should reach code 0 and end inside the range on "
+                      f"every pin, but reaches code 0 on pins {ends['bottom']} and code 63 on {ends['top']}")
+    offsets = []
+    for pin in range(PINS):
+        lagged_code = int(figures[f"vref_code_{pin}"])
+        settled_code = int(settled["figures"][f"vref_code_{pin}"])
+        figures[f"settled_vref_code_{pin}"] = settled_code
+        offsets.append(lagged_code - settled_code)
+    figures["vref_lag_codes"] = max(offsets, key=abs)
+    if max(abs(x) for x in offsets) > LAG_CODES:
+        misses.append(f"Vref codes with the lag differ from the settled DAC's by {offsets}, "
+                      f"more than {LAG_CODES}")
+
+
 def run_case(executable, base, workdir, name, plusargs, timeout_expected):
     folder = Path(workdir) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -523,6 +584,8 @@ def run_case(executable, base, workdir, name, plusargs, timeout_expected):
     misses = [what for ok, what in results["checks"] if not ok]
     if name == "dr8_sampler_offsets":
         offset_readback(executable, base, folder, plusargs, misses, results["figures"])
+    if name == "dr22_vref_lag":
+        lag_against_settled(executable, base, workdir, plusargs, results["figures"], misses)
 
     # the trained instant against the middle of the eye from the steps alone
     if not timeout_expected:
@@ -588,6 +651,10 @@ def run(ctx):
         verdict = "pass" if not results["misses"] else "MISS"
         print(f"case {name}: {verdict}, train_time_us {figures['train_time_us']:.1f}, "
               f"dly {int(figures['dly_code'])}, slip {int(figures['slip'])}", flush=True)
+        if "vref_lag_codes" in figures:
+            settled = " ".join(str(int(figures[f"settled_vref_code_{pin}"])) for pin in range(PINS))
+            lagged = " ".join(str(int(figures[f"vref_code_{pin}"])) for pin in range(PINS))
+            print(f"  Vref codes with a {LAG_TAU_NS:g} ns lag: {lagged}; settled DAC: {settled}", flush=True)
         if "offset_difference_mv" in figures:
             pins = " ".join(f"{figures.get(f'offset_difference_mv_{pin}', float('nan')):.1f}" for pin in range(PINS))
             print(f"  even-odd offset difference read back: {figures['offset_difference_mv']:.1f} mV "

@@ -52,7 +52,7 @@ def strobe_path_delays(line_ps, code0_ps):
 
 def block_params(ctx, full_sweep, cpu):
     """Run the block benches at ctx's corner and gather their figures as BlockParams."""
-    from . import dline, jitter, sampler, steps, strobe, tx
+    from . import dline, jitter, sampler, steps, strobe, tx, vref
 
     tx.run(ctx)
     cpu.mark("tx")
@@ -60,6 +60,8 @@ def block_params(ctx, full_sweep, cpu):
     cpu.mark("steps")
     rx = sampler.run(ctx)
     cpu.mark("sampler")
+    vref_tau = vref.run(ctx, rx["vref_v"])
+    cpu.mark("vref")
     line = dline.run(ctx) if full_sweep else dline.run_short(ctx)
     cpu.mark("dline")
     start = strobe.simulate_code(ctx, 0, strobe.lumped_loads())
@@ -91,6 +93,7 @@ def block_params(ctx, full_sweep, cpu):
         aperture_s=rx["aperture_s"],
         noise_v_rms=rx["noise_v_rms"],
         rj_s_rms=rj,
+        vref_tau_s=vref_tau,
     )
 
 

@@ -15,7 +15,8 @@ BOTTOM = (TAPS - 1) * PITCH + 400
 NMOS = 'sg13g2_pr/sg13_lv_nmos.sym'
 PMOS = 'sg13g2_pr/sg13_lv_pmos.sym'
 RPPD = 'sg13g2_pr/rppd.sym'
-SWITCH = 'l=0.13u w=0.3u ng=1 m=1 model={} spiceprefix=X'
+SWITCH = 'l=0.13u w=6u ng=2 m=1 model={} spiceprefix=X'
+INVERTER = 'l=0.13u w={} ng=1 m=1 model={} spiceprefix=X'
 
 
 class Sheet:
@@ -69,12 +70,12 @@ def code_inverters(sheet):
         lead = x + 20
         leads.append(lead)
         sheet.port('ipin', x - 140, TOP + 160, f'code{bit}')
-        sheet.place(PMOS, x, TOP + 100, 0, 0, f'name=Mcb{bit}p ' + SWITCH.format('sg13_lv_pmos'))
+        sheet.place(PMOS, x, TOP + 100, 0, 0, f'name=Mcb{bit}p ' + INVERTER.format('2u', 'sg13_lv_pmos'))
         sheet.label(lead, TOP + 100, 'vdd', flip=1)
-        sheet.text(x + 110, TOP + 80, 'static, minimum')
-        sheet.place(NMOS, x, TOP + 220, 0, 0, f'name=Mcb{bit}n ' + SWITCH.format('sg13_lv_nmos'))
+        sheet.text(x + 110, TOP + 80, 'static')
+        sheet.place(NMOS, x, TOP + 220, 0, 0, f'name=Mcb{bit}n ' + INVERTER.format('1u', 'sg13_lv_nmos'))
         sheet.label(lead, TOP + 220, 'vss', flip=1)
-        sheet.text(x + 110, TOP + 200, 'static, minimum')
+        sheet.text(x + 110, TOP + 200, 'static')
         sheet.wire((x - 140, TOP + 160), (x - 40, TOP + 160))
         sheet.wire((x - 20, TOP + 100), (x - 40, TOP + 100), (x - 40, TOP + 160), (x - 40, TOP + 220), (x - 20, TOP + 220))
         sheet.wire((lead, TOP + 130), (lead, TOP + 160), (lead, TOP + 190))
@@ -95,7 +96,7 @@ def ladder(sheet):
 
     # Rtop from the vdd rail
     top = tap_y(TAPS - 1)
-    sheet.place(RPPD, x, top - 60, 0, 0, 'name=Rtop w=1e-6 l=39.83e-6 model=rppd body=vss spiceprefix=X b=0 m=1')
+    sheet.place(RPPD, x, top - 60, 0, 0, 'name=Rtop w=2e-6 l=39.83e-6 model=rppd body=vss spiceprefix=X b=0 m=1')
     sheet.text(x - 300, top - 70, '0.90 V at code 63, as Rbot')
     sheet.wire((x, TOP), (x, top - 90))
     sheet.wire((x, top - 30), (x, top))
@@ -103,14 +104,14 @@ def ladder(sheet):
     # units, tap[k + 1] above tap[k]
     for unit in range(TAPS - 2, -1, -1):
         y = tap_y(unit)
-        sheet.place(RPPD, x, y - 60, 0, 0, f'name=Runit[{unit}] w=1e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1')
+        sheet.place(RPPD, x, y - 60, 0, 0, f'name=Runit[{unit}] w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1')
         sheet.wire((x, y - PITCH), (x, y - 90))
         sheet.wire((x, y - 30), (x, y))
-    sheet.text(x - 300, tap_y(TAPS - 2) - 70, 'unit: 327 ohm, 29 uA in the string at tt')
+    sheet.text(x - 300, tap_y(TAPS - 2) - 70, 'unit: 2 um wide, 58 uA in the string at tt, 62 uA at ff')
 
     # Rbot to the vss rail
     bottom = tap_y(0)
-    sheet.place(RPPD, x, bottom + 60, 0, 0, 'name=Rbot w=1e-6 l=39.83e-6 model=rppd body=vss spiceprefix=X b=0 m=1')
+    sheet.place(RPPD, x, bottom + 60, 0, 0, 'name=Rbot w=2e-6 l=39.83e-6 model=rppd body=vss spiceprefix=X b=0 m=1')
     sheet.text(x - 420, bottom + 50, '0.30 V at code 0: 31.5 units including the end resistance')
     sheet.wire((x, bottom), (x, bottom + 30))
     sheet.wire((x, bottom + 90), (x, BOTTOM))
@@ -118,7 +119,7 @@ def ladder(sheet):
 
 def select_tree(sheet):
     sheet.text(TREE_X - 60, -260, 'select tree, code0 at the taps')
-    sheet.text(TREE_X - 60, -220, 'even tap, nmos half: half an LSB in 1.1 us at ss after the code 31 to 32 step')
+    sheet.text(TREE_X - 60, -220, 'even tap, nmos half: 6 um switches, so a one-LSB step at mid code settles in about 25 ns at ss')
     sheet.text(TREE_X - 60, -190, 'even tap, pmos half for taps above 0.6 V')
     sheet.text(TREE_X - 60, -160, 'odd tap, as even')
 
@@ -156,8 +157,8 @@ def select_tree(sheet):
 def decoupling(sheet, x, y):
     sheet.text(x + 160, y - 80, 'decoupling')
     cap = x + 200
-    sheet.place('sg13g2_pr/cap_cmim.sym', cap, y + 60, 0, 0, 'name=Cdec model=cap_cmim w=30e-6 l=30e-6 m=2 spiceprefix=X')
-    sheet.text(cap + 20, y + 110, '2.7 pF: ripple 1.3 mV p-p with both samplers on PRBS data at tt')
+    sheet.place('sg13g2_pr/cap_cmim.sym', cap, y + 60, 0, 0, 'name=Cdec model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X')
+    sheet.text(cap + 20, y + 110, '1.35 pF: ripple about 1.4 mV p-p at the sampling edges with both samplers on PRBS data at ss')
     wire = cap + 500
     sheet.place('sg13g2_pr/cap_cpara.sym', wire, y + 60, 0, 0, 'name=Cwire model=cparasitic C=10f spiceprefix=X')
     sheet.text(wire + 20, y + 160, 'vref route to both samplers')
