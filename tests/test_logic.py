@@ -247,14 +247,49 @@ def test_case_gap_between_taps():
     assert params["dline_ps"][68] - params["dline_ps"][64] == pytest.approx(57.0)
 
 
+def test_case_vref_lag():
+    lagged = logic.case_params(small_params(), "dr22_vref_lag")
+    settled = logic.case_params(small_params(), "dr22_vref_settled")
+    assert lagged["dq_low"][0] == pytest.approx(VREF[0] - logic.LAG_BELOW_V)
+    assert lagged["dq_high"][0] == pytest.approx(VREF[logic.LAG_TOP_CODE])
+    assert lagged["dq_rise"][-1] == pytest.approx(VREF[logic.LAG_TOP_CODE] - VREF[0] + logic.LAG_BELOW_V)
+    assert lagged["vref_tau_ns"][0] == pytest.approx(logic.LAG_TAU_NS)
+    assert settled["vref_tau_ns"][0] == 0.0
+    for key in ("dq_low", "dq_high", "dq_rise", "dq_fall"):
+        assert settled[key] == pytest.approx(lagged[key])
+
+
+def search_trace(passing):
+    """Trace rows of a Vref search over all 64 codes; passing(code) gives the pins' mask."""
+    rows = []
+    for code in range(64):
+        rows.append([10.0 + 0.2 * code, logic.PHASE_VREF, 40] + [code] * logic.PINS + [passing(code)])
+    rows.insert(0, [9.0, 2, 40] + [32] * logic.PINS + [511])
+    return np.array(rows, dtype=float)
+
+
+def test_vref_range_ends():
+    every = (1 << logic.PINS) - 1
+    rows = search_trace(lambda code: every if code <= 40 else (1 << 2) if code == 63 else 0)
+    assert logic.vref_range_ends(rows) == {"bottom": list(range(logic.PINS)), "top": [2]}
+    rows = search_trace(lambda code: every if 5 <= code <= 40 else 0)
+    assert logic.vref_range_ends(rows) == {"bottom": [], "top": []}
+
+
+def test_vref_range_ends_needs_the_whole_search():
+    rows = search_trace(lambda code: 0)
+    with pytest.raises(LogicError):
+        logic.vref_range_ends(rows[:-1])
+    with pytest.raises(LogicError):
+        logic.vref_range_ends(rows[rows[:, 1] != logic.PHASE_VREF])
+
+
 # reset test, and the same on a copy with a deliberate reset bug
 
-@pytest.mark.skipif(not shutil.which("iverilog"), reason="iverilog is not installed")
 def test_reset_clean(tmp_path):
     assert logic.reset_test(tmp_path) == 0
 
 
-@pytest.mark.skipif(not shutil.which("iverilog"), reason="iverilog is not installed")
 def test_reset_catches_planted_bug(tmp_path):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "rtl", copy / "rtl")
