@@ -51,7 +51,8 @@ def test_code_sources_follow_the_schedule():
     lines = {line.split()[0]: line for line in text.splitlines()}
     # code 32 to 0 moves only bit 5, code 0 to 1 only bit 0
     assert lines["Vcode5"].startswith("Vcode5 code5 0 pwl(0 1.2 2.0000n 1.2")
-    assert "82.0000n 0 82.0400n 1.2" in lines["Vcode0"]
+    step_ns = (vref.JUMP_AT + vref.JUMP_HOLD) * 1e9
+    assert f"{step_ns:.4f}n 0 {step_ns + 0.04:.4f}n 1.2" in lines["Vcode0"]
     assert lines["Vcode3"] == "Vcode3 code3 0 pwl(0 0)"
 
 
@@ -138,10 +139,10 @@ def test_settling_of_a_known_record():
 
 
 def test_settling_takes_the_slower_of_the_two_in_either_order():
-    slow_step = vref.settling(*record(jump_tau=8e-9, step_tau=30e-9, ripple=0.1e-3), LINE)
-    slow_jump = vref.settling(*record(jump_tau=16e-9, step_tau=8e-9, ripple=0.1e-3), LINE)
-    assert slow_step["tau_s"] == pytest.approx(30e-9, rel=0.1)
-    assert slow_jump["tau_s"] == pytest.approx(16e-9, rel=0.1)
+    slow_step = vref.settling(*record(jump_tau=8e-9, step_tau=20e-9, ripple=0.1e-3), LINE)
+    slow_jump = vref.settling(*record(jump_tau=14e-9, step_tau=8e-9, ripple=0.1e-3), LINE)
+    assert slow_step["tau_s"] == pytest.approx(20e-9, rel=0.1)
+    assert slow_jump["tau_s"] == pytest.approx(14e-9, rel=0.1)
 
 
 def test_settling_of_a_step_the_wrong_way_fails():

@@ -62,27 +62,32 @@ def transmission_gate(sheet, x, y, nmos, pmos, nmos_gate, pmos_gate):
     return pmos_x - 20, y + 60
 
 
+def inverter(sheet, x, name, net_in, net_out):
+    """A static inverter in the code row, gate lead at x - 40 and output label at x + 100."""
+    lead = x + 20
+    sheet.place(PMOS, x, TOP + 100, 0, 0, f'name={name}p ' + INVERTER.format('2u', 'sg13_lv_pmos'))
+    sheet.label(lead, TOP + 100, 'vdd', flip=1)
+    sheet.place(NMOS, x, TOP + 220, 0, 0, f'name={name}n ' + INVERTER.format('1u', 'sg13_lv_nmos'))
+    sheet.label(lead, TOP + 220, 'vss', flip=1)
+    sheet.wire((x - 20, TOP + 100), (x - 40, TOP + 100), (x - 40, TOP + 160), (x - 40, TOP + 220), (x - 20, TOP + 220))
+    sheet.label(x - 40, TOP + 160, net_in)
+    sheet.wire((lead, TOP + 130), (lead, TOP + 160), (lead, TOP + 190))
+    sheet.wire((lead, TOP + 160), (x + 100, TOP + 160))
+    sheet.label(x + 100, TOP + 160, net_out, flip=1)
+    sheet.wire((lead, TOP), (lead, TOP + 70))
+    sheet.wire((lead, TOP + 250), (lead, TOP + 300))
+    return lead
+
+
 def code_inverters(sheet):
-    sheet.text(400, TOP - 120, 'code complements')
+    sheet.text(400, TOP - 120, 'code buffers: each code pin sees one inverter, and two drive the gates of its level')
     leads = []
     for bit in range(LEVELS):
-        x = 500 + 500 * bit
-        lead = x + 20
-        leads.append(lead)
+        x = 500 + 640 * bit
         sheet.port('ipin', x - 140, TOP + 160, f'code{bit}')
-        sheet.place(PMOS, x, TOP + 100, 0, 0, f'name=Mcb{bit}p ' + INVERTER.format('2u', 'sg13_lv_pmos'))
-        sheet.label(lead, TOP + 100, 'vdd', flip=1)
-        sheet.text(x + 110, TOP + 80, 'static')
-        sheet.place(NMOS, x, TOP + 220, 0, 0, f'name=Mcb{bit}n ' + INVERTER.format('1u', 'sg13_lv_nmos'))
-        sheet.label(lead, TOP + 220, 'vss', flip=1)
-        sheet.text(x + 110, TOP + 200, 'static')
         sheet.wire((x - 140, TOP + 160), (x - 40, TOP + 160))
-        sheet.wire((x - 20, TOP + 100), (x - 40, TOP + 100), (x - 40, TOP + 160), (x - 40, TOP + 220), (x - 20, TOP + 220))
-        sheet.wire((lead, TOP + 130), (lead, TOP + 160), (lead, TOP + 190))
-        sheet.wire((lead, TOP + 160), (x + 100, TOP + 160))
-        sheet.label(x + 100, TOP + 160, f'codeb{bit}', flip=1)
-        sheet.wire((lead, TOP), (lead, TOP + 70))
-        sheet.wire((lead, TOP + 250), (lead, TOP + 300))
+        leads.append(inverter(sheet, x, f'Mcb{bit}', f'code{bit}', f'codeb{bit}'))
+        leads.append(inverter(sheet, x + 300, f'Mct{bit}', f'codeb{bit}', f'codet{bit}'))
 
     # vdd rail from the ladder, local vss rail below the row
     sheet.wire((LADDER_X, TOP), *[(lead, TOP) for lead in leads])
@@ -107,7 +112,7 @@ def ladder(sheet):
         sheet.place(RPPD, x, y - 60, 0, 0, f'name=Runit[{unit}] w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1')
         sheet.wire((x, y - PITCH), (x, y - 90))
         sheet.wire((x, y - 30), (x, y))
-    sheet.text(x - 300, tap_y(TAPS - 2) - 70, 'unit: 2 um wide, 58 uA in the string at tt, 62 uA at ff')
+    sheet.text(x - 300, tap_y(TAPS - 2) - 70, 'unit: 2 um wide, 58 uA in the string at tt, 67 uA at ff')
 
     # Rbot to the vss rail
     bottom = tap_y(0)
@@ -119,7 +124,7 @@ def ladder(sheet):
 
 def select_tree(sheet):
     sheet.text(TREE_X - 60, -260, 'select tree, code0 at the taps')
-    sheet.text(TREE_X - 60, -220, 'even tap, nmos half: 6 um switches, so a one-LSB step at mid code settles in about 25 ns at ss')
+    sheet.text(TREE_X - 60, -220, 'even tap, nmos half: 6 um gates, a one-LSB step within half an LSB in 51 ns at ss, samplers clocked')
     sheet.text(TREE_X - 60, -190, 'even tap, pmos half for taps above 0.6 V')
     sheet.text(TREE_X - 60, -160, 'odd tap, as even')
 
@@ -138,7 +143,7 @@ def select_tree(sheet):
         for pair in range(len(inputs) // 2):
             index = '' if level == LEVELS - 1 else f'[{pair}]'
             even, odd = inputs[2 * pair], inputs[2 * pair + 1]
-            code, codeb = f'code{level}', f'codeb{level}'
+            code, codeb = f'codet{level}', f'codeb{level}'
             low = transmission_gate(sheet, x, even, f'Mne{level}{index}', f'Mpe{level}{index}', codeb, code)
             high = transmission_gate(sheet, x, odd, f'Mno{level}{index}', f'Mpo{level}{index}', code, codeb)
 
@@ -158,7 +163,7 @@ def decoupling(sheet, x, y):
     sheet.text(x + 160, y - 80, 'decoupling')
     cap = x + 200
     sheet.place('sg13g2_pr/cap_cmim.sym', cap, y + 60, 0, 0, 'name=Cdec model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X')
-    sheet.text(cap + 20, y + 110, '1.35 pF: ripple about 1.4 mV p-p at the sampling edges with both samplers on PRBS data at ss')
+    sheet.text(cap + 20, y + 110, '1.35 pF: ripple 2.0 to 3.2 mV p-p at the sampling edges with both samplers on PRBS data')
     wire = cap + 500
     sheet.place('sg13g2_pr/cap_cpara.sym', wire, y + 60, 0, 0, 'name=Cwire model=cparasitic C=10f spiceprefix=X')
     sheet.text(wire + 20, y + 160, 'vref route to both samplers')
