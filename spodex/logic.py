@@ -430,8 +430,9 @@ def case_params(base, name):
     return params
 
 
-# The lag case's DAC is slower than any corner's: the model bench put vref_tau_ns at 74 ns at ss
-# (schematic), from the one-LSB step that creeps up to its code after the switches' kick.
+# The lag case's DAC is about eight times slower than the slowest corner's (the model bench put
+# vref_tau_ns at 11.5 ns at ss, schematic), because the view has one time constant where the DAC's
+# own varies with the code.
 LAG_TAU_NS = 100.0
 LAG_BELOW_V = 0.1
 LAG_TOP_CODE = 46

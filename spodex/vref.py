@@ -233,8 +233,8 @@ def equivalent_tau(settle, start_error_lsb):
 def settling(t, v, line):
     """Settling figures from the deck's Vref record (time, volts) and the DAC's static line.
 
-    The one-LSB step ends at the jump's settled value plus the line's step from code 0 to 1,
-    because the code's switches kick Vref well past its new value as they change over."""
+    The one-LSB step ends at the jump's settled value plus the line's step from code 0 to 1. Its
+    own record is too short, and too disturbed by the gates that change over, to fit an end."""
     line = np.asarray(line, dtype=float)
     if line.ndim != 1 or line.size < 2 or not np.all(np.isfinite(line)):
         raise SettleError("the DAC's line must hold finite values")
@@ -257,9 +257,8 @@ def settling(t, v, line):
     fitted = tail_final + tail_size * np.exp(-(edges[settled] - origin) / jump_tau)
     ripple = float(np.ptp(samples[settled] - fitted))
 
-    # One LSB up. The switches kick Vref past its new value and it then creeps up to it, so
-    # the step is no first-order response; its time constant for the model is the one that
-    # settles as late.
+    # One LSB up. The gates that change over kick Vref first, so the step is no first-order
+    # response; its time constant for the model is the first-order one that settles as late.
     after = edges > step_at
     rise = line[STEP_CODE] - line[JUMP_CODE]
     if not 0.5 * lsb < rise < 2 * lsb:

@@ -465,38 +465,47 @@ of the pin receiver with both samplers clocked at 1 GHz on PRBS7 (run here outsi
 schematic), the jump from code 32 to code 0 took 532 ns to come within half an LSB at tt and
 851 ns at ss, against the 64 ns that a trial's 8 settling words gave it. At ss and mid-rail both
 halves of every gate are nearly off (Vgs about 0.55 V). The select tree now has 6 um gates, the
-ladder is 2 um wide (58 uA at tt, 50 uA at ss) and one 1.35 pF cap_cmim is left. The sequencer
-also holds back the first trial after any Vref jump by 24 words: into the Vref search, into the
-second delay search (from code 63 to the trained codes) and into every scan point.
+ladder is 2 um wide and one 1.35 pF cap_cmim is left. The sequencer also holds back the first
+trial after any Vref jump by 24 words: into the Vref search, into the second delay search (from
+code 63 to the trained codes) and into every scan point.
 
-**A one-LSB step is no first-order response.** When the code's lowest bit flips, all 64 gates of
-the first level change over and kick Vref about 19 mV past its new value. It then sags below it
-and creeps up over tens of nanoseconds, so the one-LSB step is slower than the jump's own tail
-(time constant 11 ns at tt, 14 ns at ss). The view's time constant is therefore the one that
-reaches half an LSB as late as the slower of the two steps. The model bench's runs at tt and ss
-(`signoff sim signoff/spodex.toml model --corner CORNER --samples 0`, schematic, 22 December)
-gave:
+**The code pins drove the select tree's gates directly.** With 6 um gates each code line carries
+about 1 pF, and the deck's ideal code sources switched it in 40 ps. A one-LSB step then kicked
+Vref 19 mV past its new value, sagged below it and crept up, so it took 50.5 ns at ss to come
+within half an LSB (model bench at ss, schematic, 22 December), most of the 64 ns it has.
+rx_vref now drives each level's gates from two inverters of its own, so a code pin sees one
+inverter, and the same step takes 8 ns.
 
-| corner | jump 32 to 0, to half an LSB | one LSB, 0 to 1 | settling words for them | vref_tau_ns | ripple at the sampling edges |
-|---|---|---|---|---|---|
-| tt | 40 ns | 34.5 ns | 256 ns and 64 ns | 49.8 | 2.6 mV p-p |
-| ss | 49 ns | 50.5 ns | 256 ns and 64 ns | 72.8 | 2.0 mV p-p |
+The model bench's runs at each corner (`signoff sim signoff/spodex.toml model --corner CORNER
+--samples 0`, schematic, 22 December) measured the settling as the search sees it:
 
-The one-LSB step at ss is inside its 64 ns by 13.5 ns. Training still took 33.4 us at tt and ss
-on the lagging view. With two attempts that fail in the Vref search and a third that succeeds,
-the lead adds about 0.6 us to the 80 us of that path (counted, not run).
+| corner | jump 32 to 0, to half an LSB | one LSB, 0 to 1 | settling words for them | jump's time constant | vref_tau_ns | ripple at the sampling edges | ladder current |
+|---|---|---|---|---|---|---|---|
+| tt | 38.5 ns | 5.5 ns | 256 ns and 64 ns | 10.8 ns | 9.6 | 3.0 mV p-p | 58 uA |
+| ss | 46.5 ns | 8 ns | 256 ns and 64 ns | 13.4 ns | 11.5 | 2.1 mV p-p | 50 uA |
+| ff | 32.5 ns | 5 ns | 256 ns and 64 ns | 9.1 ns | 8.2 | 3.3 mV p-p | 67 uA |
 
-**The settling deck costs about one CPU minute a corner**, against the half minute intended:
-58 to 60 CPU s for 146 ns in those runs. The samplers' edges force about 45 time points a
-nanosecond, and the 190 PSP devices of the DAC and both samplers are evaluated at each, about
-2 ms an iteration. The model bench took 587 and 570 CPU s in all at tt and ss in those runs,
-inside its 10 CPU minutes, on a machine shared with other runs.
+vref_tau_ns is what the view uses: the larger of the two first-order time constants that reach
+half an LSB as late as the jump and the step. Without the lead, the jump at ss would still fit in
+8 words, but a jump from code 63 to a trained code near 0 (about 4.8 time constants, 65 ns) would
+not. Training took 33.4 us at tt and ss on the lagging view, and with two attempts that fail in
+the Vref search and a third that succeeds the lead adds about 0.6 us to the 80 us of that path
+(counted, not run).
+
+**The settling deck costs 44 to 70 CPU s a corner** in those runs, on a machine shared with other
+runs, against the half minute intended. The samplers' edges force about 45 time points a
+nanosecond, and the 200 PSP devices of the DAC and both samplers are evaluated at each, about
+2 ms an iteration, so the deck holds each code only as long as its settling needs (106 ns in all).
+The model bench took 569, 566 and 617 CPU s in all at tt, ss and ff in those runs, so at ff it
+went over its 10 CPU minutes there; the last CI run had it at 7.2 to 7.6 minutes before the deck
+was added.
 
 **A logic case could not show the lag until its pass region met code 0.** With the eye between
 codes 4 and 44, a 1000 ns lag still trained to the settled centre: the jump from mid code made
 codes 0 to 5 pass, and the lag moved the upper edge by as much. The case now puts the eye's low
 level under the DAC's range and its high level at code 46, so the region starts at code 0 and
 only its upper edge moves. On the old sequencer and on the new one, a 1000 ns lag then trains
-3 codes above the settled DAC (a miss) and a 300 ns lag one code (runs of the case here). The
-case's own 100 ns lag trained one pin one code above in the logic bench's run (`signoff sim
-signoff/spodex.toml logic --corner tt`, 22 December), inside its one code.
+3 codes above the settled DAC (a miss) and a 300 ns lag one code (runs of the case here).
+The case's own 100 ns lag trained one pin one code above the settled DAC and the others on it
+in the logic bench's run (`signoff sim signoff/spodex.toml logic --corner tt`, 22 December,
+model parameters at tt), inside its one code.
