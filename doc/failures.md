@@ -493,7 +493,7 @@ the Vref search and a third that succeeds the lead adds about 0.6 us to the 80 u
 (counted, not run).
 
 **The settling deck costs 44 to 70 CPU s a corner** in those runs, on a machine shared with other
-runs, against the half minute intended. The samplers' edges force about 45 time points a
+runs, against the half minute planned for it. The samplers' edges force about 45 time points a
 nanosecond, and the 200 PSP devices of the DAC and both samplers are evaluated at each, about
 2 ms an iteration, so the deck holds each code only as long as its settling needs (106 ns in all).
 The model bench took 569, 566 and 617 CPU s in all at tt, ss and ff in those runs, so at ff it
