@@ -7,14 +7,14 @@
 // defaults. Every tried code is one trial of 8 words to settle and 16 checked, and a 16-bit
 // signature of the even checkers' states at its end tells the delay search which bits were taken.
 // Where Vref jumps by more than a code (into the Vref search, into the second delay search and
-// into a scan point) the trial starts VREF_LEAD words late, so that the DAC has settled.
+// into a scan point) the trial starts VREF_HOLDOFF words late, so that the DAC has settled.
 module seq #(
   parameter int PINS = 9,
   parameter int SETTLE_WORDS = 250,
   parameter int WATCHDOG_WORDS = 12000,
   parameter int TRIAL_SETTLE = 8,
   parameter int TRIAL_CHECK = 16,
-  parameter int VREF_LEAD = 24,
+  parameter int VREF_HOLDOFF = 24,
   parameter int MARKER_WORDS = 16,
   parameter int ALIGN_WORDS = 96
 ) (
@@ -62,14 +62,14 @@ module seq #(
   localparam logic [6:0] DLY_DEFAULT = 7'd64;
 
   localparam int WAIT_BITS = $clog2(SETTLE_WORDS > ALIGN_WORDS ? SETTLE_WORDS : ALIGN_WORDS);
-  localparam logic [WAIT_BITS-1:0] LEAD_LAST = WAIT_BITS'(VREF_LEAD - 1);
+  localparam logic [WAIT_BITS-1:0] HOLDOFF_LAST = WAIT_BITS'(VREF_HOLDOFF - 1);
   localparam int WATCHDOG_BITS = $clog2(WATCHDOG_WORDS);
 
   logic [1:0]  attempt;
   logic [WATCHDOG_BITS-1:0] watchdog;
   logic [WAIT_BITS-1:0] wait_count;
   logic [5:0]  vref_common;
-  logic        lead;
+  logic        holdoff;
 
   // trial timer
   logic        trial_stop;
@@ -215,7 +215,7 @@ module seq #(
       dly_start <= 1'b0;
       vref_start <= 1'b0;
       align_clear <= 1'b1;
-      lead <= 1'b0;
+      holdoff <= 1'b0;
     end else begin
       trial_begin <= 1'b0;
       trial_stop <= 1'b0;
@@ -235,19 +235,19 @@ module seq #(
         timeout <= 1'b0;
         trial_stop <= 1'b1;
         align_clear <= 1'b1;
-        lead <= 1'b0;
+        holdoff <= 1'b0;
       end else if (training && watchdog == WATCHDOG_BITS'(WATCHDOG_WORDS - 1)) begin
         phase <= TIMEOUT;
         timeout <= 1'b1;
         fail <= 1'b1;
         trial_stop <= 1'b1;
-        lead <= 1'b0;
+        holdoff <= 1'b0;
       end else begin
-        // the trial after a Vref jump begins at the end of its lead
-        if (lead) begin
+        // the trial after a Vref jump begins at the end of its holdoff
+        if (holdoff) begin
           wait_count <= wait_count + 1'b1;
-          if (wait_count == LEAD_LAST) begin
-            lead <= 1'b0;
+          if (wait_count == HOLDOFF_LAST) begin
+            holdoff <= 1'b0;
             trial_begin <= 1'b1;
           end
         end
@@ -269,7 +269,7 @@ module seq #(
               phase <= VREF;
               vref_start <= 1'b1;
               trial_stop <= 1'b1;
-              lead <= 1'b1;
+              holdoff <= 1'b1;
               wait_count <= '0;
             end
 
@@ -278,7 +278,7 @@ module seq #(
               phase <= DELAY2;
               dly_start <= 1'b1;
               trial_stop <= 1'b1;
-              lead <= 1'b1;
+              holdoff <= 1'b1;
               wait_count <= '0;
             end
 
@@ -302,7 +302,7 @@ module seq #(
             if (scan_en && scan_start) begin
               phase <= SCAN;
               scan_done <= 1'b0;
-              lead <= 1'b1;
+              holdoff <= 1'b1;
               wait_count <= '0;
               trial_last <= 16'(TRIAL_SETTLE - 1) + (16'd1 << scan_words_log2);
             end
@@ -324,7 +324,7 @@ module seq #(
           phase <= SETTLE;
           wait_count <= '0;
           trial_stop <= 1'b1;
-          lead <= 1'b0;
+          holdoff <= 1'b0;
         end
       end
     end

@@ -79,12 +79,12 @@ def schedule(seq_path=ROOT / "rtl" / "seq.sv"):
     """Settling words of a Vref trial after a one-LSB step and after a jump, from seq.sv's defaults."""
     text = seq_path.read_text()
     words = {}
-    for name in ("TRIAL_SETTLE", "VREF_LEAD"):
+    for name in ("TRIAL_SETTLE", "VREF_HOLDOFF"):
         found = re.findall(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
         if len(found) != 1:
             raise SettleError(f"{seq_path}: no single default for {name}")
         words[name] = int(found[0])
-    return {"step_s": words["TRIAL_SETTLE"] * WORD, "jump_s": (words["VREF_LEAD"] + words["TRIAL_SETTLE"]) * WORD}
+    return {"step_s": words["TRIAL_SETTLE"] * WORD, "jump_s": (words["VREF_HOLDOFF"] + words["TRIAL_SETTLE"]) * WORD}
 
 
 # deck

@@ -28,7 +28,7 @@ def record(jump_tau, step_tau, step_sign=1, ripple=0.3e-3, shift=1e-3):
 
 def test_schedule_reads_the_sequencer(tmp_path):
     seq = tmp_path / "seq.sv"
-    seq.write_text("module seq #(\n  parameter int TRIAL_SETTLE = 8,\n  parameter int VREF_LEAD = 24\n) ();\n")
+    seq.write_text("module seq #(\n  parameter int TRIAL_SETTLE = 8,\n  parameter int VREF_HOLDOFF = 24\n) ();\n")
     words = vref.schedule(seq)
     assert words["step_s"] == pytest.approx(64e-9)
     assert words["jump_s"] == pytest.approx(256e-9)

@@ -485,12 +485,12 @@ The model bench's runs at each corner (`signoff sim signoff/spodex.toml model --
 | ss | 46.5 ns | 8 ns | 256 ns and 64 ns | 13.4 ns | 11.5 | 2.1 mV p-p | 50 uA |
 | ff | 32.5 ns | 5 ns | 256 ns and 64 ns | 9.1 ns | 8.2 | 3.3 mV p-p | 67 uA |
 
-vref_tau_ns is what the view uses: the larger of the two first-order time constants that reach
-half an LSB as late as the jump and the step. Without the lead, the jump at ss would still fit in
-8 words, but a jump from code 63 to a trained code near 0 (about 4.8 time constants, 65 ns) would
-not. Training took 33.4 us at tt and ss on the lagging view, and with two attempts that fail in
-the Vref search and a third that succeeds the lead adds about 0.6 us to the 80 us of that path
-(counted, not run).
+vref_tau_ns is what the view uses: the larger of the two first-order time constants that reach half
+an LSB as late as the jump and the step. Without the 24 words of holdoff, the jump at ss would
+still fit in 8 words, but a jump from code 63 to a trained code near 0 (about 4.8 time constants,
+65 ns) would not. Training took 33.4 us at tt and ss on the lagging view, and with two attempts
+that fail in the Vref search and a third that succeeds the holdoff adds about 0.6 us to the 80 us
+of that path (counted, not run).
 
 **The settling deck costs 44 to 70 CPU s a corner** in those runs, on a machine shared with other
 runs, against the half minute planned for it. The samplers' edges force about 45 time points a
