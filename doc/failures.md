@@ -504,7 +504,7 @@ blocks and the extracted delay line.
 | ss | 17 | 1.022 ps | 0.167 ps | 1.075 ps | 0.964 UI by 558 mV (DAC) | 0.992 UI by 1140 mV | 524 s |
 | ff | 47 | 0.398 ps | 0.268 ps | 0.975 ps | 0.966 UI by 642 mV (DAC) | 0.991 UI by 1260 mV | 561 s |
 
-The trained-code deck cost 15 to 19 CPU s and the window 3 s. Other helpers' runs shared the
+The trained-code deck cost 15 to 19 CPU s and the window 3 s. Other runs shared the
 machine, and the delay sweep took 349 to 375 CPU s against 292 to 312 in the CI run above.
 
 ## Vref
