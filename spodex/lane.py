@@ -4,7 +4,6 @@ import importlib
 import os
 import resource
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,37 +11,12 @@ import numpy as np
 
 from . import measure, ngspice
 from .prbs import prbs7
+from .timing import (AGGRESSOR_EDGE, AGGRESSOR_R, AGGRESSORS, BITS_PER_WORD, CLOCK_EDGE, CLOCK_R, CLOCK_START,
+                     CODE_R, COMPARED_BITS, DATA_CHANGE, DATA_EDGE, DATA_R, DLY_CODES, FIRST_COMPARED, PINS,
+                     READ_BEFORE_NEXT, SETTLE_TIME, STROBE_PERIOD, UI, VICTIM_SEED, VREF_CODES, WORD_PERIOD,
+                     bit_levels, pwl)
 
-UI = 500e-12
-STROBE_PERIOD = 1e-9
-WORD_PERIOD = 4e-9
-BITS_PER_WORD = 8
-VREF_CODES = 64
-DLY_CODES = 128
-PINS = 9
-
-CLOCK_START = 0.2e-9
-CLOCK_EDGE = 40e-12
-# parallel words change this long after each ck250 rising edge, inside ser8's window
-DATA_CHANGE = 0.3e-9
-CLOCK_R = 50
-DATA_EDGE = 50e-12
-DATA_R = 100
-AGGRESSOR_EDGE = 60e-12
-AGGRESSOR_R = 40
-AGGRESSORS = (("agg1", 0x35), ("agg2", 0x4B))
-CODE_R = 1000
-
-# The run allows SETTLE_TIME for dcc. Its duty settles in 6 to 10 ns from a cold
-# start, but at ss the trim creeps back 17 mV after its overshoot and comes within
-# 5 mV of its final value only at 16 ns. Bits are compared from the later of the
-# first bits through the transmitter and the end of the settling that analyse
-# finds in the trim.
-SETTLE_TIME = 17e-9
 TMAX = 10e-12
-FIRST_COMPARED = 6e-9
-COMPARED_BITS = 132
-READ_BEFORE_NEXT = 50e-12
 
 # The trim has settled once every later period's mean stays this close to the
 # last periods' mean. At tt 10 mV of trim moves clk_e's duty by 0.16 %.
@@ -168,20 +142,6 @@ def provisional_codes(path_delays, launch_skew, vref_low, vref_high, vdd):
     step = (vref_high - vref_low) / (VREF_CODES - 1)
     vref_code = int(np.clip(round((vdd / 2 - vref_low) / step), 0, VREF_CODES - 1))
     return Codes(dly_code, vref_code, "provisional: strobe-path delay at half a UI past the launch skew, Vref at mid-rail")
-
-
-def pwl(times, levels, edge):
-    """PWL points for a level sequence switching at the given times with linear edges."""
-    points = [(0.0, levels[0])]
-    for t, before, after in zip(times[1:], levels[:-1], levels[1:]):
-        if after != before:
-            points.append((t, before))
-            points.append((t + edge, after))
-    return " ".join(f"{t:.4e} {v:.4g}" for t, v in points)
-
-
-def bit_levels(bits, vdd):
-    return [vdd if b else 0.0 for b in bits]
 
 
 def sources(sent, codes, vdd, aggressor_origin, words, quiet=False):
@@ -401,7 +361,7 @@ def analyse(table, sent, vdd, settle=None):
 
 
 def simulate_lane(ctx, codes, includes, samplers=True, params="", tag="lane", tmax=5e-12, trim=False,
-                  settle=SETTLE_TIME, quiet=False, seed=0x7F, compared_bits=COMPARED_BITS):
+                  settle=SETTLE_TIME, quiet=False, seed=VICTIM_SEED, compared_bits=COMPARED_BITS):
     """Write the lane deck for these codes, run it and analyse it.
 
     settle is the time the run allows for dcc before its compared bits; with

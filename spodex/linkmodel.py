@@ -6,17 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lane, measure
+from . import measure, timing
 from .prbs import prbs7
 
-UI = 500e-12
-DLY_CODES = 128
-VREF_CODES = 64
-PINS = 9
-AGGRESSORS = 2
+from .timing import AGGRESSOR_SEEDS, DLY_CODES, PINS, UI, VICTIM_SEED, VREF_CODES
 
-VICTIM_SEED = 0x7F
-AGGRESSOR_SEEDS = tuple(seed for _, seed in lane.AGGRESSORS)
+AGGRESSORS = len(AGGRESSOR_SEEDS)
 
 
 @dataclass
@@ -315,19 +310,18 @@ class LanePatterns:
     @classmethod
     def of_lane(cls):
         """The victim and aggressor bits that spodex.lane drives, with its run length."""
-        words = int(np.ceil((lane.SETTLE_TIME + (lane.COMPARED_BITS + 40) * UI) / lane.WORD_PERIOD)) + 2
-        count = words * lane.BITS_PER_WORD + 64
+        words = int(np.ceil((timing.SETTLE_TIME + (timing.COMPARED_BITS + 40) * UI) / timing.WORD_PERIOD)) + 2
+        count = words * timing.BITS_PER_WORD + 64
         sent = prbs7(count, seed=VICTIM_SEED)
-        driven = sent[:words * lane.BITS_PER_WORD]
+        driven = sent[:words * timing.BITS_PER_WORD]
         aggressors = tuple(prbs7(count, seed=seed) for seed in AGGRESSOR_SEEDS)
-        stop = lane.SETTLE_TIME + lane.COMPARED_BITS * UI + 2 * lane.STROBE_PERIOD
+        stop = timing.SETTLE_TIME + timing.COMPARED_BITS * UI + 2 * timing.STROBE_PERIOD
         return cls(driven, aggressors, stop)
 
 
 def slot_zero():
     """Lane time of slot 0 (the ck1g edge that launches the lane's first bit)."""
-    from .steps import SLOT_ZERO
-    return SLOT_ZERO
+    return timing.SLOT_ZERO
 
 
 class Waveform:
@@ -366,8 +360,8 @@ def compared_instants(params, dly_code, patterns, settle_s=None, pin=0):
     """Clock edges after settle_s and a strobe period before the run's end, in slot time and in
     order, with 0 for the even and 1 for the odd sampler; lane.analyse compares these."""
     zero = slot_zero()
-    settle = lane.SETTLE_TIME if settle_s is None else float(settle_s)
-    low, high = settle - zero, patterns.stop_s - lane.STROBE_PERIOD - zero
+    settle = timing.SETTLE_TIME if settle_s is None else float(settle_s)
+    low, high = settle - zero, patterns.stop_s - timing.STROBE_PERIOD - zero
     pairs = np.arange(int(np.floor(low / (2 * UI))) - 4, int(np.ceil(high / (2 * UI))) + 4)
     found, samplers = [], []
     for k, times in enumerate(clock_edges(params, dly_code, pairs, pin)):
@@ -387,7 +381,7 @@ def aligned_bits(wave, params, instants, samplers, vref_code, sent, pin=0):
     Returns (errors, compared, lag, bits)."""
     limits = np.array(thresholds(params, vref_code, pin))
     received = (wave.at(instants + params.aperture_s) > limits[samplers]).astype(np.uint8)
-    first = int(round((instants[0] + slot_zero() - lane.CLOCK_START) / UI))
+    first = int(round((instants[0] + slot_zero() - timing.CLOCK_START) / UI))
     lags = range(max(0, first - 100), first + 27)
     errors, compared, lag, _ = measure.compare_bits(sent, received, lags, return_second=True)
     return errors, compared, lag, sent[lag:lag + received.size]

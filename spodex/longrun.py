@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lane, linkmodel, ngspice
+from . import lane, linkmodel, ngspice, timing
 from .prbs import prbs7
 
 ROOT = ngspice.ROOT
@@ -52,13 +52,13 @@ def seeds(runs):
     return [seed_at(127 * k // runs) for k in range(runs)]
 
 
-def patterns(seed, compared_bits, settle=lane.SETTLE_TIME):
+def patterns(seed, compared_bits, settle=timing.SETTLE_TIME):
     """Victim bits as the lane drives them, both aggressors' bits, and the stop time."""
-    words = int(np.ceil((settle + (compared_bits + 40) * lane.UI) / lane.WORD_PERIOD)) + 2
-    count = words * lane.BITS_PER_WORD + 64
-    sent = prbs7(count, seed=seed)[:words * lane.BITS_PER_WORD]
-    aggressors = tuple(prbs7(count, seed=aggressor) for _, aggressor in lane.AGGRESSORS)
-    stop = settle + compared_bits * lane.UI + 2 * lane.STROBE_PERIOD
+    words = int(np.ceil((settle + (compared_bits + 40) * timing.UI) / timing.WORD_PERIOD)) + 2
+    count = words * timing.BITS_PER_WORD + 64
+    sent = prbs7(count, seed=seed)[:words * timing.BITS_PER_WORD]
+    aggressors = tuple(prbs7(count, seed=aggressor) for _, aggressor in timing.AGGRESSORS)
+    stop = settle + compared_bits * timing.UI + 2 * timing.STROBE_PERIOD
     return sent, aggressors, stop
 
 
@@ -209,7 +209,7 @@ def simulate(ctx, codes, params, seed, compared_bits, tag):
 
         # the model's eye on the same patterns and compared window
         sent, aggressors, _ = patterns(seed, compared_bits)
-        settle = max(lane.FIRST_COMPARED, result.trim_settled_ns * 1e-9)
+        settle = max(timing.FIRST_COMPARED, result.trim_settled_ns * 1e-9)
         model = linkmodel.lane_eye(params, codes.dly_code, codes.vref_code, sent_bits=sent,
                                    aggressor_bits=aggressors, settle_s=settle, stop_s=stop)
         fields.update(model_eye_height_mv=f"{model.height_v * 1e3:.6g}",

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lane, measure, ngspice
+from . import measure, ngspice, timing
 
 
 def eye_plot(run_folder, output, title):
@@ -21,11 +21,11 @@ def eye_plot(run_folder, output, title):
     t = table["time"]
     vdd = float(np.max(table["v(clk_e)"]))
     rises = measure.crossings(t, table["v(clk_e)"], vdd / 2, "both")
-    instants = rises[(rises > lane.SETTLE_TIME) & (rises + lane.UI < t[-1])]
+    instants = rises[(rises > timing.SETTLE_TIME) & (rises + timing.UI < t[-1])]
     vref = float(np.mean(table["v(xrx.vref)"]))
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=110)
-    window = np.linspace(-lane.UI, lane.UI, 201)
+    window = np.linspace(-timing.UI, timing.UI, 201)
     for instant in instants:
         times = instant + window
         axes.plot(window * 1e12, measure.sample(t, table["v(dq_rx)"], times), color="tab:blue", lw=0.5, alpha=0.35)

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import lane, linkmodel
+from . import linkmodel, timing
 from .linkmodel import (AGGRESSOR_SEEDS, DLY_CODES, UI, VICTIM_SEED, VREF_CODES, LanePatterns, Waveform,
                         aligned_bits, compared_instants, slot_zero, thresholds)
 from .prbs import PERIOD, prbs7
@@ -120,15 +120,15 @@ class ComparedBits:
 
 def long_patterns(bits, settle_s):
     """The lane's victim and aggressor PRBS7, run long enough for bits instants after settle_s."""
-    words = int(np.ceil((settle_s + (bits + 40) * UI) / lane.WORD_PERIOD)) + 2
-    count = words * lane.BITS_PER_WORD + 64
-    sent = prbs7(count, seed=VICTIM_SEED)[:words * lane.BITS_PER_WORD]
+    words = int(np.ceil((settle_s + (bits + 40) * UI) / timing.WORD_PERIOD)) + 2
+    count = words * timing.BITS_PER_WORD + 64
+    sent = prbs7(count, seed=VICTIM_SEED)[:words * timing.BITS_PER_WORD]
     aggressors = tuple(prbs7(count, seed=seed) for seed in AGGRESSOR_SEEDS)
-    stop = settle_s + (bits + 8) * UI + 2 * lane.STROBE_PERIOD
+    stop = settle_s + (bits + 8) * UI + 2 * timing.STROBE_PERIOD
     return LanePatterns(sent, aggressors, stop)
 
 
-def compared_bits(params, dly_code, pin=0, periods=PERIODS, settle_s=lane.SETTLE_TIME):
+def compared_bits(params, dly_code, pin=0, periods=PERIODS, settle_s=timing.SETTLE_TIME):
     """The first periods x 127 instants after settle_s, with the run's end put between the last
     of them and the next, so that linkmodel.lane_eye folds exactly these."""
     bits = periods * PERIOD
@@ -138,7 +138,7 @@ def compared_bits(params, dly_code, pin=0, periods=PERIODS, settle_s=lane.SETTLE
     instants, _ = compared_instants(params, dly_code, patterns, settle_s, pin)
     if instants.size <= bits:
         raise ValueError(f"only {instants.size} instants for {bits} bits")
-    patterns.stop_s = 0.5 * (instants[bits - 1] + instants[bits]) + lane.STROBE_PERIOD + slot_zero()
+    patterns.stop_s = 0.5 * (instants[bits - 1] + instants[bits]) + timing.STROBE_PERIOD + slot_zero()
     instants, samplers = compared_instants(params, dly_code, patterns, settle_s, pin)
     if instants.size != bits or 2 * np.count_nonzero(samplers) != bits:
         raise ValueError(f"{instants.size} instants, {np.count_nonzero(samplers)} of them odd, for {bits} bits")
@@ -263,7 +263,7 @@ class WindowError(ValueError):
 def window(params, dly_code, vref_code, pin=0, compared=None):
     """The window at an estimated 1e-12 at the trained codes, beside the model's PRBS eye.
 
-    Both judge the same instants: two whole PRBS7 periods from lane.SETTLE_TIME, so every
+    Both judge the same instants: two whole PRBS7 periods from timing.SETTLE_TIME, so every
     pattern meets both samplers. Width is taken at the trained Vref and height at the trained
     delay, through the point that the codes pick, and the height only as far as the DAC reaches."""
     compared = compared_bits(params, dly_code, pin) if compared is None else compared

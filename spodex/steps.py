@@ -5,14 +5,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import channel, lane, measure, ngspice
+from . import channel, measure, ngspice, timing
 
-UI = lane.UI
-STROBE_PERIOD = lane.STROBE_PERIOD
-SER8_LATENCY_SLOTS = 7
-
-# slot 0 is the bit that d0 of the first word carries, launched 7 UI after the first ck250 edge
-SLOT_ZERO = lane.CLOCK_START + lane.CLOCK_EDGE / 2 + SER8_LATENCY_SLOTS * UI
+UI = timing.UI
+STROBE_PERIOD = timing.STROBE_PERIOD
+SER8_LATENCY_SLOTS = timing.SER8_LATENCY_SLOTS
+SLOT_ZERO = timing.SLOT_ZERO
 
 STEP_DT = 5e-12
 TMAX = 20e-12
@@ -77,20 +75,20 @@ def victim_bits(steps=VICTIM_STEPS, slots=LAST_SLOT):
 
 
 def words_for(slots):
-    return -(-slots // lane.BITS_PER_WORD) + 1
+    return -(-slots // timing.BITS_PER_WORD) + 1
 
 
 def data_sources(bits, vdd):
     """d7..d0 as the lane's gearbox flops drive them, d0 first."""
     words = words_for(len(bits))
-    padded = np.concatenate((bits, np.zeros(words * lane.BITS_PER_WORD - len(bits), dtype=np.uint8)))
-    change = lane.CLOCK_START + lane.DATA_CHANGE + lane.WORD_PERIOD * np.arange(words)
+    padded = np.concatenate((bits, np.zeros(words * timing.BITS_PER_WORD - len(bits), dtype=np.uint8)))
+    change = timing.CLOCK_START + timing.DATA_CHANGE + timing.WORD_PERIOD * np.arange(words)
     times = np.concatenate(([0.0], change))
     lines = []
-    for k in range(lane.BITS_PER_WORD):
-        levels = lane.bit_levels(np.concatenate(([0], padded[k::lane.BITS_PER_WORD])), vdd)
-        lines.append(f"vd{k} d{k}_s 0 pwl({lane.pwl(times, levels, lane.DATA_EDGE)})")
-        lines.append(f"rd{k} d{k}_s d{k} {lane.DATA_R}")
+    for k in range(timing.BITS_PER_WORD):
+        levels = timing.bit_levels(np.concatenate(([0], padded[k::timing.BITS_PER_WORD])), vdd)
+        lines.append(f"vd{k} d{k}_s 0 pwl({timing.pwl(times, levels, timing.DATA_EDGE)})")
+        lines.append(f"rd{k} d{k}_s d{k} {timing.DATA_R}")
     return "\n".join(lines)
 
 
@@ -101,8 +99,8 @@ def aggressor_source(name, steps, vdd):
         times.append(SLOT_ZERO + slot * UI)
         levels.append(vdd if kind == "rise" else 0.0)
     return (
-        f"v{name} {name}_s 0 pwl({lane.pwl(times, levels, lane.AGGRESSOR_EDGE)})\n"
-        f"r{name} {name}_s {name}_pad {lane.AGGRESSOR_R}"
+        f"v{name} {name}_s 0 pwl({timing.pwl(times, levels, timing.AGGRESSOR_EDGE)})\n"
+        f"r{name} {name}_s {name}_pad {timing.AGGRESSOR_R}"
     )
 
 
@@ -121,9 +119,9 @@ def deck(ctx):
     return ngspice.fill(
         ctx.template("steps"),
         includes=ctx.includes("ser8", "tx_dq", "chan_4mm"),
-        clock_start=f"{lane.CLOCK_START:.4e}",
-        clock_edge=f"{lane.CLOCK_EDGE:.4e}",
-        clock_r=lane.CLOCK_R,
+        clock_start=f"{timing.CLOCK_START:.4e}",
+        clock_edge=f"{timing.CLOCK_EDGE:.4e}",
+        clock_r=timing.CLOCK_R,
         sources=sources(ctx.vdd),
         tstep=f"{STEP_DT:.3e}",
         tstop=f"{stop_time():.4e}",
@@ -136,10 +134,10 @@ def strobe_deck(ctx):
     return ngspice.fill(
         STROBE_DECK,
         includes=ctx.includes("tx_dqs", "chan_4mm"),
-        clock_start=f"{lane.CLOCK_START:.4e}",
-        clock_edge=f"{lane.CLOCK_EDGE:.4e}",
-        clock_r=lane.CLOCK_R,
-        code_r=lane.CODE_R,
+        clock_start=f"{timing.CLOCK_START:.4e}",
+        clock_edge=f"{timing.CLOCK_EDGE:.4e}",
+        clock_r=timing.CLOCK_R,
+        code_r=timing.CODE_R,
         tstep=f"{STEP_DT:.3e}",
         tstop=f"{STROBE_STOP:.4e}",
         tmax=f"{STROBE_TMAX:.3e}",
@@ -292,7 +290,7 @@ def strobe_far(table, rise_50):
 
 def aggressor_origin(tx_dq_latency_s):
     """Aggressor time 0 against slot time 0, as the lane places its aggressors' edges."""
-    return lane.CLOCK_START + lane.CLOCK_EDGE / 2 + tx_dq_latency_s - SLOT_ZERO
+    return timing.CLOCK_START + timing.CLOCK_EDGE / 2 + tx_dq_latency_s - SLOT_ZERO
 
 
 # channel pulse against S21
@@ -347,7 +345,7 @@ def run(ctx):
     dqs_far = strobe_far(ngspice.read_table(ctx.workdir / "steps_strobe" / STROBE_TABLE), steps.rise_50_s)
     origin = aggressor_origin(ctx.figures["tx_dq_latency_ps"] * 1e-12)
 
-    response = channel.ac_response(ctx.workdir / "steps_ac", source_ohms=lane.AGGRESSOR_R, load_ohms=None)
+    response = channel.ac_response(ctx.workdir / "steps_ac", source_ohms=timing.AGGRESSOR_R, load_ohms=None)
     pulse = pulse_check(steps, response)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 

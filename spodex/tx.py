@@ -4,10 +4,10 @@ import resource
 
 import numpy as np
 
-from . import ngspice
+from . import ngspice, timing
 from .prbs import prbs7
 
-UI = 500e-12
+UI = timing.UI
 WORD = 4e-9
 FIRST_EDGE = 0.5e-9
 CLOCK_EDGE = 40e-12
@@ -19,7 +19,7 @@ DATA_EDGE = 50e-12
 # ones and zeros of each parity for the bit widths.
 WORDS = 8
 PATTERN_OFFSET = 92
-SER8_LATENCY_SLOTS = 7
+SER8_LATENCY_SLOTS = timing.SER8_LATENCY_SLOTS
 STEP = 5e-12
 TMAX = 10e-12
 

@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
-from spodex import lane
+from spodex import lane, timing
 
-UI = lane.UI
+UI = timing.UI
 
 
 def delays_with_best_at(code, at):

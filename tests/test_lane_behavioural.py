@@ -6,7 +6,7 @@ data crossing must not be."""
 
 import pytest
 
-from spodex import bench, lane
+from spodex import bench, lane, timing
 from spodex.ngspice import ROOT
 
 # the behavioural transmitter puts bit 0 of each word out 4.1 ns after its word changes, 380 ps
@@ -22,7 +22,7 @@ def behavioural_lane(tmp_path, path_delay):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no cells\n")
     ctx = bench.Context(header=header, netlist=netlist, workdir=tmp_path, corner="tt", vdd=1.2, temp=27)
-    ctx.figures["tx_dq_latency_ps"] = (TX_LATENCY + FILTER) * 1e12 - lane.CLOCK_EDGE / 2 * 1e12
+    ctx.figures["tx_dq_latency_ps"] = (TX_LATENCY + FILTER) * 1e12 - timing.CLOCK_EDGE / 2 * 1e12
     includes = "\n".join([
         f".include {header}",
         f".include {ROOT / 'benches' / 'behavioural.sp'}",
@@ -38,12 +38,12 @@ def behavioural_lane(tmp_path, path_delay):
 @pytest.fixture(scope="module")
 def centred(tmp_path_factory):
     # strobe crossing plus half a UI is the eye's centre
-    return behavioural_lane(tmp_path_factory.mktemp("centred"), 3 * lane.UI + lane.UI / 2)
+    return behavioural_lane(tmp_path_factory.mktemp("centred"), 3 * timing.UI + timing.UI / 2)
 
 
 @pytest.fixture(scope="module")
 def on_crossing(tmp_path_factory):
-    return behavioural_lane(tmp_path_factory.mktemp("crossing"), 3 * lane.UI + 10e-12)
+    return behavioural_lane(tmp_path_factory.mktemp("crossing"), 3 * timing.UI + 10e-12)
 
 
 def test_centred_lane_is_error_free(centred):

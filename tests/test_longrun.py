@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from spodex import lane, linkmodel, longrun
+from spodex import lane, linkmodel, longrun, timing
 from spodex.prbs import prbs7
 
 
@@ -21,16 +21,16 @@ def test_seeds_start_the_default_sequence_later():
 
 
 def test_patterns_of_the_default_run_are_the_lane_bench_own():
-    sent, aggressors, stop = longrun.patterns(0x7F, lane.COMPARED_BITS)
+    sent, aggressors, stop = longrun.patterns(0x7F, timing.COMPARED_BITS)
     own = linkmodel.LanePatterns.of_lane()
     assert np.array_equal(sent, own.sent)
     assert all(np.array_equal(a, b) for a, b in zip(aggressors, own.aggressors))
     assert stop == own.stop_s
 
     sent, aggressors, stop = longrun.patterns(longrun.seed_at(42), 342)
-    assert stop == pytest.approx(lane.SETTLE_TIME + 342 * lane.UI + 2 * lane.STROBE_PERIOD)
+    assert stop == pytest.approx(timing.SETTLE_TIME + 342 * timing.UI + 2 * timing.STROBE_PERIOD)
     assert np.array_equal(sent[:100], prbs7(142)[42:])
-    assert sent.size % lane.BITS_PER_WORD == 0 and sent.size * lane.UI > stop
+    assert sent.size % timing.BITS_PER_WORD == 0 and sent.size * timing.UI > stop
     assert aggressors[0].size > sent.size
 
 

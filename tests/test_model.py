@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from spodex import linkmodel, model
+from spodex import linkmodel, model, timing
 from spodex.linkmodel import UI, BlockParams
 
 DT = 5e-12
@@ -253,11 +253,11 @@ def test_lane_eye_measures_as_the_lane_does():
                          dline_s=600e-12 + 14e-12 * np.arange(128), aperture_s=40e-12)
     for code in (3, 20):
         patterns, table = lane_table(params, code, 30)
-        transistors = lane.analyse(table, patterns.sent, 1.2, settle=lane.SETTLE_TIME)
+        transistors = lane.analyse(table, patterns.sent, 1.2, settle=timing.SETTLE_TIME)
         model_eye = linkmodel.lane_eye(params, code, 30)
         assert transistors.bits_compared == model_eye.compared
-        later = lane.analyse(table, patterns.sent, 1.2, settle=lane.SETTLE_TIME + 3e-9)
-        assert linkmodel.lane_eye(params, code, 30, settle_s=lane.SETTLE_TIME + 3e-9).compared == later.bits_compared
+        later = lane.analyse(table, patterns.sent, 1.2, settle=timing.SETTLE_TIME + 3e-9)
+        assert linkmodel.lane_eye(params, code, 30, settle_s=timing.SETTLE_TIME + 3e-9).compared == later.bits_compared
         assert model_eye.errors == transistors.bit_errors == 0
         assert model_eye.height_v * 1e3 == pytest.approx(transistors.eye_height_mv, abs=1.0)
         assert model_eye.width_ui == pytest.approx(transistors.eye_width_ui, abs=0.005)

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from spodex import lane, linkmodel, stateye
+from spodex import linkmodel, stateye, timing
 from spodex.linkmodel import UI, BlockParams
 
 DT = 5e-12
@@ -160,7 +160,7 @@ def test_compared_bits_are_two_periods_on_both_samplers():
     instants, samplers = compared.instants, compared.samplers
     assert instants.size == 254 and np.count_nonzero(samplers) == 127
     assert np.all(samplers[:127] != samplers[127:])
-    assert instants[0] > lane.SETTLE_TIME - linkmodel.slot_zero()
+    assert instants[0] > timing.SETTLE_TIME - linkmodel.slot_zero()
     eye = stateye.stat_eye(p, 7, 32, compared)
     assert np.array_equal(eye.bits[:127], eye.bits[127:])
     with pytest.raises(ValueError):
