@@ -1,9 +1,16 @@
 """Simulation netlist of the drawn delay line from Magic's extraction.
 
 Magic lists every finger of a transistor as a device of its own. The kit models a
-fingered device as one instance with ng, and simulating fingers apart adds their
-edge capacitance again, so we merge parallel fingers back into one device: widths,
-drain and source areas and perimeters add.
+fingered device as one instance with ng, and its model gives that instance the outer
+fringe capacitance of one finger whatever ng is, so fingers simulated apart carry it once
+per finger (a 4 x 1 um NMOS gets 21 % more gate capacitance). We merge parallel fingers
+back into one device: widths, drain and source areas and perimeters add.
+
+The merged devices keep the kit's pre_layout=1. With pre_layout=0 the model leaves out
+the capacitance between the gate and the contacts beside it, which an extraction is then
+to supply, and Magic's extraction has no rule for it. The same NMOS lost 30 % of its gate
+capacitance that way, and Magic gave back a sixth of that as coupling from the gate to
+drain and source, which pre_layout=1 now counts twice.
 
 Couplings under 1 fF are moved to ground on both of their nets, one capacitor a
 net. They are two thirds of the capacitors and a quarter of the simulation time of
@@ -70,7 +77,7 @@ def merge_fingers(text, smallest_coupling=SMALLEST_COUPLING):
                 continue
         order.append(("line", line))
 
-    out = ["* dline_d2s from Magic's extraction, written by spodex.extract"]
+    out = ["* Magic's extraction with its fingers merged, written by spodex.extract"]
     count = 0
     for kind, item in order:
         if kind == "line":
@@ -92,7 +99,7 @@ def merge_fingers(text, smallest_coupling=SMALLEST_COUPLING):
         count += 1
         _, gate, body, model, length = item
         out.append(f"Xf{count} {drain} {gate} {source} {body} {model} w={width:.6g} l={length:.6g} "
-                   f"ng={len(fingers)} ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g} pre_layout=0")
+                   f"ng={len(fingers)} ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g} pre_layout=1")
     ends = next((k for k in range(len(out) - 1, -1, -1) if out[k].lower().startswith(".ends")), None)
     if ends is None:
         raise ValueError("no .ends in the extracted netlist")
