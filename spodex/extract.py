@@ -9,7 +9,7 @@ back into one device: widths, drain and source areas and perimeters add.
 The merged devices keep the kit's pre_layout=1. With pre_layout=0 the model leaves out
 the capacitance between the gate and the contacts beside it, which an extraction is then
 to supply, and Magic's extraction has no rule for it. The same NMOS lost 30 % of its gate
-capacitance that way, and Magic gave back a sixth of that as coupling from the gate to
+capacitance that way, and Magic gave back a seventh of that as coupling from the gate to
 drain and source, which pre_layout=1 now counts twice.
 
 Couplings under 1 fF are moved to ground on both of their nets, one capacitor a

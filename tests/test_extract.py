@@ -87,7 +87,7 @@ VDD = 1.2
 FIGURES = ("cgg", "cdd", "id")
 
 # Merged fingers must simulate as the kit's own fingered device. A single finger simulated
-# on its own adds the kit's whole outer fringe again, 5 to 7 % of these devices' gate
+# on its own adds the kit's whole outer fringe again, 4 to 7 % of these devices' gate
 # capacitance, so 2 % catches it.
 TOLERANCE = 0.02
 
@@ -99,6 +99,7 @@ OUTER_FRINGE = {"sg13_lv_nmos": 2e-16, "sg13_lv_pmos": 1e-16}
 DEVICES = {
     "nmos4": ("sg13_lv_nmos", 1.0, 0.13, 4),
     "pmos3": ("sg13_lv_pmos", 1.5, 0.13, 3),
+    "tail2": ("sg13_lv_nmos", 3.0, 0.5, 2),
 }
 
 

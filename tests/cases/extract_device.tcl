@@ -52,25 +52,22 @@ if {abs($pitch - $length - 0.38) > 0.006} {
 rect metal1 $gx1 $gy1 $gx2 $gy2
 tag g metal1 [expr {($gx1 + $gx2) / 2}] [expr {($gy1 + $gy2) / 2}]
 
-# Sources come down to a Metal1 bar, drains to a Metal2 bar above it. The vias sit below the
-# active area because a via1 painted on a diffusion contact of the flat cell connects nothing.
-set drainbar [expr {$dy1 - 0.35}]
-set sourcebar [expr {$dy1 - 0.925}]
+# Sources on the even contact columns and drains on the odd ones, each on a Metal2 bar. A via1
+# of exactly 0.19 um connected nothing once Magic read the GDS back, so they are 0.2 um.
+set low [expr {$cy1 + 0.15}]
+set high [expr {$cy2 - 0.15}]
+if {$high - $low < 0.5} {
+    error "fingers of $width um leave no room for two Metal2 bars"
+}
 for {set k 0} {$k <= $fingers} {incr k} {
     set x [expr {$cx1 + 0.08 + $k * $pitch}]
-    if {$k % 2} {
-        rect metal1 [expr {$x - 0.13}] [expr {$drainbar - 0.2}] [expr {$x + 0.13}] [expr {$cy1 + 0.1}]
-        rect via1 [expr {$x - 0.1}] [expr {$drainbar - 0.1}] [expr {$x + 0.1}] [expr {$drainbar + 0.1}]
-    } else {
-        rect metal1 [expr {$x - 0.13}] $sourcebar [expr {$x + 0.13}] [expr {$cy1 + 0.1}]
-    }
+    set y [expr {$k % 2 ? $high : $low}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
-set left [expr {$cx1 - 0.05}]
-set right [expr {$cx2 + 0.05}]
-rect metal2 $left [expr {$drainbar - 0.15}] $right [expr {$drainbar + 0.15}]
-tag d metal2 [expr {$cx1 + 0.08}] $drainbar
-rect metal1 $left [expr {$sourcebar - 0.125}] $right [expr {$sourcebar + 0.125}]
-tag s metal1 [expr {$cx1 + 0.08}] $sourcebar
+foreach {name y} [list s $low d $high] {
+    rect metal2 [expr {$cx1 - 0.05}] [expr {$y - 0.15}] [expr {$cx2 + 0.05}] [expr {$y + 0.15}]
+    tag $name metal2 [expr {$cx1 + 0.08}] $y
+}
 
 # body tie below the device, inside the well for a PMOS
 set tie1 [expr {$dy1 - 2.0}]
