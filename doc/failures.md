@@ -456,3 +456,59 @@ the cell count is left on the pending list (flow_cells) and not pressed further.
 and four pins, the last code's results reached the result register five words after its trial,
 and the second delay search drove them to the DACs from its first word. vref_search now raises
 finished only after the rings have passed every pin, which adds five words to training.
+
+## Extraction
+
+**Merged fingers lost their gate-to-contact capacitance.** spodex.extract wrote pre_layout=0 on
+every merged device, as signoff's own extracted netlist does. With pre_layout=0 the kit's model
+leaves out the capacitance between the gate and the contacts beside it, which the extraction is
+then to supply, and Magic's extraction rules for SG13G2 have no such coupling. The merged devices
+now keep the kit's default, pre_layout=1.
+
+The unit test of the merge found it. It draws three devices with the kit's generator, extracts
+each with Magic the way the project's extraction runs it, and simulates the transistors alone at
+tt, with Magic's capacitors left out. Gate capacitance is the charge over a 1.2 V gate ramp
+divided by 1.2 V, drain capacitance the same over a drain ramp with the gate off, and the current
+flows at |vgs| = |vds| = 1.2 V. The schematic column is the single ng instance that xschem writes,
+the other columns come from Magic's extraction. All are model figures from
+`python3 -m pytest -q -s tests/test_extract.py` on 22 December, the pre_layout=0 column from the
+same helpers on the merge as it was.
+
+| device | figure | schematic | Magic's fingers | merged, pre_layout=0 | merged, pre_layout=1 |
+|---|---|---|---|---|---|
+| NMOS 4 x 1 um, l 0.13 um | gate | 5.557 fF | 6.745 fF | 3.906 fF | 5.557 fF |
+| NMOS 4 x 1 um, l 0.13 um | drain | 2.441 fF | 3.035 fF | 1.990 fF | 2.441 fF |
+| NMOS 4 x 1 um, l 0.13 um | current | 1.602 mA | 1.602 mA | 1.602 mA | 1.602 mA |
+| PMOS 3 x 1.5 um, l 0.13 um | gate | 5.839 fF | 6.445 fF | 3.542 fF | 5.839 fF |
+| PMOS 3 x 1.5 um, l 0.13 um | drain | 2.612 fF | 2.915 fF | 2.090 fF | 2.612 fF |
+| PMOS 3 x 1.5 um, l 0.13 um | current | 0.945 mA | 0.945 mA | 0.945 mA | 0.945 mA |
+| NMOS 2 x 3 um, l 0.5 um | gate | 29.68 fF | 30.88 fF | 27.01 fF | 29.68 fF |
+| NMOS 2 x 3 um, l 0.5 um | drain | 3.917 fF | 4.515 fF | 3.244 fF | 3.917 fF |
+| NMOS 2 x 3 um, l 0.5 um | current | 1.491 mA | 1.491 mA | 1.491 mA | 1.491 mA |
+
+The merge itself is right. With the same pre_layout the merged device equals the schematic device
+in all three figures, because the summed areas and perimeters are exactly the ones the kit
+computes for ng fingers. Fingers left apart carry the kit's outer fringe once per finger, which
+adds 2(n - 1) fringes to the gate and n - 1 to the drain (0.2 fF for each um of NMOS finger,
+0.1 fF for PMOS). Magic gave the first NMOS 0.24 fF of gate-to-drain and gate-to-source coupling,
+a seventh of the 1.65 fF that pre_layout=0 took away, and that seventh is now counted twice.
+
+The figures below are from `signoff sim signoff/spodex.toml BENCH --corner C --samples 0` on the
+extracted line, all on 22 December between 02:17 and 03:36 UTC. At tt the strobe bench read the
+strobe delay at codes 0, 64 and 127 as 743.5, 1625.5 and 2508.8 ps before the change and 801.2,
+1801.5 and 2792.1 ps after, so the span went from 1765 to 1991 ps.
+
+At ss the model bench swept the line's 128 codes. The fine steps stayed near 12 ps (median 13.6 ps
+before, 12.2 ps after), but the step at every coarse boundary grew from 21.5 to 24.1 ps before to
+33.0 to 36.9 ps after, because the taps slowed with their heavier gates and the fine unit's range
+did not follow. The largest step is 36.9 ps at code 79 against the 25 ps limit (24.1 ps at code 19
+before), and the span 2267 ps (2022 ps before). The same run then stopped at code 0 of the strobe
+path, where the duty still moved 0.101 % over the read window against the bench's 0.1 %, so none
+of its rows was measured at ss. The lane bench at ss stopped at the same point. The strobe bench
+at ss met its duty row (49.95 to 50.15 %).
+
+At tt and ff the model and lane benches ran through and met every row they judge there. The
+largest step read 27.9 ps at tt and 25.3 ps at ff, and the span 1977 ps at tt and 1787 ps at ff.
+The step row is judged at ss only. The strobe bench's mismatch samples and the crossed corners
+were not run after the change. The fine unit has to be sized again for the new tap delay, and
+until then dline_step and the rows that the ss stop takes with it stand on the pending list.
