@@ -34,6 +34,6 @@ set wr_vecnames
 option numdgt=7
 tran @STEP@ @STOP@ 0 @TMAX@
 wrdata @TABLE@ v(clk) v(q) v(qb) v(in) v(ref) i(vclk) i(vdd_sampler)
-wrdata @PIN_TABLE@ v(clk_e) v(clk_o) v(pin) v(q_e) v(q_o) v(xrx.vref) v(xrx.xeven.fa) v(xrx.xeven.fb) v(xrx.xeven.ga) v(xrx.xeven.gb)
+wrdata @PIN_TABLE@ v(clk_e) v(clk_o) v(pin) v(q_e) v(q_o) v(xrx.vref) v(xrx.xeven.pa) v(xrx.xeven.pb)
 .endc
 .end

@@ -86,6 +86,7 @@ def block_params(ctx, full_sweep, cpu):
         dline_s=strobe_path_delays(line, start["strobe_delay_ps"]),
         duty_pct=start["duty_pct"],
         vref_v=rx["vref_v"],
+        # one fixed-seed pair of the sampler bench's mismatch samples
         offset_even_v=rx["offset_even_v"],
         offset_odd_v=rx["offset_odd_v"],
         aperture_s=rx["aperture_s"],

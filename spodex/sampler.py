@@ -1,4 +1,5 @@
-"""Sampler bench: decision time, the Vref DAC, and the pin receiver's offset, aperture and noise.
+"""Sampler bench: decision time, the Vref DAC, the pin receiver's offset, aperture and noise,
+hysteresis and the 1 mV decision, and the offsets of mismatch samples.
 
 The lone sampler's ref steps through REFS behind a bench resistor with its
 input 20 mV above and below ref on alternate periods, so every measured
@@ -47,13 +48,44 @@ TIMINGS = tuple(k * 10e-12 for k in range(-3, 13))
 # decisions are read just before the sampler's next clock edge
 READ_BEFORE_NEXT = 50e-12
 
+# the search decks run this far past their read time, so that the read time lies inside the waveform
+READ_MARGIN = 10e-12
+
 # .noise: input pairs held at mid-rail, and the low end of the band
 NOISE_START = 1e6
-NOISE_STOP = 100e9
+NOISE_STOP = 1e12
 NOISE_POINTS_PER_DECADE = 20
+
+# Hysteresis: at each of HYSTERESIS_REFS one instance sees HISTORY above ref and one HISTORY
+# below it for a period, and then a trial input. A bisection on the trial input finds the
+# threshold after a previous 1 and after a previous 0, each bracketed to SEARCH_RANGE / 2**SEARCH_STEPS.
+# The hysteresis is the first less the second. Then each instance sees its own threshold
+# less (after a 1) or plus (after a 0) TEST_INPUT, and we time its outputs to a valid level.
+HYSTERESIS_REFS = (0.30, 0.60, 0.90)
+HISTORY = 0.02
+SEARCH_RANGE = 32e-3
+SEARCH_STEPS = 10
+TEST_INPUT = 1e-3
+
+# a valid level is above VALID_HIGH or below VALID_LOW of vdd, and stays so until the decision is read
+VALID_HIGH = 0.8
+VALID_LOW = 0.2
+
+# Mismatch: MISMATCH_PAIRS even and odd samplers drawn from the kit's mismatch models with a
+# fixed seed, each searched for its threshold at the pin's Vref from a start in the reset phase.
+# One long clock-high phase lets a trial near threshold resolve before its latch is read.
+MISMATCH_PAIRS = 8
+MISMATCH_SEED = 1
+MISMATCH_RANGE = 100e-3
+MISMATCH_STEPS = 9
+MISMATCH_HIGH = 1e-9
+MODEL_PAIR = 0
 
 TABLE = "sampler.txt"
 PIN_TABLE = "pin.txt"
+SEARCH_TABLE = "search.txt"
+VALID_TABLE = "valid.txt"
+NOISE_TABLE = "noise.txt"
 VREF_TABLE = "vref.txt"
 FAILED_OP = re.compile(r"aborted|no convergence|iteration limit", re.I)
 
@@ -77,9 +109,10 @@ end
 .end
 """
 
-# The clock is held high, so the input pairs conduct as in evaluation, and
-# each pair's outputs are held at mid-rail by a source whose current is the
-# output: the bias the pair passes through while it integrates.
+# The clock is held high, so the input pairs and sinks conduct as in evaluation, and the
+# pair drains and latch outputs are held at mid-rail by sources. The latch devices are then
+# off, and the current through the drain sources is what both pairs and the sinks pass into
+# the latch while they integrate.
 NOISE_DECK = """\
 rx_sampler input pairs at their sampling bias
 @INCLUDES@
@@ -88,26 +121,40 @@ Vin in 0 dc @REF@ ac 1
 Vref ref 0 @REF@
 Vclk clk 0 @VDD@
 xsampler in ref clk q qb vdd_sampler 0 rx_sampler
-Vfa xsampler.fa 0 @HOLD@
-Vfb xsampler.fb 0 @HOLD@
-Vga xsampler.ga 0 @HOLD@
-Vgb xsampler.gb 0 @HOLD@
-Hna nmos_a 0 Vfa 1
-Hnb nmos_b 0 Vfb 1
-Hpa pmos_a 0 Vga 1
-Hpb pmos_b 0 Vgb 1
+Vpa xsampler.pa 0 @HOLD@
+Vpb xsampler.pb 0 @HOLD@
+Voa xsampler.oa 0 @HOLD@
+Vob xsampler.ob 0 @HOLD@
+Hpa drain_a 0 Vpa 1
+Hpb drain_b 0 Vpb 1
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 op
-noise v(nmos_a, nmos_b) Vin dec @POINTS@ @START@ @STOP@
+noise v(drain_a, drain_b) Vin dec @POINTS@ @START@ @STOP@
 setplot previous
-wrdata @NMOS_TABLE@ inoise_spectrum onoise_spectrum
-noise v(pmos_a, pmos_b) Vin dec @POINTS@ @START@ @STOP@
-setplot previous
-wrdata @PMOS_TABLE@ inoise_spectrum onoise_spectrum
+wrdata @NOISE_TABLE@ inoise_spectrum onoise_spectrum
+.endc
+.end
+"""
+
+
+# Bisection decks: each instance has its own trial source, which the control loop alters
+# between runs. Every figure is written by ngspice into its own tables.
+SEARCH_DECK = """\
+@TITLE@
+@INCLUDES@
+Vdd_sampler vdd_sampler 0 @VDD@
+Vclk clk_src 0 pulse(0 @VDD@ @CLK_DELAY@ @EDGE@ @EDGE@ @CLK_HIGH@ @PERIOD@)
+@INSTANCES@
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+@SEARCH@
 .endc
 .end
 """
@@ -341,7 +388,10 @@ def half_swing_delays(t, wave, edge, starts, limit, least=0.05):
 
 
 def pin_figures(table, vref, vdd):
-    """Offsets and apertures of the even and odd samplers, and each input pair's integration time.
+    """Offsets and apertures of the even and odd samplers, and the input pairs' integration time.
+
+    The pairs integrate into the latch's source nodes pa and pb until those have fallen half
+    way, when the latch takes over.
 
     vref is the DAC's DC output at the bench's code; offsets count from it."""
     t = table["time"]
@@ -362,11 +412,8 @@ def pin_figures(table, vref, vdd):
         figures[f"aperture_{name}_s"] = threshold(steps, decisions[timing_periods], rising=False)
 
         if name == "even":
-            starts = edges[offset_periods]
-            first_n = (table["v(xrx.xeven.fa)"] + table["v(xrx.xeven.fb)"]) / 2
-            first_p = (table["v(xrx.xeven.ga)"] + table["v(xrx.xeven.gb)"]) / 2
-            figures["window_nmos_s"] = float(np.mean(half_swing_delays(t, first_n, "fall", starts, UI)))
-            figures["window_pmos_s"] = float(np.mean(half_swing_delays(t, first_p, "rise", starts, UI)))
+            drains = (table["v(xrx.xeven.pa)"] + table["v(xrx.xeven.pb)"]) / 2
+            figures["window_s"] = float(np.mean(half_swing_delays(t, drains, "fall", edges[offset_periods], UI)))
     return figures
 
 
@@ -396,13 +443,6 @@ def noise_rms(freq, density, window, low=NOISE_START, points=200000):
     power = np.trapezoid(level ** 2 * np.sinc(grid * window) ** 2, grid)
     tail = density[-1] ** 2 / (2 * np.pi ** 2 * window ** 2 * freq[-1])
     return float(np.sqrt(power + tail))
-
-
-def worst_pair(nmos, pmos):
-    """The larger of the two input pairs' noise figures, and which it was."""
-    if not (np.isfinite(nmos) and np.isfinite(pmos)) or nmos <= 0 or pmos <= 0:
-        raise ValueError("pair noise figures must be finite and positive")
-    return (float(nmos), "nmos") if nmos >= pmos else (float(pmos), "pmos")
 
 
 def input_charge(t, current, start, stop):
@@ -469,8 +509,261 @@ def noise_deck(ctx, ref):
         points=NOISE_POINTS_PER_DECADE,
         start=f"{NOISE_START:g}",
         stop=f"{NOISE_STOP:g}",
-        nmos_table="nmos.txt",
-        pmos_table="pmos.txt",
+        noise_table=NOISE_TABLE,
+    )
+
+
+def valid_time(t, clk, q, qb, vdd, start, stop, expected):
+    """Seconds from the clock's rising mid-swing crossing in [start, stop) until q and qb are
+    both valid for the expected decision and stay valid until stop.
+
+    Valid means above VALID_HIGH * vdd for the output that rises and below VALID_LOW * vdd for
+    the one that falls. The previous decision must be the opposite one, so that both outputs
+    move. A missing or doubled clock edge, an output that never becomes valid, or outputs that
+    are not valid at stop raise ValueError."""
+    half = vdd / 2
+    edges = measure.crossings(t, clk, half, "rise")
+    edges = edges[(edges >= start) & (edges < stop)]
+    if len(edges) != 1:
+        raise ValueError(f"{len(edges)} rising clock edges between {start:.4g} and {stop:.4g} s, one expected")
+    tc = float(edges[0])
+    if (measure.sample(t, q, tc) > half) == bool(expected):
+        raise ValueError(f"q already holds {expected} at the edge at {tc:.4g} s")
+
+    high, low = VALID_HIGH * vdd, VALID_LOW * vdd
+    rising, falling = (("q", q), ("qb", qb)) if expected else (("qb", qb), ("q", q))
+    times = []
+    for (name, wave), level, edge in ((rising, high, "rise"), (falling, low, "fall")):
+        found = measure.crossings(t, wave, level, edge)
+        found = found[(found > tc) & (found < stop)]
+        if len(found) == 0:
+            raise ValueError(f"{name} never reaches {level:.3g} V after the edge at {tc:.4g} s")
+        times.append(found[-1])
+    if measure.sample(t, rising[1], stop) < high or measure.sample(t, falling[1], stop) > low:
+        raise ValueError(f"q and qb are not valid at {stop:.4g} s after the edge at {tc:.4g} s")
+    return max(times) - tc
+
+
+def read_search_table(path, names, limit, steps):
+    """Threshold (V, from ref) of each named instance from the bisection table ngspice writes.
+
+    Each line gives the decision at -limit and at +limit, which must be 0 and 1, and the final
+    bracket, which must be 2 * limit / 2**steps wide. The threshold is the bracket's middle."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"missing search table {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].split() != ["name", "below", "above", "low", "high"]:
+        raise ValueError(f"{path}: no 'name below above low high' header")
+    width = 2 * limit / 2 ** steps
+    found = {}
+    for line in lines[1:]:
+        fields = line.split()
+        try:
+            if len(fields) != 5:
+                raise ValueError
+            name = fields[0]
+            below, above, low, high = (float(x) for x in fields[1:])
+        except ValueError as exc:
+            raise ValueError(f"{path}: unparsed line {line!r}") from exc
+        if name not in names:
+            raise ValueError(f"{path}: unknown instance {name}")
+        if name in found:
+            raise ValueError(f"{path}: {name} appears twice")
+        if not all(np.isfinite([below, above, low, high])):
+            raise ValueError(f"{path}: non-finite value in {line!r}")
+        if below != 0 or above != 1:
+            raise ValueError(f"{name}: decisions {below:g} and {above:g} at -{limit * 1e3:g} and +{limit * 1e3:g} mV, "
+                             "so the threshold lies outside the search")
+        if not -limit <= low < high <= limit or not np.isclose(high - low, width, rtol=1e-3):
+            raise ValueError(f"{name}: bracket {low:.6g}..{high:.6g} V is not one of width {width:.4g} V")
+        found[name] = (low + high) / 2
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no result for {missing}")
+    return found
+
+
+def hysteresis(after_one, after_zero):
+    """Input-referred hysteresis: the threshold after a previous 1 less the threshold after a previous 0."""
+    after_one = float(after_one)
+    after_zero = float(after_zero)
+    if not (np.isfinite(after_one) and np.isfinite(after_zero)):
+        raise ValueError("thresholds must be finite")
+    return after_one - after_zero
+
+
+def offset_spread(offsets):
+    """Mean and sample standard deviation of the offsets, and each even less odd difference.
+
+    offsets alternate even and odd samplers, so their count is even, at least four."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 4 or offsets.size % 2:
+        raise ValueError("offsets must be an even count of four or more, alternating even and odd")
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("an offset is not finite")
+    return float(offsets.mean()), float(offsets.std(ddof=1)), offsets[0::2] - offsets[1::2]
+
+
+MODEL_SECTION = re.compile(r"^(\.lib\s+\S*corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\w+?)(?:_mismatch)?[ \t]*$",
+                           re.I | re.M)
+SEED_OPTION = re.compile(r"^(\.option\b.*?\bseed\s*=\s*)\d+", re.I | re.M)
+
+
+def mismatch_header(text, seed):
+    """The corner's header with every model section swapped for its _mismatch twin and a fixed seed.
+
+    The twins hold the same corner parameters and add the kit's agauss draws, which follow
+    .option seed, so a fixed seed draws the same samples on every run of the corner. A header
+    already on the twins keeps them. A header with no MOSlv section or no seed option raises."""
+    if not re.search(r"^\.lib\s+\S*cornerMOSlv\.lib\s+\w+", text, re.I | re.M):
+        raise ValueError("the header loads no cornerMOSlv.lib section")
+    if not isinstance(seed, int) or seed < 1:
+        raise ValueError(f"seed must be a positive integer, got {seed!r}")
+    text = MODEL_SECTION.sub(lambda m: f"{m.group(1)}{m.group(2)}_mismatch", text)
+    text, count = SEED_OPTION.subn(lambda m: f"{m.group(1)}{seed}", text)
+    if count != 1:
+        raise ValueError(f"the header sets the seed {count} times, once expected")
+    return text
+
+
+def search_instance(name, ref, history=0.0, history_end=0.0):
+    """One sampler on its own clock resistor, with ref behind 100 ohm and 2 pF and its input
+    behind 50 ohm as in the timing deck; the input is ref plus history until history_end plus
+    the trial source Vtry_NAME."""
+    if history:
+        hist = (f"pwl(0 {history:.6g} {history_end - EDGE / 2:.6g} {history:.6g} "
+                f"{history_end + EDGE / 2:.6g} 0)")
+    else:
+        hist = "dc 0"
+    return "\n".join([
+        f"Rclk_{name} clk_src clk_{name} 100",
+        f"Vref_{name} ref_src_{name} 0 dc {ref:.6g}",
+        f"Rref_{name} ref_src_{name} ref_{name} 100",
+        f"Cref_{name} ref_{name} 0 2p",
+        f"Vhist_{name} hist_{name} ref_src_{name} {hist}",
+        f"Vtry_{name} try_{name} hist_{name} dc 0",
+        f"Rin_{name} try_{name} in_{name} 50",
+        f"xs_{name} in_{name} ref_{name} clk_{name} q_{name} qb_{name} vdd_sampler 0 rx_sampler",
+        f"Cq_{name} q_{name} 0 {LOAD}",
+        f"Cqb_{name} qb_{name} 0 {LOAD}",
+    ])
+
+
+def search_script(names, decision, limit, steps, tran):
+    """Control lines of a bisection on each instance's trial source.
+
+    decision(name) is an ngspice expression that is 1 where that instance decided 1 at the
+    end of the run. Two runs at -limit and +limit check that the range holds the threshold,
+    then each run halves every bracket. The table SEARCH_TABLE gets one line an instance."""
+    lines = []
+    for n in names:
+        lines += [f"set lo_{n} = {-limit:.6g}", f"set hi_{n} = {limit:.6g}"]
+    for bound, value in (("below", -limit), ("above", limit)):
+        lines += [f"alter vtry_{n} dc = {value:.6g}" for n in names]
+        lines.append(tran)
+        for n in names:
+            lines += [f"let d_{n} = {decision(n)}", f'set {bound}_{n} = "$&d_{n}"']
+        lines.append("destroy all")
+    lines.append(f"repeat {steps}")
+    for n in names:
+        lines += [f"  let m_{n} = ($lo_{n} + $hi_{n}) / 2", f'  set x_{n} = "$&m_{n}"', f"  alter vtry_{n} dc = $x_{n}"]
+    lines.append(f"  {tran}")
+    for n in names:
+        lines += [f"  let d_{n} = {decision(n)}", f"  if d_{n}", f'    set hi_{n} = "$x_{n}"', "  else",
+                  f'    set lo_{n} = "$x_{n}"', "  end"]
+    lines += ["  destroy all", "end", f'echo "name below above low high" > {SEARCH_TABLE}']
+    lines += [f'echo "{n} $below_{n} $above_{n} $lo_{n} $hi_{n}" >> {SEARCH_TABLE}' for n in names]
+    return "\n".join(lines)
+
+
+def last(vector):
+    return f"{vector}[length({vector}) - 1]"
+
+
+def hysteresis_names():
+    """(name, ref, previous decision) of each hysteresis instance."""
+    return [(f"h{k}{previous}", ref, previous) for k, ref in enumerate(HYSTERESIS_REFS) for previous in (1, 0)]
+
+
+def hysteresis_stop():
+    """The second period's decision is read just before the third clock edge."""
+    return CLK_DELAY + EDGE / 2 + 2 * PERIOD - READ_BEFORE_NEXT
+
+
+def hysteresis_deck(ctx):
+    instances = hysteresis_names()
+    names = [name for name, _, _ in instances]
+    history_end = CLK_DELAY + EDGE / 2 + PERIOD / 2
+    half = ctx.vdd / 2
+    tran = f"tran {STEP} {hysteresis_stop() + READ_MARGIN:.6g} 0 {TMAX}"
+    search = search_script(names, lambda n: f"{last(f'v(q_{n})')} gt {half:g}", SEARCH_RANGE, SEARCH_STEPS, tran)
+
+    # then each instance 1 mV from its own threshold, toward the other decision
+    lines = [search]
+    for name, _, previous in instances:
+        sign = "-" if previous else "+"
+        lines += [f"let v_{name} = ($lo_{name} + $hi_{name}) / 2 {sign} {TEST_INPUT:g}",
+                  f'set x_{name} = "$&v_{name}"', f"alter vtry_{name} dc = $x_{name}"]
+    lines.append(tran)
+    vectors = " ".join(f"v(clk_{n}) v(q_{n}) v(qb_{n}) v(try_{n}) v(ref_src_{n})" for n in names)
+    lines.append(f"wrdata {VALID_TABLE} {vectors}")
+    return ngspice.fill(
+        SEARCH_DECK,
+        title="rx_sampler thresholds after each previous decision, and the 1 mV decision",
+        includes=ctx.includes(),
+        vdd=f"{ctx.vdd:g}",
+        clk_delay=f"{CLK_DELAY:g}",
+        edge=f"{EDGE:g}",
+        clk_high=f"{PERIOD / 2 - EDGE:g}",
+        period=f"{PERIOD:g}",
+        instances="\n".join(search_instance(name, ref, HISTORY if previous else -HISTORY, history_end)
+                            for name, ref, previous in instances),
+        search="\n".join(lines),
+    )
+
+
+def hysteresis_figures(thresholds, table, vdd):
+    """Hysteresis (V) at each ref, and the slower of the two 1 mV decisions (s) at each ref."""
+    t = table["time"]
+    start = CLK_DELAY + PERIOD
+    stop = hysteresis_stop()
+    results = []
+    for k, ref in enumerate(HYSTERESIS_REFS):
+        after_one, after_zero = thresholds[f"h{k}1"], thresholds[f"h{k}0"]
+        times = []
+        for previous, threshold_v in ((1, after_one), (0, after_zero)):
+            name = f"h{k}{previous}"
+            wanted = threshold_v + (-TEST_INPUT if previous else TEST_INPUT)
+            applied = measure.sample(t, table[f"v(try_{name})"] - table[f"v(ref_src_{name})"], start)
+            if abs(applied - wanted) > 1e-3 * TEST_INPUT:
+                raise ValueError(f"{name}: the input sat {applied * 1e3:.3f} mV from ref, not {wanted * 1e3:.3f}")
+            times.append(valid_time(t, table[f"v(clk_{name})"], table[f"v(q_{name})"], table[f"v(qb_{name})"], vdd,
+                                    start, stop, 1 - previous))
+        results.append((ref, hysteresis(after_one, after_zero), max(times)))
+    return results
+
+
+def mismatch_names():
+    return [f"m{k}{side}" for k in range(MISMATCH_PAIRS) for side in ("e", "o")]
+
+
+def mismatch_deck(ctx, header_path, ref):
+    names = mismatch_names()
+    stop = CLK_DELAY + EDGE / 2 + MISMATCH_HIGH - READ_BEFORE_NEXT
+    tran = f"tran {STEP} {stop + READ_MARGIN:.6g} 0 {TMAX}"
+    decision = lambda n: f"{last(f'v(xs_{n}.ob)')} gt {last(f'v(xs_{n}.oa)')}"
+    return ngspice.fill(
+        SEARCH_DECK,
+        title=f"rx_sampler offsets of {len(names)} mismatch samples, seed {MISMATCH_SEED}",
+        includes=f".include {header_path}\n.include {ctx.netlist}",
+        vdd=f"{ctx.vdd:g}",
+        clk_delay=f"{CLK_DELAY:g}",
+        edge=f"{EDGE:g}",
+        clk_high=f"{MISMATCH_HIGH:g}",
+        period=f"{2 * MISMATCH_HIGH + 2 * EDGE:g}",
+        instances="\n".join(search_instance(name, ref) for name in names),
+        search=search_script(names, decision, MISMATCH_RANGE, MISMATCH_STEPS, tran),
     )
 
 
@@ -532,24 +825,72 @@ def run(ctx):
     ctx.report("sampler_aperture_ps", aperture * 1e12)
 
     ctx.simulate("noise", noise_deck(ctx, volts[PIN_CODE]))
-    pairs = {}
-    for pair in ("nmos", "pmos"):
-        spectrum = ngspice.read_table(ctx.workdir / "noise" / f"{pair}.txt")
-        window = pin[f"window_{pair}_s"]
-        ctx.report(f"sampler_window_{pair}_ps", window * 1e12)
-        try:
-            pairs[pair] = noise_rms(spectrum["frequency"], spectrum["inoise_spectrum"], window)
-        except (KeyError, ValueError) as exc:
-            raise ngspice.SimulationError(f"sampler noise of the {pair} pair: {exc}") from exc
-        ctx.report(f"sampler_noise_{pair}_mv_rms", pairs[pair] * 1e3)
-    noise, _ = worst_pair(pairs["nmos"], pairs["pmos"])
+    spectrum = ngspice.read_table(ctx.workdir / "noise" / NOISE_TABLE)
+    ctx.report("sampler_window_ps", pin["window_s"] * 1e12)
+    try:
+        noise = noise_rms(spectrum["frequency"], spectrum["inoise_spectrum"], pin["window_s"])
+    except (KeyError, ValueError) as exc:
+        raise ngspice.SimulationError(f"sampler noise: {exc}") from exc
     ctx.report("sampler_noise_mv_rms", noise * 1e3)
+
+    part = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    ctx.simulate("hysteresis", hysteresis_deck(ctx))
+    try:
+        thresholds = read_search_table(ctx.workdir / "hysteresis" / SEARCH_TABLE, [n for n, _, _ in hysteresis_names()],
+                                       SEARCH_RANGE, SEARCH_STEPS)
+        found = hysteresis_figures(thresholds, ngspice.read_table(ctx.workdir / "hysteresis" / VALID_TABLE), ctx.vdd)
+    except ValueError as exc:
+        raise ngspice.SimulationError(f"sampler hysteresis: {exc}") from exc
+    for _, value, _ in found:
+        ctx.report("sampler_hysteresis_mv", value * 1e3)
+    for _, _, seconds in found:
+        ctx.report("sampler_valid_1mv_ps", seconds * 1e12)
+    ctx.report("sampler_hysteresis_max_mv", max(abs(value) for _, value, _ in found) * 1e3)
+    ctx.report("sampler_valid_1mv_max_ps", max(seconds for _, _, seconds in found) * 1e12)
+    ctx.report("sampler_hysteresis_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - part)
+
+    part = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    offsets = mismatch_offsets(ctx, volts[PIN_CODE])
+    mean, sigma, differences = offset_spread(offsets)
+    for value in offsets:
+        ctx.report("sampler_mm_offset_mv", value * 1e3)
+    ctx.report("sampler_mm_samples", len(offsets))
+    ctx.report("sampler_mm_mean_mv", mean * 1e3)
+    ctx.report("sampler_mm_sigma_mv", sigma * 1e3)
+    ctx.report("sampler_mm_even_odd_sigma_mv", float(np.std(differences, ddof=1)) * 1e3)
+    even, odd = offsets[2 * MODEL_PAIR], offsets[2 * MODEL_PAIR + 1]
+    ctx.report("sampler_model_offset_even_mv", even * 1e3)
+    ctx.report("sampler_model_offset_odd_mv", odd * 1e3)
+    ctx.report("sampler_mm_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - part)
     ctx.report("sampler_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before)
 
     return {
         "vref_v": volts,
-        "offset_even_v": pin["offset_even_v"],
-        "offset_odd_v": pin["offset_odd_v"],
+        "offset_even_v": even,
+        "offset_odd_v": odd,
         "aperture_s": aperture,
         "noise_v_rms": noise,
     }
+
+
+def mismatch_offsets(ctx, ref):
+    """Offsets (V, from ref) of the mismatch samples, even and odd alternating.
+
+    signoff's header loads the corner's plain model sections. We write a copy beside the deck
+    with their _mismatch twins and our own fixed seed, so every corner draws the same samples
+    and the run does not depend on signoff's sample numbering."""
+    folder = ctx.workdir / "mismatch"
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        header = mismatch_header(Path(ctx.header).read_text(), MISMATCH_SEED)
+    except (OSError, ValueError) as exc:
+        raise ngspice.SimulationError(f"sampler mismatch header: {exc}") from exc
+    header_path = folder / "header_mismatch.spice"
+    header_path.write_text(header)
+    ctx.simulate("mismatch", mismatch_deck(ctx, header_path, ref))
+    names = mismatch_names()
+    try:
+        found = read_search_table(folder / SEARCH_TABLE, names, MISMATCH_RANGE, MISMATCH_STEPS)
+    except ValueError as exc:
+        raise ngspice.SimulationError(f"sampler mismatch: {exc}") from exc
+    return np.array([found[name] for name in names])

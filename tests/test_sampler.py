@@ -198,15 +198,13 @@ def pin_table(offset_even, offset_odd, aperture_even, aperture_odd, vref=0.6, dt
             value = np.interp(edge + aperture, t, pin) - vref - offset
             out[t >= edge + 100e-12] = VDD if value > 0 else 0.0
         q[index] = out
-    cm_n = np.full_like(t, VDD)
-    cm_p = np.zeros_like(t)
+    drains = np.full_like(t, VDD)
     for edge in edges[:, 0]:
         after = (t >= edge) & (t < edge + sampler.UI)
-        cm_n[after] = np.clip(VDD - (t[after] - edge) * VDD / 100e-12, 0.0, VDD)
-        cm_p[after] = np.clip((t[after] - edge) * VDD / 160e-12, 0.0, VDD)
+        drains[after] = np.clip(VDD - (t[after] - edge) * VDD / 100e-12, 0.0, VDD)
     return {
         "time": t, "v(clk_e)": clock_e, "v(clk_o)": clock_o, "v(pin)": pin, "v(q_e)": q[0], "v(q_o)": q[1],
-        "v(xrx.xeven.fa)": cm_n, "v(xrx.xeven.fb)": cm_n, "v(xrx.xeven.ga)": cm_p, "v(xrx.xeven.gb)": cm_p,
+        "v(xrx.xeven.pa)": drains, "v(xrx.xeven.pb)": drains,
     }
 
 
@@ -216,13 +214,12 @@ def test_pin_figures_known_answer():
     assert figures["offset_odd_v"] == pytest.approx(-3e-3, abs=1.1e-3)
     assert figures["aperture_even_s"] == pytest.approx(22e-12, abs=6e-12)
     assert figures["aperture_odd_s"] == pytest.approx(47e-12, abs=6e-12)
-    assert figures["window_nmos_s"] == pytest.approx(50e-12, abs=1e-12)
-    assert figures["window_pmos_s"] == pytest.approx(80e-12, abs=1e-12)
+    assert figures["window_s"] == pytest.approx(50e-12, abs=1e-12)
 
 
 def test_pin_figures_missing_column_raises():
     table = pin_table(0.0, 0.0, 20e-12, 20e-12)
-    del table["v(xrx.xeven.ga)"]
+    del table["v(xrx.xeven.pb)"]
     with pytest.raises(KeyError):
         sampler.pin_figures(table, 0.6, VDD)
 
@@ -263,13 +260,6 @@ def test_noise_rejects_garbage():
         sampler.noise_rms(freq[:50], density[:50], 50e-12)
 
 
-def test_worst_pair_in_both_orders():
-    assert sampler.worst_pair(1e-3, 2e-3) == (2e-3, "pmos")
-    assert sampler.worst_pair(2e-3, 1e-3) == (2e-3, "nmos")
-    with pytest.raises(ValueError):
-        sampler.worst_pair(np.nan, 1e-3)
-
-
 def test_half_swing_delay_of_a_node_that_stops_short_of_mid_rail():
     from spodex.sampler import half_swing_delays
 
@@ -282,3 +272,173 @@ def test_half_swing_delay_of_a_node_that_stops_short_of_mid_rail():
         half_swing_delays(t, rising, "fall", [0.0], 0.9e-9)
     with pytest.raises(ValueError):
         half_swing_delays(t, np.full_like(t, 0.6), "rise", [0.0], 0.9e-9)
+
+
+# time to a valid level
+
+def test_valid_time_known_answer():
+    # 40 ps edges: the rising output passes 80 % 16 ps after its mid-swing time, the falling one 20 % likewise
+    q, qb = outputs(T, 0.70e-9, 0.75e-9, 1)
+    assert sampler.valid_time(T, CLK, q, qb, VDD, 0.0, 0.95e-9, 1) == pytest.approx(262e-12, abs=0.5e-12)
+
+
+def test_valid_time_for_zero_takes_the_later_output():
+    q, qb = outputs(T, 0.78e-9, 0.62e-9, 0)
+    assert sampler.valid_time(T, CLK, q, qb, VDD, 0.0, 0.95e-9, 0) == pytest.approx(292e-12, abs=0.5e-12)
+    q, qb = outputs(T, 0.62e-9, 0.78e-9, 0)
+    assert sampler.valid_time(T, CLK, q, qb, VDD, 0.0, 0.95e-9, 0) == pytest.approx(292e-12, abs=0.5e-12)
+
+
+def test_valid_time_is_later_than_the_mid_swing_time():
+    q, qb = outputs(T, 0.70e-9, 0.75e-9, 1)
+    mid = sampler.decision_time(T, CLK, q, qb, VDD, 0.0, 1e-9, 1)
+    assert sampler.valid_time(T, CLK, q, qb, VDD, 0.0, 0.95e-9, 1) == pytest.approx(mid + 12e-12, abs=0.5e-12)
+
+
+def test_valid_time_swapped_decision_raises():
+    q, qb = outputs(T, 0.70e-9, 0.75e-9, 1)
+    with pytest.raises(ValueError):
+        sampler.valid_time(T, CLK, q, qb, VDD, 0.0, 0.95e-9, 0)
+
+
+def test_valid_time_output_stuck_near_mid_rail_raises():
+    q, _ = outputs(T, 0.70e-9, 0.75e-9, 1)
+    qb = np.where(T < 0.75e-9, VDD, 0.45 * VDD)
+    with pytest.raises(ValueError):
+        sampler.valid_time(T, CLK, q, qb, VDD, 0.0, 0.95e-9, 1)
+
+
+def test_valid_time_counts_from_the_last_entry_into_the_valid_band():
+    q, qb = outputs(T, 0.70e-9, 0.75e-9, 1)
+    dip = (T > 0.80e-9) & (T < 0.82e-9)
+    q = np.where(dip, 0.5 * VDD, q)
+    assert sampler.valid_time(T, CLK, q, qb, VDD, 0.0, 0.95e-9, 1) == pytest.approx(320e-12, abs=0.5e-12)
+
+
+def test_valid_time_invalid_at_the_read_time_raises():
+    q, qb = outputs(T, 0.70e-9, 0.75e-9, 1)
+    q = np.where(T > 0.90e-9, 0.5 * VDD, q)
+    with pytest.raises(ValueError):
+        sampler.valid_time(T, CLK, q, qb, VDD, 0.0, 0.95e-9, 1)
+
+
+def test_valid_time_missing_clock_edge_raises():
+    q, qb = outputs(T, 0.70e-9, 0.75e-9, 1)
+    with pytest.raises(ValueError):
+        sampler.valid_time(T, np.zeros_like(T), q, qb, VDD, 0.0, 0.95e-9, 1)
+
+
+# bisection table, hysteresis and the offset spread
+
+def search_table(path, rows, header="name below above low high"):
+    path.write_text("\n".join([header] + rows) + "\n")
+    return path
+
+
+def test_search_table_known_answer(tmp_path):
+    path = search_table(tmp_path / "s.txt", ["a 0 1 0.001 0.00125", "b 0 1 -0.0025 -0.00225"])
+    found = sampler.read_search_table(path, ["a", "b"], 0.004, 5)
+    assert found["a"] == pytest.approx(1.125e-3)
+    assert found["b"] == pytest.approx(-2.375e-3)
+
+
+def test_search_table_threshold_outside_the_range_raises(tmp_path):
+    path = search_table(tmp_path / "s.txt", ["a 0 0 0.00375 0.004"])
+    with pytest.raises(ValueError):
+        sampler.read_search_table(path, ["a"], 0.004, 5)
+    path = search_table(tmp_path / "t.txt", ["a 1 1 -0.004 -0.00375"])
+    with pytest.raises(ValueError):
+        sampler.read_search_table(path, ["a"], 0.004, 5)
+
+
+def test_search_table_wrong_bracket_missing_or_garbled_raises(tmp_path):
+    with pytest.raises(ValueError):
+        sampler.read_search_table(search_table(tmp_path / "a.txt", ["a 0 1 0.001 0.0015"]), ["a"], 0.004, 5)
+    with pytest.raises(ValueError):
+        sampler.read_search_table(search_table(tmp_path / "b.txt", ["a 0 1 0.001 0.00125"]), ["a", "b"], 0.004, 5)
+    with pytest.raises(ValueError):
+        sampler.read_search_table(search_table(tmp_path / "c.txt", ["a 0 1 0.001 0.00125", "a 0 1 0.001 0.00125"]),
+                                  ["a"], 0.004, 5)
+    with pytest.raises(ValueError):
+        sampler.read_search_table(search_table(tmp_path / "d.txt", ["a 0 1 0.001Note: gmin 0.00125"]), ["a"], 0.004, 5)
+    with pytest.raises(ValueError):
+        sampler.read_search_table(search_table(tmp_path / "e.txt", ["a 0 1 0.001 0.00125"], header="a b c"),
+                                  ["a"], 0.004, 5)
+    with pytest.raises(ValueError):
+        sampler.read_search_table(tmp_path / "none.txt", ["a"], 0.004, 5)
+
+
+def test_hysteresis_sign_in_both_orders():
+    assert sampler.hysteresis(1.5e-3, -0.5e-3) == pytest.approx(2e-3)
+    assert sampler.hysteresis(-0.5e-3, 1.5e-3) == pytest.approx(-2e-3)
+    with pytest.raises(ValueError):
+        sampler.hysteresis(np.nan, 0.0)
+
+
+def test_offset_spread_known_answer():
+    mean, sigma, differences = sampler.offset_spread([1e-3, -1e-3, 3e-3, 1e-3])
+    assert mean == pytest.approx(1e-3)
+    assert sigma == pytest.approx(np.sqrt(8e-6 / 3))
+    assert differences == pytest.approx([2e-3, 2e-3])
+    _, _, swapped = sampler.offset_spread([-1e-3, 1e-3, 1e-3, 3e-3])
+    assert swapped == pytest.approx([-2e-3, -2e-3])
+
+
+def test_offset_spread_rejects_garbage():
+    with pytest.raises(ValueError):
+        sampler.offset_spread([1e-3, 2e-3])
+    with pytest.raises(ValueError):
+        sampler.offset_spread([1e-3, 2e-3, 3e-3])
+    with pytest.raises(ValueError):
+        sampler.offset_spread([1e-3, np.nan, 3e-3, 4e-3])
+
+
+# the header of the mismatch run
+
+HEADER = """\
+* tt
+.lib /pdk/models/cornerMOSlv.lib mos_tt
+.lib /pdk/models/cornerMOShv.lib mos_tt
+.lib /pdk/models/cornerRES.lib res_typ
+.lib /pdk/models/cornerCAP.lib cap_typ
+.lib /pdk/models/cornerHBT.lib hbt_typ
+.lib /pdk/models/cornerDIO.lib dio_tt
+.option seed=1 reltol=1e-4
+.temp 27
+.param vdd=1.2
+"""
+
+
+def test_mismatch_header_loads_the_twins_with_the_fixed_seed():
+    text = sampler.mismatch_header(HEADER.replace("mos_tt", "mos_ss"), 7)
+    assert "cornerMOSlv.lib mos_ss_mismatch\n" in text
+    assert "cornerMOShv.lib mos_ss_mismatch\n" in text
+    assert "cornerRES.lib res_typ_mismatch\n" in text
+    assert "cornerCAP.lib cap_typ_mismatch\n" in text
+    assert "cornerHBT.lib hbt_typ_mismatch\n" in text
+    assert "cornerDIO.lib dio_tt\n" in text
+    assert ".option seed=7 reltol=1e-4\n" in text
+    assert ".temp 27\n" in text
+
+
+def test_mismatch_header_keeps_twins_already_loaded():
+    once = sampler.mismatch_header(HEADER, 3)
+    assert sampler.mismatch_header(once, 3) == once
+    assert "mos_tt_mismatch_mismatch" not in once
+
+
+def test_mismatch_header_without_mos_section_or_seed_raises():
+    with pytest.raises(ValueError):
+        sampler.mismatch_header(HEADER.replace("cornerMOSlv.lib mos_tt\n", ""), 1)
+    with pytest.raises(ValueError):
+        sampler.mismatch_header(HEADER.replace(".option seed=1 reltol=1e-4\n", ".option reltol=1e-4\n"), 1)
+    with pytest.raises(ValueError):
+        sampler.mismatch_header(HEADER, 0)
+
+
+def test_search_script_brackets_every_instance():
+    script = sampler.search_script(["a", "b"], lambda n: f"v(q_{n}) gt 0.6", 0.004, 5, "tran 2p 1n")
+    assert "alter vtry_a dc = -0.004" in script and "alter vtry_b dc = 0.004" in script
+    assert "repeat 5" in script
+    assert 'echo "a $below_a $above_a $lo_a $hi_a"' in script
+    assert script.count("tran 2p 1n") == 3
