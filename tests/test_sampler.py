@@ -442,3 +442,70 @@ def test_search_script_brackets_every_instance():
     assert "repeat 5" in script
     assert 'echo "a $below_a $above_a $lo_a $hi_a"' in script
     assert script.count("tran 2p 1n") == 3
+
+
+# the schematic
+
+def test_rx_sampler_sheet_is_the_generator_output(tmp_path):
+    import importlib.util
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parents[1]
+    spec = importlib.util.spec_from_file_location("gen_rx_sampler", root / "xschem" / "gen_rx_sampler.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    module.main(tmp_path / "rx_sampler.sch")
+    assert (tmp_path / "rx_sampler.sch").read_text() == (root / "xschem" / "rx_sampler.sch").read_text()
+
+
+def hysteresis_table(times, thresholds, inputs=None):
+    """Made-up waveforms of the hysteresis deck: each instance decides its history in the first
+    period and the other way in the second, its outputs at mid-swing times[name] after the edge."""
+    t = np.arange(0.0, sampler.hysteresis_stop() + sampler.READ_MARGIN, 1e-12)
+    first = sampler.CLK_DELAY + sampler.EDGE / 2
+    clock = ramp(t, first, rise=True) - ramp(t, first + sampler.UI, rise=True) + ramp(t, first + sampler.PERIOD, rise=True)
+    table = {"time": t}
+    for name, _, previous in sampler.hysteresis_names():
+        at = first + sampler.PERIOD + times[name]
+        before = first + 100e-12
+        q = ramp(t, before, rise=bool(previous)) if previous else np.zeros_like(t)
+        q = np.where(t < at - 50e-12, q, ramp(t, at, rise=not previous))
+        table[f"v(clk_{name})"] = clock
+        table[f"v(q_{name})"] = q
+        table[f"v(qb_{name})"] = VDD - q
+        wanted = thresholds[name] + (-sampler.TEST_INPUT if previous else sampler.TEST_INPUT)
+        applied = wanted if inputs is None else inputs[name]
+        table[f"v(try_{name})"] = np.full_like(t, applied)
+        table[f"v(ref_src_{name})"] = np.zeros_like(t)
+    return table
+
+
+def hysteresis_case():
+    names = [name for name, _, _ in sampler.hysteresis_names()]
+    thresholds = {name: 1e-3 * k for k, name in enumerate(names)}
+    times = {name: 200e-12 for name in names}
+    return thresholds, times
+
+
+def test_hysteresis_figures_known_answer_and_the_slower_decision():
+    thresholds, times = hysteresis_case()
+    thresholds["h01"], thresholds["h00"] = 2.5e-3, 1.0e-3
+    times["h01"], times["h00"] = 300e-12, 250e-12
+    found = sampler.hysteresis_figures(thresholds, hysteresis_table(times, thresholds), VDD)
+    assert [ref for ref, _, _ in found] == list(sampler.HYSTERESIS_REFS)
+    assert found[0][1] == pytest.approx(1.5e-3)
+    assert found[0][2] == pytest.approx(312e-12, abs=1e-12)
+    times["h01"], times["h00"] = 250e-12, 300e-12
+    found = sampler.hysteresis_figures(thresholds, hysteresis_table(times, thresholds), VDD)
+    assert found[0][2] == pytest.approx(312e-12, abs=1e-12)
+
+
+def test_hysteresis_figures_wrong_input_or_missing_column_raises():
+    thresholds, times = hysteresis_case()
+    inputs = {name: thresholds[name] for name in thresholds}
+    with pytest.raises(ValueError):
+        sampler.hysteresis_figures(thresholds, hysteresis_table(times, thresholds, inputs), VDD)
+    table = hysteresis_table(times, thresholds)
+    del table["v(qb_h10)"]
+    with pytest.raises(KeyError):
+        sampler.hysteresis_figures(thresholds, table, VDD)

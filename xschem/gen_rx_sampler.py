@@ -7,12 +7,12 @@ PMOS = 'sg13g2_pr/sg13_lv_pmos.sym'
 
 # widths in um, every device at l = 0.13 um unless given
 SIZES = {
-    'Mtail': 2, 'Mina': 6, 'Minb': 6, 'Msa': 1.01, 'Msb': 1.01, 'Mpt': 3.2,
-    'Mipa': 8, 'Mipb': 8, 'Mlna': 1.4, 'Mlnb': 1.4, 'Mlpa': 0.15, 'Mlpb': 0.15,
-    'Mroa': 0.42, 'Mrob': 0.42, 'Mrpa': 0.5, 'Mrpb': 0.5, 'Mhoa': 0.25, 'Mhob': 0.25,
-    'Mdap': 1.02, 'Mdan': 0.24, 'Mdbp': 1.02, 'Mdbn': 0.24, 'Meap': 0.16, 'Mean': 0.62,
-    'Mebp': 0.16, 'Mebn': 0.62, 'Mqp': 1.04, 'Mqn': 0.62, 'Mbp': 1.04, 'Mbn': 0.62,
-    'Mkqp': 0.25, 'Mkqn': 0.22, 'Mkbp': 0.25, 'Mkbn': 0.22,
+    'Mckp': 0.5, 'Mckn': 1, 'Mtail': 2, 'Mina': 6, 'Minb': 6, 'Msa': 1.01,
+    'Msb': 1.01, 'Mpt': 3.2, 'Mipa': 8, 'Mipb': 8, 'Mlna': 1.4, 'Mlnb': 1.4,
+    'Mlpa': 0.15, 'Mlpb': 0.15, 'Mroa': 0.42, 'Mrob': 0.42, 'Mrpa': 0.5, 'Mrpb': 0.5,
+    'Mhoa': 0.25, 'Mhob': 0.25, 'Mdap': 1.02, 'Mdan': 0.24, 'Mdbp': 1.02, 'Mdbn': 0.24,
+    'Meap': 0.16, 'Mean': 0.62, 'Mebp': 0.16, 'Mebn': 0.62, 'Mqp': 1.04, 'Mqn': 0.62,
+    'Mbp': 1.04, 'Mbn': 0.62, 'Mkqp': 0.25, 'Mkqn': 0.22, 'Mkbp': 0.25, 'Mkbn': 0.22,
 }
 LENGTHS = {'Mhoa': 0.18, 'Mhob': 0.18}
 
@@ -21,7 +21,8 @@ NOTES = {
     'Mtail': 'clocked tail: with the sinks, sets how long the pairs integrate',
     'Mina': 'nmos pair: decides for Vref above about 0.5 V; width for offset',
     'Mipa': 'pmos pair in its own well: decides for Vref below about 0.7 V',
-    'Mpt': 'always on: the pmos pair current, less than the two sinks draw',
+    'Mpt': 'the pmos pair current, less than the two sinks draw; off in the low phase',
+    'Mckn': 'turns the pmos tail on as clk rises; keeps the operating point of a whole pin solvable',
     'Msa': 'sink: discharges pa where the nmos pair is off',
     'Mrpa': 'pa back at vdd within the low phase at ss; smaller left the last decision behind',
     'Mlna': 'regenerates near vdd while the loads hold oa and ob up',
@@ -160,12 +161,23 @@ def core(sheet):
     sheet.wire((0, TN_LINE), tail['d'])
     sheet.label((0, TN_LINE), 'tn', symbol='lab_wire.sym')
 
-    # pmos tail, always on
+    # pmos tail, switched by the inverted clock
     ptail = sheet.device(PMOS, 'Mpt', -880, -120)
-    sheet.label(ptail['g'], 'vss')
     sheet.label(ptail['b'], 'vdd', flip=1)
     sheet.label(ptail['s'], 'vdd', flip=1)
     sheet.label(ptail['d'], 'tp', flip=1)
+    up = sheet.device(PMOS, 'Mckp', -1000, -180)
+    down = sheet.device(NMOS, 'Mckn', -1000, -60)
+    sheet.label(up['s'], 'vdd', flip=1)
+    sheet.label(up['b'], 'vdd', flip=1)
+    sheet.label(down['s'], 'vss', flip=1)
+    sheet.label(down['b'], 'vss', flip=1)
+    sheet.wire(up['g'], (-1040, -180), (-1040, -120), (-1040, -60), down['g'])
+    sheet.wire((-1040, -120), (-1080, -120))
+    sheet.label((-1080, -120), 'clk')
+    sheet.wire(up['d'], (-980, -120), down['d'])
+    sheet.wire((-980, -120), ptail['g'])
+    sheet.label((-980, -120), 'ckb', symbol='lab_wire.sym')
 
     # labels where the outputs leave for the output stage
     sheet.wire((-220, -130), (-300, -130))

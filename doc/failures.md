@@ -39,8 +39,8 @@ three times, against the double-tail's 359 ps at slow-cold (ss, -40 C, 1.14 V):
 At slow-cold Vtn (0.55 V) plus |Vtp| (0.52 V) is 1.07 V of the 1.14 V supply, so near Vref
 0.55 V both input pairs have only 30 to 70 mV of overdrive, and a StrongARM's latch current must
 flow through its input pair. The double-tail latch has a tail of its own, so the double-tail
-stays. These attempts ran on decks outside the project with the bench's stimulus, which read the
-double-tail within 1.5 ps of the bench.
+stayed then. These attempts ran on decks outside the project with the bench's stimulus, which
+read the double-tail within 1.5 ps of the bench.
 
 **A resize that met 350 ps broke the lane at ff.** A narrower NMOS clock tail (0.5 um) and wider
 hold devices (0.8 um) brought the double-tail to 322 ps at slow-cold and 329 ps at ss (sampler
@@ -52,6 +52,52 @@ the budget at slow-cold by 9 ps (DR18).
 NMOS and 0.8 um holds left 0.4 to 0.75 mV of offset that depended on the previous decision at
 fast_hot_low, and the pin receiver's offset search failed. That resize kept the latch NMOS at
 0.8 um and narrowed the clock tail instead, before it was taken back as a whole.
+
+**The double-tail's two latches fought over q (DR21).** Its NMOS-input and PMOS-input cores
+each drove q and qb at full strength, so near threshold they could hold both outputs near
+mid-rail for a whole phase. The sampler is now one complementary-input StrongARM: the NMOS and
+PMOS input pairs both drive the latch's source nodes pa and pb, clocked sinks discharge pa and pb
+where the NMOS pair is off, and q and qb are set only from the one latch's outputs oa and ob.
+
+The figures in the notes below come from schematic netlists of the sizes named, simulated in
+decks outside the project with the sampler bench's stimulus (ref behind 100 ohm and 2 pF, input
+behind 50 ohm, 40 ps clock edges through 100 ohm, 5 fF on q and qb), on 2026-12-22 between
+02:15 and 03:12 UTC. Offset spreads there are from 8 or 16 samples of the kit's mismatch models
+at tt with seed 1.
+
+**The latch settled at mid-rail, where it has no gain at slow-cold.** The first cut was an NMOS
+StrongARM with the PMOS pair feeding pa and pb, sinks on pa and pb, and a NOR output latch. At
+slow-cold Vtn plus |Vtp| is 1.07 V of 1.14 V, and oa and ob fell together to about 0.6 V within
+100 ps and regenerated there: 627 ps at Vref 0.7 to 0.9 V, and no decision below 0.6 V. Weak
+always-on PMOS loads on oa and ob now hold their common mode up, so the NMOS latch regenerates
+near vdd.
+
+**Driving the output latch straight from oa and ob gave hysteresis.** Gating the pull-ups of q
+and qb with oa and ob saved an inverter and reached 325 ps at slow-cold, but the output latch's
+state loaded oa and ob unequally: thresholds after a 1 and after a 0 differed by 3.4 mV at Vref
+0.3 V and 5.6 mV at 0.6 V at tt. Inverters isolate oa and ob again; at reset both see the same
+load whatever q holds.
+
+**Sized for speed alone, the offset spread was 33 to 47 mV.** A search over the sizes for decision
+time alone reached 293 ps at slow-cold with minimum latch and load devices. Turning the kit's
+mismatch on one device group at a time showed the sinks (31 mV) and the latch NMOS (34 mV)
+dominating: the sinks pull pa and pb down before the input pairs have built much difference, so
+little gain stands between those devices and the input. Wider input pairs (6 um NMOS, 8 um
+PMOS) with a stronger tail brought the spread to 15 mV at a cost of about 25 ps at ss.
+
+**Minimum reset devices left the last decision on pa and pb.** With 0.19 um devices resetting pa
+and pb, the nodes did not reach vdd within the low phase at ss, and the thresholds after a 1 and
+after a 0 differed by 5.7 mV at Vref 0.9 V. At 0.5 um (0.42 um for oa and ob) the difference is
+0.3 mV there at ss.
+
+**Sizes tuned at ss and slow-cold fired both detectors at fast_hot_low.** With the detectors
+tripping high and little load current, oa and ob both dipped through mid-rail at Vref 0.9 V with
+fast devices, so set and clr rose together. The size search since then rejects any size whose
+wrong-side detector passes mid-rail at ss, slow-cold, ff or fast_hot_low.
+
+**The noise run stopped short of the new window.** The pairs now integrate for about 30 ps before
+the sinks pull pa and pb down, against about 250 ps for the double-tail's first stage, and the
+noise integral needs four times the inverse window. The noise run goes to 1 THz.
 
 ## chan_4mm
 
