@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Write rx_sampler.sch: the complementary-input StrongARM and its output latch, drawn as a circuit."""
+import textwrap
 from pathlib import Path
 
 NMOS = 'sg13g2_pr/sg13_lv_nmos.sym'
@@ -8,7 +9,7 @@ PMOS = 'sg13g2_pr/sg13_lv_pmos.sym'
 # widths in um, every device at l = 0.13 um unless given
 SIZES = {
     'Mckp': 0.5, 'Mckn': 1, 'Mtail': 2, 'Mina': 6, 'Minb': 6, 'Msa': 1.01,
-    'Msb': 1.01, 'Mpt': 3.2, 'Mipa': 8, 'Mipb': 8, 'Mlna': 1.4, 'Mlnb': 1.4,
+    'Msb': 1.01, 'Mpt': 1.6, 'Mipa': 8, 'Mipb': 8, 'Mlna': 1.4, 'Mlnb': 1.4,
     'Mlpa': 0.15, 'Mlpb': 0.15, 'Mroa': 0.42, 'Mrob': 0.42, 'Mrpa': 0.5, 'Mrpb': 0.5,
     'Mhoa': 0.25, 'Mhob': 0.25, 'Mdap': 1.02, 'Mdan': 0.24, 'Mdbp': 1.02, 'Mdbn': 0.24,
     'Meap': 0.16, 'Mean': 0.62, 'Mebp': 0.16, 'Mebn': 0.62, 'Mqp': 1.04, 'Mqn': 0.62,
@@ -21,7 +22,7 @@ NOTES = {
     'Mtail': 'clocked tail: with the sinks, sets how long the pairs integrate',
     'Mina': 'nmos pair: decides for Vref above about 0.5 V; width for offset',
     'Mipa': 'pmos pair in its own well: decides for Vref below about 0.7 V',
-    'Mpt': 'the pmos pair current, less than the two sinks draw; off in the low phase',
+    'Mpt': 'pmos pair current, under what one sink draws, so an input that swings after the decision cannot lift the losing side; off in the low phase',
     'Mckn': 'turns the pmos tail on as clk rises; keeps the operating point of a whole pin solvable',
     'Msa': 'sink: discharges pa where the nmos pair is off',
     'Mrpa': 'pa back at vdd within the low phase at ss; smaller left the last decision behind',
@@ -60,7 +61,7 @@ class Sheet:
                           f'model={model} spiceprefix=X}}')
         sign = -1 if flip else 1
         if name in NOTES:
-            self.text(x - 60, y - 80, NOTES[name], 0.1)
+            self.text(x - 70, y - 100, '\n'.join(textwrap.wrap(NOTES[name], 28)), 0.1)
         return {pin: (x + sign * dx, y + dy) for pin, (dx, dy) in PINS[symbol].items()}
 
     def port(self, kind, x, y, net, flip=0):

@@ -95,6 +95,14 @@ tripping high and little load current, oa and ob both dipped through mid-rail at
 fast devices, so set and clr rose together. The size search since then rejects any size whose
 wrong-side detector passes mid-rail at ss, slow-cold, ff or fast_hot_low.
 
+**An always-on PMOS tail left the lane without an operating point.** With the PMOS pair's tail
+gate tied to vss, the tt lane's source stepping failed and so did the transient operating point
+(lane bench at tt, 2026-12-22 03:17 UTC, present sizes with the tail's gate at vss); the same
+lane deck with the double-tail solved. With the gate at vdd the transient operating point
+solved, so the tail is now switched by an inverted clock (ckb), off in the low phase, where it
+carried no current anyway because pa and pb sit at vdd. The lane deck's operating point then
+solves by source stepping (a copy of that deck, run alone).
+
 **The noise run stopped short of the new window.** The pairs now integrate for about 30 ps before
 the sinks pull pa and pb down, against about 250 ps for the double-tail's first stage, and the
 noise integral needs four times the inverse window. The noise run goes to 1 THz.
