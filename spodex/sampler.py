@@ -29,6 +29,14 @@ ENERGY_REF = 0.60
 # the first period after a ref step lets ref settle behind its 100 ohm and 2 pF
 MEASURED = (1, 2)
 
+# After the ref sweep the lone sampler sees rail-to-rail data at HOLD_REF: the input is
+# HOLD_SWING above or below ref at each clock edge and swings to the other side a quarter period
+# later, while the clock is still high, as lane data does. Each decision is read just before
+# the next edge and must still be the one taken at the edge.
+HOLD_PERIODS = 8
+HOLD_REF = 0.60
+HOLD_SWING = 0.5
+
 CODES = 64
 ENERGY_CODE = 32
 PIN_CODE = 32
@@ -165,7 +173,7 @@ def pin_periods():
 
 
 def stop_time():
-    return max(len(REFS) * PERIODS_PER_REF, pin_periods() + 1) * PERIOD + PERIOD
+    return max(len(REFS) * PERIODS_PER_REF + HOLD_PERIODS, pin_periods() + 1) * PERIOD + PERIOD
 
 
 def pwl(points):
@@ -188,6 +196,46 @@ def sampler_levels():
     sign = [1 if j % 2 == 0 else -1 for j in range(len(ref))]
     data = [r + s * OVERDRIVE for r, s in zip(ref, sign)]
     return ref, data, [1 if s > 0 else 0 for s in sign]
+
+
+def hold_start():
+    return len(REFS) * PERIODS_PER_REF
+
+
+def hold_points(sweep_end_level):
+    """PWL points of the lone sampler's input over the hold periods, and each period's expected decision."""
+    points, expected = [], []
+    level = sweep_end_level
+    for k in range(HOLD_PERIODS):
+        edge = CLK_DELAY + EDGE / 2 + (hold_start() + k) * PERIOD
+        sign = 1 if k % 2 == 0 else -1
+        if k == 0:
+            at = edge - UI / 2
+            points += [(at - EDGE / 2, level), (at + EDGE / 2, HOLD_REF + sign * HOLD_SWING)]
+        at = edge + UI / 2
+        points += [(at - EDGE / 2, HOLD_REF + sign * HOLD_SWING), (at + EDGE / 2, HOLD_REF - sign * HOLD_SWING)]
+        expected.append(1 if sign > 0 else 0)
+    return points, expected
+
+
+def hold_errors(t, clk, q, vdd, start, expected):
+    """Decisions of the periods from start on that q no longer holds just before the next edge.
+
+    Each period must hold exactly one rising clock edge; a decision counts as held when q is on
+    the expected side of mid-swing READ_BEFORE_NEXT before the following edge."""
+    half = vdd / 2
+    errors = 0
+    for k, wanted in enumerate(expected):
+        begin, end = (start + k) * PERIOD, (start + k + 1) * PERIOD
+        edges = measure.crossings(t, clk, half, "rise")
+        edges = edges[(edges >= begin) & (edges < end)]
+        if len(edges) != 1:
+            raise ValueError(f"{len(edges)} rising clock edges between {begin:.4g} and {end:.4g} s, one expected")
+        if wanted not in (0, 1):
+            raise ValueError(f"expected decisions must be 0 or 1, got {wanted!r}")
+        held = measure.sample(t, q, edges[0] + PERIOD - READ_BEFORE_NEXT) > half
+        errors += int(held != bool(wanted))
+    return errors
 
 
 def decision_time(t, clk, q, qb, vdd, start, stop, expected):
@@ -465,12 +513,13 @@ def code_sources(code, vdd):
 
 def sampler_deck(ctx, vref):
     ref, data, _ = sampler_levels()
+    held, _ = hold_points(data[-1])
     return ngspice.fill(
         ctx.template("sampler_time"),
         includes=ctx.includes("rx_dq"),
         vdd=f"{ctx.vdd:g}",
-        ref_pwl=pwl(steps(ref, PERIOD, EDGE)),
-        in_pwl=pwl(steps(data, PERIOD, EDGE)),
+        ref_pwl=pwl(steps(ref + [HOLD_REF] * HOLD_PERIODS, PERIOD, EDGE)),
+        in_pwl=pwl(steps(data, PERIOD, EDGE) + held),
         code_sources=code_sources(PIN_CODE, ctx.vdd),
         pin_pwl=changes_pwl(pin_changes(vref)),
         clk_delay=f"{CLK_DELAY:g}",
@@ -768,7 +817,7 @@ def mismatch_deck(ctx, header_path, ref):
 
 
 def decision_times(ctx, data):
-    """Worst decision time at each ref, clock pin capacitance and decision energy."""
+    """Worst decision time at each ref, clock pin capacitance, decision energy and hold errors."""
     t = data["time"]
     ref, _, expected = sampler_levels()
     times, refs, charges, joules = [], [], [], []
@@ -788,7 +837,12 @@ def decision_times(ctx, data):
     if not joules:
         raise ngspice.SimulationError(f"no measured period at ref {ENERGY_REF} V for the energy")
     _, worst = worst_by_ref(times, refs)
-    return worst, float(np.mean(charges)), float(np.mean(joules))
+    _, expected = hold_points(0.0)
+    try:
+        held = hold_errors(t, data["v(clk)"], data["v(q)"], ctx.vdd, hold_start(), expected)
+    except ValueError as exc:
+        raise ngspice.SimulationError(f"sampler hold periods: {exc}") from exc
+    return worst, float(np.mean(charges)), float(np.mean(joules)), held
 
 
 def run(ctx):
@@ -804,11 +858,12 @@ def run(ctx):
         ctx.report(name, value)
 
     ctx.simulate("sampler", sampler_deck(ctx, volts[PIN_CODE]))
-    worst, charge, decision = decision_times(ctx, ngspice.read_table(ctx.workdir / "sampler" / TABLE))
+    worst, charge, decision, held = decision_times(ctx, ngspice.read_table(ctx.workdir / "sampler" / TABLE))
     for value in worst:
         ctx.report("sampler_tdec_ps", value * 1e12)
     ctx.report("sampler_tdec_max_ps", max(worst) * 1e12)
     ctx.report("sampler_clk_cap_ff", 1e15 * charge / ctx.vdd)
+    ctx.report("sampler_hold_errors", held)
     ladder = -amps[ENERGY_CODE] * ctx.vdd * UI
     ctx.report("sampler_energy_fj", decision * 1e15)
     ctx.report("rx_energy_pj_per_bit", (decision + ladder) * 1e12)

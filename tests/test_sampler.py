@@ -509,3 +509,51 @@ def test_hysteresis_figures_wrong_input_or_missing_column_raises():
     del table["v(qb_h10)"]
     with pytest.raises(KeyError):
         sampler.hysteresis_figures(thresholds, table, VDD)
+
+
+# the hold periods
+
+def hold_waves(decisions, flip_at=None):
+    """A made-up lone sampler over the hold periods: q takes each decision 200 ps after its edge,
+    and where flip_at is given, the decision of that period flips back 600 ps after the edge."""
+    start = sampler.hold_start()
+    t = np.arange(start * sampler.PERIOD, (start + len(decisions) + 1) * sampler.PERIOD, 1e-12)
+    clock = np.zeros_like(t)
+    q = np.zeros_like(t)
+    for k, value in enumerate(decisions + [decisions[-1]]):
+        edge = sampler.CLK_DELAY + sampler.EDGE / 2 + (start + k) * sampler.PERIOD
+        clock += ramp(t, edge, rise=True) - ramp(t, edge + sampler.UI, rise=True)
+        q = np.where(t >= edge + 200e-12, VDD * value, q)
+        if k == flip_at:
+            q = np.where(t >= edge + 600e-12, VDD * (1 - value), q)
+    return t, clock, q
+
+
+def test_hold_errors_known_answer():
+    _, expected = sampler.hold_points(0.6)
+    t, clock, q = hold_waves(list(expected))
+    assert sampler.hold_errors(t, clock, q, VDD, sampler.hold_start(), expected) == 0
+    t, clock, q = hold_waves(list(expected), flip_at=3)
+    assert sampler.hold_errors(t, clock, q, VDD, sampler.hold_start(), expected) == 1
+    t, clock, q = hold_waves([1 - e for e in expected])
+    assert sampler.hold_errors(t, clock, q, VDD, sampler.hold_start(), expected) == len(expected)
+
+
+def test_hold_errors_missing_edge_or_garbage_raises():
+    _, expected = sampler.hold_points(0.6)
+    t, clock, q = hold_waves(list(expected))
+    with pytest.raises(ValueError):
+        sampler.hold_errors(t, np.zeros_like(t), q, VDD, sampler.hold_start(), expected)
+    with pytest.raises(ValueError):
+        sampler.hold_errors(t, clock, q, VDD, sampler.hold_start(), [2] + expected[1:])
+
+
+def test_hold_input_swings_after_each_edge():
+    points, expected = sampler.hold_points(0.62)
+    times = [time for time, _ in points]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    for k, wanted in enumerate(expected):
+        edge = sampler.CLK_DELAY + sampler.EDGE / 2 + (sampler.hold_start() + k) * sampler.PERIOD
+        level_at = lambda when: np.interp(when, times, [level for _, level in points])
+        assert (level_at(edge) > sampler.HOLD_REF) == bool(wanted)
+        assert (level_at(edge + 0.4 * sampler.PERIOD) > sampler.HOLD_REF) != bool(wanted)

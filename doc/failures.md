@@ -103,6 +103,18 @@ solved, so the tail is now switched by an inverted clock (ckb), off in the low p
 carried no current anyway because pa and pb sit at vdd. The lane deck's operating point then
 solves by source stepping (a copy of that deck, run alone).
 
+**A data edge after the decision turned the latch over in the lane.** Lane data moves to the next
+bit a quarter period after the even sampler's edge, while its clock is still high. With a 3.2 um
+PMOS tail, the swung input steered all of the PMOS pair's current into the losing side's source
+node, more than that side's sink drew, so the losing output rose and the latch turned over: 35
+errors in 145 bits at tt and 36 in 150 at ff, none at ss (lane bench, 2026-12-22 03:24 to 03:38
+UTC, schematic). The sampler bench held its input for the whole period and did not see it; a
+pin-level deck (rx_dq on complementary 75 ps clocks, rail-to-rail data behind 50 ohm and 200 fF,
+outside the project) showed 6 wrong decisions at tt. The PMOS tail is now 1.6 um, under
+one sink's current, and that deck shows none at tt, ss, ff, slow_cold and fast_hot_low. The
+sampler bench now swings its input after each decision for eight periods and counts the
+decisions that q did not hold (sampler_hold_errors).
+
 **The noise run stopped short of the new window.** The pairs now integrate for about 30 ps before
 the sinks pull pa and pb down, against about 250 ps for the double-tail's first stage, and the
 noise integral needs four times the inverse window. The noise run goes to 1 THz.
