@@ -8,8 +8,8 @@ PMOS = 'sg13g2_pr/sg13_lv_pmos.sym'
 
 # widths in um, every device at l = 0.13 um unless given
 SIZES = {
-    'Mckp': 0.5, 'Mckn': 1, 'Mtail': 2, 'Mina': 6, 'Minb': 6, 'Msa': 1.01,
-    'Msb': 1.01, 'Mpt': 1.6, 'Mipa': 8, 'Mipb': 8, 'Mlna': 1.4, 'Mlnb': 1.4,
+    'Mckp': 0.5, 'Mckn': 1, 'Mtail': 2, 'Mina': 6, 'Minb': 6, 'Msa': 1.3,
+    'Msb': 1.3, 'Mpt': 2, 'Mipa': 8, 'Mipb': 8, 'Mlna': 1.4, 'Mlnb': 1.4,
     'Mlpa': 0.15, 'Mlpb': 0.15, 'Mroa': 0.42, 'Mrob': 0.42, 'Mrpa': 0.5, 'Mrpb': 0.5,
     'Mhoa': 0.25, 'Mhob': 0.25, 'Mdap': 1.02, 'Mdan': 0.24, 'Mdbp': 1.02, 'Mdbn': 0.24,
     'Meap': 0.16, 'Mean': 0.62, 'Mebp': 0.16, 'Mebn': 0.62, 'Mqp': 1.04, 'Mqn': 0.62,
