@@ -84,8 +84,8 @@ VALID_LOW = 0.2
 # One long clock-high phase lets a trial near threshold resolve before its latch is read.
 MISMATCH_PAIRS = 8
 MISMATCH_SEED = 1
-MISMATCH_RANGE = 100e-3
-MISMATCH_STEPS = 9
+MISMATCH_RANGE = 200e-3
+MISMATCH_STEPS = 10
 MISMATCH_HIGH = 1e-9
 MODEL_PAIR = 0
 

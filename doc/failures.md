@@ -97,23 +97,25 @@ wrong-side detector passes mid-rail at ss, slow-cold, ff or fast_hot_low.
 
 **An always-on PMOS tail left the lane without an operating point.** With the PMOS pair's tail
 gate tied to vss, the tt lane's source stepping failed and so did the transient operating point
-(lane bench at tt, 2026-12-22 03:17 UTC, present sizes with the tail's gate at vss); the same
+(lane bench at tt, 2026-12-22 03:15 UTC, present sizes with the tail's gate at vss); the same
 lane deck with the double-tail solved. With the gate at vdd the transient operating point
 solved, so the tail is now switched by an inverted clock (ckb), off in the low phase, where it
-carried no current anyway because pa and pb sit at vdd. The lane deck's operating point then
-solves by source stepping (a copy of that deck, run alone).
+carried no current anyway because pa and pb sit at vdd. With a 1.6 um tail, sized for the note
+below, the ss lane failed the same way (lane bench at ss, 03:46 UTC); with a 2.0 um tail and
+1.3 um sinks the lane deck's operating point solves by source stepping at tt and ss (copies of
+those decks, run alone).
 
 **A data edge after the decision turned the latch over in the lane.** Lane data moves to the next
 bit a quarter period after the even sampler's edge, while its clock is still high. With a 3.2 um
 PMOS tail, the swung input steered all of the PMOS pair's current into the losing side's source
 node, more than that side's sink drew, so the losing output rose and the latch turned over: 35
-errors in 145 bits at tt and 36 in 150 at ff, none at ss (lane bench, 2026-12-22 03:24 to 03:38
+errors in 145 bits at tt and 36 in 150 at ff, none at ss (lane bench, 2026-12-22 03:24 to 03:37
 UTC, schematic). The sampler bench held its input for the whole period and did not see it; a
 pin-level deck (rx_dq on complementary 75 ps clocks, rail-to-rail data behind 50 ohm and 200 fF,
-outside the project) showed 6 wrong decisions at tt. The PMOS tail is now 1.6 um, under
-one sink's current, and that deck shows none at tt, ss, ff, slow_cold and fast_hot_low. The
-sampler bench now swings its input after each decision for eight periods and counts the
-decisions that q did not hold (sampler_hold_errors).
+outside the project) showed 6 wrong decisions at tt. The PMOS tail is now 2.0 um and each
+sink 1.3 um, so one sink draws more than the whole PMOS tail, and that deck shows no wrong
+decision at tt, ss and ff. The sampler bench now swings its input after each decision for
+eight periods and counts the decisions that q did not hold (sampler_hold_errors).
 
 **The noise run stopped short of the new window.** The pairs now integrate for about 30 ps before
 the sinks pull pa and pb down, against about 250 ps for the double-tail's first stage, and the
