@@ -597,7 +597,8 @@ def read_search_table(path, names, limit, steps):
     """Threshold (V, from ref) of each named instance from the bisection table ngspice writes.
 
     Each line gives the decision at -limit and at +limit, which must be 0 and 1, and the final
-    bracket, which must be 2 * limit / 2**steps wide. The threshold is the bracket's middle."""
+    bracket, which must be 2 * limit / 2**steps wide to the 1 % that ngspice's printed digits
+    allow. The threshold is the bracket's middle."""
     path = Path(path)
     if not path.exists():
         raise ValueError(f"missing search table {path}")
@@ -624,7 +625,7 @@ def read_search_table(path, names, limit, steps):
         if below != 0 or above != 1:
             raise ValueError(f"{name}: decisions {below:g} and {above:g} at -{limit * 1e3:g} and +{limit * 1e3:g} mV, "
                              "so the threshold lies outside the search")
-        if not -limit <= low < high <= limit or not np.isclose(high - low, width, rtol=1e-3):
+        if not -limit <= low < high <= limit or not np.isclose(high - low, width, rtol=1e-2):
             raise ValueError(f"{name}: bracket {low:.6g}..{high:.6g} V is not one of width {width:.4g} V")
         found[name] = (low + high) / 2
     missing = [name for name in names if name not in found]
