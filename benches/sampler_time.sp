@@ -1,7 +1,8 @@
-sampler decision time against vref, and the pin receiver's offset and aperture
+sampler decision time against vref and under swinging data, and the pin receiver's offset and aperture
 @INCLUDES@
 
-* ref steps through the points behind 100 ohm; in sits 20 mV above or below it
+* ref steps through the points behind 100 ohm; in sits 20 mV above or below it, then swings
+* 0.5 V either side of ref a quarter period after each edge
 Vdd_sampler vdd_sampler 0 @VDD@
 Vref_src ref_src 0 pwl(@REF_PWL@)
 Rref ref_src ref 100

@@ -8,8 +8,8 @@ their schematics (pre-layout junction areas and cparasitic wire loads). Two runs
 line's extraction: the delay line at fast_hot_low (finished 14:31 UTC) and the strobe path at
 ff_wcs_passives (14:22 UTC). Their values.csv still says schematic, while the log of each lists
 only the other cells as taken from their schematics. The other delay line and strobe runs predate
-the drawn line. The sampler was run again at 14:35 UTC at its present sizes, after the resize
-tried earlier that day had been taken back.
+the drawn line. The sampler rows and runs are from 2026-12-22
+(times in the table), with the complementary-input StrongARM that replaced the double-tail.
 
 | corner | devices | supply | temperature | rppd, cap_cmim |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ strobe runs and two delay-line runs at a time.
 |---|---|---|---|---|---|---|
 | transmitter | budget: DQ to DQS launch skew at the pads, every corner | at most 30 ps | 5.424 | 0.9421 | 2.841 | 0.9714 |
 | transmitter | budget: far-end 20-80% edge of tx_drv into channel and pads | at most 120 ps | 66.25 | 48.13 | 79.46 | 33.72 |
-| sampler and Vref | budget: worst decision time at 20 mV over Vref 0.30 to 0.90 V | at most 350 ps | **359 missed** | 213.3 | 338.2 | 172.5 |
+| sampler and Vref | budget: worst decision time at 20 mV over Vref 0.30 to 0.90 V | at most 350 ps | 307.2 | 209.6 | 314.4 | 218 |
 | sampler and Vref | budget: rx_vref ladder current | at most 100 uA | 25.46 | 30.2 | 30.17 | 28.14 |
 | sampler and Vref | Vref at code 0 (0.30 V at 1.2 V, ratiometric) |  | 0.2858 | 0.2855 | 0.2855 | 0.3159 |
 | sampler and Vref | Vref at code 63 (0.90 V at 1.2 V, ratiometric) |  | 0.8542 | 0.8546 | 0.8546 | 0.9441 |
@@ -60,10 +60,10 @@ strobe runs and two delay-line runs at a time.
 | tx | fast_hot_low | 2026-12-21 01:26 | 0 | 145 | 144 | schematic |  |
 | tx | ss_bcs_passives | 2026-12-21 01:28 | 0 | 156 | 155 | schematic |  |
 | tx | ff_wcs_passives | 2026-12-21 01:28 | 0 | 165 | 164 | schematic |  |
-| sampler | slow_cold | 2026-12-21 14:35 | 1 | 111 | 112 | schematic |  |
-| sampler | fast_hot_low | 2026-12-21 14:35 | 0 | 102 | 102 | schematic |  |
-| sampler | ss_bcs_passives | 2026-12-21 14:35 | 0 | 100 | 101 | schematic |  |
-| sampler | ff_wcs_passives | 2026-12-21 14:35 | 0 | 104 | 105 | schematic |  |
+| sampler | slow_cold | 2026-12-22 04:14 | 0 | 89 | 89 | schematic |  |
+| sampler | fast_hot_low | 2026-12-22 04:11 | 0 | 66 | 66 | schematic |  |
+| sampler | ss_bcs_passives | 2026-12-22 04:12 | 0 | 72 | 71 | schematic |  |
+| sampler | ff_wcs_passives | 2026-12-22 04:12 | 0 | 84 | 84 | schematic |  |
 | dline | slow_cold | 2026-12-21 06:55 | 0 | 620 | 629 | schematic |  |
 | dline | fast_hot_low | 2026-12-21 14:31 | 0 | 747 | 754 | schematic |  |
 | dline | ss_bcs_passives | 2026-12-21 07:03 | 0 | 535 | 536 | schematic |  |
@@ -77,18 +77,22 @@ strobe runs and two delay-line runs at a time.
 
 ## What failed
 
-The transmitter meets its budgets at every crossing. The other three benches each stop or miss
-at one crossing or more. The figures below that the table lacks were read afterwards from the
+The transmitter and the sampler meet their budgets at every crossing. The other two benches each
+stop or miss at one crossing or more. The figures below that the table lacks were read afterwards from the
 simulation files that the stopped runs left in build/crossed, with the benches' own functions, or
 come from short extra transients named here. They are schematic figures too.
 
-**Sampler at slow_cold.** The worst decision time is 359 ps, at Vref 0.90 V, against the 350 ps
-budget. This is DR18. Three StrongARM pairs and one resize of the double-tail were tried
-(doc/failures.md); none of them could stay. In the first run the bench
-also stopped in its pin-receiver part, because at mid-range Vref (code 32, 0.57 V) the PMOS-input
-core's first-stage nodes reach only 0.55 to 0.72 V within a UI, and the integration window was
-timed at vdd/2. It is now timed at each node's own half swing, and the run in the table finished
-with the decision time as its only miss.
+**Sampler at slow_cold.** The double-tail sampler took 359 ps here against the 350 ps budget
+(DR18). The complementary-input StrongARM that replaced it takes at most 307 ps, at Vref 0.50 V,
+and its run in the table stops nowhere. Its first run at slow_cold stopped in the mismatch search,
+because one of the sixteen samples lies 124 mV below Vref, beyond the 100 mV that the search then
+covered. The search now covers 200 mV, and a second run stopped on a check of the final bracket
+that was tighter than the digits ngspice prints. The run in the table measured an offset spread
+of 58.8 mV (sigma of the sixteen samples). The lane bench's sampler runs of 2026-12-22 (03:53 to
+04:09 UTC) measured 24.9, 25.5 and 20.2 mV at tt, ss and ff, and the table's runs 15.6 to 25.5 mV
+at the other crossings. Near Vref 0.57 V at 1.14 V and -40 C both input pairs have little gain,
+and the mismatch of the sinks and latch devices reaches the input through it. The failure notes
+of rx_sampler give the sizes tried.
 
 **Delay line at slow_cold and ss_bcs_passives, first runs.** The sweep then held each code for
 2 ns and read the delay in the second strobe period. Where a code change moves the upper mux levels

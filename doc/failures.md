@@ -117,6 +117,17 @@ sink 1.3 um, so one sink draws more than the whole PMOS tail, and that deck show
 decision at tt, ss and ff. The sampler bench now swings its input after each decision for
 eight periods and counts the decisions that q did not hold (sampler_hold_errors).
 
+**The offset spread is wide, and widest at slow-cold.** The sizes that meet the decision-time
+budget leave an offset sigma of 24.9, 25.5 and 20.2 mV at tt, ss and ff and 58.8 mV at slow-cold
+(sixteen samples, seed 1, sampler bench inside the lane bench and at the crossed corner, runs of
+2026-12-22 between 03:53 and 04:14 UTC, schematic). The sinks discharge pa and pb before the
+pairs have built much difference, so the mismatch of the sinks and latch NMOS reaches the input
+with little gain, and near Vref 0.57 V at slow-cold both pairs have the least. The size search
+weighed 20 ps against each mV of sigma above 15 mV, read from eight samples in decks outside the
+project, and that estimate proved loose: for one set of sizes eight samples read 30.7 mV where the
+bench's sixteen read 17.4 mV. Not fixed. A longer integration before the sinks take over, or
+larger input pairs, would narrow it at a cost in decision time.
+
 **The noise run stopped short of the new window.** The pairs now integrate for about 30 ps before
 the sinks pull pa and pb down, against about 250 ps for the double-tail's first stage, and the
 noise integral needs four times the inverse window. The noise run goes to 1 THz.
