@@ -80,8 +80,10 @@ VALID_HIGH = 0.8
 VALID_LOW = 0.2
 
 # Mismatch: MISMATCH_PAIRS even and odd samplers drawn from the kit's mismatch models with a
-# fixed seed, each searched for its threshold at the pin's Vref from a start in the reset phase.
-# One long clock-high phase lets a trial near threshold resolve before its latch is read.
+# fixed seed, each bisected for its threshold at the pin's Vref. Every trial starts from an
+# operating point in the reset phase, and its latch outputs oa and ob are compared before the
+# clock falls, after a high phase long enough for a trial near threshold to resolve. The model
+# takes its even and odd offsets from pair MODEL_PAIR.
 MISMATCH_PAIRS = 8
 MISMATCH_SEED = 1
 MISMATCH_RANGE = 200e-3

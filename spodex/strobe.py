@@ -25,7 +25,7 @@ WINDOW_PERIODS = 4
 SETTLE_TOLERANCE_PCT = 0.5
 
 # sampler clock input where no sampler cell is listed, as the sampler bench measured it at tt
-SAMPLER_PIN_CAP = 15.7e-15
+SAMPLER_PIN_CAP = 17e-15
 SAMPLERS_PER_PHASE = 9
 
 LEVELS = ("dqs_path",)
