@@ -20,12 +20,12 @@ LENGTHS = {'Mhoa': 0.18, 'Mhob': 0.18}
 # the reason for each size, written beside the device
 NOTES = {
     'Mtail': 'clocked tail: with the sinks, sets how long the pairs integrate',
-    'Mina': 'nmos pair: decides for Vref above about 0.5 V; width for offset',
+    'Mina': 'nmos pair: decides for Vref above about 0.5 V, wide for offset',
     'Mipa': 'pmos pair in its own well: decides for Vref below about 0.7 V',
-    'Mpt': 'pmos pair current, under what one sink draws, so an input that swings after the decision cannot lift the losing side; off in the low phase',
+    'Mpt': 'pmos pair current, under what one sink draws, so an input that swings after the decision cannot lift the losing side. Off in the low phase.',
     'Mckn': 'turns the pmos tail on as clk rises; keeps the operating point of a whole pin solvable',
     'Msa': 'sink: discharges pa where the nmos pair is off',
-    'Mrpa': 'pa back at vdd within the low phase at ss; smaller left the last decision behind',
+    'Mrpa': 'pa back at vdd within the low phase at ss. Smaller left the last decision behind.',
     'Mlna': 'regenerates near vdd while the loads hold oa and ob up',
     'Mlpa': 'minimum: restores the winning output late, so the start stays fast',
     'Mroa': 'resets oa within the low phase at ss',
