@@ -1,7 +1,8 @@
-sampler decision time against vref, and the pin receiver's offset and aperture
+sampler decision time against vref and under swinging data, and the pin receiver's offset and aperture
 @INCLUDES@
 
-* ref steps through the points behind 100 ohm; in sits 20 mV above or below it
+* ref steps through the points behind 100 ohm; in sits 20 mV above or below it, then swings
+* 0.5 V either side of ref a quarter period after each edge
 Vdd_sampler vdd_sampler 0 @VDD@
 Vref_src ref_src 0 pwl(@REF_PWL@)
 Rref ref_src ref 100
@@ -34,6 +35,6 @@ set wr_vecnames
 option numdgt=7
 tran @STEP@ @STOP@ 0 @TMAX@
 wrdata @TABLE@ v(clk) v(q) v(qb) v(in) v(ref) i(vclk) i(vdd_sampler)
-wrdata @PIN_TABLE@ v(clk_e) v(clk_o) v(pin) v(q_e) v(q_o) v(xrx.vref) v(xrx.xeven.fa) v(xrx.xeven.fb) v(xrx.xeven.ga) v(xrx.xeven.gb)
+wrdata @PIN_TABLE@ v(clk_e) v(clk_o) v(pin) v(q_e) v(q_o) v(xrx.vref) v(xrx.xeven.pa) v(xrx.xeven.pb)
 .endc
 .end
