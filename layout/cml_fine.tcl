@@ -18,14 +18,14 @@ proc cml_fine::place {type name x y params} {
     select clear
 }
 
-proc cml_fine::nmos {name x ybottom} {
+proc cml_fine::nmos {name x ybottom width} {
     set params [sg13g2::sg13_lv_nmos_defaults]
-    dict set params w 1
+    dict set params w $width
     dict set params l 0.13
     foreach key {topc botc viasrc viadrn viagate doports} {
         dict set params $key 0
     }
-    place sg13_lv_nmos $name $x [expr {$ybottom + 0.5}] $params
+    place sg13_lv_nmos $name $x [expr {$ybottom + $width / 2.0}] $params
 }
 
 proc cml_fine::mim {name x y width length units} {
@@ -58,22 +58,26 @@ proc draw_cml_fine {} {
     set ::pins(cml_fine) [dict create]
 
     # Two mirrored columns, outp on the left and outn on the right, with the
-    # bottom plates 0.3 um apart. The unit matches the schematic's C1.
-    set unitw 3.6
-    set unitl 2.6
-    set plate [expr {$unitw / 2.0 + 0.6}]
+    # bottom plates 0.3 um apart. The widths match the schematic's C1 and C2,
+    # and the switch width its M1.
+    set singlew 5.0
+    set pairw 6.7
+    set unitl 2.4
+    set switchw 1.6
+    set rise [expr {$switchw - 1.0}]
+    set plate [expr {$pairw / 2.0 + 0.6}]
     set xp [expr {0.15 + $plate}]
     set xn [expr {$xp + 2 * $plate + 0.3}]
     set width [expr {$xn + $plate + 0.15}]
     set columns [list outp $xp 1 outn $xn -1]
     set nbottom 0.95
-    set level0 2.18
-    set level1 2.70
+    set level0 [expr {2.18 + $rise}]
+    set level1 [expr {2.70 + $rise}]
 
     # Rows from the bottom: switches, the single unit, the two joined units, and
     # TopVia1 1.2 um above the top MIM
-    set ysingle [expr {1.76 + $unitl / 2.0 + 0.6}]
-    set singletop [expr {1.76 + $unitl + 1.2}]
+    set ysingle [expr {1.76 + $rise + $unitl / 2.0 + 0.6}]
+    set singletop [expr {1.76 + $rise + $unitl + 1.2}]
     set ytab [expr {$singletop + 0.44}]
     set doublebottom [expr {$singletop + 0.75}]
     set ydouble [expr {$doublebottom + $unitl + 1.5}]
@@ -85,8 +89,8 @@ proc draw_cml_fine {} {
         set suffix [string index $side end]
 
         # Caps: one unit at the bottom, two joined units above it
-        cml_fine::mim c0$suffix $x $ysingle $unitw $unitl 1
-        cml_fine::mim c1$suffix $x $ydouble $unitw $unitl 2
+        cml_fine::mim c0$suffix $x $ysingle $singlew $unitl 1
+        cml_fine::mim c1$suffix $x $ydouble $pairw $unitl 2
         leaf::rect metal6 [expr {$x - 0.82}] [expr {$ysingle + $unitl / 2.0 - 0.4}] \
             [expr {$x + 0.82}] [expr {$ydouble - $reach}]
 
@@ -102,11 +106,11 @@ proc draw_cml_fine {} {
         #   x0 [code0] vss [code1] x1 [code1] vss
         set offsets {-0.51 0 0.51}
         foreach offset $offsets name {m0 m1a m1b} {
-            cml_fine::nmos $name$suffix [expr {$x + $mirror * $offset}] $nbottom
+            cml_fine::nmos $name$suffix [expr {$x + $mirror * $offset}] $nbottom $switchw
         }
         foreach offset $offsets level [list $level0 $level1 $level1] {
             set xgate [expr {$x + $mirror * $offset}]
-            leaf::rect poly [expr {$xgate - 0.065}] [expr {$nbottom + 1}] \
+            leaf::rect poly [expr {$xgate - 0.065}] [expr {$nbottom + $switchw}] \
                 [expr {$xgate + 0.065}] $level
             cml_fine::square poly $xgate $level 0.15
             cml_fine::square pc $xgate $level 0.08
@@ -114,18 +118,18 @@ proc draw_cml_fine {} {
         foreach offset {-0.255 0.765} {
             set xcontact [expr {$x + $mirror * $offset}]
             leaf::rect metal1 [expr {$xcontact - 0.13}] 0.8 [expr {$xcontact + 0.13}] \
-                [expr {$nbottom + 0.93}]
+                [expr {$nbottom + $switchw - 0.07}]
         }
 
         # Drains to their bottom plates. Via4 keeps 0.81 um from any MIM
         # (MIM.i in the kit's Magic rules), so each plate reaches its via
         # through a Metal5 tab: x0 down over its own switch, x1 into the gap
         # between the two caps.
-        set tabs [list {-0.25 0.25 1.30 1.90} \
+        set tabs [list [list -0.25 0.25 [expr {1.30 + $rise}] [expr {1.90 + $rise}]] \
             [list -0.245 0.245 [expr {$ytab - 0.15}] [expr {$doublebottom + 0.09}]]]
-        foreach offset {-0.765 0.255} ystack [list 1.45 $ytab] tab $tabs {
+        foreach offset {-0.765 0.255} ystack [list [expr {1.45 + $rise}] $ytab] tab $tabs {
             set xcontact [expr {$x + $mirror * $offset}]
-            cml_fine::square via1 $xcontact [expr {$nbottom + 0.5}] 0.1
+            cml_fine::square via1 $xcontact [expr {$nbottom + $switchw / 2.0}] 0.1
             leaf::rect metal2 [expr {$xcontact - 0.1}] [expr {$nbottom + 0.35}] \
                 [expr {$xcontact + 0.1}] $ystack
             cml_fine::stack $xcontact $ystack

@@ -20,6 +20,10 @@ PERIOD = 1e-9
 START = 1e-9
 # the window opens 13 ns after the strobe starts; dcc's cold start takes up to 10 ns (ss)
 STOP = 18e-9
+# A cold start for the model and lane benches is read 4 ns later. On the extracted line at ss the
+# duty undershoots to 49.89 % near 14 ns and creeps back by 0.26 % over the next 10 ns, so a window
+# ending at 18 ns still moved 0.106 %.
+COLD_STOP = 22e-9
 TMAX = 10e-12
 WINDOW_PERIODS = 4
 SETTLE_TOLERANCE_PCT = 0.5
@@ -161,7 +165,7 @@ def cold_start(ctx, name, code, loads, stop, tmax):
     return ngspice.read_table(ctx.workdir / name / table)
 
 
-def simulate_code(ctx, code, loads, stop=STOP, tmax=TMAX):
+def simulate_code(ctx, code, loads, stop=COLD_STOP, tmax=TMAX):
     """One cold-start transient of dqs_path at one code, read over the periods before stop."""
     data = cold_start(ctx, f"strobe_code{code}", code, loads, stop, tmax)
     try:
@@ -190,8 +194,10 @@ FIRST_HOLD = 16e-9
 HOLD_LEAD = 0.25e-9
 STEP_PASS = 1.5e-9
 # After release the loop overshoots by about twice the error that hold froze in (trim 20 to 45 mV
-# under its running mean) and takes 6 to 7 ns to come back within the settling test.
-RESETTLE = 8e-9
+# under its running mean). The step from 64 to 127, which switches in every fine cap, leaves the
+# largest error: at ss the duty swings out to 54.4 % and still rings by 0.3 % 10 ns after release,
+# so the loop gets 16 ns.
+RESETTLE = 16e-9
 # one strobe pulse is left out this long after a step, so the whole periods of the delay show;
 # hold stays up until it has crossed the slowest path and the filters
 MARKER_AFTER = 0.5e-9
