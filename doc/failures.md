@@ -614,3 +614,69 @@ largest step read 27.9 ps at tt and 25.3 ps at ff, and the span 1977 ps at tt an
 The step row is judged at ss only. The strobe bench's mismatch samples and the crossed corners
 were not run after the change. The fine unit has to be sized again for the new tap delay, and
 until then dline_step and the rows that the ss stop takes with it stand on the pending list.
+
+## Delay line
+
+**The largest step read 36.9 ps at ss once the extraction kept its gate-to-contact capacitance.**
+The taps slowed with their heavier gates to a coarse step of 70 to 74 ps at ss, but the fine unit's
+three steps still added only about 37 ps, so every coarse boundary step came out at 33.0 to 36.9 ps
+against the 25 ps row (Extraction, above). Two things kept the fine range short. The 1 um switches
+hid part of each cap at ss, and the first cap switched in moves the line more than each later one
+(15.2, 12.0 and 9.9 ps for the three fine steps at ss, medians over the 32 taps). The fine unit now
+has 1.6 um switches, a 5.0 x 2.4 um cap on code0 and two 6.7 x 2.4 um plates on code1, so code1
+holds 2.7 times code0's area. The plates are 0.2 um shorter than before, which keeps the cell under
+the mux's vdd line with the taller switches. At 2.6 um the cell reached past that line, and LVS
+found linep shorted to linen and to vdd.
+
+The sizes were chosen on copies of the extracted netlist with the fine caps' and switches' widths
+edited by hand, each run through a short sweep of codes 60 to 64 and 76 to 84 at ss with spodex.dline
+(`signoff sim` on a scratch configuration, 22 December 03:54 to 04:10 UTC). Code 79 was the worst
+boundary of the full sweep.
+
+| trial | code0 cap (um) | code1 caps (um) | switches (um) | step 79 at ss (ps) | largest fine step at ss (ps) |
+|---|---|---|---|---|---|
+| A | 5.0 x 2.6 | 2 of 5.0 x 2.6 | 1.0, 2 x 1.0 | 29.1 | 19.6 |
+| B | 5.0 x 2.6 | 2 of 5.0 x 2.6 | 1.4, 2 x 1.4 | 26.5 | 20.7 |
+| C | 5.6 x 2.6 | 2 of 5.6 x 2.6 | 1.6, 2 x 1.6 | 22.6 | 22.9 |
+| D | 4.6 x 2.6 | 2 of 6.2 x 2.6 | 1.6, 2 x 1.6 | 22.5 | 22.7 |
+| E | 5.0 x 2.6 | 2 of 6.0 x 2.6 | 1.6, 2 x 1.6 | 22.4 | 21.0 |
+| F | 5.6 x 2.6 | 2 of 5.6 x 2.6 | 2.0, 2 x 2.0 | 21.8 | 23.2 |
+| G | 4.8 x 2.6 | 2 of 6.4 x 2.6 | 1.6, 2 x 1.6 | 21.5 | 22.8 |
+
+C and F put the first fine step close to 25 ps, and the first step varied by 3 ps from tap to tap
+in the full sweep. G left 4.7 ps between codes 111 and 112 at ff. D was drawn, with the same areas
+on the shorter plates.
+
+On the drawn block, the model bench (`signoff sim signoff/spodex.toml model --corner C --samples 0`,
+extracted line, started 22 December between 04:19 and 04:35 UTC) swept all 128 codes and met
+every row it judges at each corner. The three fine steps are not equal. The middle one, where
+code1's plates replace code0's, is the largest.
+
+| corner | first fine step (ps) | second (ps) | third (ps) | coarse boundary (ps) | largest step (ps) | smallest step (ps) | span (ps) |
+|---|---|---|---|---|---|---|---|
+| tt | 17.5 to 18.6 | 22.6 to 24.5 | 9.2 to 10.6 | 8.7 to 12.1 | 24.5 at code 49 | 8.7 at code 63 | 1993 |
+| ss | 17.2 to 20.2 | 21.2 to 23.5 | 8.2 to 10.8 | 18.3 to 21.8 | 23.5 at code 37 | 8.2 at code 2 | 2282 |
+| ff | 15.3 to 17.9 | 22.4 to 23.6 | 9.5 to 10.3 | 5.2 to 8.8 | 23.6 at code 49 | 5.2 at code 111 | 1803 |
+
+Only ss is judged for the largest step. The fine range is now 0.70 to 0.74 of a coarse step at ss,
+0.81 to 0.86 at tt and 0.85 to 0.90 at ff, so ff has the least room left before a step goes backwards.
+
+**The model and lane benches stopped at code 0 of the strobe path at ss.** Their cold start of
+dqs_path was read over the four periods that end at 18 ns, where on the extracted line at ss the
+duty still moved 0.106 % (0.101 % with the old fine unit), against the 0.1 % settling test. The
+figures here are from one 24 ns cold start at code 0 read at every whole ns (doc/strobe.md, Bench). The
+loop had not lost its lock. The duty undershoots to 49.89 % near 14 ns and then creeps back to
+50.16 % with the compressed loop gain near lock, so the window at 18 ns sat on that slow tail. The
+cold start is now read at 22 ns, where it moved 0.039 %. The mismatch samples still read code 0 at
+18 ns (doc/strobe.md, Bench).
+
+**The strobe bench then stopped at code 127 at ss.** With every fine cap switched in, the step from
+64 to 127 leaves trim further from its new value, and 8 ns after release the duty still moved
+0.28 % over the read window (`signoff sim signoff/spodex.toml strobe --corner ss --samples 0`,
+extracted line, 22 December 04:20 UTC). The bench now gives the loop 16 ns after each release, and
+at ss it passes with duties of 49.95, 50.15 and 50.11 % at codes 0, 64 and 127 (04:29 UTC). The
+run costs about a fifth more CPU (doc/strobe.md, Results, extracted line).
+
+With both changes the lane at ss ran through (`signoff sim signoff/spodex.toml lane --corner ss
+--samples 0`, extracted line, 22 December 04:30 UTC): no errors in 137 bits, an eye of 1142 mV and
+0.95 UI, and the model within 0.16 % of the eye height and 0.35 % of its width.

@@ -68,8 +68,13 @@ the loop running, then steps the code to 64 and to 127 while the strobe runs.
 For each step, hold rises as the previous read window closes and the code changes a quarter period
 later, with the strobe pad high. Hold falls a whole number of periods after it rose, as the word
 clock makes it do, and at least 1.5 ns after the step, once the cut or stretched pulse has left the
-filters. The loop then gets 8 ns to recentre, and the code is read over the next four strobe
-periods. Code 0 is read over the four periods that end 16 ns after the strobe starts.
+filters. The loop then gets 16 ns to recentre, and the code is read over the next four strobe
+periods. Code 0 is read over the four periods that end 16 ns after the strobe starts. The loop had
+8 ns until the fine unit grew. The step from 64 to 127 switches in every fine cap, and on the
+extracted line at ss the duty then swung out to 54.4 % after release and still moved 0.28 % over a
+window that ended 12 ns after it. At tt and ff, where both holds pass, the 16 ns runs read the
+duties at codes 64 and 127 within 0.005 % of the 8 ns runs, the delays within 0.14 ps, the skew
+within 0.01 ps and the trim drift within 0.15 mV (Results, extracted line).
 
 A read window passes only if the period duties in it move by less than 0.1 % from its first period
 to its last (least-squares slope times the window). A run that fails this stops with an error and
@@ -101,10 +106,23 @@ fail on this deck before source stepping succeeds. That takes about 7 s instead 
 cold-start deck puts 10 Gohm from every node to ground, since one sample failed its operating point
 at 1 Tohm (doc/failures.md, Strobe bench).
 
-simulate_code runs one cold start at one code with lumped loads for 18 ns (37 ns before) and reads
-the last four periods with the same settling test. The model and lane benches use it for the path
-delay and duty at code 0. Run outside signoff with the corner headers at code 0, it passed at tt,
-ss and ff with duties of 49.98, 50.06 and 49.80 % and cost 67 to 72 CPU s.
+simulate_code runs one cold start at one code with lumped loads for 22 ns (18 ns before, 37 ns
+before that) and reads the last four periods with the same settling test. The model and lane
+benches use it for the path delay and duty at code 0. At 18 ns the extracted line at ss failed the
+test by 0.106 %, because the duty undershoots to 49.89 % near 14 ns and creeps back to 50.16 % over
+the next 10 ns. The mismatch samples still read code 0 at 18 ns, where every sample of the 21
+December run passed. They were not run again with the larger fine unit.
+
+We checked the longer read on one cold start at code 0 per corner, 24 ns long and read at every
+whole ns from 16 to 24 (`signoff sim` on a scratch configuration of the strobe path's cells with
+spodex.strobe.cold_start, extracted line, 22 December 04:12 to 04:20 UTC). At tt and ff the figures
+at 22 ns agree with those at 18 ns within 0.01 % of duty and 0.5 ps of delay.
+
+| corner | trend at 18 ns (%) | trend at 22 ns (%) | duty at 18, 22 ns (%) | delay at 18, 22 ns (ps) |
+|---|---|---|---|---|
+| tt | 0.008 | -0.005 | 49.944, 49.941 | 805.0, 805.2 |
+| ss | 0.106 | 0.039 | fails, 50.139 | fails, 985.9 |
+| ff | 0.003 | 0.002 | 49.732, 49.734 | 689.5, 690.0 |
 
 ## Results, schematic view
 
@@ -132,6 +150,19 @@ drift over the read windows lies between -1.0 and 2.2 mV, dcc settles in 5.6 to 
 delay is 623 to 649 ps and the skew 1.1 to 5.0 ps. The nominal run of that command is the tt row
 above.
 
+## Results, extracted line
+
+Runs of `signoff sim signoff/spodex.toml strobe --corner C --samples 0` with the drawn line's
+extraction and the fine unit of 22 December, 16 ns after each release, started 22 December between
+04:29 and 04:36 UTC. The 8 ns column is the same command before RESETTLE changed (04:20 to 04:24
+UTC), which stopped at ss.
+
+| corner | duty at 0, 64, 127 (%) | delay at 0, 64, 127 (ps) | trim drift (mV) | skew (ps) | dcc settle (ns) | CPU (s) | duty at 64, 127 with 8 ns (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 49.95, 49.94, 49.91 | 804, 1804, 2820 | -0.65, 0.02, 0.00 | 2.4 | 6.8 | 124 | 49.944, 49.908 |
+| ss | 49.95, 50.15, 50.11 | 982, 2130, 3299 | -2.8, -0.02, 0.77 | 2.7 | 10.0 | 107 | stops at 127 (0.28 %) |
+| ff | 49.73, 49.71, 49.61 | 688, 1590, 2509 | -0.06, -0.01, -0.03 | 2.5 | 6.7 | 141 | 49.705, 49.608 |
+
 ## Cost
 
 A run costs more than the 1.5 CPU minutes that the architecture gives the bench. The nominal run
@@ -149,16 +180,18 @@ cost 475 to 563 s a run. These were the attempts, each a `signoff sim` run on th
 | 5 | code 0 read at 16 ns, 6.5 ns after each release | nominal passes in 161 s (tt), 130 s (ss) and 178 s (ff), 3 of the first 5 samples fail at code 127 (0.11 to 0.17 %), the others cost 108 and 118 s |
 | 6 | as 5, hold for whole periods, 4 ns after release | nominal and two samples fail at code 64 (0.13 to 0.24 %) |
 | 7 | as 6, 8 ns after release | passes at every corner and in every sample, 202, 160 and 225 s nominal (tt, ss, ff), 147 to 178 s a sample |
+| 8 | as 7 on the extracted line with the larger fine unit | ss fails at code 127 (0.28 %), tt and ff pass in 104 and 108 s |
+| 9 | as 8, 16 ns after release | passes at tt, ss and ff in 124, 107 and 141 s |
 
 The transient takes at most a 20 ps step. The nominal tt deck of the table above was run once more
 outside the bench with a 10 ps step: the duties moved by at most 0.04 % (50.03, 50.02 and 49.99 %),
 the delays by at most 7 ps, the skew from 2.5 to 2.1 ps and the settling not at all, while the run
 took 256 CPU s instead of 202 s and 5864 time points instead of 3674.
 
-The 8 ns after each release are the loop's answer to the error that hold froze into trim. We expect
+The 16 ns after each release are the loop's answer to the error that hold froze into trim. We expect
 that a hold which kept trim at its running mean would let the read start about 1.5 ns after
-release. That would take 13 ns off a sample, about 48 s at the rates above, which is still short of
-the 1.5 CPU minutes. This was not tried.
+release. That would take about 29 ns off the nominal run, which has two such steps. This was not
+tried.
 
 ## Code steps while the strobe runs (DR10)
 
