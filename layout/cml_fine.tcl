@@ -59,7 +59,10 @@ proc draw_cml_fine {} {
 
     # Two mirrored columns, outp on the left and outn on the right, with the
     # bottom plates 0.3 um apart. The widths match the schematic's C1 and C2,
-    # and the switch width its M1.
+    # and the switch width its M1. The cell must not rise past the level-3
+    # mux, because the line tracks run just above it, so the plates are short
+    # and wide, and everything above the switches moves up by what they grow
+    # past 1 um.
     set singlew 5.0
     set pairw 6.7
     set unitl 2.4
@@ -88,7 +91,7 @@ proc draw_cml_fine {} {
     foreach {side x mirror} $columns {
         set suffix [string index $side end]
 
-        # Caps: one unit at the bottom, two joined units above it
+        # Caps: code0's plate at the bottom, code1's two joined plates above it
         cml_fine::mim c0$suffix $x $ysingle $singlew $unitl 1
         cml_fine::mim c1$suffix $x $ydouble $pairw $unitl 2
         leaf::rect metal6 [expr {$x - 0.82}] [expr {$ysingle + $unitl / 2.0 - 0.4}] \
