@@ -668,14 +668,18 @@ figures here are from one 24 ns cold start at code 0 read at every whole ns (doc
 loop had not lost its lock. The duty undershoots to 49.89 % near 14 ns and then creeps back to
 50.16 % with the compressed loop gain near lock, so the window at 18 ns sat on that slow tail. The
 cold start is now read at 22 ns, where it moved 0.039 %. The mismatch samples still read code 0 at
-18 ns (doc/strobe.md, Bench).
+18 ns (doc/strobe.md, Bench). The planted fault with dcc's filters swapped, which uses the same cold
+start, was still caught at 22 ns: `python3 tests/faults/model_window.py` on a patched copy
+(ended 22 December 04:50 UTC) read a duty of 28.5 % and lost 0.428 UI of the trained window.
 
 **The strobe bench then stopped at code 127 at ss.** With every fine cap switched in, the step from
 64 to 127 leaves trim further from its new value, and 8 ns after release the duty still moved
 0.28 % over the read window (`signoff sim signoff/spodex.toml strobe --corner ss --samples 0`,
 extracted line, 22 December 04:20 UTC). The bench now gives the loop 16 ns after each release, and
 at ss it passes with duties of 49.95, 50.15 and 50.11 % at codes 0, 64 and 127 (04:29 UTC). The
-run costs about a fifth more CPU (doc/strobe.md, Results, extracted line).
+run costs a fifth to a third more CPU, 124 and 141 s at tt and ff against 104 and 108 s, which is
+over the bench's 2 CPU minutes and stands on the pending list (doc/strobe.md, Results, extracted
+line).
 
 With both changes the lane at ss ran through (`signoff sim signoff/spodex.toml lane --corner ss
 --samples 0`, extracted line, 22 December 04:30 UTC): no errors in 137 bits, an eye of 1142 mV and
