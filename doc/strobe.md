@@ -165,8 +165,10 @@ UTC), which stopped at ss.
 
 ## Cost
 
-A run costs more than the 1.5 CPU minutes that the architecture gives the bench. The nominal run
-simulates 52 ns and costs 200 s at tt, and a mismatch sample simulates 44 ns and costs 147 to 178 s
+With 16 ns after each release the nominal run simulates 68 ns, and on the extracted line it cost
+107 to 141 s (Results, extracted line), over the bench's 2 CPU minutes at tt and ff. The figures
+below are older, from the schematic line. The nominal run
+simulated 52 ns and cost 200 s at tt, and a mismatch sample simulates 44 ns and costs 147 to 178 s
 (mean 163 s), so the 30 samples take 82 CPU minutes. All CPU figures here were taken on a machine
 shared with other simulations, at a load average of 4 to 6 on its eight cores. The earlier bench
 cost 475 to 563 s a run. These were the attempts, each a `signoff sim` run on this bench:
