@@ -163,17 +163,15 @@ its case is listed in signoff/pending until the test exists.
      - Every figure is written by ngspice into its own file (wrdata, echo to a file).
      - `make crossed` at slow-cold.
    * - DR18
-     - The double-tail sampler takes 359 ps at slow-cold at the top of the Vref range, over its
-       350 ps budget, and is not the StrongARM that the specification names.
+     - The double-tail sampler took 359 ps at slow-cold at the top of the Vref range, over its
+       350 ps budget, and was not the StrongARM that the specification names.
      - Budget miss at a crossed corner
-     - Three NMOS and PMOS StrongARM attempts missed 350 ps at slow-cold (357 ps at best, with
-       2.5 times the clock load), because Vtn plus abs(Vtp) is 1.07 V of the 1.14 V supply and a
-       StrongARM's latch current must pass its input pair (doc/failures.md). A resize of the
-       double-tail reached 322 ps but made the lane's operating point fail at ff, so it was
-       taken back. The double-tail stays as a stated deviation and still misses the budget at
-       slow-cold, which stays on the pending list.
-     - The sampler bench at tt, ss and ff, and `make crossed` at the four crossings
-       (doc/crossed.md).
+     - rx_sampler is a complementary-input StrongARM with one latch (DR21). Its PMOS tail is
+       switched by the inverted clock, and clocked sinks discharge the latch's source nodes where
+       the NMOS pair is off, so the latch current no longer waits on a starved pair. It decides
+       in 307 ps at slow-cold and 314 ps at ss (schematic, sampler bench runs of 22 December).
+     - The sampler bench at tt, ss and ff inside the model and lane benches, and `make crossed`
+       at the four crossings (doc/crossed.md).
    * - DR19
      - The leaf schematics are grids of devices joined by net labels, not drawn circuits.
      - Review and maintenance
@@ -191,6 +189,41 @@ its case is listed in signoff/pending until the test exists.
      - The faster loop settles in 9.7 ns with ff devices and wcs passives at -40 C, and the lane
        finds dcc's settling in the trim and compares from there.
      - The lane's trim_settled_ns at every corner, and `make crossed`.
+   * - DR21
+     - The NMOS-input and PMOS-input double-tail cores both drove q and qb at full strength. With
+       5 mV of offset on one input device, inputs 1 to 4 mV below Vref left q and qb near
+       mid-rail for the whole phase, and the outcome followed the previous bit.
+     - Degrades the scan and any smaller eye
+     - One regenerative latch, into which both input pairs steer current, with every internal
+       node reset in the low phase and an SR latch behind isolating inverters. A data edge after
+       the decision cannot flip the latch, because the PMOS tail stays under one sink's current.
+     - The sampler bench at every corner: inputs 1 mV either side of the threshold after each
+       previous decision (sampler_valid_1mv_ps, sampler_hysteresis_mv), hold periods with the
+       input swinging after each decision (sampler_hold_errors), and a fixed-seed mismatch run
+       of 16 samplers whose pair 0 sets the model's offsets (sampler_mm_sigma_mv).
+   * - DR22
+     - A tried Vref code got 8 words (64 ns) to settle, but rx_vref took 1.1 us to come within
+       half an LSB at ss, so a pass region that ends inside the DAC's range trained about 4 codes
+       off.
+     - Wrong Vref code on a smaller eye
+     - The select tree's gates are 6 um and driven by the DAC's own code inverters, the ladder
+       draws 58 to 67 uA, and 1.35 pF of cap_cmim holds the kickback. A trial after a jump of
+       Vref waits 24 words more. vref_view follows the DAC with a first-order lag at the
+       measured time constant.
+     - The model bench's Vref settling deck at every corner (spodex/vref.py, which fails where
+       Vref is not within half an LSB inside its holds, shorter than the trial's words), and the
+       logic bench's case dr22_vref_lag, which trains on a lagging DAC within one code of a
+       settled one.
+   * - DR23
+     - The window at 1e-12 came out wider than the noise-free eye. The eye was measured too
+       narrow: one refold only halves the clock edges' distance from an eye nearly a UI wide.
+       The statistical eye also started at a different bit from the PRBS eye.
+     - Overstated margin
+     - The window and the model's PRBS eye judge the same 254 instants, two whole PRBS7 periods
+       on both samplers, and the eye is folded until its open run ends inside the fold. The
+       window's height is taken only over the Vref DAC's range and printed as clipped there.
+     - The model bench fails where the window is wider or taller than its own eye or taller
+       than the DAC's range (spodex.stateye.check_window, tests/test_model_stateye.py).
    * - DR24
      - The model and lane benches shared block runs through a store, so a row could stand on
        another bench's simulation.
@@ -211,3 +244,25 @@ its case is listed in signoff/pending until the test exists.
      - The flow bench in signoff/spodex.toml (route violations, setup and hold slack at slow and
        fast, derate, cells and cpu_s). The cell count stays over the 7,000 of the flow's budget
        and is listed in signoff/pending (flow_cells).
+
+   * - DR26
+     - The strobe path's .noise was run at delay code 0, one buffer, while training picks
+       codes four to eleven buffers longer.
+     - Understated jitter
+     - After training, the jitter deck runs again at the trained code. One buffer's own noise is
+       taken from it and added once for each further tap, and the window uses the larger of the
+       code-0 and trained-code figures.
+     - The model bench prints rj_code, rj_trained_ps_rms and rj_ps_rms at every corner
+       (tests/test_jitter.py).
+   * - DR27
+     - spodex/extract.py merged Magic's fingers into one device and moved the span, and nothing
+       showed the merge right.
+     - Unproven extracted figures
+     - The merge is exact, but the merged devices were written with pre_layout=0, which drops
+       the gate-to-contact capacitance that Magic's rules do not extract (30 % of a 4 x 1 um
+       NMOS's gate). They are now written with pre_layout=1, and the delay line's fine unit was
+       resized for the slower taps.
+     - tests/test_extract.py draws three fingered devices in Magic, extracts them and compares
+       gate and drain capacitance and drain current, merged against the kit's schematic device
+       within 2 %. signoff extract's own netlist keeps pre_layout=0 (signoff/pending,
+       extract_pre_layout).

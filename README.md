@@ -147,17 +147,36 @@ on the same circuits except the sampler, whose clock tail was then 0.5 um (0.2 f
 In those runs the extracted line cost about as much as its schematic: 203 against 192 CPU s for
 the strobe deck at tt, run side by side, and 790 against 753 CPU s for the lane's transient at tt.
 
-## The samplers are not StrongARMs
+## Samplers and Vref
 
-The specification names StrongARM samplers. Ours are double-tail comparators, one with an NMOS
-and one with a PMOS input pair, setting one latch. Three StrongARM pairs were tried and each missed
-the 350 ps decision budget at slow-cold (ss, -40 C, 1.14 V): at best 357 ps, with 2.5 times the
-clock load and a decision memory that broke the offset search. There Vtn plus abs(Vtp) is 1.07 V of
-the 1.14 V supply, and a StrongARM's latch current must flow through its input pair, which has
-only 30 to 70 mV of overdrive near Vref 0.55 V. The double-tail latch has its own tail and decides
-in 359 ps there, still 9 ps over the budget. A resize that brought it to 322 ps made the lane's
-operating point fail at ff and was taken back, so DR18 stays on the pending list (doc/failures.md,
-doc/crossed.md).
+Each pin has an even and an odd sampler, each a complementary-input StrongARM with one
+regenerative latch. An NMOS pair decides for Vref above about 0.5 V and a PMOS pair in its own
+well below about 0.7 V, and both steer the latch's source nodes, so there is no second latch that
+could disagree with the first. Every internal node is reset while the clock is low, and an SR
+latch behind isolating inverters holds q for the strobe period. The sampler bench (inside the
+model and lane benches at every corner, and `make crossed`) gave these schematic figures on 22
+December between 04:11 and 04:44 UTC:
+
+| corner | decision time, worst over Vref 0.30 to 0.90 V | 1 mV past the threshold to 80 % / 20 % of vdd | hysteresis | offset sigma, 16 samplers |
+|---|---|---|---|---|
+| tt | 232 ps | 343 ps | 0 mV | 24.9 mV |
+| ss | 314 ps | 478 ps | 0.25 mV | 25.5 mV |
+| ff | 218 ps | 257 ps | 0.13 mV | 20.2 mV |
+| slow-cold (ss, 1.14 V, -40 C) | 307 ps | 426 ps | 0.19 mV | 58.8 mV |
+
+The offset sigma comes from a fixed-seed mismatch run of 8 even and odd pairs on the kit's
+mismatch sections of the corner, and pair 0 sets the model's even and odd offsets, so the eye
+scan reads back a real even-odd difference (57 mV at tt). The spread is wide for a StrongARM,
+because the clocked sinks pull the latch's source nodes down before the pairs have built much
+difference (doc/failures.md, rx_sampler). The trained Vref sits near mid-swing of a 1.1 V eye,
+so the byte keeps its margins, but a smaller eye would need larger input pairs.
+
+rx_vref settles within half an LSB in 8 ns after a one-LSB step at ss and in 46.5 ns after the
+jump from mid code to code 0, with both samplers of its pin clocked on PRBS7 as kickback. A Vref
+trial gets 8 settling words (64 ns), and one after a jump 24 words more, so training takes about
+33.4 us. The model's vref_view follows the DAC with a first-order lag at the time constant that
+this bench measures at each corner (11.5 ns at ss), and the logic case dr22_vref_lag trains on a
+pass region that ends inside the DAC's range within one code of a settled DAC.
 
 ## Long runs and planted faults
 
@@ -243,8 +262,8 @@ simulate its extraction. The levels above are hand-written SPICE.
 | tx_predrv | leaf | tapered inverters with break-before-make pull-up and pull-down drives |
 | tx_drv | leaf | unterminated push-pull driver, 40 ohm each way at tt |
 | dqs_drv | leaf | the DQ predriver and driver drawn twice, fed in tx_dqs by two replica ser_mux2 of ser8's last stage |
-| rx_sampler | leaf | two double-tail latch comparators, one with an NMOS and one with a PMOS input pair, setting one latch, so that any Vref from 0.30 to 0.90 V resolves (a deviation from the specification's StrongARM, see below) |
-| rx_vref | leaf | 64-segment rppd ladder with a transmission-gate tree, 0.30 to 0.90 V at 1.2 V, 2.7 pF of cap_cmim |
+| rx_sampler | leaf | complementary-input StrongARM: NMOS and PMOS input pairs sum into one regenerative latch, so that any Vref from 0.30 to 0.90 V resolves; every internal node is reset in the low phase, and an SR latch holds q for the strobe period |
+| rx_vref | leaf | 64-segment rppd ladder with a tree of 6 um transmission gates driven by its own code inverters, 0.30 to 0.90 V at 1.2 V, 1.35 pF of cap_cmim; written by xschem/gen_rx_vref.py |
 | cml_bias | leaf | replica-biased tail line for every CML stage, so the swing tracks the rppd loads |
 | dqs_rx | leaf | CML receiver with rppd dividers from each pad, input common mode near 0.9 V |
 | cml_buf | leaf | rppd-loaded CML buffer, 0.2 mA tail, 0.5 to 0.56 V swing a side |

@@ -34,10 +34,11 @@ The block benches hand the model these values (SI units, arrays as numpy vectors
 | dline_s | 128 strobe-path delays, far-end pad crossing to clk_e rising, one a code |
 | duty_pct | clk_e duty; clk_o rises, and the odd sampler fires, when clk_e falls |
 | vref_v | 64 Vref DAC outputs, one a code |
-| offset_even_v, offset_odd_v | sampler input offsets, positive when the sampler needs more input than Vref to call a 1 |
+| offset_even_v, offset_odd_v | sampler input offsets, positive when the sampler needs more input than Vref to call a 1; pair 0 of the sampler's fixed-seed mismatch run |
 | aperture_s | sampling instant after the clock edge |
 | noise_v_rms | sampler input-referred noise from .noise |
-| rj_s_rms | strobe-path random jitter at the sampling clock from .noise |
+| rj_s_rms | strobe-path random jitter at the sampling clock from .noise at code 0 |
+| vref_tau_s | first-order time constant of the Vref DAC, with its pin's samplers as kickback |
 
 ## Parameter file
 
@@ -63,6 +64,7 @@ whitespace-separated tokens: a name, a count and that many numbers. The file end
 | aperture_ps | 1 | aperture_s |
 | noise_rms | 1 | sampler noise, V |
 | rj_ps_rms | 1 | strobe jitter |
+| vref_tau_ns | 1 | Vref DAC time constant; vref_view lags the code by it, updated once a word |
 | pin_skew_ps | 9 | extra data delay on each pin (zero from the block benches; the logic's cases set it) |
 | pin_offset | 9 | extra sampler offset on each pin, V, added to both samplers (zero from the block benches) |
 | seed | 1 | seed of the views' Gaussian noise |
@@ -110,7 +112,8 @@ Every parameter is measured at the corner being judged, by the block benches tha
 |---|---|
 | tx (spodex/tx.py) | even_width_s and odd_width_s from ser8's isolated bits, and the DQ latency that places the lane's aggressors (xt_origin_s) |
 | steps (spodex/steps.py) | step_dt_s, dq_rise_v, dq_fall_v, dq_low_v, dq_high_v, xt_rise_v, xt_fall_v, xt_origin_s, dqs_far_s |
-| sampler (spodex/sampler.py) | vref_v, offset_even_v, offset_odd_v, aperture_s, noise_v_rms |
+| sampler (spodex/sampler.py) | vref_v, aperture_s, noise_v_rms, and offset_even_v and offset_odd_v from a mismatch run of 8 even and odd pairs on the kit's mismatch sections of the corner, seed 1 |
+| vref (spodex/vref.py) | vref_tau_s, from a transient of the pin's DAC jumping from mid code to code 0 and stepping one LSB, with both samplers clocked on PRBS7 |
 | dline (spodex/dline.py) and strobe (spodex/strobe.py) | dline_s, the line's sweep moved so that code 0 matches the whole path's delay at code 0, and duty_pct at code 0 |
 | jitter (spodex/jitter.py) | rj_s_rms |
 
@@ -166,7 +169,10 @@ The quiet run cost 1210 CPU s, 716 of them in the lane's transient.
 
 ## Statistical eye
 
-The window is read from a statistical eye of the same compared bits. For bit k with noise-free
+The window is read from a statistical eye of exactly the bits that the model's PRBS eye beside
+it judges: 254 instants from 17 ns, two whole PRBS7 periods, so every pattern meets both the even
+and the odd sampler. That eye is folded on the clock edges until its open run ends inside the fold,
+because an eye nearly a UI wide is still cut short after one refold. For bit k with noise-free
 value v_k(t), threshold V_k (Vref and its sampler's offset) and sent value b_k, the error ratio at
 an instant moved by dt and a threshold moved by dv is
 
@@ -180,7 +186,13 @@ away, which is where the 1e-12 contour lies. At the trained codes, window_ui is 
 around zero with BER at or below 1e-12 (at dv = 0), and window_mv the run of dv around zero (at
 dt = 0), each end placed where log BER crosses the target between grid points. For example, an
 eye with square edges and 10 mV of noise loses about 7 sigma at each rail, 140 mV of its height.
-The model bench prints rj_ps_rms and noise_mv_rms, the sizes the window assumes, beside it.
+The height is scanned only over the Vref DAC's range, since the logic's scan can see no further,
+and window_mv_clipped_by_dac says when it stops there. The jitter is the larger of the code-0
+figure and one taken at the trained code: the jitter deck runs again there after training, one
+delay buffer's own noise is read from it, and that buffer's jitter is added once for each further
+tap. The model bench prints rj_code, rj_ps_rms and noise_mv_rms, the sizes the window assumes,
+beside it, and it fails where the window is wider or taller than its own eye or taller than the
+DAC's range.
 
 `spodex.stateye.scan` gives the estimated BER at every pair of delay and Vref codes. At each
 delay code the bits are aligned as a self-seeded checker locks, by the lag that matches
