@@ -43,7 +43,7 @@ its case is listed in signoff/pending until the test exists.
        to 0.28 of a step at ss, and unequal routes between mux levels add about 11 ps to group
        boundary steps.
      - Risks dline_step
-     - Fine unit near 0.22 of a coarse step at tt, coarse steps at most 70 ps at ss, and routes
+     - Fine range 0.81 to 0.86 of a coarse step (steps of about 18, 23 and 10 ps at tt), and routes
        between mux levels matched within 2 fF a side. On the drawn line the routes between
        levels are padded to one length between vss shields: 0.23 fF apart from level 1 and
        0.10 fF from level 2, p against n within 1.08 fF (spodex/layout.py on the extraction).

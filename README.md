@@ -117,10 +117,12 @@ two changes made by spodex/extract.py. Magic lists each finger of a transistor a
 own, which the kit's model then gives its edge capacitance twice, so the fingers are merged back
 into one ng device with their areas and perimeters summed. Couplings under 1 fF are moved to
 ground on both their nets. At tt the first change moved the line's span from 2214 to 2063 ps and
-the second by 0.1 %. signoff's LVS matches the merged netlist to the schematic.
+the second by 0.1 %. The merged devices keep the kit's pre-layout gate-to-contact capacitance
+(pre_layout=1), which Magic's rules do not extract; tests/test_extract.py shows a merged device
+equal to the kit's fingered schematic device. signoff's LVS matches the merged netlist to the schematic.
 
 The schematic of the drawn block carries no wiring, because the estimated wire loads are gone, and
-the tap MIM (1.6 um) and the fine unit (3.6 x 2.6 um) were sized on the extracted line. Simulated
+the tap MIM (1.6 um) and the fine unit (5.0 x 2.4 um on code0, two 6.7 x 2.4 um plates on code1) were sized on the extracted line. Simulated
 without its wiring the line is therefore not monotonic: its tap boundary steps are -10 to -18 ps.
 The routes between mux levels come out within 0.23 fF of each other from level 1 and 0.10 fF from
 level 2, and p against n within 1.08 fF (`python3 -m spodex.layout` on the extraction).
@@ -268,7 +270,7 @@ simulate its extraction. The levels above are hand-written SPICE.
 | dqs_rx | leaf | CML receiver with rppd dividers from each pad, input common mode near 0.9 V |
 | cml_buf | leaf | rppd-loaded CML buffer, 0.2 mA tail, 0.5 to 0.56 V swing a side |
 | cml_mux4 | leaf | one-hot 4:1 CML mux with neutralizing pairs |
-| cml_fine | leaf | switched cap_cmim on both outputs, 1 and 2 units of 3.6 x 2.6 um |
+| cml_fine | leaf | switched cap_cmim on both outputs behind 1.6 um switches, 5.0 x 2.4 um on code0 and two 6.7 x 2.4 um plates on code1, so the fine range fills 0.81 to 0.86 of a coarse step |
 | dline_dec | leaf | 2:4 one-hot decoder, supply-gated in a chain so only muxes on the selected path switch |
 | cml_d2s | leaf | differential to single-ended converter, gain 7.9, with a trim input |
 | dline_d2s | SPICE, drawn | 32 taps and a dummy, 11 muxes in three levels, cml_fine and cml_d2s; code[6:2] picks the tap, code[1:0] the fine units. Drawn in Magic and simulated from its extraction |
