@@ -101,7 +101,7 @@ def ladder(sheet):
 
     # Rtop from the vdd rail
     top = tap_y(TAPS - 1)
-    sheet.place(RPPD, x, top - 60, 0, 0, 'name=Rtop w=2e-6 l=39.83e-6 model=rppd body=vss spiceprefix=X b=0 m=1')
+    sheet.place(RPPD, x, top - 60, 0, 0, 'name=Rtop w=2.8e-6 l=39.83e-6 model=rppd body=vss spiceprefix=X b=0 m=1')
     sheet.text(x - 300, top - 70, '0.90 V at code 63, as Rbot')
     sheet.wire((x, TOP), (x, top - 90))
     sheet.wire((x, top - 30), (x, top))
@@ -109,14 +109,14 @@ def ladder(sheet):
     # units, tap[k + 1] above tap[k]
     for unit in range(TAPS - 2, -1, -1):
         y = tap_y(unit)
-        sheet.place(RPPD, x, y - 60, 0, 0, f'name=Runit[{unit}] w=2e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1')
+        sheet.place(RPPD, x, y - 60, 0, 0, f'name=Runit[{unit}] w=2.8e-6 l=1e-6 model=rppd body=vss spiceprefix=X b=0 m=1')
         sheet.wire((x, y - PITCH), (x, y - 90))
         sheet.wire((x, y - 30), (x, y))
-    sheet.text(x - 300, tap_y(TAPS - 2) - 70, 'unit: 2 um wide, 58 uA in the string at tt, 67 uA at ff')
+    sheet.text(x - 300, tap_y(TAPS - 2) - 70, 'unit: 2.8 um wide, about 81 uA in the string at tt and 94 uA at ff, under 100')
 
     # Rbot to the vss rail
     bottom = tap_y(0)
-    sheet.place(RPPD, x, bottom + 60, 0, 0, 'name=Rbot w=2e-6 l=39.83e-6 model=rppd body=vss spiceprefix=X b=0 m=1')
+    sheet.place(RPPD, x, bottom + 60, 0, 0, 'name=Rbot w=2.8e-6 l=39.83e-6 model=rppd body=vss spiceprefix=X b=0 m=1')
     sheet.text(x - 420, bottom + 50, '0.30 V at code 0: 31.5 units including the end resistance')
     sheet.wire((x, bottom), (x, bottom + 30))
     sheet.wire((x, bottom + 90), (x, BOTTOM))
@@ -162,8 +162,8 @@ def select_tree(sheet):
 def decoupling(sheet, x, y):
     sheet.text(x + 160, y - 80, 'decoupling')
     cap = x + 200
-    sheet.place('sg13g2_pr/cap_cmim.sym', cap, y + 60, 0, 0, 'name=Cdec model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X')
-    sheet.text(cap + 20, y + 110, '1.35 pF: ripple 2.0 to 3.2 mV p-p at the sampling edges with both samplers on PRBS data')
+    sheet.place('sg13g2_pr/cap_cmim.sym', cap, y + 60, 0, 0, 'name=Cdec model=cap_cmim w=30e-6 l=30e-6 m=2 spiceprefix=X')
+    sheet.text(cap + 20, y + 110, '2.7 pF against the StrongARMs\' kickback: ripple 1.4 to 2.4 mV p-p at the sampling edges with both samplers on PRBS data')
     wire = cap + 500
     sheet.place('sg13g2_pr/cap_cpara.sym', wire, y + 60, 0, 0, 'name=Cwire model=cparasitic C=10f spiceprefix=X')
     sheet.text(wire + 20, y + 160, 'vref route to both samplers')

@@ -763,3 +763,14 @@ line).
 With both changes the lane at ss ran through (`signoff sim signoff/spodex.toml lane --corner ss
 --samples 0`, extracted line, 22 December 04:30 UTC): no errors in 137 bits, an eye of 1142 mV and
 0.95 UI, and the model within 0.16 % of the eye height and 0.35 % of its width.
+
+**The StrongARM's kickback broke Vref's settling at tt and ff.** On the 1.35 pF DAC the new
+sampler pair's kickback left 8 to 9 mV p-p of pattern-dependent ripple on Vref at the sampling
+edges at tt, so after the one-LSB step Vref never stayed within half an LSB (4.76 mV) for the
+deck's 8 ns, and the model and lane benches stopped at tt and ff (CI run on a clean clone of
+80072c9, 22 December 05:03 UTC). The ladder is now 2.8 um wide (about 81 uA at tt and 94 uA at
+ff) and the decoupling 2.7 pF. In the settling deck alone on that run's netlists with the new
+DAC, the ripple is 1.9, 1.4 and 2.4 mV p-p at tt, ss and ff, and Vref comes within half an LSB
+in 59, 82.5 and 45 ns after the jump to code 0 and in 5 to 5.5 ns after the one-LSB step, against
+256 and 64 ns of settling words. The deck holds code 0 for 104 ns instead of 72 to see the
+slower jump settle.
