@@ -138,7 +138,8 @@ on a machine shared with other simulations.
 On the extracted line, the 30 mismatch samples at tt (`signoff sim ... strobe --samples 30`, eight
 at a time, started 21 December at 14:57 UTC) all passed the settling test. Code 0 is read over the
 four periods ending at 18 ns and code 127 over those ending at 22 ns, at a 20 ps step limit, with
-the samplers as their 17 fF pin capacitance. Their 60 duty figures lie between 48.06 and 50.43 %
+the samplers as their 17 fF pin capacitance (the double-tail sampler's; the StrongARM's clock pin
+reads 15.7 fF at tt, so the lumped load now errs on the heavy side). Their 60 duty figures lie between 48.06 and 50.43 %
 and a sample cost 77 to 110 CPU s. With the 18 sampler instances and both codes read at 22 ns, a
 run at 14:36 UTC gave 48.07 to 50.46 % for 152 to 180 CPU s a sample. The older figures below are from the stepped
 samples on the schematic line.
