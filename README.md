@@ -23,78 +23,85 @@ standard.
 
 ## Results
 
-The figures below come from `signoff run signoff/spodex.toml --release`, started on
-2026-12-22 at 00:24 UTC in the working tree, which ended in SIGNOFF PASS: all 29 rows met at
-every corner they name and its three planted faults caught. The drawn block's own configuration,
-signoff/dline.toml, ended in SIGNOFF PASS under `--release` at 22:42 UTC the evening before, with
-its planted fault caught. Only SIGNOFF PASS is a sign-off. doc/datasheet.md and doc/budget.md were
-generated from those two runs' folders by `make datasheet` and `make budget`. The CI run on a
-clean clone of fc83a03 (from 01:32 UTC, `.ci/run`) ended in SIGNOFF PASS on both configurations
-with every value the same. The delay line
-and its converter are simulated from the extraction of their layout (extracted), the other leaf
-cells from their schematics with pre-layout junction areas and cparasitic wire loads. The lane ran
-on the codes that the logic trained on the model at the same corner, and every figure names its
-view.
+The figures below come from the CI run on a clean clone of 118b6fc with ../shared beside it
+(`.ci/run`, started 2026-12-22 at 05:26 UTC), which ended in SIGNOFF PASS on both
+configurations: signoff/spodex.toml with all 29 rows met at every corner they name and its three
+planted faults caught, and signoff/dline.toml with its row, DRC, LVS and its planted layout fault.
+Only SIGNOFF PASS is a sign-off. doc/datasheet.md and doc/budget.md were generated from that run's
+folders by `make datasheet` and `make budget`. The delay line and its converter are simulated from
+the extraction of their layout (extracted), the other leaf cells from their schematics with
+pre-layout junction areas and cparasitic wire loads. The lane ran on the codes that the logic
+trained on the model at the same corner, and every figure names its view.
 
 | specification row | limit | tt | ss | ff | view |
 |---|---|---|---|---|---|
-| PRBS7 bit errors on transistors, bits compared | 0 errors, at least 127 bits | 0 of 143 | 0 of 136 | 0 of 147 | schematic, extracted line |
-| data eye at the sampler input, height | at least 500 mV at ss | 1202 mV | 1142 mV | 1263 mV | schematic, extracted line |
-| data eye at the sampler input, width | at least 0.6 UI at ss | 0.954 UI | 0.950 UI | 0.966 UI | schematic, extracted line |
-| energy per DQ bit with a ninth of the strobe path | at most 3.6 pJ at tt (stretch 2.5 pJ) | 1.87 pJ | 1.65 pJ | 2.11 pJ | schematic, extracted line |
-| model eye height against the transistors | within 20 % | 0.20 % | 0.16 % | 0.22 % | model and transistors |
-| model eye width against the transistors | within 20 % | 0.48 % | 1.03 % | 0.83 % | model and transistors |
-| delay line span | at least 600 ps at ff | 1752 ps | 2022 ps | 1571 ps | extracted |
-| delay line smallest step | at least 0 ps | 10.4 ps | 10.5 ps | 10.1 ps | extracted |
-| delay line largest step | at most 25 ps at ss | 17.9 ps | 24.1 ps | 15.5 ps | extracted |
-| sampler clock duty at codes 0, 64 and 127 | 47 to 53 % | 49.89 to 49.94 % | 50.06 to 50.12 % | 49.67 to 49.72 % | schematic, extracted line |
-| sampler clock duty, 30 mismatch samples, cold starts at codes 0 and 127 | 47 to 53 % | 48.06 to 50.43 % |  |  | schematic, extracted line |
-| trained window at an estimated 1e-12 | at least 0.35 UI by 150 mV | 0.972 UI, 1169 mV | 0.965 UI, 1118 mV | 0.981 UI, 1220 mV | model |
-| jitter and noise that the window assumes | above zero | 0.92 ps, 0.70 mV | 1.02 ps, 0.84 mV | 0.40 ps, 0.61 mV | from .noise, schematic, extracted line |
-| training time from reset | at most 100 us | 33.0 us | 33.0 us | 33.0 us | model |
-| even and odd sampler offset difference from the scan | stretch, no limit | 3.8 mV | 2.2 mV | -5.1 mV | model |
-| logic bench: failures, cases, time-outs in no-window cases | 0, at least 2, at least 1 | 0, 13, 5 | | | logic on the model |
+| PRBS7 bit errors on transistors, bits compared | 0 errors, at least 127 bits | 0 of 142 | 0 of 135 | 0 of 147 | schematic, extracted line |
+| data eye at the sampler input, height | at least 500 mV at ss | 1207 mV | 1145 mV | 1269 mV | schematic, extracted line |
+| data eye at the sampler input, width | at least 0.6 UI at ss | 0.991 UI | 0.979 UI | 0.987 UI | schematic, extracted line |
+| energy per DQ bit with a ninth of the strobe path | at most 3.6 pJ at tt (stretch 2.5 pJ) | 1.96 pJ | 1.69 pJ | 2.28 pJ | schematic, extracted line |
+| model eye height against the transistors | within 20 % | 0.58 % | 0.41 % | 0.68 % | model and transistors |
+| model eye width against the transistors | within 20 % | 1.61 % | 0.53 % | 0.49 % | model and transistors |
+| delay line span | at least 600 ps at ff | 1993 ps | 2282 ps | 1803 ps | extracted |
+| delay line smallest step | at least 0 ps | 8.7 ps | 8.2 ps | 5.2 ps | extracted |
+| delay line largest step | at most 25 ps at ss | 24.5 ps | 23.5 ps | 23.6 ps | extracted |
+| sampler clock duty at codes 0, 64 and 127 | 47 to 53 % | 49.99 to 50.13 % | 50.17 to 50.38 % | 49.73 to 49.85 % | schematic, extracted line |
+| sampler clock duty, 30 mismatch samples, cold starts at codes 0 and 127 | 47 to 53 % | 48.51 to 50.86 % |  |  | schematic, extracted line |
+| trained window at an estimated 1e-12 | at least 0.35 UI by 150 mV | 0.963 UI, 599 mV | 0.953 UI, 558 mV | 0.971 UI, 642 mV | model, height up to the DAC's range |
+| the model's noise-free eye of the same bits | | 0.997 UI, 1200 mV | 0.990 UI, 1140 mV | 0.992 UI, 1260 mV | model |
+| jitter at the trained code and noise that the window assumes | above zero | 0.88 ps, 0.83 mV | 1.10 ps, 1.02 mV | 0.69 ps, 0.65 mV | from .noise, schematic, extracted line |
+| training time from reset | at most 100 us | 33.4 us | 33.4 us | 33.4 us | model |
+| even and odd sampler offset difference from the scan | stretch, no limit | 55.3 mV | 56.1 mV | 47.5 mV | model, offsets from the sampler's mismatch run |
+| logic bench: failures, cases, time-outs in no-window cases | 0, at least 2, at least 1 | 0, 14, 5 | | | logic on the model |
 | outputs unknown after reset, in Icarus | 0 | 0 | | | logic |
 | driver switching energy saved by DBI-AC on PRBS data | stretch, at least 12 % | 16.5 % | | | logic |
-| route violations through the OpenROAD flow, antenna nets included | 0 | 0 | | | logic, 8,682 cells |
-| setup and hold slack at the flow's slow and fast corners, 5 % derate | at least 0 ns | slow +0.536 and +0.299 ns, fast +1.539 and +0.092 ns | | | logic, routed |
+| route violations through the OpenROAD flow, antenna nets included | 0 | 0 | | | logic, 8,582 cells |
+| setup and hold slack at the flow's slow and fast corners, 5 % derate | at least 0 ns | slow +0.380 and +0.303 ns, fast +1.476 and +0.091 ns | | | logic, routed |
 
-The trained codes were dly 33 and vref 31 at tt, dly 17 and vref 31 at ss, and dly 47 and vref 31
-at ff, and every lane run reported codes_provisional = 0. The lane compared bits from 12.4, 15.6
-and 10.3 ns on, where dcc's trim had settled. The open eye's centre lay within 0.08 UI of the
-trained sampling instant at every corner, and the model's own PRBS eye at the same codes,
-patterns and compared window gave the model rows. The window comes from the model's statistical
-eye with Gaussian jitter of the strobe path's .noise and Gaussian noise of the sampler's .noise at
-the sizes in the table. Training took the same 33.01 us at every corner, because each tried code
-gets a fixed number of words. The mismatch samples start dcc cold at codes 0 and 127, one
-transient each with the samplers as their pin capacitance, read at 18 and 22 ns, while the runs at
-each corner step codes 0, 64 and 127 under hold with the 18 sampler instances.
+The trained codes were dly 27 and vref 31 at tt, dly 41 and vref 31 at ss, and dly 38 and vref 31
+at ff, and every lane run reported codes_provisional = 0. The lane compared bits from 13.0, 16.7
+and 10.9 ns on, where dcc's trim had settled. The model's own PRBS eye at the same codes, patterns
+and compared window gave the model rows. The window comes from the model's statistical eye of
+exactly the bits of the model's noise-free eye beside it (254 instants, two whole PRBS7 periods on
+both samplers), with Gaussian jitter of the strobe path's .noise taken at the trained code and
+Gaussian noise of the sampler's .noise. Its height stops at the Vref DAC's range (0.30 to 0.90 V
+at tt), which is all the logic's scan can see, and the model bench fails where the window comes
+out wider or taller than its eye. Training took the same 33.4 us at every corner, because each
+tried code gets a fixed number of words. The mismatch samples start dcc cold at codes 0 and 127,
+one transient each with the samplers as their pin capacitance, while the runs at each corner step
+codes 0, 64 and 127 under hold with the 18 sampler instances.
 
-The eye at the sampler input at tt is in doc/plots/eye_tt.png, drawn by `python3 -m spodex.plots eye` from the tt
-lane run of the CI run above, and the training and the eye scan on the model at tt in doc/plots/training_tt.png
-and eyescan_tt.png (`make train`).
+The eye at the sampler input at tt is in doc/plots/eye_tt.png, drawn by `python3 -m spodex.plots
+eye` from the tt lane run of the CI run above, the model's bathtubs at tt in
+doc/plots/bathtub_tt.png (`make bathtub` on the same run's model folder), and the training and the
+eye scan on the model at tt in doc/plots/training_tt.png and eyescan_tt.png (`make train`).
 
-At tt the energy splits into 0.79 pJ for the DQ transmitter, 0.16 pJ for the DQ receiver, 0.29 pJ
-for a ninth of the strobe transmitter and 0.63 pJ for a ninth of the strobe receive path.
+At tt the energy splits into 0.77 pJ for the DQ transmitter, 0.21 pJ for the DQ receiver (the
+StrongARM pair and the Vref ladder's share), and the strobe transmitter's and receive path's
+ninths as in doc/budget.md.
 
 The rows that the specification holds on the extracted strobe path (delay line, duty and the slow
 corner's eye) are met on the extracted line at every corner. No row of the specification is open.
 What is still open is in signoff/pending, which CI prints, and lies outside the configurations'
-rows: the sampler's budget at slow-cold and its StrongARM, the logic's cell count against the
-flow's budget (8,682 against 7,000, while the flow itself takes about 10 of its 45 CPU minutes),
-the strobe bench at one crossed corner and the mismatch samples' CPU budget.
-Recorded runs outside CI are in doc/crossed.md (`make crossed`, the crossed corners), doc/strobe.md
-(`make dr10`, code steps while the strobe runs, two periods to recover at ss with dcc held) and
-doc/model.md (`make lane-quiet`, the lane with quiet aggressors against the model).
+rows: the logic's cell count against the flow's budget (8,582 against 7,000), the model bench's
+and the mismatch samples' CPU budgets, the strobe bench at one crossed corner, and signoff
+extract's own netlist, which drops the gate-to-contact capacitance that the project's netlist
+keeps. Recorded runs outside CI are in doc/crossed.md (`make crossed`, the crossed corners),
+doc/strobe.md (`make dr10`, code steps while the strobe runs) and doc/model.md (`make
+lane-quiet`, the lane with quiet aggressors against the model).
 
 | block figure (schematic, extracted line in the strobe path) | tt | ss | ff | budget |
 |---|---|---|---|---|
 | DQ to DQS launch skew | 2.4 ps | 2.8 ps | 0.9 ps | at most 30 ps |
 | far-end 20-80 % edge | 48 ps | 80 ps | 34 ps | under 120 ps |
-| sampler decision time, worst over Vref 0.30 to 0.90 V at 20 mV | 239 ps | 338 ps | 173 ps | at most 350 ps |
-| sampler aperture after the clock edge | 44 ps | 54 ps | 34 ps | |
-| strobe path delay at code 0, pad crossing to clk_e | 744 ps | 918 ps | 632 ps | |
-| dcc settling from a cold start | 7.7 ns | 10.9 ns | 4.6 ns | at most 30 ns |
+| sampler decision time, worst over Vref 0.30 to 0.90 V at 20 mV | 232 ps | 314 ps | 218 ps | at most 350 ps |
+| sampler, 1 mV past its threshold to a valid level, after either decision | 343 ps | 478 ps | 257 ps | at most 500 ps |
+| sampler hysteresis, input-referred | 0 mV | 0.25 mV | 0.13 mV | |
+| sampler offset sigma, 16 samplers of a fixed-seed mismatch run | 24.9 mV | 25.5 mV | 20.2 mV | |
+| sampler aperture after the clock edge | 20 ps | 28 ps | 21 ps | |
+| Vref within half an LSB after the jump to code 0, and after one LSB | 59 and 5.5 ns | 82.5 and 5.5 ns | 45 and 5 ns | 256 and 64 ns of settling words |
+| Vref time constant for the model, and ripple at the sampling edges | 14.4 ns, 1.9 mV | 20.0 ns, 1.4 mV | 11.1 ns, 2.4 mV | |
+| strobe path delay at code 0, pad crossing to clk_e | 805 ps | 986 ps | 690 ps | |
+| dcc settling from a cold start | 6.8 ns | 10.0 ns | 6.7 ns | at most 30 ns |
 
 ## The drawn delay line
 
@@ -156,8 +163,8 @@ regenerative latch. An NMOS pair decides for Vref above about 0.5 V and a PMOS p
 well below about 0.7 V, and both steer the latch's source nodes, so there is no second latch that
 could disagree with the first. Every internal node is reset while the clock is low, and an SR
 latch behind isolating inverters holds q for the strobe period. The sampler bench (inside the
-model and lane benches at every corner, and `make crossed`) gave these schematic figures on 22
-December between 04:11 and 04:44 UTC:
+model and lane benches at every corner, and `make crossed`) gave these schematic figures in the CI
+run above, and at slow-cold in `make crossed` on 22 December at 04:11 UTC:
 
 | corner | decision time, worst over Vref 0.30 to 0.90 V | 1 mV past the threshold to 80 % / 20 % of vdd | hysteresis | offset sigma, 16 samplers |
 |---|---|---|---|---|
@@ -168,17 +175,18 @@ December between 04:11 and 04:44 UTC:
 
 The offset sigma comes from a fixed-seed mismatch run of 8 even and odd pairs on the kit's
 mismatch sections of the corner, and pair 0 sets the model's even and odd offsets, so the eye
-scan reads back a real even-odd difference (57 mV at tt). The spread is wide for a StrongARM,
+scan reads back a real even-odd difference (55 mV at tt). The spread is wide for a StrongARM,
 because the clocked sinks pull the latch's source nodes down before the pairs have built much
 difference (doc/failures.md, rx_sampler). The trained Vref sits near mid-swing of a 1.1 V eye,
 so the byte keeps its margins, but a smaller eye would need larger input pairs.
 
-rx_vref settles within half an LSB in 8 ns after a one-LSB step at ss and in 46.5 ns after the
-jump from mid code to code 0, with both samplers of its pin clocked on PRBS7 as kickback. A Vref
-trial gets 8 settling words (64 ns), and one after a jump 24 words more, so training takes about
-33.4 us. The model's vref_view follows the DAC with a first-order lag at the time constant that
-this bench measures at each corner (11.5 ns at ss), and the logic case dr22_vref_lag trains on a
-pass region that ends inside the DAC's range within one code of a settled DAC.
+rx_vref settles within half an LSB in 5.5 ns after a one-LSB step at ss and in 82.5 ns after the
+jump from mid code to code 0, with both samplers of its pin clocked on PRBS7 as kickback (CI run
+above). A Vref trial gets 8 settling words (64 ns), and one after a jump 24 words more, so training
+takes 33.4 us. The model's vref_view follows the DAC with a first-order lag at the time constant
+that this deck measures at each corner (20.0 ns at ss), and the logic case dr22_vref_lag trains on
+a pass region that ends inside the DAC's range within one code of a settled DAC. The 2.7 pF of
+decoupling holds the StrongARMs' kickback to 1.4 to 2.4 mV p-p at the sampling edges.
 
 ## Long runs and planted faults
 
@@ -214,25 +222,26 @@ hold.
 
 | bench | what it runs | CPU a run |
 |---|---|---|
-| lane | its own block benches with a 32-tap table, training, the transistor lane (85 ns) and the model's eye | 9.8 to 11.5 min |
-| model | its own TX, steps, sampler, jitter, the full 128-code sweep, strobe path at code 0, training in Verilator, window, scan | 7.2 to 7.6 min |
-| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 1.0 to 1.4 min a corner, 0.7 min a mismatch sample |
-| logic | 13 cases on the model and the reset test, no corners | 0.5 min |
-| flow | the stock OpenROAD flow on the logic, four routing threads, and the reports at slow and fast | 8.3 min |
+| lane | its own block benches with a 32-tap table and the Vref settling deck, training, the transistor lane (85 ns) and the model's eye | 11.6 to 13.3 min |
+| model | its own TX, steps, sampler with its hysteresis and 16-sampler mismatch run, Vref settling, the full 128-code sweep, strobe path at code 0, jitter at code 0 and at the trained code, training in Verilator, window, scan | 9.0 to 10.1 min |
+| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 1.2 to 1.4 min a corner, 0.7 to 1.0 min a mismatch sample |
+| logic | 14 cases on the model and the reset test, no corners | 0.6 min |
+| flow | the stock OpenROAD flow on the logic, four routing threads, and the reports at slow and fast | 8.8 min |
 
-These are the figures of the CI run on a clean clone of fc83a03, started on 2026-12-22 at
-01:32 UTC (`CI=true bash .ci/run` with no HOME and ../shared beside the clone), with eight runs at
+These are the figures of the CI run on a clean clone of 118b6fc, started on 2026-12-22 at
+05:26 UTC (`CI=true bash .ci/run` with no HOME and ../shared beside the clone), with eight runs at
 a time on 8 cores and nothing else on the machine. Both configurations ended in SIGNOFF PASS
-there, with every value the same as in the release runs. No bench reads another's runs: the lane
-and model benches each simulate the block decks that their rows stand on. The 30 mismatch
-samples took 21.6 CPU minutes in all, the rows of signoff/spodex.toml 12.7 minutes of wall time
-and its planted faults 2.6 more, and the unit tests 1.4 minutes. The whole `.ci/run` took 17.2
-minutes and 98.5 CPU minutes (97.0 user, 1.5 system), inside the 30 minutes and 200 CPU minutes
-that the project allows. The same analog decks cost about twice as much in the CI run of
-2026-12-21 at 16:43 UTC (40.5 minutes and 209 CPU minutes without the flow), so the figures follow
-the machine as much as the decks. The lane, model and strobe benches are inside the
-architecture's budgets here (20, 10 and 2 CPU minutes a corner), but the 30 mismatch samples
-take 21.6 CPU minutes against their 20, so samples_cpu is on the pending list.
+there. No bench reads another's runs: the lane and model benches each simulate the block decks
+that their rows stand on. The 30 mismatch samples took 24.1 CPU minutes in all, the rows of
+signoff/spodex.toml 14.9 minutes of wall time and its planted faults 3.3 more, and the unit tests
+2.9 minutes. The whole `.ci/run` took 21.7 minutes and 117.4 CPU minutes (115.5 user, 1.9
+system), inside the 30 minutes and 200 CPU minutes that the project allows. The lane and strobe
+benches are inside the architecture's budgets (20 and 2 CPU minutes a corner), but the model bench
+took 10.1 CPU minutes at ff against its 10 and the 30 mismatch samples 24.1 against their 20, so
+model_cpu and samples_cpu are on the pending list. The StrongARM sampler's mismatch and
+hysteresis runs (about 26 CPU s a corner), the Vref settling deck (39 to 46 s) and the jitter at
+the trained code (17 to 18 s) came in with this run, and the delay line is slower on its honest
+extraction.
 
 What was done about it, each step measured on its own:
 
@@ -246,7 +255,7 @@ What was done about it, each step measured on its own:
 | tried and dropped: tmax 20 ps or trapezoidal integration in the lane, KLU, gear, looser reltol, shorter reads | edges moved by up to 6.7 ps, or no gain (doc/failures.md) |
 
 Most of what is left is device evaluation in the 33 running taps, the 18 sampler loads and the
-static Vref ladder, and the strobe bench's 8 ns wait after each release of hold (doc/strobe.md).
+static Vref ladder, and the strobe bench's 16 ns wait after each release of hold (doc/strobe.md).
 
 ## Blocks
 
@@ -265,7 +274,7 @@ simulate its extraction. The levels above are hand-written SPICE.
 | tx_drv | leaf | unterminated push-pull driver, 40 ohm each way at tt |
 | dqs_drv | leaf | the DQ predriver and driver drawn twice, fed in tx_dqs by two replica ser_mux2 of ser8's last stage |
 | rx_sampler | leaf | complementary-input StrongARM: NMOS and PMOS input pairs sum into one regenerative latch, so that any Vref from 0.30 to 0.90 V resolves; every internal node is reset in the low phase, and an SR latch holds q for the strobe period |
-| rx_vref | leaf | 64-segment rppd ladder with a tree of 6 um transmission gates driven by its own code inverters, 0.30 to 0.90 V at 1.2 V, 1.35 pF of cap_cmim; written by xschem/gen_rx_vref.py |
+| rx_vref | leaf | 64-segment rppd ladder 2.8 um wide (81 uA at tt) with a tree of 6 um transmission gates driven by its own code inverters, 0.30 to 0.90 V at 1.2 V, 2.7 pF of cap_cmim; written by xschem/gen_rx_vref.py |
 | cml_bias | leaf | replica-biased tail line for every CML stage, so the swing tracks the rppd loads |
 | dqs_rx | leaf | CML receiver with rppd dividers from each pad, input common mode near 0.9 V |
 | cml_buf | leaf | rppd-loaded CML buffer, 0.2 mA tail, 0.5 to 0.56 V swing a side |

@@ -200,33 +200,29 @@ noise-free decisions at the Vref code nearest the middle of the swing.
 
 ## Figures at tt
 
-These come from one `signoff sim` run of the model bench at tt without mismatch samples on
-2026-12-21, on the schematic blocks, with the dcc that has a hold input. The window and eye are
+These come from the model bench at tt in the CI run on a clean clone of 118b6fc (2026-12-22,
+from 05:26 UTC), on the schematic blocks with the extracted delay line. The window and eye are
 model figures.
 
 | figure | value |
 |---|---|
-| trained codes (logic on the model) | dly_code 41, vref_code 31, done after 32.96 us |
-| window at an estimated 1e-12 | 0.972 UI by 1174 mV |
-| noise and jitter it assumes | 0.70 mV rms (sampler), 0.99 ps rms (strobe path) |
-| PRBS eye at the trained codes | 1200 mV by 0.962 UI, no bit errors |
-| even-odd offset from the logic's scan | -6.3 mV, under one Vref step, read at the eye's crossings |
-| far-end step half-swing crossing, rising and falling | 523.4 and 522.6 ps after the slot time |
-| crosstalk peak from either aggressor | 19.8 mV for a rising and -19.8 mV for a falling aggressor |
-| pulse against S21 | peak 4.5 % low, worst sample 12 % of the peak |
+| trained codes (logic on the model) | dly_code 27, vref_code 31, done after 33.40 us |
+| window at an estimated 1e-12 | 0.963 UI by 599 mV, the height clipped by the DAC's range |
+| the noise-free eye of the same 254 bits | 0.997 UI by 1200 mV, no bit errors |
+| noise and jitter it assumes | 0.83 mV rms (sampler), 0.88 ps rms (strobe path at code 27) |
+| sampler offsets, pair 0 of the mismatch run | +4.5 mV even, -52.9 mV odd |
+| even-odd offset from the logic's scan | 55.3 mV |
+| Vref time constant | 14.4 ns |
+| far-end step half-swing crossing, rising and falling | 524.2 and 523.1 ps after the slot time |
+| crosstalk peak from either aggressor | 19.5 mV for a rising and -19.5 mV for a falling aggressor |
+| pulse against S21 | peak 4.3 % low, worst sample 12 % of the peak |
 
-The bench cost 1046 CPU seconds: the delay line's full sweep 634, tx 113, the sampler 98, the
-strobe path at code 0 62, the steps 61, training 35, the jitter 24, the logic's scan 13 and the
-window 4. It ran beside the other two corners and three strobe runs, six simulations on eight
-cores, and such a load inflates CPU time a lot. The sampler run at ss, with figures identical to
-the digit, cost 60 CPU seconds in a lighter load and 98 in this one. Against three-period holds
-the sweep has 22 % fewer time points, because its time step stays near its 20 ps maximum and the
-points follow the simulated time.
+The bench cost 576 CPU seconds: the delay line's full sweep 324, the sampler with its hysteresis
+and mismatch runs 62, the Vref settling deck 39, tx 36, the strobe path at code 0 34, training 19,
+the jitter at the trained code 17, the steps 17, the jitter at code 0 16, the logic's scan 9 and
+the window 3. Against three-period holds the sweep has 22 % fewer time points, because its time
+step stays near its 20 ps maximum and the points follow the simulated time.
 
-Note that the even-odd offset is not the samplers' offset here. Without mismatch the sampler
-bench measured 0.002 mV for each, but the eye is taller than the Vref range (0.30 to 0.90 V), so
-the scan finds pass regions that end inside that range only in the rows next to the eye's
-crossings, and the figure comes from those rows alone. Its cause there was not found. It is not
-the odd slot's shift or the duty error, because in an earlier run at tt, which read -9.5 mV, the
-same scan on the same parameters with those two set to zero read -17.5 mV.
-
+The scan reads back the difference of the two samplers' offsets (57.4 mV in the pair) within
+2 mV. Its rows with a pass region that ends inside the Vref range lie near the eye's crossings,
+because the eye is taller than that range (0.30 to 0.90 V).
