@@ -207,9 +207,9 @@ its case is listed in signoff/pending until the test exists.
        off.
      - Wrong Vref code on a smaller eye
      - The select tree's gates are 6 um and driven by the DAC's own code inverters, the ladder
-       draws 58 to 67 uA, and 1.35 pF of cap_cmim holds the kickback. A trial after a jump of
-       Vref waits 24 words more. vref_view follows the DAC with a first-order lag at the
-       measured time constant.
+       is 2.8 um wide and draws 81 uA at tt and 94 uA at ff, and 2.7 pF of cap_cmim holds the
+       StrongARMs' kickback. A trial after a jump of Vref waits 24 words more. vref_view
+       follows the DAC with a first-order lag at the measured time constant.
      - The model bench's Vref settling deck at every corner (spodex/vref.py, which fails where
        Vref is not within half an LSB inside its holds, shorter than the trial's words), and the
        logic bench's case dr22_vref_lag, which trains on a lagging DAC within one code of a
@@ -239,7 +239,7 @@ its case is listed in signoff/pending until the test exists.
      - Blocks the six flow rows
      - The transmit word is registered on clk_word after DBI, so only the gearbox's byte mux
        sits on the half cycle. The checkers, searches, PRBS generator and alignment were
-       rewritten to 8,682 cells, and global routing cuts Metal2's capacity hardest. The flow
+       rewritten to 8,682 cells (8,582 after the Vref holdoff), and global routing cuts Metal2's capacity hardest. The flow
        routes on up to four threads.
      - The flow bench in signoff/spodex.toml (route violations, setup and hold slack at slow and
        fast, derate, cells and cpu_s). The cell count stays over the 7,000 of the flow's budget

@@ -49,24 +49,23 @@ and its files (Statistical eye), over the same 254 bits (two PRBS7 periods from 
 model's PRBS eye. The left one moves the sampling instant of both samplers with Vref at its
 trained code, and the right one moves the threshold with the delay at its trained code. We drew
 them from window_params.txt and the codes that the model bench wrote in a `signoff sim` of the
-model bench at tt without mismatch samples (22 December, 02:21 UTC, outside CI), with
-`python3 -m spodex.bathtub PARAMS CODES doc/plots/bathtub_tt.png RUN`, in 6 CPU seconds. The
+model bench at tt in the CI run on a clean clone of 118b6fc (22 December, from 05:26 UTC), with
+`make bathtub MODEL_RUN=build/signoff/spodex/spec/model/tt`. The
 blocks were schematics with the extracted delay line, and all figures here are model figures.
 
 | figure | value |
 |---|---|
-| trained codes | dly_code 33, vref_code 31 |
-| width at an estimated 1e-12 | 0.970 UI |
-| height at an estimated 1e-12 | 600 mV, clipped by the Vref DAC's range (0.300 to 0.900 V) |
+| trained codes | dly_code 27, vref_code 31 |
+| width at an estimated 1e-12 | 0.963 UI |
+| height at an estimated 1e-12 | 599 mV, clipped by the Vref DAC's range (0.300 to 0.900 V) |
 | noise-free PRBS eye of the same bits | 0.997 UI by 1200 mV |
 | estimated BER at the trained codes | below 1e-300 (0 in double precision) |
-| Gaussian jitter at the sampling clock | 1.02 ps rms, the strobe path at dly_code 33 |
-| Gaussian sampler noise | 0.70 mV rms, input-referred |
+| Gaussian jitter at the sampling clock | 0.88 ps rms, the strobe path at dly_code 27 |
+| Gaussian sampler noise | 0.83 mV rms, input-referred, the StrongARM |
 
 The width and height are those that the model bench printed as window_ui and window_mv in the same
 run. The eye is open from rail to rail, so the scan of Vref codes reaches the DAC's first and last
 codes with the window still open and the height stops there (window_mv_clipped_by_dac = 1). The
 shaded band of the right plot is that range, and the curve beyond it is drawn but not counted.
 Only the two Gaussian sources are in the estimate, and both are small against the eye, so the
-walls are nearly vertical. The opening at 1e-12 is only 0.026 UI and 22 mV narrower than the
-opening at a BER of 0.1, where the height is read over the whole plotted threshold range.
+walls are nearly vertical.

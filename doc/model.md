@@ -224,5 +224,5 @@ the window 3. Against three-period holds the sweep has 22 % fewer time points, b
 step stays near its 20 ps maximum and the points follow the simulated time.
 
 The scan reads back the difference of the two samplers' offsets (57.4 mV in the pair) within
-2 mV. Its rows with a pass region that ends inside the Vref range lie near the eye's crossings,
+2.2 mV. Its rows with a pass region that ends inside the Vref range lie near the eye's crossings,
 because the eye is taller than that range (0.30 to 0.90 V).
