@@ -240,6 +240,15 @@ def hold_errors(t, clk, q, vdd, start, expected):
     return errors
 
 
+def clock_edge(t, clk, half, start, stop):
+    """The one rising mid-swing crossing of clk in [start, stop)."""
+    edges = measure.crossings(t, clk, half, "rise")
+    edges = edges[(edges >= start) & (edges < stop)]
+    if len(edges) != 1:
+        raise ValueError(f"{len(edges)} rising clock edges between {start:.4g} and {stop:.4g} s, one expected")
+    return float(edges[0])
+
+
 def decision_time(t, clk, q, qb, vdd, start, stop, expected):
     """Seconds from the clock's rising mid-swing crossing in [start, stop) until
     both q and qb have crossed mid-swing toward the expected decision.
@@ -248,11 +257,7 @@ def decision_time(t, clk, q, qb, vdd, start, stop, expected):
     A clock edge missing or doubled, an output that does not cross within the
     period, or outputs that end in the wrong state raise ValueError."""
     half = vdd / 2
-    edges = measure.crossings(t, clk, half, "rise")
-    edges = edges[(edges >= start) & (edges < stop)]
-    if len(edges) != 1:
-        raise ValueError(f"{len(edges)} rising clock edges between {start:.4g} and {stop:.4g} s, one expected")
-    tc = float(edges[0])
+    tc = clock_edge(t, clk, half, start, stop)
     q_edge, qb_edge = ("rise", "fall") if expected else ("fall", "rise")
     if (measure.sample(t, q, tc) > half) == bool(expected):
         raise ValueError(f"q already holds {expected} at the edge at {tc:.4g} s")
@@ -573,11 +578,7 @@ def valid_time(t, clk, q, qb, vdd, start, stop, expected):
     move. A missing or doubled clock edge, an output that never becomes valid, or outputs that
     are not valid at stop raise ValueError."""
     half = vdd / 2
-    edges = measure.crossings(t, clk, half, "rise")
-    edges = edges[(edges >= start) & (edges < stop)]
-    if len(edges) != 1:
-        raise ValueError(f"{len(edges)} rising clock edges between {start:.4g} and {stop:.4g} s, one expected")
-    tc = float(edges[0])
+    tc = clock_edge(t, clk, half, start, stop)
     if (measure.sample(t, q, tc) > half) == bool(expected):
         raise ValueError(f"q already holds {expected} at the edge at {tc:.4g} s")
 
