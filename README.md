@@ -243,7 +243,7 @@ took 10.1 CPU minutes at ff against its 10 and the 30 mismatch samples 24.1 agai
 model_cpu and samples_cpu are on the pending list. The CI run on a clean clone of 74de8b9 (from
 05:55 UTC, which changed only docs, the committed tt parameters and one shared function of the
 sampler bench) gave every value the same and ended in SIGNOFF PASS on both configurations, in 23.1
-minutes and 125.5 CPU minutes. Its benches cost up to 17 % more on the same decks (model 10.3 to
+minutes and 125.5 CPU minutes. Its benches cost 6 to 52 % more on the same decks (model 10.3 to
 11.8 CPU minutes, strobe 1.2 to 2.1, the 30 samples 24.9), so strobe_cpu is listed as well. The StrongARM sampler's mismatch and
 hysteresis runs (about 26 CPU s a corner), the Vref settling deck (39 to 46 s) and the jitter at
 the trained code (17 to 18 s) came in with this run, and the delay line is slower on its honest
