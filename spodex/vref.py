@@ -11,6 +11,8 @@ import numpy as np
 
 from . import ngspice
 from .prbs import prbs7
+# the pin receiver clocked and loaded as the sampler bench's timing deck does it
+from .sampler import CLK_DELAY, EDGE, LOAD, PERIOD, UI
 
 ROOT = ngspice.ROOT
 
@@ -21,13 +23,8 @@ JUMP_AT = 2e-9
 JUMP_HOLD = 104e-9
 STEP_HOLD = 32e-9
 
-PERIOD = 1e-9
-UI = PERIOD / 2
-CLK_DELAY = 0.5e-9
-EDGE = 40e-12
 PIN_EDGE = 50e-12
 READ_BEFORE_EDGE = 5e-12
-LOAD = "5f"
 STEP = "5p"
 TMAX = "50p"
 
