@@ -190,10 +190,10 @@ decoupling holds the StrongARMs' kickback to 1.4 to 2.4 mV p-p at the sampling e
 
 ## Long runs and planted faults
 
-`make lane-long CORNER=ss` compared 1038 bits at ss on codes trained on the model (dly 17, vref
-31), in three runs from different PRBS7 starts, with no error and an eye of 1142 mV by 0.950 UI
-(transistors with the extracted line, run of 21 December at 15:35 UTC, 99.5 CPU minutes). The
-run was made on the double-tail sampler and has not been repeated on the StrongARM. The model's
+`make lane-long CORNER=ss` compared 1035 bits at ss on codes trained on the model (dly 41, vref
+31), in three runs from different PRBS7 starts, with no error and an eye of 1145 mV by 0.979 UI
+(schematic leaves with the StrongARM samplers and the extracted line, run finished 22 December at
+07:40 UTC, 50.7 CPU minutes). The model's
 bathtubs at tt are in doc/plots/bathtub_tt.png, 0.963 UI by 599 mV (clipped by the DAC's range)
 at an estimated 1e-12 with 0.88 ps rms of jitter and 0.83 mV rms of sampler noise
 (doc/lane_long.md).
