@@ -1,4 +1,4 @@
-* Spodex strobe receive path at one delay code, duty loop from a cold start
+* Spodex strobe receive path at one delay code, duty loop from a cold start or a stored loop state
 @INCLUDES@
 
 * strobe pads, rail to rail at 1 GHz behind 50 ohm, starting at @START@
@@ -8,7 +8,7 @@ Rstrobe_t tsrc t 50
 Rstrobe_c csrc c 50
 
 Ven en 0 @VDD@
-Vhold hold 0 0
+@HOLD@
 Vdd_path vdd_path 0 @VDD@
 Vdd_load vdd_load 0 @VDD@
 
@@ -28,6 +28,7 @@ xpath t c code6 code5 code4 code3 code2 code1 code0 en hold clk_e clk_o vdd_path
 * point goes straight to source stepping.
 .option rshunt=1e10 gminsteps=0
 
+@INITIAL@
 .tran 1p @STOP@ 0 @TMAX@
 
 .control
@@ -36,7 +37,7 @@ run
 set wr_singlescale
 set wr_vecnames
 let vin = v(t) - v(c)
-wrdata @TABLE@ vin v(clk_e) v(clk_o) v(xpath.trim) i(Vdd_path)
+wrdata @TABLE@ vin v(clk_e) v(clk_o) v(xpath.trim) i(Vdd_path) v(xpath.xdcc.e1) v(xpath.xdcc.ve) v(xpath.xdcc.o1) v(xpath.xdcc.vo)
 .endc
 
 .end

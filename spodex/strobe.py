@@ -25,6 +25,8 @@ STOP = 18e-9
 # ending at 18 ns still moved 0.106 %.
 COLD_STOP = 22e-9
 TMAX = 10e-12
+WARM_START = 0.2e-9
+HOLD_EDGE_START = 50e-12
 WINDOW_PERIODS = 4
 SETTLE_TOLERANCE_PCT = 0.5
 
@@ -121,7 +123,8 @@ def settle_time(rises, falls, start, final, tolerance):
     return settled_at - start
 
 
-def figures(table, vdd, start=START, stop=STOP, period=PERIOD):
+def figures(table, vdd, start=START, stop=STOP, period=PERIOD, settle=True):
+    """Duty, delay, skew, supply and, where settle is set, dcc's settling time over the last periods."""
     table = {name.lower(): values for name, values in table.items()}
     t = table["time"]
     half = vdd / 2
@@ -138,26 +141,32 @@ def figures(table, vdd, start=START, stop=STOP, period=PERIOD):
     first_in = in_rises[in_rises >= start]
     if first_in.size == 0:
         raise ValueError("the strobe never starts")
-    return {
+    result = {
         "duty_pct": duty,
         "strobe_delay_ps": 1e12 * strobe_delay(in_rises, e_rises, start, window, period),
         "clk_skew_ps": 1e12 * complement_skew(e_rises, e_falls, o_rises, o_falls, window),
-        "dcc_settle_ns": 1e9 * settle_time(e_rises, e_falls, first_in[0], duty, SETTLE_TOLERANCE_PCT),
         "supply_ma": -1e3 * float(np.mean(table["i(vdd_path)"][steady])),
     }
+    if settle:
+        result["dcc_settle_ns"] = 1e9 * settle_time(e_rises, e_falls, first_in[0], duty, SETTLE_TOLERANCE_PCT)
+    return result
 
 
-def cold_start(ctx, name, code, loads, stop, tmax):
-    """One transient of dqs_path at one code from a resting strobe; its table."""
+def cold_start(ctx, name, code, loads, stop, tmax, start=START, hold="Vhold hold 0 0", initial=""):
+    """One transient of dqs_path at one code from a resting strobe; its table.
+
+    hold and initial replace the grounded hold and the empty set of .ic lines of a cold start."""
     table = f"{name}.txt"
     deck = ngspice.fill(
         ctx.template("strobe_path"),
         includes=ctx.includes(*LEVELS),
         vdd=f"{ctx.vdd:g}",
-        start=f"{START:g}",
+        start=f"{start:g}",
         stop=f"{stop:g}",
         tmax=f"{tmax:g}",
         codes=code_sources(code, ctx.vdd),
+        hold=hold,
+        initial=initial,
         loads=loads,
         table=table,
     )
@@ -172,6 +181,66 @@ def simulate_code(ctx, code, loads, stop=COLD_STOP, tmax=TMAX):
         return figures(data, ctx.vdd, stop=stop)
     except ValueError as exc:
         raise ngspice.SimulationError(f"code {code}: {exc}") from exc
+
+
+# loop state
+
+LOOP_NODES = ("xpath.trim", "xpath.xdcc.e1", "xpath.xdcc.ve", "xpath.xdcc.o1", "xpath.xdcc.vo")
+
+
+def loop_state(table, vdd, nodes=LOOP_NODES):
+    """Mean of every loop node over the last complete clk_e period of a run."""
+    table = {name.lower(): values for name, values in table.items()}
+    t = np.asarray(table["time"], dtype=float)
+    rises = measure.crossings(t, table["v(clk_e)"], vdd / 2, "rise")
+    if len(rises) < 2:
+        raise ValueError("no complete clk_e period to read the loop state over")
+    begin, end = rises[-2], rises[-1]
+    span = (t >= begin) & (t <= end)
+    if np.count_nonzero(span) < 2:
+        raise ValueError(f"no samples in the last period from {begin:.4g} s")
+    state = {}
+    for node in nodes:
+        column = f"v({node})"
+        if column not in table:
+            raise ValueError(f"the table has no {column}")
+        values = np.asarray(table[column], dtype=float)[span]
+        state[node] = float(np.trapezoid(values, t[span]) / (t[span][-1] - t[span][0]))
+    return state
+
+
+def initial_conditions(state, vdd, nodes=LOOP_NODES):
+    """.ic line that sets every loop node; a missing node or a value off the rails fails."""
+    values = []
+    for node in nodes:
+        if node not in state:
+            raise ValueError(f"no loop state for {node}")
+        value = state[node]
+        if not math.isfinite(value) or not -0.1 <= value <= vdd + 0.1:
+            raise ValueError(f"loop state {value!r} V at {node} is off the rails")
+        values.append(f"v({node})={value:.6g}")
+    return ".ic " + " ".join(values)
+
+
+def held_start(release, vdd, edge=HOLD_EDGE_START):
+    """dcc's hold behind 1 kohm, high from the operating point until release."""
+    if release <= 0:
+        raise ValueError(f"hold released at {release:.4g} s")
+    return (f"Vhold hold_src 0 pwl(0 {vdd:g} {release:.6g} {vdd:g} {release + edge:.6g} 0)\n"
+            "Rhold hold_src hold 1k")
+
+
+def warm_start(ctx, code, loads, state, stop, tmax, release, start=WARM_START):
+    """One transient of dqs_path at one code, dcc started from a stored loop state.
+
+    Hold keeps trim at its stored value until the clocks run and the averaging nodes, which
+    collapse to the rails while the strobe crosses the line, have followed them again."""
+    data = cold_start(ctx, f"strobe_code{code}", code, loads, stop, tmax, start=start,
+                      hold=held_start(release, ctx.vdd), initial=initial_conditions(state, ctx.vdd))
+    try:
+        return figures(data, ctx.vdd, start=start, stop=stop, settle=False)
+    except ValueError as exc:
+        raise ngspice.SimulationError(f"code {code} from the loop state: {exc}") from exc
 
 
 def lumped_loads(pin_cap=SAMPLER_PIN_CAP):
@@ -198,6 +267,9 @@ STEP_PASS = 1.5e-9
 # largest error: at ss the duty swings out to 54.4 % and still rings by 0.3 % 10 ns after release,
 # so the loop gets 16 ns.
 RESETTLE = 16e-9
+# The step from 0 to 64 needs less. At ss its duty came within 0.002 % of the 16 ns read and its
+# trend under 0.004 % 11 ns after release, and at tt and ff 8 ns after it.
+CODE_RESETTLE = (11e-9, RESETTLE)
 # one strobe pulse is left out this long after a step, so the whole periods of the delay show;
 # hold stays up until it has crossed the slowest path and the filters
 MARKER_AFTER = 0.5e-9
@@ -238,18 +310,23 @@ def strobe_rise_after(time, start=RUN_START, period=PERIOD):
     return start + period * math.ceil((time - start) / period - 1e-9)
 
 
-def schedule(codes, first_hold=FIRST_HOLD, markers=False, timing=None, start=RUN_START, period=PERIOD):
+def schedule(codes, first_hold=FIRST_HOLD, markers=False, timing=None, start=RUN_START, period=PERIOD,
+             resettle=None):
     """Holds for codes in turn, the first one a cold start; every read window ends at a strobe rise.
 
     timing gives each step's (lead, lag): hold rises lead before the step and falls lag after it, or
     where lag is None once the step (and a marker, where markers is set) has passed, in either case
-    after a whole number of periods. The loop then resettles and the code is read."""
+    after a whole number of periods. The loop then resettles for RESETTLE, or for resettle's time
+    for that step, and the code is read."""
     steps = len(codes) - 1
     timing = [(HOLD_LEAD, None)] * steps if timing is None else list(timing)
     if len(timing) != steps:
         raise ValueError(f"{len(timing)} step timings for {steps} steps")
+    resettle = [RESETTLE] * steps if resettle is None else list(resettle)
+    if len(resettle) != steps:
+        raise ValueError(f"{len(resettle)} resettle times for {steps} steps")
     holds = [Hold(codes[0], 0.0, strobe_rise_after(start + first_hold, start, period))]
-    for code, (lead, lag) in zip(codes[1:], timing):
+    for code, (lead, lag), wait in zip(codes[1:], timing, resettle):
         begin = step_point(holds[-1].end + lead, start, period)
         marker = strobe_rise_after(begin + MARKER_AFTER, start, period) if markers else None
         if lag is not None:
@@ -262,7 +339,7 @@ def schedule(codes, first_hold=FIRST_HOLD, markers=False, timing=None, start=RUN
         # ripple phase where it stopped
         rise = begin - lead
         release = rise + period * math.ceil((earliest - rise) / period - 1e-9)
-        end = strobe_rise_after(release + RESETTLE + WINDOW_PERIODS * period, start, period)
+        end = strobe_rise_after(release + wait + WINDOW_PERIODS * period, start, period)
         holds.append(Hold(code, begin, end, release, marker, lead))
     return holds
 
@@ -514,21 +591,21 @@ def stepped_figures(data, vdd, holds):
     return results, settle
 
 
-# A mismatch sample starts cold at the shortest and the longest path. Stepped under hold, the
-# path's own duty error, which mismatch makes differ from code to code by up to 4 %, only
-# reaches the loop at release, and 23 of 30 samples still moved over 0.1 % 8 ns later.
-SAMPLE_CODES = (CODES[0], CODES[-1])
-# Mismatch slows the loop's last overshoot on the longest path: at code 127 two of 30 samples still
-# moved 0.16 to 0.18 % over a window ending at 18 ns and under 0.02 % over one ending at 22 ns,
-# well inside the 30 ns that dcc is planned to settle in. Code 0 passed at 18 ns in every sample.
-SAMPLE_STOPS = {CODES[0]: STOP, CODES[-1]: 22e-9}
+# A mismatch sample starts cold at the longest path, which settles last, and reads it over the
+# four periods ending 21 ns after the strobe starts. Code 0 then starts from code 127's loop state.
+# Under mismatch trim still sits up to 0.22 V apart at the two codes (tt sample 11), so the second
+# run must resettle too, but its path fills in 0.8 ns and it passes the settling test 16 ns in.
+SAMPLE_START = WARM_START
+SAMPLE_COLD = (CODES[-1], 21.2e-9)
+SAMPLE_WARM = (CODES[0], 16e-9)
+SAMPLE_RELEASE = 2.2e-9
 # A 20 ps step limit moved the duty of tt sample 11 at code 127 by 0.022 % against 10 ps (50.462
 # against 50.484 %) and its delay by 6 ps, and cut its run by a fifth. The samples judge duty.
 SAMPLE_TMAX = 20e-12
 
 
 def run_sample(ctx):
-    """Duty, delay, skew and supply of a mismatch sample, one cold start a code.
+    """Duty, delay, skew and supply of a mismatch sample, a cold start and a start from its loop state.
 
     The samplers load the clocks as their pin capacitance here. Their own mismatch does not reach
     the clock, and dcc senses the loaded clocks, so on tt sample 11 at code 127 the duty read
@@ -536,12 +613,22 @@ def run_sample(ctx):
     less time."""
     before = cpu_seconds()
     loads = lumped_loads()
-    results = [simulate_code(ctx, code, loads, SAMPLE_STOPS[code], SAMPLE_TMAX) for code in SAMPLE_CODES]
+    (cold_code, cold_stop), (warm_code, warm_stop) = SAMPLE_COLD, SAMPLE_WARM
+    data = cold_start(ctx, f"strobe_code{cold_code}", cold_code, loads, cold_stop, SAMPLE_TMAX, start=SAMPLE_START)
+    try:
+        cold = figures(data, ctx.vdd, start=SAMPLE_START, stop=cold_stop)
+        state = loop_state(data, ctx.vdd)
+    except ValueError as exc:
+        raise ngspice.SimulationError(f"code {cold_code}: {exc}") from exc
+    warm = warm_start(ctx, warm_code, loads, state, warm_stop, SAMPLE_TMAX, SAMPLE_RELEASE, SAMPLE_START)
+
+    results = sorted([(cold_code, cold), (warm_code, warm)], key=lambda item: item[0])
     for name in ("duty_pct", "strobe_delay_ps", "strobe_supply_ma"):
-        for result in results:
+        for _, result in results:
             ctx.report(name, result["supply_ma" if name == "strobe_supply_ma" else name])
-    ctx.report("clk_skew_ps", abs(max((result["clk_skew_ps"] for result in results), key=abs)))
-    ctx.report("dcc_settle_ns", max(result["dcc_settle_ns"] for result in results))
+    ctx.report("clk_skew_ps", abs(max((result["clk_skew_ps"] for _, result in results), key=abs)))
+    # settling means something only from the cold start
+    ctx.report("dcc_settle_ns", cold["dcc_settle_ns"])
     ctx.report("cpu_s", cpu_seconds() - before)
 
 
@@ -552,8 +639,7 @@ def run(ctx):
         return
     loads = sampler_loads(ctx.netlist.read_text(), ctx.vdd)
     before = cpu_seconds()
-    nominal = True
-    holds = schedule(CODES, markers=nominal)
+    holds = schedule(CODES, markers=True, resettle=CODE_RESETTLE)
     data = simulate_steps(ctx, "strobe_steps", holds, loads)
     try:
         results, settle = stepped_figures(data, ctx.vdd, holds)

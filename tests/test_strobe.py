@@ -486,3 +486,157 @@ def test_mismatch_sample_read_from_the_header():
     assert mismatch_sample(sampled)
     assert not mismatch_sample("* mos_tt_mismatch in a comment\n")
     assert not mismatch_sample("")
+
+
+# loop-state start
+
+def loop_table(stop=10e-9, trim=(0.55, 0.04)):
+    """clk_e of 1 ns periods, trim and the averaging nodes rippling about known means."""
+    t = np.arange(0, stop, 1e-12)
+    rises = np.arange(0.3e-9, stop, PERIOD)
+    mean, ripple = trim
+    wave = np.sin(2 * np.pi * (t - 0.3e-9) / PERIOD)
+    return {
+        "time": t,
+        "v(clk_e)": clock(t, rises, rises + PERIOD / 2),
+        "v(xpath.trim)": mean + ripple * wave,
+        "v(xpath.xdcc.e1)": 0.61 + 0.3 * wave,
+        "v(xpath.xdcc.ve)": 0.62 + 0.1 * wave,
+        "v(xpath.xdcc.o1)": 0.59 - 0.3 * wave,
+        "v(xpath.xdcc.vo)": 0.58 - 0.1 * wave,
+    }
+
+
+def test_loop_state_means_over_the_last_period():
+    state = strobe.loop_state(loop_table(), 1.2)
+    assert state["xpath.trim"] == pytest.approx(0.55, abs=1e-4)
+    assert state["xpath.xdcc.e1"] == pytest.approx(0.61, abs=1e-4)
+    assert state["xpath.xdcc.vo"] == pytest.approx(0.58, abs=1e-4)
+
+
+def test_loop_state_reads_the_last_period_only():
+    data = loop_table()
+    t = data["time"]
+    # trim walks by 0.1 V a ns, so its last period (8.3 to 9.3 ns) averages 8.8 ns's value
+    data["v(xpath.trim)"] = 0.1e9 * t
+    state = strobe.loop_state(data, 1.2)
+    assert state["xpath.trim"] == pytest.approx(0.88, abs=2e-3)
+
+
+def test_loop_state_missing_node_fails():
+    data = loop_table()
+    del data["v(xpath.xdcc.ve)"]
+    with pytest.raises(ValueError, match="ve"):
+        strobe.loop_state(data, 1.2)
+
+
+def test_loop_state_needs_a_running_clock():
+    data = loop_table()
+    data["v(clk_e)"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError, match="period"):
+        strobe.loop_state(data, 1.2)
+
+
+def test_initial_conditions():
+    state = strobe.loop_state(loop_table(), 1.2)
+    line = strobe.initial_conditions(state, 1.2)
+    assert line.startswith(".ic ")
+    assert "v(xpath.trim)=0.55" in line and "v(xpath.xdcc.o1)=0.59" in line
+    assert line.count("=") == len(strobe.LOOP_NODES)
+
+
+@pytest.mark.parametrize("value", [float("nan"), -0.5, 1.5])
+def test_initial_conditions_garbled_fails(value):
+    state = strobe.loop_state(loop_table(), 1.2)
+    state["xpath.xdcc.e1"] = value
+    with pytest.raises(ValueError, match="e1"):
+        strobe.initial_conditions(state, 1.2)
+
+
+def test_initial_conditions_missing_node_fails():
+    state = strobe.loop_state(loop_table(), 1.2)
+    del state["xpath.trim"]
+    with pytest.raises(ValueError, match="trim"):
+        strobe.initial_conditions(state, 1.2)
+
+
+def test_held_start():
+    source = strobe.held_start(4e-9, 1.2)
+    assert "pwl(0 1.2 4e-09 1.2 4.05e-09 0)" in source
+    assert "Rhold hold_src hold 1k" in source
+    with pytest.raises(ValueError):
+        strobe.held_start(0.0, 1.2)
+
+
+class SampleContext:
+    """Stands in for signoff's context: each deck's table is made up from its delay code."""
+
+    def __init__(self, workdir, paths):
+        self.workdir = workdir
+        self.vdd = 1.2
+        self.paths = paths
+        self.decks = {}
+        self.figures = []
+
+    def template(self, name):
+        return (strobe.ngspice.ROOT / "benches" / f"{name}.sp").read_text()
+
+    def includes(self, *levels):
+        return "* includes"
+
+    def simulate(self, name, deck):
+        self.decks[name] = deck
+        folder = self.workdir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        data = self.paths[name]
+        names = list(data)
+        rows = np.column_stack([data[column] for column in names])
+        np.savetxt(folder / f"{name}.txt", rows, header=" ".join(names), comments="", fmt="%.9g")
+
+    def report(self, name, value):
+        self.figures.append((name, value))
+
+
+def sample_paths(drop=None):
+    cold = table(delay=2300e-12, duty=0.49, start=0.2e-9, stop=21.2e-9)
+    warm = table(delay=800e-12, duty=0.505, start=0.2e-9, stop=16e-9)
+    for data, trim in ((cold, 0.4), (warm, 0.6)):
+        for node, value in zip(strobe.LOOP_NODES, (trim, 0.59, 0.59, 0.61, 0.61)):
+            data[f"v({node})"] = np.full(data["time"].shape, value)
+    if drop:
+        del cold[drop]
+    return {"strobe_code127": cold, "strobe_code0": warm}
+
+
+def test_run_sample_starts_code_0_from_code_127(tmp_path):
+    ctx = SampleContext(tmp_path, sample_paths())
+    strobe.run_sample(ctx)
+    figures = {}
+    for name, value in ctx.figures:
+        figures.setdefault(name, []).append(value)
+    assert figures["duty_pct"] == pytest.approx([50.5, 49.0], abs=0.1)
+    assert figures["strobe_delay_ps"] == pytest.approx([800.0, 2300.0], abs=1.0)
+    assert figures["strobe_supply_ma"] == pytest.approx([5.0, 5.0])
+    assert len(figures["dcc_settle_ns"]) == 1 and len(figures["cpu_s"]) == 1
+
+    cold, warm = ctx.decks["strobe_code127"], ctx.decks["strobe_code0"]
+    assert ".ic" not in cold and "Vhold hold 0 0" in cold and "Vcode6 code6 0 1.2" in cold
+    assert ".ic v(xpath.trim)=0.4 v(xpath.xdcc.e1)=0.59" in warm
+    assert "pwl(0 1.2 2.2e-09 1.2 2.25e-09 0)" in warm and "Vcode6 code6 0 0" in warm
+
+
+def test_run_sample_without_a_loop_node_fails(tmp_path):
+    ctx = SampleContext(tmp_path, sample_paths(drop="v(xpath.xdcc.vo)"))
+    with pytest.raises(strobe.ngspice.SimulationError, match="vo"):
+        strobe.run_sample(ctx)
+    assert "strobe_code0" not in ctx.decks
+
+
+@pytest.mark.parametrize("resettle", [(4e-9, 9e-9), (9e-9, 4e-9)])
+def test_schedule_resettle_per_step(resettle):
+    holds = strobe.schedule((0, 64, 127), 12e-9, markers=True, resettle=resettle)
+    for hold, wait in zip(holds[1:], resettle):
+        room = hold.end - hold.release - wait - strobe.WINDOW_PERIODS * PERIOD
+        assert 0 <= room < PERIOD
+    with pytest.raises(ValueError, match="resettle"):
+        strobe.schedule((0, 64, 127), 12e-9, resettle=(4e-9,))
