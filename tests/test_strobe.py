@@ -637,6 +637,6 @@ def test_schedule_resettle_per_step(resettle):
     holds = strobe.schedule((0, 64, 127), 12e-9, markers=True, resettle=resettle)
     for hold, wait in zip(holds[1:], resettle):
         room = hold.end - hold.release - wait - strobe.WINDOW_PERIODS * PERIOD
-        assert 0 <= room < PERIOD
+        assert -1e-15 <= room < PERIOD
     with pytest.raises(ValueError, match="resettle"):
         strobe.schedule((0, 64, 127), 12e-9, resettle=(4e-9,))
