@@ -111,7 +111,10 @@ period, so this is the line itself. The same boundaries step 16.8 to 20.4 ps at 
 and 20.7 to 23.9 ps at ff_wcs_passives. dline_step is named at ss, so this is no miss of the row
 as written, but the routes that the layout adds land on the same boundaries.
 
-**Strobe path at ff_wcs_passives.** The bench stops on its own settling check. With ff devices
+**Strobe path at ff_wcs_passives.** The bench stops on its own settling check. Rerun on 22 December
+(09:36 UTC, extracted line with the resized fine unit, `signoff sim benches/crossed.toml strobe
+--corner ff_wcs_passives --samples 0`), it stopped at code 0 with the duty moving 0.236 % over the
+read window. The table above still holds the run of 21 December; the other crossings were not rerun. With ff devices
 and wcs passives at -40 C the loop is least damped, and 8 ns after hold falls at code 64 the duty
 still moves by 0.115 % over the four-period read window, against the 0.1 % that the bench allows.
 Cold starts of dqs_path at code 0 with lumped loads settle in 9.7 ns there and in 6.6 to 10.8 ns

@@ -421,6 +421,19 @@ NaN on every node after source stepping and ngspice's transient operating point 
 With 10 Gohm (about 0.1 nA a node) the operating point was found at codes 0 and 127 at tt, ss, ff
 and in all 30 samples, so the cold-start deck uses it.
 
+**A loop-state start saved little in the mismatch samples.** Trim settles up to 0.22 V apart at
+codes 0 and 127 under mismatch (tt sample 11), so a run started from the other code's state must
+resettle nearly as far as a cold start. Started from code 127's state, code 0 passes 16 ns in, and
+the 30 samples went from 26.7 to 19.4 CPU minutes (runs of 22 December, 07:21 and 07:48 UTC), short
+of the 15 aimed at. Longer step limits moved the duty (0.10 % at ss code 64 with 25 ps, 0.14 % at
+code 0 with 40 ps), so both decks keep 20 ps (doc/strobe.md, Cost on 22 December).
+
+**The nominal bench stays near its budget.** With 11 ns after the step to 64 the run simulates
+63.2 ns and took 58.8 to 75.0 CPU s at ss, tt and ff beside 67.1 to 86.1 s for the unchanged
+tree. The 16 ns after the step to 127 are set by ss, where the duty still rings by 0.05 % 16 ns
+after release, and a longer step limit moves the figures, so about 80 s at every corner under CI
+load is not reached.
+
 ## Crossed corners
 
 **Two-nanosecond code holds broke the sweep at slow-cold.** After the group changes from 31 to 32

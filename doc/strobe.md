@@ -68,8 +68,8 @@ the loop running, then steps the code to 64 and to 127 while the strobe runs.
 For each step, hold rises as the previous read window closes and the code changes a quarter period
 later, with the strobe pad high. Hold falls a whole number of periods after it rose, as the word
 clock makes it do, and at least 1.5 ns after the step, once the cut or stretched pulse has left the
-filters. The loop then gets 16 ns to recentre, and the code is read over the next four strobe
-periods. Code 0 is read over the four periods that end 16 ns after the strobe starts. The loop had
+filters. The loop then gets 11 ns to recentre after the step to 64 and 16 ns after the step to
+127, and the code is read over the next four strobe periods. Code 0 is read over the four periods that end 16 ns after the strobe starts. The loop had
 8 ns until the fine unit grew. The step from 64 to 127 switches in every fine cap, and on the
 extracted line at ss the duty then swung out to 54.4 % after release and still moved 0.28 % over a
 window that ended 12 ns after it. At tt and ff, where both holds pass, the 16 ns runs read the
@@ -83,10 +83,10 @@ prints no duty, so a duty is never taken from a loop that is still moving.
 | figure | meaning |
 |---|---|
 | duty_pct | clk_e high time over its period at vdd/2, once per code, judged by the rows duty and duty_mismatch |
-| strobe_delay_ps | pad crossing to clk_e rise, once per code (code 0 only in a mismatch sample) |
+| strobe_delay_ps | pad crossing to clk_e rise, once per code |
 | dcc_trim_drift_mv | change of trim's period mean across the read window, once per code |
 | clk_skew_ps | worst clk_e edge to the opposite clk_o edge over the three windows |
-| dcc_settle_ns | strobe start until the duty at code 0 stays within 0.5 % of its read value |
+| dcc_settle_ns | strobe start until the duty of the cold start (code 0, code 127 in a mismatch sample) stays within 0.5 % of its read value |
 | strobe_supply_ma | dqs_path supply current, once per code |
 | cpu_s | CPU time of the run's ngspice process |
 
@@ -96,10 +96,15 @@ nominal run leaves one strobe pulse out 0.75 ns after the step and keeps hold up
 4 ns after the strobe resumes. The last clk_e period longer than 1.5 periods before hold falls is
 that gap, and its start gives the whole periods.
 
-A mismatch sample is two cold starts instead, at codes 0 and 127 with lumped sampler loads, read
-over the four periods ending at 18 and 22 ns at a 20 ps step limit. Stepped under hold, the path's own duty error, which
-mismatch makes differ by up to 4 % from code to code, only reached the loop at release, and most
-samples were still moving 8 ns later.
+A mismatch sample is two runs with lumped sampler loads at a 20 ps step limit, the strobe
+starting at 0.2 ns. Code 127 starts cold and is read over the four periods ending at 21.2 ns
+(21 ns of strobe, as before). Code 0 then starts from code 127's loop state: trim, both averaging
+nodes and both filter nodes are set by .ic lines to their means over the last clk_e period of the
+first run, and hold stays high until 2.2 ns, so trim keeps its value while the strobe crosses the
+line and the averaging nodes, which collapse to the rails meanwhile, catch up. Code 0 is read over
+the four periods ending at 16 ns. Under mismatch trim settles up to 0.22 V apart at the two codes
+(0.61 and 0.39 V in tt sample 11), so the second run still has to resettle, and the state start
+saves less than DR16 hoped. dcc_settle_ns of a sample comes from the cold start alone.
 
 The operating point goes straight to source stepping (`gminsteps=0`), because both gmin steppings
 fail on this deck before source stepping succeeds. That takes about 7 s instead of 26 s at tt. The
@@ -195,6 +200,36 @@ The 16 ns after each release are the loop's answer to the error that hold froze 
 that a hold which kept trim at its running mean would let the read start about 1.5 ns after
 release. That would take about 29 ns off the nominal run, which has two such steps. This was not
 tried.
+
+### Cost on 22 December
+
+Each new run below was made beside a run of the unchanged tree (commit 166a220), so both saw the
+same load. Nominal: `signoff sim signoff/spodex.toml strobe --corner C --samples 0` with the
+extracted line, both trees at once, 08:19 to 08:24 UTC, about 1.5 load on eight cores.
+
+| corner | CPU s before, after | largest change of a figure |
+|---|---|---|
+| tt | 71.7, 75.0 | duty 0.008 %, delay 0.05 ps, trim drift 0.22 mV, supply 0.004 mA, skew and settle none |
+| ss | 67.1, 58.8 | duty 0.002 %, delay 0.05 ps, trim drift 0.10 mV, supply 0.003 mA, skew 0.007 ps, settle none |
+| ff | 86.1, 73.0 | duty 0.0005 %, delay 0.05 ps, trim drift 0.002 mV, supply 0.005 mA, skew 0.001 ps, settle none |
+
+The nominal run now simulates 63.2 ns instead of 68.2 ns. Code 0 is unchanged because its part of
+the run is. The tt pair shows how far CPU time moves between two runs of nearly the same deck.
+
+Mismatch samples: `signoff sim signoff/spodex.toml strobe --corner tt --samples 30 -j 2 --out
+build/try/strobe_samples`, the unchanged tree from 07:21 UTC (load 3 to 7) and the new one from
+07:48 UTC (load 4 to 7). The 30 samples took 26.7 CPU minutes before (42.5 to 68.2 s a sample)
+and 19.4 after (34.4 to 47.4 s). Every sample passed the settling test. The duty at code 127 moved
+by at most 0.0007 % and at code 0 by at most 0.028 % (sample 27), the delay by at most 0.14 ps,
+the supply by at most 0.013 mA, and dcc_settle_ns not at all.
+
+| attempt | change | result |
+|---|---|---|
+| 10 | code 127 of a sample from code 0's loop state, released at 4.2 ns | samples 11 and 16 pass at 18 ns (trend 0.074 and -0.062 %), within 0.004 and 0.066 % of the cold read; at a 30 ps step sample 11 moved 0.114 % |
+| 11 | code 0 from code 127's loop state, released at 2.2 ns | samples 11 and 16 pass at 16 ns (trend 0.002 and -0.014 %); kept |
+| 12 | 25 ps step limit, nominal | ss code 64 moved 0.10 %, delays up to 3.3 ps; dropped |
+| 13 | 30 and 40 ps step limit, sample 11 at code 0 | 0.003 and 0.14 % of duty for 9 and 21 % less CPU; dropped |
+| 14 | 11 ns after release at code 64 | kept, figures as in the table above |
 
 ## Code steps while the strobe runs (DR10)
 
