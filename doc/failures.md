@@ -446,6 +446,20 @@ periods, and only a fine-cap change for two.
 only reach 0.55 to 0.72 V, so the integration window, timed at vdd/2, never ended. It is now timed
 at each node's own half swing.
 
+**The delay line's largest step passed 25 ps with ff devices and wcs passives at -40 C.** On the
+extracted line with the resized fine unit, the crossed delay-line run of 22 December (07:57 UTC)
+read 25.10 ps between codes 100 and 101, a fine-cap step. We expect the worst-case cap_cmim with fast
+cold devices to make the fine unit largest against the tap there, but did not check it. The row is named at ss, where the CI
+runs read 23.5 ps, and the other three crossings read 22.9 to 24.6 ps. It is not mended. A smaller
+code-1 fine cap would bring it back under 25 ps but also lengthen the tap-boundary step at ss,
+which was not tried. The miss is on signoff/pending (crossed_dline_step).
+
+**The DR10 run at ss stopped at code 63.** `make dr10` on the extracted line (22 December, 07:36
+UTC) found the duty still moving 0.117 % over the read window at code 63, against 0.1 %, after the
+bench's own 16 ns following the release of hold for the step from 32 to 63. The run is outside CI,
+its table in doc/strobe.md is from the earlier line, and a longer wait for that intermediate step
+was not tried. The miss is on signoff/pending (strobe_dr10).
+
 
 ## Bench cost
 
