@@ -28,6 +28,7 @@ xrx pin code5 code4 code3 code2 code1 code0 clk_e clk_o q_e q_o vdd_rx 0 rx_dq
 Cq_e q_e 0 @LOAD@
 Cq_o q_o 0 @LOAD@
 
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

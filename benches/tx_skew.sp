@@ -34,7 +34,10 @@ rquiet_c2 quiet_c2 0 40
 
 * Trapezoidal steps of at most 10 ps place the pad edges within 0.25 ps of gear at 5 ps
 * at half to two thirds of the cost. Gear at 10 ps puts them 2 ps late at tt.
-.options klu reltol=1e-3
+* Source stepping finds the operating point in 0.4 to 0.9 s, where gmin stepping took
+* 0.9 to 3.2 s, with every latch of ser8 in the same state and no node more than 0.3 mV
+* apart at the three corners.
+.options klu reltol=1e-3 gminsteps=0
 .control
 set num_threads=1
 tran @STEP@ @STOP@ 0 @TMAX@

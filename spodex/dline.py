@@ -195,6 +195,16 @@ def output_vector(output):
     return f"let vout = v({positive}) - v({negative})"
 
 
+def saved_vectors(output, supplies):
+    """The vectors that the sweep's table is made of: strobe pads, output nodes and supply currents."""
+    nodes = [output] if isinstance(output, str) else list(output)
+    if not nodes or not all(isinstance(node, str) and node for node in nodes) or len(nodes) > 2:
+        raise ValueError(f"output must be one node or a pair of nodes, got {output!r}")
+    if not supplies or not all(isinstance(source, str) and source for source in supplies):
+        raise ValueError("the sweep needs at least one named supply source")
+    return " ".join(["v(t)", "v(c)"] + [f"v({node})" for node in nodes] + [f"i({source})" for source in supplies])
+
+
 def sweep(ctx, sequence, name, output=("outp", "outn"), dut=LINE_DUT, levels=(), supplies=None,
           tmax=TMAX, **holds):
     """One transient through the code sequence; raw delays modulo a period, and the table."""
@@ -210,6 +220,7 @@ def sweep(ctx, sequence, name, output=("outp", "outn"), dut=LINE_DUT, levels=(),
         codes=code_waveforms(ctx.vdd, sequence, ends),
         output=output_vector(output),
         supplies=vectors,
+        saves=saved_vectors(output, list(supplies.values())),
         table=table,
         stop=f"{stop:.6g}",
         tmax=f"{tmax:.3g}",

@@ -99,20 +99,27 @@ NOISE_TABLE = "noise.txt"
 VREF_TABLE = "vref.txt"
 FAILED_OP = re.compile(r"aborted|no convergence|iteration limit", re.I)
 
+# One dc sweep of a count source through every code. Each point starts from the last one's
+# solution, where a separate op at each code needed gmin stepping. At the default reltol the
+# sweep stops up to 0.4 mV short at odd codes, so it runs at 1e-5, which lands within 1 uV
+# of separate operating points.
 VREF_DECK = """\
 rx_vref at every code
 @INCLUDES@
 Vdd_vref vdd_vref 0 @VDD@
+Vcount count 0 0
 @CODE_SOURCES@
 xvref code5 code4 code3 code2 code1 code0 vref vdd_vref 0 rx_vref
 .control
 set num_threads=1
+option reltol=1e-5
+dc Vcount 0 @LAST@ 1
 echo "code vref current" > @TABLE@
 let code = 0
 while code < @CODES@
-@ALTERS@
-  op
-  echo "$&code $&v(vref) $&i(vdd_vref)" >> @TABLE@
+  let volts = v(vref)[code]
+  let amps = i(vdd_vref)[code]
+  echo "$&code $&volts $&amps" >> @TABLE@
   let code = code + 1
 end
 .endc
@@ -159,6 +166,7 @@ SEARCH_DECK = """\
 Vdd_sampler vdd_sampler 0 @VDD@
 Vclk clk_src 0 pulse(0 @VDD@ @CLK_DELAY@ @EDGE@ @EDGE@ @CLK_HIGH@ @PERIOD@)
 @INSTANCES@
+.options klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -543,16 +551,27 @@ def sampler_deck(ctx, vref):
 
 
 def vref_deck(ctx):
-    bits = range(5, -1, -1)
     return ngspice.fill(
         VREF_DECK,
         includes=ctx.includes(),
         vdd=f"{ctx.vdd:g}",
-        code_sources="\n".join(f"Vcode{bit} code{bit} 0 0" for bit in bits),
+        code_sources="\n".join(code_bit_source(bit, ctx.vdd) for bit in range(5, -1, -1)),
+        last=CODES - 1,
         codes=CODES,
-        alters="\n".join(f"  alter Vcode{bit} dc = {ctx.vdd:g} * (floor(code / {2 ** bit}) % 2)" for bit in bits),
         table=VREF_TABLE,
     )
+
+
+def code_bit_source(bit, vdd):
+    """A code input at vdd where bit `bit` of the count source's integer value is set.
+
+    The half added to the count keeps floor() off its steps at whole codes."""
+    if not (isinstance(bit, int) and 2 ** bit < CODES and bit >= 0):
+        raise ValueError(f"the DAC has no code bit {bit!r}")
+    if not vdd > 0:
+        raise ValueError(f"supply {vdd!r} is not positive")
+    count = "(v(count) + 0.5)"
+    return f"Bcode{bit} code{bit} 0 v = {vdd:g} * (floor({count} / {2 ** bit}) - 2 * floor({count} / {2 ** (bit + 1)}))"
 
 
 def noise_deck(ctx, ref):

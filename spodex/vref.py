@@ -21,7 +21,9 @@ JUMP_CODE = 0
 STEP_CODE = 1
 JUMP_AT = 2e-9
 JUMP_HOLD = 104e-9
-STEP_HOLD = 32e-9
+# The one-LSB step settles in 5 to 5.5 ns at the corners, and a settle time needs CONFIRM
+# after it, so 24 ns leaves room for a step almost three times as slow.
+STEP_HOLD = 24e-9
 
 PIN_EDGE = 50e-12
 READ_BEFORE_EDGE = 5e-12
@@ -54,6 +56,7 @@ Rclk_o clk_o_src clk_o 100
 xrx pin code5 code4 code3 code2 code1 code0 clk_e clk_o q_e q_o vdd_rx 0 rx_dq
 Cq_e q_e 0 @LOAD@
 Cq_o q_o 0 @LOAD@
+.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from spodex.dline import (code_waveforms, hold_for, rising_crossings, short_sequence, short_table, unwrap_delays,
-                          window_delays, window_ends)
+from spodex.dline import (code_waveforms, hold_for, rising_crossings, saved_vectors, short_sequence, short_table,
+                          unwrap_delays, window_delays, window_ends)
 
 
 def test_crossings_interpolate_and_ignore_falling():
@@ -116,3 +116,23 @@ def test_short_table_fine_step_across_a_wrap():
 def test_short_table_rejects_wrong_count():
     with pytest.raises(ValueError):
         short_table(np.zeros(34), 1000.0)
+
+
+def test_saved_vectors_are_what_the_table_is_made_of():
+    assert saved_vectors(("outp", "outn"), ["vdd_line", "vdd_bias"]) == \
+        "v(t) v(c) v(outp) v(outn) i(vdd_line) i(vdd_bias)"
+    assert saved_vectors("d2s", ["vdd_line"]) == "v(t) v(c) v(d2s) i(vdd_line)"
+    assert saved_vectors(("outn", "outp"), ["vdd_line"]).split()[2:4] == ["v(outn)", "v(outp)"]
+
+
+@pytest.mark.parametrize("output, supplies", [
+    ((), ["vdd_line"]),
+    (("outp", "outn", "d2s"), ["vdd_line"]),
+    (("outp", None), ["vdd_line"]),
+    ("", ["vdd_line"]),
+    (("outp", "outn"), []),
+    (("outp", "outn"), ["vdd_line", ""]),
+])
+def test_saved_vectors_reject_a_missing_or_garbled_name(output, supplies):
+    with pytest.raises(ValueError):
+        saved_vectors(output, supplies)

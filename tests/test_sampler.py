@@ -81,6 +81,32 @@ def code_table(path, codes=64, step=0.0095, skip=(), extra="", header="code vref
     return path
 
 
+def code_bit_level(line, count):
+    """Value of a code bit source's expression at a count, as ngspice computes it."""
+    expression = line.split(" v = ", 1)[1].replace("v(count)", repr(float(count)))
+    return eval(expression, {"floor": np.floor})
+
+
+def test_code_bit_sources_give_every_code_its_bits():
+    for bit in range(6):
+        line = sampler.code_bit_source(bit, VDD)
+        assert line.startswith(f"Bcode{bit} code{bit} 0 v = ")
+        for code in range(sampler.CODES):
+            assert code_bit_level(line, code) == pytest.approx(VDD * (code >> bit & 1))
+    assert code_bit_level(sampler.code_bit_source(0, 1.0), 37) == pytest.approx(1.0)
+    assert code_bit_level(sampler.code_bit_source(1, 1.0), 37) == pytest.approx(0.0)
+    assert code_bit_level(sampler.code_bit_source(5, 1.0), 37) == pytest.approx(1.0)
+
+
+def test_code_bit_source_rejects_a_missing_bit_or_supply():
+    for bit in (6, -1, "2", 1.0, None):
+        with pytest.raises(ValueError):
+            sampler.code_bit_source(bit, VDD)
+    for vdd in (0.0, -1.2, float("nan")):
+        with pytest.raises(ValueError):
+            sampler.code_bit_source(2, vdd)
+
+
 def test_vref_figures_known_answer(tmp_path):
     figures = sampler.vref_figures(*sampler.read_vref_table(code_table(tmp_path / "v.txt")))
     assert figures["vref_lsb_mv"] == pytest.approx(9.5)
