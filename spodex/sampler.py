@@ -166,7 +166,6 @@ SEARCH_DECK = """\
 Vdd_sampler vdd_sampler 0 @VDD@
 Vclk clk_src 0 pulse(0 @VDD@ @CLK_DELAY@ @EDGE@ @EDGE@ @CLK_HIGH@ @PERIOD@)
 @INSTANCES@
-.options klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -258,6 +258,7 @@ What was done about it, each step measured on its own:
 | operating points straight to source stepping (gmin stepping fails at every corner) | 26 s down to 7 to 13 s a deck |
 | trtol=14 in the lane, trapezoidal integration in the TX and steps decks, two-period holds for fine-cap codes in the sweep | lane time points 17 % fewer, TX 36 % and steps 27 % cheaper, sweep 386 to 297 ns |
 | mismatch samples on lumped sampler loads at a 20 ps step limit | 77 to 110 instead of 152 to 180 CPU s a sample, duty within 0.07 % on the sample compared |
+| the Vref line as one dc sweep, KLU in the sampler timing, Vref settling and sweep decks, a 24 ns Vref step hold, source stepping in the TX deck, only the written vectors kept in the sweep | model bench 6 to 13 % cheaper at the three corners in runs side by side with f087a12, every figure within 0.5 ps, 0.1 % or 0.5 mV (Design failures, Bench cost) |
 | tried and dropped: tmax 20 ps or trapezoidal integration in the lane, KLU, gear, looser reltol, shorter reads | edges moved by up to 6.7 ps, or no gain (doc/failures.md) |
 
 Most of what is left is device evaluation in the 33 running taps, the 18 sampler loads and the

@@ -491,6 +491,73 @@ benches share no results, and the store was removed. Each bench now simulates it
 which costs 0.9 to 1.6 CPU minutes a corner (the lane and model at 9.8 to 11.5 and 7.2 to 7.6 CPU
 minutes in the CI run of 22 December at 01:32 UTC), and every printed value stayed the same.
 
+**The model bench was at or past its 10 CPU minutes.** The changes below were tried one deck at a
+time, and then run together against f087a12 in six model runs at once (tt, ss and ff on both trees,
+22 December from 17:10 UTC, load average about 9 on 8 cores). Every printed figure stayed within
+0.5 ps or 0.1 % for times, 0.5 mV for voltages, 0.01 % for duty and 0.002 UI and 2 mV for the
+window, with the codes identical. The largest moves were 0.0026 ns in vref_step_tau_ns at ss,
+0.0017 ns in vref_tau_ns at tt, 1.6 uV in sampler_offset_odd_mv at ss and 0.001 ps in the TX
+latencies.
+
+| part | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| tx | 39.6 | 38.0 | 38.2 | 35.6 | 41.0 | 38.1 |
+| steps | 21.5 | 19.1 | 22.0 | 19.8 | 21.4 | 20.9 |
+| sampler | 66.7 | 54.4 | 67.8 | 58.0 | 66.1 | 51.5 |
+| vref | 48.4 | 39.0 | 46.6 | 43.2 | 50.6 | 42.9 |
+| dline sweep | 316.2 | 292.4 | 286.7 | 272.2 | 357.6 | 301.9 |
+| strobe at code 0 | 34.9 | 34.1 | 33.3 | 31.4 | 40.0 | 37.5 |
+| jitter at code 0 | 14.9 | 14.5 | 12.7 | 11.5 | 15.7 | 15.3 |
+| training | 18.7 | 18.0 | 17.7 | 18.4 | 16.8 | 19.1 |
+| jitter at the trained code | 15.4 | 16.0 | 14.3 | 16.1 | 17.8 | 18.8 |
+| window and scan | 13.8 | 13.6 | 12.9 | 11.9 | 11.1 | 12.1 |
+| all | 590.1 | 539.2 | 552.1 | 518.2 | 638.1 | 558.1 |
+
+The figures are CPU seconds. At this load the bench is still above 450 CPU s at every corner. The
+strobe, jitter, training and scan parts were not changed, and their spread (up to 2.5 s either way)
+shows how far one pair of runs can be trusted. Most of what is left is device evaluation: the
+extracted line in the sweep, and the DAC's 252-device select tree in the sampler and Vref settling
+decks.
+
+**The Vref line spent 18 s in gmin stepping.** The sampler bench solved 64 separate operating
+points of rx_vref, and 61 of them at tt needed dynamic gmin stepping. The line is now one dc sweep
+of a count source, with B sources turning the count into the six code bits, so that each code
+starts from the last one's solution. At the default reltol the sweep stopped up to 0.4 mV short at
+odd codes (code 15 at tt), so it runs at reltol 1e-5. That lands within 1 uV of the separate
+operating points at tt (4 uV at ss) and takes about 2 s.
+
+**KLU pays where the matrix is large.** It gives the sweep the same 128 delays to 0.001 ps, and was
+measured at 4 % less on that deck. The sampler timing and Vref settling decks give the same figures
+with it, within the moves above. In the hysteresis and mismatch decks, which hold a few samplers
+each, it saved 1 to 2 s on hysteresis and cost 0.6 to 3.9 s on mismatch in the runs above, so those
+decks run without it. The jitter and sampler noise decks keep it out because it breaks .noise.
+
+**The sweep kept every node of the extracted line.** ngspice holds all 20,500 time points of every
+vector, 530 MB at tt. With `save` on the strobe pads, the outputs and the supplies the run needs 69
+MB and took 293 and 295 CPU s against 303 and 299 without, in two pairs run side by side, with the
+same delays.
+
+**The Vref step was held longer than its figure needs.** The one-LSB step settles in 5 to 5.5 ns at
+the three corners, and its settle time needs 8 ns of settled samples after it. The hold after the
+step is now 24 ns instead of 32, which still reads a step almost three times as slow, and the
+record before the step is unchanged.
+
+**The TX deck found its operating point by gmin stepping.** Dynamic gmin stepping converged there,
+but took 206 to 1,609 iterations and 0.9 to 3.2 s where source stepping takes 0.4 to 0.9 s, with
+every latch of ser8 in the same state and no node more than 0.3 mV apart at the three corners.
+
+**Tried and dropped.** Moving the search decks' first clock edge from 0.5 to 0.1 ns after their
+operating point gave the same thresholds and saved nothing measurable (hysteresis 10.2 and 10.0 s,
+mismatch 13.9 and 14.6 s at tt, in runs a few minutes apart). Driving the sweep's strobe pads from
+B sources, which set no breakpoints, cut the time points from 20,504 to 16,832 and the CPU by 13 %,
+but moved the delays by up to 1.75 ps (code 116) and the smallest step by 0.24 ps. trtol=10 and 11
+in the sweep gave 3.1 and 3.5 % fewer time points at tt but moved code 115 by 0.35 and 0.40 ps and
+a step by 0.42 and 0.36 ps, too close to the 0.5 ps allowed for so small a gain. Earlier runs of
+the same deck measured trtol=14 at 6 to 8 % less, with code 119 moved by 0.54 ps and a step by 0.45
+ps, and gear with codes moved by 17 ps. The sweep's holds stay as they are, because the first
+output edge after a fine-cap change reads up to 12 ps off with 0.5 to 0.75 ns of hold and under 0.5
+ps only from 1 ns on.
+
 ## Planted faults
 
 **`make layout` could not rebuild a layout fault's copy.** `signoff extract` compares the layout
