@@ -1,4 +1,4 @@
-* Spodex strobe receive path at one delay code, duty loop from a cold start or a stored loop state
+* Spodex strobe receive path at one delay code, duty loop from a cold, quiet or stored state
 @INCLUDES@
 
 * strobe pads, rail to rail at 1 GHz behind 50 ohm, starting at @START@
@@ -24,9 +24,10 @@ xpath t c code6 code5 code4 code3 code2 code1 code0 en hold clk_e clk_o vdd_path
 * fails and an rppd's inner node goes singular; it leaks about 0.1 nA a node. At 1 Tohm
 * one tt mismatch sample failed its operating point at code 0, and at 1 Gohm the ff
 * corner did; 10 Gohm finished at codes 0 and 127 at tt, ss, ff and in all 30 samples.
-* Both gmin steppings fail here before source stepping succeeds, so the operating
-* point goes straight to source stepping.
-.option rshunt=1e10 gminsteps=0
+* The plain Newton solve and both gmin steppings fail here before source stepping
+* succeeds, so the operating point goes straight to source stepping. KLU gives the
+* same waveforms as the default solver in less time.
+.option rshunt=1e10 gminsteps=0 noopiter klu
 
 @INITIAL@
 .tran 1p @STOP@ 0 @TMAX@

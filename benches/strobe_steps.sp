@@ -21,9 +21,10 @@ xpath t c code6 code5 code4 code3 code2 code1 code0 en hold clk_e clk_o vdd_path
 
 * 1 Tohm from every node to ground lets source stepping finish at ff, where gmin
 * stepping fails and an rppd's inner node goes singular; it leaks about a picoampere.
-* Both gmin steppings fail here at every corner before source stepping succeeds, so the
-* operating point goes straight to source stepping (7 s instead of 26 s at tt).
-.option rshunt=1e12 gminsteps=0
+* The plain Newton solve and both gmin steppings fail here at every corner before source
+* stepping succeeds, so the operating point goes straight to source stepping (7 s instead
+* of 26 s at tt). KLU gives the same waveforms as the default solver in less time.
+.option rshunt=1e12 gminsteps=0 noopiter klu
 
 .tran 1p @STOP@ 0 @TMAX@
 
