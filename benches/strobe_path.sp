@@ -25,9 +25,9 @@ xpath t c code6 code5 code4 code3 code2 code1 code0 en hold clk_e clk_o vdd_path
 * one tt mismatch sample failed its operating point at code 0, and at 1 Gohm the ff
 * corner did; 10 Gohm finished at codes 0 and 127 at tt, ss, ff and in all 30 samples.
 * The plain Newton solve and both gmin steppings fail here before source stepping
-* succeeds, so the operating point goes straight to source stepping. KLU gives the
-* same waveforms as the default solver in less time.
-.option rshunt=1e10 gminsteps=0 noopiter klu
+* succeeds, so the operating point goes straight to source stepping. Keep KLU out:
+* under KLU source stepping failed at code 127 in tt mismatch sample 16.
+.option rshunt=1e10 gminsteps=0 noopiter
 
 @INITIAL@
 .tran 1p @STOP@ 0 @TMAX@

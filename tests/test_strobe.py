@@ -675,7 +675,7 @@ def test_simulate_code_starts_quiet(tmp_path):
     deck = ctx.decks["strobe_code0"]
     assert ".ic v(xpath.trim)=0.6 v(xpath.xdcc.e1)=0.6" in deck
     assert "pwl(0 1.2 3e-09 1.2 3.05e-09 0)" in deck
-    assert "1.8e-08" in deck and "noopiter klu" in deck
+    assert "1.8e-08" in deck and "noopiter" in deck and "klu" not in deck
 
 
 def test_simulate_code_short_record_fails(tmp_path):
