@@ -1,4 +1,4 @@
-* Spodex strobe receive path at one delay code, duty loop from a cold, quiet or stored state
+* Spodex strobe receive path at one delay code, duty loop from a cold start or a stored loop state
 @INCLUDES@
 
 * strobe pads, rail to rail at 1 GHz behind 50 ohm, starting at @START@

@@ -2,7 +2,7 @@
 
 The bench settles dcc once from a cold start at the first code, then steps the code while the
 strobe runs, with dcc held across each step, and reads each code once the loop runs again.
-simulate_code is a quiet start at one code, which the model and lane benches use for the path
+simulate_code is a cold start at one code, which the model and lane benches use for the path
 delay at code 0."""
 
 import math
@@ -20,10 +20,10 @@ PERIOD = 1e-9
 START = 1e-9
 # the window opens 13 ns after the strobe starts; dcc's cold start takes up to 10 ns (ss)
 STOP = 18e-9
-# A cold start from the rails at ss undershoots to 49.89 % near 14 ns and creeps back by 0.26 %
-# over the next 10 ns, so it had to be read at 22 ns. simulate_code starts dcc quiet instead and
-# reads at 18 ns, where the duty at ss is within 0.022 % of the 22 ns cold read and its trend 0.007 %.
-QUIET_STOP = 18e-9
+# A cold start for the model and lane benches is read 4 ns later. On the extracted line at ss the
+# duty undershoots to 49.89 % near 14 ns and creeps back by 0.26 % over the next 10 ns, so a window
+# ending at 18 ns still moved 0.106 %.
+COLD_STOP = 22e-9
 TMAX = 10e-12
 WARM_START = 0.2e-9
 HOLD_EDGE_START = 50e-12
@@ -174,15 +174,11 @@ def cold_start(ctx, name, code, loads, stop, tmax, start=START, hold="Vhold hold
     return ngspice.read_table(ctx.workdir / name / table)
 
 
-def simulate_code(ctx, code, loads, stop=QUIET_STOP, tmax=TMAX):
-    """One quiet-start transient of dqs_path at one code, read over the periods before stop.
-
-    dcc's settling time is not given, since the loop does not start from the rails."""
-    release = START + fill_time(code)
-    data = cold_start(ctx, f"strobe_code{code}", code, loads, stop, tmax, hold=held_start(release, ctx.vdd),
-                      initial=initial_conditions(quiet_state(ctx.vdd), ctx.vdd))
+def simulate_code(ctx, code, loads, stop=COLD_STOP, tmax=TMAX):
+    """One cold-start transient of dqs_path at one code, read over the periods before stop."""
+    data = cold_start(ctx, f"strobe_code{code}", code, loads, stop, tmax)
     try:
-        return figures(data, ctx.vdd, stop=stop, settle=False)
+        return figures(data, ctx.vdd, stop=stop)
     except ValueError as exc:
         raise ngspice.SimulationError(f"code {code}: {exc}") from exc
 
@@ -224,26 +220,6 @@ def initial_conditions(state, vdd, nodes=LOOP_NODES):
             raise ValueError(f"loop state {value!r} V at {node} is off the rails")
         values.append(f"v({node})={value:.6g}")
     return ".ic " + " ".join(values)
-
-
-def quiet_state(vdd, nodes=LOOP_NODES):
-    """Every loop node at mid-rail, where each sits with dcc locked (trim within about 0.2 V)."""
-    if not math.isfinite(vdd) or vdd <= 0:
-        raise ValueError(f"supply {vdd!r} V")
-    return {node: vdd / 2 for node in nodes}
-
-
-# strobe start to the release of a quiet start: the first edge crosses the line (1 ns at code 0,
-# 3.3 ns at code 127 at ss) and the averaging nodes follow the clocks for 0.7 ns or more
-FILL_BASE = 2e-9
-FILL_SPAN = 2e-9
-
-
-def fill_time(code):
-    """Time from the strobe's start until dcc may run in a quiet start at code."""
-    if not 0 <= code < 2 ** CODE_BITS:
-        raise ValueError(f"code {code} out of range")
-    return FILL_BASE + FILL_SPAN * code / (2 ** CODE_BITS - 1)
 
 
 def held_start(release, vdd, edge=HOLD_EDGE_START):

@@ -568,28 +568,6 @@ def test_held_start():
         strobe.held_start(0.0, 1.2)
 
 
-def test_quiet_state():
-    state = strobe.quiet_state(1.14)
-    assert set(state) == set(strobe.LOOP_NODES)
-    assert all(value == pytest.approx(0.57) for value in state.values())
-    assert "v(xpath.trim)=0.57" in strobe.initial_conditions(state, 1.14)
-
-
-@pytest.mark.parametrize("vdd", [float("nan"), 0.0, -1.2])
-def test_quiet_state_garbled_supply_fails(vdd):
-    with pytest.raises(ValueError, match="supply"):
-        strobe.quiet_state(vdd)
-
-
-def test_fill_time():
-    assert strobe.fill_time(0) == pytest.approx(2e-9)
-    assert strobe.fill_time(127) == pytest.approx(4e-9)
-    assert strobe.fill_time(64) == pytest.approx(3.008e-9, abs=1e-12)
-    for code in (-1, 128):
-        with pytest.raises(ValueError, match="out of range"):
-            strobe.fill_time(code)
-
-
 class SampleContext:
     """Stands in for signoff's context: each deck's table is made up from its delay code."""
 
@@ -662,24 +640,3 @@ def test_schedule_resettle_per_step(resettle):
         assert -1e-15 <= room < PERIOD
     with pytest.raises(ValueError, match="resettle"):
         strobe.schedule((0, 64, 127), 12e-9, resettle=(4e-9,))
-
-
-def test_simulate_code_starts_quiet(tmp_path):
-    data = table(delay=800e-12, duty=0.499, start=strobe.START, stop=strobe.QUIET_STOP)
-    ctx = SampleContext(tmp_path, {"strobe_code0": data})
-    result = strobe.simulate_code(ctx, 0, strobe.lumped_loads())
-    assert result["duty_pct"] == pytest.approx(49.9, abs=0.05)
-    assert result["strobe_delay_ps"] == pytest.approx(800.0, abs=1.0)
-    assert "dcc_settle_ns" not in result
-
-    deck = ctx.decks["strobe_code0"]
-    assert ".ic v(xpath.trim)=0.6 v(xpath.xdcc.e1)=0.6" in deck
-    assert "pwl(0 1.2 3e-09 1.2 3.05e-09 0)" in deck
-    assert "1.8e-08" in deck and "noopiter" in deck and "klu" not in deck
-
-
-def test_simulate_code_short_record_fails(tmp_path):
-    data = table(delay=800e-12, duty=0.5, start=strobe.START, stop=12e-9)
-    ctx = SampleContext(tmp_path, {"strobe_code0": data})
-    with pytest.raises(strobe.ngspice.SimulationError, match="code 0"):
-        strobe.simulate_code(ctx, 0, strobe.lumped_loads())

@@ -428,11 +428,35 @@ the 30 samples went from 26.7 to 19.4 CPU minutes (runs of 22 December, 07:21 an
 of the 15 aimed at. Longer step limits moved the duty (0.10 % at ss code 64 with 25 ps, 0.14 % at
 code 0 with 40 ps), so both decks keep 20 ps (doc/strobe.md, Cost on 22 December).
 
+**KLU broke a mismatch sample's operating point.** With `.option klu` in the cold-start deck, source
+stepping failed at code 127 in tt sample 16 with a singular matrix at a line mux node, and the
+run stopped (`signoff sim signoff/spodex.toml strobe --corner tt --samples 30`, 22 December 17:00
+UTC). The same deck without KLU finds it, also with `noopiter`. The cold-start deck keeps the
+default solver, and only the stepped deck of the nominal runs uses KLU.
+
+**A quiet start did not shorten the mismatch samples.** With hold high from the operating point and
+trim and dcc's averaging and filter nodes set to vdd/2, code 127 still has to be read at 21 ns.
+Over the four periods ending at 21.2 ns its duty differed from the cold read by up to 0.037 %
+(sample 17) and its supply by up to 0.032 mA (sample 14), and at 18.2 ns 10 of the 30 samples were
+further off than that. The duty rings by a few hundredths of a percent with a period of about 8 ns
+for 20 ns after the loop starts, whatever its start, and the path's supply current still creeps
+by 0.02 to 0.05 mA over the same time. The warm code 0 run cannot be cut either: read at 15 ns
+instead of 16 ns, one sample's supply moved 0.022 mA. Both were dropped (Strobe receive path bench, Cost).
+
+**A quiet start hid the planted dcc fault.** In simulate_code a quiet start read at 18 ns cost 19
+to 25 % less than the cold start read at 22 ns, within 0.021 % of duty and 0.5 ps of delay at tt,
+ss and ff. With dcc's filters swapped, though, the loop's feedback has the wrong sign and leaves
+its mid-rail balance only slowly, so its duty still moved 4.2 % over the window at 18 ns. The
+model's window bench then stopped instead of showing the narrowed window that the fault must give
+(`python3 tests/faults/model_window.py` on a patched copy, 22 December 17:45 UTC). From the rails
+the faulty loop runs straight to its rail and reads 28.50 %. simulate_code keeps the cold start.
+
 **The nominal bench stays near its budget.** With 11 ns after the step to 64 the run simulates
-63.2 ns and took 58.8 to 75.0 CPU s at ss, tt and ff beside 67.1 to 86.1 s for the unchanged
-tree. The 16 ns after the step to 127 are set by ss, where the duty still rings by 0.05 % 16 ns
-after release, and a longer step limit moves the figures, so about 80 s at every corner under CI
-load is not reached.
+63.2 ns. With KLU in the stepped deck and the plain Newton solve of the operating point skipped,
+it took 55.1 to 74.2 CPU s at ss, tt and ff beside 61.1 to 82.1 s for the unchanged tree, with the
+same figures (22 December 17:30 to 17:35 UTC). That is under the 80 s aimed at here, but CI's own
+figure is still to be seen. The 16 ns after the step to 127 are set by ss, where the duty still
+rings by 0.05 % 16 ns after release, and a longer step limit moves the figures.
 
 ## Crossed corners
 

@@ -106,17 +106,19 @@ the four periods ending at 16 ns. Under mismatch trim settles up to 0.22 V apart
 (0.61 and 0.39 V in tt sample 11), so the second run still has to resettle, and the state start
 saves less than DR16 hoped. dcc_settle_ns of a sample comes from the cold start alone.
 
-The operating point goes straight to source stepping (`gminsteps=0`), because both gmin steppings
-fail on this deck before source stepping succeeds. That takes about 7 s instead of 26 s at tt. The
-cold-start deck puts 10 Gohm from every node to ground, since one sample failed its operating point
-at 1 Tohm (doc/failures.md, Strobe bench).
+The operating point goes straight to source stepping (`gminsteps=0 noopiter`), because the plain
+Newton solve and both gmin steppings fail on these decks before source stepping succeeds. That
+takes about 7 s instead of 26 s at tt. The stepped deck solves with KLU, which gives the same
+figures as the default solver in less time. The cold-start deck keeps the default solver, because
+under KLU source stepping failed in one mismatch sample. It puts 10 Gohm from every node to ground,
+since one sample failed its operating point at 1 Tohm (doc/failures.md, Strobe bench).
 
 simulate_code runs one cold start at one code with lumped loads for 22 ns (18 ns before, 37 ns
 before that) and reads the last four periods with the same settling test. The model and lane
 benches use it for the path delay and duty at code 0. At 18 ns the extracted line at ss failed the
 test by 0.106 %, because the duty undershoots to 49.89 % near 14 ns and creeps back to 50.16 % over
-the next 10 ns. The mismatch samples still read code 0 at 18 ns, where every sample of the 21
-December run passed. They were not run again with the larger fine unit.
+the next 10 ns. A quiet start, which would be read at 18 ns, was tried and dropped because the
+planted dcc fault then stops the bench instead of narrowing the model's window (Cost, attempt 22).
 
 We checked the longer read on one cold start at code 0 per corner, 24 ns long and read at every
 whole ns from 16 to 24 (`signoff sim` on a scratch configuration of the strobe path's cells with
@@ -230,6 +232,83 @@ the supply by at most 0.013 mA, and dcc_settle_ns not at all.
 | 12 | 25 ps step limit, nominal | ss code 64 moved 0.10 %, delays up to 3.3 ps; dropped |
 | 13 | 30 and 40 ps step limit, sample 11 at code 0 | 0.003 and 0.14 % of duty for 9 and 21 % less CPU; dropped |
 | 14 | 11 ns after release at code 64 | kept, figures as in the table above |
+
+### Solver options and quiet starts
+
+The stepped deck now solves with KLU, and both decks skip the plain Newton solve of the operating
+point (`noopiter`). We also tried quiet starts and shorter records, and dropped them. In a quiet
+start hold is high from the operating point, .ic lines put trim and dcc's averaging and filter
+nodes (e1, ve, o1, vo) at vdd/2, and hold falls once the strobe's first edge has crossed the line
+and the averaging nodes follow the clocks. With the loop locked, every one of these nodes sits near
+mid-rail (trim within about 0.2 V of it under mismatch), so the loop starts from a small error
+instead of slewing from the rails, and it needs no earlier run.
+
+The later runs of 22 December were made with the unchanged tree (commit f087a12) in a second clone
+beside the new one, both at once, while another bench used the rest of the machine (load 4 to 7).
+Nominal: `signoff sim signoff/spodex.toml strobe --corner C --samples 0`, extracted line, ss and ff
+from 17:30 UTC and tt from 17:33 UTC.
+
+| corner | CPU s before, after | largest change of a figure |
+|---|---|---|
+| tt | 73.1, 67.7 | duty 0.0004 %, delay 0.001 ps, trim drift 0.0023 mV, supply 0.0003 mA, skew 0.020 ps, settle none |
+| ss | 61.1, 55.1 | none in the six printed digits |
+| ff | 82.1, 74.2 | none in the six printed digits |
+
+Mismatch samples: `signoff sim signoff/spodex.toml strobe --corner tt --samples 30 -j 2`, both
+trees from 17:15 UTC, two runs each at once instead of three so that the pair kept to four. The 30
+samples took 21.9 CPU minutes before (37.6 to 58.2 s a sample) and 21.5 after (36.8 to 50.3 s).
+Every sample passed the settling test in both. The duty moved by at most 0.003 % (sample 4, code
+127), the delay by at most 0.01 ps, the supply by at most 0.0006 mA, the skew by at most
+0.0014 ps and dcc_settle_ns not at all.
+
+KLU at the crossed corners: `signoff sim benches/crossed.toml strobe --corner C --samples 0` for
+both trees at once (17:37 to 17:42 UTC). Every operating point was found. At slow_cold and
+fast_hot_low both trees print the same figures, and at ff_wcs_passives and ss_bcs_passives both
+stop at code 0 with the same trend over the read window (0.236 and -0.121 %).
+
+simulate_code was also tried from a quiet start, released 2 ns after the strobe starts and read at
+18 ns. Each tree's own simulate_code ran at code 0 on the corner netlists of
+those runs (17:33 to 17:36 UTC). Below, the old figures are the cold start read at 22 ns and the new
+ones the quiet start.
+
+| corner | CPU s before, after | duty before, after (%) | delay before, after (ps) |
+|---|---|---|---|
+| tt | 33.5, 25.1 | 49.942, 49.945 | 805.21, 805.02 |
+| ss | 26.3, 21.1 | 50.128, 50.149 | 985.85, 985.94 |
+| ff | 34.6, 28.3 | 49.733, 49.731 | 689.98, 689.48 |
+
+At ss the cold read still moved 0.039 % over its window and the quiet one 0.007 %. Read on to 24 ns,
+the quiet start at ss stays between 50.148 and 50.153 %, so the 0.021 % between the two reads is
+mostly the cold start's own tail. The planted fault with dcc's filters swapped (`python3
+tests/faults/model_window.py` on a patched copy, 17:45 UTC) then no longer gave its narrowed
+window. From mid-rail the loop, whose feedback has the wrong sign, leaves its balance point only
+slowly, and its duty still moved 4.2 % over the window at 18 ns, so the bench stopped. From the
+cold start it runs to the rail, and with the final decks the same fault run read 28.50 % and lost
+0.424 UI of the window (17:53 UTC). simulate_code keeps the cold start. With `noopiter` alone its
+figures at tt, ss and ff agree with the unchanged tree's to within 1e-9 % and 1e-8 ps (17:52 UTC).
+
+Attempts 15 to 19 were scratch runs of spodex.strobe.cold_start on the headers and netlists of a
+`signoff sim` run of this bench (extracted line, 22 December 16:38 to 17:00 UTC), two at a time
+beside the unchanged tree's samples. Attempt 17 reads that tree's own waveforms.
+
+| attempt | change | result |
+|---|---|---|
+| 15 | quiet start of code 127 in a sample (hold until 4.2 ns, loop nodes at vdd/2), all 30 samples run to 22.2 ns | at 21.2 ns duty up to 0.037 % (sample 17) and supply up to 0.032 mA (sample 14) off the cold read, at 18.2 ns 10 samples off by more than 0.03 %; 20.3 to 29.5 CPU s for 22.2 ns; dropped |
+| 16 | quiet start of code 0 in a sample, released at 2.2 ns, samples 1 to 7 and 11 | at 14.2 ns within 0.019 % and 0.016 mA of the warm read, at 12.2 ns 4 of 8 off by more than 0.03 %; not taken further after 15 |
+| 17 | warm code 0 run read earlier (the unchanged tree's 30 warm waveforms read at 14 to 15.5 ns) | at 15 and 15.5 ns one sample's supply moved 0.022 and 0.020 mA, at 14 ns 6 samples were out; dropped |
+| 18 | strobe pads from a behavioural source with the same trapezoid, which sets no breakpoints, sample 1 cold at code 127 | 19 % fewer time points and 12 % less CPU, but the supply moved 0.16 mA, the duty 0.037 %, the delay 1.3 ps and the settling 1 ns; dropped |
+| 19 | KLU and `noopiter`, sample 2 cold at code 127, four runs at once | 24.2 s as before, 22.0 s with KLU, 21.8 s with `noopiter`, 20.1 s with both; operating point in 815 instead of 945 Newton iterations; figures the same in every printed digit |
+| 20 | KLU and `noopiter` in both decks, 30 samples and tt | sample 16 stopped, source stepping failed under KLU; the others moved the duty by at most 0.011 %; nominal tt 70.4 s against 86.0 s beside it; KLU dropped from the cold-start deck |
+| 21 | `noopiter` in both decks, KLU in the stepped deck | kept, tables above |
+| 22 | simulate_code from a quiet start, read at 18 ns | 19 to 25 % less CPU within 0.021 % and 0.5 ps, but the planted dcc fault stopped the bench instead of narrowing the window; dropped |
+
+KLU and `noopiter` take 7 to 10 % off the nominal run and about 2 % off a sample, which gets no
+KLU. The samples still cost about 43 s each, 21 to 22 minutes for the 30, against the 28 s a sample
+aimed at. The levers that would save more moved a figure past 0.03 % of duty or 0.02 mA of supply.
+A longer step limit or fewer breakpoints (attempts 13 and 18) change the integration, and a shorter
+record (attempts 15 and 17) reads the loop while it still rings, which it does for about 20 ns
+after it starts, whatever its start. We expect that only a hold which keeps trim at its running
+mean, or a path bias that settles faster after the strobe starts, would shorten the samples.
 
 ## Code steps while the strobe runs (DR10)
 
