@@ -45,7 +45,7 @@ trained on the model at the same corner, and every figure names its view.
 | delay line smallest step | at least 0 ps | 8.7 ps | 8.2 ps | 5.2 ps | extracted |
 | delay line largest step | at most 25 ps at ss | 24.5 ps | 23.5 ps | 23.6 ps | extracted |
 | sampler clock duty at codes 0, 64 and 127 | 47 to 53 % | 49.99 to 50.13 % | 50.17 to 50.38 % | 49.73 to 49.85 % | schematic, extracted line |
-| sampler clock duty, 30 mismatch samples, cold starts at codes 0 and 127 | 47 to 53 % | 48.51 to 50.86 % |  |  | schematic, extracted line |
+| sampler clock duty, 30 mismatch samples, a cold start at code 127 and code 0 from its loop state | 47 to 53 % | 48.51 to 50.86 % |  |  | schematic, extracted line |
 | trained window at an estimated 1e-12 | at least 0.35 UI by 150 mV | 0.963 UI, 599 mV | 0.953 UI, 558 mV | 0.971 UI, 642 mV | model, height up to the DAC's range |
 | the model's noise-free eye of the same bits | | 0.997 UI, 1200 mV | 0.990 UI, 1140 mV | 0.992 UI, 1260 mV | model |
 | jitter at the trained code and noise that the window assumes | above zero | 0.88 ps, 0.83 mV | 1.10 ps, 1.02 mV | 0.69 ps, 0.65 mV | from .noise, schematic, extracted line |
@@ -66,9 +66,10 @@ both samplers), with Gaussian jitter of the strobe path's .noise taken at the tr
 Gaussian noise of the sampler's .noise. Its height stops at the Vref DAC's range (0.30 to 0.90 V
 at tt), which is all the logic's scan can see, and the model bench fails where the window comes
 out wider or taller than its eye. Training took the same 33.4 us at every corner, because each
-tried code gets a fixed number of words. The mismatch samples start dcc cold at codes 0 and 127,
-one transient each with the samplers as their pin capacitance, while the runs at each corner step
-codes 0, 64 and 127 under hold with the 18 sampler instances.
+tried code gets a fixed number of words. Each mismatch sample starts dcc cold at code 127 and then
+runs code 0 from the loop state that code 127 left, one transient each with the samplers as their
+pin capacitance, while the runs at each corner step codes 0, 64 and 127 under hold with the 18
+sampler instances.
 
 The eye at the sampler input at tt is in doc/plots/eye_tt.png, drawn by `python3 -m spodex.plots
 eye` from the tt lane run of the CI run above, the model's bathtubs at tt in
