@@ -143,8 +143,11 @@ its case is listed in signoff/pending until the test exists.
        21 December at 14:48 UTC took 175 CPU minutes and 30.1 minutes. With the planted faults it
        took 209 CPU minutes and 40.5 minutes at 16:43 UTC. With the flow added and no block
        runs shared between benches, the CI run of 22 December at 01:32 UTC took 98.5 CPU
-       minutes and 17.2 minutes, but the mismatch samples exceed their 20 CPU minutes
-       (signoff/pending, samples_cpu).
+       minutes and 17.2 minutes. With KLU in the large decks, the Vref line as one dc sweep and
+       no plain Newton operating point in the strobe decks, the CI run of 22 December at
+       18:35 UTC took 96.7 CPU minutes and 18.4 minutes with every bench inside its budget, but
+       the mismatch samples took 20.4 CPU minutes in the release run an hour earlier, so they
+       have no margin (signoff/pending, samples_cpu).
      - Every command bench prints cpu_s, and the README carries the whole run's CPU and wall time.
    * - DR16
      - Starting dcc from a stored trim skips none of its settling, because the averaging nodes
@@ -152,8 +155,10 @@ its case is listed in signoff/pending until the test exists.
      - Risks duty_mismatch if duty is read early
      - A faster loop: dcc settles in 5.6 to 10.8 ns from a cold start (12 to 21 ns before), so
        every bench starts it cold and reads it only after it has settled. The lane compares bits
-       only after every period mean of the trim stays within 5 mV of its final value. Setting the
-       loop's state nodes with .ic did not shorten settling (see Design failures).
+       only after every period mean of the trim stays within 5 mV of its final value. Each
+       mismatch sample starts code 0 from the loop state that its cold start at code 127 left.
+       A start from mid-rail loop nodes under hold was tried and moved the samples' duty past
+       0.03 % (see Design failures).
      - The lane prints trim_settled_ns and trim_drift_mv, and the strobe bench the trim's drift
        over its read window, in the nominal runs and in each of the 30 mismatch samples.
    * - DR17

@@ -23,8 +23,8 @@ standard.
 
 ## Results
 
-The figures below come from the CI run on a clean clone of 118b6fc with ../shared beside it
-(`.ci/run`, started 2026-12-22 at 05:26 UTC), which ended in SIGNOFF PASS on both
+The figures below come from the CI run on a clean clone of 6abf551 with ../shared beside it
+(`.ci/run`, started 2026-12-22 at 18:35 UTC), which ended in SIGNOFF PASS on both
 configurations: signoff/spodex.toml with all 29 rows met at every corner they name and its three
 planted faults caught, and signoff/dline.toml with its row, DRC, LVS and its planted layout fault.
 Only SIGNOFF PASS is a sign-off. doc/datasheet.md and doc/budget.md were generated from that run's
@@ -44,7 +44,7 @@ trained on the model at the same corner, and every figure names its view.
 | delay line span | at least 600 ps at ff | 1993 ps | 2282 ps | 1803 ps | extracted |
 | delay line smallest step | at least 0 ps | 8.7 ps | 8.2 ps | 5.2 ps | extracted |
 | delay line largest step | at most 25 ps at ss | 24.5 ps | 23.5 ps | 23.6 ps | extracted |
-| sampler clock duty at codes 0, 64 and 127 | 47 to 53 % | 49.99 to 50.13 % | 50.17 to 50.38 % | 49.73 to 49.85 % | schematic, extracted line |
+| sampler clock duty at codes 0, 64 and 127 | 47 to 53 % | 49.99 to 50.13 % | 50.17 to 50.37 % | 49.73 to 49.85 % | schematic, extracted line |
 | sampler clock duty, 30 mismatch samples, a cold start at code 127 and code 0 from its loop state | 47 to 53 % | 48.51 to 50.86 % |  |  | schematic, extracted line |
 | trained window at an estimated 1e-12 | at least 0.35 UI by 150 mV | 0.963 UI, 599 mV | 0.953 UI, 558 mV | 0.971 UI, 642 mV | model, height up to the DAC's range |
 | the model's noise-free eye of the same bits | | 0.997 UI, 1200 mV | 0.990 UI, 1140 mV | 0.992 UI, 1260 mV | model |
@@ -83,9 +83,10 @@ ninths as in doc/budget.md.
 The rows that the specification holds on the extracted strobe path (delay line, duty and the slow
 corner's eye) are met on the extracted line at every corner. No row of the specification is open.
 What is still open is in signoff/pending, which CI prints, and lies outside the configurations'
-rows: the logic's cell count against the flow's budget (8,582 against 7,000), the model bench's
-and the mismatch samples' CPU budgets, the strobe bench at one crossed corner, and signoff
-extract's own netlist, which drops the gate-to-contact capacitance that the project's netlist
+rows: the logic's cell count against the flow's budget (8,582 against 7,000), the mismatch
+samples' CPU budget, which one of the two whole runs of this design missed, the strobe bench at two
+crossed corners, the delay line's largest step at one crossed corner, the DR10 run at ss, and
+signoff extract's own netlist, which drops the gate-to-contact capacitance that the project's netlist
 keeps. Recorded runs outside CI are in doc/crossed.md (`make crossed`, the crossed corners),
 doc/strobe.md (`make dr10`, code steps while the strobe runs) and doc/model.md (`make
 lane-quiet`, the lane with quiet aggressors against the model).
@@ -151,7 +152,9 @@ level 2, and p against n within 1.08 fF (`python3 -m spodex.layout` on the extra
 | | extracted | 1.87 pJ | 1.65 pJ | 2.11 pJ |
 | block area | drawn | 44,575 um2 | | |
 
-The extracted figures come from the CI run above. The schematic ones come from `signoff sim
+The extracted figures in this table come from the CI run of 21 December at 12:41 UTC, on the line
+and extraction of that day, which have changed since; the current line's span and steps are those
+of the Results table. The schematic ones come from `signoff sim
 --schematic` runs of the delay-line and strobe benches at each corner and of the lane at tt, made
 on the same circuits except the sampler, whose clock tail was then 0.5 um (0.2 fF less clock load).
 In those runs the extracted line cost about as much as its schematic: 203 against 192 CPU s for
@@ -212,43 +215,45 @@ tests/faults/ whose first lines say it is a deliberate test bug.
 The model fault's run fails once the window loses more than 0.06 UI, the loss that a duty at
 either limit of the duty row causes. The figures in the table come from runs of each fault on its
 own (`signoff run --only faults` on copies of the configurations, and `signoff sim` at each corner
-for the strobe fault). In the release runs above every fault was caught, in 206 s of wall time for
-the three of signoff/spodex.toml and 5 s for the layout one.
+for the strobe fault). In the CI run above every fault was caught, in 172 s of wall time for the
+three of signoff/spodex.toml and 4 s for the layout one.
 
-The release view was run on both configurations. `signoff run signoff/dline.toml --release`
-(22:42 UTC) and `signoff run signoff/spodex.toml --release` (from 00:24 UTC, 24.2 minutes of wall
-time) each ended in SIGNOFF PASS with nothing open, so no row stands at a release. The items on
-signoff/pending are the project's own budgets and crossed corners, which the configurations do not
-hold.
+The release view was run on both configurations on 22 December, on the decks of the CI run above.
+`signoff run signoff/dline.toml --release` (16:35 UTC) passed DRC, LVS, extraction, block_span and
+its layout fault in 41 s. `signoff run signoff/spodex.toml --release` (from 18:15 UTC, 16.1 minutes
+of wall time and 101.4 CPU minutes) met all 29 rows at every corner they name and caught its three
+faults in 144 s. Both ended in SIGNOFF PASS with nothing open, so no row stands at a release. The
+items on signoff/pending are the project's own budgets, crossed corners and one tool row, which the
+configurations do not hold.
 
 ## Cost of the sign-off
 
-| bench | what it runs | CPU a run |
+| bench | what it runs | CPU a run, budget |
 |---|---|---|
-| lane | its own block benches with a 32-tap table and the Vref settling deck, training, the transistor lane (85 ns) and the model's eye | 11.6 to 13.3 min |
-| model | its own TX, steps, sampler with its hysteresis and 16-sampler mismatch run, Vref settling, the full 128-code sweep, strobe path at code 0, jitter at code 0 and at the trained code, training in Verilator, window, scan | 9.0 to 10.1 min |
-| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 1.2 to 1.4 min a corner, 0.7 to 1.0 min a mismatch sample |
-| logic | 14 cases on the model and the reset test, no corners | 0.6 min |
-| flow | the stock OpenROAD flow on the logic, four routing threads, and the reports at slow and fast | 8.8 min |
+| lane | its own block benches with a 32-tap table and the Vref settling deck, training, the transistor lane (85 ns) and the model's eye | 10.6, 9.5 and 10.9 min at tt, ss and ff, budget 20 |
+| model | its own TX, steps, sampler with its hysteresis and 16-sampler mismatch run, Vref settling, the full 128-code sweep, strobe path at code 0, jitter at code 0 and at the trained code, training in Verilator, window, scan | 7.6, 7.2 and 8.1 min, budget 10 |
+| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 1.0, 0.9 and 1.1 min, budget 2 |
+| strobe, 30 mismatch samples at tt | a cold start at code 127 and code 0 from its loop state, each sample | 19.0 min in all (34 to 43 s a sample), budget 20 |
+| logic | 14 cases on the model and the reset test, no corners | 0.6 min, budget 3 |
+| flow | the stock OpenROAD flow on the logic (8,582 cells), four routing threads, and the reports at slow and fast | 8.1 min, budget 45 |
 
-These are the figures of the CI run on a clean clone of 118b6fc, started on 2026-12-22 at
-05:26 UTC (`CI=true bash .ci/run` with no HOME and ../shared beside the clone), with eight runs at
+These are the figures of the CI run on a clean clone of 6abf551, started on 2026-12-22 at
+18:35 UTC (`CI=true bash .ci/run` with no HOME and ../shared beside the clone), with eight runs at
 a time on 8 cores and nothing else on the machine. Both configurations ended in SIGNOFF PASS
 there. No bench reads another's runs: the lane and model benches each simulate the block decks
-that their rows stand on. The 30 mismatch samples took 24.1 CPU minutes in all, the rows of
-signoff/spodex.toml 14.9 minutes of wall time and its planted faults 3.3 more, and the unit tests
-2.9 minutes. The whole `.ci/run` took 21.7 minutes and 117.4 CPU minutes (115.5 user, 1.9
-system), inside the 30 minutes and 200 CPU minutes that the project allows. The lane and strobe
-benches are inside the architecture's budgets (20 and 2 CPU minutes a corner), but the model bench
-took 10.1 CPU minutes at ff against its 10 and the 30 mismatch samples 24.1 against their 20, so
-model_cpu and samples_cpu are on the pending list. The CI run on a clean clone of 74de8b9 (from
-05:55 UTC, which changed only docs, the committed tt parameters and one shared function of the
-sampler bench) gave every value the same and ended in SIGNOFF PASS on both configurations, in 23.1
-minutes and 125.5 CPU minutes. Its benches cost 6 to 52 % more on the same decks (model 10.3 to
-11.8 CPU minutes, strobe 1.2 to 2.1, the 30 samples 24.9), so strobe_cpu is listed as well. The StrongARM sampler's mismatch and
-hysteresis runs (about 26 CPU s a corner), the Vref settling deck (39 to 46 s) and the jitter at
-the trained code (17 to 18 s) came in with this run, and the delay line is slower on its honest
-extraction.
+that their rows stand on. The rows of signoff/spodex.toml took 12.3 minutes of wall time and its
+planted faults 2.9 more, and the unit tests 2.7 minutes. The whole `.ci/run` took 18.4 minutes and
+96.7 CPU minutes (95.0 user, 1.7 system), inside the 30 minutes and 200 CPU minutes that the
+project allows, and every bench was inside its budget.
+
+The same benches cost more in the release run of signoff/spodex.toml an hour earlier on the same
+decks (18:15 UTC): lane 11.6, 11.0 and 12.3 minutes, model 8.8, 8.3 and 9.1, strobe 1.5, 1.2 and
+1.3, logic 0.6 and flow 8.6, all inside their budgets, but the 30 samples took 20.4 minutes against
+their 20. The figure follows the machine's load by up to a tenth between runs, and the samples have
+no margin, so samples_cpu stays on the pending list. Each sample is two short transients whose
+length is set by dcc's own settling: the loop rings for about 20 ns after a cold start, and under
+mismatch trim settles up to 0.22 V apart at codes 0 and 127, so the second run must resettle too
+(doc/strobe.md, Solver options and quiet starts).
 
 What was done about it, each step measured on its own:
 
@@ -260,7 +265,8 @@ What was done about it, each step measured on its own:
 | trtol=14 in the lane, trapezoidal integration in the TX and steps decks, two-period holds for fine-cap codes in the sweep | lane time points 17 % fewer, TX 36 % and steps 27 % cheaper, sweep 386 to 297 ns |
 | mismatch samples on lumped sampler loads at a 20 ps step limit | 77 to 110 instead of 152 to 180 CPU s a sample, duty within 0.07 % on the sample compared |
 | the Vref line as one dc sweep, KLU in the sampler timing, Vref settling and sweep decks, a 24 ns Vref step hold, source stepping in the TX deck, only the written vectors kept in the sweep | model bench 6 to 13 % cheaper at the three corners in runs side by side with f087a12, every figure within 0.5 ps, 0.1 % or 0.5 mV (Design failures, Bench cost) |
-| tried and dropped: tmax 20 ps or trapezoidal integration in the lane, KLU, gear, looser reltol, shorter reads | edges moved by up to 6.7 ps, or no gain (doc/failures.md) |
+| KLU and no plain Newton operating point in the strobe bench's stepped deck, no plain Newton operating point in its cold-start deck | nominal strobe bench 7 to 10 % cheaper, samples 2 %, duty within 0.003 % (doc/strobe.md) |
+| tried and dropped: tmax 20 ps or trapezoidal integration in the lane, KLU in the lane and the cold-start deck, gear, looser reltol or trtol, shorter reads and holds, strobe sources without breakpoints, a quiet dcc start | edges moved by up to 6.7 ps, a figure moved past its tolerance, an operating point was lost, or no gain (doc/failures.md, doc/strobe.md) |
 
 Most of what is left is device evaluation in the 33 running taps, the 18 sampler loads and the
 static Vref ladder, and the strobe bench's 16 ns wait after each release of hold (doc/strobe.md).

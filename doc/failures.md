@@ -443,6 +443,12 @@ for 20 ns after the loop starts, whatever its start, and the path's supply curre
 by 0.02 to 0.05 mA over the same time. The warm code 0 run cannot be cut either: read at 15 ns
 instead of 16 ns, one sample's supply moved 0.022 mA. Both were dropped (Strobe receive path bench, Cost).
 
+**The mismatch samples have no margin on their budget.** The 30 samples took 19.0 CPU minutes in
+the CI run on a clean clone of 6abf551 (22 December 18:35 UTC) and 20.4 in the release run of the
+same decks an hour earlier, against their 20. Nothing in the decks shortens them without moving a
+figure, so the margin has to come from dcc itself, a loop that settles faster after a cold start
+or a hold that keeps trim at its running mean. Not done yet (signoff/pending, samples_cpu).
+
 **A quiet start hid the planted dcc fault.** In simulate_code a quiet start read at 18 ns cost 19
 to 25 % less than the cold start read at 22 ns, within 0.021 % of duty and 0.5 ps of delay at tt,
 ss and ff. With dcc's filters swapped, though, the loop's feedback has the wrong sign and leaves
@@ -454,8 +460,9 @@ the faulty loop runs straight to its rail and reads 28.50 %. simulate_code keeps
 **The nominal bench stays near its budget.** With 11 ns after the step to 64 the run simulates
 63.2 ns. With KLU in the stepped deck and the plain Newton solve of the operating point skipped,
 it took 55.1 to 74.2 CPU s at ss, tt and ff beside 61.1 to 82.1 s for the unchanged tree, with the
-same figures (22 December 17:30 to 17:35 UTC). That is under the 80 s aimed at here, but CI's own
-figure is still to be seen. The 16 ns after the step to 127 are set by ss, where the duty still
+same figures (22 December 17:30 to 17:35 UTC). In the CI run on a clean clone of 6abf551 (18:35
+UTC) it took 62.7, 52.1 and 66.0 CPU s at tt, ss and ff, and 93.0, 74.9 and 76.0 s in the release
+run of the same decks from 18:15 UTC, inside its 2 CPU minutes in both. The 16 ns after the step to 127 are set by ss, where the duty still
 rings by 0.05 % 16 ns after release, and a longer step limit moves the figures.
 
 ## Crossed corners
