@@ -178,6 +178,31 @@ was matched to the odd branch's first inverter (2.7/1.5 ps).
 singular inner node of a dcc rppd. The strobe bench sets rshunt to 1e12 ohm, about 1 pA of leak
 per node.
 
+**The duty loop rings because it is fast for its own lag.** We ran cold starts of dqs_path at
+code 127 outside the bench, on the header and cells of a `signoff sim` run of the strobe bench
+(extracted line, lumped sampler loads, 20 ps step, 22 December 20:10 to 21:30 UTC), with dcc's
+subcircuit swapped for each variant. Driven alone by ideal clocks, dcc answers a 1 % duty step
+with 1.9 uA at its output, 36, 83 and 97 % of it one, two and three periods after the step. A
+20 mV step of a fixed trim moves the duty by 0.83 % within one period. The loop therefore closes
+at about 0.8 per ns against about 1 ns of lag in the detector, and it rings with a period near
+10 ns, which is what the cold starts show. It rings the same way with an ideal fixed ibias, so the
+bias line is not the cause. The mirror's diode node is the slowest part of that lag, and a mirror
+with a third of the gate area damps the loop (second row below).
+
+| dcc | within 0.03 % of its late value from (tt, ss) | ff_wcs_passives | tt sample 16, and sigma of the 30 samples, at code 127 |
+|---|---|---|---|
+| as drawn (6u/1u mirror, 96 fF) | 20 ns, 26 ns | rings by 0.1 % at 28 ns | 50.85 %, 0.58 % |
+| 4u/0.5u mirror, 150 fF | 11 ns, 17.5 ns | within 0.05 % from 18 ns, code 0 within 0.01 % from 13 ns | 51.48 %, 0.78 % |
+| 6u/0.7u, 8u/0.5u or 12u/0.5u mirror, 120 to 216 fF | 13 to 17 ns, still moving at 22 ns | rings by 0.1 to 0.35 % at 16 to 20 ns | 50.55 to 50.88 % |
+| twice the tail current, 96 to 294 fF | slower, or ringing | rings by up to 1.2 % at 14 to 20 ns | 51.1 to 51.8 %, still falling at 19 ns |
+| three OTAs in parallel, 4u/0.5u mirror, 450 fF | 15 ns, 18.5 ns | rings by 0.3 % at 16 ns | 51.70 % |
+
+Mirrors narrower than 4 um at 0.4 to 0.7 um moved the lock point at tt by 1 to 3.3 % of duty,
+because their diode node sits far below trim. Only the fast 4u/0.5u mirror damps the loop at ff_wcs_passives, and with it the samples' duty
+spread grew by a third. Three OTAs in parallel did not bring sample 16 back, so the extra spread
+does not look like the OTA's own mismatch. The drawn dcc stays, and the samples keep their reads. A faster loop needs a
+detector whose gain and lag move less over the corners.
+
 ## Strobe delay line
 
 **The operating point came out NaN.** The rppd bodies on sub! became a floating node local to
@@ -588,6 +613,11 @@ the same deck measured trtol=14 at 6 to 8 % less, with code 119 moved by 0.54 ps
 ps, and gear with codes moved by 17 ps. The sweep's holds stay as they are, because the first
 output edge after a fine-cap change reads up to 12 ps off with 0.5 to 0.75 ns of hold and under 0.5
 ps only from 1 ns on.
+
+**A 30 ps step limit moved the samples' duty by up to 0.11 %.** The 30 cold starts at code 127,
+read at 21 ns outside the bench (22 December 21:00 UTC, eight at a time), took 14 % less CPU at
+30 ps than at 20 ps, but 12 of them moved by more than 0.03 % and sample 2 by 0.11 %, because the
+loop still rings at 21 ns and carries the integration's differences. Dropped.
 
 ## Planted faults
 
