@@ -181,12 +181,13 @@ its case is listed in signoff/pending until the test exists.
      - The leaf schematics are grids of devices joined by net labels, not drawn circuits.
      - Review and maintenance
      - Every leaf is drawn in its topology and joined by wires, with labels for ports and long
-       nets. rx_vref is written by xschem/gen_rx_vref.py.
+       nets. rx_vref's 63 ladder units are one instance array between bus labels.
      - A device-by-device comparison of each redrawn leaf's netlist, at the sizes it had, with
        the one it replaced: no device differed in any of the sixteen. Later size changes in
        rx_sampler, cml_buf and cml_fine, and the removed wire loads, came as changes of their
-       own. tests/test_schematics.py checks that rx_vref's
-       sheet is its generator's output.
+       own. rx_vref's sheet replaced the script that wrote it with its netlist unchanged, and
+       tests/test_schematics.py checks the built netlist's ladder chain and that each code
+       joins vref to its own tap.
    * - DR20
      - dcc settled in 26.6 ns with ff devices and wcs passives at -40 C, past the lane's 25 ns
        settling window.

@@ -288,7 +288,7 @@ simulate its extraction. The levels above are hand-written SPICE.
 | tx_drv | leaf | unterminated push-pull driver, 40 ohm each way at tt |
 | dqs_drv | leaf | the DQ predriver and driver drawn twice, fed in tx_dqs by two replica ser_mux2 of ser8's last stage |
 | rx_sampler | leaf | complementary-input StrongARM: NMOS and PMOS input pairs sum into one regenerative latch, so that any Vref from 0.30 to 0.90 V resolves; every internal node is reset in the low phase, and an SR latch holds q for the strobe period |
-| rx_vref | leaf | 64-segment rppd ladder 2.8 um wide (81 uA at tt) with a tree of 6 um transmission gates driven by its own code inverters, 0.30 to 0.90 V at 1.2 V, 2.7 pF of cap_cmim; written by xschem/gen_rx_vref.py |
+| rx_vref | leaf | rppd ladder 2.8 um wide (81 uA at tt), 63 equal units between the 64 taps drawn as one instance array and 31.5 units at each end, with a tree of 6 um transmission gates driven by its own code inverters, 0.30 to 0.90 V at 1.2 V, 2.7 pF of cap_cmim |
 | cml_bias | leaf | replica-biased tail line for every CML stage, so the swing tracks the rppd loads |
 | dqs_rx | leaf | CML receiver with rppd dividers from each pad, input common mode near 0.9 V |
 | cml_buf | leaf | rppd-loaded CML buffer, 0.2 mA tail, 0.5 to 0.56 V swing a side |
