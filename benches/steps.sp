@@ -22,7 +22,7 @@ xtx d7 d6 d5 d4 d3 d2 d1 d0 ck250 ck500 ck1g dq_pad vdd_txdq 0 tx_dq
 xchan agg1_pad dq_pad agg2_pad agg1_rx dq_rx agg2_rx 0 chan_4mm
 
 * even and odd samplers as the far-end load, clocks held low so they sit in reset, and Vref
-* from a source, since the DAC's 64 segments would double the run for a static node
+* from a source, since the DAC's ladder would double the run for a static node
 vclk clk_s 0 0
 rclke clk_s clk_e 1k
 rclko clk_s clk_o 1k
