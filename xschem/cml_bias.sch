@@ -204,3 +204,36 @@ N 200 900 1120 900 {}
 N 1120 900 1700 900 {}
 N 1700 900 2540 900 {}
 N 2540 900 2880 900 {}
+C {sg13g2_pr/cap_cpara.sym} 2960 320 0 0 {name=CWibias model=cparasitic C=22f spiceprefix=X}
+C {lab_pin.sym} 2960 350 0 0 {name=l37 lab=vss}
+N 2960 260 2960 290 {}
+T {wire: about 150 um of Metal3 to dqs_rx and the line's bias pin,
+0.15 fF/um. The line's own spine is in its extraction.} 2975 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 160 2 0 {name=CWpg model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 2000 130 0 0 {name=l38 lab=vss}
+N 2000 210 2000 190 {}
+T {wire: about 40 um of Metal2 to C1, M15 and M17} 2020 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 590 0 0 {name=CWnb model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 400 620 0 0 {name=l39 lab=vss}
+N 400 520 400 560 {}
+T {wire: about 30 um of Metal2 to the OTA tail} 420 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 250 2 0 {name=CWref model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 800 220 0 0 {name=l40 lab=vss}
+N 800 300 800 280 {}
+T {wire: about 20 um of Metal2, matched to u} 820 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1320 460 0 0 {name=CWu model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1320 490 0 0 {name=l41 lab=vss}
+N 1320 400 1320 430 {}
+T {wire: as ref} 1335 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1080 260 0 0 {name=CWda model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1080 290 0 0 {name=l42 lab=vss}
+N 1080 200 1080 230 {}
+T {wire: about 15 um of Metal1} 1090 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1520 600 0 0 {name=CWx model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1520 630 0 0 {name=l43 lab=vss}
+N 1520 540 1520 570 {}
+T {wire: about 15 um of Metal2 across the replica resistors} 1530 650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -240 320 0 0 {name=CWenb model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} -240 350 0 0 {name=l44 lab=vss}
+N -240 260 -240 290 {}
+T {wire: about 60 um of Metal2 to M3, M5 and the pull-down M11} -220 370 0 0 0.2 0.2 {}
