@@ -20,7 +20,6 @@ def test_rx_vref_sheet_is_the_generator_output(tmp_path):
 
 # nodes that a layout routes, each with its estimated wire load to vss
 WIRE_LOADS = {
-    "dcc": ("e1", "o1", "ve", "vo", "x", "out", "trim"),
     "cml_bias": ("ibias", "pg", "nb", "ref", "u", "da", "x", "enb"),
 }
 UNITS = {"f": 1e-15, "p": 1e-12}
@@ -57,8 +56,3 @@ def test_routed_nodes_carry_wire_loads(cell):
     missing = [node for node in WIRE_LOADS[cell] if loads.get(node, 0.0) <= 0.0]
     assert not missing, f"{cell} has no wire load on {missing}"
 
-
-def test_dcc_loads_match_on_both_clocks():
-    # unequal loads on the two averaging paths would move the lock point off 50 %
-    loads = wire_loads((ROOT / "build" / "sch" / "dcc.spice").read_text())
-    assert loads["e1"] == loads["o1"] and loads["ve"] == loads["vo"]

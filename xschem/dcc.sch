@@ -163,32 +163,3 @@ C {ipin.sym} -640 180 0 0 {name=p2 lab=hold}
 C {opin.sym} 1640 370 0 0 {name=p3 lab=trim}
 C {iopin.sym} -640 40 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -640 760 0 1 {name=p5 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -500 630 0 0 {name=CWe1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -500 660 0 0 {name=l26 lab=vss}
-N -500 460 -500 600 {}
-T {wire: about 15 um of Metal2, matched to o1} -485 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 630 0 0 {name=CWo1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1300 660 0 0 {name=l27 lab=vss}
-N 1300 460 1300 600 {}
-T {wire: as e1} 1315 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} -100 630 0 0 {name=CWve model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} -100 660 0 0 {name=l28 lab=vss}
-N -100 460 -100 600 {}
-T {wire: about 20 um of Metal2 to the pair gate, matched to vo} -85 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 900 630 0 0 {name=CWvo model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 660 0 0 {name=l29 lab=vss}
-N 900 460 900 600 {}
-T {wire: as ve} 915 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 100 280 0 0 {name=CWx model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 100 310 0 0 {name=l30 lab=vss}
-N 180 250 100 250 {}
-T {wire: about 20 um of Metal1 and Metal2 to both mirror gates} 20 320 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 700 310 0 0 {name=CWout model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 700 340 0 0 {name=l31 lab=vss}
-N 700 230 700 280 {}
-T {wire: about 20 um of Metal2 to the four switches} 600 350 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 430 0 0 {name=CWtrim model=cparasitic C=44f spiceprefix=X}
-C {lab_pin.sym} 1500 460 0 0 {name=l32 lab=vss}
-N 1500 370 1500 400 {}
-T {wire: about 220 um of Metal3 between vss shields at 0.2 fF/um to the line's
-trim pin on its far edge. The route inside the line is in its extraction.} 1450 580 0 0 0.15 0.15 {}

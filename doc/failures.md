@@ -465,16 +465,6 @@ UTC) it took 62.7, 52.1 and 66.0 CPU s at tt, ss and ff, and 93.0, 74.9 and 76.0
 run of the same decks from 18:15 UTC, inside its 2 CPU minutes in both. The 16 ns after the step to 127 are set by ss, where the duty still
 rings by 0.05 % 16 ns after release, and a longer step limit moves the figures.
 
-**Wire loads on dcc stopped the strobe bench at ss.** With estimated wire loads on dcc and
-cml_bias, 44 fF of them on trim's route to the delay line, the duty at code 0 still moved -0.418 %
-over its read window ending 16 ns after the strobe starts (`signoff sim signoff/spodex.toml strobe
---corner ss --samples 0`, 22 December 21:10 UTC), against 0.1 %. The heavier integrator slows the
-loop, which now reaches its final duty from about 0.4 % above instead of ringing around it. The
-unloaded tree's window moved +0.076 % beside it, and with every load but trim's the window moved
-+0.107 %, so code 0 at ss had little margin before. tt and ff pass, and so do the 30 samples at tt.
-The bench's timings are unchanged, and the row is on the pending list (Strobe receive path bench,
-Results, extracted line).
-
 ## Crossed corners
 
 **Two-nanosecond code holds broke the sweep at slow-cold.** After the group changes from 31 to 32

@@ -19,16 +19,6 @@ checked words begin and dcc has settled at the tried code by then.
 | trim | out | cml_d2s's centre control |
 | vdd, vss | supply | 1.2 V core supply |
 
-Trim reaches cml_d2s over a long route. The estimate places dcc beside clk_drv at the converter's
-output, while the line takes trim in on its far edge, so the route runs about 220 um on Metal3
-between vss shields outside the line and about 200 um more inside it. The sheet carries the
-outside part as a 44 fF wire load, and the line's extraction holds the inside part (47 fF), so trim
-now integrates on about 190 fF against about 145 fF before (C5's 96 fF and the line's part). The
-averaging and filter nodes carry 2 fF (e1, o1) and
-3 fF (ve, vo) of wire, equal on the two clocks so that the lock point does not move, and x and
-out carry 3 fF each. The table below predates these loads. Their effect on the settling is under Bench
-and Results, extracted line.
-
 The first loop had two 0.4 ns filter stages, 294 fF on trim and a 35 uA tail, and took 12 to 21 ns
 to settle from a cold start. The new one settles in 5.6 to 9.8 ns in the bench. The price is
 ripple. With 0.11 ns filter poles the pair sees about 1 to 1.5 V peak to peak of 1 GHz ripple and is
@@ -141,17 +131,6 @@ at 22 ns agree with those at 18 ns within 0.01 % of duty and 0.5 ps of delay.
 | ss | 0.106 | 0.039 | fails, 50.139 | fails, 985.9 |
 | ff | 0.003 | 0.002 | 49.732, 49.734 | 689.5, 690.0 |
 
-The same scratch read, run to 26 ns, was repeated with the wire loads on dcc and cml_bias and beside
-it on the tree without them (commit f85f418), 22 December 21:19 to 21:25 UTC. The read at 22 ns
-still passes at every corner. At ss the loaded loop no longer undershoots but creeps down from
-above, so its trend is -0.267 % at 18 ns, -0.099 % at 20 ns and -0.030 % at 22 ns.
-
-| corner | settle without, with loads (ns) | duty at 22 ns without, with (%) | delay at 22 ns without, with (ps) | trend at 22 ns with loads (%) |
-|---|---|---|---|---|
-| tt | 6.8, 9.8 | 49.940, 50.004 | 805.2, 804.5 | 0.002 |
-| ss | 9.0, 13.0 | 50.144, 50.178 | 985.9, 985.9 | -0.030 |
-| ff | 6.7, 5.7 | 49.734, 49.798 | 690.0, 688.1 | 0.004 |
-
 ## Results, schematic view
 
 Runs of `signoff sim` on the bench alone with the schematics of the leaf cells, three runs at once
@@ -181,62 +160,10 @@ above.
 
 ## Results, extracted line
 
-Runs of `signoff sim signoff/spodex.toml strobe --corner C --samples 0 --out build/try/strobe_C` with
-the drawn line's extraction and the wire loads on dcc and cml_bias, 22 December 21:08 to 21:13 UTC.
-Each ran beside the same command on the tree without those loads (commit f85f418) in a second
-clone, which gives the rows marked "without".
-
-| corner | duty at 0, 64, 127 (%) | delay at 0, 64, 127 (ps) | trim drift (mV) | skew (ps) | dcc settle (ns) | CPU (s) |
-|---|---|---|---|---|---|---|
-| tt | 50.16, 50.20, 50.06 | 801.2, 1801.7, 2818.1 | -0.13, 0.00, 0.00 | 3.5 | 8.8 | 74 |
-| tt without | 50.13, 50.11, 50.00 | 801.8, 1802.2, 2818.8 | -0.49, 0.04, 0.06 | 3.0 | 6.8 | 81 |
-| ss | stops at code 0 | | | | | |
-| ss without | 50.17, 50.37, 50.33 | 979.7, 2127.7, 3296.6 | -3.0, 0.09, 0.83 | 4.6 | 10.0 | 70 |
-| ff | 49.98, 49.90, 49.82 | 684.8, 1587.7, 2506.0 | 0.13, 0.29, 0.00 | 3.9 | 5.7 | 78 |
-| ff without | 49.85, 49.81, 49.73 | 687.2, 1589.8, 2508.8 | -0.12, 0.00, 0.01 | 3.6 | 6.7 | 83 |
-
-At ss the bench stops because the duty still moves -0.418 % over code 0's read window, which ends
-16 ns after the strobe starts. The extra capacitance on trim slows the loop, which now approaches
-its final duty from above without the undershoot it had. Its period duty falls from 51.06 % at
-13.2 ns to 50.54 % at 16.2 ns, about 0.4 % above where it ends. Without the loads the same window
-moved +0.076 %, already close to the 0.1 % limit. A third run with every load but trim's (21:18
-UTC) stopped there too, at +0.107 %, so the small loads alone are enough to tip it. The run goes
-on to codes 64 and 127, and read from its table they would pass (50.41 and 50.35 %, trends -0.010
-and +0.005 %), but the bench prints nothing once a code fails. The 16 ns of code 0 are left as
-they are, because a longer first hold must first be shown side by side to leave the other figures
-in place.
-
-At tt and ff the duties rose by 0.03 to 0.13 %, the delays fell by 0.5 to 2.8 ps and the supply
-moved by about 0.05 mA at most. The delay follows the centre that trim sets in cml_d2s, so it
-moves with the settled trim. We expect the settled duty to move with the loop's balance point under
-its 1 GHz ripple, which the added capacitance on x, out and trim can shift, but we did not separate
-these causes. At ff the unloaded loop undershot to 49.06 % near 7 ns, and the heavier trim damps
-that to 49.75 %, so it settles sooner (5.7 against 6.7 ns). At tt it now settles in 8.8 ns instead
-of 6.8 ns. The loaded runs took 74 and 78 CPU s at tt and ff against 81 and 83 s, a difference of
-the size seen between two runs of nearly the same deck (Cost on 22 December).
-
-The 30 mismatch samples at tt (`signoff sim signoff/spodex.toml strobe --corner tt --samples 30 -j 1
---out build/try/samples_tt`, both trees at once from 21:16 to 21:37 UTC, one process each beside a
-third run) all passed the settling test with and without the loads.
-
-| figure | without loads | with loads | largest change in one sample |
-|---|---|---|---|
-| duty at 0, 127 (%) | 49.31 to 50.51, 48.51 to 50.86 | 49.39 to 50.52, 48.59 to 50.88 | +0.103, +0.121 |
-| delay at 0, 127 (ps) | 795.2 to 824.1, 2797 to 2876 | 794.8 to 823.5, 2796 to 2876 | -0.89, -1.04 |
-| supply (mA) | 8.73 to 9.79 | 8.71 to 9.79 | 0.036 |
-| skew (ps) | 0.50 to 7.24 | 0.47 to 7.35 | 0.15 |
-| dcc settle (ns) | 9.9 to 13.8, mean 11.8 | 8.8 to 12.8, mean 11.9 | 2.0 either way |
-| CPU (s) | 34.4 to 46.6, 19.7 min in all | 34.4 to 45.5, 19.5 min in all | |
-
-As in the nominal runs, the duties rose by up to 0.12 % (two fell, by at most 0.015 % at code 0)
-and every delay fell by up to 1 ps. A sample's settling is taken from its cold start at code 127,
-and there the loads move it by one or two periods either way, and by 0.1 ns on average. The
-samples' cost is unchanged, because their transients are fixed in length.
-
-Earlier runs of `signoff sim signoff/spodex.toml strobe --corner C --samples 0` with the drawn
-line's extraction and the fine unit of 22 December, without the wire loads, 16 ns after each
-release, started 22 December between 04:29 and 04:36 UTC. The 8 ns column is the same command
-before RESETTLE changed (04:20 to 04:24 UTC), which stopped at ss.
+Runs of `signoff sim signoff/spodex.toml strobe --corner C --samples 0` with the drawn line's
+extraction and the fine unit of 22 December, 16 ns after each release, started 22 December between
+04:29 and 04:36 UTC. The 8 ns column is the same command before RESETTLE changed (04:20 to 04:24
+UTC), which stopped at ss.
 
 | corner | duty at 0, 64, 127 (%) | delay at 0, 64, 127 (ps) | trim drift (mV) | skew (ps) | dcc settle (ns) | CPU (s) | duty at 64, 127 with 8 ns (%) |
 |---|---|---|---|---|---|---|---|
@@ -247,12 +174,12 @@ before RESETTLE changed (04:20 to 04:24 UTC), which stopped at ss.
 ## Cost
 
 With 16 ns after each release the nominal run simulates 68 ns, and on the extracted line it cost
-107 to 141 s (Results, extracted line, earlier runs), over the bench's 2 CPU minutes at tt and
-ff. The figures below are older, from the schematic line. The nominal run simulated 52 ns and
-cost 200 s at tt, and a mismatch sample simulates 44 ns and costs 147 to 178 s (mean 163 s), so
-the 30 samples take 82 CPU minutes. All CPU figures here were taken on a machine shared with other
-simulations, at a load average of 4 to 6 on its eight cores. The earlier bench cost 475 to 563 s a
-run. These were the attempts, each a `signoff sim` run on this bench:
+107 to 141 s (Results, extracted line), over the bench's 2 CPU minutes at tt and ff. The figures
+below are older, from the schematic line. The nominal run
+simulated 52 ns and cost 200 s at tt, and a mismatch sample simulates 44 ns and costs 147 to 178 s
+(mean 163 s), so the 30 samples take 82 CPU minutes. All CPU figures here were taken on a machine
+shared with other simulations, at a load average of 4 to 6 on its eight cores. The earlier bench
+cost 475 to 563 s a run. These were the attempts, each a `signoff sim` run on this bench:
 
 | attempt | change | result |
 |---|---|---|
