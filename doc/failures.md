@@ -203,6 +203,18 @@ spread grew by a third. Three OTAs in parallel did not bring sample 16 back, so 
 does not look like the OTA's own mismatch. The drawn dcc stays, and the samples keep their reads. A faster loop needs a
 detector whose gain and lag move less over the corners.
 
+**With wire loads dcc found no integrator that suits every bench.** We put estimated loads on
+dcc (2 to 3 fF on e1, o1, ve, vo, x and out, and 44 fF on trim's route of about 220 um of Metal3 to
+the line's trim pin, on top of the 47 fF of trim route inside the line's extraction) and ran the
+strobe bench (`signoff sim signoff/spodex.toml strobe`, 22 December 21:08 to 22:00 UTC). With the
+drawn 96 fF integrator the loop was too slow at ss, where the duty at code 0 still moved -0.418 %
+over its window (+0.076 % without the loads), and with every load but trim's it moved +0.107 %.
+With 55 fF, which keeps the unloaded loop gain, ss, tt and ff passed, but three of the 30 tt samples
+still rang at code 127 (+0.11 to +0.13 % over the window at 21.2 ns). With 75 fF ss stopped again
+(-0.169 %). The loads on cml_bias alone changed nothing that the settling test sees (ss and all 30
+samples passed, 21:45 to 21:58 UTC). dcc goes without its loads until it is redesigned for a gain
+that moves less over the corners, and the row stands on the pending list.
+
 ## Strobe delay line
 
 **The operating point came out NaN.** The rppd bodies on sub! became a floating node local to
