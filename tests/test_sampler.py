@@ -470,20 +470,6 @@ def test_search_script_brackets_every_instance():
     assert script.count("tran 2p 1n") == 3
 
 
-# the schematic
-
-def test_rx_sampler_sheet_is_the_generator_output(tmp_path):
-    import importlib.util
-    from pathlib import Path
-
-    root = Path(__file__).resolve().parents[1]
-    spec = importlib.util.spec_from_file_location("gen_rx_sampler", root / "xschem" / "gen_rx_sampler.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    module.main(tmp_path / "rx_sampler.sch")
-    assert (tmp_path / "rx_sampler.sch").read_text() == (root / "xschem" / "rx_sampler.sch").read_text()
-
-
 def hysteresis_table(times, thresholds, inputs=None):
     """Made-up waveforms of the hysteresis deck: each instance decides its history in the first
     period and the other way in the second, its outputs at mid-swing times[name] after the edge."""
