@@ -569,3 +569,24 @@ def test_hold_input_swings_after_each_edge():
         level_at = lambda when: np.interp(when, times, [level for _, level in points])
         assert (level_at(edge) > sampler.HOLD_REF) == bool(wanted)
         assert (level_at(edge + 0.4 * sampler.PERIOD) > sampler.HOLD_REF) != bool(wanted)
+
+
+# the schematic's wire loads
+
+SAMPLER_NODES = ("oa", "ob", "pa", "pb", "tp", "tn", "set", "clr", "setb", "clrb", "q", "qb")
+
+
+def test_every_internal_node_of_the_sampler_carries_a_wire_load():
+    from pathlib import Path
+
+    netlist = Path(__file__).resolve().parents[1] / "build" / "sch" / "rx_sampler.spice"
+    assert netlist.exists(), "build/sch/rx_sampler.spice is missing: run make netlists"
+    loads = {}
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 5 and fields[3] == "cparasitic":
+            assert fields[2] == "vss", line
+            loads.setdefault(fields[1], []).append(float(fields[4].removeprefix("C=").removesuffix("f")))
+    for node in SAMPLER_NODES:
+        assert len(loads.get(node, [])) == 1, f"{node} carries {len(loads.get(node, []))} wire loads"
+        assert 0.5 <= loads[node][0] <= 5, f"{node}: {loads[node][0]} fF"

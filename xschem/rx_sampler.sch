@@ -322,3 +322,61 @@ N 2560 -20 2560 -140 {}
 N 2560 -140 2520 -140 {}
 N 2560 -20 2620 -20 {}
 C {lab_pin.sym} 2620 -20 0 1 {name=l108 lab=qb}
+T {estimated wire loads, Metal1 and Metal2 at about 0.13 fF/um} -700 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -700 420 0 0 {name=Coa model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -700 390 0 0 {name=l109 lab=oa}
+C {lab_pin.sym} -700 450 0 0 {name=l110 lab=vss}
+T {about 15 um of Metal2:
+latch, resets, load, the
+other side's gates, detector} -690 470 0 0 0.1 0.1 {}
+C {sg13g2_pr/cap_cpara.sym} -460 420 0 0 {name=Cob model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -460 390 0 0 {name=l111 lab=ob}
+C {lab_pin.sym} -460 450 0 0 {name=l112 lab=vss}
+T {as oa} -450 470 0 0 0.1 0.1 {}
+C {sg13g2_pr/cap_cpara.sym} -220 420 0 0 {name=Cpa model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -220 390 0 0 {name=l113 lab=pa}
+C {lab_pin.sym} -220 450 0 0 {name=l114 lab=vss}
+T {about 15 um of Metal1 and
+Metal2: the pmos pair sits
+in its own well} -210 470 0 0 0.1 0.1 {}
+C {sg13g2_pr/cap_cpara.sym} 20 420 0 0 {name=Cpb model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 20 390 0 0 {name=l115 lab=pb}
+C {lab_pin.sym} 20 450 0 0 {name=l116 lab=vss}
+T {as pa} 30 470 0 0 0.1 0.1 {}
+C {sg13g2_pr/cap_cpara.sym} 260 420 0 0 {name=Ctp model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 260 390 0 0 {name=l117 lab=tp}
+C {lab_pin.sym} 260 450 0 0 {name=l118 lab=vss}
+T {about 12 um of Metal1:
+pmos pair sources, tail
+and well} 270 470 0 0 0.1 0.1 {}
+C {sg13g2_pr/cap_cpara.sym} 500 420 0 0 {name=Ctn model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} 500 390 0 0 {name=l119 lab=tn}
+C {lab_pin.sym} 500 450 0 0 {name=l120 lab=vss}
+T {about 12 um of Metal1:
+nmos pair sources and tail} 510 470 0 0 0.1 0.1 {}
+C {sg13g2_pr/cap_cpara.sym} 1100 420 0 0 {name=Cset model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1100 390 0 0 {name=l121 lab=set}
+C {lab_pin.sym} 1100 450 0 0 {name=l122 lab=vss}
+T {about 8 um of Metal1} 1110 470 0 0 0.1 0.1 {}
+C {sg13g2_pr/cap_cpara.sym} 1340 420 0 0 {name=Cclr model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1340 390 0 0 {name=l123 lab=clr}
+C {lab_pin.sym} 1340 450 0 0 {name=l124 lab=vss}
+T {about 8 um of Metal1} 1350 470 0 0 0.1 0.1 {}
+C {sg13g2_pr/cap_cpara.sym} 1580 420 0 0 {name=Csetb model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1580 390 0 0 {name=l125 lab=setb}
+C {lab_pin.sym} 1580 450 0 0 {name=l126 lab=vss}
+T {about 8 um of Metal1} 1590 470 0 0 0.1 0.1 {}
+C {sg13g2_pr/cap_cpara.sym} 1820 420 0 0 {name=Cclrb model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1820 390 0 0 {name=l127 lab=clrb}
+C {lab_pin.sym} 1820 450 0 0 {name=l128 lab=vss}
+T {about 8 um of Metal1} 1830 470 0 0 0.1 0.1 {}
+C {sg13g2_pr/cap_cpara.sym} 2060 420 0 0 {name=Cq model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2060 390 0 0 {name=l129 lab=q}
+C {lab_pin.sym} 2060 450 0 0 {name=l130 lab=vss}
+T {about 8 um of Metal1 in
+the cell, to qb's keeper} 2070 470 0 0 0.1 0.1 {}
+C {sg13g2_pr/cap_cpara.sym} 2300 420 0 0 {name=Cqb model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2300 390 0 0 {name=l131 lab=qb}
+C {lab_pin.sym} 2300 450 0 0 {name=l132 lab=vss}
+T {about 8 um of Metal1 in
+the cell, to q's keeper} 2310 470 0 0 0.1 0.1 {}
