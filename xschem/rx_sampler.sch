@@ -29,22 +29,28 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 1 {name=Mlpa l=0.13u w=0.15u ng=1 m=1
 T {minimum: restores the
 winning output late, so the
 start stays fast} -270 -300 0 0 0.1 0.1 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -80 0 1 {name=Mlna l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -80 0 1 {name=Mlna l=0.13u w=2.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {regenerates near vdd while
-the loads hold oa and ob up} -270 -180 0 0 0.1 0.1 {}
+the loads hold oa and ob up.
+2.6 um against the 2 fF of
+wire on oa and ob; 1.4 um
+missed 500 ps at ss} -270 -180 0 0 0.1 0.1 {}
 C {lab_pin.sym} -220 -200 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} -220 -80 0 0 {name=l9 lab=vss}
 N -220 -230 -220 -300 {}
 N -220 -170 -220 -150 {}
 N -220 -150 -220 -130 {}
 N -220 -130 -220 -110 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -380 -200 0 1 {name=Mroa l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 -200 0 1 {name=Mroa l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {resets oa within the low
-phase at ss} -450 -300 0 0 0.1 0.1 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -540 -200 0 1 {name=Mhoa l=0.18u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+phase at ss, wire and the
+wider latch included} -450 -300 0 0 0.1 0.1 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -540 -200 0 1 {name=Mhoa l=0.18u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak load: keeps the common
 mode up while the latch
-decides} -610 -300 0 0 0.1 0.1 {}
+decides. Scaled with the
+latch, and sets the current
+it regenerates on} -610 -300 0 0 0.1 0.1 {}
 C {lab_pin.sym} -360 -200 0 1 {name=l10 lab=clk}
 C {lab_pin.sym} -400 -200 0 0 {name=l11 lab=vdd}
 N -400 -230 -400 -300 {}
@@ -65,14 +71,17 @@ C {lab_pin.sym} -180 80 0 0 {name=l15 lab=in}
 C {lab_pin.sym} -220 80 0 0 {name=l16 lab=vss}
 N -220 0 -220 50 {}
 N -220 110 -220 140 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -380 80 0 1 {name=Msa l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -380 80 0 1 {name=Msa l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {sink: discharges pa where
-the nmos pair is off} -450 -20 0 0 0.1 0.1 {}
+the nmos pair is off. Wider
+is faster at Vref 0.3 V but
+widens the offset spread
+(1.8 um: 34 mV at tt)} -450 -20 0 0 0.1 0.1 {}
 C {lab_pin.sym} -360 80 0 1 {name=l17 lab=clk}
 C {lab_pin.sym} -400 80 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} -400 110 0 0 {name=l19 lab=vss}
 N -400 50 -400 0 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -540 -30 0 1 {name=Mrpa l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -540 -30 0 1 {name=Mrpa l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {pa back at vdd within the
 low phase at ss. Smaller
 left the last decision
@@ -80,10 +89,10 @@ behind.} -610 -130 0 0 0.1 0.1 {}
 C {lab_pin.sym} -520 -30 0 1 {name=l20 lab=clk}
 C {lab_pin.sym} -560 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} -560 -60 0 0 {name=l22 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} -700 -30 0 1 {name=Mipa l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -700 -30 0 1 {name=Mipa l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {pmos pair in its own well:
 decides for Vref below about
-0.7 V} -770 -130 0 0 0.1 0.1 {}
+0.7 V; 10 um for offset} -770 -130 0 0 0.1 0.1 {}
 C {lab_pin.sym} -680 -30 0 1 {name=l23 lab=in}
 C {lab_pin.sym} -720 -30 0 0 {name=l24 lab=tp}
 C {lab_pin.sym} -720 -60 0 0 {name=l25 lab=tp}
@@ -92,15 +101,15 @@ N -560 0 -400 0 {}
 N -400 0 -220 0 {}
 C {lab_wire.sym} -220 0 0 1 {name=l26 lab=pa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=Mlpb l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=Mlnb l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -80 0 0 {name=Mlnb l=0.13u w=2.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -200 0 1 {name=l27 lab=vdd}
 C {lab_pin.sym} 220 -80 0 1 {name=l28 lab=vss}
 N 220 -230 220 -300 {}
 N 220 -170 220 -150 {}
 N 220 -150 220 -130 {}
 N 220 -130 220 -110 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 380 -200 0 0 {name=Mrob l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -200 0 0 {name=Mhob l=0.18u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 -200 0 0 {name=Mrob l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -200 0 0 {name=Mhob l=0.18u w=0.55u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -200 0 0 {name=l29 lab=clk}
 C {lab_pin.sym} 400 -200 0 1 {name=l30 lab=vdd}
 N 400 -230 400 -300 {}
@@ -118,16 +127,16 @@ C {lab_pin.sym} 180 80 0 1 {name=l34 lab=ref}
 C {lab_pin.sym} 220 80 0 1 {name=l35 lab=vss}
 N 220 0 220 50 {}
 N 220 110 220 140 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 380 80 0 0 {name=Msb l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 380 80 0 0 {name=Msb l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 80 0 0 {name=l36 lab=clk}
 C {lab_pin.sym} 400 80 0 1 {name=l37 lab=vss}
 C {lab_pin.sym} 400 110 0 1 {name=l38 lab=vss}
 N 400 50 400 0 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 540 -30 0 0 {name=Mrpb l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 540 -30 0 0 {name=Mrpb l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l39 lab=clk}
 C {lab_pin.sym} 560 -30 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 560 -60 0 1 {name=l41 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -30 0 0 {name=Mipb l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -30 0 0 {name=Mipb l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 680 -30 0 0 {name=l42 lab=ref}
 C {lab_pin.sym} 720 -30 0 1 {name=l43 lab=tp}
 C {lab_pin.sym} 720 -60 0 1 {name=l44 lab=tp}
@@ -190,10 +199,10 @@ N -220 -130 -300 -130 {}
 C {lab_pin.sym} -300 -130 0 0 {name=l59 lab=oa}
 N 220 -150 300 -150 {}
 C {lab_pin.sym} 300 -150 0 1 {name=l60 lab=ob}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=Mdap l=0.13u w=1.02u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -300 0 0 {name=Mdap l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {isolates oa from the output
 latch, trips above mid-rail} 1030 -400 0 0 0.1 0.1 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -180 0 0 {name=Mdan l=0.13u w=0.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -180 0 0 {name=Mdan l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -330 0 1 {name=l61 lab=vdd}
 C {lab_pin.sym} 1120 -300 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 1120 -150 0 1 {name=l63 lab=vss}
@@ -208,8 +217,8 @@ N 1120 -270 1120 -240 {}
 N 1120 -240 1120 -210 {}
 N 1120 -240 1220 -240 {}
 C {lab_pin.sym} 1220 -240 0 1 {name=l66 lab=set}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=Mdbp l=0.13u w=1.02u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=Mdbn l=0.13u w=0.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=Mdbp l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 120 0 0 {name=Mdbn l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 1120 0 0 1 {name=l68 lab=vdd}
 C {lab_pin.sym} 1120 150 0 1 {name=l69 lab=vss}
@@ -226,7 +235,7 @@ N 1120 60 1220 60 {}
 C {lab_pin.sym} 1220 60 0 1 {name=l72 lab=clr}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=Meap l=0.13u w=0.16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {drives the pull-up of q} 1330 -400 0 0 0.1 0.1 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -180 0 0 {name=Mean l=0.13u w=0.62u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -180 0 0 {name=Mean l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -330 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 1420 -300 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 1420 -150 0 1 {name=l75 lab=vss}
@@ -242,7 +251,7 @@ N 1420 -240 1420 -210 {}
 N 1420 -240 1520 -240 {}
 C {lab_pin.sym} 1520 -240 0 1 {name=l78 lab=setb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=Mebp l=0.13u w=0.16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=Mebn l=0.13u w=0.62u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 120 0 0 {name=Mebn l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l79 lab=vdd}
 C {lab_pin.sym} 1420 0 0 1 {name=l80 lab=vdd}
 C {lab_pin.sym} 1420 150 0 1 {name=l81 lab=vss}
@@ -257,9 +266,10 @@ N 1420 30 1420 60 {}
 N 1420 60 1420 90 {}
 N 1420 60 1520 60 {}
 C {lab_pin.sym} 1520 60 0 1 {name=l84 lab=clrb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=Mqp l=0.13u w=1.04u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {sets q} 1730 -300 0 0 0.1 0.1 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -80 0 0 {name=Mqn l=0.13u w=0.62u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -200 0 0 {name=Mqp l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sets q, 1.8 um into the
+wire and the 5 fF load} 1730 -300 0 0 0.1 0.1 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -80 0 0 {name=Mqn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {clears q} 1730 -180 0 0 0.1 0.1 {}
 C {lab_pin.sym} 1780 -200 0 0 {name=l85 lab=setb}
 C {lab_pin.sym} 1780 -80 0 0 {name=l86 lab=clr}
@@ -269,11 +279,11 @@ C {lab_pin.sym} 1820 -80 0 1 {name=l89 lab=vss}
 C {lab_pin.sym} 1820 -50 0 1 {name=l90 lab=vss}
 N 1820 -170 1820 -140 {}
 N 1820 -140 1820 -110 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=Mkqp l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=Mkqp l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {keeper: holds q for a strobe
-period, weak so the drivers
-win} 1930 -300 0 0 0.1 0.1 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -80 0 0 {name=Mkqn l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+period, minimum so the
+drivers win quickly} 1930 -300 0 0 0.1 0.1 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -80 0 0 {name=Mkqn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -200 0 1 {name=l91 lab=vdd}
 C {lab_pin.sym} 2020 -230 0 1 {name=l92 lab=vdd}
 C {lab_pin.sym} 2020 -80 0 1 {name=l93 lab=vss}
@@ -292,8 +302,8 @@ N 2060 -20 2060 -140 {}
 N 2060 -140 2020 -140 {}
 N 2060 -20 2120 -20 {}
 C {lab_pin.sym} 2120 -20 0 1 {name=l96 lab=q}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -200 0 0 {name=Mbp l=0.13u w=1.04u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -80 0 0 {name=Mbn l=0.13u w=0.62u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -200 0 0 {name=Mbp l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -80 0 0 {name=Mbn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 -200 0 0 {name=l97 lab=clrb}
 C {lab_pin.sym} 2280 -80 0 0 {name=l98 lab=set}
 C {lab_pin.sym} 2320 -200 0 1 {name=l99 lab=vdd}
@@ -302,8 +312,8 @@ C {lab_pin.sym} 2320 -80 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 2320 -50 0 1 {name=l102 lab=vss}
 N 2320 -170 2320 -140 {}
 N 2320 -140 2320 -110 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -200 0 0 {name=Mkbp l=0.13u w=0.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -80 0 0 {name=Mkbn l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -200 0 0 {name=Mkbp l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -80 0 0 {name=Mkbn l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 -200 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 2520 -230 0 1 {name=l104 lab=vdd}
 C {lab_pin.sym} 2520 -80 0 1 {name=l105 lab=vss}
