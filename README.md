@@ -95,15 +95,19 @@ lane-quiet`, the lane with quiet aggressors against the model).
 |---|---|---|---|---|
 | DQ to DQS launch skew | 2.4 ps | 2.8 ps | 0.9 ps | at most 30 ps |
 | far-end 20-80 % edge | 48 ps | 80 ps | 34 ps | under 120 ps |
-| sampler decision time, worst over Vref 0.30 to 0.90 V at 20 mV | 232 ps | 314 ps | 218 ps | at most 350 ps |
-| sampler, 1 mV past its threshold to a valid level, after either decision | 343 ps | 478 ps | 257 ps | at most 500 ps |
-| sampler hysteresis, input-referred | 0 mV | 0.25 mV | 0.13 mV | |
-| sampler offset sigma, 16 samplers of a fixed-seed mismatch run | 24.9 mV | 25.5 mV | 20.2 mV | |
-| sampler aperture after the clock edge | 20 ps | 28 ps | 21 ps | |
+| sampler decision time, worst over Vref 0.30 to 0.90 V at 20 mV | 242 ps | 331 ps | 203 ps | at most 350 ps |
+| sampler, 1 mV past its threshold to a valid level, after either decision | 341 ps | 481 ps | 257 ps | at most 500 ps |
+| sampler hysteresis, input-referred | 0.06 mV | 0.63 mV | 0 mV | |
+| sampler offset sigma, 16 samplers of a fixed-seed mismatch run | 22.2 mV | 23.1 mV | 18.4 mV | |
+| sampler aperture after the clock edge | 30 ps | 29 ps | 21 ps | |
 | Vref within half an LSB after the jump to code 0, and after one LSB | 59 and 5.5 ns | 82.5 and 5.5 ns | 45 and 5 ns | 256 and 64 ns of settling words |
 | Vref time constant for the model, and ripple at the sampling edges | 14.4 ns, 1.9 mV | 20.0 ns, 1.4 mV | 11.1 ns, 2.4 mV | |
 | strobe path delay at code 0, pad crossing to clk_e | 805 ps | 986 ps | 690 ps | |
 | dcc settling from a cold start | 6.8 ns | 10.0 ns | 6.7 ns | at most 30 ns |
+
+The sampler rows come from the sampler bench run alone on the resized schematic with its wire loads
+(22 December, 21:51 to 21:53 UTC, see Samplers and Vref), not from the CI run. The lane, model and
+strobe figures above were taken with the earlier sampler, which had no wire loads.
 
 ## The drawn delay line
 
@@ -166,22 +170,34 @@ Each pin has an even and an odd sampler, each a complementary-input StrongARM wi
 regenerative latch. An NMOS pair decides for Vref above about 0.5 V and a PMOS pair in its own
 well below about 0.7 V, and both steer the latch's source nodes, so there is no second latch that
 could disagree with the first. Every internal node is reset while the clock is low, and an SR
-latch behind isolating inverters holds q for the strobe period. The sampler bench (inside the
-model and lane benches at every corner, and `make crossed`) gave these schematic figures in the CI
-run above, and at slow-cold in `make crossed` on 22 December at 04:11 UTC:
+latch behind isolating inverters holds q for the strobe period. The latch NMOS are 2.6 um wide
+with 0.55 um PMOS loads, the input pairs 6 um (NMOS) and 10 um (PMOS), and the clocked sinks
+1.6 um. Every internal node carries an estimated wire load (cparasitic, 2 fF on the latch and its
+source nodes, 1.5 fF on the tails and 1 fF on the output stage's nodes), and the sheet gives the
+length and layer that each assumes.
 
-| corner | decision time, worst over Vref 0.30 to 0.90 V | 1 mV past the threshold to 80 % / 20 % of vdd | hysteresis | offset sigma, 16 samplers |
-|---|---|---|---|---|
-| tt | 232 ps | 343 ps | 0 mV | 24.9 mV |
-| ss | 314 ps | 478 ps | 0.25 mV | 25.5 mV |
-| ff | 218 ps | 257 ps | 0.13 mV | 20.2 mV |
-| slow-cold (ss, 1.14 V, -40 C) | 307 ps | 426 ps | 0.19 mV | 58.8 mV |
+The sampler bench runs inside the model and lane benches at every corner and in `make crossed`.
+Run alone on the schematic (`signoff sim benches/crossed.toml sampler --corner slow_cold --samples
+0`, and the same bench at tt, ss and ff from a copy of that configuration with the locked corners),
+it gave these figures on 22 December between 21:51 and 21:53 UTC:
+
+| corner | decision time, worst over Vref 0.30 to 0.90 V | 1 mV past the threshold to 80 % / 20 % of vdd | hysteresis | offset sigma, 16 samplers | clock pin capacitance | energy of a decision | input noise |
+|---|---|---|---|---|---|---|---|
+| tt | 242 ps | 341 ps | 0.06 mV | 22.2 mV | 17.7 fF | 215 fJ | 0.82 mV rms |
+| ss | 331 ps | 481 ps | 0.63 mV | 23.1 mV | 16.9 fF | 162 fJ | 1.01 mV rms |
+| ff | 203 ps | 257 ps | 0 mV | 18.4 mV | 18.6 fF | 314 fJ | 0.64 mV rms |
+| slow-cold (ss, 1.14 V, -40 C) | 320 ps | 430 ps | 0.5 mV | 54.4 mV | 16.9 fF | 145 fJ | 1.05 mV rms |
+
+The wire loads took the earlier sizes past both limits (373 and 556 ps at ss, 21:11 UTC), and
+the resize that brought them back costs about 2 fF of clock load and 35 to 50 % more energy a
+decision than the earlier sheet without loads (15.7 fF and 157 fJ at tt, same bench at 21:05
+UTC). doc/failures.md (rx_sampler) has the sizes tried.
 
 The offset sigma comes from a fixed-seed mismatch run of 8 even and odd pairs on the kit's
 mismatch sections of the corner, and pair 0 sets the model's even and odd offsets, so the eye
-scan reads back a real even-odd difference (55 mV at tt). The spread is wide for a StrongARM,
-because the clocked sinks pull the latch's source nodes down before the pairs have built much
-difference (doc/failures.md, rx_sampler). The trained Vref sits near mid-swing of a 1.1 V eye,
+scan reads back a real even-odd difference (pair 0 differs by 34 mV at tt in the run above). The
+spread is wide for a StrongARM, because the clocked sinks pull the latch's source nodes down
+before the pairs have built much difference (doc/failures.md, rx_sampler). The trained Vref sits near mid-swing of a 1.1 V eye,
 so the byte keeps its margins, but a smaller eye would need larger input pairs.
 
 rx_vref settles within half an LSB in 5.5 ns after a one-LSB step at ss and in 82.5 ns after the

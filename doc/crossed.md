@@ -94,6 +94,20 @@ at the other crossings. Near Vref 0.57 V at 1.14 V and -40 C both input pairs ha
 and the mismatch of the sinks and latch devices reaches the input through it. The failure notes
 of rx_sampler give the sizes tried.
 
+**Sampler with its wire loads.** The sampler rows of the table above predate the sampler's wire
+loads. With them and the sizes of that time, the sampler bench missed its decision time at
+ss_bcs_passives (361.7 ps, 545.3 ps from 1 mV to a valid level) and at slow_cold (363.8 ps, 509.4
+ps). The resized sheet gives these figures, from `signoff sim benches/crossed.toml sampler
+--corner CORNER --samples 0` on 22 December (slow_cold finished 21:52 UTC, the other three 21:59
+UTC), on the schematic:
+
+| corner | decision time | 1 mV to a valid level | offset sigma, 16 samplers |
+|---|---|---|---|
+| slow_cold | 319.9 ps | 429.8 ps | 54.4 mV |
+| fast_hot_low | 220.9 ps | 331.8 ps | 15.3 mV |
+| ss_bcs_passives | 323.4 ps | 469.5 ps | 23.4 mV |
+| ff_wcs_passives | 199.1 ps | 263.1 ps | 18.2 mV |
+
 **Delay line at slow_cold and ss_bcs_passives, first runs.** The sweep then held each code for
 2 ns and read the delay in the second strobe period. Where a code change moves the upper mux levels
 (31 to 32, 63 to 64), the line's output collapses for about half a nanosecond and its next edge

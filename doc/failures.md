@@ -126,11 +126,49 @@ with little gain, and near Vref 0.57 V at slow-cold both pairs have the least. T
 weighed 20 ps against each mV of sigma above 15 mV, read from eight samples in decks outside the
 project, and that estimate proved loose: for one set of sizes eight samples read 30.7 mV where the
 bench's sixteen read 17.4 mV. Not fixed. A longer integration before the sinks take over, or
-larger input pairs, would narrow it at a cost in decision time.
+larger input pairs, would narrow it at a cost in decision time. With the wire loads and the
+resize below, the spread is 22.2, 23.1 and 18.4 mV at tt, ss and ff and 54.4 mV at slow-cold
+(sampler bench alone, 2026-12-22 21:51 to 21:53 UTC, schematic).
 
 **The noise run stopped short of the new window.** The pairs now integrate for about 30 ps before
 the sinks pull pa and pb down, against about 250 ps for the double-tail's first stage, and the
 noise integral needs four times the inverse window. The noise run goes to 1 THz.
+
+The notes below come from the sampler bench run alone on the schematic with its wire loads
+(`signoff sim benches/crossed.toml sampler --corner slow_cold --samples 0`, and the same bench at
+tt, ss and ff from a copy of that configuration with the locked corners), on 2026-12-22 between
+21:04 and 21:59 UTC. The sizes between were tried on copies of the bench's timing, hysteresis and
+mismatch decks with the netlist's widths changed, outside the project; on the sheet of the time
+those copies read the bench's figures to 0.1 ps.
+
+**The wire loads pushed the sampler past both timing limits.** With 2 fF on oa, ob, pa and pb, 1.5
+fF on tp and tn and 1 fF on set, clr, setb, clrb, q and qb, the sizes of the time gave a decision
+time of 372.5 ps and 556.1 ps from 1 mV to a valid level at ss, and 363.8 and 509.4 ps at
+slow-cold, against 314.4 and 477.6 ps and 307.2 and 425.7 ps without the loads. The worst case was
+Vref 0.3 V, where the PMOS pair alone steers the latch. There oa and ob fell together to about 0.69
+V and regenerated from that level on the small current of their loads, and the output stage took
+another 220 ps from oa's mid-swing to q at 80 % of vdd. Wider latch NMOS alone (2.0 um) did not
+help at 0.3 V, since the sinks set the latch current there. The latch NMOS are now 2.6 um with 0.55
+um loads, so the latch regenerates on more current, and the sinks are 1.6 um. The resets went to
+0.5 and 0.6 um for their larger nodes, the PMOS pair to 10 um to hold the offset spread, and the
+output stage is stronger (detector PMOS 1.2 um, second inverters 1.2 um, q drivers 1.8 and 1.0 um,
+keepers at 0.15 um). That gives 330.8 and 480.6 ps at ss and 319.9 and 429.8 ps at slow-cold. The
+PMOS tail stays at 2 um, because a narrower one once left the ss lane without an operating point
+(note above). In the timing deck the wrong side's detector peaks at 0.30 vdd at fast_hot_low and at
+0.16 vdd or less at the other corners.
+
+**Wider sinks widened the offset spread.** With the wider latch and loads, sinks of 1.8 um instead
+of 1.3 um brought the 1 mV case at Vref 0.3 V at ss from 513 to 468 ps, but on the sheet with the
+old sizes they raised the sigma of the sixteen mismatch samples at tt from 22.5 to 33.7 mV. With
+1.8 um sinks, 0.55 um loads and a 1.3 um NMOS tail, one sample at slow-cold decided 0 at both ends
+of the ±200 mV search, so its latch did not regenerate, and the bench stopped. A 1.3 um NMOS tail
+alone raised the sigma at tt to 27.6 mV. The sinks are now 1.6 um (sigma 22.2 mV at tt) and the
+NMOS tail stays at 2 um.
+
+**A stronger NMOS tail left q unresolved at ff.** A 2.4 um NMOS tail narrowed the offset spread by
+about 2 mV at tt and ss, but at ff the sampler did not resolve q to 1 at Vref 0.9 V. The tail stays
+at 2 um. At ff the decision at Vref 0.9 V still takes longer than at 0.8 V (202.7 against 180.2
+ps), as it did before the wire loads (218.2 against 179.6 ps).
 
 ## chan_4mm
 
