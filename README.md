@@ -106,8 +106,9 @@ lane-quiet`, the lane with quiet aggressors against the model).
 | dcc settling from a cold start | 6.8 ns | 10.0 ns | 6.7 ns | at most 30 ns |
 
 The sampler rows come from the sampler bench run alone on the resized schematic with its wire loads
-(22 December, 21:51 to 21:53 UTC, see Samplers and Vref), not from the CI run. The lane, model and
-strobe figures above were taken with the earlier sampler, which had no wire loads.
+(22 December, 21:51 to 21:53 UTC, see Samplers and Vref), not from the CI run. The other figures
+above, and the lane, model and strobe figures of the CI run, were taken with the earlier sampler,
+which had no wire loads.
 
 ## The drawn delay line
 
@@ -191,7 +192,12 @@ it gave these figures on 22 December between 21:51 and 21:53 UTC:
 The wire loads took the earlier sizes past both limits (373 and 556 ps at ss, 21:11 UTC), and
 the resize that brought them back costs about 2 fF of clock load and 35 to 50 % more energy a
 decision than the earlier sheet without loads (15.7 fF and 157 fJ at tt, same bench at 21:05
-UTC). doc/failures.md (rx_sampler) has the sizes tried.
+UTC). doc/failures.md (rx_sampler) has the sizes tried. With the resized sampler the lane bench
+(`signoff sim signoff/spodex.toml lane --corner C --samples 0`, 22 December 22:04 to 22:15 UTC,
+schematic leaves and the extracted line) compared 147, 135 and 147 bits at tt, ss and ff with no
+error, with eyes of 1206, 1144 and 1267 mV by 0.986, 0.981 and 0.987 UI and 2.00, 1.74 and 2.36 pJ
+a DQ bit. The strobe bench on the same tree (21:59 to 22:01 UTC) kept the duty within 49.76 to
+50.42 % and the clock skew within 5.0 ps at the three corners.
 
 The offset sigma comes from a fixed-seed mismatch run of 8 even and odd pairs on the kit's
 mismatch sections of the corner, and pair 0 sets the model's even and odd offsets, so the eye
