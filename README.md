@@ -30,7 +30,8 @@ planted faults caught, and signoff/dline.toml with its row, DRC, LVS and its pla
 Only SIGNOFF PASS is a sign-off. doc/datasheet.md and doc/budget.md were generated from that run's
 folders by `make datasheet` and `make budget`. The delay line and its converter are simulated from
 the extraction of their layout (extracted), the other leaf cells from their schematics with
-pre-layout junction areas and cparasitic wire loads. The lane ran on the codes that the logic
+pre-layout junction areas and cparasitic wire loads, except dcc, which still has none (signoff/pending,
+dcc_wire_loads). The lane ran on the codes that the logic
 trained on the model at the same corner, and every figure names its view.
 
 | specification row | limit | tt | ss | ff | view |
@@ -299,7 +300,9 @@ Every leaf is an xschem schematic on the kit's 1.2 V devices (sg13_lv_nmos, sg13
 and cap_cmim, drawn as a circuit with the reasons for its sizes beside the devices. Outside the
 drawn block the leaves are simulated with junction areas from the kit's pre-layout rule and wire
 loads estimated with cparasitic. The leaves of dline_d2s carry no wire loads, because the benches
-simulate its extraction. The levels above are hand-written SPICE.
+simulate its extraction. dcc has none yet: with them its loop either rang past the strobe bench's
+settling test or was too slow at ss, so it waits for a redesign (Design failures, cml_d2s, dcc and
+clk_drv). The levels above are hand-written SPICE.
 
 | block | kind | function |
 |---|---|---|
