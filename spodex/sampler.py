@@ -75,6 +75,13 @@ SEARCH_RANGE = 32e-3
 SEARCH_STEPS = 10
 TEST_INPUT = 1e-3
 
+# The rail deck repeats that search with the previous input at the rail, as the lane's data swings
+# rail to rail at the sampler input: 0 V before a previous 0 and vdd before a previous 1, held until
+# the same instant. The trial source stays in series, so the rail carries the trial's few millivolts.
+# Its bracket is 62.5 uV, against threshold moves of 2 to 4 mV seen with a 500 mV history at ss.
+RAIL_SEARCH_RANGE = 64e-3
+RAIL_SEARCH_STEPS = 11
+
 # a valid level is above VALID_HIGH or below VALID_LOW of vdd, and stays so until the decision is read
 VALID_HIGH = 0.8
 VALID_LOW = 0.2
@@ -752,9 +759,22 @@ def last(vector):
     return f"{vector}[length({vector}) - 1]"
 
 
-def hysteresis_names():
+def hysteresis_names(prefix="h"):
     """(name, ref, previous decision) of each hysteresis instance."""
-    return [(f"h{k}{previous}", ref, previous) for k, ref in enumerate(HYSTERESIS_REFS) for previous in (1, 0)]
+    return [(f"{prefix}{k}{previous}", ref, previous) for k, ref in enumerate(HYSTERESIS_REFS) for previous in (1, 0)]
+
+
+def rail_names():
+    return hysteresis_names("r")
+
+
+def rail_history(ref, previous, vdd):
+    """The previous input at the rail, counted from ref as search_instance takes it."""
+    if previous not in (0, 1):
+        raise ValueError(f"previous decision must be 0 or 1, got {previous!r}")
+    if not 0 < ref < vdd:
+        raise ValueError(f"ref {ref!r} V lies outside the rails 0 to {vdd!r} V")
+    return (vdd if previous else 0.0) - ref
 
 
 def hysteresis_stop():
@@ -762,15 +782,19 @@ def hysteresis_stop():
     return CLK_DELAY + EDGE / 2 + 2 * PERIOD - READ_BEFORE_NEXT
 
 
-def hysteresis_deck(ctx):
-    instances = hysteresis_names()
+def history_end():
+    """The previous input gives way to the trial input when the first clock edge's high phase ends."""
+    return CLK_DELAY + EDGE / 2 + PERIOD / 2
+
+
+def threshold_deck(ctx, title, instances, histories, limit, steps):
+    """Bisection for each instance's threshold after its history, then a run with each input
+    TEST_INPUT from its own threshold toward the other decision, its waveforms in VALID_TABLE."""
     names = [name for name, _, _ in instances]
-    history_end = CLK_DELAY + EDGE / 2 + PERIOD / 2
     half = ctx.vdd / 2
     tran = f"tran {STEP} {hysteresis_stop() + READ_MARGIN:.6g} 0 {TMAX}"
-    search = search_script(names, lambda n: f"{last(f'v(q_{n})')} gt {half:g}", SEARCH_RANGE, SEARCH_STEPS, tran)
+    search = search_script(names, lambda n: f"{last(f'v(q_{n})')} gt {half:g}", limit, steps, tran)
 
-    # then each instance 1 mV from its own threshold, toward the other decision
     lines = [search]
     for name, _, previous in instances:
         sign = "-" if previous else "+"
@@ -781,30 +805,44 @@ def hysteresis_deck(ctx):
     lines.append(f"wrdata {VALID_TABLE} {vectors}")
     return ngspice.fill(
         SEARCH_DECK,
-        title="rx_sampler thresholds after each previous decision, and the 1 mV decision",
+        title=title,
         includes=ctx.includes(),
         vdd=f"{ctx.vdd:g}",
         clk_delay=f"{CLK_DELAY:g}",
         edge=f"{EDGE:g}",
         clk_high=f"{PERIOD / 2 - EDGE:g}",
         period=f"{PERIOD:g}",
-        instances="\n".join(search_instance(name, ref, HISTORY if previous else -HISTORY, history_end)
-                            for name, ref, previous in instances),
+        instances="\n".join(search_instance(name, ref, history, history_end())
+                            for (name, ref, _), history in zip(instances, histories)),
         search="\n".join(lines),
     )
 
 
-def hysteresis_figures(thresholds, table, vdd):
+def hysteresis_deck(ctx):
+    instances = hysteresis_names()
+    return threshold_deck(ctx, "rx_sampler thresholds after each previous decision, and the 1 mV decision", instances,
+                          [HISTORY if previous else -HISTORY for _, _, previous in instances], SEARCH_RANGE,
+                          SEARCH_STEPS)
+
+
+def rail_deck(ctx):
+    instances = rail_names()
+    return threshold_deck(ctx, "rx_sampler thresholds after a previous input at either rail, and the 1 mV decision",
+                          instances, [rail_history(ref, previous, ctx.vdd) for _, ref, previous in instances],
+                          RAIL_SEARCH_RANGE, RAIL_SEARCH_STEPS)
+
+
+def hysteresis_figures(thresholds, table, vdd, prefix="h"):
     """Hysteresis (V) at each ref, and the slower of the two 1 mV decisions (s) at each ref."""
     t = table["time"]
     start = CLK_DELAY + PERIOD
     stop = hysteresis_stop()
     results = []
     for k, ref in enumerate(HYSTERESIS_REFS):
-        after_one, after_zero = thresholds[f"h{k}1"], thresholds[f"h{k}0"]
+        after_one, after_zero = thresholds[f"{prefix}{k}1"], thresholds[f"{prefix}{k}0"]
         times = []
         for previous, threshold_v in ((1, after_one), (0, after_zero)):
-            name = f"h{k}{previous}"
+            name = f"{prefix}{k}{previous}"
             wanted = threshold_v + (-TEST_INPUT if previous else TEST_INPUT)
             applied = measure.sample(t, table[f"v(try_{name})"] - table[f"v(ref_src_{name})"], start)
             if abs(applied - wanted) > 1e-3 * TEST_INPUT:
@@ -813,6 +851,32 @@ def hysteresis_figures(thresholds, table, vdd):
                                     start, stop, 1 - previous))
         results.append((ref, hysteresis(after_one, after_zero), max(times)))
     return results
+
+
+def rail_figures(thresholds, table, vdd):
+    """hysteresis_figures of the rail deck, once each previous input is found at its rail at the first edge.
+
+    The first decision itself is checked by valid_time, which needs the second edge to find q
+    on the previous side."""
+    t = table["time"]
+    first = CLK_DELAY + EDGE / 2
+    start = CLK_DELAY + PERIOD
+    for name, ref, previous in rail_names():
+        wave = table[f"v(try_{name})"]
+        seen = measure.sample(t, wave, first) - measure.sample(t, wave, start)
+        wanted = rail_history(ref, previous, vdd)
+        if abs(seen - wanted) > 1e-3:
+            raise ValueError(f"{name}: the previous input sat {seen * 1e3:.1f} mV from the trial, "
+                             f"not {wanted * 1e3:.1f} mV at the rail")
+    return hysteresis_figures(thresholds, table, vdd, prefix="r")
+
+
+def worst_hysteresis(values):
+    """The hysteresis of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("hysteresis values must be a non-empty 1-D array of finite numbers")
+    return float(values[np.argmax(np.abs(values))])
 
 
 def mismatch_names():
@@ -927,6 +991,23 @@ def run(ctx):
     ctx.report("sampler_hysteresis_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - part)
 
     part = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    ctx.simulate("rail", rail_deck(ctx))
+    try:
+        thresholds = read_search_table(ctx.workdir / "rail" / SEARCH_TABLE, [n for n, _, _ in rail_names()],
+                                       RAIL_SEARCH_RANGE, RAIL_SEARCH_STEPS)
+        rail = rail_figures(thresholds, ngspice.read_table(ctx.workdir / "rail" / VALID_TABLE), ctx.vdd)
+    except ValueError as exc:
+        raise ngspice.SimulationError(f"sampler hysteresis after the rail: {exc}") from exc
+    for _, value, _ in rail:
+        ctx.report("sampler_hysteresis_rail_mv", value * 1e3)
+    for _, _, seconds in rail:
+        ctx.report("sampler_valid_1mv_rail_ps", seconds * 1e12)
+    rail_worst = worst_hysteresis([value for _, value, _ in rail])
+    ctx.report("sampler_hysteresis_rail_max_mv", abs(rail_worst) * 1e3)
+    ctx.report("sampler_valid_1mv_rail_max_ps", max(seconds for _, _, seconds in rail) * 1e12)
+    ctx.report("sampler_rail_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - part)
+
+    part = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     offsets = mismatch_offsets(ctx, volts[PIN_CODE])
     mean, sigma, differences = offset_spread(offsets)
     for value in offsets:
@@ -947,6 +1028,7 @@ def run(ctx):
         "offset_odd_v": odd,
         "aperture_s": aperture,
         "noise_v_rms": noise,
+        "hysteresis_v": rail_worst,
     }
 
 

@@ -484,14 +484,15 @@ def test_rx_sampler_sheet_is_the_generator_output(tmp_path):
     assert (tmp_path / "rx_sampler.sch").read_text() == (root / "xschem" / "rx_sampler.sch").read_text()
 
 
-def hysteresis_table(times, thresholds, inputs=None):
-    """Made-up waveforms of the hysteresis deck: each instance decides its history in the first
-    period and the other way in the second, its outputs at mid-swing times[name] after the edge."""
+def hysteresis_table(times, thresholds, inputs=None, prefix="h", histories=None):
+    """Made-up waveforms of a hysteresis deck: each instance decides its history in the first
+    period and the other way in the second, its outputs at mid-swing times[name] after the edge.
+    Where histories are given, the input sits that far from ref until the history's end."""
     t = np.arange(0.0, sampler.hysteresis_stop() + sampler.READ_MARGIN, 1e-12)
     first = sampler.CLK_DELAY + sampler.EDGE / 2
     clock = ramp(t, first, rise=True) - ramp(t, first + sampler.UI, rise=True) + ramp(t, first + sampler.PERIOD, rise=True)
     table = {"time": t}
-    for name, _, previous in sampler.hysteresis_names():
+    for name, ref, previous in sampler.hysteresis_names(prefix):
         at = first + sampler.PERIOD + times[name]
         before = first + 100e-12
         q = ramp(t, before, rise=bool(previous)) if previous else np.zeros_like(t)
@@ -501,8 +502,10 @@ def hysteresis_table(times, thresholds, inputs=None):
         table[f"v(qb_{name})"] = VDD - q
         wanted = thresholds[name] + (-sampler.TEST_INPUT if previous else sampler.TEST_INPUT)
         applied = wanted if inputs is None else inputs[name]
-        table[f"v(try_{name})"] = np.full_like(t, applied)
-        table[f"v(ref_src_{name})"] = np.zeros_like(t)
+        history = 0.0 if histories is None else histories[name]
+        base = 0.0 if histories is None else ref
+        table[f"v(try_{name})"] = base + applied + np.where(t < sampler.history_end(), history, 0.0)
+        table[f"v(ref_src_{name})"] = np.full_like(t, base)
     return table
 
 
@@ -535,6 +538,91 @@ def test_hysteresis_figures_wrong_input_or_missing_column_raises():
     del table["v(qb_h10)"]
     with pytest.raises(KeyError):
         sampler.hysteresis_figures(thresholds, table, VDD)
+
+
+def rail_case():
+    names = [name for name, _, _ in sampler.rail_names()]
+    thresholds = {name: 1e-3 * k for k, name in enumerate(names)}
+    times = {name: 200e-12 for name in names}
+    histories = {name: sampler.rail_history(ref, previous, VDD) for name, ref, previous in sampler.rail_names()}
+    return thresholds, times, histories
+
+
+def test_rail_history_known_answer():
+    assert sampler.rail_history(0.9, 0, 1.14) == pytest.approx(-0.9)
+    assert sampler.rail_history(0.9, 1, 1.14) == pytest.approx(0.24)
+    assert sampler.rail_history(0.3, 1, 1.2) == pytest.approx(0.9)
+    with pytest.raises(ValueError):
+        sampler.rail_history(0.6, 2, 1.2)
+    with pytest.raises(ValueError):
+        sampler.rail_history(1.3, 1, 1.2)
+
+
+class FakeContext:
+    vdd = 1.14
+
+    def includes(self, *levels):
+        return ".include header\n.include cells"
+
+
+def test_rail_deck_holds_each_rail_until_the_small_history_ends():
+    deck = sampler.rail_deck(FakeContext())
+    end = sampler.history_end()
+    assert f"Vhist_r20 hist_r20 ref_src_r20 pwl(0 -0.9 {end - sampler.EDGE / 2:.6g} -0.9 " in deck
+    assert f"Vhist_r21 hist_r21 ref_src_r21 pwl(0 0.24 {end - sampler.EDGE / 2:.6g} 0.24 " in deck
+    assert f"Vhist_r01 hist_r01 ref_src_r01 pwl(0 0.84 " in deck
+    assert f"Vhist_r00 hist_r00 ref_src_r00 pwl(0 -0.3 " in deck
+    assert f"repeat {sampler.RAIL_SEARCH_STEPS}" in deck
+    assert f"alter vtry_r10 dc = {-sampler.RAIL_SEARCH_RANGE:g}" in deck
+    small = sampler.hysteresis_deck(FakeContext())
+    assert f"Vhist_h20 hist_h20 ref_src_h20 pwl(0 -0.02 {end - sampler.EDGE / 2:.6g} -0.02 " in small
+
+
+def test_rail_search_resolves_a_quarter_millivolt():
+    assert 2 * sampler.RAIL_SEARCH_RANGE / 2 ** sampler.RAIL_SEARCH_STEPS <= 0.25e-3
+
+
+def test_rail_figures_known_answer():
+    thresholds, times, histories = rail_case()
+    thresholds["r21"], thresholds["r20"] = 3.0e-3, 7.5e-3
+    times["r21"], times["r20"] = 250e-12, 310e-12
+    found = sampler.rail_figures(thresholds, hysteresis_table(times, thresholds, prefix="r", histories=histories), VDD)
+    assert [ref for ref, _, _ in found] == list(sampler.HYSTERESIS_REFS)
+    assert found[2][1] == pytest.approx(-4.5e-3)
+    assert found[2][2] == pytest.approx(322e-12, abs=1e-12)
+    assert found[0][1] == pytest.approx(-1e-3)
+
+
+def test_rail_figures_history_off_the_rail_raises():
+    thresholds, times, histories = rail_case()
+    histories["r20"] = -0.02
+    with pytest.raises(ValueError):
+        sampler.rail_figures(thresholds, hysteresis_table(times, thresholds, prefix="r", histories=histories), VDD)
+    histories = {name: -value for name, value in rail_case()[2].items()}
+    with pytest.raises(ValueError):
+        sampler.rail_figures(thresholds, hysteresis_table(times, thresholds, prefix="r", histories=histories), VDD)
+
+
+def test_rail_figures_missing_column_raises():
+    thresholds, times, histories = rail_case()
+    table = hysteresis_table(times, thresholds, prefix="r", histories=histories)
+    del table["v(try_r11)"]
+    with pytest.raises(KeyError):
+        sampler.rail_figures(thresholds, table, VDD)
+    del thresholds["r00"]
+    with pytest.raises(KeyError):
+        sampler.rail_figures(thresholds, hysteresis_table(times, rail_case()[0], prefix="r", histories=histories), VDD)
+
+
+def test_worst_hysteresis_keeps_the_sign_in_both_orders():
+    assert sampler.worst_hysteresis([-3e-3, 1e-3]) == pytest.approx(-3e-3)
+    assert sampler.worst_hysteresis([1e-3, -3e-3]) == pytest.approx(-3e-3)
+    assert sampler.worst_hysteresis([4e-3, -3e-3, 0.0]) == pytest.approx(4e-3)
+    assert sampler.worst_hysteresis([0.0, -3e-3, 4e-3]) == pytest.approx(4e-3)
+    with pytest.raises(ValueError):
+        sampler.worst_hysteresis([])
+    with pytest.raises(ValueError):
+        sampler.worst_hysteresis([1e-3, np.nan])
 
 
 # the hold periods
