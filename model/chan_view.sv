@@ -5,6 +5,7 @@
 // settle within SETTLE_V of their last sample; the tables of step values at the sampling instants
 // are rebuilt whenever the delay code changes, so a bit costs a few table additions. Jitter moves
 // the instant through the slope of the same steps, and noise is added before the comparison.
+// Each sampler's threshold moves by half the hysteresis with its own previous decision.
 module chan_view #(
   parameter int PINS = 9,
   parameter int RING = 512,
@@ -26,7 +27,7 @@ module chan_view #(
 
   // parameter file
   real ui, dt, dq_low, dq_high, odd_shift, xt_origin, dqs_far, duty_pct;
-  real offset_even, offset_odd, aperture, noise_rms, rj_rms;
+  real offset_even, offset_odd, aperture, noise_rms, hysteresis, rj_rms;
   real skew [PINS];
   real pin_offset [PINS];
   real seed;
@@ -34,9 +35,9 @@ module chan_view #(
   real fall [3][MAX_STEP];
   int  rise_n [3];
   int  fall_n [3];
-  bit  seen [22];
+  bit  seen [23];
 
-  localparam int REQUIRED = 22;
+  localparam int REQUIRED = 23;
   string required [REQUIRED];
 
   // the entries of the model's list that this view needs
@@ -48,7 +49,7 @@ module chan_view #(
     required[12] = "dqs_far_ps";   required[13] = "duty_pct";     required[14] = "offset_even";
     required[15] = "offset_odd";   required[16] = "aperture_ps";  required[17] = "noise_rms";
     required[18] = "rj_ps_rms";    required[19] = "pin_skew_ps";  required[20] = "pin_offset";
-    required[21] = "seed";
+    required[21] = "seed";         required[22] = "hysteresis";
   endtask
 
   function automatic int required_index(input string name);
@@ -108,6 +109,7 @@ module chan_view #(
     else if (name == "offset_odd")   offset_odd = value;
     else if (name == "aperture_ps")  aperture = value;
     else if (name == "noise_rms")    noise_rms = value;
+    else if (name == "hysteresis")   hysteresis = value;
     else if (name == "rj_ps_rms")    rj_rms = value;
     else if (name == "seed")         seed = value;
   endtask
@@ -255,6 +257,10 @@ module chan_view #(
     table_valid = 1;
   endtask
 
+  // each sampler's last decision, in the order decide() takes the bits
+  logic previous [PINS][2];
+  initial for (int p = 0; p < PINS; p++) begin previous[p][0] = 1'b0; previous[p][1] = 1'b0; end
+
   function automatic logic bit_of(input int pin, input longint slot);
     if (slot < 0) return 1'b0;
     return history[pin * RING + int'(slot % RING)];
@@ -265,6 +271,7 @@ module chan_view #(
     real slope;
     real jitter;
     int  source_pin;
+    logic decided;
     value = 0.0;
     slope = 0.0;
     for (int k = 0; k < source_count; k++) begin
@@ -289,8 +296,10 @@ module chan_view #(
     end
     jitter = rj_rms * gaussian();
     value += slope * jitter + noise_rms * gaussian();
-    return (value - $bitstoreal(vref_bits[pin*64 +: 64]) - (s == 0 ? offset_even : offset_odd)
-            - pin_offset[pin] > 0.0);
+    decided = value - $bitstoreal(vref_bits[pin*64 +: 64]) - (s == 0 ? offset_even : offset_odd)
+              - pin_offset[pin] - (previous[pin][s] ? 0.5 : -0.5) * hysteresis > 0.0;
+    previous[pin][s] = decided;
+    return decided;
   endfunction
 
   // The history holds every slot before `slots` at this edge; the word sampled here is LATENCY

@@ -39,6 +39,7 @@ class BlockParams:
     noise_v_rms: float
     rj_s_rms: float
     vref_tau_s: float = 0.0
+    hysteresis_v: float = 0.0
     pin_skew_s: np.ndarray = field(default_factory=lambda: np.zeros(PINS))
     pin_offset_v: np.ndarray = field(default_factory=lambda: np.zeros(PINS))
     seed: int = 1
@@ -57,7 +58,7 @@ class BlockParams:
         self.pin_offset_v = _vector("pin_offset_v", self.pin_offset_v, PINS)
         for name in ("ui_s", "step_dt_s", "dq_low_v", "dq_high_v", "even_width_s", "odd_width_s", "xt_origin_s",
                      "dqs_far_s", "duty_pct", "offset_even_v", "offset_odd_v", "aperture_s", "noise_v_rms", "rj_s_rms",
-                     "vref_tau_s"):
+                     "vref_tau_s", "hysteresis_v"):
             setattr(self, name, _scalar(name, getattr(self, name)))
         for name in ("ui_s", "step_dt_s", "even_width_s", "odd_width_s"):
             if not getattr(self, name) > 0:
@@ -125,6 +126,7 @@ ENTRIES = (
     ("offset_odd", 1.0, "offset_odd_v"),
     ("aperture_ps", PS, "aperture_s"),
     ("noise_rms", 1.0, "noise_v_rms"),
+    ("hysteresis", 1.0, "hysteresis_v"),
     ("rj_ps_rms", PS, "rj_s_rms"),
     ("pin_skew_ps", PS, "pin_skew_s"),
     ("pin_offset", 1.0, "pin_offset_v"),
@@ -299,6 +301,31 @@ def thresholds(params, vref_code, pin=0):
     return base + params.offset_even_v, base + params.offset_odd_v
 
 
+def decide(values, limits, samplers, hysteresis, previous=(0, 0)):
+    """Each sampler's decisions in order, its threshold moved by its own previous decision.
+
+    hysteresis is the threshold after a 1 less the threshold after a 0 (negative for a sampler
+    that leans toward its last decision), split evenly about limits. previous holds the even and
+    odd samplers' decisions before the first value."""
+    values = np.asarray(values, dtype=float)
+    limits = np.asarray(limits, dtype=float)
+    samplers = np.asarray(samplers)
+    if values.ndim != 1 or values.shape != limits.shape or values.shape != samplers.shape:
+        raise ValueError("values, limits and samplers must be equal 1-D arrays")
+    if not np.all((samplers == 0) | (samplers == 1)):
+        raise ValueError("samplers must be 0 (even) or 1 (odd)")
+    if not np.isfinite(hysteresis):
+        raise ValueError("hysteresis is not finite")
+    last = [int(bool(bit)) for bit in previous]
+    if len(last) != 2:
+        raise ValueError("previous needs the even and the odd sampler's decision")
+    decided = np.empty(values.size, dtype=np.uint8)
+    for k, (value, limit, sampler) in enumerate(zip(values, limits, samplers)):
+        shift = hysteresis / 2 if last[sampler] else -hysteresis / 2
+        decided[k] = last[sampler] = int(value > limit + shift)
+    return decided
+
+
 # the lane's own patterns and its eye
 
 @dataclass
@@ -380,7 +407,7 @@ def aligned_bits(wave, params, instants, samplers, vref_code, sent, pin=0):
 
     Returns (errors, compared, lag, bits)."""
     limits = np.array(thresholds(params, vref_code, pin))
-    received = (wave.at(instants + params.aperture_s) > limits[samplers]).astype(np.uint8)
+    received = decide(wave.at(instants + params.aperture_s), limits[samplers], samplers, params.hysteresis_v)
     first = int(round((instants[0] + slot_zero() - timing.CLOCK_START) / UI))
     lags = range(max(0, first - 100), first + 27)
     errors, compared, lag, _ = measure.compare_bits(sent, received, lags, return_second=True)

@@ -95,6 +95,8 @@ def block_params(ctx, full_sweep, cpu):
         offset_odd_v=rx["offset_odd_v"],
         aperture_s=rx["aperture_s"],
         noise_v_rms=rx["noise_v_rms"],
+        # the rail-history figure at the Vref where it is largest
+        hysteresis_v=rx["hysteresis_v"],
         rj_s_rms=rj,
         vref_tau_s=vref_tau,
     )

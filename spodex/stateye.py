@@ -84,6 +84,7 @@ class StatEye:
     instants: np.ndarray   # clock edges, slot time
     samplers: np.ndarray   # 0 even, 1 odd
     bits: np.ndarray
+    previous: np.ndarray   # the bit each instant's sampler decided before it
     vref_code: int
     pin: int = 0
 
@@ -96,6 +97,7 @@ class StatEye:
         dt, dv = dt.ravel(), dv.ravel()
         shifts, weights = jitter_nodes(self.params.rj_s_rms)
         limits = np.array(thresholds(self.params, self.vref_code, self.pin))[self.samplers]
+        limits = limits + np.where(self.previous == 1, 0.5, -0.5) * self.params.hysteresis_v
         sign = np.where(self.bits == 1, 1.0, -1.0)
         start = self.instants + self.params.aperture_s
         result = np.empty(dt.size)
@@ -150,13 +152,26 @@ def waveform_around(params, patterns, first, last):
     return Waveform(params, patterns.sent, patterns.aggressors, first - 3 * UI, last + 3 * UI)
 
 
+def previous_bits(sent, lag, samplers):
+    """The bit that each instant's sampler decided before it, from the sent bits that instant 0
+    matches from lag on. The samplers alternate, so that bit is two slots back."""
+    sent = np.asarray(sent)
+    samplers = np.asarray(samplers)
+    if samplers.ndim != 1 or samplers.size < 2 or np.any(samplers[1:] == samplers[:-1]):
+        raise ValueError("the instants' samplers do not alternate")
+    if lag < 2 or lag - 2 + samplers.size > sent.size:
+        raise ValueError(f"lag {lag} leaves no bit two slots before every instant")
+    return sent[lag - 2:lag - 2 + samplers.size].astype(np.uint8)
+
+
 def stat_eye(params, dly_code, vref_code, compared=None, wave=None, pin=0):
     compared = compared_bits(params, dly_code, pin) if compared is None else compared
     if wave is None:
         wave = waveform_around(params, compared.patterns, compared.instants[0], compared.instants[-1])
-    _, _, _, bits = aligned_bits(wave, params, compared.instants, compared.samplers, vref_code,
-                                 compared.patterns.sent, pin)
-    return StatEye(params, wave, compared.instants, compared.samplers, bits, vref_code, pin)
+    _, _, lag, bits = aligned_bits(wave, params, compared.instants, compared.samplers, vref_code,
+                                   compared.patterns.sent, pin)
+    previous = previous_bits(compared.patterns.sent, lag, compared.samplers)
+    return StatEye(params, wave, compared.instants, compared.samplers, bits, previous, vref_code, pin)
 
 
 # bathtubs and the window

@@ -49,6 +49,15 @@ def test_file_round_trip(tmp_path):
     assert back.seed == 7
 
 
+def test_file_carries_the_hysteresis_in_volts(tmp_path):
+    path = tmp_path / "params.txt"
+    linkmodel.write_params(path, make_params(hysteresis_v=-3.5e-3), "hysteresis")
+    assert linkmodel.read_entries(path)["hysteresis"][0] == pytest.approx(-3.5e-3)
+    assert linkmodel.read_params(path).hysteresis_v == pytest.approx(-3.5e-3)
+    with pytest.raises(ValueError):
+        make_params(hysteresis_v=np.nan)
+
+
 def test_file_units_are_picoseconds_and_volts(tmp_path):
     path = tmp_path / "params.txt"
     linkmodel.write_params(path, make_params(dqs_far_s=523e-12, rj_s_rms=0.8e-12), "units")
@@ -73,6 +82,8 @@ def test_file_units_are_picoseconds_and_volts(tmp_path):
     lambda text: text.replace("aperture_ps 1 0", "aperture_ps 1 0\nextra 1 3"),      # unknown
     lambda text: text.replace("aperture_ps 1 0\n", ""),                               # missing
     lambda text: text.replace("dq_fall 400", "dq_fall 399"),               # steps of unequal length
+    lambda text: text.replace("hysteresis 1 0\n", ""),                     # no hysteresis
+    lambda text: text.replace("hysteresis 1 0", "hysteresis 1 -"),
 ])
 def test_garbled_file_raises(tmp_path, damage):
     path = tmp_path / "params.txt"
@@ -162,6 +173,35 @@ def test_thresholds_keep_each_sampler_offset_in_either_order():
     assert (even, odd) == pytest.approx((params.vref_v[32] - 0.003, params.vref_v[32] + 0.005))
     with pytest.raises(ValueError):
         linkmodel.thresholds(params, 64)
+
+
+def test_decide_moves_each_threshold_toward_its_own_last_decision():
+    # -4 mV: 2 mV lower after a 1 and 2 mV higher after a 0
+    values = [0.6015, 0.6025, 0.5985, 0.5975]
+    decided = linkmodel.decide(values, np.full(4, 0.6), np.zeros(4, dtype=int), -4e-3)
+    assert list(decided) == [0, 1, 1, 0]
+    # +4 mV leans away from the last decision, so an input 0.5 mV under the threshold alternates
+    assert list(linkmodel.decide(np.full(4, 0.5995), np.full(4, 0.6), np.zeros(4, dtype=int), 4e-3)) == [1, 0, 1, 0]
+    assert list(linkmodel.decide(np.full(4, 0.5995), np.full(4, 0.6), np.zeros(4, dtype=int), -4e-3)) == [0, 0, 0, 0]
+    assert list(linkmodel.decide(values, np.full(4, 0.6), np.zeros(4, dtype=int), 0.0)) == [1, 1, 0, 0]
+    # the even and odd samplers each keep their own last decision
+    decided = linkmodel.decide([0.61, 0.59, 0.6015, 0.5985], np.full(4, 0.6), np.array([0, 1, 0, 1]), -4e-3)
+    assert list(decided) == [1, 0, 1, 0]
+    decided = linkmodel.decide([0.6015, 0.5985], np.full(2, 0.6), np.array([0, 1]), -4e-3, previous=(1, 0))
+    assert list(decided) == [1, 0]
+    decided = linkmodel.decide([0.6015, 0.5985], np.full(2, 0.6), np.array([0, 1]), -4e-3, previous=(0, 1))
+    assert list(decided) == [0, 1]
+
+
+def test_decide_refuses_garbage():
+    with pytest.raises(ValueError):
+        linkmodel.decide([0.6, 0.6], np.full(3, 0.6), np.zeros(2, dtype=int), 0.0)
+    with pytest.raises(ValueError):
+        linkmodel.decide([0.6, 0.6], np.full(2, 0.6), np.array([0, 2]), 0.0)
+    with pytest.raises(ValueError):
+        linkmodel.decide([0.6, 0.6], np.full(2, 0.6), np.zeros(2, dtype=int), np.nan)
+    with pytest.raises(ValueError):
+        linkmodel.decide([0.6, 0.6], np.full(2, 0.6), np.zeros(2, dtype=int), 0.0, previous=(0,))
 
 
 # the PRBS eye

@@ -1,0 +1,72 @@
+import subprocess
+
+import pytest
+
+from spodex import logic
+
+ROOT = logic.ROOT
+
+# A 3 mV swing centred on Vref with flat steps, no noise and no jitter, so each decision is
+# the data unless the hysteresis carries the threshold past a level.
+ENTRIES = {
+    "ui_ps": [500], "step_dt_ps": [10], "dq_rise": [0.003, 0.003], "dq_fall": [-0.003, -0.003],
+    "dq_low": [0.5985], "dq_high": [0.6015], "odd_shift_ps": [0],
+    "xt1_rise": [0, 0], "xt1_fall": [0, 0], "xt2_rise": [0, 0], "xt2_fall": [0, 0],
+    "xt_origin_ps": [0], "dqs_far_ps": [250], "duty_pct": [50], "offset_even": [0], "offset_odd": [0],
+    "aperture_ps": [0], "noise_rms": [0], "hysteresis": [0], "rj_ps_rms": [0],
+    "pin_skew_ps": [0] * 9, "pin_offset": [0] * 9, "seed": [1],
+}
+
+
+@pytest.fixture(scope="module")
+def image(tmp_path_factory):
+    path = tmp_path_factory.mktemp("chan_view") / "view.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(path),
+                    str(ROOT / "tests" / "logic" / "tb_chan_view.sv"), str(ROOT / "model" / "chan_view.sv")],
+                   check=True, capture_output=True)
+    return path
+
+
+def run_view(image, folder, **changes):
+    """Each word's data slots and pin 0's decisions, bit 0 first; None where the view stopped."""
+    entries = {name: values for name, values in ENTRIES.items() if changes.get(name, values) is not None}
+    entries.update({name: values for name, values in changes.items() if values is not None})
+    params = folder / "params.txt"
+    params.write_text("# chan_view test\n" + "".join(f"{name} {len(values)} {' '.join(map(str, values))}\n"
+                                                     for name, values in entries.items()) + "end 0\n")
+    out = folder / "words.txt"
+    subprocess.run(["vvp", "-n", str(image), f"+params={params}", f"+out={out}"], capture_output=True)
+    lines = out.read_text().split("\n") if out.exists() else []
+    if "end" not in lines:
+        return None
+    rows = [line.split() for line in lines if line and line != "end"]
+    return [(data[::-1], word[::-1]) for data, word in rows]
+
+
+def test_decisions_follow_the_data_without_hysteresis(image, tmp_path):
+    rows = run_view(image, tmp_path)
+    assert len(rows) == 8
+    assert all(word == data for data, word in rows)
+    assert any("1" in data for data, _ in rows) and any("0" in data for data, _ in rows)
+
+
+def test_half_the_hysteresis_moves_each_way(image, tmp_path):
+    # -2 mV moves the threshold 1 mV, inside the 1.5 mV levels; the full 2 mV would reach them
+    rows = run_view(image, tmp_path, hysteresis=[-0.002])
+    assert all(word == data for data, word in rows)
+
+
+def test_a_sampler_leaning_on_its_last_decision_keeps_it(image, tmp_path):
+    # -4 mV: 2 mV up after a 0, past the 1.5 mV of a 1, so both samplers keep their reset 0
+    rows = run_view(image, tmp_path, hysteresis=[-0.004])
+    assert all(word == "0" * 16 for _, word in rows)
+
+
+def test_a_sampler_leaning_away_alternates(image, tmp_path):
+    rows = run_view(image, tmp_path, hysteresis=[0.004])
+    assert all(word == "1100" * 4 for _, word in rows)
+
+
+def test_a_missing_hysteresis_stops_the_view(image, tmp_path):
+    assert run_view(image, tmp_path, hysteresis=None) is None
+    assert run_view(image, tmp_path, hysteresis=[0.001, 0.002]) is None
