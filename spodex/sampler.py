@@ -78,7 +78,7 @@ TEST_INPUT = 1e-3
 # The rail deck repeats that search with the previous input at the rail, as the lane's data swings
 # rail to rail at the sampler input: 0 V before a previous 0 and vdd before a previous 1, held until
 # the same instant. The trial source stays in series, so the rail carries the trial's few millivolts.
-# Its bracket is 62.5 uV, against threshold moves of 2 to 4 mV seen with a 500 mV history at ss.
+# The range is wider than the small history's, and the bracket stays at 62.5 uV.
 RAIL_SEARCH_RANGE = 64e-3
 RAIL_SEARCH_STEPS = 11
 

@@ -170,12 +170,29 @@ latch behind isolating inverters holds q for the strobe period. The sampler benc
 model and lane benches at every corner, and `make crossed`) gave these schematic figures in the CI
 run above, and at slow-cold in `make crossed` on 22 December at 04:11 UTC:
 
-| corner | decision time, worst over Vref 0.30 to 0.90 V | 1 mV past the threshold to 80 % / 20 % of vdd | hysteresis | offset sigma, 16 samplers |
-|---|---|---|---|---|
-| tt | 232 ps | 343 ps | 0 mV | 24.9 mV |
-| ss | 314 ps | 478 ps | 0.25 mV | 25.5 mV |
-| ff | 218 ps | 257 ps | 0.13 mV | 20.2 mV |
-| slow-cold (ss, 1.14 V, -40 C) | 307 ps | 426 ps | 0.19 mV | 58.8 mV |
+| corner | decision time, worst over Vref 0.30 to 0.90 V | 1 mV past the threshold to 80 % / 20 % of vdd | hysteresis | hysteresis after a rail | offset sigma, 16 samplers |
+|---|---|---|---|---|---|
+| tt | 232 ps | 343 ps | 0 mV | -0.19 mV | 24.9 mV |
+| ss | 314 ps | 478 ps | 0.25 mV | -0.31 mV | 25.5 mV |
+| ff | 218 ps | 257 ps | 0.13 mV | -0.19 mV | 20.2 mV |
+| slow-cold (ss, 1.14 V, -40 C) | 307 ps | 426 ps | 0.19 mV | -0.38 mV | 58.8 mV |
+
+The hysteresis is the threshold after a previous 1 less the threshold after a previous 0, found by
+bisection to 62.5 uV at Vref 0.3, 0.6 and 0.9 V. The plain column has the previous input 20 mV
+from Vref. In the rail column the previous input sits at 0 V before a previous 0 and at vdd before
+a previous 1, as the lane's data does, and the figure is the largest of the three Vrefs with its
+sign (negative where the sampler leans toward its last decision). The model takes that figure
+(sampler_hysteresis_rail_max_mv, signed) and moves each sampler's threshold by half of it toward
+that sampler's last decision. The rail column comes from the sampler bench run alone under
+`signoff sim` on this schematic: at tt and ss from 21:08 UTC and at ff from 21:11 UTC on
+22 December, and at slow-cold (`signoff sim benches/crossed.toml sampler --corner slow_cold`)
+from 21:21 UTC. Its deck cost 11.1 to 11.9 CPU seconds a corner (sampler_rail_cpu_s), and after
+a rail the input 1 mV past its threshold was valid within 256 to 478 ps, as after a small history.
+
+Both decks hold the previous input until the clock falls, 500 ps before the deciding edge. Lane
+data leaves the rail later, about 250 to 300 ps before the edge, and that matters at ss. The same
+rail deck with the previous input held until 250 ps before the edge, run once at ss outside the
+bench (22 December, 21:18 UTC, schematic), gave -10.9 mV at Vref 0.9 V and -1.9 mV at 0.6 V.
 
 The offset sigma comes from a fixed-seed mismatch run of 8 even and odd pairs on the kit's
 mismatch sections of the corner, and pair 0 sets the model's even and odd offsets, so the eye

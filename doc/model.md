@@ -37,6 +37,7 @@ The block benches hand the model these values (SI units, arrays as numpy vectors
 | offset_even_v, offset_odd_v | sampler input offsets, positive when the sampler needs more input than Vref to call a 1; pair 0 of the sampler's fixed-seed mismatch run |
 | aperture_s | sampling instant after the clock edge |
 | noise_v_rms | sampler input-referred noise from .noise |
+| hysteresis_v | sampler threshold after a previous 1 less the threshold after a previous 0, with the previous input at the rail; negative for a sampler that leans toward its last decision. The sampler bench's rail-history figure at the Vref (0.3, 0.6 or 0.9 V) where it is largest, with its sign |
 | rj_s_rms | strobe-path random jitter at the sampling clock from .noise at code 0 |
 | vref_tau_s | first-order time constant of the Vref DAC, with its pin's samplers as kickback |
 
@@ -63,6 +64,7 @@ whitespace-separated tokens: a name, a count and that many numbers. The file end
 | offset_even, offset_odd | 1 | sampler offsets |
 | aperture_ps | 1 | aperture_s |
 | noise_rms | 1 | sampler noise, V |
+| hysteresis | 1 | hysteresis_v, V |
 | rj_ps_rms | 1 | strobe jitter |
 | vref_tau_ns | 1 | Vref DAC time constant; vref_view lags the code by it, updated once a word |
 | pin_skew_ps | 9 | extra data delay on each pin (zero from the block benches; the logic's cases set it) |
@@ -86,8 +88,13 @@ where step is dq_rise for a rising and dq_fall for a falling transition, t_k is 
 (plus odd_shift_ps for odd slots, aggressor slots included), and a step is zero before its first
 sample and is taken as its last sample past its end. A pin's skew moves its sampling instants and
 not its transitions. It calls a 1
-when v(t_s) - vref[vref_code] - offset - pin_offset[p] + noise > 0, with noise Gaussian of
-noise_rms and a Gaussian jitter of rj_ps_rms on t_s.
+when v(t_s) - vref[vref_code] - offset - pin_offset[p] - h + noise > 0, with noise Gaussian of
+noise_rms and a Gaussian jitter of rj_ps_rms on t_s. The term h is half the hysteresis, added
+after the same sampler last called a 1 and subtracted after it last called a 0, so the two
+thresholds lie exactly the measured hysteresis apart. With a hysteresis of -4 mV, a sampler that
+last called a 0 needs 2 mV more than Vref and its offset to call a 1. Both samplers start from a 0.
+The statistical window takes each sampler's previous decision as the bit sent two slots earlier,
+which is what it decides when it decides right.
 
 ## Codes file
 
@@ -112,7 +119,7 @@ Every parameter is measured at the corner being judged, by the block benches tha
 |---|---|
 | tx (spodex/tx.py) | even_width_s and odd_width_s from ser8's isolated bits, and the DQ latency that places the lane's aggressors (xt_origin_s) |
 | steps (spodex/steps.py) | step_dt_s, dq_rise_v, dq_fall_v, dq_low_v, dq_high_v, xt_rise_v, xt_fall_v, xt_origin_s, dqs_far_s |
-| sampler (spodex/sampler.py) | vref_v, aperture_s, noise_v_rms, and offset_even_v and offset_odd_v from a mismatch run of 8 even and odd pairs on the kit's mismatch sections of the corner, seed 1 |
+| sampler (spodex/sampler.py) | vref_v, aperture_s, noise_v_rms, hysteresis_v from the thresholds after a previous input at either rail, and offset_even_v and offset_odd_v from a mismatch run of 8 even and odd pairs on the kit's mismatch sections of the corner, seed 1 |
 | vref (spodex/vref.py) | vref_tau_s, from a transient of the pin's DAC jumping from mid code to code 0 and stepping one LSB, with both samplers clocked on PRBS7 |
 | dline (spodex/dline.py) and strobe (spodex/strobe.py) | dline_s, the line's sweep moved so that code 0 matches the whole path's delay at code 0, and duty_pct at code 0 |
 | jitter (spodex/jitter.py) | rj_s_rms |
