@@ -181,18 +181,27 @@ The hysteresis is the threshold after a previous 1 less the threshold after a pr
 bisection to 62.5 uV at Vref 0.3, 0.6 and 0.9 V. The plain column has the previous input 20 mV
 from Vref. In the rail column the previous input sits at 0 V before a previous 0 and at vdd before
 a previous 1, as the lane's data does, and the figure is the largest of the three Vrefs with its
-sign (negative where the sampler leans toward its last decision). The model takes that figure
-(sampler_hysteresis_rail_max_mv, signed) and moves each sampler's threshold by half of it toward
-that sampler's last decision. The rail column comes from the sampler bench run alone under
+sign (negative where the sampler leans toward its last decision). The bench prints each Vref's
+figure as sampler_hysteresis_rail_mv and the largest magnitude as sampler_hysteresis_rail_max_mv,
+and the model takes the signed figure, moving each sampler's threshold by half of it with that
+sampler's last decision. The rail column comes from the sampler bench run alone under
 `signoff sim` on this schematic: at tt and ss from 21:08 UTC and at ff from 21:11 UTC on
 22 December, and at slow-cold (`signoff sim benches/crossed.toml sampler --corner slow_cold`)
 from 21:21 UTC. Its deck cost 11.1 to 11.9 CPU seconds a corner (sampler_rail_cpu_s), and after
 a rail the input 1 mV past its threshold was valid within 256 to 478 ps, as after a small history.
 
-Both decks hold the previous input until the clock falls, 500 ps before the deciding edge. Lane
-data leaves the rail later, about 250 to 300 ps before the edge, and that matters at ss. The same
-rail deck with the previous input held until 250 ps before the edge, run once at ss outside the
-bench (22 December, 21:18 UTC, schematic), gave -10.9 mV at Vref 0.9 V and -1.9 mV at 0.6 V.
+The model bench at tt with this figure (`signoff sim signoff/spodex.toml model --corner tt
+--samples 0`, 22 December from 21:18 UTC) trained the same codes as the CI run (delay 27, Vref 31)
+and gave the same window, 0.963 UI by 599 mV, in 490 CPU seconds.
+
+Both decks hold the previous input until the clock falls, 500 ps before the deciding edge. On a
+trained lane the data crosses Vref about half a UI (250 ps) before the edge, and that matters at
+ss. The same rail deck with the previous input held until 250 ps before the edge, run once at ss
+outside the bench (22 December, 21:18 UTC, schematic), gave -10.9 mV at Vref 0.9 V and -1.9 mV at
+0.6 V. A second trial at ss (21:11 UTC, held until 300 ps before the edge) set the first decision
+and the input before the trial apart. At Vref 0.9 V the threshold moved 5.7 to 8.9 mV with that input
+and 1.2 to 2.0 mV with the decision, so on the lane it is mostly the previous bit on the line that
+counts, which the model does not follow.
 
 The offset sigma comes from a fixed-seed mismatch run of 8 even and odd pairs on the kit's
 mismatch sections of the corner, and pair 0 sets the model's even and odd offsets, so the eye
