@@ -199,9 +199,9 @@ trained lane the data crosses Vref about half a UI (250 ps) before the edge, and
 ss. The same rail deck with the previous input held until 250 ps before the edge, run once at ss
 outside the bench (22 December, 21:18 UTC, schematic), gave -10.9 mV at Vref 0.9 V and -1.9 mV at
 0.6 V. A second trial at ss (21:11 UTC, held until 300 ps before the edge) set the first decision
-and the input before the trial apart. At Vref 0.9 V the threshold moved 5.7 to 8.9 mV with that input
-and 1.2 to 2.0 mV with the decision, so on the lane it is mostly the previous bit on the line that
-counts, which the model does not follow.
+and the input before the trial apart. At Vref 0.9 V the threshold moved 5.7 to 8.9 mV with that
+input and 1.2 to 2.0 mV with the decision, so on the lane it is mostly the previous bit on the line
+that counts, while the model keys the threshold to the sampler's own last decision.
 
 The offset sigma comes from a fixed-seed mismatch run of 8 even and odd pairs on the kit's
 mismatch sections of the corner, and pair 0 sets the model's even and odd offsets, so the eye
