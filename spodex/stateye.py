@@ -154,14 +154,16 @@ def waveform_around(params, patterns, first, last):
 
 def previous_bits(sent, lag, samplers):
     """The bit that each instant's sampler decided before it, from the sent bits that instant 0
-    matches from lag on. The samplers alternate, so that bit is two slots back."""
+    matches from lag on. The samplers alternate, so that bit is two slots back; before the first
+    sent bit it is the 0 that both samplers start from."""
     sent = np.asarray(sent)
     samplers = np.asarray(samplers)
     if samplers.ndim != 1 or samplers.size < 2 or np.any(samplers[1:] == samplers[:-1]):
         raise ValueError("the instants' samplers do not alternate")
-    if lag < 2 or lag - 2 + samplers.size > sent.size:
-        raise ValueError(f"lag {lag} leaves no bit two slots before every instant")
-    return sent[lag - 2:lag - 2 + samplers.size].astype(np.uint8)
+    if lag < 0 or lag + samplers.size > sent.size:
+        raise ValueError(f"lag {lag} puts the instants outside the {sent.size} sent bits")
+    padded = np.concatenate((np.zeros(2, dtype=np.uint8), sent.astype(np.uint8)))
+    return padded[lag:lag + samplers.size]
 
 
 def stat_eye(params, dly_code, vref_code, compared=None, wave=None, pin=0):

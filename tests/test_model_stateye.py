@@ -127,10 +127,11 @@ def test_previous_bits_are_two_slots_back():
     assert list(stateye.previous_bits(sent, 3, np.array([1, 0, 1]))) == [1, 1, 0]
     with pytest.raises(ValueError):
         stateye.previous_bits(sent, 2, np.array([0, 0, 1, 0]))
+    assert list(stateye.previous_bits(sent, 1, np.array([0, 1, 0]))) == [0, 0, 1]
     with pytest.raises(ValueError):
-        stateye.previous_bits(sent, 1, np.array([0, 1]))
+        stateye.previous_bits(sent, -1, np.array([0, 1]))
     with pytest.raises(ValueError):
-        stateye.previous_bits(sent, 7, np.array([0, 1, 0, 1]))
+        stateye.previous_bits(sent, 5, np.array([0, 1, 0, 1]))
 
 
 def test_stat_eye_takes_each_sampler_last_bit():
