@@ -190,9 +190,9 @@ sampler's last decision. The rail column comes from the sampler bench run alone 
 from 21:21 UTC. Its deck cost 11.1 to 11.9 CPU seconds a corner (sampler_rail_cpu_s), and after
 a rail the input 1 mV past its threshold was valid within 256 to 478 ps, as after a small history.
 
-The model bench at tt with this figure (`signoff sim signoff/spodex.toml model --corner tt
---samples 0`, 22 December from 21:18 UTC) trained the same codes as the CI run (delay 27, Vref 31)
-and gave the same window, 0.963 UI by 599 mV, in 490 CPU seconds.
+The model bench with this figure (`signoff sim signoff/spodex.toml model --corner C --samples 0`,
+22 December, tt from 21:18 UTC, ss and ff from 21:32 UTC) gave the same windows as the CI run,
+0.963, 0.953 and 0.971 UI wide, in 490, 486 and 537 CPU seconds at tt, ss and ff.
 
 Both decks hold the previous input until the clock falls, 500 ps before the deciding edge. On a
 trained lane the data crosses Vref about half a UI (250 ps) before the edge, and that matters at
