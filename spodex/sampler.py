@@ -76,11 +76,20 @@ SEARCH_STEPS = 10
 TEST_INPUT = 1e-3
 
 # The rail deck repeats that search with the previous input at the rail, as the lane's data swings
-# rail to rail at the sampler input: 0 V before a previous 0 and vdd before a previous 1, held until
-# the same instant. The trial source stays in series, so the rail carries the trial's few millivolts.
-# The range is wider than the small history's, and the bracket stays at 62.5 uV.
+# rail to rail at the sampler input: 0 V before a previous 0 and vdd before a previous 1. The input
+# leaves its rail as trained lane data does, on a linear edge that would take RAIL_EDGE from rail to
+# rail, and reaches ref plus the trial RAIL_LEAD before the deciding clock edge. The trial source
+# stays in series, so the rail carries the trial's few millivolts. The range is wider than the
+# small history's, and the bracket stays at 62.5 uV.
 RAIL_SEARCH_RANGE = 64e-3
 RAIL_SEARCH_STEPS = 11
+RAIL_LEAD = UI / 2
+
+# The edge has the 20-80 % time of the fastest far-end data edge of the steps bench over tt, ss and
+# ff (34 ps at ff). We take the fastest at every corner because a faster edge holds the rail longer,
+# which gives the larger hysteresis, and the bench cannot read the steps bench's edge of its corner.
+RAIL_EDGE_20_80 = 34e-12
+RAIL_EDGE = RAIL_EDGE_20_80 / 0.6
 
 # a valid level is above VALID_HIGH or below VALID_LOW of vdd, and stays so until the decision is read
 VALID_HIGH = 0.8
@@ -705,15 +714,11 @@ def mismatch_header(text, seed):
     return text
 
 
-def search_instance(name, ref, history=0.0, history_end=0.0):
+def search_instance(name, ref, history=None):
     """One sampler on its own clock resistor, with ref behind 100 ohm and 2 pF and its input
-    behind 50 ohm as in the timing deck; the input is ref plus history until history_end plus
-    the trial source Vtry_NAME."""
-    if history:
-        hist = (f"pwl(0 {history:.6g} {history_end - EDGE / 2:.6g} {history:.6g} "
-                f"{history_end + EDGE / 2:.6g} 0)")
-    else:
-        hist = "dc 0"
+    behind 50 ohm as in the timing deck; the input is ref plus the history's PWL points (V from
+    ref) plus the trial source Vtry_NAME."""
+    hist = f"pwl({pwl(history)})" if history else "dc 0"
     return "\n".join([
         f"Rclk_{name} clk_src clk_{name} 100",
         f"Vref_{name} ref_src_{name} 0 dc {ref:.6g}",
@@ -787,6 +792,27 @@ def history_end():
     return CLK_DELAY + EDGE / 2 + PERIOD / 2
 
 
+def small_history(history):
+    """PWL points of a history that holds until history_end and then ramps over EDGE."""
+    return [(0.0, history), (history_end() - EDGE / 2, history), (history_end() + EDGE / 2, 0.0)]
+
+
+def rail_arrival():
+    """The rail history reaches the trial input RAIL_LEAD before the deciding edge."""
+    return CLK_DELAY + EDGE / 2 + PERIOD - RAIL_LEAD
+
+
+def rail_departure(ref, previous, vdd):
+    """The rail history leaves its rail this long before rail_arrival, on the lane's slope."""
+    return abs(rail_history(ref, previous, vdd)) / vdd * RAIL_EDGE
+
+
+def rail_points(ref, previous, vdd):
+    history = rail_history(ref, previous, vdd)
+    arrival = rail_arrival()
+    return [(0.0, history), (arrival - rail_departure(ref, previous, vdd), history), (arrival, 0.0)]
+
+
 def threshold_deck(ctx, title, instances, histories, limit, steps):
     """Bisection for each instance's threshold after its history, then a run with each input
     TEST_INPUT from its own threshold toward the other decision, its waveforms in VALID_TABLE."""
@@ -812,8 +838,7 @@ def threshold_deck(ctx, title, instances, histories, limit, steps):
         edge=f"{EDGE:g}",
         clk_high=f"{PERIOD / 2 - EDGE:g}",
         period=f"{PERIOD:g}",
-        instances="\n".join(search_instance(name, ref, history, history_end())
-                            for (name, ref, _), history in zip(instances, histories)),
+        instances="\n".join(search_instance(name, ref, history) for (name, ref, _), history in zip(instances, histories)),
         search="\n".join(lines),
     )
 
@@ -821,14 +846,14 @@ def threshold_deck(ctx, title, instances, histories, limit, steps):
 def hysteresis_deck(ctx):
     instances = hysteresis_names()
     return threshold_deck(ctx, "rx_sampler thresholds after each previous decision, and the 1 mV decision", instances,
-                          [HISTORY if previous else -HISTORY for _, _, previous in instances], SEARCH_RANGE,
-                          SEARCH_STEPS)
+                          [small_history(HISTORY if previous else -HISTORY) for _, _, previous in instances],
+                          SEARCH_RANGE, SEARCH_STEPS)
 
 
 def rail_deck(ctx):
     instances = rail_names()
     return threshold_deck(ctx, "rx_sampler thresholds after a previous input at either rail, and the 1 mV decision",
-                          instances, [rail_history(ref, previous, ctx.vdd) for _, ref, previous in instances],
+                          instances, [rail_points(ref, previous, ctx.vdd) for _, ref, previous in instances],
                           RAIL_SEARCH_RANGE, RAIL_SEARCH_STEPS)
 
 
@@ -854,20 +879,35 @@ def hysteresis_figures(thresholds, table, vdd, prefix="h"):
 
 
 def rail_figures(thresholds, table, vdd):
-    """hysteresis_figures of the rail deck, once each previous input is found at its rail at the first edge.
+    """hysteresis_figures of the rail deck, once each previous input is found at its rail at the
+    first edge and its edge half way to the trial input and at the trial input on time.
 
     The first decision itself is checked by valid_time, which needs the second edge to find q
     on the previous side."""
     t = table["time"]
     first = CLK_DELAY + EDGE / 2
     start = CLK_DELAY + PERIOD
+    arrival = rail_arrival()
     for name, ref, previous in rail_names():
         wave = table[f"v(try_{name})"]
-        seen = measure.sample(t, wave, first) - measure.sample(t, wave, start)
+        final = measure.sample(t, wave, start)
+        seen = measure.sample(t, wave, first) - final
         wanted = rail_history(ref, previous, vdd)
         if abs(seen - wanted) > 1e-3:
             raise ValueError(f"{name}: the previous input sat {seen * 1e3:.1f} mV from the trial, "
                              f"not {wanted * 1e3:.1f} mV at the rail")
+
+        # half way on the lane's slope, and settled from the arrival on
+        middle = arrival - rail_departure(ref, previous, vdd) / 2
+        found = measure.crossings(t, wave, final + wanted / 2, "fall" if previous else "rise")
+        found = found[(found > first) & (found < start)]
+        if len(found) != 1 or abs(found[0] - middle) > 2e-12:
+            raise ValueError(f"{name}: the previous input passed half way at {found * 1e12} ps, "
+                             f"not once at {middle * 1e12:.1f} ps")
+        late = measure.sample(t, wave, arrival) - final
+        if abs(late) > 1e-3:
+            raise ValueError(f"{name}: the previous input was still {late * 1e3:.1f} mV from the trial "
+                             f"{RAIL_LEAD * 1e12:.0f} ps before the edge")
     return hysteresis_figures(thresholds, table, vdd, prefix="r")
 
 

@@ -487,7 +487,7 @@ def test_rx_sampler_sheet_is_the_generator_output(tmp_path):
 def hysteresis_table(times, thresholds, inputs=None, prefix="h", histories=None):
     """Made-up waveforms of a hysteresis deck: each instance decides its history in the first
     period and the other way in the second, its outputs at mid-swing times[name] after the edge.
-    Where histories are given, the input sits that far from ref until the history's end."""
+    Where histories are given, each is the PWL points (V from ref) added to the input."""
     t = np.arange(0.0, sampler.hysteresis_stop() + sampler.READ_MARGIN, 1e-12)
     first = sampler.CLK_DELAY + sampler.EDGE / 2
     clock = ramp(t, first, rise=True) - ramp(t, first + sampler.UI, rise=True) + ramp(t, first + sampler.PERIOD, rise=True)
@@ -502,9 +502,9 @@ def hysteresis_table(times, thresholds, inputs=None, prefix="h", histories=None)
         table[f"v(qb_{name})"] = VDD - q
         wanted = thresholds[name] + (-sampler.TEST_INPUT if previous else sampler.TEST_INPUT)
         applied = wanted if inputs is None else inputs[name]
-        history = 0.0 if histories is None else histories[name]
+        history = 0.0 if histories is None else np.interp(t, *zip(*histories[name]))
         base = 0.0 if histories is None else ref
-        table[f"v(try_{name})"] = base + applied + np.where(t < sampler.history_end(), history, 0.0)
+        table[f"v(try_{name})"] = base + applied + history
         table[f"v(ref_src_{name})"] = np.full_like(t, base)
     return table
 
@@ -544,7 +544,7 @@ def rail_case():
     names = [name for name, _, _ in sampler.rail_names()]
     thresholds = {name: 1e-3 * k for k, name in enumerate(names)}
     times = {name: 200e-12 for name in names}
-    histories = {name: sampler.rail_history(ref, previous, VDD) for name, ref, previous in sampler.rail_names()}
+    histories = {name: sampler.rail_points(ref, previous, VDD) for name, ref, previous in sampler.rail_names()}
     return thresholds, times, histories
 
 
@@ -558,6 +558,16 @@ def test_rail_history_known_answer():
         sampler.rail_history(1.3, 1, 1.2)
 
 
+def test_rail_edge_is_the_fastest_far_end_edge():
+    assert sampler.RAIL_EDGE * 0.6 == pytest.approx(34e-12)
+    assert sampler.RAIL_LEAD == pytest.approx(250e-12)
+    # the deciding edge is at 1.52 ns, so the input arrives at 1.27 ns
+    assert sampler.rail_arrival() == pytest.approx(1.27e-9)
+    # 0.9 V from 0 V is 0.9 / 1.14 of the rail-to-rail edge, 44.7 ps; 0.24 V from 1.14 V is 11.9 ps
+    assert sampler.rail_departure(0.9, 0, 1.14) == pytest.approx(44.74e-12, abs=0.01e-12)
+    assert sampler.rail_departure(0.9, 1, 1.14) == pytest.approx(11.93e-12, abs=0.01e-12)
+
+
 class FakeContext:
     vdd = 1.14
 
@@ -565,17 +575,22 @@ class FakeContext:
         return ".include header\n.include cells"
 
 
-def test_rail_deck_holds_each_rail_until_the_small_history_ends():
+def test_rail_deck_leaves_each_rail_on_the_lane_edge():
     deck = sampler.rail_deck(FakeContext())
-    end = sampler.history_end()
-    assert f"Vhist_r20 hist_r20 ref_src_r20 pwl(0 -0.9 {end - sampler.EDGE / 2:.6g} -0.9 " in deck
-    assert f"Vhist_r21 hist_r21 ref_src_r21 pwl(0 0.24 {end - sampler.EDGE / 2:.6g} 0.24 " in deck
-    assert f"Vhist_r01 hist_r01 ref_src_r01 pwl(0 0.84 " in deck
-    assert f"Vhist_r00 hist_r00 ref_src_r00 pwl(0 -0.3 " in deck
+    assert "Vhist_r20 hist_r20 ref_src_r20 pwl(0 -0.9 1.22526e-09 -0.9 1.27e-09 0)" in deck
+    assert "Vhist_r21 hist_r21 ref_src_r21 pwl(0 0.24 1.25807e-09 0.24 1.27e-09 0)" in deck
+    assert "Vhist_r01 hist_r01 ref_src_r01 pwl(0 0.84 " in deck
+    assert "Vhist_r00 hist_r00 ref_src_r00 pwl(0 -0.3 " in deck
     assert f"repeat {sampler.RAIL_SEARCH_STEPS}" in deck
     assert f"alter vtry_r10 dc = {-sampler.RAIL_SEARCH_RANGE:g}" in deck
+
+
+def test_small_history_deck_keeps_its_timing():
+    end = sampler.history_end()
+    assert end == pytest.approx(1.02e-9)
     small = sampler.hysteresis_deck(FakeContext())
-    assert f"Vhist_h20 hist_h20 ref_src_h20 pwl(0 -0.02 {end - sampler.EDGE / 2:.6g} -0.02 " in small
+    assert "Vhist_h20 hist_h20 ref_src_h20 pwl(0 -0.02 1e-09 -0.02 1.04e-09 0)" in small
+    assert "Vhist_h01 hist_h01 ref_src_h01 pwl(0 0.02 1e-09 0.02 1.04e-09 0)" in small
 
 
 def test_rail_search_resolves_a_quarter_millivolt():
@@ -591,14 +606,37 @@ def test_rail_figures_known_answer():
     assert found[2][1] == pytest.approx(-4.5e-3)
     assert found[2][2] == pytest.approx(322e-12, abs=1e-12)
     assert found[0][1] == pytest.approx(-1e-3)
+    thresholds["r21"], thresholds["r20"] = 7.5e-3, 3.0e-3
+    found = sampler.rail_figures(thresholds, hysteresis_table(times, thresholds, prefix="r", histories=histories), VDD)
+    assert found[2][1] == pytest.approx(4.5e-3)
 
 
 def test_rail_figures_history_off_the_rail_raises():
     thresholds, times, histories = rail_case()
-    histories["r20"] = -0.02
+    histories["r20"] = [(0.0, -0.02), (1.2e-9, -0.02), (sampler.rail_arrival(), 0.0)]
     with pytest.raises(ValueError):
         sampler.rail_figures(thresholds, hysteresis_table(times, thresholds, prefix="r", histories=histories), VDD)
-    histories = {name: -value for name, value in rail_case()[2].items()}
+    histories = {name: [(at, -value) for at, value in points] for name, points in rail_case()[2].items()}
+    with pytest.raises(ValueError):
+        sampler.rail_figures(thresholds, hysteresis_table(times, thresholds, prefix="r", histories=histories), VDD)
+
+
+def shifted(points, by, stretch=1.0):
+    """Rail points with the edge moved later by by and its length times stretch."""
+    (_, rail), (leave, _), (arrive, _) = points
+    return [(0.0, rail), (arrive + by - stretch * (arrive - leave), rail), (arrive + by, 0.0)]
+
+
+@pytest.mark.parametrize("by, stretch", [
+    (-250e-12, 1.0),     # arrives a whole UI before the edge, as the small history leaves
+    (10e-12, 1.0),       # arrives late
+    (0.0, 2.0),          # half the lane's slope
+    (0.0, 0.5),          # twice the lane's slope
+    (0.0, 1e-3),         # a step at the arrival
+])
+def test_rail_figures_edge_off_the_lane_timing_raises(by, stretch):
+    thresholds, times, histories = rail_case()
+    histories["r21"] = shifted(histories["r21"], by, stretch)
     with pytest.raises(ValueError):
         sampler.rail_figures(thresholds, hysteresis_table(times, thresholds, prefix="r", histories=histories), VDD)
 
