@@ -5,7 +5,8 @@
 // settle within SETTLE_V of their last sample; the tables of step values at the sampling instants
 // are rebuilt whenever the delay code changes, so a bit costs a few table additions. Jitter moves
 // the instant through the slope of the same steps, and noise is added before the comparison.
-// Each sampler's threshold moves by half the hysteresis with its own previous decision.
+// A sampler's threshold moves by half the hysteresis either way with the bit on the line before
+// the one it samples, whichever sampler decided that bit.
 module chan_view #(
   parameter int PINS = 9,
   parameter int RING = 512,
@@ -210,6 +211,7 @@ module chan_view #(
   real    fall_value [PINS][2][3][MAX_WINDOW];
   real    rise_slope [PINS][2][3][MAX_WINDOW];
   real    fall_slope [PINS][2][3][MAX_WINDOW];
+  int     line_slot [PINS][2];
 
   function automatic real slot_time(input int d);
     return d * ui + ((d % 2 != 0) ? odd_shift : 0.0);
@@ -222,11 +224,38 @@ module chan_view #(
   int sampler_count = 2;
   int source_count = 3;
 
+  // time at which a victim step first reaches half its last sample
+  function automatic real half_time(input bit rising);
+    int  n;
+    real target, a, b;
+    n = rising ? rise_n[VICTIM] : fall_n[VICTIM];
+    target = (rising ? rise[VICTIM][n-1] : fall[VICTIM][n-1]) / 2.0;
+    a = 0.0;
+    for (int i = 0; i < n; i++) begin
+      b = rising ? rise[VICTIM][i] : fall[VICTIM][i];
+      if (rising ? b >= target : b <= target) begin
+        if (i == 0) return 0.0;
+        return (i - 1 + (target - a) / (b - a)) * dt;
+      end
+      a = b;
+    end
+    return (n - 1) * dt;
+  endfunction
+
   task automatic build_tables();
+    real crossing;
+    crossing = (half_time(1) + half_time(0)) / 2.0;
     for (int p = 0; p < pin_count; p++)
       for (int s = 0; s < sampler_count; s++) begin
         real sample_time;
+        int  current;
         sample_time = dqs_far + delay_ps + aperture - skew[p] + (s == 1 ? duty_pct / 100.0 * 2.0 * ui : 0.0);
+
+        // the sampled bit is the last whose victim step has crossed half way
+        current = int'($floor((sample_time - crossing) / ui)) + 1;
+        while (sample_time - crossing - slot_time(current) < 0.0) current--;
+        line_slot[p][s] = current - 1;
+
         for (int k = 0; k < source_count; k++) begin
           real origin;
           real settle;
@@ -257,10 +286,6 @@ module chan_view #(
     table_valid = 1;
   endtask
 
-  // each sampler's last decision, in the order decide() takes the bits
-  logic previous [PINS][2];
-  initial for (int p = 0; p < PINS; p++) begin previous[p][0] = 1'b0; previous[p][1] = 1'b0; end
-
   function automatic logic bit_of(input int pin, input longint slot);
     if (slot < 0) return 1'b0;
     return history[pin * RING + int'(slot % RING)];
@@ -271,7 +296,7 @@ module chan_view #(
     real slope;
     real jitter;
     int  source_pin;
-    logic decided;
+    logic line;
     value = 0.0;
     slope = 0.0;
     for (int k = 0; k < source_count; k++) begin
@@ -296,10 +321,9 @@ module chan_view #(
     end
     jitter = rj_rms * gaussian();
     value += slope * jitter + noise_rms * gaussian();
-    decided = value - $bitstoreal(vref_bits[pin*64 +: 64]) - (s == 0 ? offset_even : offset_odd)
-              - pin_offset[pin] - (previous[pin][s] ? 0.5 : -0.5) * hysteresis > 0.0;
-    previous[pin][s] = decided;
-    return decided;
+    line = stuck[pin] ? 1'b0 : bit_of(pin, pair_slot + line_slot[pin][s]);
+    return (value - $bitstoreal(vref_bits[pin*64 +: 64]) - (s == 0 ? offset_even : offset_odd)
+            - pin_offset[pin] - (line ? 0.5 : -0.5) * hysteresis > 0.0);
   endfunction
 
   // The history holds every slot before `slots` at this edge; the word sampled here is LATENCY

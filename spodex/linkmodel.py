@@ -301,29 +301,35 @@ def thresholds(params, vref_code, pin=0):
     return base + params.offset_even_v, base + params.offset_odd_v
 
 
-def decide(values, limits, samplers, hysteresis, previous=(0, 0)):
-    """Each sampler's decisions in order, its threshold moved by its own previous decision.
+def decide(values, limits, previous, hysteresis):
+    """Decisions with each threshold moved by the hysteresis after the bit on the line before it.
 
-    hysteresis is the threshold after a 1 less the threshold after a 0 (negative for a sampler
-    that leans toward its last decision), split evenly about limits. previous holds the even and
-    odd samplers' decisions before the first value."""
+    hysteresis is the threshold after a 1 less the threshold after a 0, split evenly about
+    limits. The measured figure is negative: a 1 on the line lowers the next threshold and a 0
+    raises it, so a marginal bit tends to repeat the one before it."""
     values = np.asarray(values, dtype=float)
     limits = np.asarray(limits, dtype=float)
-    samplers = np.asarray(samplers)
-    if values.ndim != 1 or values.shape != limits.shape or values.shape != samplers.shape:
-        raise ValueError("values, limits and samplers must be equal 1-D arrays")
-    if not np.all((samplers == 0) | (samplers == 1)):
-        raise ValueError("samplers must be 0 (even) or 1 (odd)")
+    previous = np.asarray(previous)
+    if values.ndim != 1 or values.shape != limits.shape or values.shape != previous.shape:
+        raise ValueError("values, limits and previous must be equal 1-D arrays")
+    if not np.all((previous == 0) | (previous == 1)):
+        raise ValueError("previous bits must be 0 or 1")
     if not np.isfinite(hysteresis):
         raise ValueError("hysteresis is not finite")
-    last = [int(bool(bit)) for bit in previous]
-    if len(last) != 2:
-        raise ValueError("previous needs the even and the odd sampler's decision")
-    decided = np.empty(values.size, dtype=np.uint8)
-    for k, (value, limit, sampler) in enumerate(zip(values, limits, samplers)):
-        shift = hysteresis / 2 if last[sampler] else -hysteresis / 2
-        decided[k] = last[sampler] = int(value > limit + shift)
-    return decided
+    shift = np.where(previous == 1, 0.5, -0.5) * hysteresis
+    return (values > limits + shift).astype(np.uint8)
+
+
+def line_before(sent, lag, count):
+    """The bit on the line before each of count decisions that match sent from lag on. The line
+    sits at 0 before the first sent bit."""
+    sent = np.asarray(sent)
+    if sent.ndim != 1 or not np.all((sent == 0) | (sent == 1)):
+        raise ValueError("sent must be a 1-D array of bits")
+    if lag < 0 or count < 1 or lag + count > sent.size:
+        raise ValueError(f"lag {lag} and {count} decisions fall outside the {sent.size} sent bits")
+    padded = np.concatenate((np.zeros(1, dtype=np.uint8), sent.astype(np.uint8)))
+    return padded[lag:lag + count]
 
 
 # the lane's own patterns and its eye
@@ -406,11 +412,16 @@ def aligned_bits(wave, params, instants, samplers, vref_code, sent, pin=0):
     """Decisions at t_s and the sent bits they match best, found as lane.analyse finds them.
 
     Returns (errors, compared, lag, bits)."""
-    limits = np.array(thresholds(params, vref_code, pin))
-    received = decide(wave.at(instants + params.aperture_s), limits[samplers], samplers, params.hysteresis_v)
+    limits = np.array(thresholds(params, vref_code, pin))[samplers]
+    values = wave.at(instants + params.aperture_s)
     first = int(round((instants[0] + slot_zero() - timing.CLOCK_START) / UI))
     lags = range(max(0, first - 100), first + 27)
-    errors, compared, lag, _ = measure.compare_bits(sent, received, lags, return_second=True)
+
+    # The alignment comes from the decisions without hysteresis, which then takes the line's
+    # bits at that alignment; a few millivolts cannot move a lag that hundreds of bits agree on.
+    _, _, lag, _ = measure.compare_bits(sent, (values > limits).astype(np.uint8), lags, return_second=True)
+    received = decide(values, limits, line_before(sent, lag, values.size), params.hysteresis_v)
+    errors, compared, _, _ = measure.compare_bits(sent, received, [lag], return_second=True)
     return errors, compared, lag, sent[lag:lag + received.size]
 
 

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import linkmodel, timing
 from .linkmodel import (AGGRESSOR_SEEDS, DLY_CODES, UI, VICTIM_SEED, VREF_CODES, LanePatterns, Waveform,
-                        aligned_bits, compared_instants, slot_zero, thresholds)
+                        aligned_bits, compared_instants, line_before, slot_zero, thresholds)
 from .prbs import PERIOD, prbs7
 
 TARGET_BER = 1e-12
@@ -84,7 +84,7 @@ class StatEye:
     instants: np.ndarray   # clock edges, slot time
     samplers: np.ndarray   # 0 even, 1 odd
     bits: np.ndarray
-    previous: np.ndarray   # the bit each instant's sampler decided before it
+    previous: np.ndarray   # the bit on the line before each instant's own
     vref_code: int
     pin: int = 0
 
@@ -152,27 +152,13 @@ def waveform_around(params, patterns, first, last):
     return Waveform(params, patterns.sent, patterns.aggressors, first - 3 * UI, last + 3 * UI)
 
 
-def previous_bits(sent, lag, samplers):
-    """The bit that each instant's sampler decided before it, from the sent bits that instant 0
-    matches from lag on. The samplers alternate, so that bit is two slots back; before the first
-    sent bit it is the 0 that both samplers start from."""
-    sent = np.asarray(sent)
-    samplers = np.asarray(samplers)
-    if samplers.ndim != 1 or samplers.size < 2 or np.any(samplers[1:] == samplers[:-1]):
-        raise ValueError("the instants' samplers do not alternate")
-    if lag < 0 or lag + samplers.size > sent.size:
-        raise ValueError(f"lag {lag} puts the instants outside the {sent.size} sent bits")
-    padded = np.concatenate((np.zeros(2, dtype=np.uint8), sent.astype(np.uint8)))
-    return padded[lag:lag + samplers.size]
-
-
 def stat_eye(params, dly_code, vref_code, compared=None, wave=None, pin=0):
     compared = compared_bits(params, dly_code, pin) if compared is None else compared
     if wave is None:
         wave = waveform_around(params, compared.patterns, compared.instants[0], compared.instants[-1])
     _, _, lag, bits = aligned_bits(wave, params, compared.instants, compared.samplers, vref_code,
                                    compared.patterns.sent, pin)
-    previous = previous_bits(compared.patterns.sent, lag, compared.samplers)
+    previous = line_before(compared.patterns.sent, lag, bits.size)
     return StatEye(params, wave, compared.instants, compared.samplers, bits, previous, vref_code, pin)
 
 

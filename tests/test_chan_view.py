@@ -50,23 +50,47 @@ def test_decisions_follow_the_data_without_hysteresis(image, tmp_path):
     assert any("1" in data for data, _ in rows) and any("0" in data for data, _ in rows)
 
 
-def test_half_the_hysteresis_moves_each_way(image, tmp_path):
-    # -2 mV moves the threshold 1 mV, inside the 1.5 mV levels; the full 2 mV would reach them
-    rows = run_view(image, tmp_path, hysteresis=[-0.002])
-    assert all(word == data for data, word in rows)
+def line_before(rows):
+    """Each word's bits shifted one slot later on the line, which idles at 0 before the first."""
+    line = "0" + "".join(data for data, _ in rows)
+    return [line[16 * k:16 * (k + 1)] for k in range(len(rows))]
 
 
-def test_a_sampler_leaning_on_its_last_decision_keeps_it(image, tmp_path):
-    # -4 mV: 2 mV up after a 0, past the 1.5 mV of a 1, so both samplers keep their reset 0
+def inverted(bits):
+    return bits.translate(str.maketrans("01", "10"))
+
+
+def test_half_the_hysteresis_stays_inside_the_levels(image, tmp_path):
+    # -2.5 mV moves the threshold 1.25 mV, inside the 1.5 mV levels; the whole of it would reach them
+    for hysteresis in (-0.0025, 0.0025):
+        rows = run_view(image, tmp_path, hysteresis=[hysteresis])
+        assert all(word == data for data, word in rows)
+
+
+def test_a_negative_hysteresis_repeats_the_bit_on_the_line_before(image, tmp_path):
+    # -4 mV: 2 mV down after a 1 and 2 mV up after a 0, past the 1.5 mV levels either way
     rows = run_view(image, tmp_path, hysteresis=[-0.004])
-    assert all(word == "0" * 16 for _, word in rows)
+    assert [word for _, word in rows] == line_before(rows)
+    assert any(word != data for data, word in rows)
 
 
-def test_a_sampler_leaning_away_alternates(image, tmp_path):
+def test_a_positive_hysteresis_inverts_the_bit_on_the_line_before(image, tmp_path):
     rows = run_view(image, tmp_path, hysteresis=[0.004])
-    assert all(word == "1100" * 4 for _, word in rows)
+    assert [word for _, word in rows] == [inverted(bits) for bits in line_before(rows)]
 
 
 def test_a_missing_hysteresis_stops_the_view(image, tmp_path):
     assert run_view(image, tmp_path, hysteresis=None) is None
     assert run_view(image, tmp_path, hysteresis=[0.001, 0.002]) is None
+
+
+def test_the_line_bit_comes_from_where_the_step_crosses_half_way(image, tmp_path):
+    # Steps that cross half way 250 ps after their slot starts, sampled 600 ps after the pair
+    # starts: each sampler still decides its own slot, and the bit before it on the line is the
+    # one before that, though the next slot's step has already begun.
+    slow = {"step_dt_ps": [100], "dq_rise": [0, 0, 0, 0.003, 0.003], "dq_fall": [0, 0, 0, -0.003, -0.003],
+            "dqs_far_ps": [600]}
+    rows = run_view(image, tmp_path, **slow)
+    assert all(word == data for data, word in rows)
+    rows = run_view(image, tmp_path, hysteresis=[-0.004], **slow)
+    assert [word for _, word in rows] == line_before(rows)

@@ -175,33 +175,42 @@ def test_thresholds_keep_each_sampler_offset_in_either_order():
         linkmodel.thresholds(params, 64)
 
 
-def test_decide_moves_each_threshold_toward_its_own_last_decision():
-    # -4 mV: 2 mV lower after a 1 and 2 mV higher after a 0
-    values = [0.6015, 0.6025, 0.5985, 0.5975]
-    decided = linkmodel.decide(values, np.full(4, 0.6), np.zeros(4, dtype=int), -4e-3)
-    assert list(decided) == [0, 1, 1, 0]
-    # +4 mV leans away from the last decision, so an input 0.5 mV under the threshold alternates
-    assert list(linkmodel.decide(np.full(4, 0.5995), np.full(4, 0.6), np.zeros(4, dtype=int), 4e-3)) == [1, 0, 1, 0]
-    assert list(linkmodel.decide(np.full(4, 0.5995), np.full(4, 0.6), np.zeros(4, dtype=int), -4e-3)) == [0, 0, 0, 0]
-    assert list(linkmodel.decide(values, np.full(4, 0.6), np.zeros(4, dtype=int), 0.0)) == [1, 1, 0, 0]
-    # the even and odd samplers each keep their own last decision
-    decided = linkmodel.decide([0.61, 0.59, 0.6015, 0.5985], np.full(4, 0.6), np.array([0, 1, 0, 1]), -4e-3)
-    assert list(decided) == [1, 0, 1, 0]
-    decided = linkmodel.decide([0.6015, 0.5985], np.full(2, 0.6), np.array([0, 1]), -4e-3, previous=(1, 0))
-    assert list(decided) == [1, 0]
-    decided = linkmodel.decide([0.6015, 0.5985], np.full(2, 0.6), np.array([0, 1]), -4e-3, previous=(0, 1))
-    assert list(decided) == [0, 1]
+def test_decide_moves_the_threshold_with_the_bit_on_the_line_before():
+    # -4 mV: 2 mV lower after a 1 on the line and 2 mV higher after a 0
+    values = [0.6015, 0.6015, 0.5985, 0.5985, 0.6025, 0.5975]
+    previous = [1, 0, 1, 0, 0, 1]
+    limits = np.full(6, 0.6)
+    assert list(linkmodel.decide(values, limits, previous, -4e-3)) == [1, 0, 1, 0, 1, 0]
+    # +4 mV moves it the other way
+    assert list(linkmodel.decide(values, limits, previous, 4e-3)) == [0, 1, 0, 1, 1, 0]
+    assert list(linkmodel.decide(values, limits, previous, 0.0)) == [1, 1, 0, 0, 1, 0]
+    # half the hysteresis, not all of it: 2.5 mV moves the threshold 1.25 mV, short of 1.5 mV
+    assert list(linkmodel.decide(values, limits, previous, -2.5e-3)) == [1, 1, 0, 0, 1, 0]
 
 
 def test_decide_refuses_garbage():
     with pytest.raises(ValueError):
-        linkmodel.decide([0.6, 0.6], np.full(3, 0.6), np.zeros(2, dtype=int), 0.0)
+        linkmodel.decide([0.6, 0.6], np.full(3, 0.6), [0, 1], 0.0)
     with pytest.raises(ValueError):
-        linkmodel.decide([0.6, 0.6], np.full(2, 0.6), np.array([0, 2]), 0.0)
+        linkmodel.decide([0.6, 0.6], np.full(2, 0.6), [0, 2], 0.0)
     with pytest.raises(ValueError):
-        linkmodel.decide([0.6, 0.6], np.full(2, 0.6), np.zeros(2, dtype=int), np.nan)
+        linkmodel.decide([0.6, 0.6], np.full(2, 0.6), [0], 0.0)
     with pytest.raises(ValueError):
-        linkmodel.decide([0.6, 0.6], np.full(2, 0.6), np.zeros(2, dtype=int), 0.0, previous=(0,))
+        linkmodel.decide([0.6, 0.6], np.full(2, 0.6), [0, 1], np.nan)
+
+
+def test_line_before_is_one_slot_back():
+    sent = np.array([1, 1, 0, 1, 0, 0, 1, 1], dtype=np.uint8)
+    assert list(linkmodel.line_before(sent, 2, 4)) == [1, 0, 1, 0]
+    assert list(linkmodel.line_before(sent, 3, 3)) == [0, 1, 0]
+    # the line sits at 0 before the first sent bit
+    assert list(linkmodel.line_before(sent, 0, 3)) == [0, 1, 1]
+    with pytest.raises(ValueError):
+        linkmodel.line_before(sent, -1, 2)
+    with pytest.raises(ValueError):
+        linkmodel.line_before(sent, 5, 4)
+    with pytest.raises(ValueError):
+        linkmodel.line_before(np.array([0, 2, 1]), 0, 2)
 
 
 # the PRBS eye

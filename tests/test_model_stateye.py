@@ -121,27 +121,15 @@ def test_sampler_offsets_narrow_the_common_window_in_either_order():
         assert base - moved == pytest.approx(0.03, abs=3e-3)
 
 
-def test_previous_bits_are_two_slots_back():
-    sent = np.array([0, 1, 1, 0, 1, 0, 0, 1], dtype=np.uint8)
-    assert list(stateye.previous_bits(sent, 2, np.array([0, 1, 0, 1]))) == [0, 1, 1, 0]
-    assert list(stateye.previous_bits(sent, 3, np.array([1, 0, 1]))) == [1, 1, 0]
-    with pytest.raises(ValueError):
-        stateye.previous_bits(sent, 2, np.array([0, 0, 1, 0]))
-    assert list(stateye.previous_bits(sent, 1, np.array([0, 1, 0]))) == [0, 0, 1]
-    with pytest.raises(ValueError):
-        stateye.previous_bits(sent, -1, np.array([0, 1]))
-    with pytest.raises(ValueError):
-        stateye.previous_bits(sent, 5, np.array([0, 1, 0, 1]))
-
-
-def test_stat_eye_takes_each_sampler_last_bit():
+def test_stat_eye_takes_the_bit_on_the_line_before():
     eye = stateye.stat_eye(params(), 0, 32)
-    assert np.array_equal(eye.previous[2:], eye.bits[:-2])
+    assert np.array_equal(eye.previous[1:], eye.bits[:-1])
+    assert np.any(eye.samplers[1:] != eye.samplers[:-1])
 
 
-def test_hysteresis_moves_the_threshold_by_half_toward_the_last_decision():
+def test_hysteresis_moves_the_threshold_by_half_with_the_line_before():
     """A settled eye with 10 mV of noise and the threshold 70 mV under the top rail: a 1 after a 0
-    sees it 20 mV higher (5 sigma of margin), a 1 after a 1 20 mV lower (9 sigma)."""
+    on the line sees it 20 mV higher (5 sigma of margin), a 1 after a 1 20 mV lower (9 sigma)."""
     eye = stateye.stat_eye(params(noise=10e-3, hysteresis_v=-40e-3), 0, 32)
     dv = SWING - 0.07 - eye.params.vref_v[32]
     share = np.mean(eye.bits == 1)
@@ -149,8 +137,8 @@ def test_hysteresis_moves_the_threshold_by_half_toward_the_last_decision():
     after_one = dataclasses.replace(eye, previous=np.ones_like(eye.previous))
     assert float(after_zero.ber(0.0, dv)) == pytest.approx(share * stateye.q_function(5.0), rel=1e-3)
     assert float(after_one.ber(0.0, dv)) == pytest.approx(share * stateye.q_function(9.0), rel=1e-3)
-    leaning_away = dataclasses.replace(after_zero, params=params(noise=10e-3, hysteresis_v=40e-3))
-    assert float(leaning_away.ber(0.0, dv)) == pytest.approx(share * stateye.q_function(9.0), rel=1e-3)
+    positive = dataclasses.replace(after_zero, params=params(noise=10e-3, hysteresis_v=40e-3))
+    assert float(positive.ber(0.0, dv)) == pytest.approx(share * stateye.q_function(9.0), rel=1e-3)
 
 
 def test_hysteresis_narrows_the_window_height_by_its_size_in_either_sign():
