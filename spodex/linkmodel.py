@@ -305,8 +305,8 @@ def decide(values, limits, previous, hysteresis):
     """Decisions with each threshold moved by the hysteresis after the bit on the line before it.
 
     hysteresis is the threshold after a 1 less the threshold after a 0, split evenly about
-    limits. The measured figure is negative: a 1 on the line lowers the next threshold and a 0
-    raises it, so a marginal bit tends to repeat the one before it."""
+    limits. A negative figure lowers the threshold after a 1 and raises it after a 0, so a
+    marginal bit tends to repeat the one before it."""
     values = np.asarray(values, dtype=float)
     limits = np.asarray(limits, dtype=float)
     previous = np.asarray(previous)
@@ -417,8 +417,8 @@ def aligned_bits(wave, params, instants, samplers, vref_code, sent, pin=0):
     first = int(round((instants[0] + slot_zero() - timing.CLOCK_START) / UI))
     lags = range(max(0, first - 100), first + 27)
 
-    # The alignment comes from the decisions without hysteresis, which then takes the line's
-    # bits at that alignment; a few millivolts cannot move a lag that hundreds of bits agree on.
+    # The lag comes from the decisions without hysteresis, so that the line's bits can be taken
+    # at that lag before the hysteresis is applied.
     _, _, lag, _ = measure.compare_bits(sent, (values > limits).astype(np.uint8), lags, return_second=True)
     received = decide(values, limits, line_before(sent, lag, values.size), params.hysteresis_v)
     errors, compared, _, _ = measure.compare_bits(sent, received, [lag], return_second=True)
