@@ -170,38 +170,44 @@ latch behind isolating inverters holds q for the strobe period. The sampler benc
 model and lane benches at every corner, and `make crossed`) gave these schematic figures in the CI
 run above, and at slow-cold in `make crossed` on 22 December at 04:11 UTC:
 
-| corner | decision time, worst over Vref 0.30 to 0.90 V | 1 mV past the threshold to 80 % / 20 % of vdd | hysteresis | hysteresis after a rail | offset sigma, 16 samplers |
+| corner | decision time, worst over Vref 0.30 to 0.90 V | 1 mV past the threshold to 80 % / 20 % of vdd | hysteresis | hysteresis after a rail, Vref 0.3 / 0.6 / 0.9 V | offset sigma, 16 samplers |
 |---|---|---|---|---|---|
-| tt | 232 ps | 343 ps | 0 mV | -0.19 mV | 24.9 mV |
-| ss | 314 ps | 478 ps | 0.25 mV | -0.31 mV | 25.5 mV |
-| ff | 218 ps | 257 ps | 0.13 mV | -0.19 mV | 20.2 mV |
-| slow-cold (ss, 1.14 V, -40 C) | 307 ps | 426 ps | 0.19 mV | -0.38 mV | 58.8 mV |
+| tt | 232 ps | 343 ps | 0 mV | 0.56 / -1.00 / -0.13 mV | 24.9 mV |
+| ss | 314 ps | 478 ps | 0.25 mV | 0 / -1.63 / -10.06 mV | 25.5 mV |
+| ff | 218 ps | 257 ps | 0.13 mV | 0.56 / -0.50 / 2.13 mV | 20.2 mV |
+| slow-cold (ss, 1.14 V, -40 C) | 307 ps | 426 ps | 0.19 mV | 0.38 / -5.19 / -3.69 mV | 58.8 mV |
 
 The hysteresis is the threshold after a previous 1 less the threshold after a previous 0, found by
-bisection to 62.5 uV at Vref 0.3, 0.6 and 0.9 V. The plain column has the previous input 20 mV
-from Vref. In the rail column the previous input sits at 0 V before a previous 0 and at vdd before
-a previous 1, as the lane's data does, and the figure is the largest of the three Vrefs with its
-sign (negative where the sampler leans toward its last decision). The bench prints each Vref's
+bisection to 62.5 uV at Vref 0.3, 0.6 and 0.9 V. The plain column has the previous input 20 mV from
+Vref until the clock falls, 500 ps before the deciding edge. In the rail column the previous input
+sits at 0 V before a 0 and at vdd before a 1, and leaves the rail as a trained lane's data does: it
+reaches the trial input half a UI (250 ps) before the deciding edge, on a linear edge with a
+20-80 % time of 34 ps. That is the fastest far-end edge in the block table (ff), and we use it at every
+corner because a faster edge holds the rail longer, which gives the larger hysteresis. At ss and
+0.9 V the deck gave -9.56 mV with the ss edge of 80 ps instead and -10.56 mV with a 1 ps step
+(scratch runs outside the bench, 22 December, 22:04 UTC). A negative figure means that a 1 on the
+line lowers the next threshold and a 0 raises it, so a marginal bit tends to repeat the one before
+it. The sign is not the same everywhere (ff at 0.9 V is positive). The bench prints each Vref's
 figure as sampler_hysteresis_rail_mv and the largest magnitude as sampler_hysteresis_rail_max_mv,
-and the model takes the signed figure, moving each sampler's threshold by half of it with that
-sampler's last decision. The rail column comes from the sampler bench run alone under
-`signoff sim` on this schematic: at tt and ss from 21:08 UTC and at ff from 21:11 UTC on
-22 December, and at slow-cold (`signoff sim benches/crossed.toml sampler --corner slow_cold`)
-from 21:21 UTC. Its deck cost 11.1 to 11.9 CPU seconds a corner (sampler_rail_cpu_s), and after
-a rail the input 1 mV past its threshold was valid within 256 to 478 ps, as after a small history.
+and hands the model the signed figure of largest magnitude (-10.06 mV at ss).
 
-The model bench with this figure (`signoff sim signoff/spodex.toml model --corner C --samples 0`,
-22 December, tt from 21:18 UTC, ss and ff from 21:32 UTC) gave the same windows as the CI run,
-0.963, 0.953 and 0.971 UI wide, in 490, 486 and 537 CPU seconds at tt, ss and ff.
+The timing matters. With the rail held until the clock fell, 500 ps before the edge, the same deck
+gave at most 0.38 mV at any corner (runs of 22 December from 21:08 UTC). A trial at ss outside the
+bench (21:11 UTC, the rail held until 300 ps before the edge) set the first decision and the input
+before the trial apart. At Vref 0.9 V the threshold moved 5.7 to 8.9 mV with that input and 1.2 to
+2.0 mV with the decision, so the model moves the threshold of each bit by half the figure either
+way with the bit before it on the line. In the byte that bit was decided by the other sampler of
+the pin.
 
-Both decks hold the previous input until the clock falls, 500 ps before the deciding edge. On a
-trained lane the data crosses Vref about half a UI (250 ps) before the edge, and that matters at
-ss. The same rail deck with the previous input held until 250 ps before the edge, run once at ss
-outside the bench (22 December, 21:18 UTC, schematic), gave -10.9 mV at Vref 0.9 V and -1.9 mV at
-0.6 V. A second trial at ss (21:11 UTC, held until 300 ps before the edge) set the first decision
-and the input before the trial apart. At Vref 0.9 V the threshold moved 5.7 to 8.9 mV with that
-input and 1.2 to 2.0 mV with the decision, so on the lane it is mostly the previous bit on the line
-that counts, while the model keys the threshold to the sampler's own last decision.
+The rail column comes from the sampler bench run alone under `signoff sim --samples 0` on the
+schematic of this tree (22 December, tt and ss from 21:49 UTC, ff and slow-cold from 21:52 UTC,
+slow-cold as `signoff sim benches/crossed.toml sampler --corner slow_cold`), not yet from a CI
+run. Its deck cost 12.6 to 14.0 CPU seconds a corner (sampler_rail_cpu_s), and after a rail the
+input 1 mV past its threshold was valid within 215 to 478 ps.
+
+The model bench with the line-keyed threshold (`signoff sim signoff/spodex.toml model --corner tt
+--samples 0`, 22 December from 21:56 UTC, schematic) took -1.00 mV at tt and gave the CI run's
+window, 0.963 UI by 599 mV (clipped by the DAC's range), in 535 CPU seconds.
 
 The offset sigma comes from a fixed-seed mismatch run of 8 even and odd pairs on the kit's
 mismatch sections of the corner, and pair 0 sets the model's even and odd offsets, so the eye

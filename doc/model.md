@@ -37,7 +37,7 @@ The block benches hand the model these values (SI units, arrays as numpy vectors
 | offset_even_v, offset_odd_v | sampler input offsets, positive when the sampler needs more input than Vref to call a 1; pair 0 of the sampler's fixed-seed mismatch run |
 | aperture_s | sampling instant after the clock edge |
 | noise_v_rms | sampler input-referred noise from .noise |
-| hysteresis_v | sampler threshold after a previous 1 less the threshold after a previous 0, with the previous input at the rail; negative for a sampler that leans toward its last decision. The sampler bench's rail-history figure at the Vref (0.3, 0.6 or 0.9 V) where it is largest, with its sign |
+| hysteresis_v | sampler threshold after a 1 on the line less the threshold after a 0, with the previous bit at the rail and leaving it half a UI before the sampling edge; negative when a 1 lowers the next threshold, so that a marginal bit tends to repeat the one before it. The sampler bench's rail-history figure at the Vref (0.3, 0.6 or 0.9 V) where it is largest, with its sign |
 | rj_s_rms | strobe-path random jitter at the sampling clock from .noise at code 0 |
 | vref_tau_s | first-order time constant of the Vref DAC, with its pin's samplers as kickback |
 
@@ -90,11 +90,17 @@ sample and is taken as its last sample past its end. A pin's skew moves its samp
 not its transitions. It calls a 1
 when v(t_s) - vref[vref_code] - offset - pin_offset[p] - h + noise > 0, with noise Gaussian of
 noise_rms and a Gaussian jitter of rj_ps_rms on t_s. The term h is half the hysteresis, added
-after the same sampler last called a 1 and subtracted after it last called a 0, so the two
-thresholds lie exactly the measured hysteresis apart. With a hysteresis of -4 mV, a sampler that
-last called a 0 needs 2 mV more than Vref and its offset to call a 1. Both samplers start from a 0.
-The statistical window takes each sampler's previous decision as the bit sent two slots earlier,
-which is what it decides when it decides right.
+when the bit on the line before the sampled one is a 1 and subtracted when it is a 0, so the two
+thresholds lie exactly the measured hysteresis apart. That bit was decided by the other sampler,
+and the threshold follows it rather than the sampler's own last decision. In a schematic trial
+at ss (22 December, 21:11 UTC, previous input held until 300 ps before the edge, Vref 0.9 V) the
+threshold moved 5.7 to 8.9 mV with the input before the trial and 1.2 to 2.0 mV with the first
+decision. With a hysteresis of -4 mV, a 1 that follows a 0 needs 2 mV more than Vref and
+the offset, and a 0 that follows a 1 needs 2 mV less. The line sits at 0 before the first sent
+bit. In chan_view the sampled bit is the last one whose victim step (the mean of dq_rise and
+dq_fall) has crossed half its swing at t_s, and the line's bit is the slot before it. The Python
+model and the statistical window take the sent bit one slot before the bit that each instant is
+aligned with.
 
 ## Codes file
 
@@ -119,7 +125,7 @@ Every parameter is measured at the corner being judged, by the block benches tha
 |---|---|
 | tx (spodex/tx.py) | even_width_s and odd_width_s from ser8's isolated bits, and the DQ latency that places the lane's aggressors (xt_origin_s) |
 | steps (spodex/steps.py) | step_dt_s, dq_rise_v, dq_fall_v, dq_low_v, dq_high_v, xt_rise_v, xt_fall_v, xt_origin_s, dqs_far_s |
-| sampler (spodex/sampler.py) | vref_v, aperture_s, noise_v_rms, hysteresis_v from the thresholds after a previous input at either rail, and offset_even_v and offset_odd_v from a mismatch run of 8 even and odd pairs on the kit's mismatch sections of the corner, seed 1 |
+| sampler (spodex/sampler.py) | vref_v, aperture_s, noise_v_rms, hysteresis_v from the thresholds after a previous bit at either rail that leaves it on the lane's fastest far-end edge, and offset_even_v and offset_odd_v from a mismatch run of 8 even and odd pairs on the kit's mismatch sections of the corner, seed 1 |
 | vref (spodex/vref.py) | vref_tau_s, from a transient of the pin's DAC jumping from mid code to code 0 and stepping one LSB, with both samplers clocked on PRBS7 |
 | dline (spodex/dline.py) and strobe (spodex/strobe.py) | dline_s, the line's sweep moved so that code 0 matches the whole path's delay at code 0, and duty_pct at code 0 |
 | jitter (spodex/jitter.py) | rj_s_rms |
