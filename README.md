@@ -205,9 +205,11 @@ slow-cold as `signoff sim benches/crossed.toml sampler --corner slow_cold`), not
 run. Its deck cost 12.6 to 14.0 CPU seconds a corner (sampler_rail_cpu_s), and after a rail the
 input 1 mV past its threshold was valid within 215 to 478 ps.
 
-The model bench with the line-keyed threshold (`signoff sim signoff/spodex.toml model --corner tt
---samples 0`, 22 December from 21:56 UTC, schematic) took -1.00 mV at tt and gave the CI run's
-window, 0.963 UI by 599 mV (clipped by the DAC's range), in 535 CPU seconds.
+The model bench with the line-keyed threshold (`signoff sim signoff/spodex.toml model --corner C
+--samples 0`, 22 December, schematic) took -1.00 mV at tt and gave the CI run's window, 0.963 UI
+by 599 mV (clipped by the DAC's range), in 535 CPU seconds (from 21:56 UTC). At ss it took
+-10.06 mV and gave 0.951 UI by 558 mV against the CI run's 0.953 UI, in 427 CPU seconds (from
+22:09 UTC).
 
 The offset sigma comes from a fixed-seed mismatch run of 8 even and odd pairs on the kit's
 mismatch sections of the corner, and pair 0 sets the model's even and odd offsets, so the eye
