@@ -39,6 +39,7 @@ class BlockParams:
     noise_v_rms: float
     rj_s_rms: float
     vref_tau_s: float = 0.0
+    hysteresis_v: float = 0.0
     pin_skew_s: np.ndarray = field(default_factory=lambda: np.zeros(PINS))
     pin_offset_v: np.ndarray = field(default_factory=lambda: np.zeros(PINS))
     seed: int = 1
@@ -57,7 +58,7 @@ class BlockParams:
         self.pin_offset_v = _vector("pin_offset_v", self.pin_offset_v, PINS)
         for name in ("ui_s", "step_dt_s", "dq_low_v", "dq_high_v", "even_width_s", "odd_width_s", "xt_origin_s",
                      "dqs_far_s", "duty_pct", "offset_even_v", "offset_odd_v", "aperture_s", "noise_v_rms", "rj_s_rms",
-                     "vref_tau_s"):
+                     "vref_tau_s", "hysteresis_v"):
             setattr(self, name, _scalar(name, getattr(self, name)))
         for name in ("ui_s", "step_dt_s", "even_width_s", "odd_width_s"):
             if not getattr(self, name) > 0:
@@ -125,6 +126,7 @@ ENTRIES = (
     ("offset_odd", 1.0, "offset_odd_v"),
     ("aperture_ps", PS, "aperture_s"),
     ("noise_rms", 1.0, "noise_v_rms"),
+    ("hysteresis", 1.0, "hysteresis_v"),
     ("rj_ps_rms", PS, "rj_s_rms"),
     ("pin_skew_ps", PS, "pin_skew_s"),
     ("pin_offset", 1.0, "pin_offset_v"),
@@ -299,6 +301,37 @@ def thresholds(params, vref_code, pin=0):
     return base + params.offset_even_v, base + params.offset_odd_v
 
 
+def decide(values, limits, previous, hysteresis):
+    """Decisions with each threshold moved by the hysteresis after the bit on the line before it.
+
+    hysteresis is the threshold after a 1 less the threshold after a 0, split evenly about
+    limits. A negative figure lowers the threshold after a 1 and raises it after a 0, so a
+    marginal bit tends to repeat the one before it."""
+    values = np.asarray(values, dtype=float)
+    limits = np.asarray(limits, dtype=float)
+    previous = np.asarray(previous)
+    if values.ndim != 1 or values.shape != limits.shape or values.shape != previous.shape:
+        raise ValueError("values, limits and previous must be equal 1-D arrays")
+    if not np.all((previous == 0) | (previous == 1)):
+        raise ValueError("previous bits must be 0 or 1")
+    if not np.isfinite(hysteresis):
+        raise ValueError("hysteresis is not finite")
+    shift = np.where(previous == 1, 0.5, -0.5) * hysteresis
+    return (values > limits + shift).astype(np.uint8)
+
+
+def line_before(sent, lag, count):
+    """The bit on the line before each of count decisions that match sent from lag on. The line
+    sits at 0 before the first sent bit."""
+    sent = np.asarray(sent)
+    if sent.ndim != 1 or not np.all((sent == 0) | (sent == 1)):
+        raise ValueError("sent must be a 1-D array of bits")
+    if lag < 0 or count < 1 or lag + count > sent.size:
+        raise ValueError(f"lag {lag} and {count} decisions fall outside the {sent.size} sent bits")
+    padded = np.concatenate((np.zeros(1, dtype=np.uint8), sent.astype(np.uint8)))
+    return padded[lag:lag + count]
+
+
 # the lane's own patterns and its eye
 
 @dataclass
@@ -379,11 +412,16 @@ def aligned_bits(wave, params, instants, samplers, vref_code, sent, pin=0):
     """Decisions at t_s and the sent bits they match best, found as lane.analyse finds them.
 
     Returns (errors, compared, lag, bits)."""
-    limits = np.array(thresholds(params, vref_code, pin))
-    received = (wave.at(instants + params.aperture_s) > limits[samplers]).astype(np.uint8)
+    limits = np.array(thresholds(params, vref_code, pin))[samplers]
+    values = wave.at(instants + params.aperture_s)
     first = int(round((instants[0] + slot_zero() - timing.CLOCK_START) / UI))
     lags = range(max(0, first - 100), first + 27)
-    errors, compared, lag, _ = measure.compare_bits(sent, received, lags, return_second=True)
+
+    # The lag comes from the decisions without hysteresis, so that the line's bits can be taken
+    # at that lag before the hysteresis is applied.
+    _, _, lag, _ = measure.compare_bits(sent, (values > limits).astype(np.uint8), lags, return_second=True)
+    received = decide(values, limits, line_before(sent, lag, values.size), params.hysteresis_v)
+    errors, compared, _, _ = measure.compare_bits(sent, received, [lag], return_second=True)
     return errors, compared, lag, sent[lag:lag + received.size]
 
 

@@ -6,7 +6,7 @@ import numpy as np
 
 from . import linkmodel, timing
 from .linkmodel import (AGGRESSOR_SEEDS, DLY_CODES, UI, VICTIM_SEED, VREF_CODES, LanePatterns, Waveform,
-                        aligned_bits, compared_instants, slot_zero, thresholds)
+                        aligned_bits, compared_instants, line_before, slot_zero, thresholds)
 from .prbs import PERIOD, prbs7
 
 TARGET_BER = 1e-12
@@ -84,6 +84,7 @@ class StatEye:
     instants: np.ndarray   # clock edges, slot time
     samplers: np.ndarray   # 0 even, 1 odd
     bits: np.ndarray
+    previous: np.ndarray   # the bit on the line before each instant's own
     vref_code: int
     pin: int = 0
 
@@ -96,6 +97,7 @@ class StatEye:
         dt, dv = dt.ravel(), dv.ravel()
         shifts, weights = jitter_nodes(self.params.rj_s_rms)
         limits = np.array(thresholds(self.params, self.vref_code, self.pin))[self.samplers]
+        limits = limits + np.where(self.previous == 1, 0.5, -0.5) * self.params.hysteresis_v
         sign = np.where(self.bits == 1, 1.0, -1.0)
         start = self.instants + self.params.aperture_s
         result = np.empty(dt.size)
@@ -154,9 +156,10 @@ def stat_eye(params, dly_code, vref_code, compared=None, wave=None, pin=0):
     compared = compared_bits(params, dly_code, pin) if compared is None else compared
     if wave is None:
         wave = waveform_around(params, compared.patterns, compared.instants[0], compared.instants[-1])
-    _, _, _, bits = aligned_bits(wave, params, compared.instants, compared.samplers, vref_code,
-                                 compared.patterns.sent, pin)
-    return StatEye(params, wave, compared.instants, compared.samplers, bits, vref_code, pin)
+    _, _, lag, bits = aligned_bits(wave, params, compared.instants, compared.samplers, vref_code,
+                                   compared.patterns.sent, pin)
+    previous = line_before(compared.patterns.sent, lag, bits.size)
+    return StatEye(params, wave, compared.instants, compared.samplers, bits, previous, vref_code, pin)
 
 
 # bathtubs and the window

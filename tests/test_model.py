@@ -49,6 +49,15 @@ def test_file_round_trip(tmp_path):
     assert back.seed == 7
 
 
+def test_file_carries_the_hysteresis_in_volts(tmp_path):
+    path = tmp_path / "params.txt"
+    linkmodel.write_params(path, make_params(hysteresis_v=-3.5e-3), "hysteresis")
+    assert linkmodel.read_entries(path)["hysteresis"][0] == pytest.approx(-3.5e-3)
+    assert linkmodel.read_params(path).hysteresis_v == pytest.approx(-3.5e-3)
+    with pytest.raises(ValueError):
+        make_params(hysteresis_v=np.nan)
+
+
 def test_file_units_are_picoseconds_and_volts(tmp_path):
     path = tmp_path / "params.txt"
     linkmodel.write_params(path, make_params(dqs_far_s=523e-12, rj_s_rms=0.8e-12), "units")
@@ -73,6 +82,8 @@ def test_file_units_are_picoseconds_and_volts(tmp_path):
     lambda text: text.replace("aperture_ps 1 0", "aperture_ps 1 0\nextra 1 3"),      # unknown
     lambda text: text.replace("aperture_ps 1 0\n", ""),                               # missing
     lambda text: text.replace("dq_fall 400", "dq_fall 399"),               # steps of unequal length
+    lambda text: text.replace("hysteresis 1 0\n", ""),                     # no hysteresis
+    lambda text: text.replace("hysteresis 1 0", "hysteresis 1 -"),
 ])
 def test_garbled_file_raises(tmp_path, damage):
     path = tmp_path / "params.txt"
@@ -162,6 +173,44 @@ def test_thresholds_keep_each_sampler_offset_in_either_order():
     assert (even, odd) == pytest.approx((params.vref_v[32] - 0.003, params.vref_v[32] + 0.005))
     with pytest.raises(ValueError):
         linkmodel.thresholds(params, 64)
+
+
+def test_decide_moves_the_threshold_with_the_bit_on_the_line_before():
+    # -4 mV: 2 mV lower after a 1 on the line and 2 mV higher after a 0
+    values = [0.6015, 0.6015, 0.5985, 0.5985, 0.6025, 0.5975]
+    previous = [1, 0, 1, 0, 0, 1]
+    limits = np.full(6, 0.6)
+    assert list(linkmodel.decide(values, limits, previous, -4e-3)) == [1, 0, 1, 0, 1, 0]
+    # +4 mV moves it the other way
+    assert list(linkmodel.decide(values, limits, previous, 4e-3)) == [0, 1, 0, 1, 1, 0]
+    assert list(linkmodel.decide(values, limits, previous, 0.0)) == [1, 1, 0, 0, 1, 0]
+    # half the hysteresis, not all of it: 2.5 mV moves the threshold 1.25 mV, short of 1.5 mV
+    assert list(linkmodel.decide(values, limits, previous, -2.5e-3)) == [1, 1, 0, 0, 1, 0]
+
+
+def test_decide_refuses_garbage():
+    with pytest.raises(ValueError):
+        linkmodel.decide([0.6, 0.6], np.full(3, 0.6), [0, 1], 0.0)
+    with pytest.raises(ValueError):
+        linkmodel.decide([0.6, 0.6], np.full(2, 0.6), [0, 2], 0.0)
+    with pytest.raises(ValueError):
+        linkmodel.decide([0.6, 0.6], np.full(2, 0.6), [0], 0.0)
+    with pytest.raises(ValueError):
+        linkmodel.decide([0.6, 0.6], np.full(2, 0.6), [0, 1], np.nan)
+
+
+def test_line_before_is_one_slot_back():
+    sent = np.array([1, 1, 0, 1, 0, 0, 1, 1], dtype=np.uint8)
+    assert list(linkmodel.line_before(sent, 2, 4)) == [1, 0, 1, 0]
+    assert list(linkmodel.line_before(sent, 3, 3)) == [0, 1, 0]
+    # the line sits at 0 before the first sent bit
+    assert list(linkmodel.line_before(sent, 0, 3)) == [0, 1, 1]
+    with pytest.raises(ValueError):
+        linkmodel.line_before(sent, -1, 2)
+    with pytest.raises(ValueError):
+        linkmodel.line_before(sent, 5, 4)
+    with pytest.raises(ValueError):
+        linkmodel.line_before(np.array([0, 2, 1]), 0, 2)
 
 
 # the PRBS eye

@@ -204,6 +204,40 @@ error, with eyes of 1206, 1144 and 1267 mV by 0.986, 0.981 and 0.987 UI and 2.00
 a DQ bit. The strobe bench on the same tree (21:59 to 22:01 UTC) kept the duty within 49.76 to
 50.42 % and the clock skew within 5.0 ps at the three corners.
 
+The hysteresis is the threshold after a previous 1 less the threshold after a previous 0, found by
+bisection to 62.5 uV at Vref 0.3, 0.6 and 0.9 V. The plain column has the previous input 20 mV from
+Vref until the clock falls, 500 ps before the deciding edge. In the rail column the previous input
+sits at 0 V before a 0 and at vdd before a 1, and leaves the rail as a trained lane's data does: it
+reaches the trial input half a UI (250 ps) before the deciding edge, on a linear edge with a
+20-80 % time of 34 ps. That is the fastest far-end edge in the block table (ff), and we use it at every
+corner because a faster edge holds the rail longer, which gives the larger hysteresis. At ss and
+0.9 V the deck gave -9.56 mV with the ss edge of 80 ps instead and -10.56 mV with a 1 ps step
+(scratch runs outside the bench, 22 December, 22:04 UTC). A negative figure means that a 1 on the
+line lowers the next threshold and a 0 raises it, so a marginal bit tends to repeat the one before
+it. The sign is not the same everywhere (ff at 0.9 V is positive). The bench prints each Vref's
+figure as sampler_hysteresis_rail_mv and the largest magnitude as sampler_hysteresis_rail_max_mv,
+and hands the model the signed figure of largest magnitude (-10.06 mV at ss).
+
+The timing matters. With the rail held until the clock fell, 500 ps before the edge, the same deck
+gave at most 0.38 mV at any corner (runs of 22 December from 21:08 UTC). A trial at ss outside the
+bench (21:11 UTC, the rail held until 300 ps before the edge) set the first decision and the input
+before the trial apart. At Vref 0.9 V the threshold moved 5.7 to 8.9 mV with that input and 1.2 to
+2.0 mV with the decision, so the model moves the threshold of each bit by half the figure either
+way with the bit before it on the line. In the byte that bit was decided by the other sampler of
+the pin.
+
+The rail figures in this section come from the sampler bench run alone under `signoff sim --samples 0`
+on the schematic before the sampler's resize for its wire loads (22 December, tt and ss from 21:49 UTC, ff and slow-cold from 21:52 UTC,
+slow-cold as `signoff sim benches/crossed.toml sampler --corner slow_cold`), not yet from a CI
+run. Its deck cost 12.6 to 14.0 CPU seconds a corner (sampler_rail_cpu_s), and after a rail the
+input 1 mV past its threshold was valid within 215 to 478 ps.
+
+The model bench with the line-keyed threshold (`signoff sim signoff/spodex.toml model --corner C
+--samples 0`, 22 December, schematic) took -1.00 mV at tt and gave the CI run's window, 0.963 UI
+by 599 mV (clipped by the DAC's range), in 535 CPU seconds (from 21:56 UTC). At ss it took
+-10.06 mV and gave 0.951 UI by 558 mV against the CI run's 0.953 UI, in 427 CPU seconds (from
+22:09 UTC).
+
 The offset sigma comes from a fixed-seed mismatch run of 8 even and odd pairs on the kit's
 mismatch sections of the corner, and pair 0 sets the model's even and odd offsets, so the eye
 scan reads back a real even-odd difference (pair 0 differs by 34 mV at tt in the run above). The
