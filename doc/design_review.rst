@@ -271,4 +271,39 @@ its case is listed in signoff/pending until the test exists.
      - tests/test_extract.py draws three fingered devices in Magic, extracts them and compares
        gate and drain capacitance and drain current, merged against the kit's schematic device
        within 2 %. signoff extract's own netlist keeps pre_layout=0 (signoff/pending,
-       extract_pre_layout).
+       extract_pre_layout).   * - DR28
+     - rx_sampler, dcc and cml_bias were simulated without wire loads. On the sampler's
+       regeneration nodes 1 to 2 fF of wire took an input 1 mV past Vref to 580 ps at ss,
+       past its 500 ps.
+     - Blocks the sampler's timing at ss and slow-cold
+     - rx_sampler and cml_bias carry estimated cparasitic loads on every routed node, each
+       with the length and layer it assumes, and the sampler was resized until its timing held.
+       dcc has no loads yet: with them its loop either rang past the strobe bench's settling
+       test in tt samples or was too slow at ss, whatever the integrator (signoff/pending,
+       dcc_wire_loads).
+     - The sampler bench at tt, ss and ff inside the model bench and at slow-cold in
+       `make crossed`; tests/test_wire_loads.py, which fails for a leaf outside the drawn
+       block that netlists without a wire load unless it stands on the pending list, and the
+       node checks in tests/test_sampler.py and tests/test_schematics.py.
+   * - DR29
+     - The sampler's hysteresis was taken with a 20 mV history, while lane data swings to the
+       rails. At ss and Vref 0.9 V a rail history moved the threshold by several millivolts.
+     - Understated hysteresis in the model
+     - The sampler bench also takes the previous input at a rail, leaving it half a UI before
+       the deciding edge as a trained lane's data does, at Vref 0.3, 0.6 and 0.9 V. The model
+       moves each bit's threshold by half that figure with the bit before it on the line.
+     - The model bench prints sampler_hysteresis_rail_mv at every corner it runs
+       (tests/test_sampler.py, tests/test_model.py, tests/test_chan_view.py).
+   * - DR30
+     - rx_sampler.sch and rx_vref.sch were written by scripts.
+     - Leaf sheets not drawn as circuits
+     - Both sheets are their own sources and the scripts are gone. The ladder's 63 unit
+       segments are one instance array (Runit[62:0]) on bus nets, and both netlists came out
+       the same device for device.
+     - tests/test_schematics.py checks the ladder's chain and the tap tree on the netlist as
+       built. No file in xschem/ writes a schematic.
+   * - DR31
+     - The 1e-12 window counts the receive path's device noise at one sampler pair.
+     - Overstated window
+     - Not built yet. The README names what the window leaves out.
+     - signoff/pending (window_worst_pin, tx_random_jitter, sampler_latch_noise).
