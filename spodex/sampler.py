@@ -971,6 +971,16 @@ def decision_times(ctx, data):
     return worst, float(np.mean(charges)), float(np.mean(joules)), held
 
 
+def history_search(ctx, name, deck, names, span, steps, figures, what):
+    """Run one threshold-search deck and turn its tables into figures; a bad table fails the bench."""
+    ctx.simulate(name, deck)
+    try:
+        thresholds = read_search_table(ctx.workdir / name / SEARCH_TABLE, names, span, steps)
+        return figures(thresholds, ngspice.read_table(ctx.workdir / name / VALID_TABLE), ctx.vdd)
+    except ValueError as exc:
+        raise ngspice.SimulationError(f"{what}: {exc}") from exc
+
+
 def run(ctx):
     """Report the sampler's figures; return the DAC line and the model's sampler parameters."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
@@ -1015,13 +1025,8 @@ def run(ctx):
     ctx.report("sampler_noise_mv_rms", noise * 1e3)
 
     part = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    ctx.simulate("hysteresis", hysteresis_deck(ctx))
-    try:
-        thresholds = read_search_table(ctx.workdir / "hysteresis" / SEARCH_TABLE, [n for n, _, _ in hysteresis_names()],
-                                       SEARCH_RANGE, SEARCH_STEPS)
-        found = hysteresis_figures(thresholds, ngspice.read_table(ctx.workdir / "hysteresis" / VALID_TABLE), ctx.vdd)
-    except ValueError as exc:
-        raise ngspice.SimulationError(f"sampler hysteresis: {exc}") from exc
+    found = history_search(ctx, "hysteresis", hysteresis_deck(ctx), [n for n, _, _ in hysteresis_names()],
+                           SEARCH_RANGE, SEARCH_STEPS, hysteresis_figures, "sampler hysteresis")
     for _, value, _ in found:
         ctx.report("sampler_hysteresis_mv", value * 1e3)
     for _, _, seconds in found:
@@ -1031,13 +1036,8 @@ def run(ctx):
     ctx.report("sampler_hysteresis_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - part)
 
     part = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    ctx.simulate("rail", rail_deck(ctx))
-    try:
-        thresholds = read_search_table(ctx.workdir / "rail" / SEARCH_TABLE, [n for n, _, _ in rail_names()],
-                                       RAIL_SEARCH_RANGE, RAIL_SEARCH_STEPS)
-        rail = rail_figures(thresholds, ngspice.read_table(ctx.workdir / "rail" / VALID_TABLE), ctx.vdd)
-    except ValueError as exc:
-        raise ngspice.SimulationError(f"sampler hysteresis after the rail: {exc}") from exc
+    rail = history_search(ctx, "rail", rail_deck(ctx), [n for n, _, _ in rail_names()],
+                          RAIL_SEARCH_RANGE, RAIL_SEARCH_STEPS, rail_figures, "sampler hysteresis after the rail")
     for _, value, _ in rail:
         ctx.report("sampler_hysteresis_rail_mv", value * 1e3)
     for _, _, seconds in rail:
