@@ -23,8 +23,8 @@ standard.
 
 ## Results
 
-The figures below come from the CI run on a clean clone of 6abf551 with ../shared beside it
-(`.ci/run`, started 2026-12-22 at 18:35 UTC), which ended in SIGNOFF PASS on both
+The figures below come from the CI run on a clean clone of ee7b385 with ../shared beside it
+(`.ci/run`, started 2026-12-22 at 22:26 UTC), which ended in SIGNOFF PASS on both
 configurations: signoff/spodex.toml with all 29 rows met at every corner they name and its three
 planted faults caught, and signoff/dline.toml with its row, DRC, LVS and its planted layout fault.
 Only SIGNOFF PASS is a sign-off. doc/datasheet.md and doc/budget.md were generated from that run's
@@ -36,30 +36,30 @@ trained on the model at the same corner, and every figure names its view.
 
 | specification row | limit | tt | ss | ff | view |
 |---|---|---|---|---|---|
-| PRBS7 bit errors on transistors, bits compared | 0 errors, at least 127 bits | 0 of 142 | 0 of 135 | 0 of 147 | schematic, extracted line |
-| data eye at the sampler input, height | at least 500 mV at ss | 1207 mV | 1145 mV | 1269 mV | schematic, extracted line |
-| data eye at the sampler input, width | at least 0.6 UI at ss | 0.991 UI | 0.979 UI | 0.987 UI | schematic, extracted line |
-| energy per DQ bit with a ninth of the strobe path | at most 3.6 pJ at tt (stretch 2.5 pJ) | 1.96 pJ | 1.69 pJ | 2.28 pJ | schematic, extracted line |
-| model eye height against the transistors | within 20 % | 0.58 % | 0.41 % | 0.68 % | model and transistors |
-| model eye width against the transistors | within 20 % | 1.61 % | 0.53 % | 0.49 % | model and transistors |
+| PRBS7 bit errors on transistors, bits compared | 0 errors, at least 127 bits | 0 of 147 | 0 of 135 | 0 of 147 | schematic, extracted line |
+| data eye at the sampler input, height | at least 500 mV at ss | 1206 mV | 1144 mV | 1267 mV | schematic, extracted line |
+| data eye at the sampler input, width | at least 0.6 UI at ss | 0.986 UI | 0.981 UI | 0.987 UI | schematic, extracted line |
+| energy per DQ bit with a ninth of the strobe path | at most 3.6 pJ at tt (stretch 2.5 pJ) | 2.00 pJ | 1.74 pJ | 2.36 pJ | schematic, extracted line |
+| model eye height against the transistors | within 20 % | 0.48 % | 0.38 % | 0.58 % | model and transistors |
+| model eye width against the transistors | within 20 % | 2.13 % | 0.73 % | 0.51 % | model and transistors |
 | delay line span | at least 600 ps at ff | 1993 ps | 2282 ps | 1803 ps | extracted |
 | delay line smallest step | at least 0 ps | 8.7 ps | 8.2 ps | 5.2 ps | extracted |
 | delay line largest step | at most 25 ps at ss | 24.5 ps | 23.5 ps | 23.6 ps | extracted |
-| sampler clock duty at codes 0, 64 and 127 | 47 to 53 % | 49.99 to 50.13 % | 50.17 to 50.37 % | 49.73 to 49.85 % | schematic, extracted line |
+| sampler clock duty at codes 0, 64 and 127 | 47 to 53 % | 50.11 to 50.15 % | 50.21 to 50.42 % | 49.76 to 49.87 % | schematic, extracted line |
 | sampler clock duty, 30 mismatch samples, a cold start at code 127 and code 0 from its loop state | 47 to 53 % | 48.51 to 50.86 % |  |  | schematic, extracted line |
-| trained window at an estimated 1e-12 | at least 0.35 UI by 150 mV | 0.963 UI, 599 mV | 0.953 UI, 558 mV | 0.971 UI, 642 mV | model, height up to the DAC's range |
+| trained window at an estimated 1e-12 | at least 0.35 UI by 150 mV | 0.972 UI, 599 mV | 0.954 UI, 558 mV | 0.974 UI, 642 mV | model, height up to the DAC's range |
 | the model's noise-free eye of the same bits | | 0.997 UI, 1200 mV | 0.990 UI, 1140 mV | 0.992 UI, 1260 mV | model |
-| jitter at the trained code and noise that the window assumes | above zero | 0.88 ps, 0.83 mV | 1.10 ps, 1.02 mV | 0.69 ps, 0.65 mV | from .noise, schematic, extracted line |
+| jitter at the trained code and noise that the window assumes | above zero | 0.81 ps, 0.82 mV | 1.10 ps, 1.01 mV | 0.65 ps, 0.64 mV | from .noise, schematic, extracted line |
 | training time from reset | at most 100 us | 33.4 us | 33.4 us | 33.4 us | model |
-| even and odd sampler offset difference from the scan | stretch, no limit | 55.3 mV | 56.1 mV | 47.5 mV | model, offsets from the sampler's mismatch run |
+| even and odd sampler offset difference from the scan | stretch, no limit | 33.3 mV | 34.9 mV | 30.6 mV | model, offsets from the sampler's mismatch run |
 | logic bench: failures, cases, time-outs in no-window cases | 0, at least 2, at least 1 | 0, 14, 5 | | | logic on the model |
 | outputs unknown after reset, in Icarus | 0 | 0 | | | logic |
 | driver switching energy saved by DBI-AC on PRBS data | stretch, at least 12 % | 16.5 % | | | logic |
 | route violations through the OpenROAD flow, antenna nets included | 0 | 0 | | | logic, 8,582 cells |
 | setup and hold slack at the flow's slow and fast corners, 5 % derate | at least 0 ns | slow +0.380 and +0.303 ns, fast +1.476 and +0.091 ns | | | logic, routed |
 
-The trained codes were dly 27 and vref 31 at tt, dly 41 and vref 31 at ss, and dly 38 and vref 31
-at ff, and every lane run reported codes_provisional = 0. The lane compared bits from 13.0, 16.7
+The trained codes were dly 26 and vref 31 at tt, dly 41 and vref 31 at ss, and dly 38 and vref 31
+at ff, and every lane run reported codes_provisional = 0. The lane compared bits from 11.0, 16.7
 and 10.9 ns on, where dcc's trim had settled. The model's own PRBS eye at the same codes, patterns
 and compared window gave the model rows. The window comes from the model's statistical eye of
 exactly the bits of the model's noise-free eye beside it (254 instants, two whole PRBS7 periods on
@@ -103,17 +103,17 @@ lane-quiet`, the lane with quiet aggressors against the model).
 | sampler decision time, worst over Vref 0.30 to 0.90 V at 20 mV | 242 ps | 331 ps | 203 ps | at most 350 ps |
 | sampler, 1 mV past its threshold to a valid level, after either decision | 341 ps | 481 ps | 257 ps | at most 500 ps |
 | sampler hysteresis, input-referred | 0.06 mV | 0.63 mV | 0 mV | |
+| sampler hysteresis after a rail history, largest over Vref 0.3, 0.6 and 0.9 V | -1.94 mV | -16.81 mV | 2.25 mV | |
 | sampler offset sigma, 16 samplers of a fixed-seed mismatch run | 22.2 mV | 23.1 mV | 18.4 mV | |
 | sampler aperture after the clock edge | 30 ps | 29 ps | 21 ps | |
-| Vref within half an LSB after the jump to code 0, and after one LSB | 59 and 5.5 ns | 82.5 and 5.5 ns | 45 and 5 ns | 256 and 64 ns of settling words |
-| Vref time constant for the model, and ripple at the sampling edges | 14.4 ns, 1.9 mV | 20.0 ns, 1.4 mV | 11.1 ns, 2.4 mV | |
+| Vref within half an LSB after the jump to code 0, and after one LSB | 59 and 5.5 ns | 82.5 and 7 ns | 46 and 5 ns | 256 and 64 ns of settling words |
+| Vref time constant for the model, and ripple at the sampling edges | 14.4 ns, 2.1 mV | 20.0 ns, 1.6 mV | 11.3 ns, 2.6 mV | |
 | strobe path delay at code 0, pad crossing to clk_e | 805 ps | 986 ps | 690 ps | |
 | dcc settling from a cold start | 6.8 ns | 10.0 ns | 6.7 ns | at most 30 ns |
 
-The sampler rows come from the sampler bench run alone on the resized schematic with its wire loads
-(22 December, 21:51 to 21:53 UTC, see Samplers and Vref), not from the CI run. The other figures
-above, and the lane, model and strobe figures of the CI run, were taken with the earlier sampler,
-which had no wire loads.
+Every figure above comes from the CI run of ee7b385 (22 December from 22:26 UTC), with the
+resized sampler and its wire loads. The sampler rows are the same as in its runs alone (21:51 to
+21:53 UTC, see Samplers and Vref).
 
 ## The drawn delay line
 
@@ -185,14 +185,16 @@ length and layer that each assumes.
 The sampler bench runs inside the model and lane benches at every corner and in `make crossed`.
 Run alone on the schematic (`signoff sim benches/crossed.toml sampler --corner slow_cold --samples
 0`, and the same bench at tt, ss and ff from a copy of that configuration with the locked corners),
-it gave these figures on 22 December between 21:51 and 21:53 UTC:
+it gave these figures on 22 December between 21:51 and 21:53 UTC. The model bench of the CI run
+of ee7b385 gave the same figures at tt, ss and ff, and the rail column comes from that run; the
+rail deck was not run on the resized sampler at slow-cold.
 
-| corner | decision time, worst over Vref 0.30 to 0.90 V | 1 mV past the threshold to 80 % / 20 % of vdd | hysteresis | offset sigma, 16 samplers | clock pin capacitance | energy of a decision | input noise |
-|---|---|---|---|---|---|---|---|
-| tt | 242 ps | 341 ps | 0.06 mV | 22.2 mV | 17.7 fF | 215 fJ | 0.82 mV rms |
-| ss | 331 ps | 481 ps | 0.63 mV | 23.1 mV | 16.9 fF | 162 fJ | 1.01 mV rms |
-| ff | 203 ps | 257 ps | 0 mV | 18.4 mV | 18.6 fF | 314 fJ | 0.64 mV rms |
-| slow-cold (ss, 1.14 V, -40 C) | 320 ps | 430 ps | 0.5 mV | 54.4 mV | 16.9 fF | 145 fJ | 1.05 mV rms |
+| corner | decision time, worst over Vref 0.30 to 0.90 V | 1 mV past the threshold to 80 % / 20 % of vdd | hysteresis | hysteresis after a rail, Vref 0.3 / 0.6 / 0.9 V | offset sigma, 16 samplers | clock pin capacitance | energy of a decision | input noise |
+|---|---|---|---|---|---|---|---|---|
+| tt | 242 ps | 341 ps | 0.06 mV | 0.50 / -1.25 / -1.94 mV | 22.2 mV | 17.7 fF | 215 fJ | 0.82 mV rms |
+| ss | 331 ps | 481 ps | 0.63 mV | -0.44 / -2.94 / -16.81 mV | 23.1 mV | 16.9 fF | 162 fJ | 1.01 mV rms |
+| ff | 203 ps | 257 ps | 0 mV | 0.63 / -0.63 / 2.25 mV | 18.4 mV | 18.6 fF | 314 fJ | 0.64 mV rms |
+| slow-cold (ss, 1.14 V, -40 C) | 320 ps | 430 ps | 0.5 mV | not run | 54.4 mV | 16.9 fF | 145 fJ | 1.05 mV rms |
 
 The wire loads took the earlier sizes past both limits (373 and 556 ps at ss, 21:11 UTC), and
 the resize that brought them back costs about 2 fF of clock load and 35 to 50 % more energy a
@@ -226,7 +228,7 @@ before the trial apart. At Vref 0.9 V the threshold moved 5.7 to 8.9 mV with tha
 way with the bit before it on the line. In the byte that bit was decided by the other sampler of
 the pin.
 
-The rail figures in this section come from the sampler bench run alone under `signoff sim --samples 0`
+The other rail figures in this section come from the sampler bench run alone under `signoff sim --samples 0`
 on the schematic before the sampler's resize for its wire loads (22 December, tt and ss from 21:49 UTC, ff and slow-cold from 21:52 UTC,
 slow-cold as `signoff sim benches/crossed.toml sampler --corner slow_cold`), not yet from a CI
 run. Its deck cost 12.6 to 14.0 CPU seconds a corner (sampler_rail_cpu_s), and after a rail the
@@ -245,13 +247,13 @@ spread is wide for a StrongARM, because the clocked sinks pull the latch's sourc
 before the pairs have built much difference (doc/failures.md, rx_sampler). The trained Vref sits near mid-swing of a 1.1 V eye,
 so the byte keeps its margins, but a smaller eye would need larger input pairs.
 
-rx_vref settles within half an LSB in 5.5 ns after a one-LSB step at ss and in 82.5 ns after the
+rx_vref settles within half an LSB in 7 ns after a one-LSB step at ss and in 82.5 ns after the
 jump from mid code to code 0, with both samplers of its pin clocked on PRBS7 as kickback (CI run
 above). A Vref trial gets 8 settling words (64 ns), and one after a jump 24 words more, so training
 takes 33.4 us. The model's vref_view follows the DAC with a first-order lag at the time constant
 that this deck measures at each corner (20.0 ns at ss), and the logic case dr22_vref_lag trains on
 a pass region that ends inside the DAC's range within one code of a settled DAC. The 2.7 pF of
-decoupling holds the StrongARMs' kickback to 1.4 to 2.4 mV p-p at the sampling edges.
+decoupling holds the resized StrongARMs' kickback to 1.6 to 2.6 mV p-p at the sampling edges.
 
 ## Long runs and planted faults
 
@@ -291,26 +293,28 @@ configurations do not hold.
 
 | bench | what it runs | CPU a run, budget |
 |---|---|---|
-| lane | its own block benches with a 32-tap table and the Vref settling deck, training, the transistor lane (85 ns) and the model's eye | 10.6, 9.5 and 10.9 min at tt, ss and ff, budget 20 |
-| model | its own TX, steps, sampler with its hysteresis and 16-sampler mismatch run, Vref settling, the full 128-code sweep, strobe path at code 0, jitter at code 0 and at the trained code, training in Verilator, window, scan | 7.6, 7.2 and 8.1 min, budget 10 |
-| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 1.0, 0.9 and 1.1 min, budget 2 |
-| strobe, 30 mismatch samples at tt | a cold start at code 127 and code 0 from its loop state, each sample | 19.0 min in all (34 to 43 s a sample), budget 20 |
+| lane | its own block benches with a 32-tap table and the Vref settling deck, training, the transistor lane (85 ns) and the model's eye | 11.1, 10.2 and 11.5 min at tt, ss and ff, budget 20 |
+| model | its own TX, steps, sampler with its two hysteresis decks and 16-sampler mismatch run, Vref settling, the full 128-code sweep, strobe path at code 0, jitter at code 0 and at the trained code, training in Verilator, window, scan | 8.3, 7.8 and 8.7 min, budget 10 |
+| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 1.0, 0.9 and 1.3 min, budget 2 |
+| strobe, 30 mismatch samples at tt | a cold start at code 127 and code 0 from its loop state, each sample | 19.3 min in all (34 to 44 s a sample), budget 20 |
 | logic | 14 cases on the model and the reset test, no corners | 0.6 min, budget 3 |
-| flow | the stock OpenROAD flow on the logic (8,582 cells), four routing threads, and the reports at slow and fast | 8.1 min, budget 45 |
+| flow | the stock OpenROAD flow on the logic (8,582 cells), four routing threads, and the reports at slow and fast | 8.7 min, budget 45 |
 
-These are the figures of the CI run on a clean clone of 6abf551, started on 2026-12-22 at
-18:35 UTC (`CI=true bash .ci/run` with no HOME and ../shared beside the clone), with eight runs at
+These are the figures of the CI run on a clean clone of ee7b385, started on 2026-12-22 at
+22:26 UTC (`CI=true bash .ci/run` with no HOME and ../shared beside the clone), with eight runs at
 a time on 8 cores and nothing else on the machine. Both configurations ended in SIGNOFF PASS
 there. No bench reads another's runs: the lane and model benches each simulate the block decks
-that their rows stand on. The rows of signoff/spodex.toml took 12.3 minutes of wall time and its
-planted faults 2.9 more, and the unit tests 2.7 minutes. The whole `.ci/run` took 18.4 minutes and
-96.7 CPU minutes (95.0 user, 1.7 system), inside the 30 minutes and 200 CPU minutes that the
-project allows, and every bench was inside its budget.
+that their rows stand on. The rows of signoff/spodex.toml took 13.0 minutes of wall time and its
+planted faults 2.9 more, and the unit tests 3.0 minutes. The whole `.ci/run` took 19.5 minutes,
+inside the 30 that the project allows. Its CPU time was not measured as a whole in that run. The
+benches' own cpu_s add up to 89.5 CPU minutes, against 85.7 in the last run that was timed whole
+(6abf551, 96.7 CPU minutes with the builds, tests and faults), and on 8 cores in 19.5 minutes it
+cannot have passed 156, so it stays inside the 200.
+Every bench was inside its budget.
 
-The same benches cost more in the release run of signoff/spodex.toml an hour earlier on the same
-decks (18:15 UTC): lane 11.6, 11.0 and 12.3 minutes, model 8.8, 8.3 and 9.1, strobe 1.5, 1.2 and
-1.3, logic 0.6 and flow 8.6, all inside their budgets, but the 30 samples took 20.4 minutes against
-their 20. The figure follows the machine's load by up to a tenth between runs, and the samples have
+On the earlier decks the release run of signoff/spodex.toml (22 December, 18:15 UTC) took lane
+11.6, 11.0 and 12.3 minutes, model 8.8, 8.3 and 9.1, strobe 1.5, 1.2 and 1.3, logic 0.6 and flow
+8.6, all inside their budgets, but the 30 samples took 20.4 minutes against their 20. The figure follows the machine's load by up to a tenth between runs, and the samples have
 no margin, so samples_cpu stays on the pending list. Each sample is two short transients whose
 length is set by dcc's own settling: the loop rings for about 20 ns after a cold start, and under
 mismatch trim settles up to 0.22 V apart at codes 0 and 127, so the second run must resettle too

@@ -213,29 +213,30 @@ noise-free decisions at the Vref code nearest the middle of the swing.
 
 ## Figures at tt
 
-These come from the model bench at tt in the CI run on a clean clone of 118b6fc (2026-12-22,
-from 05:26 UTC), on the schematic blocks with the extracted delay line. The window and eye are
-model figures.
+These come from the model bench at tt in the CI run on a clean clone of ee7b385 (2026-12-22,
+from 22:26 UTC), on the schematic blocks with the extracted delay line, except the far-end step's
+crossings and the crosstalk peak, which the bench does not print and which come from the CI run of
+118b6fc (05:26 UTC). The window and eye are model figures.
 
 | figure | value |
 |---|---|
-| trained codes (logic on the model) | dly_code 27, vref_code 31, done after 33.40 us |
-| window at an estimated 1e-12 | 0.963 UI by 599 mV, the height clipped by the DAC's range |
+| trained codes (logic on the model) | dly_code 26, vref_code 31, done after 33.40 us |
+| window at an estimated 1e-12 | 0.972 UI by 599 mV, the height clipped by the DAC's range |
 | the noise-free eye of the same 254 bits | 0.997 UI by 1200 mV, no bit errors |
-| noise and jitter it assumes | 0.83 mV rms (sampler), 0.88 ps rms (strobe path at code 27) |
-| sampler offsets, pair 0 of the mismatch run | +4.5 mV even, -52.9 mV odd |
-| even-odd offset from the logic's scan | 55.3 mV |
+| noise and jitter it assumes | 0.82 mV rms (sampler), 0.81 ps rms (strobe path at code 26) |
+| sampler offsets, pair 0 of the mismatch run | +15.8 mV even, -17.8 mV odd |
+| even-odd offset from the logic's scan | 33.3 mV |
 | Vref time constant | 14.4 ns |
 | far-end step half-swing crossing, rising and falling | 524.2 and 523.1 ps after the slot time |
 | crosstalk peak from either aggressor | 19.5 mV for a rising and -19.5 mV for a falling aggressor |
 | pulse against S21 | peak 4.3 % low, worst sample 12 % of the peak |
 
-The bench cost 576 CPU seconds: the delay line's full sweep 324, the sampler with its hysteresis
-and mismatch runs 62, the Vref settling deck 39, tx 36, the strobe path at code 0 34, training 19,
-the jitter at the trained code 17, the steps 17, the jitter at code 0 16, the logic's scan 9 and
-the window 3. Against three-period holds the sweep has 22 % fewer time points, because its time
+The bench cost 498 CPU seconds: the delay line's full sweep 261, the sampler with its two
+hysteresis decks and mismatch runs 69, the Vref settling deck 40, tx 30, the strobe path at code 0
+28, the steps 16, the jitter at the trained code 16, training 15, the jitter at code 0 11, the
+logic's scan 9 and the window 3. Against three-period holds the sweep has 22 % fewer time points, because its time
 step stays near its 20 ps maximum and the points follow the simulated time.
 
-The scan reads back the difference of the two samplers' offsets (57.4 mV in the pair) within
-2.2 mV. Its rows with a pass region that ends inside the Vref range lie near the eye's crossings,
+The scan reads back the difference of the two samplers' offsets (33.6 mV in the pair) within
+0.3 mV. Its rows with a pass region that ends inside the Vref range lie near the eye's crossings,
 because the eye is taller than that range (0.30 to 0.90 V).
