@@ -98,15 +98,21 @@ of rx_sampler give the sizes tried.
 loads. With them and the sizes of that time, the sampler bench missed its decision time at
 ss_bcs_passives (361.7 ps, 545.3 ps from 1 mV to a valid level) and at slow_cold (363.8 ps, 509.4
 ps). The resized sheet gives these figures, from `signoff sim benches/crossed.toml sampler
---corner CORNER --samples 0` on 22 December (slow_cold finished 21:52 UTC, the other three 21:59
-UTC), on the schematic:
+--corner CORNER --samples 0` on the schematic. The first runs finished at 21:52 UTC (slow_cold) and
+21:59 UTC (the other three) on 22 December. `python3 -m spodex.crossed run --bench sampler` ran
+them again from 23:32 to 23:35 UTC with the deck that also takes the previous input at a rail, and
+gave the same decision and valid times, to the digit.
 
-| corner | decision time | 1 mV to a valid level | offset sigma, 16 samplers |
-|---|---|---|---|
-| slow_cold | 319.9 ps | 429.8 ps | 54.4 mV |
-| fast_hot_low | 220.9 ps | 331.8 ps | 15.3 mV |
-| ss_bcs_passives | 323.4 ps | 469.5 ps | 23.4 mV |
-| ff_wcs_passives | 199.1 ps | 263.1 ps | 18.2 mV |
+| corner | decision time | 1 mV to a valid level | the same after a rail | hysteresis after a rail, Vref 0.3 / 0.6 / 0.9 V | offset sigma, 16 samplers |
+|---|---|---|---|---|---|
+| slow_cold | 319.9 ps | 429.8 ps | 435.0 ps | -0.06 / -12.75 / -8.38 mV | 54.4 mV |
+| fast_hot_low | 220.9 ps | 331.8 ps | 331.4 ps | 0 / -0.75 / 0.25 mV | 15.3 mV |
+| ss_bcs_passives | 323.4 ps | 469.5 ps | 469.5 ps | -0.38 / -2.81 / -15.44 mV | 23.4 mV |
+| ff_wcs_passives | 199.1 ps | 263.1 ps | 263.4 ps | 0.63 / -0.69 / 2.06 mV | 18.2 mV |
+
+Both valid-time columns stay inside the 500 ps budget at every crossing. The hysteresis after a
+rail is largest at the slow corners near the top of the Vref range, as at ss (-16.8 mV at 0.9 V in
+the CI run of ee7b385).
 
 **Delay line at slow_cold and ss_bcs_passives, first runs.** The sweep then held each code for
 2 ns and read the delay in the second strobe period. Where a code change moves the upper mux levels
