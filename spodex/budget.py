@@ -186,7 +186,8 @@ def timing_items(figures):
                       figures.view("lane", "eye_centre_offset_ui")))
 
     rj = lane("model", "rj_ps_rms")
-    items.append(Item(f"strobe-path random jitter at the trained code and 1e-12, {2 * Q_1E12:.2f} times its rms",
+    items.append(Item(f"random jitter of the strobe path at the trained code and both transmitters at 1e-12, "
+                      f"{2 * Q_1E12:.2f} times its rms",
                       "model rj_ps_rms", {c: 2 * Q_1E12 * v for c, v in rj.items()}, figures.view("model", "rj_ps_rms")))
 
     skews = figures.values("strobe", "clk_skew_ps")

@@ -54,7 +54,7 @@ def strobe_path_delays(line_ps, code0_ps):
 
 def block_params(ctx, full_sweep, cpu):
     """Run the block benches at ctx's corner and gather their figures as BlockParams."""
-    from . import dline, jitter, sampler, steps, strobe, tx, vref
+    from . import dline, jitter, sampler, steps, strobe, tx, tx_jitter, vref
 
     tx.run(ctx)
     cpu.mark("tx")
@@ -72,6 +72,8 @@ def block_params(ctx, full_sweep, cpu):
     cpu.mark("strobe")
     rj = jitter.run(ctx)
     cpu.mark("jitter")
+    dq_rj, dqs_rj = tx_jitter.measure(ctx)
+    cpu.mark("tx jitter")
 
     even, odd = required(ctx.figures, "ser8_even_ui_ps", "ser8_odd_ui_ps")
     return BlockParams(
@@ -97,7 +99,8 @@ def block_params(ctx, full_sweep, cpu):
         noise_v_rms=rx["noise_v_rms"],
         # the rail-history figure at the Vref where it is largest
         hysteresis_v=rx["hysteresis_v"],
-        rj_s_rms=rj,
+        # the strobe path at code 0 and both transmitters, independent sources
+        rj_s_rms=tx_jitter.quadrature(rj, dq_rj, dqs_rj),
         vref_tau_s=vref_tau,
     )
 
@@ -105,7 +108,7 @@ def block_params(ctx, full_sweep, cpu):
 def title(ctx, full_sweep):
     sweep = "full delay sweep" if full_sweep else "32 taps and one tap's fine steps"
     return (f"spodex.model from the schematic block benches at {ctx.corner} ({ctx.vdd:g} V, {ctx.temp:g} C), "
-            f"{sweep}")
+            f"{sweep}, random jitter of the strobe path and both transmitters in quadrature")
 
 
 @dataclass
@@ -174,8 +177,8 @@ def run(ctx):
     trained_rj = jitter.run_trained(ctx, training["dly_code"], params.rj_s_rms)
     cpu.mark("trained jitter")
 
-    # The logic trained on code 0's jitter, which the parameter file keeps; the window takes the
-    # larger figure.
+    # The logic trained on code 0's jitter with both transmitters', which the parameter file
+    # keeps; the taps of the trained code go on in quadrature, and the window takes the larger.
     windowed = dataclasses.replace(params, rj_s_rms=max(params.rj_s_rms, trained_rj))
     linkmodel.write_params(Path(ctx.workdir) / WINDOW_PARAMS_FILE, windowed,
                            f"{title(ctx, True)}, jitter at trained code {training['dly_code']}")

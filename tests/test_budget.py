@@ -102,7 +102,7 @@ def test_timing_known_answers():
 
     # the eye's centre lies 50 ps after the clock edge and the sampler decides 40 ps after it
     assert item(items, "strobe-path delay").values == pytest.approx({"tt": 20, "ss": 40, "ff": 60})
-    assert item(items, "strobe-path random").values == pytest.approx({"tt": 14.068, "ss": 28.136, "ff": 42.204})
+    assert item(items, "random jitter of the strobe path").values == pytest.approx({"tt": 14.068, "ss": 28.136, "ff": 42.204})
 
     # the worst skew printed first at tt and last at ff
     assert item(items, "clk_e to clk_o").values == pytest.approx({"tt": 3, "ss": 6, "ff": 9})
