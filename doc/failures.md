@@ -979,3 +979,28 @@ DAC, the ripple is 1.9, 1.4 and 2.4 mV p-p at tt, ss and ff, and Vref comes with
 in 59, 82.5 and 45 ns after the jump to code 0 and in 5 to 5.5 ns after the one-LSB step, against
 256 and 64 ns of settling words. The deck holds code 0 for 104 ns instead of 72 to see the
 slower jump settle.
+
+## Transmitter jitter
+
+**One .noise at the pad, with the chain held at the crossing, read 734 V rms.** A scratch deck of
+the 1 GHz ser8 stage, tx_predrv and tx_drv into chan_4mm, held by the jitter decks' servo, gave
+0.33 V per root Hz at the pad at 1 MHz (tt, schematic, 22 December about 23:40 UTC). Every
+inverter sits at its switching level with a gain of 5 to 40, so the first stage's noise reaches
+the pad multiplied by about 1e8, and ck_split's cross-coupled pair and the predriver's
+non-overlap loop regenerate. Taking each stage's own noise as its output's noise less its
+input's times the gain, as the strobe path does for one delay buffer, left 550 V at the pad,
+because the loops carry noise around the stage under test. Each node is now run with every
+other node tied to its level through 1 ohm, which gives 0.2 to 3.5 mV a node (model bench at tt,
+22 December 23:46 UTC).
+
+**The servo settled the DQ chain with the pad at a rail.** ser_mux2's latch is opaque while ck is
+high, and with ck1g unbounded Newton found a point where the latch held the wrong d1 and ck1g
+sat far past the supply. The servo's output is now bounded to the supplies with a tanh, each
+mux's latch is tied to the d1 it took while ck was low for the operating point only, and the
+deck fails where the pad is more than 1 mV from the crossing or where source stepping failed.
+
+**One servo could not hold both strobe pads at the crossing.** t and c switch at ck1g levels a
+little apart and each chain has a gain of about 1e8, so t - c reaches zero only with both pads
+at the same rail. Each pad is now held in a run of its own, and the pair's jitter is formed from
+the two pads' with their slopes as weights. With gmin stepping turned off, as the strobe path
+runs, the operating point with c held did not converge, so these decks keep it.
