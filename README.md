@@ -70,7 +70,9 @@ out wider or taller than its eye. The window is a device-noise figure at one sam
 offsets of mismatch pair 0 on pin 0), not a link estimate. It leaves out the transmitter's random
 jitter, the noise of the sampler's latch and reset devices, the supply's noise, crosstalk beyond
 the two neighbours and the bench clocks' own jitter, and it is not yet taken at the byte's worst
-pin (on the pending list as window_worst_pin, tx_random_jitter and sampler_latch_noise). Training took the same 33.4 us at every corner, because each
+pin (on the pending list as window_worst_pin and sampler_latch_noise). Since that run the model
+bench adds both transmitters' random jitter from their own .noise (doc/model.md, Where the
+parameters come from). Training took the same 33.4 us at every corner, because each
 tried code gets a fixed number of words. Each mismatch sample starts dcc cold at code 127 and then
 runs code 0 from the loop state that code 127 left, one transient each with the samplers as their
 pin capacitance, while the runs at each corner step codes 0, 64 and 127 under hold with the 18

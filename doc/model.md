@@ -38,7 +38,7 @@ The block benches hand the model these values (SI units, arrays as numpy vectors
 | aperture_s | sampling instant after the clock edge |
 | noise_v_rms | sampler input-referred noise from .noise |
 | hysteresis_v | sampler threshold after a 1 on the line less the threshold after a 0, with the previous bit at the rail and leaving it half a UI before the sampling edge; negative when a 1 lowers the next threshold, so that a marginal bit tends to repeat the one before it. The sampler bench's rail-history figure at the Vref (0.3, 0.6 or 0.9 V) where it is largest, with its sign |
-| rj_s_rms | strobe-path random jitter at the sampling clock from .noise at code 0 |
+| rj_s_rms | random jitter of the sampling instant against the data: the strobe path's at code 0, the DQ transmitter's and the strobe transmitter's, each from .noise and added in quadrature |
 | vref_tau_s | first-order time constant of the Vref DAC, with its pin's samplers as kickback |
 
 ## Parameter file
@@ -65,7 +65,7 @@ whitespace-separated tokens: a name, a count and that many numbers. The file end
 | aperture_ps | 1 | aperture_s |
 | noise_rms | 1 | sampler noise, V |
 | hysteresis | 1 | hysteresis_v, V |
-| rj_ps_rms | 1 | strobe jitter |
+| rj_ps_rms | 1 | random jitter, the strobe path's and both transmitters' |
 | vref_tau_ns | 1 | Vref DAC time constant; vref_view lags the code by it, updated once a word |
 | pin_skew_ps | 9 | extra data delay on each pin (zero from the block benches; the logic's cases set it) |
 | pin_offset | 9 | extra sampler offset on each pin, V, added to both samplers (zero from the block benches) |
@@ -128,7 +128,7 @@ Every parameter is measured at the corner being judged, by the block benches tha
 | sampler (spodex/sampler.py) | vref_v, aperture_s, noise_v_rms, hysteresis_v from the thresholds after a previous bit at either rail that leaves it on the lane's fastest far-end edge, and offset_even_v and offset_odd_v from a mismatch run of 8 even and odd pairs on the kit's mismatch sections of the corner, seed 1 |
 | vref (spodex/vref.py) | vref_tau_s, from a transient of the pin's DAC jumping from mid code to code 0 and stepping one LSB, with both samplers clocked on PRBS7 |
 | dline (spodex/dline.py) and strobe (spodex/strobe.py) | dline_s, the line's sweep moved so that code 0 matches the whole path's delay at code 0, and duty_pct at code 0 |
-| jitter (spodex/jitter.py) | rj_s_rms |
+| jitter (spodex/jitter.py) and tx_jitter (spodex/tx_jitter.py) | rj_s_rms |
 
 The steps bench drives tx_dq exactly as the lane does (bench clocks behind 50 ohm with 40 ps
 edges, parallel words behind 100 ohm) into the victim trace of chan_4mm, and the aggressors from
@@ -159,6 +159,58 @@ of tap-mux group (a multiple of 16), because the group change still moves that r
 three-period holds throughout, and the sweep covers 297 ns instead of 386 ns. The lane's short
 table holds tap changes inside a group for two periods, since its fine steps, taken at one tap
 for all 32, are good only to about 3 ps anyway.
+
+The transmitters' random jitter is found from .noise in the same way as the strobe path's, and
+the two transmitters and the strobe path add in quadrature, since their noise sources are
+independent. The DQ deck (benches/tx_jitter.sp) holds the 1 GHz stage of ser8 (its ck_split and
+ser_mux2, with q_2a high and q_2b low so that ck1g alone times the edges), tx_predrv and tx_drv,
+with the pad on the victim trace of chan_4mm and the neighbours behind 40 ohm, as the tx bench
+loads it. A servo turns ck1g until the pad sits at half the supply. Its sense filter has a time
+constant of 1e9 s, so the loop is open over the noise band, 1 MHz to 100 GHz as for the strobe
+path. At that point every node of the chain sits near its own switching level. We then run
+.noise once for each of the chain's twelve nodes, with every other node tied to its level
+through 1 ohm, so that each node carries only the noise of the devices that drive it. Each
+node's noise is divided by the slower of its rising and falling slopes at its level, read from a
+5 ns transient of the same stages at 2 Gb/s (ck1g at 1 GHz, servo and ties released), and the
+nodes add in quadrature. The strobe deck (benches/dqs_jitter.sp) does the same on tx_dqs, once
+with t and once with c held at the crossing, and the two pads combine into the jitter of their
+crossing with their slopes as weights. For two equal pads that is 1/sqrt(2) of one pad's jitter.
+
+Held at the crossing as a whole, the chain amplifies the first stage's noise by about 1e8 at low
+frequency, so a single .noise at the pad means nothing here (Design failures, Transmitter
+jitter). Timing every node by its own noise is an upper estimate, because
+a real edge passes each node's switching level only briefly, and because both of the
+predriver's branches are counted while each pad edge uses one of them. The figure leaves out the
+transmitting die's clock (ck1g comes from an ideal source behind a noiseless 50 ohm), its supply
+(an ideal source), and the earlier stages of ser8, whose edges the 1 GHz stage retimes. The pad's
+own run counts the thermal noise of chan_4mm's resistors, but the quiet neighbours' 40 ohm are
+noiseless. `signoff sim benches/tx_jitter.toml tx_jitter --corner C --samples 0` runs both decks
+alone.
+
+The figures below are from the schematic leaves. The tt column is the model bench at tt
+(`signoff sim signoff/spodex.toml model --corner tt --samples 0`, 22 December 23:46 to 23:55
+UTC), and ss and ff are the two decks alone (`signoff sim benches/tx_jitter.toml tx_jitter
+--corner ss --samples 0` and the same at ff, 23:57 and 23:58 UTC). Stage noise is the quadrature
+sum of every node's own noise, and the pad's is the last node's alone.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| DQ transmitter jitter | 0.391 ps | 0.643 ps | 0.242 ps |
+| strobe transmitter jitter at the crossing (t, c alone) | 0.280 ps (0.396, 0.397) | 0.456 ps (0.641, 0.637) | 0.174 ps (0.249, 0.242) |
+| DQ pad slope at the crossing, rising and falling | 13.1, -9.2 V/ns | 6.5, -5.7 V/ns | 22.8, -16.5 V/ns |
+| t slope, rising and falling | 13.4, -8.5 V/ns | 6.6, -5.6 V/ns | 20.3, -17.0 V/ns |
+| c slope, rising and falling | 8.4, -11.7 V/ns | 4.4, -6.0 V/ns | 17.6, -18.7 V/ns |
+| DQ stage noise, 12 nodes (the pad's own) | 7.02 mV (0.217 mV) | 7.87 mV (0.216 mV) | 6.26 mV (0.224 mV) |
+| strobe stage noise, 24 nodes | 9.94 mV | 11.13 mV | 8.86 mV |
+
+The largest node is ser_mux2's inner node m, 0.21 ps at tt and 0.34 ps at ss. At tt the strobe
+path gave 0.729 ps at code 0, so the window's jitter is 0.873 ps at code 0 and 0.939 ps at the
+trained code 26, where the strobe path alone gives 0.806 ps. The window came out at 0.969 UI by
+599 mV (clipped by the DAC's range). With the same run's window parameters and codes and the
+strobe path's 0.806 ps alone, stateye.window gives 0.972 UI by 599 mV, so the transmitters cost
+0.0035 UI there (model). The logic's scan in that run read the even-odd offset difference as
+38.1 mV. Rerun offline on the same codes with the strobe path's jitter alone, it reads 33.3 mV,
+against 33.6 mV in the sampler pair.
 
 ## PRBS eye
 
@@ -201,9 +253,9 @@ dt = 0), each end placed where log BER crosses the target between grid points. F
 eye with square edges and 10 mV of noise loses about 7 sigma at each rail, 140 mV of its height.
 The height is scanned only over the Vref DAC's range, since the logic's scan can see no further,
 and window_mv_clipped_by_dac says when it stops there. The jitter is the larger of the code-0
-figure and one taken at the trained code: the jitter deck runs again there after training, one
-delay buffer's own noise is read from it, and that buffer's jitter is added once for each further
-tap. The model bench prints rj_code, rj_ps_rms and noise_mv_rms, the sizes the window assumes,
+figure (the strobe path with both transmitters) and one taken at the trained code: the jitter
+deck runs again there after training, one delay buffer's own noise is read from it, and that
+buffer's jitter is added once for each further tap. The model bench prints rj_code, rj_ps_rms and noise_mv_rms, the sizes the window assumes,
 beside it, and it fails where the window is wider or taller than its own eye or taller than the
 DAC's range.
 
