@@ -117,3 +117,48 @@ def test_stage_figures_fail_on_a_missing_spectrum(tmp_path):
     edges = {"time": t, "v(pad)": 0.6 + 0.6 * np.sin(2 * np.pi * t / 1e-9)}
     with pytest.raises(ngspice.SimulationError):
         tx_jitter.stage_figures(tmp_path, ("pad",), [0.6], edges, 3e-9)
+
+
+class FakeContext:
+    """Stands in for the bench context: writes the level table the deck would and returns a log."""
+
+    def __init__(self, workdir, pad_level, log=""):
+        self.workdir = workdir
+        self.vdd = 1.2
+        self.pad_level = pad_level
+        self.log = log
+
+    def includes(self, *levels):
+        return ""
+
+    def template(self, name):
+        from spodex.bench import ROOT
+        return (ROOT / "benches" / f"{name}.sp").read_text()
+
+    def simulate(self, name, deck):
+        folder = self.workdir / name
+        folder.mkdir(parents=True, exist_ok=True)
+        levels = [0.6] * (len(tx_jitter.DQ_NODES) - 1) + [self.pad_level]
+        (folder / tx_jitter.LEVEL_TABLE).write_text(level_table(tx_jitter.DQ_NODES, levels))
+        return self.log
+
+
+def simulate_dq(ctx):
+    nodes = tx_jitter.DQ_NODES
+    return tx_jitter.simulate(ctx, "tx_jitter", "tx_jitter", (), nodes, "pad", nodes)
+
+
+def test_simulate_fails_where_the_pad_missed_the_crossing(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="not at the crossing"):
+        simulate_dq(FakeContext(tmp_path, 0.9))
+
+
+def test_simulate_fails_where_the_operating_point_failed(tmp_path):
+    log = "Warning: source stepping failed\n"
+    with pytest.raises(ngspice.SimulationError, match="did not converge"):
+        simulate_dq(FakeContext(tmp_path, 0.6, log))
+
+
+def test_simulate_fails_without_the_noise_tables(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        simulate_dq(FakeContext(tmp_path, 0.6))
