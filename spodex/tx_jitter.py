@@ -28,9 +28,9 @@ STAGE_TABLE = "stages.txt"
 
 
 # One node a stage, in the order the edge passes them. For a stage's noise run every
-# other node is held, so the node carries its own devices' noise alone: held at the
-# pad's crossing as a whole, the chain would amplify the first stage's noise by about
-# 1e8, and the predriver's and ck_split's loops would carry it around the holds.
+# other node is held, so the node carries its own devices' noise alone. Held at the
+# pad's crossing as a whole, the chain's gain from ck1g to the pad is about 8e6 at
+# 1 MHz, and the predriver's and ck_split's loops carry noise around partial holds.
 DQ_NODES = (
     "xsplit_3.x1", "xsplit_3.x2", "ck_3", "ckb_3", "xmux_3.m", "serial",
     "xpredrv.n1", "xpredrv.g1", "pu_n", "xpredrv.g2", "pd", "pad",

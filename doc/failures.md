@@ -985,8 +985,8 @@ slower jump settle.
 **One .noise at the pad, with the chain held at the crossing, read 734 V rms.** A scratch deck of
 the 1 GHz ser8 stage, tx_predrv and tx_drv into chan_4mm, held by the jitter decks' servo, gave
 0.33 V per root Hz at the pad at 1 MHz (tt, schematic, 22 December about 23:40 UTC). Every
-inverter sits at its switching level with a gain of 5 to 40, so the first stage's noise reaches
-the pad multiplied by about 1e8, and ck_split's cross-coupled pair and the predriver's
+inverter sits at its switching level with a gain of 5 to 40, so the chain's gain from ck1g to
+the pad is about 8e6 at 1 MHz, and ck_split's cross-coupled pair and the predriver's
 non-overlap loop regenerate. Taking each stage's own noise as its output's noise less its
 input's times the gain, as the strobe path does for one delay buffer, left 550 V at the pad,
 because the loops carry noise around the stage under test. Each node is now run with every
@@ -1000,7 +1000,7 @@ mux's latch is tied to the d1 it took while ck was low for the operating point o
 deck fails where the pad is more than 1 mV from the crossing or where source stepping failed.
 
 **One servo could not hold both strobe pads at the crossing.** t and c switch at ck1g levels a
-little apart and each chain has a gain of about 1e8, so t - c reaches zero only with both pads
-at the same rail. Each pad is now held in a run of its own, and the pair's jitter is formed from
-the two pads' with their slopes as weights. With gmin stepping turned off, as the strobe path
+little apart and each chain has a gain of several million, so t - c reaches zero only with both
+pads at the same rail. Each pad is now held in a run of its own, and the pair's jitter is formed
+from the two pads' with their slopes as weights. With gmin stepping turned off, as the strobe path
 runs, the operating point with c held did not converge, so these decks keep it.

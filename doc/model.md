@@ -176,11 +176,11 @@ nodes add in quadrature. The strobe deck (benches/dqs_jitter.sp) does the same o
 with t and once with c held at the crossing, and the two pads combine into the jitter of their
 crossing with their slopes as weights. For two equal pads that is 1/sqrt(2) of one pad's jitter.
 
-Held at the crossing as a whole, the chain amplifies the first stage's noise by about 1e8 at low
-frequency, so a single .noise at the pad means nothing here (Design failures, Transmitter
-jitter). Timing every node by its own noise is an upper estimate, because
-a real edge passes each node's switching level only briefly, and because both of the
-predriver's branches are counted while each pad edge uses one of them. The figure leaves out the
+Held at the crossing as a whole, the chain's gain from ck1g to the pad is about 8e6 at 1 MHz,
+so a single .noise at the pad means nothing here (Design failures, Transmitter jitter). Timing
+every node by its own noise is an upper estimate, because a real edge passes each node's
+switching level only briefly, and because both of the predriver's branches are counted while
+each pad edge uses one of them. The figure leaves out the
 transmitting die's clock (ck1g comes from an ideal source behind a noiseless 50 ohm), its supply
 (an ideal source), and the earlier stages of ser8, whose edges the 1 GHz stage retimes. The pad's
 own run counts the thermal noise of chan_4mm's resistors, but the quiet neighbours' 40 ohm are
