@@ -64,6 +64,34 @@ NOISE_START = 1e6
 NOISE_STOP = 1e12
 NOISE_POINTS_PER_DECADE = 20
 
+# Latch and reset noise. Every node that a reset or load device holds at vdd keeps kT/C when the
+# clock releases it, and the latch devices add up to LATCH_EXCESS times that while they regenerate.
+# Each pair's differential is referred to the input by the threshold shift that LATCH_CHARGE, moved
+# from one node of the pair to the other by an ideal current pulse, gives at the most sensitive
+# of LATCH_DELAYS after the clock edge ends, which must not be the last one. The common nodes tp
+# and tn are left out.
+LATCH_PAIRS = (("pa", "pb"), ("oa", "ob"))
+LATCH_CHARGE = 0.2e-15
+LATCH_PULSE_EDGE = 1e-12
+LATCH_PULSE_FLAT = 4e-12
+LATCH_DELAYS = (0.0, 20e-12, 40e-12)
+LATCH_RANGE = 64e-3
+LATCH_STEPS = 9
+LATCH_REFERENCE = "none"
+
+# a 1 ns high phase, as the mismatch deck has, found the same thresholds at tt for a third more CPU
+LATCH_HIGH = 0.5e-9
+
+# The kit's lv NMOS at the latch's size and mid-rail bias has a channel noise factor of about 0.85 at
+# tt, ss and ff. We allow 2 so that the always-on loads and the sinks, which add noise but no
+# regenerative gain, are covered as well.
+LATCH_EXCESS = 2.0
+
+# node capacitance from the reactive current, far below the nodes' own poles
+CAP_FREQUENCY = 1e8
+CAP_TABLE = "latch_cap.txt"
+BOLTZMANN = 1.380649e-23
+
 # Hysteresis: at each of HYSTERESIS_REFS one instance sees HISTORY above ref and one HISTORY
 # below it for a period, and then a trial input. A bisection on the trial input finds the
 # threshold after a previous 1 and after a previous 0, each bracketed to SEARCH_RANGE / 2**SEARCH_STEPS.
@@ -173,6 +201,28 @@ wrdata @NOISE_TABLE@ inoise_spectrum onoise_spectrum
 .end
 """
 
+
+# The clock is held high with every latch node at vdd, as they are just after the reset devices
+# let go. With the reset devices off, each node had less capacitance at tt than in the reset
+# phase, and so the larger kT/C.
+LATCH_CAP_DECK = """\
+rx_sampler latch node capacitance at the reset release
+@INCLUDES@
+Vdd_sampler vdd_sampler 0 @VDD@
+Vin in 0 @REF@
+Vref ref 0 @REF@
+Vclk clk 0 @VDD@
+xsampler in ref clk q qb vdd_sampler 0 rx_sampler
+@HOLDS@
+.control
+set num_threads=1
+option numdgt=7
+op
+echo "node capacitance" > @TABLE@
+@STEPS@
+.endc
+.end
+"""
 
 # Bisection decks: each instance has its own trial source, which the control loop alters
 # between runs. Every figure is written by ngspice into its own tables.
@@ -603,6 +653,177 @@ def noise_deck(ctx, ref):
     )
 
 
+def latch_nodes():
+    return [node for pair in LATCH_PAIRS for node in pair]
+
+
+def latch_cap_deck(ctx, ref):
+    holds, steps = [], []
+    for node in latch_nodes():
+        holds.append(f"Vhold_{node} xsampler.{node} 0 dc {ctx.vdd:g} ac 0")
+        steps += [f"alter @vhold_{node}[acmag] = 1",
+                  f"ac lin 1 {CAP_FREQUENCY:g} {CAP_FREQUENCY:g}",
+                  f"let c_{node} = -imag(i(vhold_{node})) / (2 * pi * {CAP_FREQUENCY:g})",
+                  f'echo "{node} $&c_{node}" >> {CAP_TABLE}',
+                  f"alter @vhold_{node}[acmag] = 0"]
+    return ngspice.fill(
+        LATCH_CAP_DECK,
+        includes=ctx.includes(),
+        vdd=f"{ctx.vdd:g}",
+        ref=f"{ref:.6g}",
+        holds="\n".join(holds),
+        table=CAP_TABLE,
+        steps="\n".join(steps),
+    )
+
+
+def read_cap_table(path, nodes):
+    """Capacitance (F) of each named node from the table the capacitance deck writes."""
+    path = Path(path)
+    if not path.exists():
+        raise ValueError(f"missing capacitance table {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0].split() != ["node", "capacitance"]:
+        raise ValueError(f"{path}: no 'node capacitance' header")
+    found = {}
+    for line in lines[1:]:
+        fields = line.split()
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            node, farads = fields[0], float(fields[1])
+        except ValueError as exc:
+            raise ValueError(f"{path}: unparsed line {line!r}") from exc
+        if node not in nodes:
+            raise ValueError(f"{path}: unknown node {node}")
+        if node in found:
+            raise ValueError(f"{path}: {node} appears twice")
+        if not (np.isfinite(farads) and farads > 0):
+            raise ValueError(f"{path}: {node} has capacitance {farads!r}, not a positive number")
+        found[node] = farads
+    missing = [node for node in nodes if node not in found]
+    if missing:
+        raise ValueError(f"{path}: no result for {missing}")
+    return found
+
+
+def latch_names():
+    """(name, node pair, delay) of each instance of the sensitivity deck; the reference has no pulse."""
+    names = [(LATCH_REFERENCE, None, None)]
+    for pair in LATCH_PAIRS:
+        names += [(f"{pair[0]}{k}", pair, delay) for k, delay in enumerate(LATCH_DELAYS)]
+    return names
+
+
+def charge_pulse(name, pair, delay):
+    """An ideal current pulse that moves LATCH_CHARGE from the pair's second node to its first,
+    starting delay after the clock source's edge has ended."""
+    plus, minus = pair
+    amps = LATCH_CHARGE / (LATCH_PULSE_FLAT + LATCH_PULSE_EDGE)
+    start = CLK_DELAY + EDGE + delay
+    return (f"Iq_{name} xs_{name}.{minus} xs_{name}.{plus} "
+            f"pulse(0 {amps:.6g} {start:.6g} {LATCH_PULSE_EDGE:g} {LATCH_PULSE_EDGE:g} {LATCH_PULSE_FLAT:g} 1)")
+
+
+def latch_deck(ctx, ref):
+    """Thresholds of one plain sampler and of one with a charge pulse on each pair at each delay."""
+    instances = []
+    for name, pair, delay in latch_names():
+        instances.append(search_instance(name, ref))
+        if pair:
+            instances.append(charge_pulse(name, pair, delay))
+    names = [name for name, _, _ in latch_names()]
+    stop = CLK_DELAY + EDGE / 2 + LATCH_HIGH - READ_BEFORE_NEXT
+    tran = f"tran {STEP} {stop + READ_MARGIN:.6g} 0 {TMAX}"
+    decision = lambda n: f"{last(f'v(xs_{n}.ob)')} gt {last(f'v(xs_{n}.oa)')}"
+    return ngspice.fill(
+        SEARCH_DECK,
+        title="rx_sampler threshold shifts from charge on the latch nodes at the reset release",
+        includes=ctx.includes(),
+        vdd=f"{ctx.vdd:g}",
+        clk_delay=f"{CLK_DELAY:g}",
+        edge=f"{EDGE:g}",
+        clk_high=f"{LATCH_HIGH:g}",
+        period=f"{2 * LATCH_HIGH + 2 * EDGE:g}",
+        instances="\n".join(instances),
+        search=search_script(names, decision, LATCH_RANGE, LATCH_STEPS, tran),
+    )
+
+
+def latch_sensitivities(thresholds, charge=LATCH_CHARGE):
+    """Threshold shift (V) per coulomb moved across each node pair, the largest over the delays."""
+    if not charge > 0:
+        raise ValueError(f"the charge must be positive, got {charge!r}")
+    base = thresholds[LATCH_REFERENCE]
+    result = {}
+    for pair in LATCH_PAIRS:
+        shifts = [abs(thresholds[name] - base) for name, found, _ in latch_names() if found == pair]
+        if len(shifts) > 1 and np.argmax(shifts) == len(shifts) - 1:
+            raise ValueError(f"the threshold moves most at the last delay on {pair[0]} and {pair[1]}, "
+                             "so the most sensitive instant may lie later")
+        result[pair] = max(shifts) / charge
+    return result
+
+
+def kt_over_c(temp_c, farads):
+    """Rms voltage (V) that a capacitance holds from a resistor at temp_c degrees Celsius."""
+    kelvin = temp_c + 273.15
+    if not (np.isfinite(kelvin) and kelvin > 0):
+        raise ValueError(f"temperature {temp_c!r} C is not above absolute zero")
+    if not (np.isfinite(farads) and farads > 0):
+        raise ValueError(f"capacitance {farads!r} F is not positive")
+    return float(np.sqrt(BOLTZMANN * kelvin / farads))
+
+
+def pair_noise(sensitivity, cap_a, cap_b, temp_c, excess=LATCH_EXCESS):
+    """Input-referred rms noise (V) of one node pair.
+
+    Each node holds kT/C at the release and up to excess times that again from the latch, so the
+    pair's differential has a variance of (1 + excess) * (kT/C_a + kT/C_b). A charge q moved across
+    the pair sets up a differential of q * (1/C_a + 1/C_b), which moves the threshold by
+    sensitivity * q; the input sees the ratio of the two times the differential's rms."""
+    if not (np.isfinite(sensitivity) and sensitivity >= 0):
+        raise ValueError(f"sensitivity {sensitivity!r} V/C is not a non-negative number")
+    if not (np.isfinite(excess) and excess >= 0):
+        raise ValueError(f"excess factor {excess!r} is not a non-negative number")
+    differential = np.sqrt((1 + excess) * (kt_over_c(temp_c, cap_a) ** 2 + kt_over_c(temp_c, cap_b) ** 2))
+    gain = sensitivity / (1 / cap_a + 1 / cap_b)
+    return float(gain * differential)
+
+
+def rss(values):
+    """Root-sum-square of independent rms parts."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("rms parts must be a non-empty 1-D array")
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise ValueError("every rms part must be a finite non-negative number")
+    return float(np.sqrt(np.sum(values ** 2)))
+
+
+def latch_noise(ctx, ref):
+    """Input-referred rms noise (V) of the latch and reset devices, with its parts reported."""
+    nodes = latch_nodes()
+    ctx.simulate("latch_cap", latch_cap_deck(ctx, ref))
+    names = [name for name, _, _ in latch_names()]
+    ctx.simulate("latch", latch_deck(ctx, ref))
+    try:
+        caps = read_cap_table(ctx.workdir / "latch_cap" / CAP_TABLE, nodes)
+        thresholds = read_search_table(ctx.workdir / "latch" / SEARCH_TABLE, names, LATCH_RANGE, LATCH_STEPS)
+        sensitivities = latch_sensitivities(thresholds)
+        parts = [pair_noise(sensitivities[pair], caps[pair[0]], caps[pair[1]], ctx.temp) for pair in LATCH_PAIRS]
+        total = rss(parts)
+    except ValueError as exc:
+        raise ngspice.SimulationError(f"sampler latch noise: {exc}") from exc
+    for node in nodes:
+        ctx.report(f"sampler_cap_{node}_ff", caps[node] * 1e15)
+    for pair, part in zip(LATCH_PAIRS, parts):
+        ctx.report(f"sampler_latch_sens_{pair[0]}_{pair[1]}_mv_per_fc", sensitivities[pair] * 1e3 * 1e-15)
+        ctx.report(f"sampler_latch_noise_{pair[0]}_{pair[1]}_mv_rms", part * 1e3)
+    ctx.report("sampler_latch_noise_mv_rms", total * 1e3)
+    return total
+
+
 def valid_time(t, clk, q, qb, vdd, start, stop, expected):
     """Seconds from the clock's rising mid-swing crossing in [start, stop) until q and qb are
     both valid for the expected decision and stay valid until stop.
@@ -1023,6 +1244,16 @@ def run(ctx):
     except (KeyError, ValueError) as exc:
         raise ngspice.SimulationError(f"sampler noise: {exc}") from exc
     ctx.report("sampler_noise_mv_rms", noise * 1e3)
+
+    part = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    latch = latch_noise(ctx, volts[PIN_CODE])
+    ctx.report("sampler_latch_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - part)
+    # input pairs and latch in quadrature
+    try:
+        noise = rss([noise, latch])
+    except ValueError as exc:
+        raise ngspice.SimulationError(f"sampler noise: {exc}") from exc
+    ctx.report("sampler_noise_total_mv_rms", noise * 1e3)
 
     part = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     found = history_search(ctx, "hysteresis", hysteresis_deck(ctx), [n for n, _, _ in hysteresis_names()],
