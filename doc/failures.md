@@ -170,6 +170,20 @@ about 2 mV at tt and ss, but at ff the sampler did not resolve q to 1 at Vref 0.
 at 2 um. At ff the decision at Vref 0.9 V still takes longer than at 0.8 V (202.7 against 180.2
 ps), as it did before the wire loads (218.2 against 179.6 ps).
 
+**The latch and reset devices are the sampler's largest noise source.** Referred to the input,
+they give 1.36, 1.77 and 1.04 mV rms at tt, ss and ff against the input pairs' 0.82, 1.01 and
+0.64 mV, which the window had taken alone (model bench at tt, 22 December from 23:39 UTC, and the
+sampler's decks alone at ss and ff from 23:49 UTC, schematic). oa and ob hold only about 9.7 fF
+at the release, and a differential there reaches the input with a gain of 0.64 to 0.84. The
+window now takes both parts in quadrature (The model and its files, Sampler noise). Not fixed.
+
+**One charge instant missed the latch's most sensitive moment.** A charge on oa and ob leaks away
+through the always-on loads until the latch NMOS conduct, so the threshold shift it gives peaks
+when regeneration starts. That was at the end of the clock edge at tt and ff but about 20 ps
+later at ss, where the earlier instant read 19 % low (probe decks under `signoff sim`, 22
+December 23:34 to 23:35 UTC, schematic). The bench now puts the charge at three instants, 20 ps
+apart, takes the largest shift, and fails when the largest is the last.
+
 ## chan_4mm
 
 **ngspice drops a capacitor line with no value** and only warns that it "is not a valid

@@ -36,7 +36,7 @@ The block benches hand the model these values (SI units, arrays as numpy vectors
 | vref_v | 64 Vref DAC outputs, one a code |
 | offset_even_v, offset_odd_v | sampler input offsets, positive when the sampler needs more input than Vref to call a 1; pair 0 of the sampler's fixed-seed mismatch run |
 | aperture_s | sampling instant after the clock edge |
-| noise_v_rms | sampler input-referred noise from .noise |
+| noise_v_rms | sampler input-referred noise: the input pairs' from .noise and the latch and reset devices' estimate, in quadrature (Sampler noise, below) |
 | hysteresis_v | sampler threshold after a 1 on the line less the threshold after a 0, with the previous bit at the rail and leaving it half a UI before the sampling edge; negative when a 1 lowers the next threshold, so that a marginal bit tends to repeat the one before it. The sampler bench's rail-history figure at the Vref (0.3, 0.6 or 0.9 V) where it is largest, with its sign |
 | rj_s_rms | strobe-path random jitter at the sampling clock from .noise at code 0 |
 | vref_tau_s | first-order time constant of the Vref DAC, with its pin's samplers as kickback |
@@ -159,6 +159,78 @@ of tap-mux group (a multiple of 16), because the group change still moves that r
 three-period holds throughout, and the sweep covers 297 ns instead of 386 ns. The lane's short
 table holds tap changes inside a group for two periods, since its fine steps, taken at one tap
 for all 32, are good only to about 3 ps anyway.
+
+
+### Sampler noise
+
+The sampler's noise_v_rms has two parts, added in quadrature. The first is the input pairs' and
+the sinks' noise. A .noise run with the clock high holds pa, pb, oa and ob at mid-rail with
+sources, and their current into pa and pb is weighted by the time the pairs integrate before the
+latch takes over (sampler_noise_mv_rms). Holding those nodes keeps the latch and reset devices
+out of that run, so the bench estimates their part separately (sampler_latch_noise_mv_rms).
+
+When the clock rises, the reset devices let go of pa, pb, oa and ob, and each node keeps the
+thermal noise of the channel that held it, a variance of kT/C with C the node's capacitance at
+that instant. The always-on loads keep oa and ob at the same kT/C. The bench takes each C from
+the reactive current at 100 MHz into that node, with the clock high, the node at vdd and the
+other three held by sources. While the latch regenerates, its own devices add noise. A node
+regenerating with a transconductance gm on C, whose devices carry a channel noise of 4kT gamma
+gm, collects gamma kT/C referred back to the start of regeneration, and noise that comes later
+is divided by the gain already built up. We allow a factor of 2 for this, because the kit's lv
+NMOS at the latch's size and mid-rail bias showed gamma of 0.84 at tt, 0.86 at ss and 0.82 at ff,
+and the loads and sinks add noise without gain. Each node therefore carries 3 kT/C.
+
+Each pair's differential is referred to the input with the bench's own threshold search. One
+plain sampler is searched beside samplers in which an ideal current pulse moves q = 0.2 fC from
+pb to pa (or from ob to oa) at the end of the clock edge, 20 ps later or 40 ps later. The largest
+threshold shift over those instants, divided by q, is the pair's sensitivity. The bench fails if
+it comes at the last instant, since the peak could then lie later. The charge sets up a
+differential of q (1/C_a + 1/C_b), so the pair's input-referred noise is
+
+    sigma_pair = (shift / q) * sqrt((1 + F) * kT / (1/C_a + 1/C_b)),   F = 2
+
+and the latch's part is the root-sum-square over the two pairs. For example, 12.5 mV for 0.2 fC
+on two nodes of 20.2 fF at 27 C gives 0.70 mV. The estimate assumes:
+
+- The threshold is linear in the charge. Halving q changed the shift by at most 4 % at tt, ss and
+  ff. The shifts for +q and -q differ by at most 2 % on pa and pb, and by 5 % and 11 % on oa and
+  ob at tt and ss.
+- Only the differential of a pair matters. tp and tn are common to both sides, and the output
+  stage acts after oa and ob have decided, so both are left out.
+- The two nodes of a pair are independent. A coupling between them would lower their
+  differential noise, so ignoring it errs high.
+- The sensitivity at the most sensitive instant applies to all the noise a node collects, which
+  errs high for the noise that arrives after regeneration has begun.
+- The capacitance with the clock high is the one that holds the noise. At tt it is the smaller
+  one (pa 20.2 fF against 22.4 fF with the clock low, oa 9.65 fF against 9.78 fF).
+
+The latch is the larger part at every corner:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| capacitance of pa and of pb at the release, fF | 20.17 | 19.96 | 20.61 |
+| capacitance of oa and of ob at the release, fF | 9.65 | 9.73 | 9.61 |
+| threshold shift for charge moved across pa and pb, mV per fC | 62.5 | 67.5 | 51.3 |
+| threshold shift for charge moved across oa and ob, mV per fC | 150.0 | 172.5 | 132.5 |
+| latch part from pa and pb, mV rms | 0.70 | 0.87 | 0.51 |
+| latch part from oa and ob, mV rms | 1.16 | 1.55 | 0.90 |
+| latch and reset devices (sampler_latch_noise_mv_rms), mV rms | 1.36 | 1.77 | 1.04 |
+| input pairs and sinks (sampler_noise_mv_rms), mV rms | 0.82 | 1.01 | 0.64 |
+| total (noise_v_rms, sampler_noise_total_mv_rms), mV rms | 1.59 | 2.04 | 1.22 |
+
+The tt column comes from the model bench at tt (`signoff sim signoff/spodex.toml model --corner tt
+--samples 0 --out build/try/model_tt`, 22 December from 23:39 UTC, schematic). The ss and ff
+columns come from the sampler's Vref sweep, timing, noise and latch decks alone, in a short script
+run under `signoff sim build/try/latch.toml latch --corner C --samples 0` (22 December, ss from
+23:49 UTC and ff from 23:50 UTC, schematic). The two decks of the latch cost 5.7 to 7.5 CPU
+seconds a corner (sampler_latch_cpu_s). The gamma figures, the linearity checks and the
+capacitances with the clock low come from probe decks under `signoff sim --samples 0` on the same
+schematic (22 December, 23:33 to 23:37 UTC).
+
+At tt the window hardly moves. The model bench's parameter file of that run gives 0.972285 UI by
+599 mV with the total and 0.972314 UI by 599 mV with the input pairs' part alone
+(spodex.stateye.window at the trained codes 26 and 31, model, the height clipped by the DAC's
+range), because the eye's edges are steep where the window ends.
 
 ## PRBS eye
 
