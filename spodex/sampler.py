@@ -75,8 +75,8 @@ LATCH_CHARGE = 0.2e-15
 LATCH_PULSE_EDGE = 1e-12
 LATCH_PULSE_FLAT = 4e-12
 LATCH_DELAYS = (0.0, 20e-12, 40e-12)
-LATCH_RANGE = 64e-3
-LATCH_STEPS = 9
+LATCH_RANGE = 128e-3
+LATCH_STEPS = 10
 LATCH_REFERENCE = "none"
 
 # a 1 ns high phase, as the mismatch deck has, found the same thresholds at tt for a third more CPU
