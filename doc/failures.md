@@ -173,7 +173,7 @@ ps), as it did before the wire loads (218.2 against 179.6 ps).
 **The latch and reset devices are the sampler's largest noise source.** Referred to the input,
 they give 1.36, 1.77 and 1.04 mV rms at tt, ss and ff against the input pairs' 0.82, 1.01 and
 0.64 mV, which the window had taken alone (model bench at tt, 22 December from 23:39 UTC, and the
-sampler's decks alone at ss and ff from 23:49 UTC, schematic). oa and ob hold only about 9.7 fF
+sampler's decks alone at ss and ff, 23 December from 00:03 UTC, schematic). oa and ob hold only about 9.7 fF
 at the release, and a differential there reaches the input with a gain of 0.64 to 0.84. The
 window now takes both parts in quadrature (The model and its files, Sampler noise). Not fixed.
 
@@ -183,6 +183,13 @@ when regeneration starts. That was at the end of the clock edge at tt and ff but
 later at ss, where the earlier instant read 19 % low (probe decks under `signoff sim`, 22
 December 23:34 to 23:35 UTC, schematic). The bench now puts the charge at three instants, 20 ps
 apart, takes the largest shift, and fails when the largest is the last.
+
+**The latch's threshold shift ran out of its search at slow-cold.** With 0.2 fC moved across oa
+and ob 20 ps after the clock edge, the threshold moved past the search's ±64 mV at slow-cold, and
+the deck stopped (`signoff sim` of the sampler's decks alone at slow_cold, 22 December 23:57 UTC,
+schematic). The search now covers ±128 mV in 10 steps, on the same 0.25 mV grid, so
+the figures at tt, ss and ff are unchanged. At slow-cold the shift is 74 mV, and the latch gives
+2.91 mV rms against the input pairs' 1.05 mV (23:58 UTC).
 
 ## chan_4mm
 

@@ -219,13 +219,15 @@ The latch is the larger part at every corner:
 | total (noise_v_rms, sampler_noise_total_mv_rms), mV rms | 1.59 | 2.04 | 1.22 |
 
 The tt column comes from the model bench at tt (`signoff sim signoff/spodex.toml model --corner tt
---samples 0 --out build/try/model_tt`, 22 December from 23:39 UTC, schematic). The ss and ff
-columns come from the sampler's Vref sweep, timing, noise and latch decks alone, in a short script
-run under `signoff sim build/try/latch.toml latch --corner C --samples 0` (22 December, ss from
-23:49 UTC and ff from 23:50 UTC, schematic). The two decks of the latch cost 5.7 to 7.5 CPU
-seconds a corner (sampler_latch_cpu_s). The gamma figures, the linearity checks and the
-capacitances with the clock low come from probe decks under `signoff sim --samples 0` on the same
-schematic (22 December, 23:33 to 23:37 UTC).
+--samples 0 --out build/try/model_tt`, 22 December from 23:39 UTC, schematic), whose latch deck
+still searched ±64 mV in 9 steps. The deck now searches ±128 mV in 10 steps on the same 0.25 mV
+grid, and gave the same figures at tt in the short script below (22 December, 23:59 UTC). The ss
+and ff columns come from the sampler's Vref sweep, timing, noise and latch decks alone, in a short
+script run under `signoff sim build/try/latch.toml latch --corner C --samples 0` (23 December, ss
+from 00:03 UTC and ff from 00:04 UTC, schematic). In those runs the two decks of the latch cost
+6.4 to 9.4 CPU seconds a corner (sampler_latch_cpu_s), on a machine shared with other runs. The
+gamma figures, the linearity checks and the capacitances with the clock low come from probe decks
+under `signoff sim --samples 0` on the same schematic (22 December, 23:33 to 23:37 UTC).
 
 At tt the window hardly moves. The model bench's parameter file of that run gives 0.972285 UI by
 599 mV with the total and 0.972314 UI by 599 mV with the input pairs' part alone
