@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, ngspice
+from .timing import PINS
 
 REFS = (0.30, 0.40, 0.50, 0.60, 0.70, 0.80, 0.90)
 OVERDRIVE = 0.02
@@ -96,16 +97,27 @@ VALID_HIGH = 0.8
 VALID_LOW = 0.2
 
 # Mismatch: MISMATCH_PAIRS even and odd samplers drawn from the kit's mismatch models with a
-# fixed seed, each bisected for its threshold at the pin's Vref. Every trial starts from an
-# operating point in the reset phase, and its latch outputs oa and ob are compared before the
-# clock falls, after a high phase long enough for a trial near threshold to resolve. The model
-# takes its even and odd offsets from pair MODEL_PAIR.
-MISMATCH_PAIRS = 8
+# fixed seed, each bisected for its threshold at the DAC codes nearest MISMATCH_VOLTS. Every
+# trial starts from an operating point in the reset phase, and its latch outputs oa and ob are
+# compared MISMATCH_HIGH - READ_BEFORE_NEXT after the clock rises.
+#
+# The 96 searches are most of the sampler bench, so the deck is cut to what the figures need.
+# One deck holds the 32 samplers and steps their ref through the three codes, because the kit's
+# mismatch expansion costs about 3 s a deck. The clock rises 100 ps after the operating point,
+# which gives the same thresholds as 500 ps. The high phase of 600 ps reads oa and ob 550 ps
+# after the edge, past the slowest decision 1 mV from threshold at any corner (481 ps to a valid
+# q at ss), and oa and ob part well before q does. The range of 256 mV is over 4 sigma at
+# slow-cold (about 62 mV at 0.6 V), where a draw reached 185 mV, and 9 steps bracket each
+# threshold to 1 mV: a maximum step of 40 ps instead of 10 ps moved three of 32 thresholds by
+# 0.8 mV, so a finer bracket would be finer than the simulation. There are no runs at the
+# range's ends. A bracket that ends on either end fails the bench instead.
+MISMATCH_PAIRS = 16
 MISMATCH_SEED = 1
-MISMATCH_RANGE = 200e-3
-MISMATCH_STEPS = 10
-MISMATCH_HIGH = 1e-9
-MODEL_PAIR = 0
+MISMATCH_VOLTS = (0.30, 0.60, 0.90)
+MISMATCH_RANGE = 256e-3
+MISMATCH_STEPS = 9
+MISMATCH_DELAY = 0.1e-9
+MISMATCH_HIGH = 0.6e-9
 
 TABLE = "sampler.txt"
 PIN_TABLE = "pin.txt"
@@ -630,38 +642,46 @@ def valid_time(t, clk, q, qb, vdd, start, stop, expected):
     return max(times) - tc
 
 
-def read_search_table(path, names, limit, steps):
+def read_search_table(path, names, limit, steps, bounds=True):
     """Threshold (V, from ref) of each named instance from the bisection table ngspice writes.
 
-    Each line gives the decision at -limit and at +limit, which must be 0 and 1, and the final
-    bracket, which must be 2 * limit / 2**steps wide to the 1 % that ngspice's printed digits
-    allow. The threshold is the bracket's middle."""
+    With bounds, each line gives the decision at -limit and at +limit, which must be 0 and 1.
+    Without, a final bracket that ends on either end of the range raises, since the threshold
+    may lie beyond it. The final bracket must be 2 * limit / 2**steps wide to the 1 % that
+    ngspice's printed digits allow. The threshold is the bracket's middle."""
     path = Path(path)
     if not path.exists():
         raise ValueError(f"missing search table {path}")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0].split() != ["name", "below", "above", "low", "high"]:
-        raise ValueError(f"{path}: no 'name below above low high' header")
+    header = ["name", "below", "above", "low", "high"] if bounds else ["name", "low", "high"]
+    if not lines or lines[0].split() != header:
+        raise ValueError(f"{path}: no '{' '.join(header)}' header")
     width = 2 * limit / 2 ** steps
     found = {}
     for line in lines[1:]:
         fields = line.split()
         try:
-            if len(fields) != 5:
+            if len(fields) != len(header):
                 raise ValueError
             name = fields[0]
-            below, above, low, high = (float(x) for x in fields[1:])
+            numbers = [float(x) for x in fields[1:]]
         except ValueError as exc:
             raise ValueError(f"{path}: unparsed line {line!r}") from exc
         if name not in names:
             raise ValueError(f"{path}: unknown instance {name}")
         if name in found:
             raise ValueError(f"{path}: {name} appears twice")
-        if not all(np.isfinite([below, above, low, high])):
+        if not all(np.isfinite(numbers)):
             raise ValueError(f"{path}: non-finite value in {line!r}")
-        if below != 0 or above != 1:
-            raise ValueError(f"{name}: decisions {below:g} and {above:g} at -{limit * 1e3:g} and +{limit * 1e3:g} mV, "
-                             "so the threshold lies outside the search")
+        low, high = numbers[-2:]
+        if bounds:
+            below, above = numbers[:2]
+            if below != 0 or above != 1:
+                raise ValueError(f"{name}: decisions {below:g} and {above:g} at -{limit * 1e3:g} and +{limit * 1e3:g} mV, "
+                                 "so the threshold lies outside the search")
+        elif np.isclose(low, -limit, rtol=1e-6) or np.isclose(high, limit, rtol=1e-6):
+            raise ValueError(f"{name}: bracket {low:.6g}..{high:.6g} V ends on the search's range of "
+                             f"+-{limit * 1e3:g} mV, so the threshold may lie outside it")
         if not -limit <= low < high <= limit or not np.isclose(high - low, width, rtol=1e-2):
             raise ValueError(f"{name}: bracket {low:.6g}..{high:.6g} V is not one of width {width:.4g} V")
         found[name] = (low + high) / 2
@@ -733,21 +753,23 @@ def search_instance(name, ref, history=None):
     ])
 
 
-def search_script(names, decision, limit, steps, tran):
+def search_script(names, decision, limit, steps, tran, bounds=True, table=SEARCH_TABLE):
     """Control lines of a bisection on each instance's trial source.
 
     decision(name) is an ngspice expression that is 1 where that instance decided 1 at the
-    end of the run. Two runs at -limit and +limit check that the range holds the threshold,
-    then each run halves every bracket. The table SEARCH_TABLE gets one line an instance."""
+    end of the run. With bounds, two runs at -limit and +limit check that the range holds the
+    threshold. Then each run halves every bracket. The table gets one line an instance, with
+    the decisions at the bounds where they were run."""
     lines = []
     for n in names:
         lines += [f"set lo_{n} = {-limit:.6g}", f"set hi_{n} = {limit:.6g}"]
-    for bound, value in (("below", -limit), ("above", limit)):
-        lines += [f"alter vtry_{n} dc = {value:.6g}" for n in names]
-        lines.append(tran)
-        for n in names:
-            lines += [f"let d_{n} = {decision(n)}", f'set {bound}_{n} = "$&d_{n}"']
-        lines.append("destroy all")
+    if bounds:
+        for bound, value in (("below", -limit), ("above", limit)):
+            lines += [f"alter vtry_{n} dc = {value:.6g}" for n in names]
+            lines.append(tran)
+            for n in names:
+                lines += [f"let d_{n} = {decision(n)}", f'set {bound}_{n} = "$&d_{n}"']
+            lines.append("destroy all")
     lines.append(f"repeat {steps}")
     for n in names:
         lines += [f"  let m_{n} = ($lo_{n} + $hi_{n}) / 2", f'  set x_{n} = "$&m_{n}"', f"  alter vtry_{n} dc = $x_{n}"]
@@ -755,8 +777,13 @@ def search_script(names, decision, limit, steps, tran):
     for n in names:
         lines += [f"  let d_{n} = {decision(n)}", f"  if d_{n}", f'    set hi_{n} = "$x_{n}"', "  else",
                   f'    set lo_{n} = "$x_{n}"', "  end"]
-    lines += ["  destroy all", "end", f'echo "name below above low high" > {SEARCH_TABLE}']
-    lines += [f'echo "{n} $below_{n} $above_{n} $lo_{n} $hi_{n}" >> {SEARCH_TABLE}' for n in names]
+    lines += ["  destroy all", "end"]
+    if bounds:
+        lines.append(f'echo "name below above low high" > {table}')
+        lines += [f'echo "{n} $below_{n} $above_{n} $lo_{n} $hi_{n}" >> {table}' for n in names]
+    else:
+        lines.append(f'echo "name low high" > {table}')
+        lines += [f'echo "{n} $lo_{n} $hi_{n}" >> {table}' for n in names]
     return "\n".join(lines)
 
 
@@ -923,22 +950,32 @@ def mismatch_names():
     return [f"m{k}{side}" for k in range(MISMATCH_PAIRS) for side in ("e", "o")]
 
 
-def mismatch_deck(ctx, header_path, ref):
+def mismatch_table(code):
+    return f"search_code{code}.txt"
+
+
+def mismatch_deck(ctx, header_path, codes, volts):
+    """One bisection of every mismatch sample at each code in turn, its ref sources altered between."""
     names = mismatch_names()
-    stop = CLK_DELAY + EDGE / 2 + MISMATCH_HIGH - READ_BEFORE_NEXT
+    stop = MISMATCH_DELAY + EDGE / 2 + MISMATCH_HIGH - READ_BEFORE_NEXT
     tran = f"tran {STEP} {stop + READ_MARGIN:.6g} 0 {TMAX}"
     decision = lambda n: f"{last(f'v(xs_{n}.ob)')} gt {last(f'v(xs_{n}.oa)')}"
+    search = []
+    for code in codes:
+        search += [f"alter vref_{n} dc = {volts[code]:.6g}" for n in names]
+        search.append(search_script(names, decision, MISMATCH_RANGE, MISMATCH_STEPS, tran, bounds=False,
+                                    table=mismatch_table(code)))
     return ngspice.fill(
         SEARCH_DECK,
-        title=f"rx_sampler offsets of {len(names)} mismatch samples, seed {MISMATCH_SEED}",
+        title=f"rx_sampler offsets of {len(names)} mismatch samples at Vref codes {codes}, seed {MISMATCH_SEED}",
         includes=f".include {header_path}\n.include {ctx.netlist}",
         vdd=f"{ctx.vdd:g}",
-        clk_delay=f"{CLK_DELAY:g}",
+        clk_delay=f"{MISMATCH_DELAY:g}",
         edge=f"{EDGE:g}",
         clk_high=f"{MISMATCH_HIGH:g}",
         period=f"{2 * MISMATCH_HIGH + 2 * EDGE:g}",
-        instances="\n".join(search_instance(name, ref) for name in names),
-        search=search_script(names, decision, MISMATCH_RANGE, MISMATCH_STEPS, tran),
+        instances="\n".join(search_instance(name, volts[codes[0]]) for name in names),
+        search="\n".join(search),
     )
 
 
@@ -1048,36 +1085,64 @@ def run(ctx):
     ctx.report("sampler_rail_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - part)
 
     part = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    offsets = mismatch_offsets(ctx, volts[PIN_CODE])
-    mean, sigma, differences = offset_spread(offsets)
-    for value in offsets:
-        ctx.report("sampler_mm_offset_mv", value * 1e3)
-    ctx.report("sampler_mm_samples", len(offsets))
-    ctx.report("sampler_mm_mean_mv", mean * 1e3)
-    ctx.report("sampler_mm_sigma_mv", sigma * 1e3)
-    ctx.report("sampler_mm_even_odd_sigma_mv", float(np.std(differences, ddof=1)) * 1e3)
-    even, odd = offsets[2 * MODEL_PAIR], offsets[2 * MODEL_PAIR + 1]
-    ctx.report("sampler_model_offset_even_mv", even * 1e3)
-    ctx.report("sampler_model_offset_odd_mv", odd * 1e3)
+    codes = mismatch_codes(volts)
+    offsets = mismatch_offsets(ctx, codes, volts)
+    ctx.report("sampler_mm_samples", offsets.shape[1])
+    for code, row in zip(codes, offsets):
+        mean, sigma, differences = offset_spread(row)
+        ctx.report(f"sampler_mm_code{code}_vref_v", volts[code])
+        for value in row:
+            ctx.report(f"sampler_mm_code{code}_offset_mv", value * 1e3)
+        ctx.report(f"sampler_mm_code{code}_mean_mv", mean * 1e3)
+        ctx.report(f"sampler_mm_code{code}_sigma_mv", sigma * 1e3)
+        ctx.report(f"sampler_mm_code{code}_even_odd_sigma_mv", float(np.std(differences, ddof=1)) * 1e3)
     ctx.report("sampler_mm_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - part)
     ctx.report("sampler_cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before)
 
+    even, odd = pin_offsets(offsets)
     return {
         "vref_v": volts,
+        "offset_vref_v": volts[codes],
         "offset_even_v": even,
         "offset_odd_v": odd,
         "aperture_s": aperture,
         "noise_v_rms": noise,
-        "hysteresis_v": rail_worst,
+        "hysteresis_vref_v": np.array(HYSTERESIS_REFS),
+        "hysteresis_v": np.array([value for _, value, _ in rail]),
     }
 
 
-def mismatch_offsets(ctx, ref):
-    """Offsets (V, from ref) of the mismatch samples, even and odd alternating.
+def mismatch_codes(volts, targets=MISMATCH_VOLTS):
+    """The DAC codes whose voltages in volts lie nearest each target, rising and all different."""
+    volts = np.asarray(volts, dtype=float)
+    if volts.ndim != 1 or volts.size < len(targets) or not np.all(np.isfinite(volts)):
+        raise ValueError("the Vref table must be a 1-D array of finite voltages, one a code")
+    codes = [int(np.argmin(np.abs(volts - target))) for target in targets]
+    if any(np.diff(volts[codes]) <= 0):
+        raise ValueError(f"codes {codes} nearest {targets} V do not rise in voltage")
+    return codes
+
+
+def pin_offsets(offsets, pins=PINS):
+    """Each pin's even and odd offsets, (pins, points) each, from the draws at every point.
+
+    offsets is (points, draws) with even and odd draws alternating, and pin p takes draw 2p as
+    its even sampler and draw 2p + 1 as its odd one."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 2 or offsets.shape[1] < 2 * pins:
+        raise ValueError(f"offsets must be (points, draws) with at least {2 * pins} draws")
+    if not np.all(np.isfinite(offsets)):
+        raise ValueError("an offset is not finite")
+    return offsets[:, 0:2 * pins:2].T.copy(), offsets[:, 1:2 * pins:2].T.copy()
+
+
+def mismatch_offsets(ctx, codes, volts):
+    """Offsets (V, from ref) of the mismatch samples at each code, (codes, draws), even and odd
+    alternating along a row.
 
     signoff's header loads the corner's plain model sections. We write a copy beside the deck
-    with their _mismatch twins and our own fixed seed, so every corner draws the same samples
-    and the run does not depend on signoff's sample numbering."""
+    with their _mismatch twins and our own fixed seed, so every corner draws the same samples and
+    the run does not depend on signoff's sample numbering. The same instances serve every code."""
     folder = ctx.workdir / "mismatch"
     folder.mkdir(parents=True, exist_ok=True)
     try:
@@ -1086,10 +1151,14 @@ def mismatch_offsets(ctx, ref):
         raise ngspice.SimulationError(f"sampler mismatch header: {exc}") from exc
     header_path = folder / "header_mismatch.spice"
     header_path.write_text(header)
-    ctx.simulate("mismatch", mismatch_deck(ctx, header_path, ref))
+    ctx.simulate("mismatch", mismatch_deck(ctx, header_path, codes, volts))
     names = mismatch_names()
-    try:
-        found = read_search_table(folder / SEARCH_TABLE, names, MISMATCH_RANGE, MISMATCH_STEPS)
-    except ValueError as exc:
-        raise ngspice.SimulationError(f"sampler mismatch: {exc}") from exc
-    return np.array([found[name] for name in names])
+    rows = []
+    for code in codes:
+        try:
+            found = read_search_table(folder / mismatch_table(code), names, MISMATCH_RANGE, MISMATCH_STEPS,
+                                      bounds=False)
+        except ValueError as exc:
+            raise ngspice.SimulationError(f"sampler mismatch at code {code}: {exc}") from exc
+        rows.append([found[name] for name in names])
+    return np.array(rows)

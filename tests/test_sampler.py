@@ -394,6 +394,35 @@ def test_search_table_wrong_bracket_missing_or_garbled_raises(tmp_path):
         sampler.read_search_table(tmp_path / "none.txt", ["a"], 0.004, 5)
 
 
+def test_search_table_without_bounds_known_answer(tmp_path):
+    path = search_table(tmp_path / "s.txt", ["a 0.001 0.00125", "b -0.0025 -0.00225"], header="name low high")
+    found = sampler.read_search_table(path, ["a", "b"], 0.004, 5, bounds=False)
+    assert found["a"] == pytest.approx(1.125e-3)
+    assert found["b"] == pytest.approx(-2.375e-3)
+
+
+def test_search_table_without_bounds_at_an_end_of_the_range_raises(tmp_path):
+    for row in ("a 0.00375 0.004", "a -0.004 -0.00375"):
+        path = search_table(tmp_path / "s.txt", [row], header="name low high")
+        with pytest.raises(ValueError):
+            sampler.read_search_table(path, ["a"], 0.004, 5, bounds=False)
+    # one bracket in from either end is still inside
+    path = search_table(tmp_path / "t.txt", ["a 0.0035 0.00375", "b -0.00375 -0.0035"], header="name low high")
+    assert sampler.read_search_table(path, ["a", "b"], 0.004, 5, bounds=False)["b"] == pytest.approx(-3.625e-3)
+
+
+def test_search_table_without_bounds_garbled_or_wrong_header_raises(tmp_path):
+    with pytest.raises(ValueError):
+        sampler.read_search_table(search_table(tmp_path / "a.txt", ["a 0 1 0.001 0.00125"]), ["a"], 0.004, 5,
+                                  bounds=False)
+    with pytest.raises(ValueError):
+        sampler.read_search_table(search_table(tmp_path / "b.txt", ["a 0.001 0.00125 0"], header="name low high"),
+                                  ["a"], 0.004, 5, bounds=False)
+    with pytest.raises(ValueError):
+        sampler.read_search_table(search_table(tmp_path / "c.txt", ["a 0.001 x"], header="name low high"),
+                                  ["a"], 0.004, 5, bounds=False)
+
+
 def test_hysteresis_sign_in_both_orders():
     assert sampler.hysteresis(1.5e-3, -0.5e-3) == pytest.approx(2e-3)
     assert sampler.hysteresis(-0.5e-3, 1.5e-3) == pytest.approx(-2e-3)
@@ -468,6 +497,67 @@ def test_search_script_brackets_every_instance():
     assert "repeat 5" in script
     assert 'echo "a $below_a $above_a $lo_a $hi_a"' in script
     assert script.count("tran 2p 1n") == 3
+
+
+def test_search_script_without_bounds_runs_the_steps_alone():
+    script = sampler.search_script(["a", "b"], lambda n: f"v(q_{n}) gt 0.6", 0.004, 5, "tran 2p 1n", bounds=False,
+                                   table="other.txt")
+    assert "alter vtry_a dc = -0.004" not in script and "$below_a" not in script
+    assert script.count("tran 2p 1n") == 1 and "repeat 5" in script
+    assert 'echo "name low high" > other.txt' in script and 'echo "b $lo_b $hi_b" >> other.txt' in script
+
+
+# the mismatch run at three codes and the pins' offsets
+
+def test_mismatch_codes_known_answer():
+    volts = 0.3 + 0.0095 * np.arange(64)
+    assert sampler.mismatch_codes(volts) == [0, 32, 63]
+    # a slow corner's DAC (0.286 to 0.854 V) puts 0.9 V past its top code
+    assert sampler.mismatch_codes(np.linspace(0.286, 0.854, 64)) == [2, 35, 63]
+    assert sampler.mismatch_codes(volts, (0.45, 0.5, 0.55)) == [16, 21, 26]
+
+
+def test_mismatch_codes_reject_garbage():
+    with pytest.raises(ValueError):
+        sampler.mismatch_codes([0.3, np.nan] + [0.5] * 62)
+    with pytest.raises(ValueError):
+        sampler.mismatch_codes(np.linspace(0.3, 0.4, 64), (0.6, 0.7, 0.9))    # all three at the top code
+    with pytest.raises(ValueError):
+        sampler.mismatch_codes([0.3, 0.6])
+
+
+def test_mismatch_deck_steps_the_same_samplers_through_every_code():
+    class Ctx:
+        vdd = 1.2
+        netlist = "cells.spice"
+    volts = np.linspace(0.3, 0.9, 64)
+    deck = sampler.mismatch_deck(Ctx(), "header.spice", [0, 32, 63], volts)
+    assert deck.count(" rx_sampler\n") == 2 * sampler.MISMATCH_PAIRS
+    for code in (0, 32, 63):
+        assert f"alter vref_m15o dc = {volts[code]:.6g}" in deck
+        assert f"> {sampler.mismatch_table(code)}" in deck
+    assert deck.count("repeat 9") == 3
+    assert f"pulse(0 1.2 {sampler.MISMATCH_DELAY:g} " in deck
+
+
+def test_pin_offsets_take_draws_in_a_fixed_order():
+    draws = np.arange(3 * 32, dtype=float).reshape(3, 32)    # draw k at point j is 32 j + k
+    even, odd = sampler.pin_offsets(draws)
+    assert even.shape == odd.shape == (9, 3)
+    assert list(even[0]) == [0, 32, 64] and list(odd[0]) == [1, 33, 65]
+    assert list(even[8]) == [16, 48, 80] and list(odd[8]) == [17, 49, 81]
+    assert list(even[:, 1]) == [32 + 2 * p for p in range(9)]
+
+
+def test_pin_offsets_reject_too_few_draws_or_garbage():
+    with pytest.raises(ValueError):
+        sampler.pin_offsets(np.zeros((3, 16)))
+    with pytest.raises(ValueError):
+        sampler.pin_offsets(np.zeros(32))
+    bad = np.zeros((3, 32))
+    bad[1, 4] = np.nan
+    with pytest.raises(ValueError):
+        sampler.pin_offsets(bad)
 
 
 def hysteresis_table(times, thresholds, inputs=None, prefix="h", histories=None):
