@@ -5,8 +5,10 @@
 // settle within SETTLE_V of their last sample; the tables of step values at the sampling instants
 // are rebuilt whenever the delay code changes, so a bit costs a few table additions. Jitter moves
 // the instant through the slope of the same steps, and noise is added before the comparison.
-// A sampler's threshold moves by half the hysteresis either way with the bit on the line before
-// the one it samples, whichever sampler decided that bit.
+// A sampler's offset and the hysteresis are interpolated in the Vref that the sampler sees between
+// the points where the sampler bench measured them, and held flat outside. The threshold moves by
+// half the hysteresis either way with the bit on the line before the one it samples, whichever
+// sampler decided that bit.
 module chan_view #(
   parameter int PINS = 9,
   parameter int RING = 512,
@@ -25,10 +27,16 @@ module chan_view #(
 
   localparam real SETTLE_V = 1.0e-4;
   localparam int VICTIM = 0, AGGRESSOR1 = 1, AGGRESSOR2 = 2;
+  localparam int POINTS = 3;
 
   // parameter file
   real ui, dt, dq_low, dq_high, odd_shift, xt_origin, dqs_far, duty_pct;
-  real offset_even, offset_odd, aperture, noise_rms, hysteresis, rj_rms;
+  real aperture, noise_rms, rj_rms;
+  real offset_vref [POINTS];
+  real offset_even [PINS][POINTS];
+  real offset_odd [PINS][POINTS];
+  real hysteresis_vref [POINTS];
+  real hysteresis [POINTS];
   real skew [PINS];
   real pin_offset [PINS];
   real seed;
@@ -36,9 +44,9 @@ module chan_view #(
   real fall [3][MAX_STEP];
   int  rise_n [3];
   int  fall_n [3];
-  bit  seen [23];
 
-  localparam int REQUIRED = 23;
+  localparam int REQUIRED = 25;
+  bit  seen [REQUIRED];
   string required [REQUIRED];
 
   // the entries of the model's list that this view needs
@@ -50,7 +58,8 @@ module chan_view #(
     required[12] = "dqs_far_ps";   required[13] = "duty_pct";     required[14] = "offset_even";
     required[15] = "offset_odd";   required[16] = "aperture_ps";  required[17] = "noise_rms";
     required[18] = "rj_ps_rms";    required[19] = "pin_skew_ps";  required[20] = "pin_offset";
-    required[21] = "seed";         required[22] = "hysteresis";
+    required[21] = "seed";         required[22] = "hysteresis";    required[23] = "offset_vref";
+    required[24] = "hysteresis_vref";
   endtask
 
   function automatic int required_index(input string name);
@@ -84,6 +93,10 @@ module chan_view #(
       else fall_n[step_index(name)] = count;
     end else if (name == "pin_skew_ps" || name == "pin_offset") begin
       if (count != PINS) $fatal(1, "%s has %0d values, not %0d", name, count, PINS);
+    end else if (name == "offset_even" || name == "offset_odd") begin
+      if (count != PINS * POINTS) $fatal(1, "%s has %0d values, not %0d", name, count, PINS * POINTS);
+    end else if (name == "offset_vref" || name == "hysteresis_vref" || name == "hysteresis") begin
+      if (count != POINTS) $fatal(1, "%s has %0d values, not %0d", name, count, POINTS);
     end else if (count != 1) begin
       $fatal(1, "%s has %0d values, not 1", name, count);
     end
@@ -106,11 +119,13 @@ module chan_view #(
     else if (name == "xt_origin_ps") xt_origin = value;
     else if (name == "dqs_far_ps")   dqs_far = value;
     else if (name == "duty_pct")     duty_pct = value;
-    else if (name == "offset_even")  offset_even = value;
-    else if (name == "offset_odd")   offset_odd = value;
+    else if (name == "offset_vref")  offset_vref[index] = value;
+    else if (name == "offset_even")  offset_even[index / POINTS][index % POINTS] = value;
+    else if (name == "offset_odd")   offset_odd[index / POINTS][index % POINTS] = value;
     else if (name == "aperture_ps")  aperture = value;
     else if (name == "noise_rms")    noise_rms = value;
-    else if (name == "hysteresis")   hysteresis = value;
+    else if (name == "hysteresis_vref") hysteresis_vref[index] = value;
+    else if (name == "hysteresis")   hysteresis[index] = value;
     else if (name == "rj_ps_rms")    rj_rms = value;
     else if (name == "seed")         seed = value;
   endtask
@@ -145,7 +160,10 @@ module chan_view #(
     if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params=FILE");
     name_entries();
     read_parameter_file(path);
-    for (int i = 0; i < REQUIRED; i++) if (!seen[i]) $fatal(1, "%s lacks entry %0d of the model's list", path, i);
+    for (int i = 0; i < REQUIRED; i++) if (!seen[i]) $fatal(1, "%s lacks entry %s of the model's list", path, required[i]);
+    for (int i = 1; i < POINTS; i++)
+      if (!(offset_vref[i] > offset_vref[i-1] && hysteresis_vref[i] > hysteresis_vref[i-1]))
+        $fatal(1, "%s: the Vref points of the offsets and the hysteresis must rise", path);
     for (int k = 0; k < 3; k++) begin
       rise_settle[k] = settle_time(k, 1);
       fall_settle[k] = settle_time(k, 0);
@@ -295,6 +313,8 @@ module chan_view #(
     real value;
     real slope;
     real jitter;
+    real ref_v;
+    real offset;
     int  source_pin;
     logic line;
     value = 0.0;
@@ -322,8 +342,14 @@ module chan_view #(
     jitter = rj_rms * gaussian();
     value += slope * jitter + noise_rms * gaussian();
     line = stuck[pin] ? 1'b0 : bit_of(pin, pair_slot + line_slot[pin][s]);
-    return (value - $bitstoreal(vref_bits[pin*64 +: 64]) - (s == 0 ? offset_even : offset_odd)
-            - pin_offset[pin] - (line ? 0.5 : -0.5) * hysteresis > 0.0);
+    ref_v = $bitstoreal(vref_bits[pin*64 +: 64]);
+    if (s == 0) offset = at_vref(offset_vref[0], offset_vref[1], offset_vref[2],
+                                 offset_even[pin][0], offset_even[pin][1], offset_even[pin][2], ref_v);
+    else        offset = at_vref(offset_vref[0], offset_vref[1], offset_vref[2],
+                                 offset_odd[pin][0], offset_odd[pin][1], offset_odd[pin][2], ref_v);
+    return (value - ref_v - offset - pin_offset[pin]
+            - threshold_shift(line, at_vref(hysteresis_vref[0], hysteresis_vref[1], hysteresis_vref[2],
+                                            hysteresis[0], hysteresis[1], hysteresis[2], ref_v)) > 0.0);
   endfunction
 
   // The history holds every slot before `slots` at this edge; the word sampled here is LATENCY

@@ -35,3 +35,18 @@
     end
     $fclose(fd);
   endtask
+
+  // A figure measured at three rising Vref points p0 to p2 (values v0 to v2), at vref: linear
+  // between the points, flat outside. Icarus takes no array ports, so the points come one by one.
+  function automatic real at_vref(input real p0, input real p1, input real p2,
+                                  input real v0, input real v1, input real v2, input real vref);
+    if (vref <= p0) return v0;
+    if (vref <= p1) return v0 + (v1 - v0) * (vref - p0) / (p1 - p0);
+    if (vref <= p2) return v1 + (v2 - v1) * (vref - p1) / (p2 - p1);
+    return v2;
+  endfunction
+
+  // Half the hysteresis up after a 1 on the line and down after a 0, as spodex.linkmodel.threshold_shift.
+  function automatic real threshold_shift(input logic previous, input real hysteresis);
+    return (previous ? 0.5 : -0.5) * hysteresis;
+  endfunction

@@ -13,6 +13,10 @@ from .timing import AGGRESSOR_SEEDS, DLY_CODES, PINS, UI, VICTIM_SEED, VREF_CODE
 
 AGGRESSORS = len(AGGRESSOR_SEEDS)
 
+# the sampler bench measures offsets and hysteresis at three Vref points
+POINTS = 3
+NOMINAL_POINTS_V = (0.30, 0.60, 0.90)
+
 
 @dataclass
 class BlockParams:
@@ -33,13 +37,15 @@ class BlockParams:
     dline_s: np.ndarray
     duty_pct: float
     vref_v: np.ndarray
-    offset_even_v: float
-    offset_odd_v: float
+    offset_even_v: np.ndarray   # (PINS, POINTS), or one number for every pin and point
+    offset_odd_v: np.ndarray
     aperture_s: float
     noise_v_rms: float
     rj_s_rms: float
     vref_tau_s: float = 0.0
-    hysteresis_v: float = 0.0
+    hysteresis_v: np.ndarray = 0.0   # (POINTS,), or one number for every point
+    offset_vref_v: np.ndarray = NOMINAL_POINTS_V
+    hysteresis_vref_v: np.ndarray = NOMINAL_POINTS_V
     pin_skew_s: np.ndarray = field(default_factory=lambda: np.zeros(PINS))
     pin_offset_v: np.ndarray = field(default_factory=lambda: np.zeros(PINS))
     seed: int = 1
@@ -56,9 +62,13 @@ class BlockParams:
         self.vref_v = _vector("vref_v", self.vref_v, VREF_CODES)
         self.pin_skew_s = _vector("pin_skew_s", self.pin_skew_s, PINS)
         self.pin_offset_v = _vector("pin_offset_v", self.pin_offset_v, PINS)
+        self.offset_vref_v = _points("offset_vref_v", self.offset_vref_v)
+        self.hysteresis_vref_v = _points("hysteresis_vref_v", self.hysteresis_vref_v)
+        self.offset_even_v = _table("offset_even_v", self.offset_even_v, (PINS, POINTS))
+        self.offset_odd_v = _table("offset_odd_v", self.offset_odd_v, (PINS, POINTS))
+        self.hysteresis_v = _table("hysteresis_v", self.hysteresis_v, (POINTS,))
         for name in ("ui_s", "step_dt_s", "dq_low_v", "dq_high_v", "even_width_s", "odd_width_s", "xt_origin_s",
-                     "dqs_far_s", "duty_pct", "offset_even_v", "offset_odd_v", "aperture_s", "noise_v_rms", "rj_s_rms",
-                     "vref_tau_s", "hysteresis_v"):
+                     "dqs_far_s", "duty_pct", "aperture_s", "noise_v_rms", "rj_s_rms", "vref_tau_s"):
             setattr(self, name, _scalar(name, getattr(self, name)))
         for name in ("ui_s", "step_dt_s", "even_width_s", "odd_width_s"):
             if not getattr(self, name) > 0:
@@ -78,6 +88,30 @@ class BlockParams:
     def odd_shift_s(self):
         return self.even_width_s - self.ui_s
 
+    def offsets_at(self, pin, vref):
+        """Pin's even and odd sampler offsets at vref (V, a number or an array)."""
+        return (at_vref(self.offset_vref_v, self.offset_even_v[pin], vref),
+                at_vref(self.offset_vref_v, self.offset_odd_v[pin], vref))
+
+    def hysteresis_at(self, vref):
+        return at_vref(self.hysteresis_vref_v, self.hysteresis_v, vref)
+
+
+def at_vref(points_v, values, vref):
+    """values, measured at the rising points_v, at vref by linear interpolation between the
+    points and held at the end value outside them."""
+    points_v = np.asarray(points_v, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if points_v.ndim != 1 or points_v.size < 2 or values.shape != points_v.shape:
+        raise ValueError("points and values must be equal 1-D arrays of two or more")
+    if np.any(np.diff(points_v) <= 0):
+        raise ValueError("the Vref points must rise")
+    vref = np.asarray(vref, dtype=float)
+    if not (np.all(np.isfinite(vref)) and np.all(np.isfinite(values))):
+        raise ValueError("a Vref or a value is not finite")
+    result = np.interp(vref, points_v, values)
+    return float(result) if result.ndim == 0 else result
+
 
 def _scalar(name, value):
     if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real):
@@ -86,6 +120,26 @@ def _scalar(name, value):
     if not np.isfinite(value):
         raise ValueError(f"{name} is not finite")
     return value
+
+
+def _points(name, values):
+    points = _vector(name, values, POINTS)
+    if np.any(np.diff(points) <= 0):
+        raise ValueError(f"{name} must rise")
+    return points
+
+
+def _table(name, values, shape):
+    """A number spread over shape, or an array of exactly that shape, finite."""
+    if isinstance(values, numbers.Real) and not isinstance(values, (bool, np.bool_)):
+        values = np.full(shape, float(values))
+    array = np.asarray(values)
+    if array.dtype.kind not in "iuf" or array.shape != shape:
+        raise ValueError(f"{name} must be a number or an array of shape {shape}")
+    array = array.astype(float)
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds non-finite values")
+    return array
 
 
 def _vector(name, values, size=None):
@@ -122,10 +176,12 @@ ENTRIES = (
     ("duty_pct", 1.0, "duty_pct"),
     ("vref", 1.0, "vref_v"),
     ("vref_tau_ns", NS, "vref_tau_s"),
+    ("offset_vref", 1.0, "offset_vref_v"),
     ("offset_even", 1.0, "offset_even_v"),
     ("offset_odd", 1.0, "offset_odd_v"),
     ("aperture_ps", PS, "aperture_s"),
     ("noise_rms", 1.0, "noise_v_rms"),
+    ("hysteresis_vref", 1.0, "hysteresis_vref_v"),
     ("hysteresis", 1.0, "hysteresis_v"),
     ("rj_ps_rms", PS, "rj_s_rms"),
     ("pin_skew_ps", PS, "pin_skew_s"),
@@ -133,7 +189,11 @@ ENTRIES = (
     ("seed", 1.0, "seed"),
 )
 STEP_ENTRIES = ("dq_rise", "dq_fall", "xt1_rise", "xt1_fall", "xt2_rise", "xt2_fall")
-FIXED_COUNTS = {"dline_ps": DLY_CODES, "vref": VREF_CODES, "pin_skew_ps": PINS, "pin_offset": PINS}
+FIXED_COUNTS = {"dline_ps": DLY_CODES, "vref": VREF_CODES, "pin_skew_ps": PINS, "pin_offset": PINS,
+                "offset_vref": POINTS, "offset_even": PINS * POINTS, "offset_odd": PINS * POINTS,
+                "hysteresis_vref": POINTS, "hysteresis": POINTS}
+# entries held per pin, each pin's values at the Vref points together
+PIN_TABLES = ("offset_even", "offset_odd")
 VALUES_A_LINE = 8
 
 
@@ -148,7 +208,7 @@ def file_entries(params):
             value = getattr(params, f"xt_{kind}_v")[aggressor]
         else:
             value = getattr(params, attribute)
-        entries[name] = np.atleast_1d(np.asarray(value, dtype=float)) * scale
+        entries[name] = np.atleast_1d(np.asarray(value, dtype=float)).ravel() * scale
     return entries
 
 
@@ -221,6 +281,8 @@ def read_params(path):
         if attribute is None:
             continue
         value = entries[name] / scale
+        if name in PIN_TABLES:
+            value = value.reshape(PINS, POINTS)
         values[attribute] = value if value.size > 1 else float(value[0])
     seed = values["seed"]
     if seed != int(seed):
@@ -230,7 +292,10 @@ def read_params(path):
     values["xt_fall_v"] = (entries["xt1_fall"], entries["xt2_fall"])
     values["even_width_s"] = values["ui_s"] + entries["odd_shift_ps"][0] / PS
     values["odd_width_s"] = values["ui_s"] - entries["odd_shift_ps"][0] / PS
-    return BlockParams(**values)
+    try:
+        return BlockParams(**values)
+    except ValueError as exc:
+        raise ValueError(f"{path}: {exc}") from None
 
 
 # the received value
@@ -294,30 +359,38 @@ def sampling_times(params, dly_code, pairs, pin=0):
 
 
 def thresholds(params, vref_code, pin=0):
-    """What each sampler compares against: Vref plus its own offset and the pin's."""
+    """What each sampler compares against: Vref plus its own offset there and the pin's."""
     if not 0 <= vref_code < VREF_CODES:
         raise ValueError(f"vref_code {vref_code} outside 0 to {VREF_CODES - 1}")
-    base = params.vref_v[vref_code] + params.pin_offset_v[pin]
-    return base + params.offset_even_v, base + params.offset_odd_v
+    vref = params.vref_v[vref_code]
+    even, odd = params.offsets_at(pin, vref)
+    base = vref + params.pin_offset_v[pin]
+    return base + even, base + odd
+
+
+def threshold_shift(previous, hysteresis):
+    """How far each threshold moves with the bit on the line before it.
+
+    hysteresis is the threshold after a 1 less the threshold after a 0, split evenly about the
+    threshold. A negative figure lowers the threshold after a 1 and raises it after a 0, so a
+    marginal bit tends to repeat the one before it. previous and hysteresis broadcast."""
+    previous = np.asarray(previous)
+    if not np.all((previous == 0) | (previous == 1)):
+        raise ValueError("previous bits must be 0 or 1")
+    hysteresis = np.asarray(hysteresis, dtype=float)
+    if not np.all(np.isfinite(hysteresis)):
+        raise ValueError("hysteresis is not finite")
+    return np.where(previous == 1, 0.5, -0.5) * hysteresis
 
 
 def decide(values, limits, previous, hysteresis):
-    """Decisions with each threshold moved by the hysteresis after the bit on the line before it.
-
-    hysteresis is the threshold after a 1 less the threshold after a 0, split evenly about
-    limits. A negative figure lowers the threshold after a 1 and raises it after a 0, so a
-    marginal bit tends to repeat the one before it."""
+    """Decisions with each threshold moved by threshold_shift after the bit on the line before it."""
     values = np.asarray(values, dtype=float)
     limits = np.asarray(limits, dtype=float)
     previous = np.asarray(previous)
     if values.ndim != 1 or values.shape != limits.shape or values.shape != previous.shape:
         raise ValueError("values, limits and previous must be equal 1-D arrays")
-    if not np.all((previous == 0) | (previous == 1)):
-        raise ValueError("previous bits must be 0 or 1")
-    if not np.isfinite(hysteresis):
-        raise ValueError("hysteresis is not finite")
-    shift = np.where(previous == 1, 0.5, -0.5) * hysteresis
-    return (values > limits + shift).astype(np.uint8)
+    return (values > limits + threshold_shift(previous, hysteresis)).astype(np.uint8)
 
 
 def line_before(sent, lag, count):
@@ -420,20 +493,26 @@ def aligned_bits(wave, params, instants, samplers, vref_code, sent, pin=0):
     # The lag comes from the decisions without hysteresis, so that the line's bits can be taken
     # at that lag before the hysteresis is applied.
     _, _, lag, _ = measure.compare_bits(sent, (values > limits).astype(np.uint8), lags, return_second=True)
-    received = decide(values, limits, line_before(sent, lag, values.size), params.hysteresis_v)
+    received = decide(values, limits, line_before(sent, lag, values.size),
+                      params.hysteresis_at(params.vref_v[vref_code]))
     errors, compared, _, _ = measure.compare_bits(sent, received, [lag], return_second=True)
     return errors, compared, lag, sent[lag:lag + received.size]
 
 
+def lane_waveform(params, patterns, instants):
+    return Waveform(params, patterns.sent, patterns.aggressors, instants[0] - 2 * UI, instants[-1] + 2 * UI)
+
+
 def lane_eye(params, dly_code, vref_code, sent_bits=None, aggressor_bits=None, stop_s=None, settle_s=None,
-             pin=0, refolds=1):
+             pin=0, refolds=1, wave=None):
     """The model's eye at the sampler input for the lane's patterns, measured as the lane does.
 
     Patterns left out are the lane's own, and settle_s and stop_s are lane time as
     lane.analyse takes them. Decisions use each sampler's threshold at t_s, and the eye is
     folded on the clock edges against the Vref line with spodex.measure.eye. Where the open
     run reaches an end of the fold, the eye is folded again about the run's centre, up to
-    refolds times; lane.analyse folds once, and an eye nearly a UI wide needs more."""
+    refolds times; lane.analyse folds once, and an eye nearly a UI wide needs more. A wave of
+    the same patterns can be handed in where several pins share it."""
     patterns = LanePatterns.of_lane()
     if sent_bits is not None:
         patterns.sent = np.asarray(sent_bits, dtype=np.uint8)
@@ -443,7 +522,8 @@ def lane_eye(params, dly_code, vref_code, sent_bits=None, aggressor_bits=None, s
         patterns.stop_s = float(stop_s)
 
     instants, samplers = compared_instants(params, dly_code, patterns, settle_s, pin)
-    wave = Waveform(params, patterns.sent, patterns.aggressors, instants[0] - 2 * UI, instants[-1] + 2 * UI)
+    if wave is None:
+        wave = lane_waveform(params, patterns, instants)
     errors, compared, lag, bits = aligned_bits(wave, params, instants, samplers, vref_code, patterns.sent, pin)
 
     vref = params.vref_v[vref_code]

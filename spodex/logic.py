@@ -398,8 +398,8 @@ def case_params(base, name):
         params["dline_ps"] = params["dline_ps"][0] + 7.5 * np.arange(128)
         params["pin_skew_ps"] = np.full(PINS, _skew_for(params, 92, False))
     elif name == "dr8_sampler_offsets":
-        params["offset_even"] = np.array([0.04])
-        params["offset_odd"] = np.array([-0.04])
+        params["offset_even"] = np.full_like(params["offset_even"], 0.04)
+        params["offset_odd"] = np.full_like(params["offset_odd"], -0.04)
     elif name == "dr9_upper_quarter":
         low = vref[32] + 0.02
         high = 2 * vref[48] - low

@@ -12,8 +12,9 @@ ENTRIES = {
     "ui_ps": [500], "step_dt_ps": [10], "dq_rise": [0.003, 0.003], "dq_fall": [-0.003, -0.003],
     "dq_low": [0.5985], "dq_high": [0.6015], "odd_shift_ps": [0],
     "xt1_rise": [0, 0], "xt1_fall": [0, 0], "xt2_rise": [0, 0], "xt2_fall": [0, 0],
-    "xt_origin_ps": [0], "dqs_far_ps": [250], "duty_pct": [50], "offset_even": [0], "offset_odd": [0],
-    "aperture_ps": [0], "noise_rms": [0], "hysteresis": [0], "rj_ps_rms": [0],
+    "xt_origin_ps": [0], "dqs_far_ps": [250], "duty_pct": [50], "offset_vref": [0.3, 0.6, 0.9],
+    "offset_even": [0] * 27, "offset_odd": [0] * 27, "aperture_ps": [0], "noise_rms": [0],
+    "hysteresis_vref": [0.3, 0.6, 0.9], "hysteresis": [0, 0, 0], "rj_ps_rms": [0],
     "pin_skew_ps": [0] * 9, "pin_offset": [0] * 9, "seed": [1],
 }
 
@@ -63,25 +64,26 @@ def inverted(bits):
 def test_half_the_hysteresis_stays_inside_the_levels(image, tmp_path):
     # -2.5 mV moves the threshold 1.25 mV, inside the 1.5 mV levels; the whole of it would reach them
     for hysteresis in (-0.0025, 0.0025):
-        rows = run_view(image, tmp_path, hysteresis=[hysteresis])
+        rows = run_view(image, tmp_path, hysteresis=[hysteresis] * 3)
         assert all(word == data for data, word in rows)
 
 
 def test_a_negative_hysteresis_repeats_the_bit_on_the_line_before(image, tmp_path):
     # -4 mV: 2 mV down after a 1 and 2 mV up after a 0, past the 1.5 mV levels either way
-    rows = run_view(image, tmp_path, hysteresis=[-0.004])
+    rows = run_view(image, tmp_path, hysteresis=[-0.004] * 3)
     assert [word for _, word in rows] == line_before(rows)
     assert any(word != data for data, word in rows)
 
 
 def test_a_positive_hysteresis_inverts_the_bit_on_the_line_before(image, tmp_path):
-    rows = run_view(image, tmp_path, hysteresis=[0.004])
+    rows = run_view(image, tmp_path, hysteresis=[0.004] * 3)
     assert [word for _, word in rows] == [inverted(bits) for bits in line_before(rows)]
 
 
 def test_a_missing_hysteresis_stops_the_view(image, tmp_path):
     assert run_view(image, tmp_path, hysteresis=None) is None
     assert run_view(image, tmp_path, hysteresis=[0.001, 0.002]) is None
+    assert run_view(image, tmp_path, hysteresis_vref=None) is None
 
 
 def test_the_line_bit_comes_from_where_the_step_crosses_half_way(image, tmp_path):
@@ -92,5 +94,44 @@ def test_the_line_bit_comes_from_where_the_step_crosses_half_way(image, tmp_path
             "dqs_far_ps": [600]}
     rows = run_view(image, tmp_path, **slow)
     assert all(word == data for data, word in rows)
-    rows = run_view(image, tmp_path, hysteresis=[-0.004], **slow)
+    rows = run_view(image, tmp_path, hysteresis=[-0.004] * 3, **slow)
     assert [word for _, word in rows] == line_before(rows)
+
+
+# Vref sits at 0.6 V in the bench, so a figure measured at points around it is interpolated there.
+
+def test_the_hysteresis_is_interpolated_at_the_sampler_s_vref(image, tmp_path):
+    # -4 mV at 0.6 V from -8 mV at 0.5 V and 0 at 0.7 V; halfway points, flat ends
+    rows = run_view(image, tmp_path, hysteresis_vref=[0.5, 0.7, 0.9], hysteresis=[-0.008, 0.0, 0.0])
+    assert [word for _, word in rows] == line_before(rows)
+    # -2 mV at 0.6 V stays inside the levels
+    rows = run_view(image, tmp_path, hysteresis_vref=[0.4, 0.8, 0.9], hysteresis=[-0.004, 0.0, 0.0])
+    assert all(word == data for data, word in rows)
+    # past the last point the last figure holds
+    rows = run_view(image, tmp_path, hysteresis_vref=[0.3, 0.4, 0.5], hysteresis=[0.0, 0.0, -0.004])
+    assert [word for _, word in rows] == line_before(rows)
+
+
+def pin0_offsets(points):
+    return points + [0.0] * 24
+
+
+def test_a_pin_s_offset_is_interpolated_at_its_vref(image, tmp_path):
+    # 2 mV at 0.6 V halfway between 0 and 4 mV pushes both samplers past the 1.5 mV high level
+    offsets = pin0_offsets([0.0, 0.0, 0.004])
+    rows = run_view(image, tmp_path, offset_vref=[0.3, 0.5, 0.7], offset_even=offsets, offset_odd=offsets)
+    assert all(word == "0" * 16 for _, word in rows)
+    # 1 mV at 0.6 V stays inside it
+    offsets = pin0_offsets([0.0, 0.002, 0.002])
+    rows = run_view(image, tmp_path, offset_vref=[0.3, 0.9, 1.0], offset_even=offsets, offset_odd=offsets)
+    assert all(word == data for data, word in rows)
+    # below the first point the first figure holds, on the odd sampler alone
+    offsets = pin0_offsets([-0.002, 0.0, 0.0])
+    rows = run_view(image, tmp_path, offset_vref=[0.7, 0.8, 0.9], offset_odd=offsets)
+    assert all(word[1::2] == "1" * 8 and word[0::2] == data[0::2] for data, word in rows)
+
+
+def test_missing_or_garbled_offsets_stop_the_view(image, tmp_path):
+    assert run_view(image, tmp_path, offset_vref=None) is None
+    assert run_view(image, tmp_path, offset_even=[0.0] * 9) is None
+    assert run_view(image, tmp_path, offset_vref=[0.3, 0.9, 0.6]) is None

@@ -43,7 +43,7 @@ def test_file_round_trip(tmp_path):
     assert path.read_text().rstrip().endswith("end 0")
     assert np.allclose(back.dq_rise_v, params.dq_rise_v, rtol=1e-8)
     assert np.allclose(back.xt_rise_v[1], params.xt_rise_v[1], rtol=1e-8, atol=1e-15)
-    assert back.offset_even_v == pytest.approx(0.004) and back.offset_odd_v == pytest.approx(-0.002)
+    assert np.all(back.offset_even_v == pytest.approx(0.004)) and np.all(back.offset_odd_v == pytest.approx(-0.002))
     assert back.odd_shift_s == pytest.approx(1e-12)
     assert back.dline_s[5] == pytest.approx(670e-12)
     assert back.seed == 7
@@ -51,11 +51,74 @@ def test_file_round_trip(tmp_path):
 
 def test_file_carries_the_hysteresis_in_volts(tmp_path):
     path = tmp_path / "params.txt"
-    linkmodel.write_params(path, make_params(hysteresis_v=-3.5e-3), "hysteresis")
-    assert linkmodel.read_entries(path)["hysteresis"][0] == pytest.approx(-3.5e-3)
-    assert linkmodel.read_params(path).hysteresis_v == pytest.approx(-3.5e-3)
+    linkmodel.write_params(path, make_params(hysteresis_v=[-3.5e-3, -1e-3, 2e-3], hysteresis_vref_v=[0.31, 0.6, 0.89]),
+                           "hysteresis")
+    entries = linkmodel.read_entries(path)
+    assert list(entries["hysteresis"]) == pytest.approx([-3.5e-3, -1e-3, 2e-3])
+    assert list(entries["hysteresis_vref"]) == pytest.approx([0.31, 0.6, 0.89])
+    back = linkmodel.read_params(path)
+    assert list(back.hysteresis_v) == pytest.approx([-3.5e-3, -1e-3, 2e-3])
+    assert list(back.hysteresis_vref_v) == pytest.approx([0.31, 0.6, 0.89])
     with pytest.raises(ValueError):
         make_params(hysteresis_v=np.nan)
+    with pytest.raises(ValueError):
+        make_params(hysteresis_v=[1e-3, 2e-3])
+
+
+def pin_table(scale=1e-3):
+    """A distinct offset for every pin and point: pin p at point j is (10 p + j) * scale."""
+    return scale * (10 * np.arange(9)[:, None] + np.arange(3)[None, :])
+
+
+def test_file_carries_each_pin_s_offsets_at_the_vref_points(tmp_path):
+    path = tmp_path / "params.txt"
+    params = make_params(offset_even_v=pin_table(), offset_odd_v=-pin_table(), offset_vref_v=[0.3, 0.62, 0.88])
+    linkmodel.write_params(path, params, "offsets")
+    entries = linkmodel.read_entries(path)
+    # pin-major: pin p's three points together
+    assert list(entries["offset_even"][:6]) == pytest.approx([0, 1e-3, 2e-3, 10e-3, 11e-3, 12e-3])
+    assert entries["offset_odd"][3 * 8 + 2] == pytest.approx(-82e-3)
+    assert list(entries["offset_vref"]) == pytest.approx([0.3, 0.62, 0.88])
+    back = linkmodel.read_params(path)
+    assert np.allclose(back.offset_even_v, pin_table()) and np.allclose(back.offset_odd_v, -pin_table())
+    assert list(back.offset_vref_v) == pytest.approx([0.3, 0.62, 0.88])
+
+
+def test_params_refuse_bad_offset_tables():
+    for bad in (np.zeros((9, 2)), np.zeros(27), np.full((9, 3), np.inf), "x"):
+        with pytest.raises(ValueError):
+            make_params(offset_even_v=bad)
+    for points in ([0.3, 0.6], [0.3, 0.9, 0.6], [0.3, 0.3, 0.9]):
+        with pytest.raises(ValueError):
+            make_params(offset_vref_v=points)
+        with pytest.raises(ValueError):
+            make_params(hysteresis_vref_v=points)
+
+
+def test_interpolation_in_vref_known_answers():
+    points, values = [0.3, 0.6, 0.9], [10e-3, -20e-3, 40e-3]
+    assert linkmodel.at_vref(points, values, 0.6) == pytest.approx(-20e-3)
+    assert linkmodel.at_vref(points, values, 0.4) == pytest.approx(0.0)
+    assert linkmodel.at_vref(points, values, 0.75) == pytest.approx(10e-3)
+    # flat outside the points
+    assert linkmodel.at_vref(points, values, 0.1) == pytest.approx(10e-3)
+    assert linkmodel.at_vref(points, values, 1.1) == pytest.approx(40e-3)
+    assert list(linkmodel.at_vref(points, values, [0.2, 0.45, 0.95])) == pytest.approx([10e-3, -5e-3, 40e-3])
+    with pytest.raises(ValueError):
+        linkmodel.at_vref([0.3, 0.9, 0.6], values, 0.5)
+    with pytest.raises(ValueError):
+        linkmodel.at_vref(points, values[:2], 0.5)
+    with pytest.raises(ValueError):
+        linkmodel.at_vref(points, values, np.nan)
+
+
+def test_offsets_and_hysteresis_follow_vref_on_each_pin():
+    params = make_params(offset_even_v=pin_table(), offset_odd_v=-pin_table(), hysteresis_v=[-8e-3, 0.0, 4e-3])
+    assert params.offsets_at(4, 0.45) == pytest.approx((40.5e-3, -40.5e-3))
+    assert params.offsets_at(7, 0.2) == pytest.approx((70e-3, -70e-3))
+    assert params.offsets_at(7, 1.0) == pytest.approx((72e-3, -72e-3))
+    assert params.hysteresis_at(0.45) == pytest.approx(-4e-3)
+    assert params.hysteresis_at(0.95) == pytest.approx(4e-3)
 
 
 def test_file_units_are_picoseconds_and_volts(tmp_path):
@@ -82,8 +145,16 @@ def test_file_units_are_picoseconds_and_volts(tmp_path):
     lambda text: text.replace("aperture_ps 1 0", "aperture_ps 1 0\nextra 1 3"),      # unknown
     lambda text: text.replace("aperture_ps 1 0\n", ""),                               # missing
     lambda text: text.replace("dq_fall 400", "dq_fall 399"),               # steps of unequal length
-    lambda text: text.replace("hysteresis 1 0\n", ""),                     # no hysteresis
-    lambda text: text.replace("hysteresis 1 0", "hysteresis 1 -"),
+    lambda text: text.replace("hysteresis 3 0 0 0\n", ""),                 # no hysteresis
+    lambda text: text.replace("hysteresis 3 0 0 0", "hysteresis 3 0 0 -"),
+    lambda text: text.replace("hysteresis 3 0 0 0", "hysteresis 1 0"),      # one figure for three points
+    lambda text: text.replace("hysteresis_vref 3 0.3 0.6 0.9\n", ""),
+    lambda text: text.replace("offset_vref 3 0.3 0.6 0.9\n", ""),          # no Vref points
+    lambda text: text.replace("offset_vref 3 0.3 0.6 0.9", "offset_vref 3 0.3 0.9 0.6"),   # points out of order
+    lambda text: text.replace("offset_vref 3 0.3 0.6 0.9", "offset_vref 2 0.3 0.6"),
+    lambda text: text.replace("offset_even 27 0 0 0", "offset_even 26 0 0"),  # a pin short
+    lambda text: text.replace("offset_odd 27 0 0 0", "offset_odd 27 0 x 0"),
+    lambda text: text.replace("offset_odd 27", "offset_odd 1 0\nodd_tail 26"),
 ])
 def test_garbled_file_raises(tmp_path, damage):
     path = tmp_path / "params.txt"
@@ -161,6 +232,28 @@ def test_clock_edges_and_sampling_times():
     assert te[0] == pytest.approx(565e-12) and to[0] == pytest.approx(1045e-12)
     with pytest.raises(ValueError):
         linkmodel.clock_edges(params, 128, [0])
+
+
+def test_thresholds_take_each_pin_s_offsets_at_its_vref_code():
+    params = make_params(offset_even_v=pin_table(), offset_odd_v=-pin_table(), vref_v=0.3 + 0.0095 * np.arange(64),
+                         pin_offset_v=np.arange(9) * 1e-4)
+    # code 16 is 0.452 V, 0.507 of the way from 0.3 to 0.6 V
+    fraction = 0.152 / 0.3
+    even, odd = linkmodel.thresholds(params, 16, pin=3)
+    assert even == pytest.approx(0.452 + 3e-4 + 30e-3 + fraction * 1e-3)
+    assert odd == pytest.approx(0.452 + 3e-4 - 30e-3 - fraction * 1e-3)
+    even, _ = linkmodel.thresholds(params, 63, pin=8)
+    assert even == pytest.approx(0.8985 + 8e-4 + 81e-3 + (0.2985 / 0.3) * 1e-3)
+
+
+def test_threshold_shift_is_half_the_hysteresis_either_way():
+    assert list(linkmodel.threshold_shift([1, 0], -4e-3)) == pytest.approx([-2e-3, 2e-3])
+    assert list(linkmodel.threshold_shift([0, 1], 4e-3)) == pytest.approx([-2e-3, 2e-3])
+    assert list(linkmodel.threshold_shift([1, 1], [2e-3, -6e-3])) == pytest.approx([1e-3, -3e-3])
+    with pytest.raises(ValueError):
+        linkmodel.threshold_shift([2], 1e-3)
+    with pytest.raises(ValueError):
+        linkmodel.threshold_shift([1], np.inf)
 
 
 def test_thresholds_keep_each_sampler_offset_in_either_order():
