@@ -90,12 +90,12 @@ def block_params(ctx, full_sweep, cpu):
         dline_s=strobe_path_delays(line, start["strobe_delay_ps"]),
         duty_pct=start["duty_pct"],
         vref_v=rx["vref_v"],
-        # one fixed-seed pair of the sampler bench's mismatch samples
+        offset_vref_v=rx["offset_vref_v"],
         offset_even_v=rx["offset_even_v"],
         offset_odd_v=rx["offset_odd_v"],
         aperture_s=rx["aperture_s"],
         noise_v_rms=rx["noise_v_rms"],
-        # the rail-history figure at the Vref where it is largest
+        hysteresis_vref_v=rx["hysteresis_vref_v"],
         hysteresis_v=rx["hysteresis_v"],
         rj_s_rms=rj,
         vref_tau_s=vref_tau,
@@ -180,10 +180,19 @@ def run(ctx):
     linkmodel.write_params(Path(ctx.workdir) / WINDOW_PARAMS_FILE, windowed,
                            f"{title(ctx, True)}, jitter at trained code {training['dly_code']}")
     try:
-        found = stateye.window(windowed, training["dly_code"], training["vref_codes"][0])
+        windows = stateye.pin_windows(windowed, training["dly_code"], training["vref_codes"])
     except ValueError as exc:
         raise ngspice.SimulationError(f"window: {exc}") from exc
     cpu.mark("window")
+
+    # every pin at its own Vref code, then the worst of them under the specification's names
+    for pin, (code, each) in enumerate(zip(training["vref_codes"], windows)):
+        ctx.report(f"window_pin{pin}_vref_code", code)
+        ctx.report(f"window_pin{pin}_ui", each.width_ui)
+        ctx.report(f"window_pin{pin}_mv", each.height_v * 1e3)
+    worst = stateye.worst_pin(windows)
+    found = windows[worst]
+    ctx.report("window_worst_pin", worst)
     ctx.report("window_ui", found.width_ui)
     ctx.report("window_mv", found.height_v * 1e3)
     ctx.report("window_mv_clipped_by_dac", int(found.height_clipped))
@@ -196,10 +205,11 @@ def run(ctx):
     ctx.report("model_eye_height_mv", found.model_eye.height_v * 1e3)
     ctx.report("model_eye_width_ui", found.model_eye.width_ui)
     ctx.report("model_bit_errors", found.model_eye.errors)
-    try:
-        stateye.check_window(found)
-    except stateye.WindowError as exc:
-        raise ngspice.SimulationError(str(exc)) from exc
+    for pin, each in enumerate(windows):
+        try:
+            stateye.check_window(each)
+        except stateye.WindowError as exc:
+            raise ngspice.SimulationError(f"pin {pin}: {exc}") from exc
 
     # the even-odd offset difference, read from the logic's own scan after training
     ctx.report("even_odd_offset_mv", scan_offset_mv(prepared))

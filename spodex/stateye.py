@@ -5,8 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import linkmodel, timing
-from .linkmodel import (AGGRESSOR_SEEDS, DLY_CODES, UI, VICTIM_SEED, VREF_CODES, LanePatterns, Waveform,
-                        aligned_bits, compared_instants, line_before, slot_zero, thresholds)
+from .linkmodel import (AGGRESSOR_SEEDS, DLY_CODES, PINS, UI, VICTIM_SEED, VREF_CODES, LanePatterns, Waveform,
+                        aligned_bits, compared_instants, line_before, slot_zero, threshold_shift)
 from .prbs import PERIOD, prbs7
 
 TARGET_BER = 1e-12
@@ -42,6 +42,10 @@ def q_function(x):
     return 0.5 * erfc(np.asarray(x, dtype=float) / np.sqrt(2.0))
 
 
+# Beyond this many sigma the tail is zero in double precision, so it is not computed there.
+TAIL_SIGMAS = 40.0
+
+
 def error_probability(margin, sigma):
     """Chance that Gaussian noise of sigma takes a decision across a margin (V, signed)."""
     margin = np.asarray(margin, dtype=float)
@@ -50,7 +54,12 @@ def error_probability(margin, sigma):
         raise ValueError("sigma must be finite and not negative")
     with np.errstate(divide="ignore", invalid="ignore"):
         scaled = np.where(sigma > 0, margin / np.where(sigma > 0, sigma, 1.0), np.where(margin > 0, np.inf, -np.inf))
-    return q_function(scaled)
+    scaled = np.asarray(scaled, dtype=float)
+    flat = scaled.ravel()
+    result = (flat < 0).astype(float)
+    near = np.abs(flat) < TAIL_SIGMAS
+    result[near] = q_function(flat[near])
+    return result.reshape(scaled.shape)
 
 
 # jitter is summed over bins of half a sigma out to JITTER_SIGMAS, each weighted by its own
@@ -89,25 +98,34 @@ class StatEye:
     pin: int = 0
 
     def ber(self, dt=0.0, dv=0.0):
-        """Estimated bit error ratio with the instants moved by dt and the thresholds by dv.
+        """Estimated bit error ratio with the instants moved by dt and Vref by dv.
 
-        dt and dv broadcast against each other; the result takes their shape."""
+        Each sampler's offset and the hysteresis follow Vref as it moves. dt and dv broadcast
+        against each other; the result takes their shape."""
         dt, dv = np.broadcast_arrays(np.asarray(dt, dtype=float), np.asarray(dv, dtype=float))
         shape = dt.shape
         dt, dv = dt.ravel(), dv.ravel()
         shifts, weights = jitter_nodes(self.params.rj_s_rms)
-        limits = np.array(thresholds(self.params, self.vref_code, self.pin))[self.samplers]
-        limits = limits + np.where(self.previous == 1, 0.5, -0.5) * self.params.hysteresis_v
+        limits = self.limits(dv)
         sign = np.where(self.bits == 1, 1.0, -1.0)
         start = self.instants + self.params.aperture_s
         result = np.empty(dt.size)
         for first in range(0, dt.size, CHUNK):
             part = slice(first, first + CHUNK)
             times = start[:, None, None] + dt[None, part, None] + shifts[None, None, :]
-            margin = sign[:, None, None] * (self.wave.at(times) - limits[:, None, None] - dv[None, part, None])
+            margin = sign[:, None, None] * (self.wave.at(times) - limits[:, part, None])
             chance = error_probability(margin, self.params.noise_v_rms) @ weights
             result[part] = chance.mean(axis=0)
         return result.reshape(shape)
+
+    def limits(self, dv):
+        """Each bit's threshold (bits, len(dv)) with Vref moved by dv."""
+        params = self.params
+        refs = params.vref_v[self.vref_code] + np.asarray(dv, dtype=float)
+        even, odd = params.offsets_at(self.pin, refs)
+        offsets = np.where(self.samplers[:, None] == 0, np.atleast_1d(even)[None, :], np.atleast_1d(odd)[None, :])
+        shift = threshold_shift(self.previous[:, None], np.atleast_1d(params.hysteresis_at(refs))[None, :])
+        return refs[None, :] + params.pin_offset_v[self.pin] + offsets + shift
 
 
 @dataclass
@@ -263,20 +281,23 @@ class WindowError(ValueError):
     pass
 
 
-def window(params, dly_code, vref_code, pin=0, compared=None):
+def window(params, dly_code, vref_code, pin=0, compared=None, waves=None):
     """The window at an estimated 1e-12 at the trained codes, beside the model's PRBS eye.
 
     Both judge the same instants: two whole PRBS7 periods from timing.SETTLE_TIME, so every
     pattern meets both samplers. Width is taken at the trained Vref and height at the trained
-    delay, through the point that the codes pick, and the height only as far as the DAC reaches."""
+    delay, through the point that the codes pick, and the height only as far as the DAC reaches.
+    waves are the statistical eye's and the PRBS eye's waveforms of compared, where several pins
+    share them."""
     compared = compared_bits(params, dly_code, pin) if compared is None else compared
-    eye = stat_eye(params, dly_code, vref_code, compared, pin=pin)
+    stat_wave, lane_wave = (None, None) if waves is None else waves
+    eye = stat_eye(params, dly_code, vref_code, compared, wave=stat_wave, pin=pin)
     times, ber_t = bathtub_time(eye)
     volts, ber_v = bathtub_volts(eye)
     height, clipped = clipped_opening(volts, ber_v)
     model_eye = linkmodel.lane_eye(params, dly_code, vref_code, sent_bits=compared.patterns.sent,
                                    aggressor_bits=compared.patterns.aggressors, stop_s=compared.patterns.stop_s,
-                                   settle_s=compared.settle_s, pin=pin, refolds=EYE_REFOLDS)
+                                   settle_s=compared.settle_s, pin=pin, refolds=EYE_REFOLDS, wave=lane_wave)
     if model_eye.compared != compared.instants.size:
         raise WindowError(f"the model's eye compared {model_eye.compared} bits, the window {compared.instants.size}")
     return Window(
@@ -287,6 +308,35 @@ def window(params, dly_code, vref_code, pin=0, compared=None):
         eye=eye,
         model_eye=model_eye,
     )
+
+
+def pin_windows(params, dly_code, vref_codes):
+    """Every pin's window at the byte's delay code and the pin's own Vref code, in pin order.
+
+    Pins with the same skew sample the same instants of the same waveform, so those are built once."""
+    if len(vref_codes) != PINS:
+        raise ValueError(f"{len(vref_codes)} Vref codes for {PINS} pins")
+    shared, found = {}, []
+    for pin, vref_code in enumerate(vref_codes):
+        skew = float(params.pin_skew_s[pin])
+        if skew not in shared:
+            compared = compared_bits(params, dly_code, pin)
+            waves = (waveform_around(params, compared.patterns, compared.instants[0], compared.instants[-1]),
+                     linkmodel.lane_waveform(params, compared.patterns, compared.instants))
+            shared[skew] = (compared, waves)
+        compared, waves = shared[skew]
+        found.append(window(params, dly_code, int(vref_code), pin=pin, compared=compared, waves=waves))
+    return found
+
+
+def worst_pin(found):
+    """The pin of the narrowest window, and of the lower one where widths are equal."""
+    if len(found) == 0:
+        raise ValueError("no windows to compare")
+    for item in found:
+        if not (np.isfinite(item.width_ui) and np.isfinite(item.height_v)):
+            raise ValueError("a window is not finite")
+    return min(range(len(found)), key=lambda pin: (found[pin].width_ui, found[pin].height_v))
 
 
 def check_window(found):

@@ -256,3 +256,62 @@ def test_scan_finds_the_eye_away_from_its_edges():
     # code 25 puts the instant on the crossing (250 ps past the centre)
     assert grid[2, 1] > 1e-3
     assert np.all(grid[:, 0] > 0.1) and np.all(grid[:, 2] > 1e-3)
+
+
+# every pin's window and the worst of them
+
+def test_error_probability_skips_only_tails_that_round_to_zero():
+    margins = np.array([-1.0, -0.05, 0.0, 0.02, 0.5, 1.0])
+    found = stateye.error_probability(margins, 0.01)
+    assert list(found[[0, -2, -1]]) == [1.0, 0.0, 0.0]
+    assert list(found[1:4]) == pytest.approx(list(stateye.q_function(margins[1:4] / 0.01)), rel=1e-12)
+    assert stateye.q_function(stateye.TAIL_SIGMAS) == 0.0
+
+
+def test_limits_follow_vref_with_the_offsets_and_hysteresis():
+    offsets = np.tile([0.0, 0.01, 0.03], (9, 1))
+    eye = stateye.stat_eye(params(offset_even_v=offsets, offset_odd_v=-offsets, offset_vref_v=[0.3, 0.6, 0.9],
+                                  hysteresis_v=[0.0, 0.0, -0.02], hysteresis_vref_v=[0.3, 0.6, 0.9]), 0, 32)
+    even = np.flatnonzero((eye.samplers == 0) & (eye.previous == 1))[0]
+    odd = np.flatnonzero((eye.samplers == 1) & (eye.previous == 0))[0]
+    limits = eye.limits(np.array([0.0, 0.15, -0.45]))
+    # Vref 0.6, 0.75 and 0.15 V
+    assert list(limits[even]) == pytest.approx([0.61, 0.75 + 0.02 - 0.005, 0.15])
+    assert list(limits[odd]) == pytest.approx([0.59, 0.75 - 0.02 + 0.005, 0.15])
+
+
+class Found:
+    def __init__(self, width_ui, height_v):
+        self.width_ui, self.height_v = width_ui, height_v
+
+
+def test_worst_pin_is_the_narrowest_in_either_order():
+    windows = [Found(0.9, 0.6)] * 9
+    assert stateye.worst_pin(windows[:3] + [Found(0.8, 0.6)] + windows[4:]) == 3
+    assert stateye.worst_pin([Found(0.7, 0.6)] + windows[1:7] + [Found(0.8, 0.2)] + windows[8:]) == 0
+    assert stateye.worst_pin([Found(0.8, 0.2)] + windows[1:7] + [Found(0.7, 0.6)] + windows[8:]) == 7
+    # equal widths go to the lower window
+    assert stateye.worst_pin([Found(0.9, 0.5), Found(0.9, 0.4)]) == 1
+    assert stateye.worst_pin([Found(0.9, 0.4), Found(0.9, 0.5)]) == 0
+
+
+def test_worst_pin_refuses_no_windows_or_garbage():
+    with pytest.raises(ValueError):
+        stateye.worst_pin([])
+    with pytest.raises(ValueError):
+        stateye.worst_pin([Found(0.9, 0.6), Found(np.nan, 0.6)])
+
+
+def test_pin_windows_take_each_pin_s_own_offsets_and_code():
+    offsets = np.zeros((9, 3))
+    offsets[5] = 0.02
+    odd = np.zeros((9, 3))
+    odd[5] = -0.01
+    found = stateye.pin_windows(params(offset_even_v=offsets, offset_odd_v=odd), 0, [32] * 5 + [31] + [32] * 3)
+    assert len(found) == 9
+    alone = stateye.window(params(), 0, 32)
+    assert found[0].width_ui == pytest.approx(alone.width_ui) and found[8].height_v == pytest.approx(alone.height_v)
+    assert found[5].eye.vref_code == 31 and found[5].eye.pin == 5
+    assert alone.height_v - found[5].height_v == pytest.approx(0.03, abs=3e-3)
+    with pytest.raises(ValueError):
+        stateye.pin_windows(params(), 0, [32] * 8)

@@ -112,14 +112,15 @@ def verdict(status, figures):
 
 
 def trained_window(params, path, title, workdir):
-    """Training on params, and the window at its codes where it ends in done."""
+    """Training on params, and the worst pin's window at its codes where it ends in done."""
     linkmodel.write_params(path, params, title)
     training = logic.train(path, workdir)
     if training["status"] != "done":
         return training, None
-    found = stateye.window(params, training["dly_code"], training["vref_codes"][0])
-    stateye.check_window(found)
-    return training, found
+    windows = stateye.pin_windows(params, training["dly_code"], training["vref_codes"])
+    for found in windows:
+        stateye.check_window(found)
+    return training, windows[stateye.worst_pin(windows)]
 
 
 # the bench under signoff sim
@@ -147,7 +148,7 @@ def bench():
     ctx.report("train_time_us", training["train_time_us"])
     if found is not None:
         ctx.report("trained_dly_code", training["dly_code"])
-        ctx.report("trained_vref_code", training["vref_codes"][0])
+        ctx.report("trained_vref_code", found.eye.vref_code)
         ctx.report("window_ui", found.width_ui)
         ctx.report("window_mv", found.height_v * 1e3)
     write_result(ctx.workdir / RESULT, ctx.figures, training["status"])
