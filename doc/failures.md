@@ -791,6 +791,31 @@ blocks and the extracted delay line.
 The trained-code deck cost 15 to 19 CPU s and the window 3 s. Other runs shared the
 machine, and the delay sweep took 349 to 375 CPU s against 292 to 312 in the CI run above.
 
+**The mismatch search's range was too narrow for 32 draws.** With 16 pairs at the codes nearest
+0.3, 0.6 and 0.9 V and the 16-sampler deck's ±200 mV, one draw sat at 192.6 mV at tt and code 63
+(0.90 V, sigma 52.1 mV) and one at 184.8 mV at slow-cold and code 35 (0.60 V, sigma 61.9 mV), in
+`signoff sim benches/crossed.toml sampler --corner slow_cold --samples 0` from 23:34 UTC and the
+same bench at tt from a copy of that configuration with the locked corners, from 23:35 UTC
+(22 December, schematic). The range is now ±256 mV, over 4 sigma at slow-cold, and a bracket
+that ends on either end of it fails the bench.
+
+**The 96 searches cost 76 to 80 CPU s as three decks.** Those runs took 80.1 s at tt and 76.0 s at
+slow-cold for a deck of 32 samplers at each code, against 14 s for the former 16. A single
+transient at tt spent 2.2 s in the kit's mismatch expansion and 1.3 s parsing, then 2.2 s a
+trial. The clock now rises 100 ps after the operating point instead of 500 ps, which gave the
+same 32 thresholds at code 0 in a scratch run of the tt deck (23:37 UTC) and cut that deck from
+26.7 to 19.0 CPU s, and one deck steps the same 32 samplers through the three codes. The next
+runs of the same benches (23:38 UTC, side by side) took 60.2 s at tt and 63.8 s at slow-cold,
+with every threshold within one bracket of the runs before. A high phase of 450 ps instead of
+600 ps gave the same thresholds at all three codes at tt in a scratch copy (23:42 UTC) and saved
+about 15 %, but it was not run at ss, where a decision 1 mV from threshold takes 481 ps, so it was
+dropped.
+
+**A longer time step moved the thresholds.** In scratch copies of the tt deck (23:37 and 23:42
+UTC), a maximum step of 40 ps instead of 10 ps moved three of 32 thresholds at code 0 by one
+bracket (0.78 mV) and saved a third of the CPU, and 20 ps moved 17 of 32 at code 63 and the
+192.5 mV draw by 13 mV. The deck keeps 10 ps, and the bracket of 1 mV is no finer than that.
+
 ## Vref
 
 **The Vref search stepped faster than the DAC settled (DR22).** The first rx_vref had six
