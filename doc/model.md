@@ -34,10 +34,12 @@ The block benches hand the model these values (SI units, arrays as numpy vectors
 | dline_s | 128 strobe-path delays, far-end pad crossing to clk_e rising, one a code |
 | duty_pct | clk_e duty; clk_o rises, and the odd sampler fires, when clk_e falls |
 | vref_v | 64 Vref DAC outputs, one a code |
-| offset_even_v, offset_odd_v | sampler input offsets, positive when the sampler needs more input than Vref to call a 1; pair 0 of the sampler's fixed-seed mismatch run |
+| offset_even_v, offset_odd_v | each pin's sampler input offsets at the three Vref points (nine rows of three), positive when the sampler needs more input than Vref to call a 1 |
+| offset_vref_v | the three Vref points of the offsets: the DAC's outputs at the codes nearest 0.3, 0.6 and 0.9 V |
 | aperture_s | sampling instant after the clock edge |
 | noise_v_rms | sampler input-referred noise from .noise |
-| hysteresis_v | sampler threshold after a 1 on the line less the threshold after a 0, with the previous bit at the rail and leaving it half a UI before the sampling edge; negative when a 1 lowers the next threshold, so that a marginal bit tends to repeat the one before it. The sampler bench's rail-history figure at the Vref (0.3, 0.6 or 0.9 V) where it is largest, with its sign |
+| hysteresis_v | sampler threshold after a 1 on the line less the threshold after a 0, with the previous bit at the rail and leaving it half a UI before the sampling edge, at each of the three points of hysteresis_vref_v; negative when a 1 lowers the next threshold, so that a marginal bit tends to repeat the one before it |
+| hysteresis_vref_v | the Vref points of the rail-history figures, 0.3, 0.6 and 0.9 V |
 | rj_s_rms | strobe-path random jitter at the sampling clock from .noise at code 0 |
 | vref_tau_s | first-order time constant of the Vref DAC, with its pin's samplers as kickback |
 
@@ -61,10 +63,12 @@ whitespace-separated tokens: a name, a count and that many numbers. The file end
 | dline_ps | 128 | dline_s |
 | duty_pct | 1 | clk_e duty |
 | vref | 64 | vref_v |
-| offset_even, offset_odd | 1 | sampler offsets |
+| offset_vref | 3 | offset_vref_v, V |
+| offset_even, offset_odd | 27 | sampler offsets, V, pin 0's three points first, then pin 1's and so on |
 | aperture_ps | 1 | aperture_s |
 | noise_rms | 1 | sampler noise, V |
-| hysteresis | 1 | hysteresis_v, V |
+| hysteresis_vref | 3 | hysteresis_vref_v, V |
+| hysteresis | 3 | hysteresis_v, V |
 | rj_ps_rms | 1 | strobe jitter |
 | vref_tau_ns | 1 | Vref DAC time constant; vref_view lags the code by it, updated once a word |
 | pin_skew_ps | 9 | extra data delay on each pin (zero from the block benches; the logic's cases set it) |
@@ -72,6 +76,7 @@ whitespace-separated tokens: a name, a count and that many numbers. The file end
 | seed | 1 | seed of the views' Gaussian noise |
 
 In the byte, pin p's aggressors are pins p - 1 and p + 1 taken modulo nine, each with its own data.
+The Vref points of each pair of entries must rise, and a reader fails on a missing or short entry.
 
 ## Received value
 
@@ -89,7 +94,11 @@ where step is dq_rise for a rising and dq_fall for a falling transition, t_k is 
 sample and is taken as its last sample past its end. A pin's skew moves its sampling instants and
 not its transitions. It calls a 1
 when v(t_s) - vref[vref_code] - offset - pin_offset[p] - h + noise > 0, with noise Gaussian of
-noise_rms and a Gaussian jitter of rj_ps_rms on t_s. The term h is half the hysteresis, added
+noise_rms and a Gaussian jitter of rj_ps_rms on t_s. The offset is that of pin p's own sampler,
+and it and the hysteresis are taken at the sampler's Vref by linear interpolation between their
+three points, held at the end figure outside them. For example, with offsets of +10 mV at 0.30 V
+and -20 mV at 0.60 V, a sampler at 0.45 V has -5 mV, and one at 0.28 V has +10 mV. The term h is
+half the hysteresis, added
 when the bit on the line before the sampled one is a 1 and subtracted when it is a 0, so the two
 thresholds lie exactly the measured hysteresis apart. That bit was decided by the other sampler,
 and the threshold follows it rather than the sampler's own last decision. In a schematic trial
@@ -125,10 +134,63 @@ Every parameter is measured at the corner being judged, by the block benches tha
 |---|---|
 | tx (spodex/tx.py) | even_width_s and odd_width_s from ser8's isolated bits, and the DQ latency that places the lane's aggressors (xt_origin_s) |
 | steps (spodex/steps.py) | step_dt_s, dq_rise_v, dq_fall_v, dq_low_v, dq_high_v, xt_rise_v, xt_fall_v, xt_origin_s, dqs_far_s |
-| sampler (spodex/sampler.py) | vref_v, aperture_s, noise_v_rms, hysteresis_v from the thresholds after a previous bit at either rail that leaves it on the lane's fastest far-end edge, and offset_even_v and offset_odd_v from a mismatch run of 8 even and odd pairs on the kit's mismatch sections of the corner, seed 1 |
+| sampler (spodex/sampler.py) | vref_v, aperture_s, noise_v_rms, hysteresis_v from the thresholds after a previous bit at either rail that leaves it on the lane's fastest far-end edge, and offset_even_v, offset_odd_v and offset_vref_v from a mismatch run of 16 even and odd pairs on the kit's mismatch sections of the corner, seed 1, at three Vref codes |
 | vref (spodex/vref.py) | vref_tau_s, from a transient of the pin's DAC jumping from mid code to code 0 and stepping one LSB, with both samplers clocked on PRBS7 |
 | dline (spodex/dline.py) and strobe (spodex/strobe.py) | dline_s, the line's sweep moved so that code 0 matches the whole path's delay at code 0, and duty_pct at code 0 |
 | jitter (spodex/jitter.py) | rj_s_rms |
+
+### Sampler offsets of the nine pins
+
+The sampler bench draws 32 samplers from the kit's mismatch sections of the corner with seed 1, so
+every corner and every run sees the same devices. One deck holds them and bisects each one's
+threshold at the three DAC codes whose outputs in the bench's own Vref table lie nearest 0.3, 0.6
+and 0.9 V (codes 0, 32 and 63 at tt, where the DAC spans 0.300 to 0.900 V). Each threshold is
+bracketed to 1 mV within ±256 mV, and a bracket that ends on either end of that range fails the
+bench. The bench prints, for each code, its voltage, the 32 offsets, their mean and sigma, and
+the sigma of the even less odd difference (sampler_mm_codeC_vref_v, sampler_mm_codeC_offset_mv
+and so on).
+
+The draws alternate even and odd, and pin p takes draw 2p as its even sampler and draw 2p + 1 as
+its odd one, in the model's pin order (pins 0 to 7 are DQ0 to DQ7 and pin 8 is DBI). Draws 18 to
+31 serve the spread only. The pins therefore keep their samplers from corner to corner, as a
+chip does. The parameter file carries each pin's three points, and the logic trains on them, so
+each pin's Vref code follows its own offsets wherever its pass region ends inside the DAC's range.
+
+The model bench (`signoff sim signoff/spodex.toml model --corner C --samples 0 --out
+build/try/model_C`, schematic blocks and the extracted delay line) gave the figures below: tt from
+22 December 23:43 UTC and ss from 23:53 UTC on the tree of b4f41c2, and ff from 23 December 00:02
+UTC on be8766a, whose model code is the same. The window figures are model figures.
+
+| corner | code and Vref | mean | sigma | sigma of even less odd |
+|---|---|---|---|---|
+| tt | 0, 0.300 V | 14.6 mV | 18.1 mV | 20.6 mV |
+| tt | 32, 0.605 V | 16.4 mV | 25.7 mV | 29.1 mV |
+| tt | 63, 0.900 V | 28.1 mV | 52.1 mV | 58.0 mV |
+| ss | 1, 0.300 V | 11.5 mV | 18.6 mV | 22.5 mV |
+| ss | 35, 0.601 V | 14.0 mV | 28.4 mV | 32.6 mV |
+| ss | 63, 0.849 V | 21.0 mV | 46.9 mV | 51.5 mV |
+| ff | 0, 0.309 V | 16.0 mV | 15.7 mV | 16.3 mV |
+| ff | 29, 0.605 V | 17.6 mV | 19.3 mV | 20.7 mV |
+| ff | 58, 0.900 V | 34.3 mV | 52.9 mV | 58.3 mV |
+
+| corner | trained dly_code | worst pin | its window | other pins' widths | bench CPU |
+|---|---|---|---|---|---|
+| tt | 26 | 5 | 0.966 UI by 599 mV | 0.969 to 0.975 UI | 534 s |
+| ss | 41 | 5 | 0.945 UI by 558 mV | 0.947 to 0.961 UI | 536 s |
+| ff | 38 | 5 | 0.972 UI by 642 mV | 0.973 to 0.976 UI | 580 s |
+
+Training put every pin at Vref code 31 at all three corners, because at the trained delay the
+pass region runs over the DAC's whole range, and every height is clipped by the DAC. Pin 5 draws
++39.5 mV (even) and +35.5 mV (odd) at 0.605 V at tt, so both of its thresholds sit high in the
+eye. Where a pass region ends inside the range, the codes part. In the logic case dr22_vref_lag on
+the committed tt parameters (`signoff sim signoff/spodex.toml logic --samples 0 --out
+build/try/logic`, 22 December 23:53 UTC) the nine pins trained to codes 22, 21, 20, 23, 21, 20,
+21, 20 and 22.
+
+The searches cost 52.6, 53.5 and 52.6 CPU s at tt, ss and ff (sampler_mm_cpu_s) against about
+14 s for the former 16 samplers at one code, and the nine windows 5.2 to 5.9 s against 3 s for
+one. The ff run shared the machine with the unit tests for half its time. The lane bench runs
+the same sampler bench, so it carries the same search cost.
 
 The steps bench drives tx_dq exactly as the lane does (bench clocks behind 50 ohm with 40 ps
 edges, parallel words behind 100 ohm) into the victim trace of chan_4mm, and the aggressors from
@@ -204,8 +266,18 @@ and window_mv_clipped_by_dac says when it stops there. The jitter is the larger 
 figure and one taken at the trained code: the jitter deck runs again there after training, one
 delay buffer's own noise is read from it, and that buffer's jitter is added once for each further
 tap. The model bench prints rj_code, rj_ps_rms and noise_mv_rms, the sizes the window assumes,
-beside it, and it fails where the window is wider or taller than its own eye or taller than the
-DAC's range.
+beside it, and it fails where any pin's window is wider or taller than its own eye or taller than
+the DAC's range.
+
+The window is taken on every pin at the byte's trained delay code and that pin's own trained Vref
+code, with the pin's own offsets. The bench prints each pin's code and window
+(window_pinP_vref_code, window_pinP_ui, window_pinP_mv), and window_ui and window_mv are those of
+the worst pin, whose number it prints as window_worst_pin. The worst pin is the one with the
+narrowest window, and of equal widths the one with the lower height. The figures beside the
+window (the bits, the BER at the codes and the noise-free eye) are the worst pin's. Every pin
+shares one waveform, because the model drives the same patterns on each and the block benches
+give no pin its own skew. Only the thresholds differ from pin to pin. The Vref scan of the height
+moves each sampler's offset and the hysteresis with Vref, as the logic's scan does.
 
 `spodex.stateye.scan` gives the estimated BER at every pair of delay and Vref codes. At each
 delay code the bits are aligned as a self-seeded checker locks, by the lag that matches
