@@ -1,5 +1,6 @@
 // Reader of the model's parameter file: a '#' title line, then entries of a name, a count and
 // that many numbers, ending with "end 0". Each view keeps the entries it names and skips the rest.
+// The functions at the end are the model's own rules for figures measured at Vref points.
 //
 // A view includes this file inside its module and provides
 //   function automatic bit take(string name, int count) returning 1 where it wants the entry,

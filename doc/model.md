@@ -189,7 +189,7 @@ build/try/logic`, 22 December 23:53 UTC) the nine pins trained to codes 22, 21, 
 
 The searches cost 52.6, 53.5 and 52.6 CPU s at tt, ss and ff (sampler_mm_cpu_s) against about
 14 s for the former 16 samplers at one code, and the nine windows 5.2 to 5.9 s against 3 s for
-one. The ff run shared the machine with the unit tests for half its time. The lane bench runs
+one. The ff run shared the machine with the unit tests for a third of its time. The lane bench runs
 the same sampler bench, so it carries the same search cost.
 
 The steps bench drives tx_dq exactly as the lane does (bench clocks behind 50 ohm with 40 ps
