@@ -291,7 +291,9 @@ its case is listed in signoff/pending until the test exists.
      - Understated hysteresis in the model
      - The sampler bench also takes the previous input at a rail, leaving it half a UI before
        the deciding edge as a trained lane's data does, at Vref 0.3, 0.6 and 0.9 V. The model
-       moves each bit's threshold by half that figure with the bit before it on the line.
+       takes the three signed figures, interpolated in Vref, and moves each bit's threshold by
+       half of it with the bit before it on the line (one rule, linkmodel.threshold_shift, that
+       the statistical eye and chan_view.sv share).
      - The model bench prints sampler_hysteresis_rail_mv at every corner it runs
        (tests/test_sampler.py, tests/test_model.py, tests/test_chan_view.py).
    * - DR30
@@ -305,5 +307,16 @@ its case is listed in signoff/pending until the test exists.
    * - DR31
      - The 1e-12 window counts the receive path's device noise at one sampler pair.
      - Overstated window
-     - Not built yet. The README names what the window leaves out.
-     - signoff/pending (window_worst_pin, tx_random_jitter, sampler_latch_noise).
+     - The sampler bench draws 32 samplers and finds each one's offset at the DAC codes
+       nearest 0.3, 0.6 and 0.9 V. Pin p takes draw 2p as its even sampler and draw 2p + 1 as
+       its odd one, the logic trains on them, and the window is taken on every pin at its own
+       Vref code and printed at the worst. The DQ and strobe transmitters' random jitter, from
+       .noise of every stage node at the pad's crossing, adds in quadrature to the strobe
+       path's. The latch and reset devices' noise is estimated from kT/C on pa, pb, oa and ob
+       with an allowance for regeneration, referred to the input by the threshold shift of a
+       known charge, and added to the input pairs' noise.
+     - The model bench prints the offsets' spread at each code (sampler_mm_codeC_*), both
+       transmitters' jitter (tx_rj_ps_rms, dqs_tx_rj_ps_rms), the latch noise
+       (sampler_latch_noise_mv_rms), every pin's window and the worst pin's under window_ui and
+       window_mv (tests/test_model_stateye.py, tests/test_tx_jitter.py, tests/test_sampler_latch.py,
+       tests/test_model.py). The README names what the window still leaves out.

@@ -441,7 +441,7 @@ def drawn_area(runs):
 
 # the rows that state the window's jitter and noise, and the block figure each is sized from
 ASSUMED = (("model_jitter", "random jitter of the strobe path at the trained code and of both transmitters, from their .noise", "model.rj_ps_rms"),
-           ("model_noise", "input-referred noise of the sampler, from its .noise", "model.sampler_noise_mv_rms"))
+           ("model_noise", "input-referred noise of the sampler: its input pairs from .noise and its latch estimated", "model.sampler_noise_total_mv_rms"))
 
 
 def assumptions(run):

@@ -176,7 +176,7 @@ def test_conditions_and_assumptions():
     assert "| ss | ss | 1.14 V | 125 C | wcs |" in text
     rows = datasheet.assumptions(run)
     assert rows[2] == "| random jitter of the strobe path at the trained code and of both transmitters, from their .noise | ps | 0.9 | 1.1 | 0.4 | model |"
-    assert rows[3] == "| input-referred noise of the sampler, from its .noise | mV | 0.7 | 0.8 | 0.6 | schematic |"
+    assert rows[3] == "| input-referred noise of the sampler: its input pairs from .noise and its latch estimated | mV | 0.7 | 0.8 | 0.6 | schematic |"
 
 
 def test_limit_text():
