@@ -46,8 +46,15 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -260 120 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 mod
 T {hold inverter} -175 100 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -260 240 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {hold inverter} -175 235 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1580 430 0 0 {name=C5 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
-T {integrator: about 96 fF, cold start in 5.6 ns at tt} 1595 465 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1580 430 0 0 {name=RZ w=0.5e-6 l=3.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {zero: about 2 kohm. It trims the overshoot of a cold start at
+code 127, so the tt mismatch samples read flat by 17 ns.
+At 4 to 6 kohm code 0 at ss crept back too slowly} 1600 400 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1580 550 0 0 {name=C5 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+T {integrator: about 55 fF, with trim's 90 fF of route in
+parallel at low frequency. With 75 fF or more code 0 at ss
+was still moving when the bench reads it} 1600 560 0 0 0.15 0.15 {}
+C {lab_wire.sym} 1580 490 0 0 {name=l26 lab=integ}
 C {lab_wire.sym} -440 460 0 0 {name=l1 lab=e1}
 C {lab_wire.sym} 60 460 0 0 {name=l2 lab=ve}
 C {lab_wire.sym} 1240 460 0 0 {name=l3 lab=o1}
@@ -144,7 +151,8 @@ N 960 370 1580 370 {}
 N 1580 370 1640 370 {}
 N 960 330 960 370 {}
 N 1580 370 1580 400 {}
-N 1580 460 1580 760 {}
+N 1580 460 1580 520 {}
+N 1580 580 1580 760 {}
 N -280 120 -300 120 {}
 N -300 120 -300 180 {}
 N -300 180 -300 240 {}
@@ -154,12 +162,63 @@ N -240 150 -240 180 {}
 N -240 180 -240 210 {}
 N -240 180 -160 180 {}
 T {trim rises while clk_e's average exceeds clk_o's, which lowers cml_d2s's output centre.} -640 -300 0 0 0.25 0.25 {}
-T {With hold high the output is parked on the diode node x, which sits at the trim level, and C5 keeps trim.} -640 -250 0 0 0.25 0.25 {}
+T {With hold high the output is parked on the diode node x, which sits at the trim level, and C5 with the route keeps trim.} -640 -250 0 0 0.25 0.25 {}
 T {Cutting the tail instead fails: x's gate charge then drains into trim through M4 and moves it by 0.3 V.} -640 -200 0 0 0.25 0.25 {}
-T {A series resistor with C5 damps the loop better but puts 0.2 to 0.4 V of 1 GHz ripple on trim, and hold then freezes it wherever the ripple stands.} -640 -150 0 0 0.25 0.25 {}
+T {RZ puts the 1 GHz ripple on trim, where the 90 fF of trim route (ours and the line's) filters it. Without that route a series resistor left 0.2 to 0.4 V of ripple, and hold froze trim wherever the ripple stood.} -640 -150 0 0 0.25 0.25 {}
 C {ipin.sym} -640 460 0 0 {name=p0 lab=clk_e}
 C {ipin.sym} 1440 460 0 1 {name=p1 lab=clk_o}
 C {ipin.sym} -640 180 0 0 {name=p2 lab=hold}
 C {opin.sym} 1640 370 0 0 {name=p3 lab=trim}
 C {iopin.sym} -640 40 0 1 {name=p4 lab=vdd}
 C {iopin.sym} -640 760 0 1 {name=p5 lab=vss}
+T {estimated wire loads} -640 900 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} -640 1000 0 0 {name=CWe1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -640 970 0 0 {name=l40 lab=e1}
+C {lab_pin.sym} -640 1030 0 0 {name=l41 lab=vss}
+T {about 15 um of Metal1 between R1, C1 and R2} -625 1050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -240 1000 0 0 {name=CWo1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} -240 970 0 0 {name=l42 lab=o1}
+C {lab_pin.sym} -240 1030 0 0 {name=l43 lab=vss}
+T {as e1} -225 1050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 160 1000 0 0 {name=CWve model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 160 970 0 0 {name=l44 lab=ve}
+C {lab_pin.sym} 160 1030 0 0 {name=l45 lab=vss}
+T {about 20 um of Metal2 to the pair} 175 1050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 560 1000 0 0 {name=CWvo model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 560 970 0 0 {name=l46 lab=vo}
+C {lab_pin.sym} 560 1030 0 0 {name=l47 lab=vss}
+T {as ve} 575 1050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 960 1000 0 0 {name=CWx model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 960 970 0 0 {name=l48 lab=x}
+C {lab_pin.sym} 960 1030 0 0 {name=l49 lab=vss}
+T {about 20 um of Metal2: mirror gates, M7, M8} 975 1050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 1000 0 0 {name=CWout model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1360 970 0 0 {name=l50 lab=out}
+C {lab_pin.sym} 1360 1030 0 0 {name=l51 lab=vss}
+T {about 20 um of Metal2 to the switches} 1375 1050 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -640 1260 0 0 {name=CWs1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} -640 1230 0 0 {name=l52 lab=s1}
+C {lab_pin.sym} -640 1290 0 0 {name=l53 lab=vss}
+T {about 8 um of Metal1} -625 1310 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} -240 1260 0 0 {name=CWs2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} -240 1230 0 0 {name=l54 lab=s2}
+C {lab_pin.sym} -240 1290 0 0 {name=l55 lab=vss}
+T {as s1} -225 1310 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 160 1260 0 0 {name=CWtail model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 160 1230 0 0 {name=l56 lab=tail}
+C {lab_pin.sym} 160 1290 0 0 {name=l57 lab=vss}
+T {about 8 um of Metal1} 175 1310 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 560 1260 0 0 {name=CWrun model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 560 1230 0 0 {name=l58 lab=run}
+C {lab_pin.sym} 560 1290 0 0 {name=l59 lab=vss}
+T {about 8 um of Metal1} 575 1310 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 960 1260 0 0 {name=CWinteg model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 960 1230 0 0 {name=l60 lab=integ}
+C {lab_pin.sym} 960 1290 0 0 {name=l61 lab=vss}
+T {about 5 um of Metal1 between RZ and C5} 975 1310 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1360 1260 0 0 {name=CWtrim model=cparasitic C=44f spiceprefix=X}
+C {lab_pin.sym} 1360 1230 0 0 {name=l62 lab=trim}
+C {lab_pin.sym} 1360 1290 0 0 {name=l63 lab=vss}
+T {about 220 um of Metal3 to the
+line's trim pin, 0.2 fF/um; the 47 fF
+inside the line is in its extraction} 1375 1310 0 0 0.15 0.15 {}
