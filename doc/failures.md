@@ -253,6 +253,47 @@ still rang at code 127 (+0.11 to +0.13 % over the window at 21.2 ns). With 75 fF
 samples passed, 21:45 to 21:58 UTC). dcc goes without its loads until it is redesigned for a gain
 that moves less over the corners, and the row stands on the pending list.
 
+**A zero in the integrator lets dcc take its wire loads.** To see where the lag sits, we held trim
+with an ideal source, stepped it by 10 mV and read the change of dcc's output current against the
+same phase one period earlier (cold starts of dqs_path outside the bench on the cells of a `signoff
+sim` strobe run, schematic dcc, extracted line, 22 December 23:58 to 23 December 00:06 UTC). At ss
+the current starts to move about 1 ns after the step and takes another 2 ns to settle, and half of
+that is the mirror's diode node, which lags ve minus vo by about 1 ns. The final current per volt of
+trim is 43 uA/V at ss, code 0, 67 at ss, code 127, 95 at tt, code 127, 130 at ff, code 127 and 190
+at ff_wcs_passives, code 127, because the OTA's tail current follows the pair's headroom (R5 drops
+44 mV at ss and 76 mV at ff) and the converter moves the duty by 30 %/V at code 0 against 49 %/V at
+code 127 (ss, fixed trim). A linear loop on those measured responses settles no faster with a
+resistor in series with C5 than without. It is the large cold start at code 127 that overshoots, and
+there the resistor helps: the current that slews C5 also lifts trim above it, so trim turns back
+sooner.
+
+Each row of the first table is a set of such cold starts (22 December 23:40 to 23 December 00:20
+UTC), read as the strobe bench reads them: the least-squares duty trend over the four periods
+ending at 16.2 ns at code 0 and at 21.2 ns at code 127, against the bench's 0.1 %.
+
+| dcc (all with the loads) | what the cold starts showed |
+|---|---|
+| 150 to 200 fF behind 3 to 10 kohm, R5 as drawn or half as long | with R5 halved, code 127 within 0.07 % at tt, ss and ff_wcs_passives, but code 0 at ss -0.71 % |
+| 75 to 96 fF behind 3 to 6 kohm, R5 half as long | code 0 at ss -0.15 to -0.38 %, and code 127 rings with a 10 ns period at ss (-0.16 %) |
+| tail mirrored from ibias, 10 to 16 kohm between two separate tails, PI filters as above | the OTA's transconductance 1.3 times apart over ss, tt and ff_wcs_passives, against 2.3 times over ss and ff with R5, but the operating point failed at ff in one variant and at ff_wcs_passives in another, and the loop still rang at code 127; dropped |
+| 55 fF behind 3 kohm | passes at ss code 0 and tt, but the operating point failed at ff, code 0 |
+| 65 fF behind 4 kohm | code 0 at ss -0.104 % |
+| 55 fF behind 2 kohm | +0.050 % at ss code 0, +0.037 % at tt code 0, +0.027 % at tt code 127; the 30 tt samples at code 127 from -0.015 to +0.084 % |
+
+The bench runs (`signoff sim signoff/spodex.toml strobe --corner C --samples 0`, schematic dcc,
+extracted line):
+
+| dcc | runs (UTC) | result |
+|---|---|---|
+| 75 fF behind 6 kohm, R5 half as long | 22 December 23:52 to 23:56, tt, ss, ff | tt and ff passed; ss stopped at code 0, the duty moving -0.161 % |
+| 55 fF behind 2 kohm, R5 as drawn | 23 December 00:20 to 00:24, tt, ss, ff | passed; the worst trend is -0.054 % (ss, code 127) |
+| the same, 30 tt mismatch samples (`--samples 30 -j 3`) | 23 December 00:24 to 00:32 | passed, duty 48.60 to 50.82 % |
+| the same, ff_wcs_passives and ss_bcs_passives (`signoff sim benches/crossed.toml strobe`) | 23 December 00:40 to 00:43 | both stopped at code 0 as before the loads, the duty moving +0.237 and -0.125 % |
+
+The 55 fF with 2 kohm stays. It does not reach the crossed corners, where code 0 needs more gain
+at ss_bcs_passives and less at ff_wcs_passives than one loop has, and that row stays on the
+pending list.
+
 ## Strobe delay line
 
 **The operating point came out NaN.** The rppd bodies on sub! became a floating node local to
