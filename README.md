@@ -30,8 +30,7 @@ planted faults caught, and signoff/dline.toml with its row, DRC, LVS and its pla
 Only SIGNOFF PASS is a sign-off. doc/datasheet.md and doc/budget.md were generated from that run's
 folders by `make datasheet` and `make budget`. The delay line and its converter are simulated from
 the extraction of their layout (extracted), the other leaf cells from their schematics with
-pre-layout junction areas and cparasitic wire loads, except dcc, which still has none (on the pending list as
-dcc_wire_loads). The lane ran on the codes that the logic
+pre-layout junction areas and cparasitic wire loads (dcc's since 23 December, after that run). The lane ran on the codes that the logic
 trained on the model at the same corner, and every figure names its view.
 
 | specification row | limit | tt | ss | ff | view |

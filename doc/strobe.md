@@ -4,8 +4,10 @@
 
 dcc averages clk_e and clk_o through two RC stages each (2.1 kohm and 55 fF, a 0.11 ns pole per
 stage) and compares the two averages in an NMOS pair with 1.6 kohm source degeneration and a PMOS
-mirror load. The output current charges a 96 fF cap_cmim, which is trim itself, and trim moves
-cml_d2s's output centre. Raising hold parks the transconductor's output on the mirror's diode node
+mirror load. The output current drives trim, which moves cml_d2s's output centre. Trim carries
+about 90 fF of route (an estimated 44 fF from dcc to the line's trim pin and the 47 fF inside the
+line's extraction), and a 55 fF cap_cmim behind 2 kohm (RZ) integrates beside it. RZ lifts trim
+above the integrator while the output slews, so a cold start at code 127 turns back sooner. Raising hold parks the transconductor's output on the mirror's diode node
 x, so the loop stops integrating and trim keeps its charge. The logic raises hold one word clock
 (8 ns) before it changes the delay code and drops it four word clocks (32 ns) after the last
 change, so dcc does not answer the pulse that a code step cuts or stretches. In training each
@@ -37,9 +39,10 @@ within the settling test. Two other hold circuits were tried and dropped:
   the mirror and moves trim by about 0.3 V within a few ns.
 - A resistor in series with the integrator capacitor damped the loop better at ff_wcs_passives
   (4.7 ns against 9.7 ns), but it put 0.2 to 0.4 V of ripple on trim, and hold then froze trim
-  up to 70 mV off.
+  up to 70 mV off. That was before trim carried its route. With the route's 90 fF on trim, RZ is
+  back (Design failures, cml_d2s, dcc and clk_drv).
 
-Cold starts of dqs_path at code 0 with lumped sampler loads (9 times 17 fF a phase), 20 ps maximum
+The table below is from the loop before RZ and the wire loads. Cold starts of dqs_path at code 0 with lumped sampler loads (9 times 17 fF a phase), 20 ps maximum
 step and 20 ns of transient were run outside the bench on the schematic, one corner at a time. The
 settle time runs from the strobe's first edge until the duty stays within 0.5 % of its final value.
 
@@ -170,6 +173,31 @@ UTC), which stopped at ss.
 | tt | 49.95, 49.94, 49.91 | 804, 1804, 2820 | -0.65, 0.02, 0.00 | 2.4 | 6.8 | 124 | 49.944, 49.908 |
 | ss | 49.95, 50.15, 50.11 | 982, 2130, 3299 | -2.8, -0.02, 0.77 | 2.7 | 10.0 | 107 | stops at 127 (0.28 %) |
 | ff | 49.73, 49.71, 49.61 | 688, 1590, 2509 | -0.06, -0.01, -0.03 | 2.5 | 6.7 | 141 | 49.705, 49.608 |
+
+## Results, dcc with its wire loads
+
+Runs of `signoff sim signoff/spodex.toml strobe --corner C --samples 0 --out build/try/...` with
+the extracted line and dcc's schematic with its wire loads, RZ and the 55 fF C5, started 23
+December between 00:20 and 00:21 UTC, three at a time on a machine shared with other simulations.
+The trend column is the least-squares duty trend over each read window, which the bench holds to
+0.1 %.
+
+| corner | duty at 0, 64, 127 (%) | trend at 0, 64, 127 (%) | delay at 0, 64, 127 (ps) | trim drift (mV) | skew (ps) | dcc settle (ns) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 50.21, 50.21, 50.18 | +0.033, -0.002, +0.001 | 803, 1803, 2819 | -0.89, 0.05, 0.00 | 3.6 | 6.8 | 65 |
+| ss | 50.22, 50.44, 50.41 | +0.043, -0.004, -0.054 | 982, 2130, 3298 | -2.3, 0.11, 1.0 | 5.0 | 10.0 | 53 |
+| ff | 49.95, 49.93, 49.86 | -0.003, 0.000, 0.000 | 688, 1591, 2510 | -0.04, 0.01, 0.01 | 4.1 | 7.7 | 74 |
+
+The same command on the tree before the change (dcc without loads, 96 fF on trim) took 67, 55 and
+99 CPU s at tt, ss and ff (22 December 23:36 UTC and 23 December 00:44 UTC) and gave duties 0.01
+to 0.10 % lower. The 30 tt mismatch samples (`--samples 30 -j 3`, 00:24 to 00:32 UTC) all passed,
+their 60 duties between 48.60 and 50.82 % (sigma 0.45 %), dcc settling in 10.8 to 13.8 ns. They
+took 22.2 CPU minutes (36.9 to 54.2 s a sample), against 20.3 minutes (35.3 to 48.8 s) for the tree
+before the change in a run right after (00:32 to 00:40 UTC). The two runs wrote the same number
+of time points to within 0.02 % in all, so the difference is mostly the machine's load. Sample 3's
+cold start at code 127 from both trees, run side by side outside signoff with ngspice's rusage
+(00:47 UTC), took 1456 time points each, 5407 against 5404 transient iterations and 25.5 against
+26.5 s.
 
 ## Cost
 
