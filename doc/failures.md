@@ -275,7 +275,7 @@ ending at 16.2 ns at code 0 and at 21.2 ns at code 127, against the bench's 0.1 
 |---|---|
 | 150 to 200 fF behind 3 to 10 kohm, R5 as drawn or half as long | with R5 halved, code 127 within 0.07 % at tt, ss and ff_wcs_passives, but code 0 at ss -0.71 % |
 | 75 to 96 fF behind 3 to 6 kohm, R5 half as long | code 0 at ss -0.15 to -0.38 %, and code 127 rings with a 10 ns period at ss (-0.16 %) |
-| tail mirrored from ibias, 10 to 16 kohm between two separate tails, PI filters as above | the OTA's transconductance 1.3 times apart over ss, tt and ff_wcs_passives, against 2.3 times over ss and ff with R5, but the operating point failed at ff in one variant and at ff_wcs_passives in another, and the loop still rang at code 127; dropped |
+| tail mirrored from ibias, 10 to 16 kohm between two separate tails, PI filters as above | the OTA's transconductance 1.3 times apart over ss, tt and ff_wcs_passives, against 2.3 times over ss and ff with R5, but the operating point failed at ff in one variant and at ff_wcs_passives in another, and the loop still rang at code 127 at ss; dropped. With 75 fF behind 4 kohm it came nearest the crossed corners at code 0 (-0.128 % at ss_bcs_passives, -0.049 % at ff_wcs_passives, where the drawn OTA gives -0.119 and +0.236 %) |
 | 55 fF behind 3 kohm | passes at ss code 0 and tt, but the operating point failed at ff, code 0 |
 | 65 fF behind 4 kohm | code 0 at ss -0.104 % |
 | 55 fF behind 2 kohm | +0.050 % at ss code 0, +0.037 % at tt code 0, +0.027 % at tt code 127; the 30 tt samples at code 127 from -0.015 to +0.084 % |

@@ -199,6 +199,13 @@ cold start at code 127 from both trees, run side by side outside signoff with ng
 (00:47 UTC), took 1456 time points each, 5407 against 5404 transient iterations and 25.5 against
 26.5 s.
 
+The lane at tt with this dcc (`signoff sim signoff/spodex.toml lane --corner tt --samples 0`, 00:43
+to 00:56 UTC, schematic cells and extracted line) compared 147 bits with no error, with an eye of
+1206 mV by 0.986 UI, 2.00 pJ a bit and the model within 0.48 % in height and 2.06 % in width, for
+753 CPU s. With the planted filter fault applied to a copy of this tree, `python3
+tests/faults/model_window.py` (00:43 to 00:44 UTC) read a duty of 28.35 % and a window of 0.537 UI
+against 0.965 UI, so the fault is still caught.
+
 ## Cost
 
 With 16 ns after each release the nominal run simulates 68 ns, and on the extracted line it cost
