@@ -206,7 +206,8 @@ its case is listed in signoff/pending until the test exists.
      - The sampler bench at every corner: inputs 1 mV either side of the threshold after each
        previous decision (sampler_valid_1mv_ps, sampler_hysteresis_mv), hold periods with the
        input swinging after each decision (sampler_hold_errors), and a fixed-seed mismatch run
-       of 16 samplers whose pair 0 sets the model's offsets (sampler_mm_sigma_mv).
+       of 32 samplers at three Vref codes whose draws set each pin's offsets in the model
+       (sampler_mm_codeC_sigma_mv).
    * - DR22
      - A tried Vref code got 8 words (64 ns) to settle, but rx_vref took 1.1 us to come within
        half an LSB at ss, so a pass region that ends inside the DAC's range trained about 4 codes
@@ -271,18 +272,19 @@ its case is listed in signoff/pending until the test exists.
      - tests/test_extract.py draws three fingered devices in Magic, extracts them and compares
        gate and drain capacitance and drain current, merged against the kit's schematic device
        within 2 %. signoff extract's own netlist keeps pre_layout=0 (signoff/pending,
-       extract_pre_layout).   * - DR28
+       extract_pre_layout).
+   * - DR28
      - rx_sampler, dcc and cml_bias were simulated without wire loads. On the sampler's
        regeneration nodes 1 to 2 fF of wire took an input 1 mV past Vref to 580 ps at ss,
        past its 500 ps.
      - Blocks the sampler's timing at ss and slow-cold
      - rx_sampler and cml_bias carry estimated cparasitic loads on every routed node, each
        with the length and layer it assumes, and the sampler was resized until its timing held.
-       dcc has no loads yet: with them its loop either rang past the strobe bench's settling
-       test in tt samples or was too slow at ss, whatever the integrator (signoff/pending,
-       dcc_wire_loads).
+       dcc has its loads too, with a 2 kohm resistor in series with its 55 fF integrator,
+       because without the zero no integrator suited both ss and the tt samples.
      - The sampler bench at tt, ss and ff inside the model bench and at slow-cold in
-       `make crossed`; tests/test_wire_loads.py, which fails for a leaf outside the drawn
+       `make crossed`; the strobe bench at tt, ss and ff and its 30 samples for dcc;
+       tests/test_wire_loads.py, which fails for a leaf outside the drawn
        block that netlists without a wire load unless it stands on the pending list, and the
        node checks in tests/test_sampler.py and tests/test_schematics.py.
    * - DR29

@@ -3,6 +3,7 @@
     python3 -m spodex.bathtub PARAMS CODES OUTPUT.png "RUN"
 """
 
+import dataclasses
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -42,6 +43,15 @@ def load(params_path, codes_path):
     if codes.status not in (None, "done"):
         raise ValueError(f"{codes_path}: training ended in {codes.status}")
     return params, codes
+
+
+def worst(params, codes):
+    """The worst pin, its Vref code and its window; every pin takes the lane's code where the codes
+    file holds no pin codes."""
+    vref_codes = codes.pin_vref_codes or (codes.vref_code,) * linkmodel.PINS
+    found = stateye.pin_windows(params, codes.dly_code, vref_codes)
+    pin = stateye.worst_pin(found)
+    return pin, int(vref_codes[pin]), found[pin]
 
 
 def plot(tubs, params, codes, output, run):
@@ -87,14 +97,16 @@ def main(argv):
         raise SystemExit(__doc__)
     params_path, codes_path, output, run = argv
     params, codes = load(params_path, codes_path)
-    found = stateye.window(params, codes.dly_code, codes.vref_code)
+    pin, vref_code, found = worst(params, codes)
     stateye.check_window(found)
     tubs = bathtubs(found, np.arange(-PLOT_VOLTS, PLOT_VOLTS + stateye.VOLT_STEP / 2, stateye.VOLT_STEP))
     Path(output).parent.mkdir(parents=True, exist_ok=True)
-    plot(tubs, params, codes, output, run)
+    plot(tubs, params, dataclasses.replace(codes, vref_code=vref_code, pin_vref_codes=()), output,
+         f"{run}, pin {pin} (the worst)")
     print(f"params = {params_path}")
+    print(f"pin = {pin}")
     print(f"dly_code = {codes.dly_code}")
-    print(f"vref_code = {codes.vref_code}")
+    print(f"vref_code = {vref_code}")
     print(f"rj_ps_rms = {params.rj_s_rms * 1e12:.4g}")
     print(f"noise_mv_rms = {params.noise_v_rms * 1e3:.4g}")
     print(f"ber_at_codes = {found.ber_at_codes:.3g}")

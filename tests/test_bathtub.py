@@ -105,3 +105,21 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
         bathtub.main([str(params_path), str(good_codes), output, "run"])
     with pytest.raises(SystemExit):
         bathtub.main([str(params_path)])
+
+
+@pytest.mark.parametrize("pin", [3, 6])
+def test_the_plot_takes_the_pin_with_the_narrowest_window(pin):
+    offsets = np.zeros(linkmodel.PINS)
+    offsets[pin] = 0.2
+    case = params(rj=10e-12)
+    case.pin_offset_v = offsets
+    found_pin, vref_code, found = bathtub.worst(case, lane.Codes(dly_code=0, vref_code=32, source="test"))
+    assert (found_pin, vref_code) == (pin, 32)
+    plain = stateye.window(params(rj=10e-12), 0, 32)
+    assert found.width_ui < plain.width_ui - 0.02
+
+
+def test_the_plot_takes_each_pin_at_its_own_vref_code():
+    codes = lane.Codes(dly_code=0, vref_code=32, source="test", pin_vref_codes=(32, 32, 32, 32, 22, 32, 32, 32, 32))
+    found_pin, vref_code, _ = bathtub.worst(params(rj=10e-12), codes)
+    assert (found_pin, vref_code) == (4, 22)

@@ -23,34 +23,34 @@ standard.
 
 ## Results
 
-The figures below come from the CI run on a clean clone of ee7b385 with ../shared beside it
-(`.ci/run`, started 2026-12-22 at 22:26 UTC), which ended in SIGNOFF PASS on both
+The figures below come from the CI run on a clean clone of 0401262 with ../shared beside it
+(`.ci/run`, started 2026-12-23 at 01:03 UTC), which ended in SIGNOFF PASS on both
 configurations: signoff/spodex.toml with all 29 rows met at every corner they name and its three
 planted faults caught, and signoff/dline.toml with its row, DRC, LVS and its planted layout fault.
 Only SIGNOFF PASS is a sign-off. doc/datasheet.md and doc/budget.md were generated from that run's
 folders by `make datasheet` and `make budget`. The delay line and its converter are simulated from
 the extraction of their layout (extracted), the other leaf cells from their schematics with
-pre-layout junction areas and cparasitic wire loads (dcc's since 23 December, after that run). The lane ran on the codes that the logic
+pre-layout junction areas and cparasitic wire loads. The lane ran on the codes that the logic
 trained on the model at the same corner, and every figure names its view.
 
 | specification row | limit | tt | ss | ff | view |
 |---|---|---|---|---|---|
 | PRBS7 bit errors on transistors, bits compared | 0 errors, at least 127 bits | 0 of 147 | 0 of 135 | 0 of 147 | schematic, extracted line |
 | data eye at the sampler input, height | at least 500 mV at ss | 1206 mV | 1144 mV | 1267 mV | schematic, extracted line |
-| data eye at the sampler input, width | at least 0.6 UI at ss | 0.986 UI | 0.981 UI | 0.987 UI | schematic, extracted line |
+| data eye at the sampler input, width | at least 0.6 UI at ss | 0.986 UI | 0.981 UI | 0.989 UI | schematic, extracted line |
 | energy per DQ bit with a ninth of the strobe path | at most 3.6 pJ at tt (stretch 2.5 pJ) | 2.00 pJ | 1.74 pJ | 2.36 pJ | schematic, extracted line |
 | model eye height against the transistors | within 20 % | 0.48 % | 0.38 % | 0.58 % | model and transistors |
-| model eye width against the transistors | within 20 % | 2.13 % | 0.73 % | 0.51 % | model and transistors |
+| model eye width against the transistors | within 20 % | 2.06 % | 0.73 % | 0.61 % | model and transistors |
 | delay line span | at least 600 ps at ff | 1993 ps | 2282 ps | 1803 ps | extracted |
 | delay line smallest step | at least 0 ps | 8.7 ps | 8.2 ps | 5.2 ps | extracted |
 | delay line largest step | at most 25 ps at ss | 24.5 ps | 23.5 ps | 23.6 ps | extracted |
-| sampler clock duty at codes 0, 64 and 127 | 47 to 53 % | 50.11 to 50.15 % | 50.21 to 50.42 % | 49.76 to 49.87 % | schematic, extracted line |
-| sampler clock duty, 30 mismatch samples, a cold start at code 127 and code 0 from its loop state | 47 to 53 % | 48.51 to 50.86 % |  |  | schematic, extracted line |
-| trained window at an estimated 1e-12 | at least 0.35 UI by 150 mV | 0.972 UI, 599 mV | 0.954 UI, 558 mV | 0.974 UI, 642 mV | model, height up to the DAC's range |
-| the model's noise-free eye of the same bits | | 0.997 UI, 1200 mV | 0.990 UI, 1140 mV | 0.992 UI, 1260 mV | model |
-| jitter at the trained code and noise that the window assumes | above zero | 0.81 ps, 0.82 mV | 1.10 ps, 1.01 mV | 0.65 ps, 0.64 mV | from .noise, schematic, extracted line |
+| sampler clock duty at codes 0, 64 and 127 | 47 to 53 % | 50.18 to 50.21 % | 50.22 to 50.44 % | 49.86 to 49.95 % | schematic, extracted line |
+| sampler clock duty, 30 mismatch samples, a cold start at code 127 and code 0 from its loop state | 47 to 53 % | 48.60 to 50.82 % |  |  | schematic, extracted line |
+| trained window at an estimated 1e-12, at the byte's worst pin | at least 0.35 UI by 150 mV | 0.962 UI, 599 mV | 0.937 UI, 558 mV | 0.970 UI, 642 mV | model, height up to the DAC's range |
+| the model's noise-free eye of the same bits | | 0.997 UI, 1200 mV | 0.990 UI, 1140 mV | 0.994 UI, 1260 mV | model |
+| jitter (strobe path at the trained code and both transmitters) and noise (input pairs and latch) that the window assumes | above zero | 0.99 ps, 1.59 mV | 1.38 ps, 2.04 mV | 0.80 ps, 1.22 mV | from .noise and the latch's estimate, schematic, extracted line |
 | training time from reset | at most 100 us | 33.4 us | 33.4 us | 33.4 us | model |
-| even and odd sampler offset difference from the scan | stretch, no limit | 33.3 mV | 34.9 mV | 30.6 mV | model, offsets from the sampler's mismatch run |
+| even and odd sampler offset difference from the scan, pin 0 | stretch, no limit | 42.8 mV | 32.7 mV | 43.3 mV | model, offsets from the sampler's mismatch run |
 | logic bench: failures, cases, time-outs in no-window cases | 0, at least 2, at least 1 | 0, 14, 5 | | | logic on the model |
 | outputs unknown after reset, in Icarus | 0 | 0 | | | logic |
 | driver switching energy saved by DBI-AC on PRBS data | stretch, at least 12 % | 16.5 % | | | logic |
@@ -62,16 +62,20 @@ at ff, and every lane run reported codes_provisional = 0. The lane compared bits
 and 10.9 ns on, where dcc's trim had settled. The model's own PRBS eye at the same codes, patterns
 and compared window gave the model rows. The window comes from the model's statistical eye of
 exactly the bits of the model's noise-free eye beside it (254 instants, two whole PRBS7 periods on
-both samplers), with Gaussian jitter of the strobe path's .noise taken at the trained code and
-Gaussian noise of the sampler's .noise. Its height stops at the Vref DAC's range (0.30 to 0.90 V
-at tt), which is all the logic's scan can see, and the model bench fails where the window comes
-out wider or taller than its eye. The window is a device-noise figure at one sampler pair (the
-offsets of mismatch pair 0 on pin 0), not a link estimate. It leaves out the transmitter's random
-jitter, the noise of the sampler's latch and reset devices, the supply's noise, crosstalk beyond
-the two neighbours and the bench clocks' own jitter, and it is not yet taken at the byte's worst
-pin (on the pending list as window_worst_pin and sampler_latch_noise). Since that run the model
-bench adds both transmitters' random jitter from their own .noise (doc/model.md, Where the
-parameters come from). Training took the same 33.4 us at every corner, because each
+both samplers). Its jitter is Gaussian: the strobe path's .noise at the trained code and the DQ and
+strobe transmitters' own .noise, in quadrature (0.80, 0.39 and 0.28 ps at tt before the trained
+code's taps). Its noise is Gaussian too: the input pairs' .noise and an estimate of the latch and
+reset devices' noise referred to the input (0.82 and 1.36 mV at tt, doc/model.md, Sampler noise).
+The nine pins take their samplers' offsets from a fixed-seed run of 32 mismatch draws at the DAC
+codes nearest 0.3, 0.6 and 0.9 V (pin p the draws 2p and 2p + 1), the logic trains on them, and
+the window is taken on every pin at its own Vref code. The rows give the worst pin, pin 5 at every
+corner (+39.5 and +35.5 mV at 0.605 V at tt), and the other pins' widths were 0.963 to 0.971 UI
+at tt, 0.939 to 0.953 UI at ss and 0.970 to 0.973 UI at ff. Its height stops at the Vref DAC's
+range (0.30 to 0.90 V at tt), which is all the logic's scan can see, and the model bench fails
+where a pin's window comes out wider or taller than its eye. It is still an estimate from the
+devices' noise, not a measured link. It leaves out the supply's noise (every bench has ideal
+supplies), crosstalk beyond the two neighbours, and the bench clocks' own jitter, which stands in
+for the transmitting die's clock. Training took the same 33.4 us at every corner, because each
 tried code gets a fixed number of words. Each mismatch sample starts dcc cold at code 127 and then
 runs code 0 from the loop state that code 127 left, one transient each with the samplers as their
 pin capacitance, while the runs at each corner step codes 0, 64 and 127 under hold with the 18
@@ -79,18 +83,18 @@ sampler instances.
 
 The eye at the sampler input at tt is in doc/plots/eye_tt.png, drawn by `python3 -m spodex.plots
 eye` from the tt lane run of the CI run above, the model's bathtubs at tt in
-doc/plots/bathtub_tt.png (`make bathtub` on the same run's model folder), and the training and the
+doc/plots/bathtub_tt.png (`make bathtub` on the same run's model folder, at the worst pin), and the training and the
 eye scan on the model at tt in doc/plots/training_tt.png and eyescan_tt.png (`make train`).
 
-At tt the energy splits into 0.77 pJ for the DQ transmitter, 0.21 pJ for the DQ receiver (the
+At tt the energy splits into 0.78 pJ for the DQ transmitter, 0.30 pJ for the DQ receiver (the
 StrongARM pair and the Vref ladder's share), and the strobe transmitter's and receive path's
 ninths as in doc/budget.md.
 
 The rows that the specification holds on the extracted strobe path (delay line, duty and the slow
 corner's eye) are met on the extracted line at every corner. No row of the specification is open.
 What is still open is in signoff/pending, which CI prints, and lies outside the configurations'
-rows: the logic's cell count against the flow's budget (8,582 against 7,000), the mismatch
-samples' CPU budget, which one of the two whole runs of this design missed, the strobe bench at two
+rows: the logic's cell count against the flow's budget (8,582 against 7,000), the CPU budgets of
+the model bench and the mismatch samples, which the CI run above missed, the strobe bench at two
 crossed corners, the delay line's largest step at one crossed corner, the DR10 run at ss, and
 signoff extract's own netlist, which drops the gate-to-contact capacitance that the project's netlist
 keeps. Recorded runs outside CI are in doc/crossed.md (`make crossed`, the crossed corners),
@@ -104,16 +108,18 @@ lane-quiet`, the lane with quiet aggressors against the model).
 | sampler decision time, worst over Vref 0.30 to 0.90 V at 20 mV | 242 ps | 331 ps | 203 ps | at most 350 ps |
 | sampler, 1 mV past its threshold to a valid level, after either decision | 341 ps | 481 ps | 257 ps | at most 500 ps |
 | sampler hysteresis, input-referred | 0.06 mV | 0.63 mV | 0 mV | |
-| sampler hysteresis after a rail history, largest over Vref 0.3, 0.6 and 0.9 V | -1.94 mV | -16.81 mV | 2.25 mV | |
-| sampler offset sigma, 16 samplers of a fixed-seed mismatch run | 22.2 mV | 23.1 mV | 18.4 mV | |
+| sampler hysteresis after a rail history, Vref 0.3 / 0.6 / 0.9 V | 0.50 / -1.25 / -1.94 mV | -0.44 / -2.94 / -16.81 mV | 0.63 / -0.63 / 2.25 mV | |
+| sampler offset sigma, 32 draws of a fixed-seed mismatch run, Vref near 0.3 / 0.6 / 0.9 V | 18.1 / 25.7 / 52.1 mV | 18.6 / 28.4 / 46.9 mV | 15.7 / 19.3 / 52.9 mV | |
+| sampler input noise, input pairs and latch estimate, and their total | 0.82, 1.36, 1.59 mV | 1.01, 1.77, 2.04 mV | 0.64, 1.04, 1.22 mV | |
 | sampler aperture after the clock edge | 30 ps | 29 ps | 21 ps | |
 | Vref within half an LSB after the jump to code 0, and after one LSB | 59 and 5.5 ns | 82.5 and 7 ns | 46 and 5 ns | 256 and 64 ns of settling words |
 | Vref time constant for the model, and ripple at the sampling edges | 14.4 ns, 2.1 mV | 20.0 ns, 1.6 mV | 11.3 ns, 2.6 mV | |
 | strobe path delay at code 0, pad crossing to clk_e | 805 ps | 986 ps | 690 ps | |
-| dcc settling from a cold start | 6.8 ns | 10.0 ns | 6.7 ns | at most 30 ns |
+| random jitter: strobe path at code 0, DQ transmitter, strobe transmitter | 0.80, 0.39, 0.28 ps | 0.97, 0.64, 0.46 ps | 0.32, 0.24, 0.17 ps | |
+| dcc settling from a cold start | 6.8 ns | 10.0 ns | 7.7 ns | at most 30 ns |
 
-Every figure above comes from the CI run of ee7b385 (22 December from 22:26 UTC), with the
-resized sampler and its wire loads. The sampler rows are the same as in its runs alone (21:51 to
+Every figure above comes from the CI run of 0401262 (23 December from 01:03 UTC), with the
+resized sampler and every leaf's wire loads. The sampler rows are the same as in its runs alone (21:51 to
 21:53 UTC, see Samplers and Vref).
 
 ## The drawn delay line
@@ -184,18 +190,17 @@ source nodes, 1.5 fF on the tails and 1 fF on the output stage's nodes), and the
 length and layer that each assumes.
 
 The sampler bench runs inside the model and lane benches at every corner and in `make crossed`.
-Run alone on the schematic (`signoff sim benches/crossed.toml sampler --corner slow_cold --samples
-0`, and the same bench at tt, ss and ff from a copy of that configuration with the locked corners),
-it gave these figures on 22 December between 21:51 and 21:53 UTC. The model bench of the CI run
-of ee7b385 gave the same figures at tt, ss and ff, and the rail column comes from that run; the
-rail deck was not run on the resized sampler at slow-cold.
+The tt, ss and ff rows below come from the model bench of the CI run of 0401262 (23 December from
+01:03 UTC), and the slow-cold row from the bench run alone on the schematic (`python3 -m
+spodex.crossed run --bench sampler`, 22 December 23:32 UTC), which still drew 16 samplers at the
+pin's Vref code.
 
-| corner | decision time, worst over Vref 0.30 to 0.90 V | 1 mV past the threshold to 80 % / 20 % of vdd | hysteresis | hysteresis after a rail, Vref 0.3 / 0.6 / 0.9 V | offset sigma, 16 samplers | clock pin capacitance | energy of a decision | input noise |
+| corner | decision time, worst over Vref 0.30 to 0.90 V | 1 mV past the threshold to 80 % / 20 % of vdd | hysteresis | hysteresis after a rail, Vref 0.3 / 0.6 / 0.9 V | offset sigma, 32 draws, Vref near 0.3 / 0.6 / 0.9 V | clock pin capacitance | energy of a decision | input noise, pairs and latch |
 |---|---|---|---|---|---|---|---|---|
-| tt | 242 ps | 341 ps | 0.06 mV | 0.50 / -1.25 / -1.94 mV | 22.2 mV | 17.7 fF | 215 fJ | 0.82 mV rms |
-| ss | 331 ps | 481 ps | 0.63 mV | -0.44 / -2.94 / -16.81 mV | 23.1 mV | 16.9 fF | 162 fJ | 1.01 mV rms |
-| ff | 203 ps | 257 ps | 0 mV | 0.63 / -0.63 / 2.25 mV | 18.4 mV | 18.6 fF | 314 fJ | 0.64 mV rms |
-| slow-cold (ss, 1.14 V, -40 C) | 320 ps | 430 ps | 0.5 mV | not run | 54.4 mV | 16.9 fF | 145 fJ | 1.05 mV rms |
+| tt | 242 ps | 341 ps | 0.06 mV | 0.50 / -1.25 / -1.94 mV | 18.1 / 25.7 / 52.1 mV | 17.7 fF | 215 fJ | 1.59 mV rms |
+| ss | 331 ps | 481 ps | 0.63 mV | -0.44 / -2.94 / -16.81 mV | 18.6 / 28.4 / 46.9 mV | 16.9 fF | 162 fJ | 2.04 mV rms |
+| ff | 203 ps | 257 ps | 0 mV | 0.63 / -0.63 / 2.25 mV | 15.7 / 19.3 / 52.9 mV | 18.6 fF | 314 fJ | 1.22 mV rms |
+| slow-cold (ss, 1.14 V, -40 C) | 320 ps | 430 ps | 0.5 mV | -0.06 / -12.75 / -8.38 mV | 54.4 mV at 0.57 V, 16 samplers | 16.9 fF | 145 fJ | 1.05 mV rms, pairs alone |
 
 The wire loads took the earlier sizes past both limits (373 and 556 ps at ss, 21:11 UTC), and
 the resize that brought them back costs about 2 fF of clock load and 35 to 50 % more energy a
@@ -219,7 +224,7 @@ corner because a faster edge holds the rail longer, which gives the larger hyste
 line lowers the next threshold and a 0 raises it, so a marginal bit tends to repeat the one before
 it. The sign is not the same everywhere (ff at 0.9 V is positive). The bench prints each Vref's
 figure as sampler_hysteresis_rail_mv and the largest magnitude as sampler_hysteresis_rail_max_mv,
-and hands the model the signed figure of largest magnitude (-10.06 mV at ss).
+and hands the model all three signed figures, which it interpolates in Vref as it does the offsets.
 
 The timing matters. With the rail held until the clock fell, 500 ps before the edge, the same deck
 gave at most 0.38 mV at any corner (runs of 22 December from 21:08 UTC). A trial at ss outside the
@@ -229,24 +234,24 @@ before the trial apart. At Vref 0.9 V the threshold moved 5.7 to 8.9 mV with tha
 way with the bit before it on the line. In the byte that bit was decided by the other sampler of
 the pin.
 
-The other rail figures in this section come from the sampler bench run alone under `signoff sim --samples 0`
-on the schematic before the sampler's resize for its wire loads (22 December, tt and ss from 21:49 UTC, ff and slow-cold from 21:52 UTC,
-slow-cold as `signoff sim benches/crossed.toml sampler --corner slow_cold`), not yet from a CI
-run. Its deck cost 12.6 to 14.0 CPU seconds a corner (sampler_rail_cpu_s), and after a rail the
-input 1 mV past its threshold was valid within 215 to 478 ps.
+In the CI run of 0401262 the rail deck cost 11.5 to 12.7 CPU seconds a corner
+(sampler_rail_cpu_s), and after a rail the input 1 mV past its threshold was valid within 257 ps
+(ff) to 479 ps (ss), and within 435 ps at slow-cold in its run alone.
 
-The model bench with the line-keyed threshold (`signoff sim signoff/spodex.toml model --corner C
---samples 0`, 22 December, schematic) took -1.00 mV at tt and gave the CI run's window, 0.963 UI
-by 599 mV (clipped by the DAC's range), in 535 CPU seconds (from 21:56 UTC). At ss it took
--10.06 mV and gave 0.951 UI by 558 mV against the CI run's 0.953 UI, in 427 CPU seconds (from
-22:09 UTC).
+The offsets come from one deck of 32 samplers drawn from the kit's mismatch sections of the
+corner with a fixed seed, so every corner sees the same devices, each bisected to 1 mV at the
+three codes. Pin p takes draw 2p as its even sampler and 2p + 1 as its odd one, so the eye scan
+reads back a real even-odd difference (42.8 mV on pin 0 at tt). The spread is wide for a
+StrongARM, because the clocked sinks pull the latch's source nodes down before the pairs have built
+much difference (doc/failures.md, rx_sampler), and it doubles near 0.9 V, where the PMOS pair is
+off and the NMOS pair alone decides. The trained Vref sits near mid-swing of a 1.1 V eye, so the
+byte keeps its margins, but a smaller eye would need larger input pairs.
 
-The offset sigma comes from a fixed-seed mismatch run of 8 even and odd pairs on the kit's
-mismatch sections of the corner, and pair 0 sets the model's even and odd offsets, so the eye
-scan reads back a real even-odd difference (pair 0 differs by 34 mV at tt in the run above). The
-spread is wide for a StrongARM, because the clocked sinks pull the latch's source nodes down
-before the pairs have built much difference (doc/failures.md, rx_sampler). The trained Vref sits near mid-swing of a 1.1 V eye,
-so the byte keeps its margins, but a smaller eye would need larger input pairs.
+The latch and reset devices' noise is an estimate, not a simulation of the clocked latch's noise:
+kT/C on pa, pb, oa and ob at the release of reset with an allowance of twice as much for the
+latch's regeneration, referred to the input by the threshold shift that a known charge on each
+pair gives in the bench's own search (doc/model.md, Sampler noise). It is the larger part at every
+corner.
 
 rx_vref settles within half an LSB in 7 ns after a one-LSB step at ss and in 82.5 ns after the
 jump from mid code to code 0, with both samplers of its pin clocked on PRBS7 as kickback (CI run
@@ -262,9 +267,9 @@ decoupling holds the resized StrongARMs' kickback to 1.6 to 2.6 mV p-p at the sa
 31), in three runs from different PRBS7 starts, with no error and an eye of 1145 mV by 0.979 UI
 (schematic leaves with the StrongARM samplers and the extracted line, run finished 22 December at
 07:40 UTC, 50.7 CPU minutes). The model's
-bathtubs at tt are in doc/plots/bathtub_tt.png, 0.963 UI by 599 mV (clipped by the DAC's range)
-at an estimated 1e-12 with 0.88 ps rms of jitter and 0.83 mV rms of sampler noise
-(doc/lane_long.md).
+bathtubs at tt are in doc/plots/bathtub_tt.png, drawn at the worst pin (pin 5) of the CI run of
+0401262: 0.962 UI by 599 mV (clipped by the DAC's range) at an estimated 1e-12 with 0.99 ps rms of
+jitter and 1.59 mV rms of sampler noise (doc/lane_long.md).
 
 Four slips are planted in copies of the project as [[fault]] entries, each a patch under
 tests/faults/ whose first lines say it is a deliberate test bug.
@@ -273,16 +278,16 @@ tests/faults/ whose first lines say it is a deliberate test bug.
 |---|---|---|
 | watchdog_cleared_on_retry | the training watchdog is cleared at every retry, so a byte with no window never times out | the logic bench's no_window_timeout row |
 | odd_pulldown_narrow | clk_drv's odd pull-down drawn 1.6 um wide instead of 16 um | the strobe bench's duty row at tt, ss and ff (55.5 to 61.0 %) |
-| dcc_filters_swapped | dcc's averaging filters take clk_e and clk_o the wrong way round | its own run at tt: the strobe path's duty goes into the model's window, which falls from 0.947 to 0.576 UI |
+| dcc_filters_swapped | dcc's averaging filters take clk_e and clk_o the wrong way round | its own run at tt: the strobe path's duty goes into the model's window, which falls from 0.968 to 0.541 UI |
 | select_pullup_via_dropped | the Via1 on each select pull-up of dline_dec left out | LVS of dline_d2s in signoff/dline.toml |
 
 The model fault's run fails once the window loses more than 0.06 UI, the loss that a duty at
 either limit of the duty row causes. The figures in the table come from runs of each fault on its
 own (`signoff run --only faults` on copies of the configurations, and `signoff sim` at each corner
-for the strobe fault). In the CI run above every fault was caught, in 172 s of wall time for the
-three of signoff/spodex.toml and 4 s for the layout one.
+for the strobe fault). In the CI run above every fault was caught, in 188 s of wall time for the
+three of signoff/spodex.toml and 6 s for the layout one.
 
-The release view was run on both configurations on 22 December, on the decks of the CI run above.
+The release view was run on both configurations on 22 December, on the decks of 6abf551.
 `signoff run signoff/dline.toml --release` (16:35 UTC) passed DRC, LVS, extraction, block_span and
 its layout fault in 41 s. `signoff run signoff/spodex.toml --release` (from 18:15 UTC, 16.1 minutes
 of wall time and 101.4 CPU minutes) met all 29 rows at every corner they name and caught its three
@@ -294,32 +299,33 @@ configurations do not hold.
 
 | bench | what it runs | CPU a run, budget |
 |---|---|---|
-| lane | its own block benches with a 32-tap table and the Vref settling deck, training, the transistor lane (85 ns) and the model's eye | 11.1, 10.2 and 11.5 min at tt, ss and ff, budget 20 |
-| model | its own TX, steps, sampler with its two hysteresis decks and 16-sampler mismatch run, Vref settling, the full 128-code sweep, strobe path at code 0, jitter at code 0 and at the trained code, training in Verilator, window, scan | 8.3, 7.8 and 8.7 min, budget 10 |
-| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 1.0, 0.9 and 1.3 min, budget 2 |
-| strobe, 30 mismatch samples at tt | a cold start at code 127 and code 0 from its loop state, each sample | 19.3 min in all (34 to 44 s a sample), budget 20 |
+| lane | its own block benches with a 32-tap table and the Vref settling deck, training, the transistor lane (85 ns) and the model's eye | 13.3, 12.3 and 14.3 min at tt, ss and ff, budget 20 |
+| model | its own TX, steps, sampler with its two hysteresis decks, latch noise deck and 32-draw mismatch run at three codes, Vref settling, the full 128-code sweep, strobe path at code 0, jitter at code 0 and at the trained code, both transmitters' jitter, training in Verilator, nine windows, scan | 10.2, 10.2 and 10.7 min, budget 10 |
+| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 1.2, 1.1 and 1.3 min, budget 2 |
+| strobe, 30 mismatch samples at tt | a cold start at code 127 and code 0 from its loop state, each sample | 21.7 min in all (37 to 58 s a sample), budget 20 |
 | logic | 14 cases on the model and the reset test, no corners | 0.6 min, budget 3 |
-| flow | the stock OpenROAD flow on the logic (8,582 cells), four routing threads, and the reports at slow and fast | 8.7 min, budget 45 |
+| flow | the stock OpenROAD flow on the logic (8,582 cells), four routing threads, and the reports at slow and fast | 9.4 min, budget 45 |
 
-These are the figures of the CI run on a clean clone of ee7b385, started on 2026-12-22 at
-22:26 UTC (`CI=true bash .ci/run` with no HOME and ../shared beside the clone), with eight runs at
-a time on 8 cores and nothing else on the machine. Both configurations ended in SIGNOFF PASS
-there. No bench reads another's runs: the lane and model benches each simulate the block decks
-that their rows stand on. The rows of signoff/spodex.toml took 13.0 minutes of wall time and its
-planted faults 2.9 more, and the unit tests 3.0 minutes. The whole `.ci/run` took 19.5 minutes,
-inside the 30 that the project allows. Its CPU time was not measured as a whole in that run. The
-benches' own cpu_s add up to 89.5 CPU minutes, against 85.7 in the last run that was timed whole
-(6abf551, 96.7 CPU minutes with the builds, tests and faults), and on 8 cores in 19.5 minutes it
-cannot have passed 156, so it stays inside the 200.
-Every bench was inside its budget.
+These are the figures of the CI run on a clean clone of 0401262, started on 2026-12-23 at
+01:03 UTC (`CI=true bash .ci/run` with no HOME and ../shared beside the clone, timed whole by
+/usr/bin/time), with eight runs at a time on 8 cores and nothing else on the machine. Both
+configurations ended in SIGNOFF PASS there. No bench reads another's runs: the lane and model
+benches each simulate the block decks that their rows stand on. The rows of signoff/spodex.toml
+took 15.2 minutes of wall time and its planted faults 3.1 more, and the unit tests 3.6 minutes.
+The whole `.ci/run` took 22.8 minutes and 120.4 CPU minutes, inside the 30 and 200 that the
+project allows. The benches' own cpu_s add up to 106.3 CPU minutes.
 
-On the earlier decks the release run of signoff/spodex.toml (22 December, 18:15 UTC) took lane
-11.6, 11.0 and 12.3 minutes, model 8.8, 8.3 and 9.1, strobe 1.5, 1.2 and 1.3, logic 0.6 and flow
-8.6, all inside their budgets, but the 30 samples took 20.4 minutes against their 20. The figure follows the machine's load by up to a tenth between runs, and the samples have
-no margin, so samples_cpu stays on the pending list. Each sample is two short transients whose
-length is set by dcc's own settling: the loop rings for about 20 ns after a cold start, and under
-mismatch trim settles up to 0.22 V apart at codes 0 and 127, so the second run must resettle too
-(doc/strobe.md, Solver options and quiet starts).
+Two budgets were missed. The model bench took 10.2, 10.2 and 10.7 minutes against its 10, because
+the window's new inputs cost 60 to 70 CPU seconds a corner (the 32-draw mismatch deck 52 to 63 s
+against 16 s for the 16 samplers before, both transmitters' jitter decks 14 to 15 s, the latch
+noise deck 7 s), and the 30 samples took
+21.7 minutes against their 20. In the same run every bench ran about a tenth slower than in the
+CI run of ee7b385 on the day before (the sweep 270 to 300 s a corner against 261, the TX deck 32
+to 35 s against 30, the samples with unchanged decks 21.7 against 19.3 minutes), so both budgets
+follow the machine's load, and both stand on the pending list (model_cpu, samples_cpu). Each
+sample is two short transients whose length is set by dcc's own settling: the loop rings for
+about 20 ns after a cold start, and under mismatch trim settles up to 0.22 V apart at codes 0 and
+127, so the second run must resettle too (doc/strobe.md, Solver options and quiet starts).
 
 What was done about it, each step measured on its own:
 
@@ -343,9 +349,7 @@ Every leaf is an xschem schematic on the kit's 1.2 V devices (sg13_lv_nmos, sg13
 and cap_cmim, drawn as a circuit with the reasons for its sizes beside the devices. Outside the
 drawn block the leaves are simulated with junction areas from the kit's pre-layout rule and wire
 loads estimated with cparasitic. The leaves of dline_d2s carry no wire loads, because the benches
-simulate its extraction. dcc has none yet: with them its loop either rang past the strobe bench's
-settling test or was too slow at ss, so it waits for a redesign (Design failures, cml_d2s, dcc and
-clk_drv). The levels above are hand-written SPICE.
+simulate its extraction. The levels above are hand-written SPICE.
 
 | block | kind | function |
 |---|---|---|
@@ -365,7 +369,7 @@ clk_drv). The levels above are hand-written SPICE.
 | dline_dec | leaf | 2:4 one-hot decoder, supply-gated in a chain so only muxes on the selected path switch |
 | cml_d2s | leaf | differential to single-ended converter, gain 7.9, with a trim input |
 | dline_d2s | SPICE, drawn | 32 taps and a dummy, 11 muxes in three levels, cml_fine and cml_d2s; code[6:2] picks the tap, code[1:0] the fine units. Drawn in Magic and simulated from its extraction |
-| dcc | leaf | rppd and cap_cmim averages of clk_e and clk_o into a degenerated pair that charges the trim, settling in 6 to 11 ns; hold high keeps the trim |
+| dcc | leaf | rppd and cap_cmim averages of clk_e and clk_o into a degenerated pair that charges the trim through a 2 kohm zero in series with its 55 fF integrator, settling in 7 to 10 ns; hold high keeps the trim |
 | clk_drv | leaf | complementary CMOS drivers for nine even and nine odd samplers and the spine |
 | dqs_path | SPICE | dqs_rx, dline_d2s, clk_drv, dcc and cml_bias, with dcc's hold brought out |
 | tx_dq, tx_dqs, rx_dq | SPICE | one DQ pin's transmitter, the strobe transmitter, one DQ pin's Vref DAC and samplers |

@@ -731,6 +731,16 @@ read at 21 ns outside the bench (22 December 21:00 UTC, eight at a time), took 1
 30 ps than at 20 ps, but 12 of them moved by more than 0.03 % and sample 2 by 0.11 %, because the
 loop still rings at 21 ns and carries the integration's differences. Dropped.
 
+**The window at the worst pin took the model bench past its budget.** In the CI run on a clean
+clone of 0401262 (23 December, from 01:03 UTC) the model bench took 10.2, 10.2 and 10.7 CPU
+minutes at tt, ss and ff against its 10. The 32 mismatch draws at three Vref codes cost 52 to 63 s
+a corner against 16 s for the 16 samplers at one code, the two transmitters' jitter decks 14 to 15
+s and the latch noise deck 7 s, and every other bench of that run ran about a tenth slower than on
+the day before. The mismatch deck is already one deck with a 600 ps high phase and nine bisection
+steps, and a 40 ps time step moved thresholds by 0.8 mV, so the next saving has to come from the
+delay line's sweep or from a search that needs fewer trials. The budget stands on the pending list
+as model_cpu.
+
 ## Planted faults
 
 **`make layout` could not rebuild a layout fault's copy.** `signoff extract` compares the layout

@@ -51,20 +51,20 @@ The bathtubs come from the model's statistical eye at the trained codes, as desc
 and its files (Statistical eye), over the same 254 bits (two PRBS7 periods from 17 ns) as the
 model's PRBS eye. The left one moves the sampling instant of both samplers with Vref at its
 trained code, and the right one moves the threshold with the delay at its trained code. We drew
-them from window_params.txt and the codes that the model bench wrote in a `signoff sim` of the
-model bench at tt in the CI run on a clean clone of 118b6fc (22 December, from 05:26 UTC), with
-`make bathtub MODEL_RUN=build/signoff/spodex/spec/model/tt`. The
-blocks were schematics with the extracted delay line, and all figures here are model figures.
+them from window_params.txt and the codes that the model bench wrote in the model bench at tt of
+the CI run on a clean clone of 0401262 (23 December, from 01:03 UTC), with `make bathtub
+MODEL_RUN=build/signoff/spodex/spec/model/tt`, at the byte's worst pin (pin 5, whose offsets from
+the sampler's mismatch run are +39.5 mV even and +35.5 mV odd at 0.605 V). The blocks were
+schematics with the extracted delay line, and all figures here are model figures.
 
 | figure | value |
 |---|---|
-| trained codes | dly_code 27, vref_code 31 |
-| width at an estimated 1e-12 | 0.963 UI |
+| trained codes | dly_code 26, vref_code 31 on every pin |
+| width at an estimated 1e-12 | 0.962 UI |
 | height at an estimated 1e-12 | 599 mV, clipped by the Vref DAC's range (0.300 to 0.900 V) |
 | noise-free PRBS eye of the same bits | 0.997 UI by 1200 mV |
-| estimated BER at the trained codes | below 1e-300 (0 in double precision) |
-| Gaussian jitter at the sampling clock | 0.88 ps rms, the strobe path at dly_code 27 |
-| Gaussian sampler noise | 0.83 mV rms, input-referred, the StrongARM |
+| Gaussian jitter at the sampling clock | 0.99 ps rms: the strobe path at dly_code 26 and both transmitters |
+| Gaussian sampler noise | 1.59 mV rms, input-referred: the input pairs and the latch's estimate |
 
 The width and height are those that the model bench printed as window_ui and window_mv in the same
 run. The eye is open from rail to rail, so the scan of Vref codes reaches the DAC's first and last
