@@ -315,14 +315,18 @@ took 15.2 minutes of wall time and its planted faults 3.1 more, and the unit tes
 The whole `.ci/run` took 22.8 minutes and 120.4 CPU minutes, inside the 30 and 200 that the
 project allows. The benches' own cpu_s add up to 106.3 CPU minutes.
 
-Two budgets were missed. The model bench took 10.2, 10.2 and 10.7 minutes against its 10, because
+Two budgets were missed in that run. The model bench took 10.2, 10.2 and 10.7 minutes against its 10, because
 the window's new inputs cost 60 to 70 CPU seconds a corner (the 32-draw mismatch deck 52 to 63 s
 against 16 s for the 16 samplers before, both transmitters' jitter decks 14 to 15 s, the latch
 noise deck 7 s), and the 30 samples took
 21.7 minutes against their 20. In the same run every bench ran about a tenth slower than in the
 CI run of ee7b385 on the day before (the sweep 270 to 300 s a corner against 261, the TX deck 32
 to 35 s against 30, the samples with unchanged decks 21.7 against 19.3 minutes), so both budgets
-follow the machine's load, and both stand on the pending list (model_cpu, samples_cpu). Each
+follow the machine's load. A second whole CI run on a clean clone of d25fa7a, whose decks and
+benches are those of 0401262 (2026-12-23 from 02:20 UTC), gave every row the same figure and took
+20.6 minutes and 107.6 CPU minutes. There the model bench took 9.3, 9.0 and 9.6 minutes, the
+samples 19.6 and the lane 12.1, 11.3 and 12.6. Both budgets are met in one run and missed in the
+other, so both stand on the pending list (model_cpu, samples_cpu). Each
 sample is two short transients whose length is set by dcc's own settling: the loop rings for
 about 20 ns after a cold start, and under mismatch trim settles up to 0.22 V apart at codes 0 and
 127, so the second run must resettle too (doc/strobe.md, Solver options and quiet starts).

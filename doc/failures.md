@@ -738,8 +738,9 @@ a corner against 16 s for the 16 samplers at one code, the two transmitters' jit
 s and the latch noise deck 7 s, and every other bench of that run ran about a tenth slower than on
 the day before. The mismatch deck is already one deck with a 600 ps high phase and nine bisection
 steps, and a 40 ps time step moved thresholds by 0.8 mV, so the next saving has to come from the
-delay line's sweep or from a search that needs fewer trials. The budget stands on the pending list
-as model_cpu.
+delay line's sweep or from a search that needs fewer trials. The CI run of d25fa7a with the same
+decks (02:20 UTC) took 9.3, 9.0 and 9.6 minutes, so the budget is met without margin and stands on
+the pending list as model_cpu.
 
 ## Planted faults
 
