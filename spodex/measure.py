@@ -416,3 +416,13 @@ def edge_rate(t, v, low, high, edge):
     if not chosen:
         raise ValueError(f"no complete {edge} transition between {low} and {high} V")
     return float(np.mean(chosen))
+
+
+def rss(values):
+    """Root-sum-square of independent rms parts."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError("rms parts must be a non-empty 1-D array")
+    if not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise ValueError("every rms part must be a finite non-negative number")
+    return float(np.sqrt(np.sum(values ** 2)))

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, ngspice
+from .measure import rss
 from .timing import PINS
 
 REFS = (0.30, 0.40, 0.50, 0.60, 0.70, 0.80, 0.90)
@@ -801,16 +802,6 @@ def pair_noise(sensitivity, cap_a, cap_b, temp_c, excess=LATCH_EXCESS):
     differential = np.sqrt((1 + excess) * (kt_over_c(temp_c, cap_a) ** 2 + kt_over_c(temp_c, cap_b) ** 2))
     gain = sensitivity / (1 / cap_a + 1 / cap_b)
     return float(gain * differential)
-
-
-def rss(values):
-    """Root-sum-square of independent rms parts."""
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size == 0:
-        raise ValueError("rms parts must be a non-empty 1-D array")
-    if not np.all(np.isfinite(values)) or np.any(values < 0):
-        raise ValueError("every rms part must be a finite non-negative number")
-    return float(np.sqrt(np.sum(values ** 2)))
 
 
 def latch_noise(ctx, ref):

@@ -5,6 +5,7 @@ import resource
 import numpy as np
 
 from . import jitter, ngspice
+from .measure import rss
 
 START = 1e-9
 PERIOD = 1e-9
@@ -104,7 +105,7 @@ def quadrature(*values):
     values = np.asarray(values, dtype=float)
     if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise ValueError("every part must be finite and positive")
-    return float(np.sqrt(np.sum(values ** 2)))
+    return rss(values)
 
 
 def crossing_jitter(true_s, comp_s, true_slope, comp_slope):
@@ -118,15 +119,20 @@ def crossing_jitter(true_s, comp_s, true_slope, comp_slope):
     return float(np.hypot(true_slope * true_s, comp_slope * comp_s) / (true_slope + comp_slope))
 
 
-def stage_figures(folder, nodes, levels, edges, start):
+def node_slopes(edges, nodes, levels, start):
+    """Each node's rising and falling slopes (V/s) at its own level after start."""
+    return {node: jitter.edge_slopes(edges["time"], edges[f"v({node})"], level, start)
+            for node, level in zip(nodes, levels)}
+
+
+def stage_figures(folder, nodes, slopes):
     """Each stage's own noise (V rms), slower slope (V/s) and jitter (s), in stage order."""
     figures = []
-    for k, (node, level) in enumerate(zip(nodes, levels)):
+    for k, node in enumerate(nodes):
         spectrum = ngspice.read_table(folder / noise_table(k))
         noise = jitter.rms_noise(spectrum["frequency"], spectrum["onoise_spectrum"])
-        slopes = jitter.edge_slopes(edges["time"], edges[f"v({node})"], level, start)
-        slowest = min(abs(slopes["rise"]), abs(slopes["fall"]))
-        figures.append((node, noise, slowest, jitter.jitter(noise, slopes)))
+        slowest = min(abs(slopes[node]["rise"]), abs(slopes[node]["fall"]))
+        figures.append((node, noise, slowest, jitter.jitter(noise, slopes[node])))
     return figures
 
 
@@ -174,9 +180,8 @@ def simulate(ctx, name, template, levels, nodes, pad, start_nodes, **markers):
             raise ValueError(f"{pad} was held at {held[pad]:.6g} V, not at the crossing")
         edges = ngspice.read_table(folder / TRAN_TABLE)
         start = STOP - SLOPE_PERIODS * PERIOD
-        figures = stage_figures(folder, nodes, [held[node] for node in nodes], edges, start)
-        slopes = {node: jitter.edge_slopes(edges["time"], edges[f"v({node})"], held[node], start)
-                  for node in nodes}
+        slopes = node_slopes(edges, nodes, [held[node] for node in nodes], start)
+        figures = stage_figures(folder, nodes, slopes)
     except (KeyError, ValueError) as exc:
         raise ngspice.SimulationError(f"{name}: {exc}") from exc
     write_stages(folder / STAGE_TABLE, figures)

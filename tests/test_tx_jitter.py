@@ -102,7 +102,7 @@ def test_stage_figures_known_answer(tmp_path):
     # 0 to 1.2 V in 60 ps rising and 120 ps falling
     v = 1.2 * np.where(phase < 0.5e-9, np.clip(phase / 60e-12, 0, 1), 1 - np.clip((phase - 0.5e-9) / 120e-12, 0, 1))
     edges = {"time": t, "v(pad)": v}
-    figures = tx_jitter.stage_figures(tmp_path, ("pad",), [0.6], edges, 3e-9)
+    figures = tx_jitter.stage_figures(tmp_path, ("pad",), tx_jitter.node_slopes(edges, ("pad",), [0.6], 3e-9))
     node, noise, slope, rj = figures[0]
     expected = 10e-9 * np.sqrt(np.pi / 2 * 1e9)
     assert node == "pad"
@@ -116,7 +116,7 @@ def test_stage_figures_fail_on_a_missing_spectrum(tmp_path):
     t = np.arange(0, 6e-9, 1e-12)
     edges = {"time": t, "v(pad)": 0.6 + 0.6 * np.sin(2 * np.pi * t / 1e-9)}
     with pytest.raises(ngspice.SimulationError):
-        tx_jitter.stage_figures(tmp_path, ("pad",), [0.6], edges, 3e-9)
+        tx_jitter.stage_figures(tmp_path, ("pad",), tx_jitter.node_slopes(edges, ("pad",), [0.6], 3e-9))
 
 
 class FakeContext:
