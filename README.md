@@ -325,8 +325,11 @@ to 35 s against 30, the samples with unchanged decks 21.7 against 19.3 minutes),
 follow the machine's load. A second whole CI run on a clean clone of d25fa7a, whose decks and
 benches are those of 0401262 (2026-12-23 from 02:20 UTC), gave every row the same figure and took
 20.6 minutes and 107.6 CPU minutes. There the model bench took 9.3, 9.0 and 9.6 minutes, the
-samples 19.6 and the lane 12.1, 11.3 and 12.6. Both budgets are met in one run and missed in the
-other, so both stand on the pending list (model_cpu, samples_cpu). Each
+samples 19.6 and the lane 12.1, 11.3 and 12.6. A third, on 7007b04 (02:51 UTC, the same decks
+with one root-sum-square helper), gave the same figures again in 22.6 minutes and 115.4 CPU
+minutes, with the model bench at 9.9, 9.5 and 10.2 minutes and the samples at 20.1. Both budgets
+are met in some runs and missed in others, so both stand on the pending list (model_cpu,
+samples_cpu). Each
 sample is two short transients whose length is set by dcc's own settling: the loop rings for
 about 20 ns after a cold start, and under mismatch trim settles up to 0.22 V apart at codes 0 and
 127, so the second run must resettle too (doc/strobe.md, Solver options and quiet starts).
