@@ -13,7 +13,7 @@ Ven en 0 @VDD@
 @DUT@
 * end of device under test
 
-* delay codes, each held two or three strobe periods
+* delay codes, each held two and a half to four strobe periods
 @CODES@
 
 * KLU gives the same delays to 0.001 ps in 4 % less time
@@ -29,7 +29,7 @@ set wr_singlescale
 set wr_vecnames
 let vin = v(t) - v(c)
 @OUTPUT@
-wrdata @TABLE@ vin vout @SUPPLIES@
+wrdata @TABLE@ vin @OUTPUTS@ @SUPPLIES@
 .endc
 
 .end

@@ -43,13 +43,15 @@ its case is listed in signoff/pending until the test exists.
        to 0.28 of a step at ss, and unequal routes between mux levels add about 11 ps to group
        boundary steps.
      - Risks dline_step
-     - Fine range 0.81 to 0.86 of a coarse step (steps of about 18, 23 and 10 ps at tt), and routes
-       between mux levels matched within 2 fF a side. On the drawn line the routes between
-       levels are padded to one length between vss shields: 0.23 fF apart from level 1 and
-       0.10 fF from level 2, p against n within 1.08 fF (spodex/layout.py on the extraction).
-       The tap MIM and the fine unit were re-sized on the extracted netlist.
-     - The full sweep on the extracted line in the model bench at tt, ss and ff (rows dline_step,
-       dline_monotonic and dline_span).
+     - Fine units sized on the sampler clock, where the three fine steps and the tap boundary
+       come near a quarter tap, and routes between mux levels matched within 2 fF a side. On the
+       drawn line the routes between levels are padded to one length between vss shields: 0.23 fF
+       apart from level 1 and 0.10 fF from level 2, p against n within 1.08 fF
+       (spodex/layout.py on the extraction). Units sized at the line's output once reached 1.2
+       taps at clk_e, because the converter slows on their smaller swing, so every boundary went
+       backwards.
+     - The full sweep on the extracted line in the model bench at tt, ss and ff, read at clk_e
+       and clk_o rising (rows dline_step, dline_monotonic and dline_span).
    * - DR5
      - Sixteen taps could not hold one UI plus a whole eye at ff, so the search would see a
        window clipped by the end of the range.

@@ -63,12 +63,12 @@ proc draw_cml_fine {} {
     # mux, because the line tracks run just above it, so the plates are short
     # and wide, and everything above the switches moves up by what they grow
     # past 1 um.
-    set singlew 5.0
-    set pairw 6.7
+    set singlew 3.5
+    set pairw 3.4
     set unitl 2.4
     set switchw 1.6
     set rise [expr {$switchw - 1.0}]
-    set plate [expr {$pairw / 2.0 + 0.6}]
+    set plate [expr {max($singlew, $pairw) / 2.0 + 0.6}]
     set xp [expr {0.15 + $plate}]
     set xn [expr {$xp + 2 * $plate + 0.3}]
     set width [expr {$xn + $plate + 0.15}]

@@ -1,10 +1,10 @@
-"""Strobe delay line: delay against code, each code held in turn in one transient."""
+"""Strobe delay line: delay against code at the sampler clocks, each code held in turn in one transient."""
 
 import resource
 
 import numpy as np
 
-from . import measure, ngspice
+from . import measure, ngspice, strobe
 
 CODES = 128
 FINE_CODES = 4
@@ -14,17 +14,16 @@ START = 5e-9
 CODE_EDGE = 50e-12
 CODE_BITS = 7
 
-# Each code is read in the last strobe period of its hold. A change of tap-mux group, every
-# 16 codes, leaves the output dead for about 0.5 ns (31 to 32) and early by up to 19 ps
-# in the second period at slow-cold, so it and the code after it are held three periods.
-# With two, that next code's read still carries up to 0.6 ps of the group change at ss.
-# A change of the fine caps alone reads within 0.4 ps of a three-period hold after two
-# periods at ss, and a tap change within its group within 0.9 ps, so only the short
-# table, good to about 3 ps anyway, holds tap changes for two periods.
-FINE_HOLD = 2e-9
+# Each code is read in the last strobe period of its hold. At the sampler clock the first edge
+# after a fine-code change is off by up to 7 ps at ss, and the second one reads within 1 ps of a
+# code held 5 ns. The first edge came up to 1.32 ns after the change, so the last period of a
+# 2.5-period hold starts past it.
+# A change of tap-mux group leaves the sampler clock dead for two periods at ss, so it and
+# the code after it are held four.
+FINE_HOLD = 2.5e-9
 TAP_HOLD = 3e-9
-GROUP_HOLD = 3e-9
-SHORT_TAP_HOLD = 2e-9
+GROUP_HOLD = 4e-9
+SHORT_TAP_HOLD = 2.5e-9
 GROUP_CODES = 16
 TMAX = 20e-12
 
@@ -32,18 +31,23 @@ TMAX = 20e-12
 FINE_TAP = TAPS // 2
 
 # Bias, receiver and line on their own supplies. The converter's trim sits at mid-rail
-# behind the dcc's output resistance, and clk_drv loads the converter.
-LINE_DUT = """\
+# behind the dcc's output resistance, and clk_drv drives the byte's samplers.
+LINE_DUT = f"""\
 Vdd_bias vdd_bias 0 @VDD@
 Vdd_rx vdd_rx 0 @VDD@
 Vdd_line vdd_line 0 @VDD@
 Vdd_load vdd_load 0 @VDD@
-Vtrim trim_src 0 {@VDD@ / 2}
+Vtrim trim_src 0 {{@VDD@ / 2}}
 Rtrim trim_src trim 20k
 xbias en ibias vdd_bias 0 cml_bias
 xrx t c rxp rxn ibias vdd_rx 0 dqs_rx
 xdline rxp rxn code6 code5 code4 code3 code2 code1 code0 trim outp outn d2s ibias vdd_line 0 dline_d2s
-xload d2s clk_e clk_o vdd_load 0 clk_drv"""
+xdrv d2s clk_e clk_o vdd_load 0 clk_drv
+{strobe.lumped_loads()}"""
+
+# The even samplers take clk_e's rising edge, one strobe rise later, and the odd ones clk_o's,
+# one strobe fall later. Each is a CMOS node read at mid-rail.
+CLOCKS = {"clk_e": "rise", "clk_o": "fall"}
 
 LINE_SUPPLIES = {
     "dline_supply_ma": "vdd_line",
@@ -187,40 +191,71 @@ def mean_current(time, current, start, stop):
     return -float(np.trapezoid(current[keep], time[keep]) / (time[keep][-1] - time[keep][0]))
 
 
-def output_vector(output):
-    """ngspice line making vout, from a differential pair of nodes or one node."""
-    if isinstance(output, str):
-        return f"let vout = v({output}) - @VDD@ / 2"
-    positive, negative = output
-    return f"let vout = v({positive}) - v({negative})"
+def clock_vectors(clocks):
+    """ngspice lines making out_NODE, each clock node about mid-rail."""
+    _check_clocks(clocks)
+    return "\n".join(f"let out_{node} = v({node}) - @VDD@ / 2" for node in clocks)
 
 
-def saved_vectors(output, supplies):
-    """The vectors that the sweep's table is made of: strobe pads, output nodes and supply currents."""
-    nodes = [output] if isinstance(output, str) else list(output)
-    if not nodes or not all(isinstance(node, str) and node for node in nodes) or len(nodes) > 2:
-        raise ValueError(f"output must be one node or a pair of nodes, got {output!r}")
+def _check_clocks(clocks):
+    if not clocks or not all(isinstance(node, str) and node and node.isidentifier() for node in clocks):
+        raise ValueError(f"clocks must name one node or more, got {clocks!r}")
+    if not all(clocks[node] in ("rise", "fall") for node in clocks):
+        raise ValueError("each clock follows the strobe's rise or its fall")
+
+
+def saved_vectors(clocks, supplies):
+    """The vectors that the sweep's table is made of: strobe pads, clock nodes and supply currents."""
+    _check_clocks(clocks)
     if not supplies or not all(isinstance(source, str) and source for source in supplies):
         raise ValueError("the sweep needs at least one named supply source")
-    return " ".join(["v(t)", "v(c)"] + [f"v({node})" for node in nodes] + [f"i({source})" for source in supplies])
+    return " ".join(["v(t)", "v(c)"] + [f"v({node})" for node in clocks] + [f"i({source})" for source in supplies])
 
 
-def sweep(ctx, sequence, name, output=("outp", "outn"), dut=LINE_DUT, levels=(), supplies=None,
+def clock_delays(data, clocks, windows, period=PERIOD):
+    """Raw delay modulo one period for each window, at every clock rising, from the strobe edge it follows."""
+    _check_clocks(clocks)
+    strobe_edges = {"rise": rising_crossings(data["time"], data["vin"]),
+                    "fall": rising_crossings(data["time"], -np.asarray(data["vin"], dtype=float))}
+    raw = {}
+    for node, edge in clocks.items():
+        clock_edges = rising_crossings(data["time"], data[f"out_{node}"])
+        raw[node] = window_delays(strobe_edges[edge], clock_edges, windows, period)
+    return raw
+
+
+def worst_steps(figures):
+    """The smallest and largest step and the shortest span over the clocks' delay_steps figures."""
+    if not figures:
+        raise ValueError("no clock's figures")
+    low = min(figures, key=lambda node: figures[node]["min_step"])
+    high = max(figures, key=lambda node: figures[node]["max_step"])
+    short = min(figures, key=lambda node: figures[node]["span"])
+    return {
+        "min_step": figures[low]["min_step"], "min_clock": low, "min_code": figures[low]["min_code"],
+        "max_step": figures[high]["max_step"], "max_clock": high, "max_code": figures[high]["max_code"],
+        "span": figures[short]["span"], "span_clock": short,
+    }
+
+
+def sweep(ctx, sequence, name, clocks=CLOCKS, dut=LINE_DUT, levels=(), supplies=None,
           tmax=TMAX, **holds):
-    """One transient through the code sequence; raw delays modulo a period, and the table."""
+    """One transient through the code sequence; raw delays modulo a period at each clock, and the table."""
     supplies = LINE_SUPPLIES if supplies is None else supplies
     ends = window_ends(sequence, **holds)
     stop = ends[-1]
     table = "sweep.txt"
-    vectors = " ".join(f"i({source})" for source in supplies.values())
+    vectors = " ".join(f"out_{node}" for node in clocks)
+    currents = " ".join(f"i({source})" for source in supplies.values())
     deck = ngspice.fill(
         ctx.template("dline_sweep"),
         includes=ctx.includes(*levels),
         dut=dut,
         codes=code_waveforms(ctx.vdd, sequence, ends),
-        output=output_vector(output),
-        supplies=vectors,
-        saves=saved_vectors(output, list(supplies.values())),
+        output=clock_vectors(clocks),
+        outputs=vectors,
+        supplies=currents,
+        saves=saved_vectors(clocks, list(supplies.values())),
         table=table,
         stop=f"{stop:.6g}",
         tmax=f"{tmax:.3g}",
@@ -232,42 +267,47 @@ def sweep(ctx, sequence, name, output=("outp", "outn"), dut=LINE_DUT, levels=(),
     ctx.report(f"{name}_cpu_s", cpu)
 
     data = ngspice.read_table(ctx.workdir / name / table)
-    time = data["time"]
-    in_edges = rising_crossings(time, data["vin"])
-    out_edges = rising_crossings(time, data["vout"])
     windows = [(end - PERIOD, end) for end in ends]
-    return window_delays(in_edges, out_edges, windows, PERIOD), data, stop
+    return clock_delays(data, clocks, windows), data, stop
 
 
-def run(ctx, output=("outp", "outn"), dut=LINE_DUT, levels=(), supplies=None, name="dline"):
-    """Sweep every code through dut and report the delay figures of node output."""
+def run(ctx, clocks=CLOCKS, dut=LINE_DUT, levels=(), supplies=None, name="dline"):
+    """Sweep every code through dut and report the delay figures at each clock; clk_e's delays in ps."""
     supplies = LINE_SUPPLIES if supplies is None else supplies
-    raw, data, stop = sweep(ctx, range(CODES), f"{name}_sweep", output, dut, levels, supplies)
-    delays = unwrap_delays(raw, PERIOD) * 1e12
-    figures = measure.delay_steps(delays, fine_per_coarse=FINE_CODES)
+    raw, data, stop = sweep(ctx, range(CODES), f"{name}_sweep", clocks, dut, levels, supplies)
+    tables = {node: unwrap_delays(raw[node], PERIOD) * 1e12 for node in clocks}
+    figures = {node: measure.delay_steps(delays, fine_per_coarse=FINE_CODES) for node, delays in tables.items()}
 
-    for value in delays:
-        ctx.report(f"{name}_delay_ps", value)
-    for value in figures["steps"]:
-        ctx.report(f"{name}_step_ps", value)
-    ctx.report(f"{name}_min_step_ps", figures["min_step"])
-    ctx.report(f"{name}_max_step_ps", figures["max_step"])
-    for value in figures["boundary_steps"].values():
-        ctx.report(f"{name}_boundary_step_ps", value)
-    for value in figures["group_boundary_steps"].values():
-        ctx.report(f"{name}_group_boundary_step_ps", value)
-    ctx.report(f"{name}_min_step_code", figures["min_code"])
-    ctx.report(f"{name}_max_step_code", figures["max_code"])
-    ctx.report(f"{name}_span_ps", figures["span"])
+    for node, delays in tables.items():
+        each = figures[node]
+        for value in delays:
+            ctx.report(f"{name}_{node}_delay_ps", value)
+        for value in each["steps"]:
+            ctx.report(f"{name}_{node}_step_ps", value)
+        for value in each["boundary_steps"].values():
+            ctx.report(f"{name}_{node}_boundary_step_ps", value)
+        for value in each["group_boundary_steps"].values():
+            ctx.report(f"{name}_{node}_group_boundary_step_ps", value)
+        ctx.report(f"{name}_{node}_min_step_ps", each["min_step"])
+        ctx.report(f"{name}_{node}_min_step_code", each["min_code"])
+        ctx.report(f"{name}_{node}_max_step_ps", each["max_step"])
+        ctx.report(f"{name}_{node}_max_step_code", each["max_code"])
+        ctx.report(f"{name}_{node}_span_ps", each["span"])
+
+    # the rows take the worse clock
+    worst = worst_steps(figures)
+    ctx.report(f"{name}_min_step_ps", worst["min_step"])
+    ctx.report(f"{name}_max_step_ps", worst["max_step"])
+    ctx.report(f"{name}_span_ps", worst["span"])
     for figure, source in supplies.items():
         ctx.report(figure, 1e3 * mean_current(data["time"], data[f"i({source})"], START, stop))
-    return delays
+    return tables["clk_e"]
 
 
 def run_short(ctx, name="dline_short"):
-    """The 32 taps at fine code 0 and the fine steps of one tap; 128 delays in ps for training."""
-    raw, _, _ = sweep(ctx, short_sequence(), name, tap_hold=SHORT_TAP_HOLD)
-    delays = short_table(raw, PERIOD) * 1e12
+    """The 32 taps at fine code 0 and the fine steps of one tap at clk_e; 128 delays in ps for training."""
+    raw, _, _ = sweep(ctx, short_sequence(), name, {"clk_e": CLOCKS["clk_e"]}, tap_hold=SHORT_TAP_HOLD)
+    delays = short_table(raw["clk_e"], PERIOD) * 1e12
     fine = delays[FINE_CODES * FINE_TAP:FINE_CODES * (FINE_TAP + 1)] - delays[FINE_CODES * FINE_TAP]
     for value in fine[1:]:
         ctx.report(f"{name}_fine_ps", value)

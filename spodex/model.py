@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import linkmodel, measure, ngspice, stateye
+from . import linkmodel, ngspice, stateye
 from .linkmodel import BlockParams
 
 PARAMS_FILE = "params.txt"
@@ -158,14 +158,8 @@ def run(ctx):
     prepared = prepare(ctx, full_sweep=True)
     params, training, cpu = prepared.params, prepared.training, prepared.cpu
 
-    # delay line rows on the path's full sweep; the sweep bench prints them under these names
-    # already, and a second print of the same value would only repeat the row
-    steps = measure.delay_steps(params.dline_s * 1e12)
-    for name, key in (("dline_span_ps", "span"), ("dline_min_step_ps", "min_step"), ("dline_max_step_ps", "max_step")):
-        if name in ctx.figures and not np.isclose(ctx.figures[name], steps[key], atol=1e-6):
-            raise ngspice.SimulationError(f"{name} of the sweep ({ctx.figures[name]:.6g}) differs from the path's")
-        if name not in ctx.figures:
-            ctx.report(name, steps[key])
+    # the delay line's rows come from the sweep at both sampler clocks
+    required(ctx.figures, "dline_span_ps", "dline_min_step_ps", "dline_max_step_ps")
 
     # training, then the strobe path's jitter at the trained code
     ctx.report("train_time_us", training["train_time_us"])

@@ -3,8 +3,10 @@
 import numpy as np
 import pytest
 
-from spodex.dline import (code_waveforms, hold_for, rising_crossings, saved_vectors, short_sequence, short_table,
-                          unwrap_delays, window_delays, window_ends)
+from spodex import measure
+from spodex.dline import (CLOCKS, clock_delays, clock_vectors, code_waveforms, hold_for, rising_crossings,
+                          saved_vectors, short_sequence, short_table, unwrap_delays, window_delays, window_ends,
+                          worst_steps)
 
 
 def test_crossings_interpolate_and_ignore_falling():
@@ -119,20 +121,62 @@ def test_short_table_rejects_wrong_count():
 
 
 def test_saved_vectors_are_what_the_table_is_made_of():
-    assert saved_vectors(("outp", "outn"), ["vdd_line", "vdd_bias"]) == \
-        "v(t) v(c) v(outp) v(outn) i(vdd_line) i(vdd_bias)"
-    assert saved_vectors("d2s", ["vdd_line"]) == "v(t) v(c) v(d2s) i(vdd_line)"
-    assert saved_vectors(("outn", "outp"), ["vdd_line"]).split()[2:4] == ["v(outn)", "v(outp)"]
+    assert saved_vectors(CLOCKS, ["vdd_line", "vdd_bias"]) == \
+        "v(t) v(c) v(clk_e) v(clk_o) i(vdd_line) i(vdd_bias)"
+    assert saved_vectors({"d2s": "rise"}, ["vdd_line"]) == "v(t) v(c) v(d2s) i(vdd_line)"
+    assert clock_vectors(CLOCKS).splitlines() == ["let out_clk_e = v(clk_e) - @VDD@ / 2",
+                                                  "let out_clk_o = v(clk_o) - @VDD@ / 2"]
 
 
-@pytest.mark.parametrize("output, supplies", [
-    ((), ["vdd_line"]),
-    (("outp", "outn", "d2s"), ["vdd_line"]),
-    (("outp", None), ["vdd_line"]),
-    ("", ["vdd_line"]),
-    (("outp", "outn"), []),
-    (("outp", "outn"), ["vdd_line", ""]),
+@pytest.mark.parametrize("clocks, supplies", [
+    ({}, ["vdd_line"]),
+    ({"clk_e": "high"}, ["vdd_line"]),
+    ({"v(clk_e)": "rise"}, ["vdd_line"]),
+    ({"": "rise"}, ["vdd_line"]),
+    (CLOCKS, []),
+    (CLOCKS, ["vdd_line", ""]),
 ])
-def test_saved_vectors_reject_a_missing_or_garbled_name(output, supplies):
+def test_saved_vectors_reject_a_missing_or_garbled_name(clocks, supplies):
     with pytest.raises(ValueError):
-        saved_vectors(output, supplies)
+        saved_vectors(clocks, supplies)
+
+
+def square(time, rise, period=1.0, high=0.5):
+    """A unit square wave about zero that rises at rise + k * period, sampled at time."""
+    return np.where(((time - rise) % period) < high * period, 0.5, -0.5)
+
+
+def test_clock_delays_follow_each_clocks_own_strobe_edge():
+    # strobe rises at 0.2 + k and falls at 0.7 + k; clk_e rises 0.30 after a rise, clk_o 0.35 after a fall
+    time = np.linspace(0.0, 6.0, 60001)
+    data = {"time": time, "vin": square(time, 0.2), "out_clk_e": square(time, 0.5), "out_clk_o": square(time, 1.05)}
+    raw = clock_delays(data, CLOCKS, [(3.0, 4.0), (5.0, 6.0)], period=1.0)
+    assert np.allclose(raw["clk_e"], 0.30, atol=2e-4)
+    assert np.allclose(raw["clk_o"], 0.35, atol=2e-4)
+
+    # the same edges read against the wrong strobe edge give other delays
+    swapped = clock_delays(data, {"clk_e": "fall", "clk_o": "rise"}, [(3.0, 4.0)], period=1.0)
+    assert np.allclose(swapped["clk_e"], 0.80, atol=2e-4)
+    assert np.allclose(swapped["clk_o"], 0.85, atol=2e-4)
+
+
+def test_clock_delays_fail_on_a_missing_clock():
+    time = np.linspace(0.0, 3.0, 3001)
+    data = {"time": time, "vin": square(time, 0.2), "out_clk_e": square(time, 0.5)}
+    with pytest.raises(KeyError):
+        clock_delays(data, CLOCKS, [(1.0, 2.0)], period=1.0)
+    data["out_clk_o"] = np.full_like(time, -0.5)
+    with pytest.raises(ValueError):
+        clock_delays(data, CLOCKS, [(1.0, 2.0)], period=1.0)
+
+
+def test_worst_steps_take_each_figure_from_either_clock():
+    even = measure.delay_steps([0.0, 20.0, 45.0, 60.0, 70.0])      # steps 20 25 15 10, span 70
+    odd = measure.delay_steps([0.0, 18.0, 30.0, 52.0, 51.0])       # steps 18 12 22 -1, span 51
+    for figures in ({"clk_e": even, "clk_o": odd}, {"clk_o": odd, "clk_e": even}):
+        worst = worst_steps(figures)
+        assert worst["min_step"] == -1.0 and worst["min_clock"] == "clk_o" and worst["min_code"] == 3
+        assert worst["max_step"] == 25.0 and worst["max_clock"] == "clk_e" and worst["max_code"] == 1
+        assert worst["span"] == 51.0 and worst["span_clock"] == "clk_o"
+    with pytest.raises(ValueError):
+        worst_steps({})

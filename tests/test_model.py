@@ -428,7 +428,7 @@ class FakeContext:
         self.printed.append(name)
 
 
-def bench_run(tmp_path, monkeypatch, trained_rj, window=None):
+def bench_run(tmp_path, monkeypatch, trained_rj, window=None, missing=None):
     from spodex import jitter, ngspice, stateye
 
     params = make_params(single_pole(UI / 6), rj_s_rms=1e-12)
@@ -447,11 +447,21 @@ def bench_run(tmp_path, monkeypatch, trained_rj, window=None):
     if window is not None:
         monkeypatch.setattr(stateye, "window", window)
     ctx = FakeContext(tmp_path)
+    # the sweep at both sampler clocks prints the delay line's rows before the model runs
+    ctx.figures.update(dline_span_ps=1900.0, dline_min_step_ps=10.0, dline_max_step_ps=21.0)
+    if missing:
+        del ctx.figures[missing]
     try:
         model.run(ctx)
     except ngspice.SimulationError as exc:
         return ctx, seen, exc
     return ctx, seen, None
+
+
+@pytest.mark.parametrize("missing", ["dline_span_ps", "dline_min_step_ps", "dline_max_step_ps"])
+def test_bench_stops_without_the_sweeps_rows(tmp_path, monkeypatch, missing):
+    ctx, _, failed = bench_run(tmp_path, monkeypatch, 1e-12, missing=missing)
+    assert failed is not None and missing in str(failed)
 
 
 @pytest.mark.parametrize("trained_rj", [3e-12, 0.5e-12])

@@ -148,8 +148,12 @@ the second by 0.1 %. The merged devices keep the kit's pre-layout gate-to-contac
 equal to the kit's fingered schematic device. signoff's LVS matches the merged netlist to the schematic.
 
 The schematic of the drawn block carries no wiring, because the estimated wire loads are gone, and
-the tap MIM (1.6 um) and the fine unit (5.0 x 2.4 um on code0, two 6.7 x 2.4 um plates on code1) were sized on the extracted line. Simulated
-without its wiring the line is therefore not monotonic: its tap boundary steps are -10 to -18 ps.
+the tap MIM (1.6 um) and the fine unit (3.5 x 2.4 um on code0, two 3.4 x 2.4 um plates on code1)
+were sized on the extracted line, the fine unit at the sampler clocks. Simulated without its wiring
+the line is therefore not monotonic at the sampler clocks: its tap boundary steps are -15 to -38 ps.
+The line's own differential output is not what the samplers see. There a fine code slows the
+edge as well as delaying it, and the converter and clk_drv add to the delay on a slower edge, so
+the rows are read at clk_e and clk_o. At the line's output the boundary steps reach 37 ps at ss.
 The routes between mux levels come out within 0.23 fF of each other from level 1 and 0.10 fF from
 level 2, and p against n within 1.08 fF (`python3 -m spodex.layout` on the extraction).
 
@@ -341,7 +345,7 @@ What was done about it, each step measured on its own:
 | the other pins' sixteen samplers as two instances with m=8 | lane transient a third shorter, clock edges within 0.46 ps |
 | a faster dcc with a hold input, so the strobe bench and the lane start it cold and read it within 16 to 17 ns | strobe run from 7.9 to 9.6 down to 2.3 to 3.6 CPU min, lane transient from 97 to 85 ns |
 | operating points straight to source stepping (gmin stepping fails at every corner) | 26 s down to 7 to 13 s a deck |
-| trtol=14 in the lane, trapezoidal integration in the TX and steps decks, two-period holds for fine-cap codes in the sweep | lane time points 17 % fewer, TX 36 % and steps 27 % cheaper, sweep 386 to 297 ns |
+| trtol=14 in the lane, trapezoidal integration in the TX and steps decks, holds of two and a half periods for fine-cap codes in the sweep | lane time points 17 % fewer, TX 36 % and steps 27 % cheaper, sweep 355 ns against 400 ns with three-period holds for fine-cap codes |
 | mismatch samples on lumped sampler loads at a 20 ps step limit | 77 to 110 instead of 152 to 180 CPU s a sample, duty within 0.07 % on the sample compared |
 | the Vref line as one dc sweep, KLU in the sampler timing, Vref settling and sweep decks, a 24 ns Vref step hold, source stepping in the TX deck, only the written vectors kept in the sweep | model bench 6 to 13 % cheaper at the three corners in runs side by side with f087a12, every figure within 0.5 ps, 0.1 % or 0.5 mV (Design failures, Bench cost) |
 | KLU and no plain Newton operating point in the strobe bench's stepped deck, no plain Newton operating point in its cold-start deck | nominal strobe bench 7 to 10 % cheaper, samples 2 %, duty within 0.003 % (doc/strobe.md) |
@@ -372,7 +376,7 @@ simulate its extraction. The levels above are hand-written SPICE.
 | dqs_rx | leaf | CML receiver with rppd dividers from each pad, input common mode near 0.9 V |
 | cml_buf | leaf | rppd-loaded CML buffer, 0.2 mA tail, 0.5 to 0.56 V swing a side |
 | cml_mux4 | leaf | one-hot 4:1 CML mux with neutralizing pairs |
-| cml_fine | leaf | switched cap_cmim on both outputs behind 1.6 um switches, 5.0 x 2.4 um on code0 and two 6.7 x 2.4 um plates on code1, so the fine range fills 0.81 to 0.86 of a coarse step |
+| cml_fine | leaf | switched cap_cmim on both outputs behind 1.6 um switches, 3.5 x 2.4 um on code0 and two 3.4 x 2.4 um plates on code1, sized at the sampler clocks so that the three fine steps and the tap boundary each come near a quarter tap |
 | dline_dec | leaf | 2:4 one-hot decoder, supply-gated in a chain so only muxes on the selected path switch |
 | cml_d2s | leaf | differential to single-ended converter, gain 7.9, with a trim input |
 | dline_d2s | SPICE, drawn | 32 taps and a dummy, 11 muxes in three levels, cml_fine and cml_d2s; code[6:2] picks the tap, code[1:0] the fine units. Drawn in Magic and simulated from its extraction |

@@ -1004,8 +1004,8 @@ The taps slowed with their heavier gates to a coarse step of 70 to 74 ps at ss, 
 three steps still added only about 37 ps, so every coarse boundary step came out at 33.0 to 36.9 ps
 against the 25 ps row (Extraction, above). Two things kept the fine range short. The 1 um switches
 hid part of each cap at ss, and the first cap switched in moves the line more than each later one
-(15.2, 12.0 and 9.9 ps for the three fine steps at ss, medians over the 32 taps). The fine unit now
-has 1.6 um switches, a 5.0 x 2.4 um cap on code0 and two 6.7 x 2.4 um plates on code1, so code1
+(15.2, 12.0 and 9.9 ps for the three fine steps at ss, medians over the 32 taps). The fine unit then
+got 1.6 um switches, a 5.0 x 2.4 um cap on code0 and two 6.7 x 2.4 um plates on code1, so code1
 holds 2.7 times code0's area. The plates are 0.2 um shorter than before, which keeps the cell under
 the mux's vdd line with the taller switches. At 2.6 um the cell reached past that line, and LVS
 found linep shorted to linen and to vdd.
@@ -1040,7 +1040,7 @@ code1's plates replace code0's, is the largest.
 | ss | 17.2 to 20.2 | 21.2 to 23.5 | 8.2 to 10.8 | 18.3 to 21.8 | 23.5 at code 37 | 8.2 at code 2 | 2282 |
 | ff | 15.3 to 17.9 | 22.4 to 23.6 | 9.5 to 10.3 | 5.2 to 8.8 | 23.6 at code 49 | 5.2 at code 111 | 1803 |
 
-Only ss is judged for the largest step. The fine range is now 0.70 to 0.74 of a coarse step at ss,
+Only ss is judged for the largest step. The fine range was then 0.70 to 0.74 of a coarse step at ss,
 0.81 to 0.86 at tt and 0.85 to 0.90 at ff, so ff has the least room left before a step goes backwards.
 
 **The model and lane benches stopped at code 0 of the strobe path at ss.** Their cold start of
@@ -1077,6 +1077,50 @@ DAC, the ripple is 1.9, 1.4 and 2.4 mV p-p at tt, ss and ff, and Vref comes with
 in 59, 82.5 and 45 ns after the jump to code 0 and in 5 to 5.5 ns after the one-LSB step, against
 256 and 64 ns of settling words. The deck holds code 0 for 104 ns instead of 72 to see the
 slower jump settle.
+
+**The sampler clock's delay went backwards at every tap boundary.** The sweep read each code at
+the line's differential output, before cml_d2s and clk_drv, so the delay rows judged a node that
+no sampler sees. Read at clk_e and clk_o rising instead (one transient of codes 0 and 60 to 68
+through spodex.dline.sweep on the extracted line at ss, 23 December), the fine unit of 5.0 x 2.4 um
+and two 6.7 x 2.4 um plates gave fine steps of 16 to 42 ps and tap boundaries of -15 to -20 ps.
+At tt and ff clk_e's boundaries went back by 14 to 19 ps in the same deck with two-period holds. The caps cut the line's differential swing
+at ss from 0.75 V at fine code 0 to 0.45 V at fine code 3, and the converter and clk_drv take
+longer on that smaller and slower edge, so a fine code moved the clock 1.5 to 1.9 times as far as
+the line's zero crossing.
+
+A cml_buf between the fine caps and the converter was not enough. On a copy of the extraction,
+with or without the buffer's own MIM, the converter's steps over codes 64 to 68 at ss stayed at 25,
+28, 12 and 8 ps, as without the buffer, because a linear stage passes the smaller swing on, and
+clk_e's boundary step still went back by 2.5 ps.
+
+The fine unit is now sized on the sampler clock, with a 3.5 x 2.4 um cap on code0, two 3.4 x
+2.4 um plates on code1 and the same 1.6 um switches. At fine code 3 the swing at ss now falls to
+0.57 V. The widths were chosen on copies of the extraction with only the cap widths edited, each
+run through one transient at ss and some at ff. T1 to T3 read codes 0 and 60 to 68, U1 and U3 also
+0 to 5 and 123 to 127, and U2, W1 and W2 also 27 to 33, 91 to 96 and 119 to 127. Fine codes
+were held 2.5 periods, tap changes 3 and changes of tap-mux group 4. The figures are the extremes over
+clk_e and clk_o.
+
+| trial | code0 cap (um) | code1 caps (um) | steps at ss (ps) | steps at ff (ps) |
+|---|---|---|---|---|
+| T1 | 3.0 x 2.4 | 2 of 3.4 x 2.4 | 12.7 to 22.6 | |
+| T2 | 2.5 x 2.4 | 2 of 3.0 x 2.4 | 10.9 to 26.1 | |
+| T3 | 3.5 x 2.4 | 2 of 4.0 x 2.4 | 9.2 to 25.8 | |
+| U1 | 3.3 x 2.4 | 2 of 3.1 x 2.4 | 14.5 to 24.2 | 9.5 to 23.7 |
+| U2 | 3.2 x 2.4 | 2 of 3.2 x 2.4 | 13.7 to 22.6 | 9.4 to 23.5 |
+| U3 | 3.4 x 2.4 | 2 of 3.0 x 2.4 | 14.6 to 24.7 | 9.5 to 24.0 |
+| W1 | 3.5 x 2.4 | 2 of 3.4 x 2.4 | 14.7 to 21.9 | 9.8 to 21.0 |
+| W2 | 3.6 x 2.4 | 2 of 3.3 x 2.4 | 15.2 to 22.6 | 10.2 to 21.3 |
+
+W1 was drawn. On the redrawn block the same codes gave 14.9 to 21.9 ps at ss, 12.3 to 20.9 ps at
+tt and 10.1 to 21.4 ps at ff. The line's own output now has boundary steps of up to 37 ps at ss.
+
+Reading at the clock also needed longer holds. After a fine-code change the first clock edge was
+off by up to 7 ps at ss and the second came within 1.0 ps of a code held 5 ns, so fine codes are
+held 2.5 periods instead of 2. A change of tap-mux group leaves the clock dead for two periods at
+ss, where the line's output was dead for half a period, so the group change and the code after it
+are held four. The full sweep now covers 355 ns instead of 297 ns, and took 288 to 365 CPU s
+against 270 to 300 s.
 
 ## Transmitter jitter
 

@@ -136,7 +136,7 @@ Every parameter is measured at the corner being judged, by the block benches tha
 | steps (spodex/steps.py) | step_dt_s, dq_rise_v, dq_fall_v, dq_low_v, dq_high_v, xt_rise_v, xt_fall_v, xt_origin_s, dqs_far_s |
 | sampler (spodex/sampler.py) | vref_v, aperture_s, noise_v_rms, hysteresis_v from the thresholds after a previous bit at either rail that leaves it on the lane's fastest far-end edge, and offset_even_v, offset_odd_v and offset_vref_v from a mismatch run of 16 even and odd pairs on the kit's mismatch sections of the corner, seed 1, at three Vref codes |
 | vref (spodex/vref.py) | vref_tau_s, from a transient of the pin's DAC jumping from mid code to code 0 and stepping one LSB, with both samplers clocked on PRBS7 |
-| dline (spodex/dline.py) and strobe (spodex/strobe.py) | dline_s, the line's sweep moved so that code 0 matches the whole path's delay at code 0, and duty_pct at code 0 |
+| dline (spodex/dline.py) and strobe (spodex/strobe.py) | dline_s, clk_e's sweep moved so that code 0 matches the whole path's delay at code 0, and duty_pct at code 0 |
 | jitter (spodex/jitter.py) and tx_jitter (spodex/tx_jitter.py) | rj_s_rms |
 
 ### Sampler offsets of the nine pins
@@ -213,14 +213,16 @@ end), scaled to the measured swing and moved onto the measured half-swing crossi
 has neither the driver's own edge nor the samplers' load, so its peak, width and worst-sample
 errors are printed as figures and gate nothing.
 
-The delay line is swept in one transient on dqs_rx and the extracted dline_d2s, whose converter
-is loaded by clk_drv and has its trim at mid-rail behind 20 kohm, with each code read on the last strobe period of its hold. A code that changes only the fine caps is
-held for two periods, a code that changes the tap for three, and so is the code after a change
-of tap-mux group (a multiple of 16), because the group change still moves that read by up to
-0.6 ps at ss after two periods. In a run at ss these holds read every code within 0.3 ps of
-three-period holds throughout, and the sweep covers 297 ns instead of 386 ns. The lane's short
-table holds tap changes inside a group for two periods, since its fine steps, taken at one tap
-for all 32, are good only to about 3 ps anyway.
+The delay line is swept in one transient on dqs_rx and the extracted dline_d2s, with clk_drv
+driving the byte's sampler loads and the converter's trim at mid-rail behind 20 kohm. Each code is
+read at the sampler clocks, clk_e rising against the strobe's rise and clk_o rising against its
+fall, on the last strobe period of its hold. The rows take the worse of the two clocks, and
+dline_s is clk_e's table. A code that changes only the fine caps is held for two and a half
+periods, a code that changes the tap for three, and a change of tap-mux group (a multiple of 16)
+and the code after it for four. At ss the second clock edge after a fine-code change comes within
+1.0 ps of a code held 5 ns, and a group change leaves the clock dead for two periods. The sweep
+covers 355 ns. The lane's short table holds tap changes inside a group for two and a half
+periods, and its fine steps, taken at one tap for all 32, are good only to about 3 ps.
 
 The transmitters' random jitter is found from .noise in the same way as the strobe path's, and
 the two transmitters and the strobe path add in quadrature, since their noise sources are
