@@ -23,8 +23,8 @@ standard.
 
 ## Results
 
-The figures below come from the CI run on a clean clone of 0401262 with ../shared beside it
-(`.ci/run`, started 2026-12-23 at 01:03 UTC), which ended in SIGNOFF PASS on both
+The figures below come from the CI run on a clean clone of c6187e4 with ../shared beside it
+(`.ci/run`, started 2026-12-23 at 17:28 UTC), which ended in SIGNOFF PASS on both
 configurations: signoff/spodex.toml with all 29 rows met at every corner they name and its three
 planted faults caught, and signoff/dline.toml with its row, DRC, LVS and its planted layout fault.
 Only SIGNOFF PASS is a sign-off. doc/datasheet.md and doc/budget.md were generated from that run's
@@ -35,42 +35,42 @@ trained on the model at the same corner, and every figure names its view.
 
 | specification row | limit | tt | ss | ff | view |
 |---|---|---|---|---|---|
-| PRBS7 bit errors on transistors, bits compared | 0 errors, at least 127 bits | 0 of 147 | 0 of 135 | 0 of 147 | schematic, extracted line |
+| PRBS7 bit errors on transistors, bits compared | 0 errors, at least 127 bits | 0 of 145 | 0 of 133 | 0 of 147 | schematic, extracted line |
 | data eye at the sampler input, height | at least 500 mV at ss | 1206 mV | 1144 mV | 1267 mV | schematic, extracted line |
-| data eye at the sampler input, width | at least 0.6 UI at ss | 0.986 UI | 0.981 UI | 0.989 UI | schematic, extracted line |
-| energy per DQ bit with a ninth of the strobe path | at most 3.6 pJ at tt (stretch 2.5 pJ) | 2.00 pJ | 1.74 pJ | 2.36 pJ | schematic, extracted line |
-| model eye height against the transistors | within 20 % | 0.48 % | 0.38 % | 0.58 % | model and transistors |
-| model eye width against the transistors | within 20 % | 2.06 % | 0.73 % | 0.61 % | model and transistors |
-| delay line span | at least 600 ps at ff | 1993 ps | 2282 ps | 1803 ps | extracted |
-| delay line smallest step | at least 0 ps | 8.7 ps | 8.2 ps | 5.2 ps | extracted |
-| delay line largest step | at most 25 ps at ss | 24.5 ps | 23.5 ps | 23.6 ps | extracted |
-| sampler clock duty at codes 0, 64 and 127 | 47 to 53 % | 50.18 to 50.21 % | 50.22 to 50.44 % | 49.86 to 49.95 % | schematic, extracted line |
-| sampler clock duty, 30 mismatch samples, a cold start at code 127 and code 0 from its loop state | 47 to 53 % | 48.60 to 50.82 % |  |  | schematic, extracted line |
-| trained window at an estimated 1e-12, at the byte's worst pin | at least 0.35 UI by 150 mV | 0.962 UI, 599 mV | 0.937 UI, 558 mV | 0.970 UI, 642 mV | model, height up to the DAC's range |
+| data eye at the sampler input, width | at least 0.6 UI at ss | 0.968 UI | 0.968 UI | 0.977 UI | schematic, extracted line |
+| energy per DQ bit with a ninth of the strobe path | at most 3.6 pJ at tt (stretch 2.5 pJ) | 2.01 pJ | 1.73 pJ | 2.36 pJ | schematic, extracted line |
+| model eye height against the transistors | within 20 % | 0.48 % | 0.36 % | 0.59 % | model and transistors |
+| model eye width against the transistors | within 20 % | 0.43 % | 0.34 % | 0.80 % | model and transistors |
+| delay line span at the sampler clocks | at least 600 ps at ff | 1982 ps | 2281 ps | 1788 ps | extracted |
+| delay line smallest step at the sampler clocks | at least 0 ps | 12.0 ps | 14.6 ps | 10.0 ps | extracted |
+| delay line largest step at the sampler clocks | at most 25 ps at ss | 20.7 ps | 22.6 ps | 21.1 ps | extracted |
+| sampler clock duty at codes 0, 64 and 127 | 47 to 53 % | 50.13 to 50.18 % | 50.23 to 50.42 % | 49.94 to 50.01 % | schematic, extracted line |
+| sampler clock duty, 30 mismatch samples, a cold start at code 127 and code 0 from its loop state | 47 to 53 % | 48.40 to 50.52 % |  |  | schematic, extracted line |
+| trained window at an estimated 1e-12, at the byte's worst pin | at least 0.35 UI by 150 mV | 0.960 UI, 599 mV | 0.937 UI, 558 mV | 0.973 UI, 642 mV | model, height up to the DAC's range |
 | the model's noise-free eye of the same bits | | 0.997 UI, 1200 mV | 0.990 UI, 1140 mV | 0.994 UI, 1260 mV | model |
-| jitter (strobe path at the trained code and both transmitters) and noise (input pairs and latch) that the window assumes | above zero | 0.99 ps, 1.59 mV | 1.38 ps, 2.04 mV | 0.80 ps, 1.22 mV | from .noise and the latch's estimate, schematic, extracted line |
+| jitter (strobe path at the trained code and both transmitters) and noise (input pairs and latch) that the window assumes | above zero | 1.04 ps, 1.59 mV | 1.38 ps, 2.04 mV | 0.69 ps, 1.22 mV | from .noise and the latch's estimate, schematic, extracted line |
 | training time from reset | at most 100 us | 33.4 us | 33.4 us | 33.4 us | model |
-| even and odd sampler offset difference from the scan, pin 0 | stretch, no limit | 42.8 mV | 32.7 mV | 43.3 mV | model, offsets from the sampler's mismatch run |
+| even and odd sampler offset difference from the scan, pin 0 | stretch, no limit | 33.3 mV | 36.4 mV | 35.6 mV | model, offsets from the sampler's mismatch run |
 | logic bench: failures, cases, time-outs in no-window cases | 0, at least 2, at least 1 | 0, 14, 5 | | | logic on the model |
 | outputs unknown after reset, in Icarus | 0 | 0 | | | logic |
 | driver switching energy saved by DBI-AC on PRBS data | stretch, at least 12 % | 16.5 % | | | logic |
 | route violations through the OpenROAD flow, antenna nets included | 0 | 0 | | | logic, 8,582 cells |
 | setup and hold slack at the flow's slow and fast corners, 5 % derate | at least 0 ns | slow +0.380 and +0.303 ns, fast +1.476 and +0.091 ns | | | logic, routed |
 
-The trained codes were dly 26 and vref 31 at tt, dly 41 and vref 31 at ss, and dly 38 and vref 31
-at ff, and every lane run reported codes_provisional = 0. The lane compared bits from 11.0, 16.7
-and 10.9 ns on, where dcc's trim had settled. The model's own PRBS eye at the same codes, patterns
+The trained codes were dly 27 and vref 31 at tt, dly 41 and vref 31 at ss, and dly 39 and vref 31
+at ff, and every lane run reported codes_provisional = 0. The lane compared bits from 12.0, 17.7
+and 10.8 ns on, where dcc's trim had settled. The model's own PRBS eye at the same codes, patterns
 and compared window gave the model rows. The window comes from the model's statistical eye of
 exactly the bits of the model's noise-free eye beside it (254 instants, two whole PRBS7 periods on
 both samplers). Its jitter is Gaussian: the strobe path's .noise at the trained code and the DQ and
-strobe transmitters' own .noise, in quadrature (0.80, 0.39 and 0.28 ps at tt before the trained
+strobe transmitters' own .noise, in quadrature (0.81, 0.39 and 0.28 ps at tt before the trained
 code's taps). Its noise is Gaussian too: the input pairs' .noise and an estimate of the latch and
 reset devices' noise referred to the input (0.82 and 1.36 mV at tt, doc/model.md, Sampler noise).
 The nine pins take their samplers' offsets from a fixed-seed run of 32 mismatch draws at the DAC
 codes nearest 0.3, 0.6 and 0.9 V (pin p the draws 2p and 2p + 1), the logic trains on them, and
 the window is taken on every pin at its own Vref code. The rows give the worst pin, pin 5 at every
-corner (+39.5 and +35.5 mV at 0.605 V at tt), and the other pins' widths were 0.963 to 0.971 UI
-at tt, 0.939 to 0.953 UI at ss and 0.970 to 0.973 UI at ff. Its height stops at the Vref DAC's
+corner (+39.5 and +35.5 mV at 0.605 V at tt), and the other pins' widths were 0.962 to 0.969 UI
+at tt, 0.939 to 0.954 UI at ss and 0.973 to 0.976 UI at ff. Its height stops at the Vref DAC's
 range (0.30 to 0.90 V at tt), which is all the logic's scan can see, and the model bench fails
 where a pin's window comes out wider or taller than its eye. It is still an estimate from the
 devices' noise, not a measured link. It leaves out the supply's noise (every bench has ideal
@@ -86,7 +86,7 @@ eye` from the tt lane run of the CI run above, the model's bathtubs at tt in
 doc/plots/bathtub_tt.png (`make bathtub` on the same run's model folder, at the worst pin), and the training and the
 eye scan on the model at tt in doc/plots/training_tt.png and eyescan_tt.png (`make train`).
 
-At tt the energy splits into 0.78 pJ for the DQ transmitter, 0.30 pJ for the DQ receiver (the
+At tt the energy splits into 0.79 pJ for the DQ transmitter, 0.30 pJ for the DQ receiver (the
 StrongARM pair and the Vref ladder's share), and the strobe transmitter's and receive path's
 ninths as in doc/budget.md.
 
@@ -114,11 +114,11 @@ lane-quiet`, the lane with quiet aggressors against the model).
 | sampler aperture after the clock edge | 30 ps | 29 ps | 21 ps | |
 | Vref within half an LSB after the jump to code 0, and after one LSB | 59 and 5.5 ns | 82.5 and 7 ns | 46 and 5 ns | 256 and 64 ns of settling words |
 | Vref time constant for the model, and ripple at the sampling edges | 14.4 ns, 2.1 mV | 20.0 ns, 1.6 mV | 11.3 ns, 2.6 mV | |
-| strobe path delay at code 0, pad crossing to clk_e | 805 ps | 986 ps | 690 ps | |
-| random jitter: strobe path at code 0, DQ transmitter, strobe transmitter | 0.80, 0.39, 0.28 ps | 0.97, 0.64, 0.46 ps | 0.32, 0.24, 0.17 ps | |
+| strobe path delay at code 0, pad crossing to clk_e | 802 ps | 982 ps | 687 ps | |
+| random jitter: strobe path at code 0, DQ transmitter, strobe transmitter | 0.81, 0.39, 0.28 ps | 0.97, 0.64, 0.46 ps | 0.31, 0.24, 0.17 ps | |
 | dcc settling from a cold start | 6.8 ns | 10.0 ns | 7.7 ns | at most 30 ns |
 
-Every figure above comes from the CI run of 0401262 (23 December from 01:03 UTC), with the
+Every figure above comes from the CI run of c6187e4 (23 December from 17:28 UTC), with the
 resized sampler and every leaf's wire loads. The sampler rows are the same as in its runs alone (21:51 to
 21:53 UTC, see Samplers and Vref).
 
@@ -159,27 +159,22 @@ level 2, and p against n within 1.08 fF (`python3 -m spodex.layout` on the extra
 
 | figure | view | tt | ss | ff |
 |---|---|---|---|---|
-| delay span, code 0 to 127 | schematic | 1267 ps | 1460 ps | 1145 ps |
-| | extracted | 1752 ps | 2022 ps | 1571 ps |
-| smallest step | schematic | -17.8 ps | -17.9 ps | -13.4 ps |
-| | extracted | 10.4 ps | 10.5 ps | 10.1 ps |
-| largest step | schematic | 21.4 ps | 25.7 ps | 16.8 ps |
-| | extracted | 17.9 ps | 24.1 ps | 15.5 ps |
-| sampler clock duty at codes 0, 64 and 127 | schematic | 49.90 to 49.99 % | 50.06 to 50.10 % | 49.79 to 49.88 % |
-| | extracted | 49.89 to 49.94 % | 50.06 to 50.12 % | 49.67 to 49.72 % |
-| strobe path current | schematic | 9.28 to 9.59 mA | 8.29 to 8.57 mA | 10.40 to 11.00 mA |
-| | extracted | 9.33 to 9.71 mA | 8.30 to 8.58 mA | 10.36 to 10.47 mA |
-| energy per DQ bit | schematic | 1.87 pJ | | |
-| | extracted | 1.87 pJ | 1.65 pJ | 2.11 pJ |
+| delay span at the sampler clocks, code 0 to 127 | schematic | 1276 ps | 1478 ps | 1149 ps |
+| | extracted | 1982 ps | 2281 ps | 1788 ps |
+| smallest step at the sampler clocks | schematic | -30.7 ps | -38.1 ps | -23.7 ps |
+| | extracted | 12.0 ps | 14.6 ps | 10.0 ps |
+| largest step at the sampler clocks | schematic | 25.0 ps | 32.5 ps | 20.4 ps |
+| | extracted | 20.7 ps | 22.6 ps | 21.1 ps |
+| sampler clock duty at codes 0, 64 and 127 | schematic | 50.14 to 50.22 % | 50.31 to 50.45 % | 49.97 to 50.07 % |
+| | extracted | 50.13 to 50.18 % | 50.23 to 50.42 % | 49.94 to 50.01 % |
+| strobe path current | schematic | 9.32 to 9.64 mA | 8.28 to 8.64 mA | 10.47 to 10.95 mA |
+| | extracted | 9.25 to 9.28 mA | 8.19 to 8.62 mA | 10.38 to 11.08 mA |
 | block area | drawn | 44,575 um2 | | |
 
-The extracted figures in this table come from the CI run of 21 December at 12:41 UTC, on the line
-and extraction of that day, which have changed since; the current line's span and steps are those
-of the Results table. The schematic ones come from `signoff sim
---schematic` runs of the delay-line and strobe benches at each corner and of the lane at tt, made
-on the same circuits except the sampler, whose clock tail was then 0.5 um (0.2 fF less clock load).
-In those runs the extracted line cost about as much as its schematic: 203 against 192 CPU s for
-the strobe deck at tt, run side by side, and 790 against 753 CPU s for the lane's transient at tt.
+The extracted figures come from the CI run of c6187e4 (23 December from 17:28 UTC). The schematic
+ones come from `signoff sim --schematic` runs of the delay-line sweep (`python3 -m spodex.bench
+dline`, on a scratch configuration with the same corners) and of the strobe bench at each corner, which ended at 16:12 to 16:19
+UTC that day. The energy per DQ bit on the extracted line is in the Results table.
 
 ## Samplers and Vref
 
@@ -194,8 +189,8 @@ source nodes, 1.5 fF on the tails and 1 fF on the output stage's nodes), and the
 length and layer that each assumes.
 
 The sampler bench runs inside the model and lane benches at every corner and in `make crossed`.
-The tt, ss and ff rows below come from the model bench of the CI run of 0401262 (23 December from
-01:03 UTC), and the slow-cold row from the bench run alone on the schematic (`python3 -m
+The tt, ss and ff rows below come from the model bench of the CI run of c6187e4 (23 December from
+17:28 UTC), and the slow-cold row from the bench run alone on the schematic (`python3 -m
 spodex.crossed run --bench sampler`, 22 December 23:32 UTC), which still drew 16 samplers at the
 pin's Vref code.
 
@@ -238,7 +233,7 @@ before the trial apart. At Vref 0.9 V the threshold moved 5.7 to 8.9 mV with tha
 way with the bit before it on the line. In the byte that bit was decided by the other sampler of
 the pin.
 
-In the CI run of 0401262 the rail deck cost 11.5 to 12.7 CPU seconds a corner
+In the CI run of c6187e4 the rail deck cost 15.3 to 17.8 CPU seconds a corner
 (sampler_rail_cpu_s), and after a rail the input 1 mV past its threshold was valid within 257 ps
 (ff) to 479 ps (ss), and within 435 ps at slow-cold in its run alone.
 
@@ -272,7 +267,7 @@ decoupling holds the resized StrongARMs' kickback to 1.6 to 2.6 mV p-p at the sa
 (schematic leaves with the StrongARM samplers and the extracted line, run finished 22 December at
 07:40 UTC, 50.7 CPU minutes). The model's
 bathtubs at tt are in doc/plots/bathtub_tt.png, drawn at the worst pin (pin 5) of the CI run of
-0401262: 0.962 UI by 599 mV (clipped by the DAC's range) at an estimated 1e-12 with 0.99 ps rms of
+c6187e4: 0.960 UI by 599 mV (clipped by the DAC's range) at an estimated 1e-12 with 1.04 ps rms of
 jitter and 1.59 mV rms of sampler noise (doc/lane_long.md).
 
 Four slips are planted in copies of the project as [[fault]] entries, each a patch under
@@ -303,37 +298,32 @@ configurations do not hold.
 
 | bench | what it runs | CPU a run, budget |
 |---|---|---|
-| lane | its own block benches with a 32-tap table and the Vref settling deck, training, the transistor lane (85 ns) and the model's eye | 13.3, 12.3 and 14.3 min at tt, ss and ff, budget 20 |
-| model | its own TX, steps, sampler with its two hysteresis decks, latch noise deck and 32-draw mismatch run at three codes, Vref settling, the full 128-code sweep, strobe path at code 0, jitter at code 0 and at the trained code, both transmitters' jitter, training in Verilator, nine windows, scan | 10.2, 10.2 and 10.7 min, budget 10 |
-| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 1.2, 1.1 and 1.3 min, budget 2 |
-| strobe, 30 mismatch samples at tt | a cold start at code 127 and code 0 from its loop state, each sample | 21.7 min in all (37 to 58 s a sample), budget 20 |
+| lane | its own block benches with a 32-tap table and the Vref settling deck, training, the transistor lane (85 ns) and the model's eye | 15.9, 15.2 and 16.8 min at tt, ss and ff, budget 20 |
+| model | its own TX, steps, sampler with its two hysteresis decks, latch noise deck and 32-draw mismatch run at three codes, Vref settling, the full 128-code sweep at both sampler clocks, strobe path at code 0, jitter at code 0 and at the trained code, both transmitters' jitter, training in Verilator, nine windows, scan | 13.5, 12.7 and 14.1 min, budget 10 |
+| strobe | dqs_path with 18 sampler loads, one transient stepping codes 0, 64 and 127 under hold | 1.6, 1.3 and 2.0 min, budget 2 |
+| strobe, 30 mismatch samples at tt | a cold start at code 127 and code 0 from its loop state, each sample | 25.2 min in all (37 to 75 s a sample), budget 20 |
 | logic | 14 cases on the model and the reset test, no corners | 0.6 min, budget 3 |
-| flow | the stock OpenROAD flow on the logic (8,582 cells), four routing threads, and the reports at slow and fast | 9.4 min, budget 45 |
+| flow | the stock OpenROAD flow on the logic (8,582 cells), four routing threads, and the reports at slow and fast | 9.6 min, budget 45 |
 
-These are the figures of the CI run on a clean clone of 0401262, started on 2026-12-23 at
-01:03 UTC (`CI=true bash .ci/run` with no HOME and ../shared beside the clone, timed whole by
+These are the figures of the CI run on a clean clone of c6187e4, started on 2026-12-23 at
+17:28 UTC (`CI=true bash .ci/run` with no HOME and ../shared beside the clone, timed whole by
 /usr/bin/time), with eight runs at a time on 8 cores and nothing else on the machine. Both
 configurations ended in SIGNOFF PASS there. No bench reads another's runs: the lane and model
 benches each simulate the block decks that their rows stand on. The rows of signoff/spodex.toml
-took 15.2 minutes of wall time and its planted faults 3.1 more, and the unit tests 3.6 minutes.
-The whole `.ci/run` took 22.8 minutes and 120.4 CPU minutes, inside the 30 and 200 that the
-project allows. The benches' own cpu_s add up to 106.3 CPU minutes.
+took 18.1 minutes of wall time and its planted faults 3.4 more, and the unit tests 4.4 minutes.
+The whole `.ci/run` took 26.6 minutes and 143.8 CPU minutes, inside the 30 and 200 that the
+project allows. The benches' own cpu_s add up to 128.4 CPU minutes.
 
-Two budgets were missed in that run. The model bench took 10.2, 10.2 and 10.7 minutes against its 10, because
-the window's new inputs cost 60 to 70 CPU seconds a corner (the 32-draw mismatch deck 52 to 63 s
-against 16 s for the 16 samplers before, both transmitters' jitter decks 14 to 15 s, the latch
-noise deck 7 s), and the 30 samples took
-21.7 minutes against their 20. In the same run every bench ran about a tenth slower than in the
-CI run of ee7b385 on the day before (the sweep 270 to 300 s a corner against 261, the TX deck 32
-to 35 s against 30, the samples with unchanged decks 21.7 against 19.3 minutes), so both budgets
-follow the machine's load. A second whole CI run on a clean clone of d25fa7a, whose decks and
-benches are those of 0401262 (2026-12-23 from 02:20 UTC), gave every row the same figure and took
-20.6 minutes and 107.6 CPU minutes. There the model bench took 9.3, 9.0 and 9.6 minutes, the
-samples 19.6 and the lane 12.1, 11.3 and 12.6. A third, on 7007b04 (02:51 UTC, the same decks
-with one root-sum-square helper), gave the same figures again in 22.6 minutes and 115.4 CPU
-minutes, with the model bench at 9.9, 9.5 and 10.2 minutes and the samples at 20.1. Both budgets
-are met in some runs and missed in others, so both stand on the pending list (model_cpu,
-samples_cpu). Each
+Two budgets were missed in that run, the model bench's and the samples'. Every bench ran about a
+quarter slower there than the same decks run earlier that day outside CI: the samples, whose decks
+did not change, took 25.2 minutes against 18.9 (16:20 UTC, four at a time), the lane 15.9, 15.2 and
+16.8 minutes against 12.3, 11.8 and 12.9, and the model bench 13.5, 12.7 and 14.1 minutes against
+11.1, 10.3 and 11.7 (16:00 UTC). The model bench now sweeps all 128 codes at the sampler clocks
+with longer holds, 355 ns instead of 297 ns, which took 288 to 365 CPU s a corner in those runs
+outside CI against 270 to 300 s before, and its 32-draw mismatch deck took 59 to 63 s. In the three
+CI runs of the day before (0401262, d25fa7a and 7007b04, with the sweep read at the line's output)
+the model bench took 9.0 to 10.7 minutes and the samples 19.6 to 21.7. Both budgets stand on the
+pending list (model_cpu, samples_cpu). Each
 sample is two short transients whose length is set by dcc's own settling: the loop rings for
 about 20 ns after a cold start, and under mismatch trim settles up to 0.22 V apart at codes 0 and
 127, so the second run must resettle too (doc/strobe.md, Solver options and quiet starts).

@@ -742,6 +742,12 @@ delay line's sweep or from a search that needs fewer trials. The CI run of d25fa
 decks (02:20 UTC) took 9.3, 9.0 and 9.6 minutes, so the budget is met without margin and stands on
 the pending list as model_cpu.
 
+**Reading the delay line at the sampler clocks took the model bench further past its budget.**
+The sweep's longer holds (Delay line, above) made the transient 355 ns instead of 297 ns. Outside
+CI (23 December 16:00 UTC) the model bench then took 11.1, 10.3 and 11.7 CPU minutes at tt, ss and
+ff, the sweep 288 to 365 s of it. In the CI run of c6187e4 (17:28 UTC), where every bench ran
+about a quarter slower than outside it, the bench took 13.5, 12.7 and 14.1 minutes.
+
 ## Planted faults
 
 **`make layout` could not rebuild a layout fault's copy.** `signoff extract` compares the layout

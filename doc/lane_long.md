@@ -52,18 +52,18 @@ and its files (Statistical eye), over the same 254 bits (two PRBS7 periods from 
 model's PRBS eye. The left one moves the sampling instant of both samplers with Vref at its
 trained code, and the right one moves the threshold with the delay at its trained code. We drew
 them from window_params.txt and the codes that the model bench wrote in the model bench at tt of
-the CI run on a clean clone of 0401262 (23 December, from 01:03 UTC), with `make bathtub
+the CI run on a clean clone of c6187e4 (23 December, from 17:28 UTC), with `make bathtub
 MODEL_RUN=build/signoff/spodex/spec/model/tt`, at the byte's worst pin (pin 5, whose offsets from
 the sampler's mismatch run are +39.5 mV even and +35.5 mV odd at 0.605 V). The blocks were
 schematics with the extracted delay line, and all figures here are model figures.
 
 | figure | value |
 |---|---|
-| trained codes | dly_code 26, vref_code 31 on every pin |
-| width at an estimated 1e-12 | 0.962 UI |
+| trained codes | dly_code 27, vref_code 31 on every pin |
+| width at an estimated 1e-12 | 0.960 UI |
 | height at an estimated 1e-12 | 599 mV, clipped by the Vref DAC's range (0.300 to 0.900 V) |
 | noise-free PRBS eye of the same bits | 0.997 UI by 1200 mV |
-| Gaussian jitter at the sampling clock | 0.99 ps rms: the strobe path at dly_code 26 and both transmitters |
+| Gaussian jitter at the sampling clock | 1.04 ps rms: the strobe path at dly_code 27 and both transmitters |
 | Gaussian sampler noise | 1.59 mV rms, input-referred: the input pairs and the latch's estimate |
 
 The width and height are those that the model bench printed as window_ui and window_mv in the same

@@ -412,36 +412,36 @@ noise-free decisions at the Vref code nearest the middle of the swing.
 
 ## Figures at tt
 
-These come from the model bench at tt in the CI run on a clean clone of 0401262 (2026-12-23,
-from 01:03 UTC), on the schematic blocks with the extracted delay line, except the far-end step's
+These come from the model bench at tt in the CI run on a clean clone of c6187e4 (2026-12-23,
+from 17:28 UTC), on the schematic blocks with the extracted delay line, except the far-end step's
 crossings and the crosstalk peak, which the bench does not print and which come from the CI run of
 118b6fc (2026-12-22, 05:26 UTC). The window and eye are model figures.
 
 | figure | value |
 |---|---|
-| trained codes (logic on the model) | dly_code 26, vref_code 31 on every pin, done after 33.40 us |
-| window at an estimated 1e-12, worst pin | pin 5, 0.962 UI by 599 mV, the height clipped by the DAC's range |
-| the other pins' windows | 0.963 to 0.971 UI |
+| trained codes (logic on the model) | dly_code 27, vref_code 31 on every pin, done after 33.40 us |
+| window at an estimated 1e-12, worst pin | pin 5, 0.960 UI by 599 mV, the height clipped by the DAC's range |
+| the other pins' windows | 0.962 to 0.969 UI |
 | the noise-free eye of the same 254 bits | 0.997 UI by 1200 mV, no bit errors |
 | noise it assumes | 1.59 mV rms: input pairs 0.82, latch and reset devices 1.36 |
-| jitter it assumes | 0.99 ps rms at code 26: strobe path 0.80 at code 0, DQ transmitter 0.39, strobe transmitter 0.28, and the taps to code 26 |
+| jitter it assumes | 1.04 ps rms at code 27: strobe path 0.81 at code 0, DQ transmitter 0.39, strobe transmitter 0.28, and the taps to code 27 |
 | sampler offsets at 0.605 V (code 32), pin 0 and pin 5 | +15.5 and -17.5 mV, +39.5 and +35.5 mV (even and odd) |
 | offset sigma of the 32 draws at codes 0, 32 and 63 | 18.1, 25.7 and 52.1 mV |
-| even-odd offset from the logic's scan, pin 0 | 42.8 mV |
+| even-odd offset from the logic's scan, pin 0 | 33.3 mV |
 | Vref time constant | 14.4 ns |
 | far-end step half-swing crossing, rising and falling | 524.2 and 523.1 ps after the slot time |
 | crosstalk peak from either aggressor | 19.5 mV for a rising and -19.5 mV for a falling aggressor |
 | pulse against S21 | peak 4.3 % low, worst sample 12 % of the peak |
 
-The bench cost 609 CPU seconds: the delay line's full sweep 286, the sampler with its two
-hysteresis decks, latch noise deck and mismatch run 119, the Vref settling deck 44, tx 32, the
-strobe path at code 0 32, the steps 20, training 16, the jitter at the trained code 16, both
-transmitters' jitter 15, the jitter at code 0 14, the logic's scan 9 and the nine windows 6. Against three-period holds the sweep has 22 % fewer time points, because its time
-step stays near its 20 ps maximum and the points follow the simulated time.
+The bench cost 813 CPU seconds: the delay line's full sweep at both sampler clocks 408, the
+sampler with its two hysteresis decks, latch noise deck and mismatch run 164, the Vref settling
+deck 46, tx 41, the strobe path at code 0 35, the steps 26, the jitter at the trained code 24,
+training 19, both transmitters' jitter 17, the jitter at code 0 15, the logic's scan 10 and the nine
+windows 7. Every part ran about a quarter slower in that CI run than the same decks outside it
+(Spodex, Cost of the sign-off).
 
-The scan no longer reads back pin 0's offset difference closely. The pair differs by about 33 mV
-near code 31, and the scan read 33.3 mV in the CI run of ee7b385, with 0.82 mV of noise and 0.81
-ps of jitter, but 42.8, 32.7 and 43.3 mV at tt, ss and ff in the run above, with the latch's noise
-and the transmitters' jitter added. We have not yet found why the larger noise and jitter move
-the even and odd samplers' pass-region edges apart at tt and ff. Its rows with a pass region that ends inside the Vref range lie near the eye's crossings,
+The scan reads back pin 0's offset difference, which is about 33 mV in the pair near code 31:
+33.3, 36.4 and 35.6 mV at tt, ss and ff in the run above. In the CI runs of the day before, with
+the delay table read at the line's output, it read 42.8, 32.7 and 43.3 mV, and we did not find
+why. Its rows with a pass region that ends inside the Vref range lie near the eye's crossings,
 because the eye is taller than that range (0.30 to 0.90 V).
