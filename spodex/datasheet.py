@@ -520,6 +520,9 @@ def render(runs, command):
         "|---|---|",
         *[f"| {level} | {' '.join(spice_ports(level))} |" for level in SPICE_LEVELS],
         "",
+        "tx_dq's clocks ck250, ck500 and ck1g must have their rising edges aligned, as every lane bench drives "
+        "them, and d7 to d0 change after the ck250 rising edge (0.3 ns after it in the lane). d0 leaves first.",
+        "",
         f"The logic's top, {RTL_TOP.stem}:",
         "",
         "| port | direction | bits |",

@@ -356,7 +356,7 @@ simulate its extraction. The levels above are hand-written SPICE.
 |---|---|---|
 | ck_split | leaf | local clock buffer giving ck and ckb within 3 ps of each other |
 | ser_mux2 | leaf | pass-gate 2:1 mux, d1 held in a latch for half a period |
-| ser8 | SPICE | seven ser_mux2 (8:4:2:1) with a ck_split each; d0 leaves first, 7 UI plus clock-to-q after the ck250 edge |
+| ser8 | SPICE | seven ser_mux2 (8:4:2:1) with a ck_split each. ck250, ck500 and ck1g must have their rising edges aligned, as every lane bench drives them. d7 to d0 change after the ck250 rising edge (0.3 ns after it in the lane), and d0 leaves first, 7 UI plus clock-to-q after that rising edge |
 | tx_predrv | leaf | tapered inverters with break-before-make pull-up and pull-down drives |
 | tx_drv | leaf | unterminated push-pull driver, 40 ohm each way at tt |
 | dqs_drv | leaf | the DQ predriver and driver drawn twice, fed in tx_dqs by two replica ser_mux2 of ser8's last stage |

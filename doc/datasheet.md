@@ -85,6 +85,8 @@ The analog levels, from their SPICE subcircuits:
 | rx_dq | in vcode5 vcode4 vcode3 vcode2 vcode1 vcode0 clk_e clk_o q_e q_o vdd vss |
 | dqs_path | t c code6 code5 code4 code3 code2 code1 code0 en hold clk_e clk_o vdd vss |
 
+tx_dq's clocks ck250, ck500 and ck1g must have their rising edges aligned, as every lane bench drives them, and d7 to d0 change after the ck250 rising edge (0.3 ns after it in the lane). d0 leaves first.
+
 The logic's top, spodex_ctrl:
 
 | port | direction | bits |
